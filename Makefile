@@ -1,0 +1,30 @@
+CORNER ?= tt
+PYTHON := build/venv/bin/python
+CONFIG := signoff/pasquad.toml
+
+.PHONY: venv loop bench blocks unit test clean
+
+venv: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $(PYTHON)
+
+loop: venv
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+bench: venv
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+blocks: venv
+	$(PYTHON) -m benches.blocks bias cp lpf refbuf pfd tspc8 quadmon --corner $(CORNER)
+
+unit: venv
+	$(PYTHON) -m pytest -q tests
+
+test: unit
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

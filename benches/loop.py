@@ -1,0 +1,329 @@
+"""Closed loop at the corner that signoff set: settling run, then ten reference cycles on transistors."""
+
+import resource
+import sys
+import time
+
+import numpy as np
+
+from pasquad import calibration, loop, measure, spice, vco
+from pasquad.ringdiv import trim_search
+from pasquad.waves import MeasurementError, read_wrdata
+
+F_VCO = 3.0e9
+RATIO = 32
+REF_PERIOD = RATIO / F_VCO
+REF_EDGE = 200e-12
+STEP_PRESET = 1.0e-9
+SETTLE_STOP = 3.2e-6
+WARMUP = 120e-9
+TEN_PRESET = 10e-12
+TEN_CYCLES = 10
+SETTLE_BUDGET_MINUTES = 25
+VCO_INPUT = 0.55e-12
+BEHAVIOURAL = spice.ROOT / "benches" / "behavioural"
+TOP = spice.ROOT / "cells" / "pasquad.spice"
+
+
+def pins(prefix, code, bits):
+    return {f"{prefix}{k}": (code >> k) & 1 for k in range(bits)}
+
+
+def ring_surroundings(trim):
+    """The ring divider at the found trim, with its buffers and their loads, around the VCO bench."""
+    levels = pins("trim", trim, 7)
+    lines = [
+        "xbias on vmid ib_cp ib_vco ib_ring ib_ota ib_cmp vdd_rest 0 bias",
+        *[f"xd_{pin} {pin} {pin} vdd_rest vdd_rest sky130_fd_pr__pfet_01v8 w=4 l=0.5 "
+          "ad=1.16 as=1.16 pd=8.58 ps=8.58" for pin in ("ib_cp", "ib_ota", "ib_cmp")],
+        f"xring lp lm {' '.join(levels)} ib_ring on ph0 ph90 ph180 ph270 vdd_rest 0 ringdiv",
+        *[f"vt{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items()],
+        f".include {spice.LOADS / 'lanes.spice'}",
+    ]
+    for phase, out in (("ph0", "i"), ("ph90", "q"), ("ph180", "ib"), ("ph270", "qb")):
+        lines += [f"xbuf_{out} {phase} {out} tap_{out} vdd_rest 0 phbuf",
+                  f"xload_{out} {out} vdd_rest 0 phase_load"]
+    lines.append("xdiv tap_i fbp fbc vdd_rest 0 tspc8")
+    return "\n".join(lines)
+
+
+def band_search(corner, trim):
+    """The logic's band search at vmid (force high) on the VCO with its real load.
+
+    Each trial reads the oscillator after 60 ns, once its varactor coupling has
+    mostly settled, as the logic counts only after its 0.5 us start wait.
+    """
+    vmid = round(corner.vdd / 2, 6)
+    surroundings = ring_surroundings(trim)
+    tried = {}
+
+    def feedback(code):
+        if code not in tried:
+            point = vco.Point(code, vmid)
+            result = vco.run_points(corner, [point], f"band{code:02d}", surroundings=surroundings,
+                                    settle=60e-9, stop=76e-9)
+            tried[code] = result[point]["frequency"]
+        return tried[code] / RATIO
+
+    band, _ = calibration.search(feedback, vco.BITS)
+    return band, tried
+
+
+def tuning(corner, band, trim):
+    """Shape of f(vctrl) on the chosen band over the pump's window, from short runs.
+
+    The short runs read a few MHz high (the varactor coupling has not settled),
+    so only the shape is kept: the offset is set from the band trial at vmid and
+    then from the whole deck.
+    """
+    low, high = vco.WINDOW
+    points = [vco.Point(band, round(v, 6)) for v in np.linspace(low, high, 9)]
+    results = vco.run_points(corner, points, "tuning", surroundings=ring_surroundings(trim),
+                             settle=6e-9, stop=16e-9)
+    vctrl = [p.vctrl for p in points]
+    frequency = [results[p]["frequency"] for p in points]
+    return loop.fit_tuning(vctrl, frequency)
+
+
+def front_end(corner, pump_at):
+    """Reference, bias, PFD, pump and filter on transistors, wired as in the top cell.
+
+    The pump is enabled at pump_at, between reference edges, as the logic does at
+    acquisition, so the PFD has settled out of its power-up state by then.
+    """
+    return "\n".join([
+        corner.prelude(),
+        "vdd vdd 0 {vdd}",
+        f"vref refsrc 0 pulse(0 {{vdd}} {{refdelay}} {REF_EDGE:g} {REF_EDGE:g} "
+        f"{REF_PERIOD / 2 - REF_EDGE:.6g} {REF_PERIOD:.6g})",
+        "rref refsrc ref_in 50",
+        "cpad ref_in 0 0.5p",
+        "xrefbuf ref_in ref_pfd ref_clk vdd 0 refbuf",
+        "cw_ref_clk ref_clk 0 20f",
+        "xbias vdd vmid ib_cp ib_vco ib_ring ib_ota ib_cmp vdd 0 bias",
+        "xpfd ref_pfd fb_pfd up upb dn dnb vdd 0 pfd",
+        f"ven ensrc 0 pwl(0 0 {pump_at:.6g} 0 {pump_at + 100e-12:.6g} {{vdd}})",
+        "ren ensrc cp_en 500",
+        "xcp up upb dn dnb ib_cp ib_ota vmid 0 cp_en vcp vdd 0 cp",
+        "xlpf vcp vctrl 0 lpf",
+    ])
+
+
+def settling_deck(corner, v0, coefficients, vlock):
+    """Behavioural VCO and dividers fitted at this corner, the rest on transistors."""
+    a = list(coefficients) + [0.0] * 4
+    f0 = a[0]
+    phase0 = -STEP_PRESET / REF_PERIOD
+    return "\n".join([
+        "* pasquad loop settling run, behavioural vco and dividers",
+        f".param refdelay={REF_PERIOD:.6g}",
+        front_end(corner, 2.5 * REF_PERIOD),
+        f".include {BEHAVIOURAL / 'vco_model.spice'}",
+        f".include {BEHAVIOURAL / 'divider_model.spice'}",
+        f"xvco vctrl theta 0 vco_model f0={f0:.9g} a1={a[1]:.6g} a2={a[2]:.6g} a3={a[3]:.6g} "
+        f"v0={v0:.6g} cin={VCO_INPUT:g}",
+        f"xdiv theta fb_pfd vdd 0 divider_model f0={f0:.9g} ratio={RATIO} phase0={phase0:.6g} "
+        "sharpness=100 rout=100",
+        f".ic v(theta)=0 v(vcp)={vlock:.6g} v(vctrl)={vlock:.6g} "
+        f"v(xlpf.c1top)={vlock:.6g}",
+        ".options method=trap",
+        f".tran 50p {SETTLE_STOP:.6g} 0 50p",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "wrdata settle.txt v(ref_pfd) v(fb_pfd) v(vctrl)",
+        "quit",
+        ".endc",
+        ".end",
+    ])
+
+
+def full_deck(corner, band, trim, vctrl, refdelay, pump_at, stop, title):
+    """Every analog block on transistors through the top cell, pump enabled at pump_at."""
+    codes = {**pins("band", band, 4), **pins("trim", trim, 7)}
+    ports = (["ref_in", "mon_clk", "vdd", "vdd", "vdd", "cp_en", "0"] + [k for k in codes]
+             + ["i", "q", "ib", "qb", "ref_clk", "fb_clk", "qsign", "vdd", "0"])
+    return "\n".join([
+        f"* pasquad loop, {title}",
+        f".param refdelay={refdelay:.6g}",
+        corner.prelude(spice.LOADS / "lanes.spice", TOP),
+        "vdd vdd 0 {vdd}",
+        f"vref refsrc 0 pulse(0 {{vdd}} {{refdelay}} {REF_EDGE:g} {REF_EDGE:g} "
+        f"{REF_PERIOD / 2 - REF_EDGE:.6g} {REF_PERIOD:.6g})",
+        "rref refsrc ref_in 50",
+        "cpad ref_in 0 0.5p",
+        "* logic outputs through their drivers (driver estimate)",
+        "vlanes vdd_lanes 0 {vdd}",
+        f"vmon monsrc 0 pulse(0 {{vdd}} {REF_PERIOD * 32:.6g} 100p 100p {REF_PERIOD * 32:.6g} "
+        f"{REF_PERIOD * 64:.6g})",
+        "rmon monsrc mon_clk 500",
+        f"ven ensrc 0 pwl(0 0 {pump_at:.6g} 0 {pump_at + 100e-12:.6g} {{vdd}})",
+        "ren ensrc cp_en 500",
+        *[f"v{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in codes.items()],
+        f"xtop {' '.join(ports)} pasquad",
+        *[f"xload_{out} {out} vdd_lanes 0 phase_load" for out in ("i", "q", "ib", "qb")],
+        "cw_ref_clk ref_clk 0 20f",
+        "cw_fb_clk fb_clk 0 20f",
+        f".ic v(xtop.vcp)={vctrl:.6g} v(xtop.vctrl)={vctrl:.6g} v(xtop.xlpf.c1top)={vctrl:.6g} "
+        f"v(xtop.lp)=1.2 v(xtop.lm)=0.8 v(xtop.ph0)={corner.vdd:g} v(xtop.ph180)=0",
+        ".options method=trap",
+        f".tran {1 / (F_VCO * 50):.4g} {stop:.6g} 0 {1 / (F_VCO * 50):.4g}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "wrdata full.txt v(xtop.ref_pfd) v(xtop.fb_pfd) v(xtop.lp) v(xtop.lm) i(vdd) "
+        "v(xtop.vcp) v(xtop.xlpf.c1top) v(xtop.vctrl)",
+        "quit",
+        ".endc",
+        ".end",
+    ])
+
+
+FULL_WAVES = ["ref", "fb", "lp", "lm", "supply", "vcp", "c1", "vctrl"]
+
+
+def run_full(corner, name, **deck):
+    folder = corner.folder / name
+    started = time.monotonic()
+    spice.run(full_deck(corner, title=name, **deck), name, folder)
+    return read_wrdata(folder / "full.txt", FULL_WAVES), time.monotonic() - started
+
+
+def edges(waves, name, vdd):
+    t, v = waves[name]
+    return measure.crossings(t, v, vdd / 2)
+
+
+def warm_up(corner, band, trim, vfit, kvco):
+    """vctrl that holds the whole transistor deck at 3 GHz with the pump off, from repeated pump-off runs.
+
+    Each run moves vctrl by the frequency error over the fitted gain until the
+    VCO is within 0.15 MHz of 3 GHz over the window that the ten cycles will use.
+    """
+    stop = WARMUP + (TEN_CYCLES + 2) * REF_PERIOD
+    vctrl, seconds = vfit, []
+    for attempt in range(4):
+        waves, spent = run_full(corner, f"warm{attempt}", band=band, trim=trim, vctrl=vctrl,
+                                refdelay=REF_PERIOD, pump_at=stop, stop=stop)
+        seconds.append(spent)
+        frequency = measure.frequency(vco_edges(waves, after=WARMUP))
+        if abs(frequency - F_VCO) < 0.15e6:
+            return {"waves": waves, "vctrl": vctrl, "frequency": frequency, "stop": stop,
+                    "rate_s_per_us": seconds[0] / (stop * 1e6)}
+        vctrl += (F_VCO - frequency) / kvco
+    raise MeasurementError(f"VCO still at {frequency / 1e9:.6f} GHz after {len(seconds)} pump-off runs")
+
+
+def ten_cycles(corner, band, trim, warm, offset):
+    """Ten reference cycles on transistors from the warm-up's state, fb TEN_PRESET behind its locked place.
+
+    offset is the static phase error (fb - ref) of the settling run. The
+    reference is placed so that fb lags it by offset + TEN_PRESET when the pump
+    turns on; the preset error is that departure from lock, which the pump's
+    net charge must reduce.
+    """
+    fb = edges(warm["waves"], "fb", corner.vdd)
+    ref = edges(warm["waves"], "ref", corner.vdd)
+    lag = (ref - REF_PERIOD - REF_EDGE / 2 + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
+    refbuf_delay = float(np.median(lag))
+    first = fb[fb > WARMUP - REF_PERIOD / 2][0]
+    refdelay = first - offset - TEN_PRESET - refbuf_delay - REF_EDGE / 2
+    refdelay -= REF_PERIOD * np.floor(refdelay / REF_PERIOD - 1)
+    pump_at = first - REF_PERIOD / 2
+    waves, _ = run_full(corner, "ten", band=band, trim=trim, vctrl=warm["vctrl"], refdelay=refdelay,
+                        pump_at=pump_at, stop=warm["stop"])
+    ref = edges(waves, "ref", corner.vdd)
+    fb = edges(waves, "fb", corner.vdd)
+    later = ref[ref >= pump_at]
+    if later.size < TEN_CYCLES + 1:
+        raise MeasurementError(f"{later.size} reference edges after the pump turned on")
+    preset = float(measure.phase_errors(later[:1], fb)[0]) - offset
+    ratio = loop.divide_ratio(ref, vco_edges(waves), pump_at, TEN_CYCLES)
+    window = (later[0], later[TEN_CYCLES])
+    charge = filter_charge(waves, window)
+    t, supply = waves["supply"]
+    power = -measure.average_power(t, supply, corner.vdd, *window)
+    return {"tran_ratio": ratio, "tran_sign": loop.correction_sign(preset, charge),
+            "power_mw": power * 1e3, "ten_preset_ps": preset * 1e12, "ten_charge_fc": charge * 1e15}
+
+
+def vco_edges(waves, after=0.0):
+    t, lp = waves["lp"]
+    found = measure.differential_crossings(t, lp, waves["lm"][1])
+    return found[found > after]
+
+
+def filter_charge(waves, window):
+    """Net charge into the loop filter over the window, from its capacitors' voltages (nominal values)."""
+    capacitance = {"vcp": 1.0e-12, "c1": 30e-12, "vctrl": 0.8e-12}
+    total = 0.0
+    for name, farads in capacitance.items():
+        t, v = waves[name]
+        start, stop = np.interp(window, t, v)
+        total += farads * (stop - start)
+    return total
+
+
+def settling(corner, v0, coefficients, vlock):
+    """Largest phase error over the last 200 cycles, the static error over the last 20, and the final vctrl."""
+    folder = corner.folder / "settle"
+    spice.run(settling_deck(corner, v0, coefficients, vlock), "settle", folder)
+    waves = read_wrdata(folder / "settle.txt", ["ref", "fb", "vctrl"])
+    ref = edges(waves, "ref", corner.vdd)
+    fb = edges(waves, "fb", corner.vdd)
+    t, vctrl = waves["vctrl"]
+    static = float(np.mean(measure.phase_errors(ref[-20:], fb)))
+    return loop.settle_error(ref, fb), static, float(vctrl[-1])
+
+
+def main():
+    corner = spice.Corner()
+    trim = trim_search(corner)
+    band, tried = band_search(corner, trim)
+    v0, coefficients = tuning(corner, band, trim)
+    vmid = round(corner.vdd / 2, 6)
+    coefficients[0] += tried[band] - np.polynomial.polynomial.polyval(vmid - v0, coefficients)
+    low, high = vco.WINDOW
+    vfit = loop.solve_tuning(v0, coefficients, F_VCO, low, high)
+    kvco = np.polynomial.polynomial.polyval(vfit - v0, np.polynomial.polynomial.polyder(coefficients))
+    warm = warm_up(corner, band, trim, vfit, kvco)
+    minutes = warm["rate_s_per_us"] * (SETTLE_STOP + WARMUP) * 1e6 / 60
+    if minutes <= SETTLE_BUDGET_MINUTES:
+        raise MeasurementError(f"the whole deck would settle in {minutes:.1f} min: settle it on transistors")
+    shift = warm["frequency"] - np.polynomial.polynomial.polyval(warm["vctrl"] - v0, coefficients)
+    coefficients = coefficients + np.array([shift] + [0.0] * (len(coefficients) - 1))
+    vlock = loop.solve_tuning(v0, coefficients, F_VCO, low, high)
+    settle_error, static, vsettled = settling(corner, v0, coefficients, vlock)
+    ten = ten_cycles(corner, band, trim, warm, static)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {
+        "settle_err_ps": settle_error * 1e12,
+        "tran_ratio": ten["tran_ratio"],
+        "tran_sign": ten["tran_sign"],
+        "power_mw": ten["power_mw"],
+        "settle_on_transistors": 0,
+        "whole_deck_settle_min": minutes,
+        "band": band,
+        "trim": trim,
+        "vctrl_lock_v": vlock,
+        "vctrl_settled_v": vsettled,
+        "vctrl_warm_v": warm["vctrl"],
+        "fit_shift_mhz": shift / 1e6,
+        "kvco_mhz_v": kvco / 1e6,
+        "static_phase_ps": static * 1e12,
+        "ten_preset_ps": ten["ten_preset_ps"],
+        "ten_charge_fc": ten["ten_charge_fc"],
+        "cpu_min": (children.ru_utime + children.ru_stime) / 60,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print("settle_err_ps: settling run with the behavioural VCO and dividers fitted at this corner; "
+          "tran_ratio, tran_sign, power_mw: ten reference cycles with every block on transistors")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

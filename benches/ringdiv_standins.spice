@@ -1,0 +1,11 @@
+* input of a feedback divider, on the taps of Q, Ib and Qb
+.subckt ringdiv_tap_standin in vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+* one monitor xor input, for cells/quadmon.spice
+.subckt ringdiv_monitor_standin in vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends

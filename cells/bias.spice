@@ -1,0 +1,63 @@
+.subckt bias en vmid ib_cp ib_vco ib_ring ib_ota ib_cmp vdd vss
+
+* enable inverter
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ min L: logic only
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ min L: logic only
+
+* constant-gm core
+xcore1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ unit 10 uA, ~0.1 V overdrive for low pin compliance
+xcore2 pb nb ns vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 4x unit: sets gm = 1/rs
+xcoreres ns vss vss sky130_fd_pr__res_high_po w=1.41 l=28.4 $ 6.8 kOhm trimmed for 10 uA at tt
+xcore3 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ W/L 8: keeps pb above 0.4 V at 1.71 V cold
+xcore4 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches xcore3
+
+* start-up
+xstart1 st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L: under 1 uA pull-up
+xstart2 pb st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kicks the core while nb is low
+xstart3 st nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outruns xstart1 once the core runs
+
+* disable
+xoffpb pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffnb nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffst st enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffpg pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffnd nd enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* constant-gm outputs
+xring ib_ring nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 2x unit: 20 uA
+xota ib_ota nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1x unit: 10 uA
+xcmp ib_cmp nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1x unit: 10 uA
+
+* vmid divider
+xdivtop dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drop within 2 mV of xdivbot's
+xdiv1 dtop d1 vss sky130_fd_pr__res_high_po w=0.69 l=105 $ four equal 50 kOhm legs: 4.5 uA
+xdiv2 d1 vmid vss sky130_fd_pr__res_high_po w=0.69 l=105
+xdiv3 vmid d3 vss sky130_fd_pr__res_high_po w=0.69 l=105
+xdiv4 d3 dbot vss sky130_fd_pr__res_high_po w=0.69 l=105
+xdivbot dbot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 kOhm on: 2 mV at 4.5 uA
+xdecup vmid vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF each side: vmid follows vdd/2 through steps
+xdecdn vmid vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* v/r amplifier
+xamptail tail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1x unit: 10 uA tail
+xampa pg vmid tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lvt: tail headroom at vmid 0.85 V
+xampb ob vr tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matches xampa
+xampc pg ob vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ current density of xpass: low offset
+xampd ob ob vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xampc
+xcomp pg vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF: dominant pole of the V/R loop
+
+* v/r pass device and reference resistor
+xpass vr pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 25 uA, saturated down to 1.71 V
+xref1 vr r1 vss sky130_fd_pr__res_high_po w=1.41 l=24.8 $ six units of the loop filter's 6 kOhm: Icp R1 tracks
+xref2 r1 r2 vss sky130_fd_pr__res_high_po w=1.41 l=24.8
+xref3 r2 r3 vss sky130_fd_pr__res_high_po w=1.41 l=24.8
+xref4 r3 r4 vss sky130_fd_pr__res_high_po w=1.41 l=24.8
+xref5 r4 r5 vss sky130_fd_pr__res_high_po w=1.41 l=24.8
+xref6 r5 vss vss sky130_fd_pr__res_high_po w=1.41 l=24.8
+
+* v/r outputs
+xcopy nd pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ copy of xpass: 25 uA
+xdiode nd nd vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ ~0.1 V overdrive for low pin compliance
+xcp ib_cp nd vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 2x: 50 uA
+xvco ib_vco nd vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 4x: 100 uA
+.ends bias

@@ -1,0 +1,18 @@
+.subckt lpf vcp vctrl vss
+
+* c2
+xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1.0 pF
+
+* r1 and c1
+xr1a vcp r1mid vss sky130_fd_pr__res_high_po w=1.41 l=24.8 $ two 6 kOhm units, the unit of the bias's V/R resistor
+xr1b r1mid c1top vss sky130_fd_pr__res_high_po w=1.41 l=24.8
+xc1a c1top vss sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1 $ four 7.5 pF plates: 30 pF
+xc1b c1top vss sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1
+xc1c c1top vss sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1
+xc1d c1top vss sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1
+
+* r3 and c3
+xr3 vcp vctrl vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 1.5 kOhm
+* c3 is 0.8 pF with the VCO's control input, which is 0.47-0.78 pF while oscillating (0.55 pF at vmid)
+xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=11.09 l=11.09 $ 0.25 pF
+.ends lpf

@@ -1,0 +1,205 @@
+"""The ring divider bench: decks around the ring with its buffers and loads, and their readers."""
+
+from concurrent.futures import ThreadPoolExecutor
+from itertools import count as numbering
+from pathlib import Path
+
+import numpy as np
+
+from pasquad import calibration, measure, spice
+from pasquad.measure import average_power
+from pasquad.spice import LOADS, ROOT
+from pasquad.waves import MeasurementError, read_wrdata
+
+TARGET_HZ = 750e6
+STANDINS = ROOT / "benches" / "ringdiv_standins.spice"
+NOMINAL_VDD = 1.8
+SOURCE_OHMS = 150
+COMMON_MODE = 1.15
+SWING = 0.8
+FREE_STEP, FREE_STOP, FREE_START = 15e-12, 28e-9, 10e-9
+LOCK_STEP, LOCK_STOP, LOCK_START = 6e-12, 45e-9, 22e-9
+RESOLUTION = 5e6
+TRIM_PAIRS = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 62, 63]
+CODES = sorted({code + half for code in TRIM_PAIRS for half in (0, 64)})
+
+
+def ring_frequency(t, plus, minus, start):
+    """Frequency of a differential phase pair over its rising crossings after start."""
+    edges = measure.differential_crossings(t, plus, minus)
+    return measure.frequency(edges[edges >= start], least=4)
+
+
+def divides_by_four(t, injp, injn, plus, minus, start, tolerance=0.02):
+    """True when the ring's pair runs at a quarter of the injection with steady phase after start."""
+    injection = measure.differential_crossings(t, injp, injn)
+    output = measure.differential_crossings(t, plus, minus)
+    return measure.locked(injection, output, 4, (start, t[-1]), tolerance)
+
+
+def transition(t, v, low, high, rising=True):
+    """Median time from low to high (rising) or high to low (falling) of a waveform's edges."""
+    first, second = (low, high) if rising else (high, low)
+    begins = measure.crossings(t, v, first, rising)
+    ends = measure.crossings(t, v, second, rising)
+    times = []
+    for begin in begins:
+        later = ends[ends > begin]
+        if later.size:
+            times.append(later[0] - begin)
+    if len(times) < 3:
+        raise MeasurementError("fewer than three whole edges")
+    return float(np.median(times))
+
+
+def edge(is_locked, inside, outside, resolution):
+    """Bisect between a locked frequency and an unlocked one; returns the last locked frequency."""
+    if abs(outside - inside) <= 0:
+        raise MeasurementError("edge search needs two different frequencies")
+    while abs(outside - inside) > resolution:
+        middle = 0.5 * (inside + outside)
+        if is_locked(middle):
+            inside = middle
+        else:
+            outside = middle
+    return inside
+
+
+def trim_figures(frequency_at):
+    """Largest adjacent step inside a half (%), slowest-to-fastest span, and the halves' overlap (% of 750 MHz).
+
+    frequency_at maps codes to free-running frequencies; it must hold codes 0, 63,
+    64 and 127 and pairs of adjacent codes. A higher code must run slower.
+    """
+    for code in (0, 63, 64, 127):
+        if code not in frequency_at:
+            raise MeasurementError(f"trim figures need code {code}")
+    pairs = [(code, code + 1) for code in frequency_at if code + 1 in frequency_at and code != 63]
+    if not pairs:
+        raise MeasurementError("no adjacent codes to compare")
+    steps = [100 * (frequency_at[low] / frequency_at[high] - 1) for low, high in pairs]
+    if frequency_at[63] >= frequency_at[0] or frequency_at[127] >= frequency_at[64]:
+        raise MeasurementError("trim runs backwards: a higher code is faster")
+    fastest = max(frequency_at[0], frequency_at[64])
+    slowest = min(frequency_at[63], frequency_at[127])
+    overlap = min(frequency_at[0], frequency_at[64]) - max(frequency_at[63], frequency_at[127])
+    return max(steps), fastest / slowest, 100 * overlap / TARGET_HZ
+
+
+def centre_shift(lock_low, lock_high, free_running_hz):
+    """Lock range centre against four times the free-running frequency, in %."""
+    if not lock_low < lock_high:
+        raise MeasurementError("lock range is empty")
+    return 100 * (0.5 * (lock_low + lock_high) / (4 * free_running_hz) - 1)
+
+
+class RingBench:
+    """Decks around the ring divider with its buffers and loads, and what they measure."""
+
+    def __init__(self, corner, folder=None):
+        self.corner = corner
+        self.folder = Path(folder or corner.folder)
+        text = corner.netlist.read_text().lower()
+        for cell in ("bias", "ringdiv", "phbuf", "tspc8"):
+            if f".subckt {cell} " not in text:
+                raise MeasurementError(f"{corner.netlist}: no {cell}")
+        self.names = numbering()
+        self.free_cache = {}
+
+    def deck(self, condition, code, injection=None, stop=FREE_STOP, saved=("v(ph0)", "v(ph180)")):
+        temp, vdd = condition
+        lines = [f"* ringdiv bench at {temp} C {vdd} V, code {code}",
+                 self.corner.prelude(LOADS / "lanes.spice", STANDINS)]
+        if condition != (self.corner.temp, self.corner.vdd):
+            lines.append(f".temp {temp}")
+        lines += [f"vring vring 0 {vdd}", f"vbuffer vbuffer 0 {vdd}", f"vaux vaux 0 {vdd}",
+                  f"ven en 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 0.6n 0 0.65n {vdd})"]
+        lines += [f"vtrim{bit} trim{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(7)]
+        if injection:
+            amplitude = SWING / 2
+            lines += [f"vinjp sourcep 0 sin({COMMON_MODE} {amplitude} {injection})",
+                      f"vinjn sourcen 0 sin({COMMON_MODE} {-amplitude} {injection})"]
+        else:
+            lines += [f"vinjp sourcep 0 {COMMON_MODE}", f"vinjn sourcen 0 {COMMON_MODE}"]
+        lines += [f"rsourcep sourcep injp {SOURCE_OHMS}", f"rsourcen sourcen injn {SOURCE_OHMS}"]
+        lines.append("xbias vaux vmid ib_cp ib_vco ib_ring ib_ota ib_cmp vaux 0 bias")
+        for pin in ("ib_cp", "ib_vco", "ib_ota", "ib_cmp"):
+            lines.append(f"xuser_{pin} {pin} {pin} vaux vaux sky130_fd_pr__pfet_01v8 w=4 l=0.5 "
+                         "ad=1.16 as=1.16 pd=8.58 ps=8.58")
+        lines.append("xring injp injn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_ring en ph0 ph90 ph180 ph270 vring 0 ringdiv")
+        for name, phase in (("i", "ph0"), ("q", "ph90"), ("ib", "ph180"), ("qb", "ph270")):
+            lines += [f"xbuffer_{name} {phase} clock_{name} tap_{name} vbuffer 0 phbuf",
+                      f"xload_{name} clock_{name} vaux 0 phase_load",
+                      f"xmonitor1_{name} clock_{name} vaux 0 ringdiv_monitor_standin",
+                      f"xmonitor2_{name} clock_{name} vaux 0 ringdiv_monitor_standin"]
+            if name == "i":
+                lines.append("xdivider tap_i fb_pfd fb_clk vaux 0 tspc8")
+            else:
+                lines.append(f"xtap_{name} tap_{name} vaux 0 ringdiv_tap_standin")
+        lines += [f".tran {LOCK_STEP if injection else FREE_STEP} {stop}", ".control", "run",
+                  "wrdata {name}.txt " + " ".join(saved), ".endc", ".end"]
+        return "\n".join(lines)
+
+    def simulate(self, deck, saved):
+        name = f"run{next(self.names)}"
+        spice.run(deck.replace("{name}", name), name, self.folder)
+        waves = read_wrdata(self.folder / f"{name}.txt", [f"w{k}" for k in range(len(saved))])
+        return [waves[f"w{k}"] for k in range(len(saved))]
+
+    def free_running(self, condition, code):
+        key = (condition, code)
+        if key not in self.free_cache:
+            saved = ("v(ph0)", "v(ph180)")
+            (t, plus), (_, minus) = self.simulate(self.deck(condition, code, saved=saved), saved)
+            self.free_cache[key] = ring_frequency(t, plus, minus, FREE_START)
+        return self.free_cache[key]
+
+    def locked(self, condition, code, injection):
+        saved = ("v(injp)", "v(injn)", "v(ph0)", "v(ph180)")
+        (t, injp), (_, injn), (_, plus), (_, minus) = self.simulate(
+            self.deck(condition, code, injection, LOCK_STOP, saved), saved)
+        return divides_by_four(t, injp, injn, plus, minus, LOCK_START)
+
+    def lock_edges(self, condition, code):
+        """Lock edges bisected to RESOLUTION, from 3.0 GHz or the ring's own centre."""
+        start = 3.0e9
+        if not self.locked(condition, code, start):
+            start = 4 * self.free_running(condition, code)
+            if not self.locked(condition, code, start):
+                raise MeasurementError(f"no lock at 3.0 GHz or at {start / 1e9:.3f} GHz")
+
+        def side(direction):
+            inside = start
+            for step in range(1, 12):
+                trial = start * (1 + direction * 0.04 * step)
+                if not self.locked(condition, code, trial):
+                    return edge(lambda f: self.locked(condition, code, f), inside, trial, RESOLUTION)
+                inside = trial
+            raise MeasurementError("lock edge beyond 44 % of the start")
+
+        with ThreadPoolExecutor(2) as pool:
+            low, high = pool.map(side, (-1, 1))
+        return low, high
+
+    def search(self, condition):
+        def feedback(code):
+            return self.free_running(condition, code) / 8
+        code, _ = calibration.search(feedback, bits=7)
+        return code
+
+    def budget_run(self, code):
+        """Ring and buffer power and the samplers' edges, locked at 3.0 GHz."""
+        saved = ("i(vring)", "i(vbuffer)", "v(xload_i.pins)")
+        condition = (self.corner.temp, self.corner.vdd)
+        (t, ring), (_, buffers), (_, pins) = self.simulate(self.deck(condition, code, 3.0e9, LOCK_STOP, saved), saved)
+        vdd = self.corner.vdd
+        return (average_power(t, -ring, vdd, LOCK_START, t[-1]),
+                average_power(t, -buffers, vdd, LOCK_START, t[-1]) / 4,
+                transition(t[t > LOCK_START], pins[t > LOCK_START], 0.1 * vdd, 0.9 * vdd, True),
+                transition(t[t > LOCK_START], pins[t > LOCK_START], 0.1 * vdd, 0.9 * vdd, False))
+
+
+def trim_search(corner, folder=None):
+    """The logic's ring trim at the corner, with the VCO off: the code it keeps."""
+    bench = RingBench(corner, folder or Path(corner.folder) / "ring_trim")
+    return bench.search((corner.temp, corner.vdd))

@@ -1,0 +1,62 @@
+"""Running ngspice decks for the command benches."""
+
+import os
+import subprocess
+from pathlib import Path
+
+from pasquad.waves import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+LOADS = ROOT / "benches" / "loads"
+ERRORS = ("error", "could not find", "unknown subckt", "singular matrix", "timestep too small",
+          "no such vector", "fatal", "aborted")
+
+
+class Corner:
+    """The corner that signoff set in the environment."""
+
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except (KeyError, ValueError) as error:
+            raise MeasurementError(f"signoff environment incomplete: {error}") from error
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise MeasurementError(f"{path}: missing")
+
+    def prelude(self, *includes):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {path}" for path in includes]
+        return "\n".join(lines)
+
+
+def run(deck, name, folder, timeout=1800):
+    """Write deck as NAME.sp in folder, run ngspice once, and return its log.
+
+    A non-zero exit, a time-out or an error line in the log is a failed run.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=folder,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise MeasurementError(f"{path}: ngspice ran past {timeout} s") from error
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    text += result.stdout + result.stderr
+    if result.returncode != 0:
+        raise MeasurementError(f"{path}: ngspice exited with {result.returncode}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if any(word in lowered for word in ERRORS) and "warning" not in lowered:
+            raise MeasurementError(f"{path}: {line.strip()}")
+    return text

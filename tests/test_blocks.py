@@ -1,0 +1,73 @@
+import pytest
+
+from benches import blocks
+from pasquad.waves import MeasurementError
+
+REFBUF_LOG = """
+No. of Data Rows : 32012
+rise_pfd_ps = 5.793890e+01
+fall_pfd_ps = 4.427090e+01
+rise_clk_ps = 5.890720e+01
+fall_clk_ps = 4.673780e+01
+duty_pfd_pct = 5.018150e+01
+delay_ps = 1.208990e+02
+skew_ps = 1.199100e+00
+power_mw = 2.138280e-02
+"""
+
+
+def test_slow_corner_moves_passives_up_with_its_own_supply_and_temperature():
+    text = blocks.header("ss")
+    assert "parameters_fet_ss.spice" in text
+    assert "parameters_res_high.spice" in text and "parameters_cap_high.spice" in text
+    assert "res_high__cap_high.spice" in text
+    assert "res_nom" not in text and "cap_nom" not in text
+    assert ".temp 85" in text and ".param vdd=1.71" in text
+
+
+def test_fast_corner_moves_passives_down():
+    text = blocks.header("ff")
+    assert "parameters_fet_ff.spice" in text
+    assert "parameters_res_low.spice" in text and "parameters_cap_low.spice" in text
+    assert "res_high" not in text
+    assert ".temp -40" in text and ".param vdd=1.89" in text
+
+
+def test_typical_corner_keeps_nominal_passives():
+    text = blocks.header("tt")
+    assert "parameters_res_nom.spice" in text and ".temp 27" in text and ".param vdd=1.8" in text
+
+
+def test_crossing_of_fast_devices_at_low_supply_and_heat():
+    text = blocks.header("ff_hot")
+    assert "parameters_fet_ff.spice" in text and ".temp 85" in text and ".param vdd=1.71" in text
+
+
+def test_unknown_corner_is_refused():
+    with pytest.raises(KeyError):
+        blocks.header("sf")
+
+
+def test_figures_are_read_from_a_log():
+    values = blocks.figures("refbuf", REFBUF_LOG)
+    assert values["rise_clk_ps"] == pytest.approx(58.9072)
+    assert values["power_mw"] == pytest.approx(0.0213828)
+    assert values["duty_pfd_pct"] == pytest.approx(50.1815)
+
+
+def test_a_missing_figure_fails():
+    with pytest.raises(MeasurementError):
+        blocks.figures("refbuf", REFBUF_LOG.replace("skew_ps", "skew"))
+
+
+def test_a_failed_measure_fails_even_when_its_figure_printed():
+    log = REFBUF_LOG + " meas tran rise_pfd trig v(ref_pfd) val=0.18 rise=4 targ v(ref_pfd) val=1.62 rise=4 failed!\n"
+    with pytest.raises(MeasurementError, match="rise_pfd"):
+        blocks.figures("refbuf", log)
+    with pytest.raises(MeasurementError, match="tcp"):
+        blocks.figures("refbuf", REFBUF_LOG + "Error: measure  tcp  when(WHEN) : out of interval\n")
+
+
+def test_a_garbled_figure_fails():
+    with pytest.raises(MeasurementError):
+        blocks.figures("refbuf", REFBUF_LOG.replace("power_mw = 2.138280e-02", "power_mw = nan"))

@@ -1,0 +1,58 @@
+import pytest
+
+from pasquad import calibration
+from pasquad.calibration import REF_HZ
+from pasquad.waves import MeasurementError
+
+
+def linear_trim(fast_hz, step):
+    return lambda code: fast_hz / (1 + step * code) / 8
+
+
+def test_count_of_an_exact_fb():
+    assert calibration.count(REF_HZ, 128) == 128
+    assert calibration.count(REF_HZ * 0.99, 128) == 126
+    with pytest.raises(MeasurementError):
+        calibration.count(-1.0, 128)
+
+
+def test_search_lands_next_to_the_target():
+    ring = linear_trim(1.2e9, 0.015)
+    code, counts = calibration.search(ring, 6)
+    best = min(range(64), key=lambda c: abs(ring(c) - REF_HZ))
+    assert code == best
+
+
+def test_search_keeps_code_zero_when_every_code_is_slow():
+    code, _ = calibration.search(linear_trim(0.7e9, 0.015), 6)
+    assert code == 0
+
+
+def test_search_keeps_the_top_code_when_every_code_is_fast():
+    code, _ = calibration.search(linear_trim(3.0e9, 0.015), 6)
+    assert code == 63
+
+
+def test_search_direction_is_not_swapped():
+    ring = linear_trim(1.2e9, 0.015)
+    code, _ = calibration.search(ring, 6)
+    assert ring(code) == pytest.approx(REF_HZ, rel=0.01)
+    assert abs(ring(code) - REF_HZ) <= abs(ring(63 - code) - REF_HZ)
+
+
+def test_a_band_just_above_the_target_loses_to_a_nearer_one_below():
+    at_vmid = [3.2073, 3.1748, 3.1417, 3.1111, 3.0783, 3.0495, 3.0201, 2.9928,
+               2.9623, 2.9365, 2.9102, 2.8857, 2.8596, 2.8363, 2.8125, 2.7902]
+    code, counts = calibration.search(lambda c: at_vmid[c] * 1e9 / 32, 4)
+    assert code == 7
+    assert sorted(counts) == [6, 7]
+
+
+def test_a_band_just_below_the_target_wins_over_one_far_above():
+    at_vmid = [3.2073, 3.1748, 3.1417, 3.1111, 3.0783, 3.0495, 3.0290, 2.9980,
+               2.9623, 2.9365, 2.9102, 2.8857, 2.8596, 2.8363, 2.8125, 2.7902]
+    code, _ = calibration.search(lambda c: at_vmid[c] * 1e9 / 32, 4)
+    assert code == 7
+    reversed_bank = at_vmid[:6] + [3.0020, 2.9710] + at_vmid[8:]
+    code, _ = calibration.search(lambda c: reversed_bank[c] * 1e9 / 32, 4)
+    assert code == 6

@@ -1,0 +1,94 @@
+import numpy as np
+import pytest
+
+from pasquad import ringdiv
+from pasquad.waves import MeasurementError
+
+
+def pair(frequency, stop, phase=0.0, points=80):
+    t = np.linspace(0, stop, int(stop * frequency * points) + 1)
+    wave = np.sin(2 * np.pi * frequency * t + phase)
+    return t, 0.9 + 0.9 * wave, 0.9 - 0.9 * wave
+
+
+def test_ring_frequency_of_a_known_pair():
+    t, plus, minus = pair(750e6, 40e-9)
+    assert ringdiv.ring_frequency(t, plus, minus, 10e-9) == pytest.approx(750e6, rel=1e-3)
+
+
+def test_swapped_pair_keeps_the_frequency_but_not_a_factor_of_two():
+    t, plus, minus = pair(750e6, 40e-9)
+    assert ringdiv.ring_frequency(t, minus, plus, 10e-9) == pytest.approx(750e6, rel=1e-3)
+    assert ringdiv.ring_frequency(t, plus, minus, 10e-9) != pytest.approx(1.5e9, rel=0.1)
+
+
+def test_quarter_rate_pair_is_locked_and_a_detuned_one_is_not():
+    t = np.linspace(0, 60e-9, 60 * 3000 + 1)
+    injp = 1.15 + 0.4 * np.sin(2 * np.pi * 3e9 * t)
+    injn = 1.15 - 0.4 * np.sin(2 * np.pi * 3e9 * t)
+    ring = np.sin(2 * np.pi * 750e6 * t + 0.7)
+    assert ringdiv.divides_by_four(t, injp, injn, ring, -ring, 30e-9)
+    slipping = np.sin(2 * np.pi * 760e6 * t)
+    assert not ringdiv.divides_by_four(t, injp, injn, slipping, -slipping, 30e-9)
+    third = np.sin(2 * np.pi * 1e9 * t)
+    assert not ringdiv.divides_by_four(t, injp, injn, third, -third, 30e-9)
+
+
+def test_transition_of_a_known_ramp():
+    period = 1e-9
+    t = np.linspace(0, 10e-9, 100001)
+    phase = (t % period) / period
+    v = np.clip(np.where(phase < 0.5, phase * 20, (1 - phase) * 20 - 0.0), 0, 1)
+    rise = ringdiv.transition(t, v, 0.1, 0.9, rising=True)
+    assert rise == pytest.approx(0.8 / 20 * period, rel=0.02)
+    fall = ringdiv.transition(t, v, 0.1, 0.9, rising=False)
+    assert fall == pytest.approx(0.8 / 20 * period, rel=0.02)
+
+
+def test_transition_needs_edges():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasurementError):
+        ringdiv.transition(t, np.zeros_like(t), 0.1, 0.9)
+
+
+@pytest.mark.parametrize("inside, outside", [(3.0e9, 3.4e9), (3.0e9, 2.6e9)])
+def test_edge_bisection_finds_the_boundary_from_either_side(inside, outside):
+    low, high = 2.8e9, 3.25e9
+    found = ringdiv.edge(lambda f: low <= f <= high, inside, outside, 5e6)
+    boundary = high if outside > inside else low
+    assert abs(found - boundary) <= 5e6
+    assert low <= found <= high
+
+
+def linear_trim(fast, step, ratio):
+    return {code: (fast / (1 + step * (code % 64))) / (ratio if code >= 64 else 1) for code in range(128)}
+
+
+def test_trim_figures_of_a_known_trim():
+    codes = linear_trim(1.0e9, 0.012, 1.5)
+    step, span, overlap = ringdiv.trim_figures(codes)
+    assert step == pytest.approx(1.2, rel=1e-6)
+    assert span == pytest.approx(1.756 * 1.5, rel=1e-3)
+    assert overlap == pytest.approx(100 * (1e9 / 1.5 - 1e9 / 1.756) / 750e6, rel=1e-3)
+
+
+def test_trim_figures_report_a_gap_as_negative_overlap():
+    codes = linear_trim(1.0e9, 0.012, 2.2)
+    assert ringdiv.trim_figures(codes)[2] < 0
+
+
+def test_trim_figures_refuse_a_reversed_trim_and_missing_codes():
+    codes = linear_trim(1.0e9, 0.012, 1.5)
+    reversed_codes = {code: 1 / value for code, value in codes.items()}
+    with pytest.raises(MeasurementError):
+        ringdiv.trim_figures(reversed_codes)
+    del codes[127]
+    with pytest.raises(MeasurementError):
+        ringdiv.trim_figures(codes)
+
+
+def test_centre_shift_sign():
+    assert ringdiv.centre_shift(2.9e9, 3.3e9, 750e6) == pytest.approx(100 * (3.1 / 3.0 - 1))
+    assert ringdiv.centre_shift(2.7e9, 3.1e9, 750e6) < 0
+    with pytest.raises(MeasurementError):
+        ringdiv.centre_shift(3.1e9, 2.9e9, 750e6)

@@ -1,0 +1,179 @@
+import numpy as np
+import pytest
+
+from pasquad import vco
+from pasquad.waves import MeasurementError
+
+
+def tank(frequency, peak, stop=16e-9, settle=0.0, points=50):
+    t = np.linspace(0, stop, int(stop * frequency * points) + 1)
+    envelope = peak * (1 - np.exp(-t / settle)) if settle else peak
+    half = envelope / 2 * np.sin(2 * np.pi * frequency * t)
+    return t, 0.9 + half, 0.9 - half
+
+
+def test_oscillation_reads_frequency_and_differential_peak():
+    t, plus, minus = tank(3.0e9, 1.2)
+    frequency, swing = vco.oscillation(t, plus, minus)
+    assert frequency == pytest.approx(3.0e9, rel=1e-4)
+    assert swing == pytest.approx(1.2, rel=0.01)
+
+
+def test_oscillation_sign_of_the_pair_does_not_halve_or_double():
+    t, plus, minus = tank(2.5e9, 0.8)
+    assert vco.oscillation(t, minus, plus)[1] == pytest.approx(0.8, rel=0.01)
+    assert vco.oscillation(t, plus, minus)[0] == pytest.approx(vco.oscillation(t, minus, plus)[0], rel=1e-4)
+
+
+def test_oscillation_fails_on_a_dead_tank_and_a_growing_one():
+    t = np.linspace(0, 16e-9, 3000)
+    with pytest.raises(MeasurementError):
+        vco.oscillation(t, 0.9 + 1e-4 * np.sin(2 * np.pi * 3e9 * t), np.full_like(t, 0.9))
+    t, plus, minus = tank(3.0e9, 1.0, settle=8e-9)
+    with pytest.raises(MeasurementError):
+        vco.oscillation(t, plus, minus)
+
+
+def test_oscillation_fails_when_the_wave_ends_early():
+    t, plus, minus = tank(3.0e9, 1.0, stop=5e-9)
+    with pytest.raises(MeasurementError):
+        vco.oscillation(t, plus, minus)
+
+
+def admittance(gm, loss, capacitance=1.4e-12, inductance=2e-9):
+    frequency = np.linspace(2.2e9, 3.8e9, 321)
+    omega = 2 * np.pi * frequency
+    return frequency, np.full_like(frequency, loss - gm / 2), omega * capacitance - 1 / (omega * inductance)
+
+
+def test_gm_margin_of_a_known_tank():
+    frequency, conductance, susceptance = admittance(gm=0.02, loss=0.004)
+    assert vco.gm_margin(frequency, conductance, susceptance, [0.02, 0.02]) == pytest.approx(2.5, rel=1e-6)
+    frequency, conductance, susceptance = admittance(gm=0.01, loss=0.004)
+    assert vco.gm_margin(frequency, conductance, susceptance, [0.01, 0.01]) == pytest.approx(1.25, rel=1e-6)
+
+
+def test_gm_margin_needs_one_resonance_and_a_lossy_tank():
+    frequency, conductance, susceptance = admittance(gm=0.02, loss=0.004, capacitance=0.1e-12)
+    with pytest.raises(MeasurementError):
+        vco.gm_margin(frequency, conductance, susceptance, [0.02, 0.02])
+    frequency, conductance, susceptance = admittance(gm=0.02, loss=0.004)
+    with pytest.raises(MeasurementError):
+        vco.gm_margin(frequency, conductance - 0.01, susceptance, [0.02, 0.02])
+
+
+def bands(step=30e6, width=70e6, top=3.25e9):
+    low = {code: top - width - step * code for code in range(16)}
+    high = {code: top - step * code for code in range(16)}
+    return low, high
+
+
+def test_band_ranges_of_even_bands():
+    low, high = bands()
+    fmin, fmax, overlap = vco.band_ranges(low, high)
+    assert fmin == pytest.approx(3.25e9 - 70e6 - 15 * 30e6)
+    assert fmax == pytest.approx(3.25e9)
+    assert overlap == pytest.approx(40e6)
+
+
+def test_band_ranges_finds_the_least_overlap_wherever_it_sits():
+    for code in (2, 13):
+        low, high = bands()
+        high[code + 1] -= 45e6
+        low[code + 1] -= 45e6
+        assert vco.band_ranges(low, high)[2] == pytest.approx(-5e6)
+
+
+def test_band_ranges_overlap_does_not_depend_on_the_sign_of_the_gain():
+    low, high = bands()
+    assert vco.band_ranges(high, low)[2] == pytest.approx(vco.band_ranges(low, high)[2])
+    assert vco.band_ranges(high, low)[:2] == (high[15], low[0])
+
+
+def test_band_ranges_needs_every_band():
+    low, high = bands()
+    del low[7]
+    with pytest.raises(MeasurementError):
+        vco.band_ranges(low, high)
+
+
+def test_nearest_band():
+    assert vco.nearest_band({0: 3.2e9, 1: 3.01e9, 2: 2.98e9}) == 1
+    assert vco.nearest_band({0: 3.2e9, 1: 3.03e9, 2: 2.99e9}) == 2
+    with pytest.raises(MeasurementError):
+        vco.nearest_band({})
+
+
+def test_slopes_in_either_order_and_sign():
+    volts = [0.55, 0.65, 0.75, 0.85]
+    rising = [3.0e9, 3.008e9, 3.017e9, 3.025e9]
+    gains = vco.slopes(volts, rising)
+    assert gains / 1e6 == pytest.approx([80, 90, 80])
+    assert vco.slopes(volts[::-1], rising[::-1]) / 1e6 == pytest.approx([80, 90, 80])
+    assert vco.slopes(volts, rising[::-1]).max() < 0
+    with pytest.raises(MeasurementError):
+        vco.slopes([0.5, 0.5, 0.6], rising[:3])
+
+
+def test_kvco_points_cover_both_ends():
+    points = vco.kvco_points(0.9)
+    assert points[0] == pytest.approx(0.55) and points[-1] == pytest.approx(1.25)
+    assert len(points) == 8
+    with pytest.raises(MeasurementError):
+        vco.kvco_points(0.9, half=0.33)
+
+
+def test_bits_are_lsb_first():
+    assert vco.bits(1) == [1, 0, 0, 0]
+    assert vco.bits(8) == [0, 0, 0, 1]
+    with pytest.raises(MeasurementError):
+        vco.bits(16)
+
+
+CELL = """.subckt vco a b vdd vss
+xm1 a b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 $ pair
+xm2 vdd mid a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
+xr1 a b vss sky130_fd_pr__res_high_po w=0.35 l=5
+.ends vco
+"""
+
+
+def test_stress_finds_the_worst_pair_of_terminals():
+    ports, rows = vco.devices(CELL)
+    assert ports == ["a", "b", "vdd", "vss"] and [row[0] for row in rows] == ["xm1", "xm2"]
+    name_of = vco.nets(ports, ["lp", "lm", "vdd_vco", "0"])
+    waves = {"lp": np.array([0.2, 1.7]), "lm": np.array([1.9, 0.1]), "vdd_vco": np.array([1.8, 1.8]),
+             "xvco.mid": np.array([0.5, 0.5])}
+    assert vco.stress(waves, rows, name_of) == (pytest.approx(1.9), "xm1", "gs")
+    waves["xvco.mid"] = np.array([-0.3, -0.3])
+    assert vco.stress(waves, rows, name_of) == (pytest.approx(2.1), "xm2", "gd")
+
+
+def test_stress_fails_on_a_missing_net():
+    ports, rows = vco.devices(CELL)
+    with pytest.raises(MeasurementError):
+        vco.stress({"lp": np.zeros(2)}, rows, vco.nets(ports, ["lp", "lm", "vdd_vco", "0"]))
+    with pytest.raises(MeasurementError):
+        vco.devices(CELL, cell="ringdiv")
+
+
+def test_read_point_and_margin_fail_on_missing_or_garbled_files(tmp_path):
+    point = vco.Point(3, 0.9)
+    with pytest.raises(MeasurementError):
+        vco.read_point(tmp_path, point, 1.8)
+    (tmp_path / f"{point.name}.ac").write_text("1 2 x\n")
+    with pytest.raises(MeasurementError):
+        vco.read_margin(tmp_path, point, f"{point.name}_gm1 = 0.02\n{point.name}_gm2 = 0.02\n")
+    with pytest.raises(MeasurementError):
+        vco.read_margin(tmp_path, point, "")
+
+
+def test_read_point_from_a_written_wave(tmp_path):
+    point = vco.Point(0, 1.3)
+    t, plus, minus = tank(3.1e9, 1.1)
+    supply = np.full_like(t, -5.5e-3)
+    np.savetxt(tmp_path / f"{point.name}.txt", np.column_stack([t, plus, t, minus, t, supply]))
+    result = vco.read_point(tmp_path, point, 1.8)
+    assert result["frequency"] == pytest.approx(3.1e9, rel=1e-4)
+    assert result["swing"] == pytest.approx(1.1, rel=0.01)
+    assert result["current"] == pytest.approx(5.5e-3, rel=1e-6)

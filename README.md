@@ -1,0 +1,132 @@
+# Pasquad
+
+Pasquad is a 3.0 GHz LC charge-pump PLL on SKY130 at 1.8 V. Its first divider
+is an injection-locked ring: a four-stage pseudo-differential CMOS ring, locked
+by the VCO's differential output injected into the pMOS of its stages, divides
+by 4 and hands quadrature clocks at 750 MHz (I, Q, Ib, Qb) to the samplers of
+four 1.5 Gb/s half-rate receive lanes. The ring costs about 1 mW where
+full-rate flip-flops would cost several, and it gives the four phases directly.
+A 93.75 MHz reference, N = 32 (ring 4, TSPC 8), a tri-state PFD, a
+current-steering pump and a third-order passive filter close the loop. A
+monitor reports the sign of the quadrature error.
+
+Every block is a hand-written SPICE subcircuit of kit devices in `cells/`. The
+first loop is closed and locks at the typical corner; the logic, the
+phase-domain model, the quadrature and noise benches and the ring's layout
+are not built yet (see `signoff/pending`).
+
+## Block diagram
+
+```
+ ref_in 93.75 MHz ─► refbuf ─ref_pfd─► pfd ─up/dn─► cp ─vcp─► lpf ─vctrl─► vco ══lp/lm══ coil
+  (50 ohm source)       └─ref_clk─► logic            ▲ force, vmid          ║ injection (MIM)
+                                            fb_pfd   │                      ▼
+                           tspc8 (÷8) ◄──tap── phbuf(I) ◄─ph0── ringdiv (÷4, 7-bit trim)
+                              └─fb_clk─► logic    phbuf ×4 ─► I Q Ib Qb ─► four lanes' samplers each
+          qsign ◄── quadmon ◄── I Q Ib Qb          bias ─► ib_cp ib_vco (V/R), ib_ring ib_ota ib_cmp, vmid
+```
+
+## Results
+
+Figures from `signoff run signoff/pasquad.toml` and `signoff sim` runs of the
+benches named in each row, on schematics (no block is drawn yet), at the
+corners tt (1.80 V, 27 °C), ss (1.71 V, 85 °C, resistors and capacitors high)
+and ff (1.89 V, −40 °C, resistors and capacitors low).
+
+RESULTS_TABLE
+
+Rows not in this table (bandwidth, phase margin, lock time, model agreement,
+quadrature spacing and duty, monitor, jitter, reference spur, the logic's rows)
+have no bench yet and stand in `signoff/pending`.
+
+## Running it
+
+```
+make loop CORNER=tt    # sets up build/venv, then runs the closed-loop bench at one corner
+make test              # pytest of the measurement code, then signoff run signoff/pasquad.toml, whole
+```
+
+`.ci/run` installs what it needs, prints `signoff/pending`, runs `make test`
+and fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN. One run of CI took
+CI_MINUTES minutes on 8 cores. `make bench BENCH=vco CORNER=ss` runs one sign-off
+bench at one corner, and `make blocks CORNER=tt` runs the blocks' own decks
+(bias, pump, filter, reference buffer, PFD, divider, monitor).
+
+The project needs `signoff`, its sign-off tool, on PATH, with ngspice, the
+SKY130 kit under `$PDK_ROOT` and Python 3 with venv. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`, which is the one list of what is not met or not
+built yet.
+
+## The loop bench
+
+`benches/loop.py` measures the blocks at the corner that signoff sets, through
+its header and netlist, and then:
+
+1. finds the ring's trim code by the logic's search, each trial counted from
+   the ring's measured free-running period;
+2. finds the VCO band by the logic's search at vmid, with the ring, buffers and
+   loads around the VCO, and fits the band's tuning curve (cubic);
+3. runs the whole transistor deck with the pump off and corrects vctrl until
+   the VCO sits within 0.15 MHz of 3 GHz; the first of these runs also gives
+   the whole deck's speed;
+4. runs the settling run: a 1 ns phase step with the behavioural VCO and
+   dividers (`benches/behavioural/`) fitted at this corner and the reference
+   buffer, PFD, pump, filter and bias on transistors, for 3.2 µs;
+5. runs ten reference cycles with every block on transistors (`cells/pasquad.spice`),
+   started in lock with the feedback edge 10 ps behind its settled place.
+
+The whole deck runs at about 1.1 s of CPU per simulated nanosecond, so settling
+on transistors would take about an hour a corner (`doc/notes/loop-whole-deck-speed.md`);
+the settling run therefore uses the fitted behavioural VCO and dividers, and
+the bench prints which deck settled.
+
+## Calibration rule
+
+A count is the feedback edges over W reference cycles. Each search is binary,
+keeping a bit while the trial code counts at least W (higher codes are slower),
+and ends with a nearest-code decision between the kept code and the next one,
+counted at a longer window and judged by |2 count + 1 − 2 W|. The rule is in
+`pasquad/calibration.py`; the logic must do the same. The band search uses
+W = 128 then 256 on 4 bits; the ring's trim uses W = 128 then 256 on 7 bits.
+
+## Blocks
+
+| block | file | ports |
+|---|---|---|
+| bias | `cells/bias.spice` | en vmid ib_cp ib_vco ib_ring ib_ota ib_cmp vdd vss |
+| refbuf | `cells/refbuf.spice` | ref_in ref_pfd ref_clk vdd vss |
+| pfd | `cells/pfd.spice` | ref fb up upb dn dnb vdd vss |
+| cp | `cells/cp.spice` | up upb dn dnb ib_cp ib_ota vmid force en vcp vdd vss |
+| lpf | `cells/lpf.spice` | vcp vctrl vss |
+| vco | `cells/vco.spice` | lp lm ct vctrl band0 band1 band2 band3 ib_vco en vdd vss |
+| coil | `cells/coil.spice` | lp lm ct vss |
+| ringdiv | `cells/ringdiv.spice` | injp injn trim0 … trim6 ib_ring en ph0 ph90 ph180 ph270 vdd vss |
+| phbuf | `cells/phbuf.spice` | in out tap vdd vss |
+| tspc8 | `cells/tspc8.spice` | clk fb_pfd fb_clk vdd vss |
+| quadmon | `cells/quadmon.spice` | i ib q qb mon_clk ib_cmp qsign vdd vss |
+
+Three ports differ from the first plan. The pump takes its buffer's bias on
+`ib_ota`. Each phase buffer has a `tap` output (I's feeds the divider, the
+others are matched dummies). The ring's trim has seven bits: six binary
+capacitive bits with steps under 1.5 % and a coarse top bit whose two halves
+overlap at every corner, because six linear bits cannot span 2.5x in 1.5 %
+steps (`doc/design_review.rst`, DR-11). Bias currents are sunk by the bias
+cell; each user puts its own diode-connected pMOS on its pin.
+
+Each block has a datasheet in `doc/` and its design failures in `doc/notes/`.
+The loads that the benches put on each phase (400 µm of wire and four lanes'
+sampler clock inputs) are in `benches/loads/`. Wire loads are estimates, as
+ideal capacitors named `cw_*` in the top cell and as RC segments in the loads;
+the coil's pi model is the only other place with ideal R, L or C.
+
+## What is not met or not run
+
+Everything not met, not built or not run is in `signoff/pending` with its
+reason. Beyond it, these budgets of the plan are missed on the schematic:
+the phase buffers' rising edge at the samplers is 86 ps at ss (budget 80 ps)
+and each buffer draws 0.646 mW at ff (budget 0.6 mW, set at tt); the ring
+divider's bench takes 11-15 minutes a corner on two threads (budget 5); the
+VCO's gain moves by up to 13 % between corners (each corner holds ±10 % on its
+own); the static phase offset is about 16 ps (budget 15 ps). xschem
+schematics, plots and the crossings of the corners are later work.

@@ -1,0 +1,16 @@
+# Ringdiv bench over its CPU budget
+
+The plan allows the ringdiv bench 5 minutes a corner. With the ring, four
+buffers, their loads and the bias cell (about 300 devices) a 45 ns injection run
+at 6 ps steps takes about 20 s on one thread, and a free-running run about 7 s,
+almost all of it in device evaluation. A corner needs about 40 free-running runs
+(search and trim figures) and 25 to 45 injection runs (lock edges at the corner
+and at one or two far conditions, each edge bisected to 5 MHz), so a corner took
+11 to 15 minutes on two threads.
+
+The runs were shortened as far as the measures allow (15 ps steps without
+injection, 45 ns with a 23 ns judging window with it), and the two edges of each
+lock range are searched side by side. The budget is still missed; the
+configuration allows the bench 15 minutes. A shorter edge search (a swept
+injection, or starting the bisection from the last corner's edges) would be the
+next step.
