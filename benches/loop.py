@@ -21,6 +21,13 @@ TEN_PRESET = 10e-12
 TEN_CYCLES = 10
 SETTLE_BUDGET_MINUTES = 25
 VCO_INPUT = 0.55e-12
+# Ways to start the whole deck, tried in turn until the operating point converges with the
+# presets held (doc/notes/loop-operating-point-hang.md): the start-up kick on the VCO's outputs
+# (V on lp, lm), whether the filter is preset at all three nodes or at C1 alone (R1 and R3 carry
+# it to the others in DC), and a 1e12 ohm shunt on every node (1 pA/V) or none.
+START = (((1.2, 0.8), True, None), ((1.2, 0.8), True, "1e12"), ((1.2, 0.8), False, None),
+         ((1.2, 0.8), False, "1e12"), ((1.25, 0.75), True, "1e12"), ((1.15, 0.85), False, "1e12"),
+         ((1.3, 0.7), True, None), ((1.1, 0.9), False, None), ((1.35, 0.65), False, "1e12"))
 BEHAVIOURAL = spice.ROOT / "benches" / "behavioural"
 TOP = spice.ROOT / "cells" / "pasquad.spice"
 
@@ -130,6 +137,7 @@ def settling_deck(corner, v0, coefficients, vlock):
         f".tran 50p {SETTLE_STOP:.6g} 0 50p",
         ".control",
         "set num_threads=1",
+        spice.OP_FALLBACK,
         "run",
         "wrdata settle.txt v(ref_pfd) v(fb_pfd) v(vctrl)",
         "quit",
@@ -138,8 +146,18 @@ def settling_deck(corner, v0, coefficients, vlock):
     ])
 
 
-def full_deck(corner, band, trim, vctrl, refdelay, pump_at, stop, title):
-    """Every analog block on transistors through the top cell, pump enabled at pump_at."""
+def full_deck(corner, band, trim, vctrl, refdelay, pump_at, stop, title, start=START[0], probe=False):
+    """Every analog block on transistors through the top cell, pump enabled at pump_at.
+
+    A probe deck stops after two steps and saves nothing: it only shows whether the
+    operating point converges with the presets held.
+    """
+    step = 1 / (F_VCO * 50)
+    kick, every_node, shunt = start
+    preset = (f"v(xtop.vcp)={vctrl:.6g} v(xtop.vctrl)={vctrl:.6g} " if every_node else "")
+    saved = ("* probe: operating point only" if probe else
+             "wrdata full.txt v(xtop.ref_pfd) v(xtop.fb_pfd) v(xtop.lp) v(xtop.lm) i(vdd) "
+             "v(xtop.vcp) v(xtop.xlpf.c1top) v(xtop.vctrl)")
     codes = {**pins("band", band, 4), **pins("trim", trim, 7)}
     ports = (["ref_in", "mon_clk", "vdd", "vdd", "vdd", "cp_en", "0"] + [k for k in codes]
              + ["i", "q", "ib", "qb", "ref_clk", "fb_clk", "qsign", "vdd", "0"])
@@ -164,15 +182,15 @@ def full_deck(corner, band, trim, vctrl, refdelay, pump_at, stop, title):
         *[f"xload_{out} {out} vdd_lanes 0 phase_load" for out in ("i", "q", "ib", "qb")],
         "cw_ref_clk ref_clk 0 20f",
         "cw_fb_clk fb_clk 0 20f",
-        f".ic v(xtop.vcp)={vctrl:.6g} v(xtop.vctrl)={vctrl:.6g} v(xtop.xlpf.c1top)={vctrl:.6g} "
-        f"v(xtop.lp)=1.2 v(xtop.lm)=0.8 v(xtop.ph0)={corner.vdd:g} v(xtop.ph180)=0",
-        ".options method=trap",
-        f".tran {1 / (F_VCO * 50):.4g} {stop:.6g} 0 {1 / (F_VCO * 50):.4g}",
+        f".ic {preset}v(xtop.xlpf.c1top)={vctrl:.6g} "
+        f"v(xtop.lp)={kick[0]:g} v(xtop.lm)={kick[1]:g} v(xtop.ph0)={corner.vdd:g} v(xtop.ph180)=0",
+        ".options method=trap" + (f" rshunt={shunt}" if shunt else ""),
+        f".tran {step:.4g} {2 * step if probe else stop:.6g} 0 {step:.4g}",
         ".control",
         "set num_threads=1",
+        spice.OP_FALLBACK,
         "run",
-        "wrdata full.txt v(xtop.ref_pfd) v(xtop.fb_pfd) v(xtop.lp) v(xtop.lm) i(vdd) "
-        "v(xtop.vcp) v(xtop.xlpf.c1top) v(xtop.vctrl)",
+        saved,
         "quit",
         ".endc",
         ".end",
@@ -182,11 +200,26 @@ def full_deck(corner, band, trim, vctrl, refdelay, pump_at, stop, title):
 FULL_WAVES = ["ref", "fb", "lp", "lm", "supply", "vcp", "c1", "vctrl"]
 
 
-def run_full(corner, name, **deck):
+def run_full(corner, name, start=None, **deck):
+    """Run the whole deck; without a given start, the first of START whose operating point holds.
+
+    Returns the waves, the main run's wall time and the start used.
+    """
     folder = corner.folder / name
+    if start is None:
+        for trial, candidate in enumerate(START):
+            try:
+                spice.run(full_deck(corner, title=f"{name} probe", start=candidate, probe=True, **deck),
+                          f"probe{trial}", folder)
+            except spice.OperatingPointLost:
+                continue
+            start = candidate
+            break
+        else:
+            raise MeasurementError(f"{name}: no way of starting gives an operating point with the presets")
     started = time.monotonic()
-    spice.run(full_deck(corner, title=name, **deck), name, folder)
-    return read_wrdata(folder / "full.txt", FULL_WAVES), time.monotonic() - started
+    spice.run(full_deck(corner, title=name, start=start, **deck), name, folder)
+    return read_wrdata(folder / "full.txt", FULL_WAVES), time.monotonic() - started, start
 
 
 def edges(waves, name, vdd):
@@ -203,12 +236,12 @@ def warm_up(corner, band, trim, vfit, kvco):
     stop = WARMUP + (TEN_CYCLES + 2) * REF_PERIOD
     vctrl, seconds = vfit, []
     for attempt in range(4):
-        waves, spent = run_full(corner, f"warm{attempt}", band=band, trim=trim, vctrl=vctrl,
-                                refdelay=REF_PERIOD, pump_at=stop, stop=stop)
+        waves, spent, start = run_full(corner, f"warm{attempt}", band=band, trim=trim, vctrl=vctrl,
+                                      refdelay=REF_PERIOD, pump_at=stop, stop=stop)
         seconds.append(spent)
         frequency = measure.frequency(vco_edges(waves, after=WARMUP))
         if abs(frequency - F_VCO) < 0.15e6:
-            return {"waves": waves, "vctrl": vctrl, "frequency": frequency, "stop": stop,
+            return {"waves": waves, "vctrl": vctrl, "frequency": frequency, "stop": stop, "start": start,
                     "rate_s_per_us": seconds[0] / (stop * 1e6)}
         vctrl += (F_VCO - frequency) / kvco
     raise MeasurementError(f"VCO still at {frequency / 1e9:.6f} GHz after {len(seconds)} pump-off runs")
@@ -230,8 +263,8 @@ def ten_cycles(corner, band, trim, warm, offset):
     refdelay = first - offset - TEN_PRESET - refbuf_delay - REF_EDGE / 2
     refdelay -= REF_PERIOD * np.floor(refdelay / REF_PERIOD - 1)
     pump_at = first - REF_PERIOD / 2
-    waves, _ = run_full(corner, "ten", band=band, trim=trim, vctrl=warm["vctrl"], refdelay=refdelay,
-                        pump_at=pump_at, stop=warm["stop"])
+    waves, _, _ = run_full(corner, "ten", start=warm["start"], band=band, trim=trim, vctrl=warm["vctrl"],
+                           refdelay=refdelay, pump_at=pump_at, stop=warm["stop"])
     ref = edges(waves, "ref", corner.vdd)
     fb = edges(waves, "fb", corner.vdd)
     later = ref[ref >= pump_at]
@@ -313,6 +346,7 @@ def main():
         "static_phase_ps": static * 1e12,
         "ten_preset_ps": ten["ten_preset_ps"],
         "ten_charge_fc": ten["ten_charge_fc"],
+        "start_way": START.index(warm["start"]),
         "cpu_min": (children.ru_utime + children.ru_stime) / 60,
     }
     for name, value in figures.items():

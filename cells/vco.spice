@@ -60,7 +60,7 @@ xc40 lp ap0 sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59 $ 66 fF: one 27 MHz step at
 xc41 lm am0 sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
 xm40 ap0 band0 am0 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ about 15 ohm on: bit q near 100
 xm41 ap0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ min size: sets the switch source to vss
-xm42 am0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm42 am0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm41: sets the switch's other side to vss
 xr40 ap0 ct vss sky130_fd_pr__res_high_po w=0.35 l=39.2 $ 40k to ct: off bias stays within the rails
 xr41 am0 ct vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 
@@ -68,8 +68,8 @@ xr41 am0 ct vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 xc50 lp ap1 sky130_fd_pr__cap_mim_m3_1 w=7.97 l=7.97 $ 2x band0
 xc51 lm am1 sky130_fd_pr__cap_mim_m3_1 w=7.97 l=7.97
 xm50 ap1 band1 am1 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ 2x xm40
-xm51 ap1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm52 am1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm51 ap1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm41: min size in every band, dc level only
+xm52 am1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm42
 xr50 ap1 ct vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 xr51 am1 ct vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 
@@ -77,8 +77,8 @@ xr51 am1 ct vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 xc60 lp ap2 sky130_fd_pr__cap_mim_m3_1 w=11.34 l=11.34 $ 4x band0
 xc61 lm am2 sky130_fd_pr__cap_mim_m3_1 w=11.34 l=11.34
 xm60 ap2 band2 am2 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ 4x xm40
-xm61 ap2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm62 am2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm61 ap2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm41
+xm62 am2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm42
 xr60 ap2 ct vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 xr61 am2 ct vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 
@@ -86,8 +86,8 @@ xr61 am2 ct vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 xc70 lp ap3 sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 $ 8x band0
 xc71 lm am3 sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 xm70 ap3 band3 am3 vss sky130_fd_pr__nfet_01v8_lvt w=192 l=0.15 nf=32 ad=27.84 as=29.58 pd=201.3 ps=213.9 $ 8x xm40
-xm71 ap3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm72 am3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm71 ap3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm41
+xm72 am3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm42
 xr70 ap3 ct vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 xr71 am3 ct vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 .ends vco

@@ -136,7 +136,8 @@ class RingBench:
                 lines.append("xdivider tap_i fb_pfd fb_clk vaux 0 tspc8")
             else:
                 lines.append(f"xtap_{name} tap_{name} vaux 0 ringdiv_tap_standin")
-        lines += [f".tran {LOCK_STEP if injection else FREE_STEP} {stop}", ".control", "run",
+        lines += [f".tran {LOCK_STEP if injection else FREE_STEP} {stop}",
+                  ".control", spice.OP_FALLBACK, "run",
                   "wrdata {name}.txt " + " ".join(saved), ".endc", ".end"]
         return "\n".join(lines)
 

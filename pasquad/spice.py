@@ -10,6 +10,14 @@ ROOT = Path(__file__).resolve().parent.parent
 LOADS = ROOT / "benches" / "loads"
 ERRORS = ("error", "could not find", "unknown subckt", "singular matrix", "timestep too small",
           "no such vector", "fatal", "aborted")
+# Operating point fallback for decks with oscillators: when Newton, gmin and source stepping
+# fail, ngspice's default transient op runs 10 us in 100 ns steps, which crawls for hours
+# through the VCO and ring; 4 ns in 50 ps steps settles the bias and keeps the state reached.
+OP_FALLBACK = "optran 1 1 1 50p 4n 0"
+
+
+class OperatingPointLost(MeasurementError):
+    """The operating point came from the transient fallback, which ignores .ic presets."""
 
 
 class Corner:
@@ -55,6 +63,9 @@ def run(deck, name, folder, timeout=1800):
     text += result.stdout + result.stderr
     if result.returncode != 0:
         raise MeasurementError(f"{path}: ngspice exited with {result.returncode}")
+    if "transient op started" in text.lower() and any(
+            line.lower().startswith(".ic") for line in path.read_text().splitlines()):
+        raise OperatingPointLost(f"{path}: operating point from the transient fallback, presets lost")
     for line in text.splitlines():
         lowered = line.lower()
         if any(word in lowered for word in ERRORS) and "warning" not in lowered:

@@ -94,6 +94,7 @@ def deck(prelude, points, surroundings, folder, stop=STOP, margin=True, nodes=()
         surroundings,
         ".control",
         "set num_threads=1",
+        spice.OP_FALLBACK,
     ]
     for point in points:
         lines.append(f"alterparam vc={point.vctrl:.6g}")

@@ -28,12 +28,34 @@ are not built yet (see `signoff/pending`).
 
 ## Results
 
-Figures from `signoff run signoff/pasquad.toml` and `signoff sim` runs of the
-benches named in each row, on schematics (no block is drawn yet), at the
-corners tt (1.80 V, 27 °C), ss (1.71 V, 85 °C, resistors and capacitors high)
-and ff (1.89 V, −40 °C, resistors and capacitors low).
+Figures from `signoff sim signoff/pasquad.toml BENCH --corner C`, one run for
+each bench and corner, on schematics (no block is drawn yet), at the corners
+tt (1.80 V, 27 °C), ss (1.71 V, 85 °C, resistors and capacitors high) and ff
+(1.89 V, −40 °C, resistors and capacitors low). Power is bound at tt alone; the lock rows are held
+at tt (`lock_typical_*`) and at every corner (`lock_*`).
 
-RESULTS_TABLE
+| row | figure | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|---|
+| vco_low | lowest band at 0.5 V, settled (GHz) | at most 2.93 | 2.758 | 2.641 | 2.859 | schematic, `vco` |
+| vco_high | highest band at 1.3 V, settled (GHz) | at least 3.07 | 3.242 | 3.137 | 3.313 | schematic, `vco` |
+| vco_overlap | least overlap of adjacent bands (MHz) | at least 1 | 32.9 | 28.5 | 32.8 | schematic, `vco` |
+| ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.749 | 2.730 | 2.749 | schematic, `ringdiv` |
+| ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.368 | 3.281 | 3.461 | schematic, `ringdiv` |
+| ring_hold_low | the same at the far temperature and supply, code held (GHz) | at most 2.97 | 2.783 | 2.498 | 2.903 | schematic, `ringdiv` |
+| ring_hold_high | the same, highest (GHz) | at least 3.03 | 3.278 | 3.401 | 3.349 | schematic, `ringdiv` |
+| ring_trim_step | largest trim step within a half (%) | at most 1.5 | 1.26 | 1.23 | 1.27 | schematic, `ringdiv` |
+| ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.85 | 2.69 | 2.99 | schematic, `ringdiv` |
+| ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 8.4 | 10.1 | 4.3 | schematic, `ringdiv` |
+| lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 16.2 | 32.8 | 69.0 (missed) | behavioural VCO and dividers fitted to the schematic, the rest schematic; `loop` |
+| lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0057 | 32.0022 | 32.0053 | schematic, `loop` |
+| lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | schematic, `loop` |
+| power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 15.8 | 12.7 | 19.8 | schematic, `loop` |
+
+At ff the settling run slips cycles after its 1 ns phase step and settles
+only after about 130 reference cycles, so the largest error over its last 200
+cycles is 69.0 ps against 50 ps: `lock_settle` stands in `signoff/pending`
+with that figure (`doc/notes/loop-ff-settling-slip.md`). Its static phase
+error is then 3.3 ps.
 
 Rows not in this table (bandwidth, phase margin, lock time, model agreement,
 quadrature spacing and duty, monitor, jitter, reference spur, the logic's rows)
@@ -47,8 +69,9 @@ make test              # pytest of the measurement code, then signoff run signof
 ```
 
 `.ci/run` installs what it needs, prints `signoff/pending`, runs `make test`
-and fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN. One run of CI took
-CI_MINUTES minutes on 8 cores. `make bench BENCH=vco CORNER=ss` runs one sign-off
+and fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN. signoff runs every bench at
+every corner at once; the loop bench is the longest, 22 to 35 minutes a corner
+alone on one core. `make bench BENCH=vco CORNER=ss` runs one sign-off
 bench at one corner, and `make blocks CORNER=tt` runs the blocks' own decks
 (bias, pump, filter, reference buffer, PFD, divider, monitor).
 
@@ -128,5 +151,7 @@ the phase buffers' rising edge at the samplers is 86 ps at ss (budget 80 ps)
 and each buffer draws 0.646 mW at ff (budget 0.6 mW, set at tt); the ring
 divider's bench takes 11-15 minutes a corner on two threads (budget 5); the
 VCO's gain moves by up to 13 % between corners (each corner holds ±10 % on its
-own); the static phase offset is about 16 ps (budget 15 ps). xschem
+own); the static phase offset of the settling run is 26.4 ps at ss (3.8 ps
+at tt, 3.3 ps at ff; budget 15 ps); the settling run at ff slips cycles
+(`lock_settle`, pending). xschem
 schematics, plots and the crossings of the corners are later work.

@@ -70,11 +70,11 @@ and cold, fast and hot at 1.71 V); the trim's ends there are in the table below.
 
 ## Performance
 
-Figures are from the `ringdiv` bench on the schematic, with the bias cell and
-the feedback divider's cell on I's tap. The other three taps drive a 2/1 um
-inverter each, and the quadrature monitor's inputs are two 2/1 um inverters per
-phase, since the monitor's cell did not exist when they were run. The bench was
-run outside signoff with the corner header that signoff writes. The injection is a
+Figures are from `signoff sim signoff/pasquad.toml ringdiv --corner C` on the
+schematic, one run a corner, with the bias cell and the feedback divider's cell
+on I's tap. The other three taps drive a 2/1 um inverter each, and the
+quadrature monitor's inputs are two 2/1 um inverters per phase (stand-ins in
+`benches/ringdiv_standins.spice`; the loop bench uses the monitor's cell). The injection is a
 differential sine of 0.8 V peak (the least swing that the VCO is held to) around
 1.15 V, through 150 ohm a side. The trim code is found by the logic's search on
 counts made from the ring's free-running period with the injection held at its
@@ -83,7 +83,7 @@ common mode.
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
 | trim code found | 32 | 15 | 49 |  |
-| residual against 750 MHz (%) | +0.42 | +0.45 | -0.37 |  |
+| residual against 750 MHz (%) | +0.42 | +0.45 | -0.33 |  |
 | code 0, free-running (MHz) | 1047 | 886 | 1203 | at least 787.5 |
 | code 127, free-running (MHz) | 368 | 330 | 402 | at most 714 |
 | largest step inside a half (%) | 1.26 | 1.23 | 1.27 | at most 1.5 |
@@ -93,7 +93,7 @@ common mode.
 | lock, high edge (GHz) | 3.3675 | 3.2812 | 3.4613 | at least 3.07 |
 | low edge about the trimmed centre (%) | -8.8 | -9.4 | -8.0 | at most -7 |
 | high edge about the trimmed centre (%) | +11.8 | +8.9 | +15.8 | at least +7 |
-| lock centre against 4x free-running (%) | +1.52 | -0.27 | +3.89 |  |
+| lock centre against 4x free-running (%) | +1.52 | -0.27 | +3.85 |  |
 | far condition, low edge (GHz) | 2.7825 | 2.4975 | 2.9025 | at most 2.97 |
 | far condition, high edge (GHz) | 3.2775 | 3.4013 | 3.3487 | at least 3.03 |
 | far condition, code 0 (MHz) | 990 | 813 | 1254 | at least 787.5 |

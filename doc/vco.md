@@ -44,25 +44,29 @@ The varactor ladder draws 50 uA whether or not en is high.
 
 ## Performance
 
-Figures are from the `vco` bench on the schematic, with the real bias cell and
-a stand-in ring divider load (a 20 fF MIM into a pfet gate on each side), since
-the ring divider's cell did not exist when they were run. Kvco is read from
-transients at the oscillator's own swing, over vmid +- 0.35 V in 0.1 V steps, on
-the band nearest 3 GHz at vmid.
+Figures are from `signoff sim signoff/pasquad.toml vco --corner C` on the
+schematic (bias, vco, coil and the ring divider's cell as the VCO's load), one
+run a corner. Band ranges and overlaps are read from short runs (6-16 ns); the
+range's ends, fmin and fmax, are read again once the varactor coupling has
+settled (100-116 ns), which moves them by the settling drift below
+(`doc/notes/vco-coupling-settling.md`). Kvco is read from transients at the
+oscillator's own swing, over vmid +- 0.35 V in 0.1 V steps, on the band
+nearest 3 GHz at vmid.
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| fmin, band 15 at 0.5 V (GHz) | 2.767 | 2.651 | 2.866 | at most 2.93 |
-| fmax, band 0 at 1.3 V (GHz) | 3.254 | 3.150 | 3.321 | at least 3.07 |
-| least overlap of adjacent bands (MHz) | 33.0 | 28.6 | 32.8 | at least 1 |
+| fmin, band 15 at 0.5 V, settled (GHz) | 2.758 | 2.641 | 2.859 | at most 2.93 |
+| fmax, band 0 at 1.3 V, settled (GHz) | 3.242 | 3.137 | 3.313 | at least 3.07 |
+| settling drift of the ends (MHz) | 5.5 | 6.0 | 3.1 | |
+| least overlap of adjacent bands (MHz) | 32.9 | 28.5 | 32.8 | at least 1 |
 | band nearest 3 GHz | 7 | 3 | 10 | |
-| band step there (MHz) | 29.0 | 32.9 | 23.3 | about 32 |
-| Kvco min to max (MHz/V) | 81.8 to 87.3 | 80.0 to 95.6 | 74.5 to 80.7 | about 80 |
-| Kvco spread about its own mean | +-3.2 % | +-8.9 % | +-4.0 % | 4 % (tt), 10 % |
-| least differential peak swing (V) | 1.14 | 0.94 | 1.34 | at least 0.8 at ss |
+| band step there (MHz) | 28.9 | 32.7 | 23.3 | about 32 |
+| Kvco min to max (MHz/V) | 81.5 to 87.0 | 79.7 to 95.2 | 74.3 to 80.4 | about 80 |
+| Kvco spread about its own mean | +-3.3 % | +-8.9 % | +-4.0 % | 4 % (tt), 10 % |
+| least differential peak swing (V) | 1.13 | 0.94 | 1.33 | at least 0.8 at ss |
 | VCO supply current (mA) | 5.58 | 4.59 | 6.90 | |
 | VCO power (mW) | 10.0 | 7.8 | 13.0 | at most 12 at tt |
-| least gm margin | 3.18 | 2.58 | 3.55 | at least 2.5 at ss |
+| least gm margin | 3.16 | 2.57 | 3.53 | at least 2.5 at ss |
 | largest device \|Vds\|, \|Vgs\| or \|Vgd\| (V) | 1.82 | 1.74 | 1.92 | at most 1.95 at ff |
 
 The gm margin is the pair's negative conductance, (gm1 + gm2)/4 at the balanced
@@ -91,7 +95,8 @@ part of it can be at most about 0.25 pF.
 
 ## Crossings
 
-The bench was also run once at the crossings of the specification's ranges,
+The bench was also run once at the crossings of the specification's ranges, in
+its first form (a stand-in ring divider load, fmin and fmax from the short runs),
 outside sign-off.
 
 | crossing | fmin (GHz) | fmax (GHz) | overlap (MHz) | gm margin | Kvco (MHz/V) |
