@@ -29,7 +29,8 @@ are not built yet (see `signoff/pending`).
 ## Results
 
 Figures from `signoff sim signoff/pasquad.toml BENCH --corner C`, one run for
-each bench and corner, on schematics (no block is drawn yet), at the corners
+each bench and corner (the whole `signoff run` of CI on a clean clone printed
+the same figures), on schematics (no block is drawn yet), at the corners
 tt (1.80 V, 27 °C), ss (1.71 V, 85 °C, resistors and capacitors high) and ff
 (1.89 V, −40 °C, resistors and capacitors low). Power is bound at tt alone; the lock rows are held
 at tt (`lock_typical_*`) and at every corner (`lock_*`).
@@ -70,8 +71,8 @@ make test              # pytest of the measurement code, then signoff run signof
 
 `.ci/run` installs what it needs, prints `signoff/pending`, runs `make test`
 and fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN. signoff runs every bench at
-every corner at once; the loop bench is the longest, 22 to 35 minutes a corner
-alone on one core. `make bench BENCH=vco CORNER=ss` runs one sign-off
+every corner at once; a whole run of `.ci/run` on a clean clone took 36 minutes
+on 8 cores, the loop bench at tt being the longest (29 minutes of CPU). `make bench BENCH=vco CORNER=ss` runs one sign-off
 bench at one corner, and `make blocks CORNER=tt` runs the blocks' own decks
 (bias, pump, filter, reference buffer, PFD, divider, monitor).
 
