@@ -71,7 +71,7 @@ make test              # pytest of the measurement code, then signoff run signof
 
 `.ci/run` installs what it needs, prints `signoff/pending`, runs `make test`
 and fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN. signoff runs every bench at
-every corner at once; a whole run of `.ci/run` on a clean clone took 36 minutes
+every corner at once; a whole run of `.ci/run` on a clean clone took 30 minutes
 on 8 cores, the loop bench at tt being the longest (29 minutes of CPU). `make bench BENCH=vco CORNER=ss` runs one sign-off
 bench at one corner, and `make blocks CORNER=tt` runs the blocks' own decks
 (bias, pump, filter, reference buffer, PFD, divider, monitor).
