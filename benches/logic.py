@@ -1,0 +1,137 @@
+"""The logic's testbench: rtl/pasquad_ctrl.sv in Icarus under cocotb, closed around the plant."""
+
+import argparse
+import json
+import math
+import os
+import sys
+import tempfile
+import tomllib
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "pasquad_ctrl.sv"
+CORNERS = ROOT / "tests" / "cases" / "logic_corners.toml"
+TEST_MODULE = "benches.logic_cocotb"
+RESET_TEST = "reset_unknowns"
+LOCK_TEST = "lock_time"
+TIME_LIMIT_S = 600
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner_parameters(corner):
+    """The plant at a corner, from the block figures typed into tests/cases."""
+    figures = tomllib.loads(CORNERS.read_text())[corner]
+
+    # trim: each half of the top bit loads the ring as 1 + slope * code
+    code = figures["ring_trimmed_code"]
+    slope = (figures["ring_code0_hz"] / figures["ring_trimmed_hz"] - 1) / code
+    slow_half = figures["ring_code127_hz"] * (1 + 63 * slope)
+    ring = [figures["ring_code0_hz"] / (1 + slope * c) for c in range(64)]
+    ring += [slow_half / (1 + slope * c) for c in range(64)]
+    low, high = (edge * 1e9 / 4 for edge in figures["ring_lock_ghz"])
+
+    # bands: the bank adds equal capacitance a step
+    vmid = figures["vdd_v"] / 2
+    kvco = 1e6 * sum(figures["kvco_mhz_v"]) / 2
+    if "vco_at_vmid_ghz" in figures:
+        vco = [f * 1e9 for f in figures["vco_at_vmid_ghz"]]
+    else:
+        fastest = figures["vco_ends_ghz"][0] * 1e9 - kvco * (1.3 - vmid)
+        slowest = figures["vco_ends_ghz"][1] * 1e9 + kvco * (vmid - 0.5)
+        spread = ((fastest / slowest) ** 2 - 1) / 15
+        vco = [fastest / math.sqrt(1 + spread * band) for band in range(16)]
+
+    scale = figures["filter_total_pf"] / 31.8
+    return {
+        "f_ref_hz": 93.75e6, "ratio": 32, "ring_hz": ring,
+        "ring_lock_hz": (high - low) / 2, "ring_shift_hz": (high + low) / 2 - figures["ring_trimmed_hz"],
+        "vco_hz": vco, "kvco_hz_v": kvco, "vmid_v": vmid, "window_v": [0.5, 1.3],
+        "icp_a": 1e-6 * sum(figures["icp_ua"]) / 2,
+        "r1_ohm": 12e3, "c1_f": 30e-12 * scale, "c2_f": 1e-12 * scale, "r3_ohm": 1.5e3, "c3_f": 0.8e-12 * scale,
+    }
+
+
+def run_cocotb(folder, testcase=None, parameters=None):
+    """Build the RTL and run the cocotb module in `folder`; returns the results file and the figures written."""
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / "logic_figures.json"
+    out.unlink(missing_ok=True)
+    environment = {"PYTHONPATH": os.pathsep.join([str(ROOT)] + sys.path), "PASQUAD_LOGIC_OUT": str(out)}
+    if parameters is not None:
+        source = folder / "plant_parameters.json"
+        source.write_text(json.dumps(parameters))
+        environment["PASQUAD_LOGIC_PARAMETERS"] = str(source)
+
+    runner = get_runner("icarus")
+    build = folder / "sim_build"
+    runner.build(sources=[RTL], hdl_toplevel="pasquad_ctrl", build_dir=build, build_args=["-g2012"],
+                 timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
+    results = runner.test(test_module=TEST_MODULE, hdl_toplevel="pasquad_ctrl", build_dir=build,
+                          test_dir=folder, testcase=testcase, extra_env=environment, seed=1,
+                          results_xml=str(folder / "results.xml"), log_file=folder / "sim.log")
+    if not Path(results).is_file():
+        raise BenchError(f"no results from cocotb in {folder}")
+    figures = json.loads(out.read_text()) if out.is_file() else {}
+    return Path(results), figures
+
+
+def test_outcomes(results):
+    """Pass or fail of every test in a cocotb results file, by name."""
+    outcomes = {}
+    for case in ElementTree.parse(results).getroot().iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        outcomes[case.get("name")] = not failed
+    return outcomes
+
+
+def lock_time_us(parameters, folder=None):
+    """Reset to a phase error held within 50 ps, through the whole calibration, in microseconds."""
+    if folder is None:
+        with tempfile.TemporaryDirectory(prefix="pasquad-logic-") as scratch:
+            return lock_time_us(parameters, scratch)
+    results, figures = run_cocotb(folder, testcase=LOCK_TEST, parameters=parameters)
+    outcomes = test_outcomes(results)
+    if outcomes.get(LOCK_TEST) is not True or "lock_time_us" not in figures:
+        raise BenchError(f"lock time run failed in {folder} (see its sim.log)")
+    return float(figures["lock_time_us"])
+
+
+def main(argv=None):
+    arguments = argparse.ArgumentParser(description=__doc__)
+    arguments.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or "build/logic")
+    folder = Path(arguments.parse_args(argv).folder).resolve()
+
+    from benches import logic_cocotb
+
+    try:
+        results, figures = run_cocotb(folder, testcase=list(logic_cocotb.CASES) + [RESET_TEST])
+        outcomes = test_outcomes(results)
+    except Exception as error:
+        print(f"logic bench could not run: {error}", file=sys.stderr)
+        return 2
+    missing = [name for name in list(logic_cocotb.CASES) + [RESET_TEST] if name not in outcomes]
+    if missing or "reset_x" not in figures or outcomes.get(RESET_TEST) is not True:
+        print(f"logic bench incomplete: missing {missing or 'the reset figure'}", file=sys.stderr)
+        return 2
+
+    for name in logic_cocotb.CASES:
+        print(f"case {name}: {'pass' if outcomes[name] else 'FAIL'}")
+    for name, value in sorted(figures.items()):
+        if name != "reset_x":
+            print(f"{name} = {value:.4g}")
+    print(f"failures = {sum(not outcomes[name] for name in logic_cocotb.CASES)}")
+    print(f"cases = {len(logic_cocotb.CASES)}")
+    print(f"reset_x = {int(figures['reset_x'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
