@@ -64,7 +64,10 @@ def run_cocotb(folder, testcase=None, parameters=None):
     folder.mkdir(parents=True, exist_ok=True)
     out = folder / "logic_figures.json"
     out.unlink(missing_ok=True)
-    environment = {"PYTHONPATH": os.pathsep.join([str(ROOT)] + sys.path), "PASQUAD_LOGIC_OUT": str(out)}
+    # the runner hands its own sys.path to the simulator as PYTHONPATH
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    environment = {"PASQUAD_LOGIC_OUT": str(out)}
     if parameters is not None:
         source = folder / "plant_parameters.json"
         source.write_text(json.dumps(parameters))
@@ -83,12 +86,14 @@ def run_cocotb(folder, testcase=None, parameters=None):
     return Path(results), figures
 
 
-def test_outcomes(results):
-    """Pass or fail of every test in a cocotb results file, by name."""
+def test_outcomes(results, messages=None):
+    """Pass or fail of every test in a cocotb results file, by name; failure texts go into messages."""
     outcomes = {}
     for case in ElementTree.parse(results).getroot().iter("testcase"):
-        failed = case.find("failure") is not None or case.find("error") is not None
-        outcomes[case.get("name")] = not failed
+        failure = case.find("failure") if case.find("failure") is not None else case.find("error")
+        outcomes[case.get("name")] = failure is None
+        if failure is not None and messages is not None:
+            messages[case.get("name")] = failure.get("message") or failure.text or "failed"
     return outcomes
 
 
@@ -98,9 +103,10 @@ def lock_time_us(parameters, folder=None):
         with tempfile.TemporaryDirectory(prefix="pasquad-logic-") as scratch:
             return lock_time_us(parameters, scratch)
     results, figures = run_cocotb(folder, testcase=LOCK_TEST, parameters=parameters)
-    outcomes = test_outcomes(results)
+    messages = {}
+    outcomes = test_outcomes(results, messages)
     if outcomes.get(LOCK_TEST) is not True or "lock_time_us" not in figures:
-        raise BenchError(f"lock time run failed in {folder} (see its sim.log)")
+        raise BenchError(f"lock time run failed: {messages.get(LOCK_TEST, 'no result')}")
     return float(figures["lock_time_us"])
 
 
@@ -122,8 +128,11 @@ def main(argv=None):
         print(f"logic bench incomplete: missing {missing or 'the reset figure'}", file=sys.stderr)
         return 2
 
+    messages = {}
+    test_outcomes(results, messages)
     for name in logic_cocotb.CASES:
-        print(f"case {name}: {'pass' if outcomes[name] else 'FAIL'}")
+        first = messages.get(name, "").splitlines()[:1] or [""]
+        print(f"case {name}: {'pass' if outcomes[name] else 'FAIL ' + first[0].replace('=', ':')}")
     for name, value in sorted(figures.items()):
         if name != "reset_x":
             print(f"{name} = {value:.4g}")

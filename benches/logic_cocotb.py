@@ -516,6 +516,8 @@ async def lock_time(dut):
     h = Harness(dut, parameters)
     await calibrate(h)
     h.check(h.state() == ACQUIRE and not h.read("cal_fail"), "calibration failed")
+    if h.failures:
+        h.finish()
     h.check(await h.run(6000, until=lambda h: h.read("lock")), "lock never asserted")
     await h.run(SETTLED_CYCLES + 100)
     settled = h.settled_at()
