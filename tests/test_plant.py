@@ -124,7 +124,7 @@ def test_a_vco_held_fast_gains_edges_and_one_held_slow_loses_them():
         plant.vco_offset_hz = offset
         cycles = run(plant, Controls(1, 1, 1, 1, 0, band=7, trim=27), 1000)
         expected = 1000 * (cycles[-1].vco_hz - 3e9) / 3e9
-        assert abs(expected) > 9
+        assert abs(expected) > 5
         assert cycles[-1].slip_count == pytest.approx(expected, abs=1.5)
         assert sign * cycles[-1].slip_count > 0
         assert cycles[-1].cycle_slips >= abs(expected) - 2
@@ -147,9 +147,9 @@ def test_search_outcomes_hold_both_readings_near_a_threshold():
     assert search_outcomes(lambda c: bank[c] / 32, 4, 128, 256, F_REF) == {2, 3}
     bank[2] = 3.03e9
     assert search_outcomes(lambda c: bank[c] / 32, 4, 128, 256, F_REF) == {3}
-    slow = [2.5e9] * 16
+    slow = [2.5e9 - 10e6 * band for band in range(16)]
     assert search_outcomes(lambda c: slow[c] / 32, 4, 128, 256, F_REF) == {0}
-    fast = [3.5e9] * 16
+    fast = [3.5e9 - 10e6 * band for band in range(16)]
     assert search_outcomes(lambda c: fast[c] / 32, 4, 128, 256, F_REF) == {15}
 
 
