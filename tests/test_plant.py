@@ -147,9 +147,9 @@ def test_search_outcomes_hold_both_readings_near_a_threshold():
     assert search_outcomes(lambda c: bank[c] / 32, 4, 128, 256, F_REF) == {2, 3}
     bank[2] = 3.03e9
     assert search_outcomes(lambda c: bank[c] / 32, 4, 128, 256, F_REF) == {3}
-    slow = [2.5e9 - 10e6 * band for band in range(16)]
+    slow = [2.95e9 - 30e6 * band for band in range(16)]
     assert search_outcomes(lambda c: slow[c] / 32, 4, 128, 256, F_REF) == {0}
-    fast = [3.5e9 - 10e6 * band for band in range(16)]
+    fast = [3.5e9 - 30e6 * band for band in range(16)]
     assert search_outcomes(lambda c: fast[c] / 32, 4, 128, 256, F_REF) == {15}
 
 
