@@ -269,6 +269,19 @@ async def trim_too_fast(dut):
 
 
 @case
+async def bands_too_fast(dut):
+    # the slowest band 100 MHz above 3 GHz: still inside the ring's lock, so the counts are true
+    h = Harness(dut, band_plant("tt", [3.1e9 + 30e6 * (15 - band) for band in range(16)]))
+    await h.start()
+    await h.until_state(FAILED, 4000)
+    h.check(h.read("cal_fail") and h.read("band") == 15, f"cal_fail {h.read('cal_fail')}, band {h.read('band')}")
+    await h.run(500)
+    h.check(all(e[3] == FAILED and not e[1].cp_en and e[1].force for e in h.history[-500:]),
+            "sequencer moved on after cal_fail")
+    h.finish()
+
+
+@case
 async def feedback_dead(dut):
     parameters = corner_parameters("tt")
     parameters["ring_hz"] = [0.0] * 128

@@ -1,0 +1,194 @@
+# Control logic
+
+The control logic (`rtl/pasquad_ctrl.sv`, module `pasquad_ctrl`) starts the
+loop, calibrates the ring divider's trim and the VCO's band, and watches the
+lock. It is synthesisable SystemVerilog clocked by `ref_clk` at 93.75 MHz.
+The one frequency counter is a 12-bit Gray counter clocked by `fb_clk`, read
+in the `ref_clk` domain through two-flop synchronisers. A count is the number
+of `fb_clk` edges over W reference cycles, so W is the target of every
+search and one count is 1/W of the frequency.
+
+After reset the sequencer runs the start-up sequence by itself. Software can
+take the enables and codes over through the register block (manual mode).
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| ref_clk | input | reference clock from refbuf, 93.75 MHz |
+| rst_n | input | asynchronous reset, low active; released through a two-flop synchroniser in each clock domain |
+| fb_clk | input | feedback divider output (ring / 8); counted by the Gray counter; constrained at 4 ns |
+| qsign | input | quadrature monitor's comparator output, synchronised in the logic |
+| reg_addr[3:0] | input | register address |
+| reg_wdata[7:0] | input | write data, taken on the rising edge of ref_clk while reg_we is high |
+| reg_we | input | write enable |
+| reg_rdata[7:0] | output | read data of reg_addr, combinational |
+| bias_en | output | bias cell enable |
+| ring_en | output | ring divider enable |
+| vco_en | output | VCO enable (also turns the injection on) |
+| cp_en | output | charge pump enable |
+| force | output | holds the pump node at vmid; an escaped identifier (`\force `) because force is a keyword |
+| band[3:0] | output | VCO band, a higher code is slower |
+| trim[6:0] | output | ring trim, a higher code is slower inside each half of the top bit |
+| mon_clk | output | ref_clk / 64, the monitor comparator's clock |
+| lock | output | loop in lock |
+| cal_fail | output | a calibration failed; the sequencer holds |
+
+Every output comes from a flip-flop except reg_rdata.
+
+## Start-up sequence
+
+| state (status[7:4]) | name | outputs | leaves when |
+|---|---|---|---|
+| 1 | bias start | bias_en | BIAS_WAIT = 141 cycles (1.5 us) have passed |
+| 2 | trim search | bias_en, ring_en, force | the trim search ends |
+| 3 | VCO start | bias_en, ring_en, vco_en, force | VCO_WAIT = 47 cycles (0.5 us) have passed |
+| 4 | band search | bias_en, ring_en, vco_en, force | the band search ends |
+| 5 | acquire | bias_en, ring_en, vco_en, cp_en | the slip count holds for a lock window |
+| 6 | locked | as acquire, and lock | the slip count leaves its latched value by 2 |
+| 7 | failed | as when the failure was found, with cp_en low and force high | reset or recalibration |
+| 0 | manual | the control register's enables | auto mode is written |
+
+Both searches follow the calibration rule of the project's loop bench. The
+binary part tests one bit a step from the top, at a window of TRIM_WINDOW or
+BAND_WINDOW (128) cycles, and keeps the bit while the count is at least the
+window. The kept code and its neighbour across the last boundary (the next
+code, or the code below when the kept code is the top one) are then counted
+at TRIM_FINAL_WINDOW or BAND_FINAL_WINDOW (256), and the one with the smaller
+|2 count + 1 - 2 W| is kept, the faster (lower) code on a tie. A trial code is
+applied SETTLE = 8 cycles before its window opens. The windows are parameters
+of the module and must match the rule in `pasquad/calibration.py`.
+
+The trim search runs with the VCO off, so the ring free-runs. The band search
+runs with force high, so vctrl sits at vmid; an unlocked ring is pulled toward
+the VCO's quarter rate and is counted at its pulled frequency.
+
+A whole start-up takes 1408 + 1024 cycles of counting, 72 + 48 cycles of
+settling and the two waits: 2740 cycles (29.2 us) before acquisition starts.
+
+## Calibration failure
+
+cal_fail is set only from measured counts, in these cases:
+
+| case | condition |
+|---|---|
+| feedback still | any window counts no edge |
+| trim out of reach | the kept trim code is 0 or 127 and its final distance |2 count + 1 - 512| exceeds 2 TRIM_RANGE_COUNTS + 1 = 37 (7 % of 256, the ring's lock range, plus one edge) |
+| band out of reach | the kept band is 0 or 15 and its final distance exceeds 2 BAND_STEP_COUNTS + 1 = 7 (a band step, 3 counts at W = 256, plus one edge) |
+
+The sequencer then stays in the failed state with the pump off and force
+high until a reset or a recalibration.
+
+## Lock detection
+
+The slip count is the fb_clk edges less the reference edges, taken from the
+same Gray counter and a reference counter. In acquisition the count's change
+is judged against the value at the start of a LOCK_WINDOW = 256 cycle window.
+Whenever it leaves plus or minus 1 the window restarts from the present
+value, so a pull-in or a cycle slip during acquisition never keeps lock low.
+When a window completes, lock is asserted and the count is latched. Loss of
+lock is the count leaving the latched value by 2 or more: lock falls, the lost
+lock flag is set, and the sequencer returns to acquisition, or to the trim
+search when relock is enabled. A 0.5 % frequency error slips a cycle every
+200 reference cycles and drops lock within about 400.
+
+The tolerance of plus or minus 1 is kept for the synchroniser, whose reading
+can flip by one edge when the feedback edge sits on the reference edge. A
+frequency error below 2 counts a window (0.78 %) can therefore complete a
+window between two slips: lock is asserted and falls again at the next slip,
+with the lost lock flag set.
+
+An acquisition that lasts LOCK_TIMEOUT = 2048 cycles sets the lock timeout
+flag. The search goes on.
+
+## Registers
+
+| address | name | bits | access | reset | function |
+|---|---|---|---|---|---|
+| 0x0 | control | 0 auto | rw | 1 | 1: the sequencer runs; writing 1 while 0 restarts the sequence |
+| | | 1 relock | rw | 0 | 1: loss of lock starts a recalibration from the trim search |
+| | | 2 recalibrate | w | 0 | writing 1 with auto set restarts the sequence and clears the flags; reads 0 |
+| | | 3 to 7 | rw | 0 | manual bias_en, ring_en, vco_en, cp_en, force |
+| 0x1 | status | 0 lock | r | 0 | lock output |
+| | | 1 lost lock | r, write 1 to clear | 0 | lock fell since the last clear |
+| | | 2 cal_fail | r | 0 | cal_fail output |
+| | | 3 lock timeout | r | 0 | acquisition lasted 2048 cycles |
+| | | 4 to 7 state | r | 1 | sequencer state (table above) |
+| 0x2 | band | 0 to 3 | r, w in manual | 0 | VCO band |
+| 0x3 | trim | 0 to 6 | r, w in manual | 0 | ring trim |
+| 0x4 | monitor | 0 to 6 | r | 0 | qsign high in the last 64 mon_clk samples |
+| | | 7 | r | 0 | majority: more than 32 of them high |
+
+Other addresses read 0. Writes to band and trim are ignored in auto mode.
+qsign is sampled half a mon_clk period after each rising edge of mon_clk,
+once the comparator has latched.
+
+## Verification
+
+`signoff sim signoff/pasquad.toml logic --corner tt` (or `make logic`) runs
+`benches/logic.py`: cocotb on Icarus closes the calibration and the loop
+around the phase-domain plant `pasquad/plant.py` and prints the failures, the
+cases and the reset test's unknown output bits.
+
+The plant runs one reference cycle a step. The ring free-runs at its trim
+code's frequency with the VCO off. With injection on, its centre moves by
+ring_shift_hz, it follows the VCO's phase over four inside ring_lock_hz, and
+outside it runs at Adler's pulled mean frequency. fb_clk is the ring over
+eight. A tri-state PFD keeps its state across cycles, so a second edge of one
+input is a cycle slip, and the pump's current drives the third-order filter
+exactly over each pulse, the pump node held inside the control window. The
+plant's parameters at each corner are built from the block figures of the
+ringdiv, vco and loop benches and the pump and filter datasheets
+(`tests/cases/logic_corners.toml`), from schematic runs at tt, ss and ff.
+
+A case's codes are checked against every outcome that the calibration rule
+allows, since a window opening at an arbitrary fb_clk phase reads W f / f_ref
+edges as its floor or one more.
+
+| case | plant | checks |
+|---|---|---|
+| start_typical, start_slow, start_fast | tt, ss, ff | codes by the rule, enables and waits in order, lock, no flag, phase within 50 ps |
+| trim_too_slow | ss ring scaled so code 0 runs at 650 MHz | cal_fail at trim 0, held 1000 cycles |
+| trim_too_fast | ff ring scaled so code 127 runs at 850 MHz | cal_fail at trim 127, held |
+| bands_too_fast | slowest band at 3.1 GHz | cal_fail at band 15, held |
+| feedback_dead | ring never runs | cal_fail within the first window |
+| ring_pulled_in_band_search | 60 MHz band steps, band 2 nearest | the ring leaves lock in the search, band 2 kept, lock |
+| fastest_band_under_threshold | band 0 at a count of 127.6 of 128, the rest slower | band 0, lock |
+| slowest_band_under_threshold | band 15 at 127.6 of 128, the rest faster | band 15, lock |
+| acquisition_slips_once | band kept 28 MHz high, pump at 0.015 of its current, 0.95 of a period late | one PFD slip, lock |
+| acquisition_slips_twice | 28 MHz low, pump at 0.01, 0.95 late | two PFD slips, lock |
+| acquisition_never_locks | band kept 80 MHz low (vctrl 1.85 V needed) | no lock, timeout flag after 2048 cycles and not before |
+| frequency_error_after_lock | VCO 0.5 % low after lock, pump node held | lock falls, lost lock sticky, clears on write |
+| relock_after_loss | as above with relock enabled | trim search restarts with the VCO off, lock again |
+| reset_in_band_search | ss, reset 300 cycles into the band search | reset values, a whole new sequence, lock |
+| manual_codes | tt | band and trim written and read in manual mode, ignored in auto, auto restarts |
+| monitor_majority | qsign high then low | mon_clk period 64, count and majority |
+
+The slip cases lower the pump's current because at its own current the loop
+pulls in the worst band residual (28 MHz) from any starting phase without a
+slip. The reset test holds rst_n low with fb_clk still, qsign low and the bus
+idle, as after power-up, then releases it, and reads every output bit (reg_rdata at
+all 16 addresses) six times over 600 cycles.
+
+`benches.logic.lock_time_us(parameters)` runs the same start-up on a plant
+from its parameter dictionary and returns the time from reset release to the
+start of the last stretch, at least 200 cycles long, in which the phase
+error stays within 50 ps.
+
+## Results
+
+Model runs (RTL in Icarus around the phase-domain plant),
+`signoff sim signoff/pasquad.toml logic --corner tt`:
+
+| figure | value | limit |
+|---|---|---|
+| failures | 0 | at most 0 |
+| cases | 18 | at least 6 |
+| unknown output bits after reset | 0 | at most 0 |
+| lock time, tt plant (us) | 31.0 | at most 40 |
+| lock time, ss plant (us) | 30.4 | at most 40 |
+| lock time, ff plant (us) | 29.9 | at most 40 |
+
+`yosys -p "read_slang rtl/pasquad_ctrl.sv; synth -top pasquad_ctrl"`
+synthesises the module to 262 flip-flops and about 1060 gates of the generic
+library. The flow through OpenROAD has not been run.
