@@ -10,6 +10,8 @@ import tomllib
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from pasquad.plant import checked
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "pasquad_ctrl.sv"
 CORNERS = ROOT / "tests" / "cases" / "logic_corners.toml"
@@ -70,7 +72,7 @@ def run_cocotb(folder, testcase=None, parameters=None):
     environment = {"PASQUAD_LOGIC_OUT": str(out)}
     if parameters is not None:
         source = folder / "plant_parameters.json"
-        source.write_text(json.dumps(parameters))
+        source.write_text(json.dumps(parameters, default=lambda value: value.tolist()))
         environment["PASQUAD_LOGIC_PARAMETERS"] = str(source)
 
     runner = get_runner("icarus")
@@ -99,6 +101,7 @@ def test_outcomes(results, messages=None):
 
 def lock_time_us(parameters, folder=None):
     """Reset to a phase error held within 50 ps, through the whole calibration, in microseconds."""
+    checked(parameters)
     if folder is None:
         with tempfile.TemporaryDirectory(prefix="pasquad-logic-") as scratch:
             return lock_time_us(parameters, scratch)
