@@ -75,7 +75,8 @@ class Harness:
         return int(value)
 
     def controls(self):
-        return Controls(*(self.read(name) for name in ("bias_en", "ring_en", "vco_en", "cp_en", "force", "band", "trim")))
+        names = ("bias_en", "ring_en", "vco_en", "cp_en", "force", "band", "trim")
+        return Controls(*(self.read(name) for name in names))
 
     def state(self):
         return int(self.dut.state.value)
@@ -99,7 +100,8 @@ class Harness:
             if until is not None and until(self):
                 return True
             controls = self.controls()
-            if self.acquire_late is not None and controls.cp_en and not controls.force and self.plant.slip_origin is None:
+            starting = controls.cp_en and not controls.force and self.plant.slip_origin is None
+            if self.acquire_late is not None and starting:
                 self.plant.set_phase(self.acquire_late)
             step = self.plant.step(controls)
             self.history.append((self.cycle, controls, step, self.state(), self.read("lock")))
@@ -160,7 +162,8 @@ class Harness:
         ring = self.first(lambda e: e[1].ring_en, after)
         vco = self.first(lambda e: e[1].vco_en, after)
         pump = self.first(lambda e: e[1].cp_en, after)
-        self.check(None not in (bias, ring, vco, pump), f"enables never rose: bias {bias} ring {ring} vco {vco} pump {pump}")
+        self.check(None not in (bias, ring, vco, pump),
+                   f"enables never rose: bias {bias} ring {ring} vco {vco} pump {pump}")
         if None in (bias, ring, vco, pump):
             return
         self.check(ring - bias >= BIAS_WAIT, f"ring trim {ring - bias} cycles after bias_en, {BIAS_WAIT} needed")
@@ -168,7 +171,8 @@ class Harness:
         self.check(all(e[1].force and not e[1].cp_en and not e[1].vco_en for e in trimming),
                    "trim search without force, or with the pump or VCO on")
         band_start = self.first(lambda e: e[3] == BAND_SEARCH, vco)
-        self.check(band_start is not None and band_start - vco >= VCO_WAIT, f"band search {band_start} too soon after vco_en {vco}")
+        self.check(band_start is not None and band_start - vco >= VCO_WAIT,
+                   f"band search {band_start} too soon after vco_en {vco}")
         searching = [e for e in self.history if vco <= e[0] < pump]
         self.check(all(e[1].force and not e[1].cp_en and e[1].vco_en for e in searching),
                    "band search without force or VCO, or with the pump on")
@@ -247,8 +251,7 @@ async def unreachable(dut, parameters, end):
     h.check(h.read("cal_fail"), "cal_fail not set")
     h.check(h.read("trim") == end, f"trim {h.read('trim')}, the search should end at code {end}")
     await h.run(1000)
-    held = [e for e in h.history[-1000:]]
-    h.check(all(e[3] == FAILED and not e[1].vco_en and not e[1].cp_en and e[1].force for e in held),
+    h.check(all(e[3] == FAILED and not e[1].vco_en and not e[1].cp_en and e[1].force for e in h.history[-1000:]),
             "sequencer moved on after cal_fail")
     h.check((await h.register(STATUS)) >> 4 == FAILED, "status does not read the failed state")
     h.finish()
@@ -313,7 +316,8 @@ async def ring_pulled_in_band_search(dut):
     h = Harness(dut, band_plant("tt", [3.012e9 + 60e6 * (2 - band) for band in range(16)]))
     await calibrate_and_lock(h, 2)
     searching = [e for e in h.history if e[3] == BAND_SEARCH]
-    h.check(any(not e[2].ring_locked and e[2].ring_hz > 0 for e in searching), "the ring never left lock in the band search")
+    h.check(any(not e[2].ring_locked and e[2].ring_hz > 0 for e in searching),
+            "the ring never left lock in the band search")
     h.finish()
 
 
@@ -429,7 +433,8 @@ async def reset_in_band_search(dut):
     await h.run(300)
     await h.drive("rst_n", 0)
     await h.run(3)
-    values = {name: h.read(name) for name in ("bias_en", "ring_en", "vco_en", "cp_en", "force", "band", "trim", "lock", "cal_fail")}
+    names = ("bias_en", "ring_en", "vco_en", "cp_en", "force", "band", "trim", "lock", "cal_fail")
+    values = {name: h.read(name) for name in names}
     expected = dict(bias_en=0, ring_en=0, vco_en=0, cp_en=0, force=1, band=0, trim=0, lock=0, cal_fail=0)
     h.check(values == expected, f"outputs in reset {values}")
     await h.drive("rst_n", 1)

@@ -13,7 +13,8 @@ T = 1 / F_REF
 def parameters(**changes):
     values = {
         "f_ref_hz": F_REF, "ratio": 32,
-        "ring_hz": [1050e6 / (1 + 0.012 * code) for code in range(64)] + [650e6 / (1 + 0.012 * code) for code in range(64)],
+        "ring_hz": [1050e6 / (1 + 0.012 * code) for code in range(64)]
+        + [650e6 / (1 + 0.012 * code) for code in range(64)],
         "ring_lock_hz": 77e6, "ring_shift_hz": 0.0,
         "vco_hz": [3.2e9 - 28e6 * band for band in range(16)],
         "kvco_hz_v": 84e6, "vmid_v": 0.9, "window_v": [0.5, 1.3], "icp_a": 580e-6,
@@ -61,7 +62,8 @@ def test_phase_detector_pulses_and_slips():
     detector = PhaseDetector()
     assert detector.intervals([(0.0, "ref"), (3e-9, "fb")], 10e-9) == [(0.0, 3e-9, 1), (3e-9, 10e-9, 0)]
     detector = PhaseDetector()
-    assert detector.intervals([(2e-9, "fb"), (6e-9, "ref")], 10e-9) == [(0.0, 2e-9, 0), (2e-9, 6e-9, -1), (6e-9, 10e-9, 0)]
+    pieces = detector.intervals([(2e-9, "fb"), (6e-9, "ref")], 10e-9)
+    assert pieces == [(0.0, 2e-9, 0), (2e-9, 6e-9, -1), (6e-9, 10e-9, 0)]
     assert detector.slips == 0
     detector = PhaseDetector()
     detector.intervals([(1e-9, "fb"), (5e-9, "fb")], 10e-9)
