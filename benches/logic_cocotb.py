@@ -254,6 +254,12 @@ async def unreachable(dut, parameters, end):
     h.check(all(e[3] == FAILED and not e[1].vco_en and not e[1].cp_en and e[1].force for e in h.history[-1000:]),
             "sequencer moved on after cal_fail")
     h.check((await h.register(STATUS)) >> 4 == FAILED, "status does not read the failed state")
+
+    # recalibrate leaves the failed state and clears the flag
+    await h.write(CONTROL, 0x05)
+    await h.run(1)
+    h.check(h.state() == BIAS_START and not h.read("cal_fail"), f"state {h.state()} after recalibrate")
+    h.check(await h.register(CONTROL) == 0x01, "recalibrate bit does not read 0")
     h.finish()
 
 

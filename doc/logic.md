@@ -140,6 +140,8 @@ exactly over each pulse, the pump node held inside the control window. The
 plant's parameters at each corner are built from the block figures of the
 ringdiv, vco and loop benches and the pump and filter datasheets
 (`tests/cases/logic_corners.toml`), from schematic runs at tt, ss and ff.
+The filter's resistors are nominal at every corner and its capacitors are
+scaled by the filter datasheet's total capacitance at the corner.
 
 A case's codes are checked against every outcome that the calibration rule
 allows, since a window opening at an arbitrary fb_clk phase reads W f / f_ref
@@ -148,8 +150,8 @@ edges as its floor or one more.
 | case | plant | checks |
 |---|---|---|
 | start_typical, start_slow, start_fast | tt, ss, ff | codes by the rule, enables and waits in order, lock, no flag, phase within 50 ps |
-| trim_too_slow | ss ring scaled so code 0 runs at 650 MHz | cal_fail at trim 0, held 1000 cycles |
-| trim_too_fast | ff ring scaled so code 127 runs at 850 MHz | cal_fail at trim 127, held |
+| trim_too_slow | ss ring scaled so code 0 runs at 650 MHz | cal_fail at trim 0, held 1000 cycles, cleared by recalibrate |
+| trim_too_fast | ff ring scaled so code 127 runs at 850 MHz | cal_fail at trim 127, held, cleared by recalibrate |
 | bands_too_fast | slowest band at 3.1 GHz | cal_fail at band 15, held |
 | feedback_dead | ring never runs | cal_fail within the first window |
 | ring_pulled_in_band_search | 60 MHz band steps, band 2 nearest | the ring leaves lock in the search, band 2 kept, lock |
