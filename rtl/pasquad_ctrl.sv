@@ -83,6 +83,7 @@ module pasquad_ctrl #(
       fb_gray   <= (fb_binary + 1'b1) ^ ((fb_binary + 1'b1) >> 1);
     end
 
+  // fb_gray to gray_meta crosses clocks: time it as a false path, since one bit changes an edge
   logic [COUNT_BITS-1:0] gray_meta, gray_sync;
   always_ff @(posedge ref_clk or negedge ref_reset_n)
     if (!ref_reset_n) begin
