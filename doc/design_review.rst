@@ -133,3 +133,95 @@ built yet, it says which part will carry it and the case stands in
        decision judges |2 count + 1 − 2 W|.
      - ``tests/test_calibration.py`` with the typical corner's band
        frequencies.
+   * - DR-13
+     - The filter, Icp 0.58 mA and N 32 with the measured typical Kvco of
+       81.5-87.0 MHz/V put the unity-gain frequency at 2.56-2.71 MHz, above
+       the 2.4-2.6 MHz held at typical.
+     - Blocks ``bw_typical``.
+     - Icp·R1·Kvco re-centred from the measured Kvco by the pump's source
+       mirror, so that typical sits at 2.5 MHz and ss stays under 3.1 MHz.
+     - ``model`` bench at every corner (rows ``bw_typical``, ``bw``,
+       ``phase_margin``); fault ``tests/faults/cp_short_sources.patch``
+       moves ``bw_typical``.
+   * - DR-14
+     - After the 1 ns step at ff the settling run's error grew and slipped
+       cycles, settling only after about 130 reference cycles.
+     - Blocks ``lock_settle`` at ff.
+     - The behavioural divider gave its first edge before the first reference
+       edge, so the PFD started out of step and pumped the wrong way. It is
+       now held low until two reference edges have reached the PFD
+       (``doc/notes/loop-ff-settling-slip.md``). The step and the window are
+       unchanged.
+     - ``loop`` bench at ff (row ``lock_settle``); the model's linear step
+       response at ff beside it.
+   * - DR-15
+     - The settling run's VCO and dividers are fitted from the same block
+       measurements as the model, so a wrong gain cancels in the comparison.
+     - Leaves ``model_agreement`` proving little.
+     - The model is compared with the whole transistor deck over 2 µs after a
+       phase step taken from lock, in the run that also gives the ten-cycle
+       count and sign. KLU and shorter pump-off warm-ups pay for it.
+     - ``loop`` bench: ``step_err_pct`` against the whole deck and its CPU
+       (row ``model_agreement``).
+   * - DR-16
+     - The ring bench carried no wire estimate on the ring's nodes, and the
+       fastest trim code reached only 1.18x of 750 MHz at ss, which drawn
+       wiring would take below 787.5 MHz.
+     - Blocks the ring's lock rows and quadrature once drawn.
+     - Wire estimates on every ring node from a floorplan of the stage, and
+       the stage sized so that code 0 is at least 866 MHz at ss and at the
+       slow-cold crossing with them.
+     - ``ringdiv`` bench at every corner (row ``ring_fast_far``); the
+       extracted ring: layout part.
+   * - DR-17
+     - The VCO drifts about 18 MHz between −40 °C and 85 °C on a held band,
+       which with the band search's residual needs vctrl outside 0.5-1.3 V
+       when the part is calibrated at one extreme and run at the other.
+     - Can drop lock over temperature after calibration.
+     - See ``doc/calibration.md`` for the remedy chosen with the lock-time
+       arithmetic.
+     - ``vco`` bench at every corner (rows ``vco_hold_low`` and
+       ``vco_hold_high``); ``model`` bench's lock time.
+   * - DR-18
+     - A lock detector on the slip count since acquisition never asserts
+       after a pull-in and a slip the same way.
+     - Lock can stay low for good.
+     - Lock judged on the count's change over each 256-cycle window,
+       restarting when it leaves ±1; the count latched at lock and loss of
+       lock judged from it; a lock wait over 2048 cycles sets a status bit.
+     - ``logic`` bench: acquisition from 0.95 of a period slipping once and
+       twice, a loop that never locks (timeout bit).
+   * - DR-19
+     - Fixed wiring on the ring's nodes shrinks the trim's span and the top
+       bit's overlap, which at ff becomes a gap at 20 % of wiring.
+     - Can break the trim rows.
+     - The stage and its bank sized together with the wire estimates on.
+     - ``ringdiv`` bench at every corner with the estimates (rows
+       ``ring_trim_span``, ``ring_trim_overlap``, ``ring_trim_step``), the
+       slow-cold crossing among its hold conditions.
+   * - DR-20
+     - The ring's own noise reaches the outputs through the injection lock's
+       high-pass, not the loop's, which changes its share of jitter by a
+       factor of about eight.
+     - Jitter estimate.
+     - The model carries the injection lock's first-order transfer, its
+       corner from the ring's lock range at each corner.
+     - ``model`` bench prints the lock's corner at every corner. The jitter
+       estimate and the transistor check of the corner are not built yet
+       (``signoff/pending``).
+   * - DR-21
+     - A monitor fed by the ring cannot have its Q pair moved by 5° without a
+       delay that no product path has.
+     - Monitor bench cannot make its case.
+     - The monitor bench drives the phase buffers from bench sources through
+       a real source impedance, with mismatch on the buffers and monitor.
+     - Monitor bench over 20 seeds: not built yet (``signoff/pending``).
+   * - DR-22
+     - The hold rows paired cold with 1.89 V and hot with 1.71 V, where the
+       supply partly cancels the temperature drift.
+     - Hold rows test the mildest drift.
+     - The hold rows take the worse of two holds: the other temperature at
+       the same supply, and the far extreme.
+     - ``ringdiv`` and ``vco`` benches at every corner (rows
+       ``ring_hold_low``, ``ring_hold_high``, ``vco_hold_low``,
+       ``vco_hold_high``).
