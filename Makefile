@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON := build/venv/bin/python
 CONFIG := signoff/pasquad.toml
 
-.PHONY: venv loop bench blocks unit test clean
+.PHONY: venv loop bench blocks crossings unit test clean
 
 venv: $(PYTHON)
 
@@ -19,6 +19,9 @@ bench: venv
 
 blocks: venv
 	$(PYTHON) -m benches.blocks bias cp lpf refbuf pfd tspc8 quadmon --corner $(CORNER)
+
+crossings: venv
+	$(PYTHON) -m benches.crossings
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
