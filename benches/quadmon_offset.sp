@@ -16,6 +16,8 @@ rclock sclk clk 200
 xdut late early clk qsign vdd 0 quadmon_compare
 clogic qsign 0 5f
 
+* trips are read after the first clock edge: before it the output latch holds
+* whatever state the operating point left
 .control
 set num_threads=1
 option method=trap
@@ -32,9 +34,9 @@ while k < 2
   tran 200p 27.6u 0 200p
   let half = 0.5*v(vdd)[0]
   if s > 0
-    meas tran flip when v(qsign)=$&half rise=1
+    meas tran flip when v(qsign)=$&half rise=1 td=301n
   else
-    meas tran flip when v(qsign)=$&half fall=1
+    meas tran flip when v(qsign)=$&half fall=1 td=301n
   end
   let trips[k] = s*(flip/27.6e-6*0.04 - 0.02)
   setplot const
