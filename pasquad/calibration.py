@@ -5,6 +5,10 @@ import math
 from pasquad.waves import MeasurementError
 
 REF_HZ = 93.75e6
+DIVIDE = 32
+STEP_WINDOW = 128
+FINAL_WINDOW = 256
+BAND_FINAL_WINDOW = 256
 
 
 def count(feedback_hz, window, ref_hz=REF_HZ):
@@ -14,7 +18,7 @@ def count(feedback_hz, window, ref_hz=REF_HZ):
     return math.floor(window * feedback_hz / ref_hz)
 
 
-def search(feedback_hz_at, bits, window=128, final_window=256):
+def search(feedback_hz_at, bits, window=STEP_WINDOW, final_window=FINAL_WINDOW):
     """Binary search of a code whose higher values run slower, then the nearest-code decision.
 
     feedback_hz_at(code) gives the feedback frequency at that code. A bit is kept
@@ -34,3 +38,30 @@ def search(feedback_hz_at, bits, window=128, final_window=256):
     counts = {c: count(feedback_hz_at(c), final_window) for c in (code, neighbour)}
     best = min(counts, key=lambda c: (abs(2 * counts[c] + 1 - 2 * final_window), c))
     return best, counts
+
+
+def count_hz(window, divide=DIVIDE, ref_hz=REF_HZ):
+    """One count at `window`, as a frequency at the divider's input."""
+    if window < 1 or divide < 1:
+        raise MeasurementError(f"no count over {window} cycles at divide {divide}")
+    return divide * ref_hz / window
+
+
+def worst_residual(chosen_hz, neighbour_hz, target_hz, window=BAND_FINAL_WINDOW, divide=DIVIDE):
+    """Largest distance from the target that the nearest-code decision can leave (Hz at the divider's input).
+
+    Counts truncate, so either code can win while the two lie within one count
+    of equidistant: the bound is half the step between the two judged codes plus
+    one count. When the target lies beyond both (an end of the range), the
+    chosen code's own distance stands in for the half step.
+    """
+    if min(chosen_hz, neighbour_hz) <= target_hz <= max(chosen_hz, neighbour_hz):
+        distance = abs(chosen_hz - neighbour_hz) / 2
+    else:
+        distance = abs(chosen_hz - target_hz)
+    return distance + count_hz(window, divide)
+
+
+def search_cycles(bits, window=STEP_WINDOW, final_window=FINAL_WINDOW):
+    """Reference cycles of one search: a count for each bit, then the two final counts."""
+    return bits * window + 2 * final_window

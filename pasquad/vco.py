@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pasquad import measure, spice
+from pasquad import calibration, measure, spice
 from pasquad.waves import MeasurementError, read_figures, read_wrdata
 
 BITS = 4
@@ -18,6 +18,11 @@ SETTLE = 6e-9
 STOP = 16e-9
 SETTLED = 100e-9
 SETTLED_STOP = 116e-9
+TARGET_HZ = 3.0e9
+COLD, HOT = -40.0, 85.0
+NOMINAL_VDD = 1.8
+LOW_VDD, HIGH_VDD = 1.71, 1.89
+HOLD_VCTRLS = (0.3, 0.7, 1.1, 1.5)
 PAIR = ("xvco.xm1.msky130_fd_pr__nfet_01v8_lvt", "xvco.xm2.msky130_fd_pr__nfet_01v8_lvt")
 
 
@@ -52,7 +57,7 @@ def cells_around(vdd):
         "* ring divider, trim code 64",
         f"xring lp lm {trims} ib_ring on ph0 ph90 ph180 ph270 vdd_rest 0 ringdiv",
     ]
-    lines += [f"vtrim{k} trim{k} 0 {{{'vdd' if (64 >> k) & 1 else 0}}}" for k in range(7)]
+    lines += [f"vtrim{k} trim{k} 0 {{{'vsup' if (64 >> k) & 1 else 0}}}" for k in range(7)]
     lines.append("* phase buffer inputs and wire (estimate)")
     lines += [f"cph{k} ph{k} 0 20f" for k in (0, 90, 180, 270)]
     return "\n".join(lines)
@@ -61,25 +66,29 @@ def cells_around(vdd):
 OUTSIDE = ["lp", "lm", "ct", "vctrl", "band0", "band1", "band2", "band3", "ib_vco", "on", "vdd_vco", "0"]
 
 
-def deck(prelude, points, surroundings, folder, stop=STOP, margin=True, nodes=(), watched=()):
+def deck(prelude, points, surroundings, folder, stop=STOP, margin=True, nodes=(), watched=(), condition=None):
     """One ngspice run that simulates every point, writing waves to NAME.txt and the ac probe to NAME.ac.
 
     The VCO has its own supply (vvco), so its current is read alone. The
     surroundings must sink ib_vco and may load lp and lm; they run from vdd_rest.
     At the watched points the vectors in nodes are also written, to NAME.nodes.
+    A condition (temperature, supply) overrides the corner's own.
     """
     if not points:
         raise MeasurementError("no points to simulate")
     step = 1 / (FASTEST_HZ * STEPS_PER_CYCLE)
     first = points[0]
-    lines = [
-        "* vco tuning points",
-        prelude,
+    lines = ["* vco tuning points", prelude]
+    if condition is None:
+        lines.append(".param vsup={vdd}")
+    else:
+        lines += [f".temp {condition[0]:g}", f".param vsup={condition[1]:g}"]
+    lines += [
         f".param vc={first.vctrl}",
         *[f".param b{k}={level}" for k, level in enumerate(bits(first.code))],
-        "vvco vdd_vco 0 {vdd}",
-        "vrest vdd_rest 0 {vdd}",
-        "von on 0 {vdd}",
+        "vvco vdd_vco 0 {vsup}",
+        "vrest vdd_rest 0 {vsup}",
+        "von on 0 {vsup}",
         f"xvco {' '.join(OUTSIDE)} vco",
         "xcoil lp lm ct 0 coil",
         "* control from the loop filter: its r3 and c3 less the pin (filter estimate)",
@@ -87,7 +96,7 @@ def deck(prelude, points, surroundings, folder, stop=STOP, margin=True, nodes=()
         "rctl ctl vctrl 1.5k",
         "cctl vctrl 0 0.25p",
         "* band pins from logic drivers (driver estimate)",
-        *[f"vband{k} bandsrc{k} 0 {{b{k}*vdd}}\nrband{k} bandsrc{k} band{k} 1k" for k in range(BITS)],
+        *[f"vband{k} bandsrc{k} 0 {{b{k}*vsup}}\nrband{k} bandsrc{k} band{k} 1k" for k in range(BITS)],
         "* start-up kick and differential probe",
         "ikick lm lp pulse(0 0.5m 0.1n 20p 20p 100p 1)",
         "iprobe lm lp dc 0 ac 1",
@@ -300,25 +309,28 @@ def stress(waves, rows, name_of):
 CELL = spice.ROOT / "cells" / "vco.spice"
 
 
-def run_points(corner, points, name, margin=False, watched=(), surroundings=None, settle=SETTLE, stop=STOP):
+def run_points(corner, points, name, margin=False, watched=(), surroundings=None, settle=SETTLE, stop=STOP,
+               condition=None):
     """Simulate points at a spice.Corner and read each: frequency, swing, current, and margin or stress if asked.
 
     The varactor's coupling capacitors charge to the swing with a time constant
     of about 36 ns (typical), which lowers the frequency by about 7 MHz: the
     default window reads a few MHz high, and SETTLED to SETTLED_STOP reads the
-    settled oscillator.
+    settled oscillator. A condition (temperature, supply) runs the points away
+    from the corner's own.
     """
     ports, rows = devices(CELL.read_text())
     name_of = nets(ports, OUTSIDE)
     nodes = sorted({name_of(net) for row in rows for net in row[1:4]} - {"0"})
     folder = corner.folder / name
-    around = cells_around(corner.vdd) if surroundings is None else surroundings
+    vdd = corner.vdd if condition is None else condition[1]
+    around = cells_around(vdd) if surroundings is None else surroundings
     text = deck(corner.prelude(), points, around, folder, stop=stop, margin=margin, nodes=nodes,
-                watched=watched)
+                watched=watched, condition=condition)
     log = spice.run(text, name, folder)
     results = {}
     for point in points:
-        result = read_point(folder, point, corner.vdd, start=settle)
+        result = read_point(folder, point, vdd, start=settle)
         if margin:
             result["margin"] = read_margin(folder, point, log)
         if point in watched:
@@ -334,3 +346,60 @@ def tuning_curve(corner, band, vctrls, name="tuning"):
     points = [Point(band, round(vctrl, 6)) for vctrl in vctrls]
     results = run_points(corner, points, name)
     return [results[point]["frequency"] for point in points]
+
+
+def hold_pairs(temp, vdd):
+    """Pairs of (temperature, supply) at which a part is calibrated and then run, in either order.
+
+    The first pair holds the supply and swaps the temperature extreme; the second
+    is the far extreme, which swaps the supply's end too. A corner on a
+    temperature extreme is one end of both pairs. At the typical corner the
+    nominal supply is held, and the far pair is cold with the high supply
+    against hot with the low one.
+    """
+    other = HIGH_VDD if vdd < NOMINAL_VDD else LOW_VDD
+    if temp >= HOT:
+        return [((HOT, vdd), (COLD, vdd)), ((HOT, vdd), (COLD, other))]
+    if temp <= COLD:
+        return [((COLD, vdd), (HOT, vdd)), ((COLD, vdd), (HOT, other))]
+    return [((COLD, vdd), (HOT, vdd)), ((COLD, HIGH_VDD), (HOT, LOW_VDD))]
+
+
+def control_for(vctrls, frequencies, target_hz):
+    """Control voltage at which a rising tuning curve reaches target_hz; its end segments extend past its ends."""
+    order = np.argsort(vctrls)
+    vctrl = np.asarray(vctrls, float)[order]
+    frequency = np.asarray(frequencies, float)[order]
+    if vctrl.size < 2 or not np.all(np.isfinite(frequency)):
+        raise MeasurementError("a tuning curve needs two finite points")
+    if np.any(np.diff(vctrl) <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("tuning curve does not rise with the control voltage")
+    if target_hz < frequency[0]:
+        k = 0
+    elif target_hz > frequency[-1]:
+        k = vctrl.size - 2
+    else:
+        return float(np.interp(target_hz, frequency, vctrl))
+    slope = (frequency[k + 1] - frequency[k]) / (vctrl[k + 1] - vctrl[k])
+    return float(vctrl[k] + (target_hz - frequency[k]) / slope)
+
+
+def hold(calibrated_hz, residual_hz, vctrls, frequencies):
+    """Lowest and highest control voltage that keep the target where the part runs.
+
+    calibrated_hz is the chosen band's frequency at vmid where the band was
+    chosen, and the part's own band may sit up to residual_hz above or below the
+    target there. The band's tuning curve where the part runs (vctrls,
+    frequencies) is shifted by the same amount, so the part needs the control
+    voltage at which the curve reaches calibrated_hz - residual_hz (its band
+    fast) or calibrated_hz + residual_hz (its band slow).
+    """
+    if residual_hz < 0:
+        raise MeasurementError(f"negative residual {residual_hz:g} Hz")
+    return (control_for(vctrls, frequencies, calibrated_hz - residual_hz),
+            control_for(vctrls, frequencies, calibrated_hz + residual_hz))
+
+
+def condition_name(condition):
+    temp, vdd = condition
+    return f"{'m' if temp < 0 else 'p'}{abs(temp):g}c_{round(vdd * 1000)}mv"

@@ -56,3 +56,28 @@ def test_a_band_just_below_the_target_wins_over_one_far_above():
     reversed_bank = at_vmid[:6] + [3.0020, 2.9710] + at_vmid[8:]
     code, _ = calibration.search(lambda c: reversed_bank[c] * 1e9 / 32, 4)
     assert code == 6
+
+
+def test_one_count_at_the_divider_input():
+    assert calibration.count_hz(256) == pytest.approx(11.71875e6)
+    assert calibration.count_hz(512) == pytest.approx(5.859375e6)
+    with pytest.raises(MeasurementError):
+        calibration.count_hz(0)
+
+
+def test_worst_residual_is_half_the_judged_step_and_a_count():
+    count = calibration.count_hz(256)
+    for chosen, neighbour in ((3.010e9, 2.978e9), (2.978e9, 3.010e9)):
+        assert calibration.worst_residual(chosen, neighbour, 3.0e9, 256) == pytest.approx(16e6 + count)
+    assert calibration.worst_residual(3.010e9, 2.978e9, 3.0e9, 512) == pytest.approx(16e6 + count / 2)
+
+
+def test_worst_residual_past_the_end_of_the_range():
+    count = calibration.count_hz(256)
+    assert calibration.worst_residual(2.95e9, 2.98e9, 3.0e9, 256) == pytest.approx(50e6 + count)
+    assert calibration.worst_residual(3.08e9, 3.05e9, 3.0e9, 256) == pytest.approx(80e6 + count)
+
+
+def test_search_cycles_of_the_band_and_the_trim():
+    assert calibration.search_cycles(4, 128, calibration.BAND_FINAL_WINDOW) == 512 + 2 * calibration.BAND_FINAL_WINDOW
+    assert calibration.search_cycles(7) == 1408

@@ -177,3 +177,44 @@ def test_read_point_from_a_written_wave(tmp_path):
     assert result["frequency"] == pytest.approx(3.1e9, rel=1e-4)
     assert result["swing"] == pytest.approx(1.1, rel=0.01)
     assert result["current"] == pytest.approx(5.5e-3, rel=1e-6)
+
+
+def test_hold_pairs_at_each_corner():
+    assert vco.hold_pairs(85, 1.71) == [((85, 1.71), (-40, 1.71)), ((85, 1.71), (-40, 1.89))]
+    assert vco.hold_pairs(-40, 1.89) == [((-40, 1.89), (85, 1.89)), ((-40, 1.89), (85, 1.71))]
+    assert vco.hold_pairs(27, 1.8) == [((-40, 1.8), (85, 1.8)), ((-40, 1.89), (85, 1.71))]
+
+
+def test_control_for_inside_and_past_the_curve():
+    volts = [0.3, 0.7, 1.1, 1.5]
+    rising = [2.95e9, 2.98e9, 3.02e9, 3.05e9]
+    assert vco.control_for(volts, rising, 3.0e9) == pytest.approx(0.9)
+    assert vco.control_for(volts[::-1], rising[::-1], 3.0e9) == pytest.approx(0.9)
+    assert vco.control_for(volts, rising, 2.935e9) == pytest.approx(0.1)
+    assert vco.control_for(volts, rising, 3.065e9) == pytest.approx(1.7)
+
+
+def test_control_for_fails_on_a_falling_or_short_curve():
+    with pytest.raises(MeasurementError):
+        vco.control_for([0.3, 0.7, 1.1], [3.0e9, 2.99e9, 2.98e9], 2.99e9)
+    with pytest.raises(MeasurementError):
+        vco.control_for([0.3], [3.0e9], 3.0e9)
+    with pytest.raises(MeasurementError):
+        vco.control_for([0.3, 0.7], [3.0e9, float("nan")], 3.0e9)
+
+
+def test_hold_a_fast_band_needs_less_control():
+    volts = [0.3, 0.7, 1.1, 1.5]
+    curve = [2.95e9, 2.99e9, 3.03e9, 3.07e9]
+    low, high = vco.hold(3.01e9, 20e6, volts, curve)
+    assert low == pytest.approx(0.7) and high == pytest.approx(1.1)
+    drifted = [f + 10e6 for f in curve]
+    low, high = vco.hold(3.01e9, 20e6, volts, drifted)
+    assert low == pytest.approx(0.6) and high == pytest.approx(1.0)
+    with pytest.raises(MeasurementError):
+        vco.hold(3.01e9, -1.0, volts, curve)
+
+
+def test_condition_name():
+    assert vco.condition_name((-40, 1.89)) == "m40c_1890mv"
+    assert vco.condition_name((85, 1.71)) == "p85c_1710mv"
