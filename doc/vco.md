@@ -51,7 +51,8 @@ range's ends, fmin and fmax, are read again once the varactor coupling has
 settled (100-116 ns), which moves them by the settling drift below
 (`doc/notes/vco-coupling-settling.md`). Kvco is read from transients at the
 oscillator's own swing, over vmid +- 0.35 V in 0.1 V steps, on the band
-nearest 3 GHz at vmid.
+nearest 3 GHz at vmid. The hold figures are described under "Hold over
+temperature and supply". A run takes about 15 minutes at tt.
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
@@ -68,6 +69,10 @@ nearest 3 GHz at vmid.
 | VCO power (mW) | 10.0 | 7.8 | 13.0 | at most 12 at tt |
 | least gm margin | 3.16 | 2.57 | 3.53 | at least 2.5 at ss |
 | largest device \|Vds\|, \|Vgs\| or \|Vgd\| (V) | 1.82 | 1.74 | 1.92 | at most 1.95 at ff |
+| hold: least control voltage needed (V) | 0.200 (missed) | 0.304 (missed) | 0.060 (missed) | at least 0.5 |
+| hold: greatest control voltage needed (V) | 1.710 (missed) | 1.570 (missed) | 1.849 (missed) | at most 1.3 |
+| hold: largest drift of a held band at vmid (MHz) | +42.6 | +33.0 | +54.8 | |
+| hold: largest worst residual of the band search (MHz) | 27.2 | 28.0 | 25.3 | |
 
 The gm margin is the pair's negative conductance, (gm1 + gm2)/4 at the balanced
 bias point, over the tank's loss at resonance, both from an AC probe across lp
@@ -75,9 +80,49 @@ and lm. The largest stress at the fast corner is the band 3 pull-down's gate,
 which sits at vdd plus the ripple coupled onto the band pin through its 1 kohm
 driver estimate.
 
-Against the typical mid value (84.5 MHz/V) the gain reaches +13 % at the slow
-corner and -12 % at the fast corner. The accumulation onset moves with
-temperature and the swing follows the tail current.
+Each corner holds its own gain within +-10 % (+-4 % at tt), but the corners
+differ from one another. Against the typical mid value (84.2 MHz/V) the gain
+reaches +13.0 % at the slow corner and -11.8 % at the fast corner, so Kvco
+moves by up to 13 % between corners. The accumulation onset moves with
+temperature and the swing follows the tail current
+(`doc/notes/vco-gain-over-corners.md`). The loop's bandwidth at each corner follows
+from these figures through the phase-domain model.
+
+## Hold over temperature and supply
+
+A band chosen at one end of the operating range must still be held at
+3.0 GHz inside the pump's window (0.5 to 1.3 V) at the other. For each hold
+pair the bench runs the band search by the logic's rule (`pasquad/calibration.py`)
+at vmid at one end, the trial codes simulated at that temperature and supply,
+takes the search's worst residual (half the step between the two judged codes
+plus one count at W = 256), and runs the chosen band at 0.3, 0.7, 1.1 and 1.5 V
+at the other end. The control voltage needed is read from that curve, its end
+segments extended past 0.3 and 1.5 V. The pairs are the other temperature
+extreme at the same supply and the far extreme (other temperature and other
+supply end), each calibrated at either end; at tt the nominal supply is held,
+and the far pair is -40 C at 1.89 V against 85 C at 1.71 V.
+
+| corner | calibrated at | run at | band | drift at vmid (MHz) | worst residual (MHz) | vctrl needed (V) |
+|---|---|---|---|---|---|---|
+| tt | -40 C, 1.8 V | 85 C, 1.8 V | 6 | +18.5 | 25.1 | 0.398 to 0.975 |
+| tt | 85 C, 1.8 V | -40 C, 1.8 V | 7 | -17.0 | 27.2 | 0.776 to 1.448 |
+| tt | -40 C, 1.89 V | 85 C, 1.71 V | 6 | +42.6 | 24.9 | 0.200 to 0.753 |
+| tt | 85 C, 1.71 V | -40 C, 1.89 V | 7 | -39.7 | 27.2 | 1.017 to 1.710 |
+| ss | 85 C, 1.71 V | -40 C, 1.71 V | 3 | -9.2 | 28.0 | 0.648 to 1.282 |
+| ss | -40 C, 1.71 V | 85 C, 1.71 V | 3 | +9.5 | 27.8 | 0.447 to 1.052 |
+| ss | 85 C, 1.71 V | -40 C, 1.89 V | 3 | -30.4 | 28.0 | 0.884 to 1.570 |
+| ss | -40 C, 1.89 V | 85 C, 1.71 V | 2 | +33.0 | 27.5 | 0.304 to 0.887 |
+| ff | -40 C, 1.89 V | 85 C, 1.89 V | 10 | +29.0 | 22.8 | 0.296 to 0.868 |
+| ff | 85 C, 1.89 V | -40 C, 1.89 V | 11 | -27.5 | 25.3 | 0.975 to 1.640 |
+| ff | -40 C, 1.89 V | 85 C, 1.71 V | 10 | +54.8 | 22.8 | 0.060 to 0.583 |
+| ff | 85 C, 1.71 V | -40 C, 1.89 V | 12 | -50.3 | 23.1 | 1.227 to 1.849 |
+
+The held band moves by 9 to 29 MHz between the temperature extremes and by
+30 to 55 MHz at the far extreme, mostly through the varactor: its gate ladder
+divides the VCO's own supply, and its large-signal capacitance follows the
+swing, which follows the tail current (VDD/R). No choice of count window or
+band bits closes the rows (`doc/calibration.md`,
+`doc/notes/vco-hold-drift.md`), so they stand unmet.
 
 ## Control input
 
