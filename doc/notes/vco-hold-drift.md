@@ -30,9 +30,13 @@ ring divider (tt, band 7, 0.9 V, schematic):
   mostly the varactor's accumulation onset (about -1.5 mV/K).
 
 Neither a finer final count, a fifth band bit nor a larger varactor closes the
-rows (arithmetic in `doc/calibration.md`): together they act on the residual,
-and the drift alone needs 0.47 V (tt) to about 0.7 V (ff) at the far extreme. The fix is less
-drift: a swing that does not follow the supply and temperature, and varactor
-gate biases that do not follow the supply. Not built yet; the rows stand in
-`signoff/pending` with these figures. The windows and the 4-bit band code are
-unchanged.
+rows (arithmetic in `doc/calibration.md`). The counts and the bit act on the
+residual alone, and the drift by itself needs 0.47 V (tt) to about 0.7 V (ff)
+of control at the far extreme. A larger varactor scales the drift with the
+gain.
+
+The fix is less drift: a swing held against supply and temperature, varactor
+gate biases that do not follow the supply, and about half of the varactor's
+onset drift compensated, for about 5 MHz at tt with today's windows. None of
+these is built yet, so the rows stand in `signoff/pending` with the figures
+above. The count windows and the 4-bit band code are unchanged.
