@@ -1,4 +1,4 @@
-pfd: reset pulse width, output skew, gain through zero phase difference and power, into the pump
+pfd: reset pulse width, output skew, gain through zero phase difference, static offset with the pump, and power
 .include header.spice
 .include cells.spice
 
@@ -27,7 +27,7 @@ cfblogic fb_clk 0 20f
 
 xdut ref fb up upb dn dnb vddpfd 0 pfd
 
-* load: the pump with its filter and bias, enabled, force low
+* load: the pump and its bias, enabled, force low, vcp held at mid-supply
 cwireup up 0 3f
 cwireupb upb 0 3f
 cwiredn dn 0 3f
@@ -38,7 +38,7 @@ xlring ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as
 xlcmp ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vforce force 0 0
 xpump up upb dn dnb ib_cp ib_ota vmid force vdd vcp vdd 0 cp
-xfilter vcp vctrl 0 lpf
+vhold vcp 0 {vdd/2}
 
 .control
 set num_threads=1
@@ -51,6 +51,7 @@ let supply = v(vddpfd)[0]
 * phase error at the pins and up width minus dn width, each cycle
 let lags = vector(17)
 let nets = vector(17)
+let charges = vector(17)
 let k = 0
 while k < 17
   let from = 1e-9 + (k + 2)*cycle - 2e-9
@@ -59,6 +60,9 @@ while k < 17
   meas tran dn_on trig v(dn) val=$&half rise=1 td=$&from targ v(dn) val=$&half fall=1 td=$&from
   let lags[k] = lag
   let nets[k] = up_on - dn_on
+  let to = from + cycle
+  meas tran charge integ i(vhold) from=$&from to=$&to
+  let charges[k] = charge
   let k = k + 1
 end
 
@@ -71,7 +75,12 @@ let departure = abs(nets - intercept - gain*lags)
 let linearity_ps = vecmax(departure)*1e12
 let offset_ps = intercept*1e12
 let span_ps = (vecmax(lags) - vecmin(lags))*1e12
-print lags nets departure > pfd_gain.txt
+print lags nets departure charges > pfd_gain.txt
+
+* static offset: the phase error at which the pump's net charge a cycle is zero
+let mean_charge = mean(charges)
+let charge_slope = mean((lags - mean_lag)*(charges - mean_charge))/mean((lags - mean_lag)^2)
+let lock_offset_ps = (mean_lag - mean_charge/charge_slope)*1e12
 
 * the cycle nearest zero phase error: widths, skew of each pair, power
 let nearest = abs(lags)
@@ -116,5 +125,14 @@ echo "span_ps = $&span_ps"
 echo "gain = $&gain"
 echo "offset_ps = $&offset_ps"
 echo "linearity_ps = $&linearity_ps"
+echo "lock_offset_ps = $&lock_offset_ps"
+let skew_up_on_ps = skew_up_on*1e12
+let skew_up_off_ps = skew_up_off*1e12
+let skew_dn_on_ps = skew_dn_on*1e12
+let skew_dn_off_ps = skew_dn_off*1e12
+echo "skew_up_on_ps = $&skew_up_on_ps"
+echo "skew_up_off_ps = $&skew_up_off_ps"
+echo "skew_dn_on_ps = $&skew_dn_on_ps"
+echo "skew_dn_off_ps = $&skew_dn_off_ps"
 .endc
 .end

@@ -39,7 +39,7 @@ xbncsrc ncas ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 xbncdiode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 1/7: leaves 0.2 V on the bottom mirror
 
 * pump current reference
-xrefdiode ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 10 fingers at 5 uA: the unit of the sources
+xrefdiode ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=10 ad=8.12 as=9.744 pd=58.9 ps=70.68 $ Icp ratio 550/56 of ib_cp: 0.535 mA, 2.5 MHz at tt with Kvco 86 MHz/V
 xgpcap ib_cp vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF: holds the source gates against switch kicks
 xgncap nbias vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF: with xmiller, the dominant pole of the match loop
 
@@ -73,7 +73,7 @@ xdnbload dnbd vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * steered sources
 * the sources always run; the switches steer them to vcp or to the dump node
-xsrcp px ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=550 l=1 nf=110 ad=79.75 as=81.2 pd=581.9 ps=592.5 $ 110 fingers: 0.58 mA; 0.12 V over vdsat at vcp 1.3 V and vdd 1.71 V
+xsrcp px ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=550 l=1 nf=110 ad=79.75 as=81.2 pd=581.9 ps=592.5 $ 110 fingers: 10.1x the diode's width; 0.12 V over vdsat at vcp 1.3 V and vdd 1.71 V
 xswup px upbd vcp vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ lvt, L min 0.35: 40 mV at 0.6 mA; a cascode at low vcp
 xswupd px upd dump vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ matches xswup
 xswdn nx dnd vcp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ a cascode at high vcp

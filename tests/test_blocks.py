@@ -71,3 +71,29 @@ def test_a_failed_measure_fails_even_when_its_figure_printed():
 def test_a_garbled_figure_fails():
     with pytest.raises(MeasurementError):
         blocks.figures("refbuf", REFBUF_LOG.replace("power_mw = 2.138280e-02", "power_mw = nan"))
+
+
+PFD_LOG = """
+up_width_ps = 1.930000e+02
+dn_width_ps = 1.930000e+02
+overlap_ps = 1.930000e+02
+reset_ps = 3.660000e+02
+skew_ps = 3.200000e+00
+power_uw = 1.110000e+02
+span_ps = 6.400000e+01
+gain = 1.009000e+00
+offset_ps = -1.000000e-02
+linearity_ps = 1.200000e-01
+lock_offset_ps = -9.406350e+00
+"""
+
+
+def test_pfd_static_offset_is_read_with_its_sign():
+    values = blocks.figures("pfd", PFD_LOG)
+    assert values["lock_offset_ps"] == pytest.approx(-9.40635)
+    assert values["offset_ps"] == pytest.approx(-0.01)
+
+
+def test_pfd_log_without_its_static_offset_fails():
+    with pytest.raises(MeasurementError):
+        blocks.figures("pfd", PFD_LOG.replace("lock_offset_ps = -9.406350e+00\n", ""))
