@@ -46,9 +46,9 @@ xm31 qb o vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 xm32 qb o vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm26
 
 * skew keeper
-* a weak cross-coupled pair holds q and qb complementary through their edges;
-* without it qb lags q by 6.5 ps at ss and leads by 10.9 ps at ff, and the pump
-* turns that into static phase offset
+* a weak cross-coupled pair pulls q and qb towards complementary edges. Without
+* it qb lags q by 6.5 ps at ss and leads it by 10.9 ps at ff, and the pump turns
+* that skew into static phase offset
 xm33 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ a third of xm31: the drivers still win
 xm34 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ half of xm33: p/n 2
 xm35 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as xm33

@@ -4,11 +4,12 @@ The pump is a current-steering design. An up source (pfet_01v8_lvt, 110
 fingers) and a down source (nfet_01v8, 55 fingers) run at all times, and two
 switch pairs steer each of them either to vcp or to a dump node. Three folded
 cascode buffers in parallel hold the dump node at vcp, so a source's drain
-does not move when it is switched onto vcp. The up source copies the pMOS
-diode on ib_cp at a finger ratio of 11 (11.6 in current, since the source sits
-at a larger drain voltage than the diode), for 0.58 mA at tt. ib_cp comes from the
-bias cell's V/R reference, so Icp scales as VDD/R and Icp R1 moves mainly
-with the supply.
+does not move when it is switched onto vcp. The up source (110 fingers of
+5 um) copies the pMOS diode on ib_cp (xrefdiode, ten fingers of 5.6 um) at a
+width ratio of 550/56, for 0.535 mA at tt. This width ratio is the one place
+where Icp is set: the replica and the down side follow it through the matching
+amplifier. ib_cp comes from the bias cell's V/R reference, so Icp scales as
+VDD/R and Icp R1 moves mainly with the supply.
 
 A replica branch (16 of the 110 up fingers, 8 of the 55 down fingers, and
 always-on copies of the switches) sets the down current. A matching amplifier
@@ -139,3 +140,38 @@ shows 0.54 to 0.87 pF at vctrl over 0.55 to 1.25 V. With 0.87 pF in place of
 0.15 pF the same tt run gives a 70 MHz vctrl pole, 2.38 MHz and 57.1 degrees,
 because below the vctrl pole C3 adds to C2. The MIM part of C3 is to be cut
 once the VCO's bench gives the large-signal value of its input.
+
+## Loop gain
+
+The open-loop gain of the third-order loop is
+
+    L(s) = Icp Kvco Z(s) / (N s)
+
+with Kvco in Hz/V, N = 32, and Z(s) the transimpedance from the pump's current
+at vcp to vctrl: C2 in parallel with R1 + 1/(s C1) and with R3 + 1/(s C3),
+times 1/(1 + s R3 C3). C3 is 0.8 pF, the filter's 0.25 pF plus the VCO's input
+of 0.55 pF at vmid while oscillating. Icp is scaled through the reference
+diode's width, so the unity-gain frequency at tt is 2.5 MHz at the VCO's 86 MHz/V.
+The figures below are this arithmetic, with Icp from the pump bench
+(schematic, pulsed Icp at vcp 0.9 V) and Kvco from the VCO's datasheet.
+
+| Icp | Kvco MHz/V | unity-gain MHz | phase margin deg |
+|---|---|---|---|
+| 0.580 mA, diode 50 um, tt | 81.5 / 86.0 / 87.0 | 2.56 / 2.68 / 2.71 | 61.0 / 60.6 / 60.5 |
+| 0.535 mA, diode 56 um, tt | 81.5 / 86.0 / 87.0 | 2.39 / 2.50 / 2.53 | 61.6 / 61.2 / 61.1 |
+| ICP_SS, ss | 79.7 / 95.2 | SS_FC | SS_PM |
+| ICP_FF, ff | 74.3 / 80.4 | FF_FC | FF_PM |
+
+At ss and ff R1 and R3 are taken from the pump bench's Icp R1 at that corner
+(14.0 and 10.0 kOhm) and the MIM parts of C1, C2 and C3 from the filter bench's
+total capacitance (1.12 and 0.886 of typical). The model fitted at each corner
+judges the specification's rows. The unity-gain frequency follows Icp Kvco
+almost linearly near 2.5 MHz (0.93 % for 1 % of gain). At the low end of the
+typical Kvco range (81.5 MHz/V) the loop crosses at 2.39 MHz, so the typical row
+holds only while the VCO's gain at the operating point stays within
+-4 % / +4 % of 86 MHz/V.
+
+When the VCO's gain moves, Icp must follow it in inverse proportion. The
+diode's finger width is the handle: the current moves as about the 0.7th
+power of the width ratio (50 to 54.2 um gave 0.9446 of the current, and 56 um
+gives 0.925).
