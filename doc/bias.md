@@ -74,4 +74,7 @@ currents follow vdd over R.
 After en has been low for 10 us and high again for 19 us, ib_cp and ib_ring are
 within 0.4 % of their first reading at every corner and crossing.
 
-The last four rows are the crossings, run once outside CI.
+The last four rows are the crossings, run once outside CI. The tt, ss and ff
+rows were run again with the pump's reference diode widened, which the bias
+bench does not load (its ib_cp pin drives the bench's own diode), and gave the
+same figures to the table's precision.

@@ -80,12 +80,15 @@ including the ib_cp and ib_ota diodes.
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt, 1.80 V, 27 C | 535.3 | 536.5 | 0.62 | 0.31 | 8.3 | 2.6 | 0.007 | 1.02 | 2.2 | 1.56 |
 | ss, 1.71 V, 85 C, R and C high | 441.2 | 443.4 | 1.07 | 0.53 | 9.4 | 2.8 | 0.015 | 1.48 | 3.8 | 1.28 |
-FF_ROW
+| ff, 1.89 V, -40 C, R and C low | 660.3 | 658.6 | 0.25 | 0.17 | 7.9 | 3.6 | 0.007 | 0.69 | 0.2 | 1.94 |
 
 The mismatch is within the specification's 3 % at every corner, and the power
 within the 2.5 mW budget at tt. Icp R1, with R1 read from the two filter units
 at each corner (11.99 kOhm at tt, 14.0 kOhm at ss, 10.0 kOhm at ff), is
-6.43 V at tt, 6.19 V at ss (-3.6 %) and FF_ICPR1.
+6.43 V at tt, 6.19 V at ss (-3.6 %) and 6.60 V at ff (+2.7 %).
+The diode's change moved Icp by 0.924 at tt, 0.940 at ss and 0.903 at ff, so
+the spread of Icp R1 over these corners narrowed from -5.6 / +5.2 % to
+-3.6 / +2.7 %.
 
 With en low and both sides pulsing (up 300 ps longer than dn), the charge that
 reaches vcp is below 0.001 fC a period at every corner.
@@ -171,7 +174,7 @@ The figures below are this arithmetic, with Icp from the pump bench
 | 0.580 mA, diode 50 um, tt | 81.5 / 86.0 / 87.0 | 2.56 / 2.68 / 2.71 | 61.0 / 60.6 / 60.5 |
 | 0.536 mA, diode 56 um, tt | 81.5 / 86.0 / 87.0 | 2.39 / 2.50 / 2.53 | 61.5 / 61.2 / 61.1 |
 | 0.442 mA, ss | 79.7 / 95.2 | 2.20 / 2.57 | 60.5 / 58.6 |
-| ICP_FF, ff | 74.3 / 80.4 | FF_FC | FF_PM |
+| 0.659 mA, ff | 74.3 / 80.4 | 2.31 / 2.48 | 61.9 / 61.9 |
 
 At ss and ff R1 and R3 are taken from the pump bench's Icp R1 at that corner
 (14.0 and 10.0 kOhm) and the MIM parts of C1, C2 and C3 from the filter bench's
