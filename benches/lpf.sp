@@ -1,11 +1,11 @@
-lpf: impedance at vcp, the vctrl pole, and the loop it makes with first-cut gains
+lpf: impedance at vcp, the vctrl pole, and the loop it makes with the typical gains
 .include header.spice
 .include cells.spice
 
 iin 0 vcp dc 0 ac 1
 xfilter vcp vctrl 0 lpf
-* the VCO's control input as the filter's C3 assumes it
-cvco vctrl 0 0.15p
+* the VCO's control input as the filter's C3 assumes it, at vmid while oscillating
+cvco vctrl 0 0.55p
 
 .control
 set num_threads=1
@@ -18,8 +18,8 @@ let z_bw_kohm = zbw/1e3
 let transfer = db(v(vctrl)/v(vcp))
 meas ac pole when transfer=-3
 let vctrl_pole_mhz = pole/1e6
-* open loop with the first-cut gains: Icp 0.58 mA, Kvco 80 MHz/V, N 32
-let loop = 0.58e-3*80e6*z/(32*j(2*pi*frequency))
+* open loop with the typical gains: Icp 0.536 mA, Kvco 86 MHz/V, N 32, through to vctrl
+let loop = 0.536e-3*86e6*v(vctrl)/(32*j(2*pi*frequency))
 let gain = db(loop)
 let phase = 180/pi*cph(loop)
 meas ac fc when gain=0

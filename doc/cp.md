@@ -126,34 +126,28 @@ picoseconds.
 | R1 | 12 kOhm | two res_high_po units, w 1.41 um, l 24.8 um (the bias cell's unit) |
 | C1, below R1 | 30 pF | four MIM of 7.5 pF, 61.1 um square |
 | R3, vcp to vctrl | 1.5 kOhm | res_high_po, w 1.41 um, l 5.3 um |
-| C3, vctrl to vss | 0.65 pF | one MIM, 17.88 um square |
+| C3, vctrl to vss | 0.25 pF | one MIM, 11.09 um square |
 
-C3 is 0.8 pF with the VCO's control input, taken as 0.15 pF. The bottom
-plates (c1) of every MIM are on vss.
+C3 is 0.8 pF with the VCO's control input, which is 0.47 to 0.78 pF while
+oscillating (0.55 pF at vmid). The bottom plates (c1) of every MIM are on vss.
 
-Schematic, benches/lpf.sp: a 1 A AC current into vcp with 0.15 pF on vctrl
+Schematic, benches/lpf.sp: a 1 A AC current into vcp with 0.55 pF on vctrl
 for the VCO. The total capacitance is read at 1 kHz, the vctrl pole is the
--3 dB point of vctrl over vcp, and the open loop uses the first-cut loop
-gains (Icp 0.58 mA, Kvco 80 MHz/V, N 32) with the filter's own impedance. It
+-3 dB point of vctrl over vcp, and the open loop takes vctrl over the pump's
+current with the typical loop gains (Icp 0.536 mA, Kvco 86 MHz/V, N 32). It
 runs with `build/venv/bin/python -m benches.blocks lpf --corner tt ss ff`.
 
 | corner | total C pF | Z at 2.5 MHz kOhm | vctrl pole MHz | crossover MHz | phase margin deg |
 |---|---|---|---|---|---|
-| tt, 27 C, R and C nominal | 31.8 | 10.9 | 132 | 2.51 | 62.2 |
-| ss, 85 C, R and C high | 35.6 | 12.2 | 103 | 2.77 | 58.4 |
-| ff, -40 C, R and C low | 28.2 | 9.4 | 174 | 2.21 | 63.0 |
-| ss, -40 C, R and C high | 35.6 | 11.6 | 109 | 2.66 | 59.8 |
-| ff, 85 C, R and C low | 28.2 | 9.9 | 165 | 2.32 | 63.2 |
+| tt, 27 C, R and C nominal | 31.8 | 10.9 | 132 | 2.50 | 61.2 |
+| ss, 85 C, R and C high | 35.5 | 12.3 | 109 | 2.77 | 57.4 |
+| ff, -40 C, R and C low | 28.3 | 9.4 | 163 | 2.19 | 61.9 |
 
-The crossover and margin at fixed gains show the filter alone. In the loop,
-Icp falls as R1 rises, and the model takes both from the corner's benches.
-
-The VCO's control input matters here. A small-signal AC run of the VCO at its
-DC operating point (tt, band code 1, not oscillating, not a bench of its own)
-shows 0.54 to 0.87 pF at vctrl over 0.55 to 1.25 V. With 0.87 pF in place of
-0.15 pF the same tt run gives a 70 MHz vctrl pole, 2.38 MHz and 57.1 degrees,
-because below the vctrl pole C3 adds to C2. The MIM part of C3 is to be cut
-once the VCO's bench gives the large-signal value of its input.
+At tt the bench's crossover equals the arithmetic of the next section. At ss
+and ff the gains are held at their typical values, so the crossover and
+margin show the filter alone; in the loop, Icp falls as R1 rises, and the
+model takes both from the corner's benches. The crossings of the filter were
+run once before the gains were changed and are not repeated here.
 
 ## Loop gain
 
