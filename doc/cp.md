@@ -4,8 +4,8 @@ The pump is a current-steering design. An up source (pfet_01v8_lvt, 110
 fingers) and a down source (nfet_01v8, 55 fingers) run at all times, and two
 switch pairs steer each of them either to vcp or to a dump node. Three folded
 cascode buffers in parallel hold the dump node at vcp, so a source's drain
-does not move when it is switched onto vcp. The up source (110 fingers of
-5 um) copies the pMOS diode on ib_cp (xrefdiode, ten fingers of 5.6 um) at a
+does not move when it is switched onto vcp. The up source (fingers of 5 um)
+copies the pMOS diode on ib_cp (xrefdiode, ten fingers of 5.6 um) at a
 width ratio of 550/56, for 0.535 mA at tt. This width ratio is the one place
 where Icp is set: the replica and the down side follow it through the matching
 amplifier. ib_cp comes from the bias cell's V/R reference, so Icp scales as
@@ -82,7 +82,7 @@ including the ib_cp and ib_ota diodes.
 | ss, 1.71 V, 85 C, R and C high | 441.2 | 443.4 | 1.07 | 0.53 | 9.4 | 2.8 | 0.015 | 1.48 | 3.8 | 1.28 |
 | ff, 1.89 V, -40 C, R and C low | 660.3 | 658.6 | 0.25 | 0.17 | 7.9 | 3.6 | 0.007 | 0.69 | 0.2 | 1.94 |
 
-The mismatch is within the specification's 3 % at every corner, and the power
+The mismatch is within the specification's 3 % at tt, ss and ff, and the power
 within the 2.5 mW budget at tt. Icp R1, with R1 read from the two filter units
 at each corner (11.99 kOhm at tt, 14.0 kOhm at ss, 10.0 kOhm at ff), is
 6.43 V at tt, 6.19 V at ss (-3.6 %) and 6.60 V at ff (+2.7 %).
