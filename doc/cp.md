@@ -4,11 +4,12 @@ The pump is a current-steering design. An up source (pfet_01v8_lvt, 110
 fingers) and a down source (nfet_01v8, 55 fingers) run at all times, and two
 switch pairs steer each of them either to vcp or to a dump node. Three folded
 cascode buffers in parallel hold the dump node at vcp, so a source's drain
-does not move when it is switched onto vcp. The up source copies the pMOS
-diode on ib_cp at a finger ratio of 11 (11.6 in current, since the source sits
-at a larger drain voltage than the diode), for 0.58 mA at tt. ib_cp comes from the
-bias cell's V/R reference, so Icp scales as VDD/R and Icp R1 moves mainly
-with the supply.
+does not move when it is switched onto vcp. The up source (fingers of 5 um)
+copies the pMOS diode on ib_cp (xrefdiode, ten fingers of 5.6 um) at a
+width ratio of 550/56, for 0.535 mA at tt. This width ratio is the one place
+where Icp is set: the replica and the down side follow it through the matching
+amplifier. ib_cp comes from the bias cell's V/R reference, so Icp scales as
+VDD/R and Icp R1 moves mainly with the supply.
 
 A replica branch (16 of the 110 up fingers, 8 of the 55 down fingers, and
 always-on copies of the switches) sets the down current. A matching amplifier
@@ -55,6 +56,7 @@ whenever the bias runs.
 
 The bench runs at a named corner with `build/venv/bin/python -m benches.blocks cp --corner tt ss ff`
 (crossings: ss_cold, ff_hot, ss_passive_low, ff_passive_high), in build/work/blocks/.
+The figures below come from that command at tt, ss and ff.
 
 Schematic, benches/cp.sp: the bias cell supplies ib_cp, ib_ota and vmid; up,
 upb, dn and dnb come from ideal trapezoids (50 ps edges) through two
@@ -76,6 +78,28 @@ including the ib_cp and ib_ota diodes.
 
 | corner | Icp up uA | Icp down uA | pulsed mismatch % | held mismatch % | spread % | lock offset ps | leakage nA | force us | force error mV | power mW |
 |---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 535.3 | 536.5 | 0.62 | 0.31 | 8.3 | 2.6 | 0.007 | 1.02 | 2.2 | 1.56 |
+| ss, 1.71 V, 85 C, R and C high | 441.2 | 443.4 | 1.07 | 0.53 | 9.4 | 2.8 | 0.015 | 1.48 | 3.8 | 1.28 |
+| ff, 1.89 V, -40 C, R and C low | 660.3 | 658.6 | 0.25 | 0.17 | 7.9 | 3.6 | 0.007 | 0.69 | 0.2 | 1.94 |
+
+The mismatch is within the specification's 3 % at tt, ss and ff, and the power
+within the 2.5 mW budget at tt. Icp R1, with R1 read from the two filter units
+at each corner (11.99 kOhm at tt, 14.0 kOhm at ss, 10.0 kOhm at ff), is
+6.43 V at tt, 6.19 V at ss (-3.6 %) and 6.60 V at ff (+2.7 %).
+The diode's change moved Icp by 0.924 at tt, 0.940 at ss and 0.903 at ff, so
+the spread of Icp R1 over these corners narrowed from -5.6 / +5.2 % to
+-3.6 / +2.7 %.
+
+With en low and both sides pulsing (up 300 ps longer than dn), the charge that
+reaches vcp is below 0.001 fC a period at every corner.
+
+Before Icp was re-centred (reference diode 50 um) the same bench gave the
+following; the crossings were run once outside CI on that cell and have not
+been rerun. The width change moves every current of the pump by the same
+ratio, so matching, leakage and force are expected to stay as they were there.
+
+| corner | Icp up uA | Icp down uA | pulsed mismatch % | held mismatch % | spread % | lock offset ps | leakage nA | force us | force error mV | power mW |
+|---|---|---|---|---|---|---|---|---|---|---|
 | tt, 1.80 V, 27 C | 579.6 | 581.1 | 0.64 | 0.32 | 8.1 | 2.4 | 0.007 | 1.03 | 2.4 | 1.65 |
 | ss, 1.71 V, 85 C, R and C high | 469.2 | 471.5 | 1.09 | 0.54 | 9.4 | 3.2 | 0.015 | 1.51 | 4.1 | 1.33 |
 | ff, 1.89 V, -40 C, R and C low | 730.6 | 729.6 | 0.15 | 0.19 | 7.5 | 3.1 | 0.007 | 0.69 | 0.3 | 2.09 |
@@ -84,20 +108,11 @@ including the ib_cp and ib_ota diodes.
 | ss, 1.71 V, 85 C, R and C low | 624.1 | 626.6 | 1.12 | 0.61 | 9.3 | 3.4 | 0.015 | 0.96 | 4.4 | 1.81 |
 | ff, 1.89 V, -40 C, R and C high | 553.2 | 550.1 | 0.55 | 0.15 | 8.5 | 4.2 | 0.007 | 1.12 | 0.05 | 1.56 |
 
-The mismatch is within the specification's 3 % at every corner and crossing,
-and the power within the 2.5 mW budget at tt. The last four rows are the
-crossings, run once outside CI.
+The ss row was rerun on the earlier cell with the same figures. At ss cold the
+bias cell's V/R mirror and the pump's ratio each lose about 2.5 % of Icp R1.
 
-With en low and both sides pulsing (up 300 ps longer than dn), the charge that
-reaches vcp is below 0.001 fC a period at every corner and crossing.
-
-Icp R1, with R1 read from the two filter units at each corner, is 6.95 V at tt,
-6.57 V at ss (-5.6 %) and 7.31 V at ff (+5.2 %). At the crossings it is
-6.20 V at ss cold (-10.8 %) and 6.71 V at ff hot (-3.5 %). At ss cold the bias
-cell's V/R mirror and the pump's ratio each lose about 2.5 %.
-
-A one-sided pulse moves the dump node by Icp times its width over 2 pF (60 mV
-for 200 ps), and the buffers bring it back within a reference period. One-sided
+A one-sided pulse moves the dump node by Icp times its width over 2 pF (54 mV
+for 200 ps at tt), and the buffers bring it back within a reference period. One-sided
 pulses longer than about 1 ns, as in acquisition, take the dump node far from
 vcp, and the first switching after one carries a little charge from the dump
 node. This does not arise in lock, where the pulses overlap to within a few
@@ -111,31 +126,68 @@ picoseconds.
 | R1 | 12 kOhm | two res_high_po units, w 1.41 um, l 24.8 um (the bias cell's unit) |
 | C1, below R1 | 30 pF | four MIM of 7.5 pF, 61.1 um square |
 | R3, vcp to vctrl | 1.5 kOhm | res_high_po, w 1.41 um, l 5.3 um |
-| C3, vctrl to vss | 0.65 pF | one MIM, 17.88 um square |
+| C3, vctrl to vss | 0.25 pF | one MIM, 11.09 um square |
 
-C3 is 0.8 pF with the VCO's control input, taken as 0.15 pF. The bottom
-plates (c1) of every MIM are on vss.
+C3 is 0.8 pF with the VCO's control input, which is 0.47 to 0.78 pF while
+oscillating (0.55 pF at vmid). The bottom plates (c1) of every MIM are on vss.
 
-Schematic, benches/lpf.sp: a 1 A AC current into vcp with 0.15 pF on vctrl
+Schematic, benches/lpf.sp: a 1 A AC current into vcp with 0.55 pF on vctrl
 for the VCO. The total capacitance is read at 1 kHz, the vctrl pole is the
--3 dB point of vctrl over vcp, and the open loop uses the first-cut loop
-gains (Icp 0.58 mA, Kvco 80 MHz/V, N 32) with the filter's own impedance. It
+-3 dB point of vctrl over vcp, and the open loop takes vctrl over the pump's
+current with the typical loop gains (Icp 0.536 mA, Kvco 86 MHz/V, N 32). It
 runs with `build/venv/bin/python -m benches.blocks lpf --corner tt ss ff`.
 
 | corner | total C pF | Z at 2.5 MHz kOhm | vctrl pole MHz | crossover MHz | phase margin deg |
 |---|---|---|---|---|---|
-| tt, 27 C, R and C nominal | 31.8 | 10.9 | 132 | 2.51 | 62.2 |
-| ss, 85 C, R and C high | 35.6 | 12.2 | 103 | 2.77 | 58.4 |
-| ff, -40 C, R and C low | 28.2 | 9.4 | 174 | 2.21 | 63.0 |
-| ss, -40 C, R and C high | 35.6 | 11.6 | 109 | 2.66 | 59.8 |
-| ff, 85 C, R and C low | 28.2 | 9.9 | 165 | 2.32 | 63.2 |
+| tt, 27 C, R and C nominal | 31.8 | 10.9 | 132 | 2.50 | 61.2 |
+| ss, 85 C, R and C high | 35.5 | 12.3 | 109 | 2.77 | 57.4 |
+| ff, -40 C, R and C low | 28.3 | 9.4 | 163 | 2.19 | 61.9 |
 
-The crossover and margin at fixed gains show the filter alone. In the loop,
-Icp falls as R1 rises, and the model takes both from the corner's benches.
+At tt the bench's crossover equals the arithmetic of the next section. At ss
+and ff the gains are held at their typical values, so the crossover and
+margin show the filter alone; in the loop, Icp falls as R1 rises, and the
+model takes both from the corner's benches. The crossings of the filter were
+run once before the gains were changed and are not repeated here.
 
-The VCO's control input matters here. A small-signal AC run of the VCO at its
-DC operating point (tt, band code 1, not oscillating, not a bench of its own)
-shows 0.54 to 0.87 pF at vctrl over 0.55 to 1.25 V. With 0.87 pF in place of
-0.15 pF the same tt run gives a 70 MHz vctrl pole, 2.38 MHz and 57.1 degrees,
-because below the vctrl pole C3 adds to C2. The MIM part of C3 is to be cut
-once the VCO's bench gives the large-signal value of its input.
+## Loop gain
+
+The open-loop gain of the third-order loop is
+
+    L(s) = Icp Kvco Z(s) / (N s)
+
+with Kvco in Hz/V, N = 32, and Z(s) the transimpedance from the pump's current
+at vcp to vctrl: C2 in parallel with R1 + 1/(s C1) and with R3 + 1/(s C3),
+times 1/(1 + s R3 C3). C3 is 0.8 pF, the filter's 0.25 pF plus the VCO's input
+of 0.55 pF at vmid while oscillating. Icp is scaled through the reference
+diode's width, so the unity-gain frequency at tt is 2.5 MHz at the VCO's 86 MHz/V.
+The figures below are this arithmetic, with Icp from the pump bench
+(schematic, pulsed Icp at vcp 0.9 V) and Kvco from the VCO's datasheet.
+
+| Icp | Kvco MHz/V | unity-gain MHz | phase margin deg |
+|---|---|---|---|
+| 0.580 mA, diode 50 um, tt | 81.5 / 86.0 / 87.0 | 2.56 / 2.68 / 2.71 | 61.0 / 60.6 / 60.5 |
+| 0.536 mA, diode 56 um, tt | 81.5 / 86.0 / 87.0 | 2.39 / 2.50 / 2.53 | 61.5 / 61.2 / 61.1 |
+| 0.442 mA, ss | 79.7 / 95.2 | 2.20 / 2.57 | 60.5 / 58.6 |
+| 0.659 mA, ff | 74.3 / 80.4 | 2.31 / 2.48 | 61.9 / 61.9 |
+
+At ss and ff R1 and R3 are taken from the pump bench's Icp R1 at that corner
+(14.0 and 10.0 kOhm) and the MIM parts of C1, C2 and C3 from the filter bench's
+total capacitance (1.12 and 0.886 of typical). The model fitted at each corner
+judges the specification's rows. The unity-gain frequency follows Icp Kvco
+almost linearly near 2.5 MHz (0.93 % for 1 % of gain). At the low end of the
+typical Kvco range (81.5 MHz/V) the loop crosses at 2.39 MHz, so the typical row
+holds only while the VCO's gain at the operating point stays within 4 % of
+86 MHz/V. At ss, with that corner's own Icp R1 and capacitance, the loop
+crosses at 2.57 MHz at the highest gain, under the 3.1 MHz of the corner row.
+
+When the VCO's gain moves, Icp must follow it in inverse proportion. The
+diode's finger width is the handle: the current moves as about the 0.7th
+power of the width ratio (54.2 um gave 0.945 of the current at 50 um, and
+56 um gives 0.924).
+
+The sign-off fault tests/faults/cp-short-sources.patch draws the up and down
+sources 14 and 7 fingers short (96 and 48 fingers instead of 110 and 55). Held at
+vcp 0.9 V at tt the patched pump sources 468.8 uA and sinks 470.0 uA
+(schematic, the pump bench's held case alone, against 536.2 and 537.7 uA
+unpatched), and the arithmetic above gives
+2.22 MHz at 86 MHz/V, outside the typical row.
