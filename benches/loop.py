@@ -1,5 +1,6 @@
-"""Closed loop at the corner that signoff set: settling run, then ten reference cycles on transistors."""
+"""Closed loop at the corner that signoff set: settling run, then the whole transistor deck's ten cycles and phase step."""
 
+import importlib
 import resource
 import sys
 import time
@@ -17,8 +18,16 @@ REF_EDGE = 200e-12
 STEP_PRESET = 1.0e-9
 SETTLE_STOP = 3.2e-6
 WARMUP = 120e-9
+WARM_CYCLES = 4
 TEN_PRESET = 10e-12
 TEN_CYCLES = 10
+# The whole deck's phase step is 200 ps: its first pump pulse (0.12 pC) moves vcp by a fifth of
+# what the settling run's 1 ns does, so vcp stays well inside the pump's window, and it is a
+# few hundred times the reading's resolution and 20 times the ten cycles' preset, whose tail
+# is still in the offset taken before the step.
+STEP = 200e-12
+RESPONSE = 2e-6
+HOLD = 4
 SETTLE_BUDGET_MINUTES = 25
 VCO_INPUT = 0.55e-12
 # Ways to start the whole deck, tried in turn until the operating point converges with the
@@ -146,7 +155,23 @@ def settling_deck(corner, v0, coefficients, vlock):
     ])
 
 
-def full_deck(corner, band, trim, vctrl, refdelay, pump_at, stop, title, start=START[0], probe=False):
+def reference(corner, refdelay, stop, step_edge=None, step=0.0):
+    """The reference source, 200 ps edges through 50 ohm; from edge step_edge on every edge comes step later."""
+    if step_edge is None:
+        return (f"vref refsrc 0 pulse(0 {{vdd}} {{refdelay}} {REF_EDGE:g} {REF_EDGE:g} "
+                f"{REF_PERIOD / 2 - REF_EDGE:.6g} {REF_PERIOD:.6g})")
+    points = ["0 0"]
+    for k in range(int((stop - refdelay) / REF_PERIOD) + 1):
+        rise = refdelay + k * REF_PERIOD + (step if k >= step_edge else 0.0)
+        fall = rise + REF_PERIOD / 2
+        points += [f"{rise:.10g} 0", f"{rise + REF_EDGE:.10g} {corner.vdd:g}",
+                   f"{fall:.10g} {corner.vdd:g}", f"{fall + REF_EDGE:.10g} 0"]
+    rows = [" ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
+    return "vref refsrc 0 pwl(" + "\n+ ".join(rows) + ")"
+
+
+def full_deck(corner, band, trim, vctrl, refdelay, pump_at, stop, title, start=START[0], probe=False,
+              step_edge=None, phase_step=0.0):
     """Every analog block on transistors through the top cell, pump enabled at pump_at.
 
     A probe deck stops after two steps and saves nothing: it only shows whether the
@@ -166,8 +191,7 @@ def full_deck(corner, band, trim, vctrl, refdelay, pump_at, stop, title, start=S
         f".param refdelay={refdelay:.6g}",
         corner.prelude(spice.LOADS / "lanes.spice", TOP),
         "vdd vdd 0 {vdd}",
-        f"vref refsrc 0 pulse(0 {{vdd}} {{refdelay}} {REF_EDGE:g} {REF_EDGE:g} "
-        f"{REF_PERIOD / 2 - REF_EDGE:.6g} {REF_PERIOD:.6g})",
+        reference(corner, refdelay, stop, step_edge, phase_step),
         "rref refsrc ref_in 50",
         "cpad ref_in 0 0.5p",
         "* logic outputs through their drivers (driver estimate)",
@@ -184,7 +208,7 @@ def full_deck(corner, band, trim, vctrl, refdelay, pump_at, stop, title, start=S
         "cw_fb_clk fb_clk 0 20f",
         f".ic {preset}v(xtop.xlpf.c1top)={vctrl:.6g} "
         f"v(xtop.lp)={kick[0]:g} v(xtop.lm)={kick[1]:g} v(xtop.ph0)={corner.vdd:g} v(xtop.ph180)=0",
-        ".options method=trap" + (f" rshunt={shunt}" if shunt else ""),
+        ".options method=trap klu" + (f" rshunt={shunt}" if shunt else ""),
         f".tran {step:.4g} {2 * step if probe else stop:.6g} 0 {step:.4g}",
         ".control",
         "set num_threads=1",
@@ -200,7 +224,7 @@ def full_deck(corner, band, trim, vctrl, refdelay, pump_at, stop, title, start=S
 FULL_WAVES = ["ref", "fb", "lp", "lm", "supply", "vcp", "c1", "vctrl"]
 
 
-def run_full(corner, name, start=None, **deck):
+def run_full(corner, name, start=None, timeout=1800, **deck):
     """Run the whole deck; without a given start, the first of START whose operating point holds.
 
     Returns the waves, the main run's wall time and the start used.
@@ -218,7 +242,7 @@ def run_full(corner, name, start=None, **deck):
         else:
             raise MeasurementError(f"{name}: no way of starting gives an operating point with the presets")
     started = time.monotonic()
-    spice.run(full_deck(corner, title=name, start=start, **deck), name, folder)
+    spice.run(full_deck(corner, title=name, start=start, **deck), name, folder, timeout=timeout)
     return read_wrdata(folder / "full.txt", FULL_WAVES), time.monotonic() - started, start
 
 
@@ -230,11 +254,13 @@ def edges(waves, name, vdd):
 def warm_up(corner, band, trim, vfit, kvco):
     """vctrl that holds the whole transistor deck at 3 GHz with the pump off, from repeated pump-off runs.
 
-    Each run moves vctrl by the frequency error over the fitted gain until the
-    VCO is within 0.15 MHz of 3 GHz over the window that the ten cycles will use.
+    Each run moves vctrl by the frequency error over the gain (the fitted one,
+    then the slope between the last two runs) until the VCO is within 0.15 MHz
+    of 3 GHz over the WARM_CYCLES reference cycles after WARMUP.
     """
-    stop = WARMUP + (TEN_CYCLES + 2) * REF_PERIOD
-    vctrl, seconds = vfit, []
+    stop = WARMUP + WARM_CYCLES * REF_PERIOD
+    tried, seconds = [], []
+    vctrl = vfit
     for attempt in range(4):
         waves, spent, start = run_full(corner, f"warm{attempt}", band=band, trim=trim, vctrl=vctrl,
                                       refdelay=REF_PERIOD, pump_at=stop, stop=stop)
@@ -242,33 +268,42 @@ def warm_up(corner, band, trim, vfit, kvco):
         frequency = measure.frequency(vco_edges(waves, after=WARMUP))
         if abs(frequency - F_VCO) < 0.15e6:
             return {"waves": waves, "vctrl": vctrl, "frequency": frequency, "stop": stop, "start": start,
-                    "rate_s_per_us": seconds[0] / (stop * 1e6)}
+                    "rate_s_per_us": seconds[0] / (stop * 1e6), "runs": len(seconds)}
+        tried.append((vctrl, frequency))
+        if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
+            slope = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+            kvco = slope if slope > 0.5 * kvco else kvco
         vctrl += (F_VCO - frequency) / kvco
     raise MeasurementError(f"VCO still at {frequency / 1e9:.6f} GHz after {len(seconds)} pump-off runs")
 
 
-def ten_cycles(corner, band, trim, warm, offset):
-    """Ten reference cycles on transistors from the warm-up's state, fb TEN_PRESET behind its locked place.
+def ten_cycles_and_step(corner, band, trim, warm, offset):
+    """Ten reference cycles on transistors from the warm-up's state, then a reference phase step and its response.
 
     offset is the static phase error (fb - ref) of the settling run. The
     reference is placed so that fb lags it by offset + TEN_PRESET when the pump
     turns on; the preset error is that departure from lock, which the pump's
-    net charge must reduce.
+    net charge must reduce. HOLD cycles after the ten, every reference edge
+    comes STEP later, and the run goes on for RESPONSE.
     """
     fb = edges(warm["waves"], "fb", corner.vdd)
     ref = edges(warm["waves"], "ref", corner.vdd)
     lag = (ref - REF_PERIOD - REF_EDGE / 2 + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
     refbuf_delay = float(np.median(lag))
     first = fb[fb > WARMUP - REF_PERIOD / 2][0]
-    refdelay = first - offset - TEN_PRESET - refbuf_delay - REF_EDGE / 2
-    refdelay -= REF_PERIOD * np.floor(refdelay / REF_PERIOD - 1)
+    placed = first - offset - TEN_PRESET - refbuf_delay - REF_EDGE / 2
+    refdelay = placed - REF_PERIOD * np.floor(placed / REF_PERIOD - 1)
+    step_edge = int(round((placed - refdelay) / REF_PERIOD)) + TEN_CYCLES + HOLD
     pump_at = first - REF_PERIOD / 2
-    waves, _, _ = run_full(corner, "ten", start=warm["start"], band=band, trim=trim, vctrl=warm["vctrl"],
-                           refdelay=refdelay, pump_at=pump_at, stop=warm["stop"])
+    stop = first + (TEN_CYCLES + HOLD) * REF_PERIOD + RESPONSE + 1.5 * REF_PERIOD
+    waves, spent, _ = run_full(corner, "step", start=warm["start"], timeout=14400, band=band, trim=trim,
+                               vctrl=warm["vctrl"], refdelay=refdelay, pump_at=pump_at, stop=stop,
+                               step_edge=step_edge, phase_step=STEP)
     ref = edges(waves, "ref", corner.vdd)
     fb = edges(waves, "fb", corner.vdd)
+    ref = ref[ref < stop - REF_PERIOD / 2]
     later = ref[ref >= pump_at]
-    if later.size < TEN_CYCLES + 1:
+    if later.size < TEN_CYCLES + HOLD + 1:
         raise MeasurementError(f"{later.size} reference edges after the pump turned on")
     preset = float(measure.phase_errors(later[:1], fb)[0]) - offset
     ratio = loop.divide_ratio(ref, vco_edges(waves), pump_at, TEN_CYCLES)
@@ -276,8 +311,12 @@ def ten_cycles(corner, band, trim, warm, offset):
     charge = filter_charge(waves, window)
     t, supply = waves["supply"]
     power = -measure.average_power(t, supply, corner.vdd, *window)
+    stepped = int(np.searchsorted(ref, pump_at)) + TEN_CYCLES + HOLD
+    times, response, static = loop.step_response(ref, fb, stepped, STEP, before=HOLD)
     return {"tran_ratio": ratio, "tran_sign": loop.correction_sign(preset, charge),
-            "power_mw": power * 1e3, "ten_preset_ps": preset * 1e12, "ten_charge_fc": charge * 1e15}
+            "power_mw": power * 1e3, "ten_preset_ps": preset * 1e12, "ten_charge_fc": charge * 1e15,
+            "times": times, "response": response, "step_offset_ps": static * 1e12,
+            "rate_s_per_us": spent / (stop * 1e6)}
 
 
 def vco_edges(waves, after=0.0):
@@ -309,13 +348,39 @@ def settling(corner, v0, coefficients, vlock):
     return loop.settle_error(ref, fb), static, float(vctrl[-1])
 
 
-def main():
-    corner = spice.Corner()
+def calibrated(corner):
+    """Trim, band and the band's tuning curve, its offset set from the band trial at vmid."""
     trim = trim_search(corner)
     band, tried = band_search(corner, trim)
     v0, coefficients = tuning(corner, band, trim)
     vmid = round(corner.vdd / 2, 6)
     coefficients[0] += tried[band] - np.polynomial.polynomial.polyval(vmid - v0, coefficients)
+    return trim, band, (v0, coefficients)
+
+
+def model():
+    """The phase-domain model's modules; the bench fails without them."""
+    try:
+        return importlib.import_module("pasquad.fit"), importlib.import_module("pasquad.model")
+    except ImportError as error:
+        raise MeasurementError(f"the loop model is missing ({error})") from error
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def model_bench():
+    corner = spice.Corner()
+    fit, _ = model()
+    trim, band, curve = calibrated(corner)
+    print_figures(fit.model_figures(fit.fit_corner(corner, trim, band, curve)))
+
+
+def main():
+    corner = spice.Corner()
+    trim, band, (v0, coefficients) = calibrated(corner)
     low, high = vco.WINDOW
     vfit = loop.solve_tuning(v0, coefficients, F_VCO, low, high)
     kvco = np.polynomial.polynomial.polyval(vfit - v0, np.polynomial.polynomial.polyder(coefficients))
@@ -324,18 +389,20 @@ def main():
     if minutes <= SETTLE_BUDGET_MINUTES:
         raise MeasurementError(f"the whole deck would settle in {minutes:.1f} min: settle it on transistors")
     shift = warm["frequency"] - np.polynomial.polynomial.polyval(warm["vctrl"] - v0, coefficients)
-    coefficients = coefficients + np.array([shift] + [0.0] * (len(coefficients) - 1))
-    vlock = loop.solve_tuning(v0, coefficients, F_VCO, low, high)
-    settle_error, static, vsettled = settling(corner, v0, coefficients, vlock)
-    ten = ten_cycles(corner, band, trim, warm, static)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    shifted = coefficients + np.array([shift] + [0.0] * (len(coefficients) - 1))
+    vlock = loop.solve_tuning(v0, shifted, F_VCO, low, high)
+    settle_error, static, vsettled = settling(corner, v0, shifted, vlock)
+    whole = ten_cycles_and_step(corner, band, trim, warm, static)
+    np.savetxt(corner.folder / "step_response.txt", np.column_stack([whole["times"], whole["response"]]),
+               header=f"time after the {STEP:g} s reference step (s), fb - ref less {whole['step_offset_ps']:.4g} ps (s)")
     figures = {
         "settle_err_ps": settle_error * 1e12,
-        "tran_ratio": ten["tran_ratio"],
-        "tran_sign": ten["tran_sign"],
-        "power_mw": ten["power_mw"],
+        "tran_ratio": whole["tran_ratio"],
+        "tran_sign": whole["tran_sign"],
+        "power_mw": whole["power_mw"],
         "settle_on_transistors": 0,
         "whole_deck_settle_min": minutes,
+        "whole_deck_s_per_ns": whole["rate_s_per_us"] / 1e3,
         "band": band,
         "trim": trim,
         "vctrl_lock_v": vlock,
@@ -344,20 +411,30 @@ def main():
         "fit_shift_mhz": shift / 1e6,
         "kvco_mhz_v": kvco / 1e6,
         "static_phase_ps": static * 1e12,
-        "ten_preset_ps": ten["ten_preset_ps"],
-        "ten_charge_fc": ten["ten_charge_fc"],
+        "step_offset_ps": whole["step_offset_ps"],
+        "ten_preset_ps": whole["ten_preset_ps"],
+        "ten_charge_fc": whole["ten_charge_fc"],
         "start_way": START.index(warm["start"]),
-        "cpu_min": (children.ru_utime + children.ru_stime) / 60,
+        "warm_runs": warm["runs"],
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     print("settle_err_ps: settling run with the behavioural VCO and dividers fitted at this corner; "
-          "tran_ratio, tran_sign, power_mw: ten reference cycles with every block on transistors")
+          "tran_ratio, tran_sign, power_mw and the step response: every block on transistors", flush=True)
+    try:
+        fit, phase = model()
+        fitted = fit.fit_corner(corner, trim, band, (v0, coefficients))
+        modelled = np.asarray(phase.step_response(fitted, whole["times"], STEP), float)
+        figures = {"step_err_pct": loop.step_error(whole["times"], whole["response"], modelled, STEP, RESPONSE)}
+    finally:
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        print_figures({"cpu_min": (children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime) / 60})
+    print_figures(figures)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        model_bench() if "--model" in sys.argv[1:] else main()
     except MeasurementError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

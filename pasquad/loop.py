@@ -59,3 +59,46 @@ def solve_tuning(v0, coefficients, target, low, high):
         middle = (low + high) / 2
         low, high = (middle, high) if f(middle) < 0 else (low, middle)
     return (low + high) / 2
+
+
+def step_response(ref_edges, fb_edges, first, step, before=4):
+    """Phase error fb - ref at every reference edge from a reference phase step on.
+
+    first is the index of the first delayed reference edge, step the delay. The
+    static offset, the mean error over the `before` edges ahead of the step, is
+    taken off. Returns the times from the step (the first delayed edge's
+    undelayed place), the errors and the offset.
+    """
+    ref_edges = np.asarray(ref_edges, float)
+    if step == 0:
+        raise MeasurementError("no step")
+    if first < before or first >= ref_edges.size:
+        raise MeasurementError(f"step at reference edge {first} of {ref_edges.size}, {before} needed before it")
+    periods = np.diff(ref_edges[first - before:])
+    period = float(np.median(periods))
+    if abs(periods[before - 1] - period - step) > 0.1 * abs(step):
+        raise MeasurementError(f"reference edge {first} is {periods[before - 1] - period:.4g} s late, "
+                               f"not {step:.4g} s")
+    offset = float(np.mean(phase_errors(ref_edges[first - before:first], fb_edges)))
+    after = ref_edges[first:]
+    errors = phase_errors(after, fb_edges) - offset
+    return after - (after[0] - step), errors, offset
+
+
+def step_error(times, measured, modelled, step, window=2e-6):
+    """Largest |measured - modelled| over [0, window] as a percentage of the step."""
+    times = np.asarray(times, float)
+    measured = np.asarray(measured, float)
+    modelled = np.asarray(modelled, float)
+    if step == 0:
+        raise MeasurementError("no step")
+    if not times.ndim == measured.ndim == modelled.ndim == 1 or not times.size == measured.size == modelled.size:
+        raise MeasurementError("step responses of unequal shape")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+        raise MeasurementError("step response holds nan or inf")
+    if times.size < 2 or np.any(np.diff(times) <= 0) or times[0] < 0:
+        raise MeasurementError("step response times are not rising from the step")
+    if times[-1] < window:
+        raise MeasurementError(f"step response ends {times[-1]:.4g} s after the step, {window:.4g} s needed")
+    inside = times <= window
+    return float(100 * np.max(np.abs(measured[inside] - modelled[inside])) / abs(step))

@@ -46,3 +46,79 @@ def test_tuning_fit_and_solve():
         loop.solve_tuning(v0, c, 3.2e9, 0.5, 1.3)
     with pytest.raises(MeasurementError):
         loop.fit_tuning(v, f[::-1])
+
+
+def reference_with_step(count=60, first=14, step=200e-12):
+    k = np.arange(count)
+    return k * T + np.where(k >= first, step, 0.0)
+
+
+def test_step_response_takes_off_the_offset_before_the_step():
+    ref = reference_with_step()
+    fb = np.arange(60) * T + 5e-12
+    times, errors, offset = loop.step_response(ref, fb, 14, 200e-12)
+    assert offset == pytest.approx(5e-12)
+    assert errors == pytest.approx(np.full(46, -200e-12), abs=1e-16)
+    assert times[0] == pytest.approx(200e-12)
+    assert times[1] - times[0] == pytest.approx(T)
+    early = loop.step_response(ref, np.arange(60) * T - 7e-12, 14, 200e-12)
+    assert early[2] == pytest.approx(-7e-12)
+    assert early[1] == pytest.approx(np.full(46, -200e-12), abs=1e-16)
+
+
+def test_step_response_checks_the_step():
+    ref = reference_with_step()
+    fb = np.arange(60) * T
+    with pytest.raises(MeasurementError):
+        loop.step_response(ref, fb, 14, 100e-12)
+    with pytest.raises(MeasurementError):
+        loop.step_response(ref, fb, 14, -200e-12)
+    with pytest.raises(MeasurementError):
+        loop.step_response(ref, fb, 2, 200e-12)
+    with pytest.raises(MeasurementError):
+        loop.step_response(ref, fb, 14, 0.0)
+
+
+def ringing(times, step):
+    return -step * np.exp(-times / 300e-9) * np.cos(2 * np.pi * 1e6 * times)
+
+
+def test_step_error_of_known_responses():
+    step = 200e-12
+    times = np.arange(0, 2.1e-6, T)
+    known = ringing(times, step)
+    assert loop.step_error(times, known, known, step) == pytest.approx(0.0)
+    assert loop.step_error(times, 2 * known, known, step) == pytest.approx(100.0)
+    assert loop.step_error(times, known, 2 * known, step) == pytest.approx(100.0)
+    assert loop.step_error(times, -known, known, step) == pytest.approx(200.0)
+    assert loop.step_error(times, known + 0.1 * step, known, step) == pytest.approx(10.0)
+    assert loop.step_error(times, known, known - 0.3 * step, step) == pytest.approx(30.0)
+    assert loop.step_error(times, known, known, -step) == pytest.approx(0.0)
+
+
+def test_step_error_ignores_what_follows_the_window():
+    step = 200e-12
+    times = np.arange(0, 2.3e-6, T)
+    known = ringing(times, step)
+    late = known + np.where(times > 2.05e-6, step, 0.0)
+    assert loop.step_error(times, late, known, step) == pytest.approx(0.0)
+    assert loop.step_error(times, late, known, step, window=2.2e-6) == pytest.approx(100.0)
+
+
+def test_step_error_refuses_short_or_garbled_input():
+    step = 200e-12
+    times = np.arange(0, 2.1e-6, T)
+    known = ringing(times, step)
+    short = times < 1e-6
+    with pytest.raises(MeasurementError):
+        loop.step_error(times[short], known[short], known[short], step)
+    garbled = known.copy()
+    garbled[40] = np.nan
+    with pytest.raises(MeasurementError):
+        loop.step_error(times, garbled, known, step)
+    with pytest.raises(MeasurementError):
+        loop.step_error(times, known[:-1], known, step)
+    with pytest.raises(MeasurementError):
+        loop.step_error(times[::-1], known, known, step)
+    with pytest.raises(MeasurementError):
+        loop.step_error(times, known, known, 0.0)
