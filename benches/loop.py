@@ -130,6 +130,12 @@ def settling_deck(corner, v0, coefficients, vlock):
     a = list(coefficients) + [0.0] * 4
     f0 = a[0]
     phase0 = -STEP_PRESET / REF_PERIOD
+
+    # divider held low until a quarter cycle before its first edge after the second reference edge
+    first = STEP_PRESET
+    while first <= 2 * REF_PERIOD + REF_EDGE:
+        first += REF_PERIOD
+    start = first - REF_PERIOD / 4
     return "\n".join([
         "* pasquad loop settling run, behavioural vco and dividers",
         f".param refdelay={REF_PERIOD:.6g}",
@@ -139,7 +145,7 @@ def settling_deck(corner, v0, coefficients, vlock):
         f"xvco vctrl theta 0 vco_model f0={f0:.9g} a1={a[1]:.6g} a2={a[2]:.6g} a3={a[3]:.6g} "
         f"v0={v0:.6g} cin={VCO_INPUT:g}",
         f"xdiv theta fb_pfd vdd 0 divider_model f0={f0:.9g} ratio={RATIO} phase0={phase0:.6g} "
-        "sharpness=100 rout=100",
+        f"sharpness=100 rout=100 start={start:.6g}",
         f".ic v(theta)=0 v(vcp)={vlock:.6g} v(vctrl)={vlock:.6g} "
         f"v(xlpf.c1top)={vlock:.6g}",
         ".options method=trap",
