@@ -10,12 +10,45 @@ the run's 299 cycles still held the tail of the settling. At tt the same step
 settles without a slip (782, 109, -123, -107, -61 ps, then -3.8 ps within
 about 120 cycles), and at ss within about 70 cycles to -26.4 ps static.
 
-Cause: not found yet. The ten transistor cycles at ff started in lock are
-right in count (32.0053) and sign, so the slip belongs to the large-error
-response: candidates are the PFD and pump at -40 C with errors of about a
-nanosecond, and the loop's damping at ff (Kvco 76 MHz/V there against
-86 MHz/V at tt). The phase-domain model, not built yet, gives the bandwidth
-and phase margin at ff.
+## Cause
 
-Status: `pasquad:spec:lock_settle` stands in `signoff/pending` with the figure.
-The run's length was not changed to hide the slip.
+A scratch copy of the settling deck at ff (trim 49, band 10, vctrl preset at
+the fit's 0.933 V, schematic) slipped in the same way (800, 2873, 5442, -2931,
+-442, 1354 ps every tenth cycle, 88 ps over the last 200 cycles). With the
+PFD's outputs saved, its first 100 ns showed the cause:
+
+| edge | times (ns) |
+|---|---|
+| fb rising | 0.99, 11.67, 22.34, 33.09 |
+| ref at the PFD, rising | 10.87, 21.53, 32.19, 42.86 |
+| dn rising | 1.20, 11.88, 22.56, 33.32 |
+| up and dn reset | 11.25, 21.91, 32.58, 43.25 |
+
+The behavioural divider gives its first feedback edge 1 ns into the run, a
+whole reference cycle before the first reference edge. The PFD came out of the
+operating point with neither flip-flop set, so that first feedback edge set dn
+and every reference edge then reset the one before it: the PFD paired each
+reference edge with the previous feedback edge and read the 1 ns lag as a
+9.7 ns lead. When the pump was enabled at 2.5 reference cycles it sank current
+for 9.4 ns of every cycle, vcp fell from 0.933 V to 0.016 V within 10 ns and
+vctrl to 0.01 V, the VCO slowed instead of speeding up, and the loop only came
+back after slipping cycles. At tt and ss the runs moved vctrl the intended
+way, so there the operating point must have left the up flip-flop set, which
+absorbs the early feedback edge (their PFD outputs were not saved). Neither the VCO's fit, the pump at -40 C, nor the
+loop's damping is involved: the tuning curve measured at ff on band 10 rises
+monotonically from 0.1 V to 1.8 V (2.945 to 3.063 GHz) and the fitted cubic's
+slope stays positive everywhere.
+
+## Fix
+
+The behavioural divider (`benches/behavioural/divider_model.spice`) now holds
+its output low until `start`, which the bench sets a quarter cycle before its
+first edge after the second reference edge. Two reference edges then reach the
+PFD first, which leaves the up flip-flop set from any of its three possible
+states, and the first feedback edge resets it. The step stays 1 ns and the
+window the last 200 cycles. The same 100 ns at ff with the fix gave 1.0 ns up
+pulses from the first enabled cycle (32.41 to 33.38 ns) and vcp rising to
+1.30 V, as a 1 ns lag needs.
+
+Status: `pasquad:spec:lock_settle` stays in `signoff/pending` until the loop
+bench has run at every corner with the fix.

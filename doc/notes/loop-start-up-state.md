@@ -11,3 +11,9 @@ The pump is now enabled 2.5 reference cycles into the run, as the logic does at
 acquisition. By then the PFD has seen edges on both inputs and sits in its
 reset state, and the run settles from its 1 ns step within about 0.6 us (24 ps
 over the last 200 cycles in the same scratch run).
+
+Seeing edges on both inputs was not enough: which edge the PFD pairs with which
+still depends on the state its flip-flops take in the operating point, and at
+ff the first feedback edge, which comes before the first reference edge, set dn
+and paired every later edge the wrong way (`doc/notes/loop-ff-settling-slip.md`).
+The behavioural divider is now held low until two reference edges have passed.

@@ -1,23 +1,51 @@
-# Whole transistor deck too slow to settle on
+# Speed of the whole transistor deck
 
-The loop bench times its first pump-off run of the whole transistor deck
-(every block through `cells/pasquad.spice`, one ngspice thread, trap, 50 steps
-a VCO cycle). In `signoff sim signoff/pasquad.toml loop --corner tt` (schematic,
-with the monitor), the first 248 ns run took 377 s, about 1.5 s per simulated
-nanosecond; an earlier scratch run without the monitor took 1.1 s/ns. The
-settling run needs about 3.3 us (the 1 ns phase step, about 0.6 us to settle,
-200 reference cycles held, and the warm-up), so the bench's estimate was
-84 minutes a corner against the 25 minutes allowed.
+The loop bench runs every block on transistors through `cells/pasquad.spice`
+(one ngspice thread, trap, 50 steps a VCO cycle) for the ten reference cycles
+and the 2 us phase-step response that the model is compared with. That run is
+about 2.3 us long, so its rate sets the bench's time.
 
-The settling run therefore uses the behavioural VCO and dividers of
-`benches/behavioural/`, fitted at the corner, with the reference buffer, PFD,
-pump, filter and bias on transistors; it takes about 3.5 minutes. The ten
-reference cycles then run on the whole transistor deck. The bench prints
-`whole_deck_settle_min` (its estimate from the timed run) and
-`settle_on_transistors = 0` each time, so the choice is re-made at every corner
-and every landing; an estimate at or under 25 minutes stops the bench with an
-error until the settling run is moved onto transistors.
+## What a time point costs
 
-Where the tt run's 32 minutes went: ring trim 1.2, band search 2.4, tuning
-points 1.3, three pump-off runs of the whole deck 17.6, settling run 3.5, ten
-cycles 6.3.
+Short decks at the typical corner (schematic, 45 to 60 ns, pump enabled at
+20 ns, ngspice's `rusage all` split at 20 or 25 ns) showed 6.7 ps steps and
+3.7 Newton iterations a point. The device models' evaluation (matrix load)
+takes about three quarters of the transient time, the sparse solver's
+factor and solve most of the rest.
+
+| deck | CPU a simulated ns | factor and solve a point | fb edges, vctrl against the KLU deck |
+|---|---|---|---|
+| SPARSE 1.3 (as before), 60 ns | 3.96 s (with the operating point) | 7.4 ms | not compared (stopped early) |
+| `.options klu`, 45 ns | 3.11 s (with the operating point) | 2.8 ms | reference |
+| KLU, lanes' loads lumped, monitor clock held | 2.92 s | 2.8 ms | fb within 3 fs, vctrl within 5 uV, power 15.70 mW in both |
+
+The rates above were measured while the machine carried about ten other
+ngspice runs; the same deck read 1.5 s a ns in an earlier, quieter run of the
+bench. Only ratios between runs of one sitting are meaningful.
+
+KLU takes about 4.6 ms off each time point (15 % of the transient) and changes
+no reading, so the whole deck now runs with `.options klu`. It is a transient
+option only and is never used with `.noise`.
+
+The lanes' loads (four wire segments and twelve sampler devices a lane) and
+the monitor's comparator clock lie outside the loop. Lumping the wire into one
+pi and the sampler gates into 52 fF, and holding the monitor's clock low,
+moved no fb edge or vctrl reading and saved nothing measurable (the matrix
+load time was the same within 0.2 %). The comparator clock's first edge comes
+only at 341 ns, so over a whole run it adds seven edges. Both were therefore
+kept as they are.
+
+## Warm-ups
+
+Every pump-off warm-up now runs 120 ns, for the varactor coupling to settle
+within about 0.25 MHz (time constant 36 ns, `doc/notes/vco-coupling-settling.md`),
+and four reference cycles over which the frequency is read, where it ran twelve
+before: 163 ns instead of 248 ns. From the second run on, vctrl is corrected
+with the slope between the last two runs, so the 0.15 MHz that the ten-cycle
+count needs (0.0016 of the 0.01 allowed on the ratio) is usually reached in
+two runs.
+
+## Budget
+
+The bench prints `cpu_min` (its own and every ngspice run's CPU) and
+`whole_deck_s_per_ns` (the step run's wall time a simulated ns).
