@@ -45,6 +45,16 @@ with the slope between the last two runs, so the 0.15 MHz that the ten-cycle
 count needs (0.0016 of the 0.01 allowed on the ratio) is usually reached in
 two runs.
 
+The first pump-off run of `signoff sim signoff/pasquad.toml loop --corner tt`
+with this bench (schematic, vctrl 0.742 V) showed the coupling settling more
+slowly in the whole deck than on the VCO's own bench: against 3 GHz the VCO
+read -0.2, -2.7, -4.6 and -5.7 MHz over 20 ns windows from 40 to 120 ns, and
+-6.6 MHz from 120 to 163 ns. The four-cycle window can therefore read up to
+about 0.5 MHz high against the ten cycles that follow it, which would move the
+ten-cycle ratio by up to 0.005 if the pump did not correct it. The ratio and
+the frequency error before the pump turns on come from the same run and are
+compared there.
+
 ## Budget
 
 The bench prints `cpu_min` (its own and every ngspice run's CPU) and
