@@ -50,5 +50,14 @@ window the last 200 cycles. The same 100 ns at ff with the fix gave 1.0 ns up
 pulses from the first enabled cycle (32.41 to 33.38 ns) and vcp rising to
 1.30 V, as a 1 ns lag needs.
 
+`signoff sim signoff/pasquad.toml loop --corner ff` with the fix (schematic,
+trim 49, band 10, vctrl 1.046 V after three pump-off runs) settled without a
+slip: 127, -161, -149, -96, -58, -27, -17, -6 ps every tenth cycle from the
+first enabled one, then -3.3 ps static, and 4.2 ps over the last 200 cycles
+(read from the run's settling waveform while its whole-deck step run was still
+going). The tt run of the same landing started before the fix, with the
+divider free from t = 0, and settled as before: 16.6 ps over the last 200
+cycles, -0.8 ps static.
+
 Status: `pasquad:spec:lock_settle` stays in `signoff/pending` until the loop
-bench has run at every corner with the fix.
+bench has finished at every corner with the fix (ss has not been run).
