@@ -15,7 +15,7 @@ factor and solve most of the rest.
 
 | deck | CPU a simulated ns | factor and solve a point | fb edges, vctrl against the KLU deck |
 |---|---|---|---|
-| SPARSE 1.3 (as before), 60 ns | 3.96 s (with the operating point) | 7.4 ms | not compared (stopped early) |
+| SPARSE 1.3 (as before), 60 ns | 3.96 s (with the operating point) | 7.4 ms | fb within 0.001 fs, vctrl within 1 nV |
 | `.options klu`, 45 ns | 3.11 s (with the operating point) | 2.8 ms | reference |
 | KLU, lanes' loads lumped, monitor clock held | 2.92 s | 2.8 ms | fb within 3 fs, vctrl within 5 uV, power 15.70 mW in both |
 
@@ -58,4 +58,24 @@ compared there.
 ## Budget
 
 The bench prints `cpu_min` (its own and every ngspice run's CPU) and
-`whole_deck_s_per_ns` (the step run's wall time a simulated ns).
+`whole_deck_s_per_ns` (the step run's wall time a simulated ns). The first
+runs of this bench, `signoff sim signoff/pasquad.toml loop --corner tt` and
+`--corner ff` side by side (schematic) on the shared machine, spent their wall
+time as follows.
+
+| part | tt (min) | ff (min) |
+|---|---|---|
+| ring trim, band search, tuning points | 11.0 | 12.5 |
+| pump-off warm-ups (three at each corner, 163 ns each) | 21.8 | 23.7 |
+| settling run (behavioural VCO and dividers) | 6.6 | 6.9 |
+| whole deck: warm-up, ten cycles, step and 2 us (2.29 us) | running | running |
+
+Each warm-up took about 7 minutes, 2.6 s a simulated ns with its operating
+point, so the 2.29 us step run is expected to take about 95 minutes and the
+bench about 135 minutes a corner on this machine. That is over the 75 minutes
+of CPU a corner that the bench is allowed, and the bench's `minutes` is set to
+240 so that the runs under way are not cut off. An earlier run of the previous
+bench, on a quieter machine, read 1.5 s a ns, which would bring this bench to
+about 80 minutes. The remaining cost is the device evaluation of the
+whole deck at 50 steps a VCO cycle; the figure to record is the `cpu_min` that
+the finished runs print.
