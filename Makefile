@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON := build/venv/bin/python
 CONFIG := signoff/pasquad.toml
 
-.PHONY: venv loop logic model bench blocks crossings unit test clean
+.PHONY: venv loop agreement logic model bench blocks crossings unit test clean
 
 venv: $(PYTHON)
 
@@ -13,6 +13,9 @@ $(PYTHON): requirements.txt
 
 loop: venv
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+agreement: venv
+	signoff sim $(CONFIG) loop --corner $(CORNER) -D loop_mode=--step
 
 logic: venv
 	signoff sim $(CONFIG) logic --corner tt
