@@ -1,8 +1,6 @@
 """VCO range, gain, swing, current, start-up margin and hold over temperature at the corner that signoff set."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
-
 import numpy as np
 
 from pasquad import calibration, spice, vco
@@ -39,8 +37,7 @@ def hold_figures(corner, own_at_vmid):
     conditions = sorted({condition for pair in pairs for condition in pair})
     own = (corner.temp, corner.vdd)
     searches = {c: Search(corner, c, own_at_vmid if c == own else None) for c in conditions}
-    with ThreadPoolExecutor(2) as pool:
-        chosen = dict(zip(conditions, pool.map(lambda c: searches[c].run(), conditions)))
+    chosen = {c: searches[c].run() for c in conditions}
 
     holds = [(a, b) for pair in pairs for a, b in (pair, pair[::-1])]
     curves_needed = sorted({(b, chosen[a][0]) for a, b in holds})
@@ -52,8 +49,7 @@ def hold_figures(corner, own_at_vmid):
         results = vco.run_points(corner, points, name, condition=condition)
         return [results[p]["frequency"] for p in points]
 
-    with ThreadPoolExecutor(2) as pool:
-        curves = dict(zip(curves_needed, pool.map(curve, curves_needed)))
+    curves = {item: curve(item) for item in curves_needed}
 
     lows, highs, drifts = [], [], []
     for calibrated, running in holds:

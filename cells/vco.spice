@@ -16,12 +16,20 @@ xm2 lm lp vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=13.92 as=15.6
 xc1 lp lm sky130_fd_pr__cap_mim_m3_1 w=14.31 l=14.31 $ 0.42 pF: places the top band
 xc2 lm lp sky130_fd_pr__cap_mim_m3_1 w=14.31 l=14.31 $ reversed copy of xc1: symmetric plates
 
+* varactor bias reference
+* bias3 is a diode's voltage rather than a share of vdd. Its device runs at high
+* overdrive, where it rises by about 0.9 mV/K, so the lower taps climb as the tank
+* speeds up with temperature.
+xm13 bias3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as xm10: 100 uA, about 60 of it in xm14
+xm14 bias3 bias3 vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=2 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ W/L 1.15: bias3 near 1.19 V at tt, 0.8 V overdrive; sets the tt gain's flatness
+xc20 bias3 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF: holds bias3 against the gates' ripple
+
 * varactor bias ladder
-xr20 vdd bias4 vss sky130_fd_pr__res_high_po w=0.35 l=1.85 $ 2.8k: bias4 at 0.92 vdd
-xr21 bias4 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=7.68 $ 8.6k: 0.24 vdd steps
-xr22 bias3 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=7.47 $ 8.4k
-xr23 bias2 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=7.68 $ 8.6k
-xr24 bias1 vss vss sky130_fd_pr__res_high_po w=0.35 l=6.67 $ 7.6k: bias1 at 0.21 vdd, 50 uA ladder
+xr20 vdd bias4 vss sky130_fd_pr__res_high_po w=0.35 l=1.85 $ 2.8k: bias4 at 0.92 vdd, above the reference's headroom
+xr24 bias4 vss vss sky130_fd_pr__res_high_po w=0.35 l=31.4 $ 32.2k
+xr21 bias3 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=9.44 $ 10.35k: 0.41 V steps at 40 uA
+xr22 bias2 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=9.89 $ 10.8k
+xr23 bias1 vss vss sky130_fd_pr__res_high_po w=0.35 l=8.53 $ 9.45k: bias1 at 0.38 V
 
 * varactor coupling
 xc31 lp gp1 sky130_fd_pr__cap_mim_m3_1 w=17.39 l=17.39 $ 0.62 pF, 4x the slice: keeps its swing

@@ -136,5 +136,9 @@ Holding the swing against supply and temperature and biasing the varactor's
 gates from a reference that does not follow the supply would remove the
 supply's part and leave about 9.5 MHz, the tank's own drift at a held swing.
 The rows need about 5 MHz at tt with today's windows, so about half of the
-varactor's onset drift must be compensated as well. Neither is built yet, so
-`vco_hold_low` and `vco_hold_high` stand unmet in `signoff/pending`.
+varactor's onset drift must be compensated as well. The varactor's lower
+taps now come from a diode reference inside the VCO, which took about 6 MHz
+off the far drift at every corner (tt 0.267 to 1.668 V, ss 0.371 to 1.532 V,
+ff 0.124 to 1.827 V, `doc/notes/vco-hold-drift.md`). The swing and the top tap
+still follow the supply, so `vco_hold_low` and `vco_hold_high` stand unmet in
+`signoff/pending`.

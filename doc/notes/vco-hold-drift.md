@@ -40,3 +40,66 @@ gate biases that do not follow the supply, and about half of the varactor's
 onset drift compensated, for about 5 MHz at tt with today's windows. None of
 these is built yet, so the rows stand in `signoff/pending` with the figures
 above. The count windows and the 4-bit band code are unchanged.
+
+## Attempt 2: the lower varactor taps from a diode reference
+
+The lower three varactor taps now hang from bias3, the voltage of a
+diode-connected nfet_01v8 (W/L 1.15, about 60 uA from a copy of the tail's
+mirror, decoupled by 1 pF) instead of a share of vdd. The ladder below bias3
+puts the taps at about 1.19, 0.79 and 0.37 V at tt, within 35 mV of the first
+design's. The
+diode runs at about 0.8 V of overdrive, where its voltage rises by about
+0.9 mV/K, so the taps climb as the tank speeds up with temperature, and its
+voltage moves by about half as much as a share of vdd would over 1.71 to
+1.89 V, because its current is still VDD/R. The top tap stays at 0.92 vdd:
+a reference at 1.66 V leaves the pMOS that feeds it no headroom at 1.71 V.
+The tail is unchanged.
+
+Scratch runs at tt (band 7, 0.9 V, the VCO with its bias cell and ring
+divider, schematic) set each gate-bias scheme against the first design. The
+temperature drift is at 1.8 V, the supply drift at 27 C, and the far drift is
+85 C at 1.71 V against -40 C at 1.89 V. Kvco is read from 0.55 to 0.9 V and
+from 0.9 to 1.25 V at each of the six conditions (both temperature extremes at
+1.8 V, 27 C at both supply ends, and the two far ends).
+
+| gate biases | drift over temperature (MHz) | drift over supply (MHz) | far drift (MHz) | Kvco over the six conditions (MHz/V) |
+|---|---|---|---|---|
+| first design, shares of vdd | +17.4 | +23.4 | +40.5 | 77 to 90 |
+| ideal fixed sources at the first design's taps (diagnostic) | +18.0 | +13.6 | +31.6 | 80 to 87 |
+| every tap from a 1.35 V diode reference | +12.9 | +21.6 | +34.5 | 84 to 105 |
+| every tap 0.2 V lower, from a 1.46 V diode reference | +12.2 | +21.2 | +33.3 | 68 to 89 |
+| lower three from a 1.22 V diode, top at 0.92 vdd (built) | +13.8 | +20.7 | +34.4 | 78 to 92 |
+| as built, top tap from a second diode | +13.7 | +20.7 | +34.2 | 84 to 97 |
+
+Held fixed, the taps leave 13.6 MHz of the supply's drift, which is the
+swing following the VDD/R tail current, and do nothing for temperature. A
+diode reference fed by VDD/R halves the taps' own supply term at best, and its
+positive temperature coefficient removes about a quarter of the temperature
+drift. Moving the top tap below 1.66 V raised Kvco in the window by up to
+20 %, so it stays on vdd.
+
+The first bench run of the built cell (diode W/L 1.05, bias3 1.22 V) gave a
+Kvco spread of +-4.11 % at tt, outside the 4 %. A diode of W/L 1.15 lowers
+bias3 by about 30 mV and gave +-3.24 % in a scratch sweep at tt, and it is
+the one committed.
+
+Figures from `signoff sim signoff/pasquad.toml vco --corner C` on the
+schematic, the committed cell (first design's figures in brackets):
+
+| corner | least vctrl needed (V) | greatest vctrl needed (V) | drift, same supply (MHz) | drift, far extreme (MHz) | Kvco spread | power (mW) |
+|---|---|---|---|---|---|---|
+| tt | 0.267 (0.200) | 1.668 (1.710) | +15.0, -13.7 | +36.6, -33.7 | +-3.2 % (3.3) | 10.2 (10.0) |
+| ss | 0.371 (0.304) | 1.532 (1.570) | +6.8, -6.5 | +26.9, -24.4 | +-7.7 % (8.9) | 8.0 (7.8) |
+| ff | 0.124 (0.060) | 1.827 (1.849) | +25.1, -23.6 | +49.0, -44.4 | +-3.4 % (4.0) | 13.3 (13.0) |
+
+The range, overlap, swing, gm margin and stress rows stay within 1 % of the
+first design's (`doc/vco.md`). The reference adds 0.2 mW. Both hold rows are
+still missed at every corner, by less than before. The far extreme still
+drifts 24 to 49 MHz, mostly through the swing and the top tap, against the
+7 to 8 MHz that the windows leave beside the residual.
+
+The next step is a tail current that does not follow the supply: a
+self-biased reference inside the cell (a threshold or constant-gm loop with
+its start-up), from which both the tail and the taps are fed, so that the top
+tap can also come off vdd. A diode fed by VDD/R cannot do it, because its
+current still moves by 10 % over the supply.
