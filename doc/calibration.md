@@ -83,7 +83,9 @@ end, and prints the lowest and highest control voltage needed
 extreme at the same supply and the far extreme, which also swaps the supply's
 end, each calibrated at either end.
 
-Figures from `signoff sim signoff/pasquad.toml vco --corner C`, schematic:
+Figures of the first design (varactor taps as shares of vdd) from `signoff sim
+signoff/pasquad.toml vco --corner C`, schematic. The present cell's are in
+`doc/vco.md`.
 
 | corner | least vctrl needed (V) | greatest vctrl needed (V) | drift, same supply (MHz) | drift, far extreme (MHz) | largest worst residual (MHz) |
 |---|---|---|---|---|---|
