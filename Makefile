@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON := build/venv/bin/python
 CONFIG := signoff/pasquad.toml
 
-.PHONY: venv loop bench blocks unit test clean
+.PHONY: venv loop model bench blocks unit test clean
 
 venv: $(PYTHON)
 
@@ -13,6 +13,9 @@ $(PYTHON): requirements.txt
 
 loop: venv
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+model: venv
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -1,0 +1,477 @@
+"""What the loop model takes at a corner, measured through the corner's header and netlist."""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from pasquad import measure, model, spice, vco
+from pasquad.ringdiv import RingBench, ring_frequency
+from pasquad.waves import MeasurementError, read_wrdata
+
+F_REF = 93.75e6
+RATIO = 32
+PERIOD = 1 / F_REF
+TRIM_BITS = 7
+LOCK_STEPS = (0.06, 0.12, 0.18)
+LOCK_RESOLUTION = 60e6
+WIDTH = 250e-12
+LONGER = 200e-12
+DRIVER = """.subckt driver in out vdd vss
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends driver"""
+USERS = """xlvco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xlring ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xlcmp ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"""
+
+
+@dataclass
+class LoopFit:
+    corner: str
+    icp_up_a: float
+    icp_down_a: float
+    reset_s: float
+    leak_a: float
+    r1_ohm: float
+    c1_f: float
+    c2_f: float
+    r3_ohm: float
+    c3_f: float
+    kvco_hz_v: float
+    vctrl_v: float
+    ratio: int
+    divider_delay_s: float
+    ring_lock_hz: float
+    ring_corner_hz: float
+    f_ref_hz: float
+    vmid_v: float = math.nan
+    ring_centre_hz: float = math.nan
+    ring_free_hz: float = math.nan
+    vco_offset_hz: float = math.nan
+
+
+# pump and PFD
+
+def pump_deck(corner, vctrl):
+    """Bias, pump and filter with vcp held at vctrl; pulses through two inverters, as the PFD drives them."""
+    width = f"{WIDTH:g}"
+    return "\n".join([
+        "* pump currents at the operating point",
+        corner.prelude(),
+        f".param wup={width} wdn={width} hold={vctrl:.6g}",
+        "vsupply vdd 0 {vdd}",
+        "vpump vddcp 0 {vdd}",
+        "ven en 0 {vdd}",
+        "vforce force 0 0",
+        "xbias vdd vmid ib_cp ib_vco ib_ring ib_ota ib_cmp vdd 0 bias",
+        USERS,
+        f"vupsrc upsrc 0 pulse(0 {{vdd}} 1n 50p 50p {{wup}} {PERIOD:.6g})",
+        f"vupbsrc upbsrc 0 pulse({{vdd}} 0 1n 50p 50p {{wup}} {PERIOD:.6g})",
+        f"vdnsrc dnsrc 0 pulse(0 {{vdd}} 1n 50p 50p {{wdn}} {PERIOD:.6g})",
+        f"vdnbsrc dnbsrc 0 pulse({{vdd}} 0 1n 50p 50p {{wdn}} {PERIOD:.6g})",
+        DRIVER,
+        "xdrvup upsrc up vdd 0 driver",
+        "xdrvupb upbsrc upb vdd 0 driver",
+        "xdrvdn dnsrc dn vdd 0 driver",
+        "xdrvdnb dnbsrc dnb vdd 0 driver",
+        "xdut up upb dn dnb ib_cp ib_ota vmid force en vcp vddcp 0 cp",
+        "xfilter vcp vctrl 0 lpf",
+        "vhold vcp 0 dc {hold}",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        *[line for widths, name in (((width, width), "base"), ((f"{WIDTH + LONGER:g}", width), "up"),
+                                    ((width, f"{WIDTH + LONGER:g}"), "down"))
+          for line in (f"alterparam wup={widths[0]}", f"alterparam wdn={widths[1]}", "reset",
+                       f"tran 5p {1e-9 + 3 * PERIOD:.6g} 0 5p",
+                       f"meas tran q_{name} integ i(vhold) from={1e-9 + PERIOD - 0.4e-9:.6g} "
+                       f"to={1e-9 + 3 * PERIOD - 0.4e-9:.6g}",
+                       f"echo charge_{name} = $&q_{name}")],
+        "alter ven dc=0",
+        "op",
+        "let leak = i(vhold)",
+        "echo leak = $&leak",
+        ".endc",
+        ".end",
+    ])
+
+
+def pump_currents(corner, vctrl):
+    """Up and down currents (A) from the extra charge of a 200 ps longer pulse, and the leakage (A, into vcp)."""
+    folder = Path(corner.folder) / "pump"
+    log = spice.run(pump_deck(corner, vctrl), "pump", folder)
+    found = spice_figures(log, ["charge_base", "charge_up", "charge_down", "leak"])
+    return pump_reading(found)
+
+
+def pump_reading(found):
+    """(up, down, leak) from the charges of two periods into the held vcp (positive into the held source)."""
+    up = (found["charge_up"] - found["charge_base"]) / (2 * LONGER)
+    down = -(found["charge_down"] - found["charge_base"]) / (2 * LONGER)
+    if not up > 0 or not down > 0:
+        raise MeasurementError(f"pump currents up {up:g} A, down {down:g} A: not pumping")
+    return up, down, found["leak"]
+
+
+def spice_figures(log, names):
+    """`name = value` lines that the deck echoed; a missing or unreadable one fails."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() in names:
+            try:
+                found[words[0].strip()] = float(words[1])
+            except ValueError as error:
+                raise MeasurementError(f"unreadable figure: {line.strip()}") from error
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"not in the log: {', '.join(missing)}")
+    return found
+
+
+def pfd_deck(corner):
+    """Reference buffer into both PFD inputs at zero phase error, loaded by the pump and filter."""
+    return "\n".join([
+        "* pfd reset width, inputs in phase",
+        corner.prelude(),
+        "vsupply vdd 0 {vdd}",
+        f"vsource source 0 pulse(0 {{vdd}} 1n 250p 250p {PERIOD / 2 - 250e-12:.6g} {PERIOD:.6g})",
+        "rsource source pad 50",
+        "cpad pad 0 0.5p",
+        "xrefbuf pad ref ref_clk vdd 0 refbuf",
+        "cref ref_clk 0 20f",
+        "rfbsource source fbpad 50",
+        "cfbpad fbpad 0 0.5p",
+        "xfbbuf fbpad fb fb_clk vdd 0 refbuf",
+        "cfb fb_clk 0 20f",
+        "xdut ref fb up upb dn dnb vdd 0 pfd",
+        "xbias vdd vmid ib_cp ib_vco ib_ring ib_ota ib_cmp vdd 0 bias",
+        USERS,
+        "vforce force 0 0",
+        "xpump up upb dn dnb ib_cp ib_ota vmid force vdd vcp vdd 0 cp",
+        "xfilter vcp vctrl 0 lpf",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        f"tran 2p {1e-9 + 3 * PERIOD:.6g} 0 2p",
+        "wrdata pfd.txt v(up) v(dn)",
+        ".endc",
+        ".end",
+    ])
+
+
+def pulse_widths(t, v, level, after):
+    """Widths of the high pulses that start after `after`."""
+    rising = measure.crossings(t, v, level, True)
+    falling = measure.crossings(t, v, level, False)
+    widths = []
+    for start in rising[rising > after]:
+        later = falling[falling > start]
+        if later.size:
+            widths.append(later[0] - start)
+    if not widths:
+        raise MeasurementError("no whole pulse")
+    return np.array(widths)
+
+
+def reset_width(corner):
+    """Mean width (s) of the up and dn pulses when both inputs arrive together."""
+    folder = Path(corner.folder) / "pfd"
+    spice.run(pfd_deck(corner), "pfd", folder)
+    waves = read_wrdata(folder / "pfd.txt", ["up", "dn"])
+    after = 1e-9 + PERIOD / 2
+    widths = [pulse_widths(*waves[name], corner.vdd / 2, after) for name in ("up", "dn")]
+    return float(np.mean(np.concatenate(widths)))
+
+
+# filter
+
+def filter_deck(corner, band, vctrl):
+    """AC current into vcp with the VCO's control input on vctrl, biased at the operating point."""
+    levels = [(band >> k) & 1 for k in range(vco.BITS)]
+    return "\n".join([
+        "* loop filter impedance with the vco input",
+        corner.prelude(),
+        "vsupply vdd 0 {vdd}",
+        "xbias vdd vmid ib_cp ib_vco ib_ring ib_ota ib_cmp vdd 0 bias",
+        "xlring ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16",
+        "xlcmp ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        *[f"xl{pin} {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+          for pin in ("ib_cp", "ib_ota")],
+        *[f"vband{k} band{k} 0 {{{'vdd' if level else 0}}}" for k, level in enumerate(levels)],
+        "xvco lp lm ct vctrl band0 band1 band2 band3 ib_vco vdd vdd 0 vco",
+        "xcoil lp lm ct 0 coil",
+        "* the pump's output held at the operating point through a resistor that no frequency here sees",
+        f"vhold hold 0 dc {vctrl:.6g}",
+        "rhold hold vcp 1e12",
+        "iin 0 vcp dc 0 ac 1",
+        "xfilter vcp vctrl 0 lpf",
+        ".control",
+        "set num_threads=1",
+        spice.OP_FALLBACK,
+        "ac dec 50 1k 1g",
+        "wrdata filter.txt real(v(vcp)) imag(v(vcp)) real(v(vctrl)) imag(v(vctrl)) "
+        "real(v(xfilter.c1top)) imag(v(xfilter.c1top))",
+        ".endc",
+        ".end",
+    ])
+
+
+def filter_values(f, vcp, vctrl, c1top):
+    """R1, C1, C2, R3, C3 from the impedance at vcp (1 A in) and the voltages inside the filter.
+
+    R1 C1 comes from vcp over C1's top plate and R3 C3 from vcp over vctrl; the
+    three capacitances then follow from the admittance by least squares. The VCO's
+    input is not a pure capacitor (its varactor slices hang on a resistor ladder), so
+    R3 C3 is read from 0.3 to 30 MHz, around the loop's crossover. Fails when the
+    lumped filter misses the measured impedance by more than 3 % up to 30 MHz.
+    """
+    f, vcp, vctrl, c1top = (np.asarray(x) for x in (f, vcp, vctrl, c1top))
+    if not (f.size == vcp.size == vctrl.size == c1top.size) or f.size < 20:
+        raise MeasurementError("filter sweep too short or unequal")
+    if not np.all(np.isfinite(np.concatenate([vcp, vctrl, c1top]).view(float))):
+        raise MeasurementError("filter sweep holds nan or inf")
+    w = 2 * np.pi * f
+    first = (f >= 1e4) & (f <= 1e7)
+    third = (f >= 3e5) & (f <= 3e7)
+    tau1 = float(np.median(((vcp / c1top - 1) / (1j * w))[first].real))
+    tau3 = float(np.median(((vcp / vctrl - 1) / (1j * w))[third].real))
+    if not tau3 > 0 or not tau1 > 10 * tau3:
+        raise MeasurementError(f"filter time constants R1 C1 {tau1:g} s and R3 C3 {tau3:g} s: "
+                               "the zero must lie well below the third pole")
+    s = 1j * w
+    columns = np.stack([s, s / (1 + s * tau1), s / (1 + s * tau3)], axis=1)
+    admittance = 1 / vcp
+    weights = 1 / np.abs(admittance)
+    rows = columns * weights[:, None]
+    target = admittance * weights
+    solution, *_ = np.linalg.lstsq(np.concatenate([rows.real, rows.imag]),
+                                   np.concatenate([target.real, target.imag]), rcond=None)
+    c2, c1, c3 = (float(x) for x in solution)
+    if min(c1, c2, c3) <= 0:
+        raise MeasurementError(f"filter fit gives C1 {c1:g}, C2 {c2:g}, C3 {c3:g} F")
+    fitted = 1 / (columns @ solution)
+    miss = float(np.max(np.abs(fitted / vcp - 1)[f <= 3e7]))
+    if miss > 0.03:
+        raise MeasurementError(f"lumped filter misses the impedance by {100 * miss:.1f} %")
+    return {"r1_ohm": tau1 / c1, "c1_f": c1, "c2_f": c2, "r3_ohm": tau3 / c3, "c3_f": c3, "miss": miss}
+
+
+def filter_fit(corner, band, vctrl):
+    folder = Path(corner.folder) / "filter"
+    spice.run(filter_deck(corner, band, vctrl), "filter", folder)
+    path = folder / "filter.txt"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no filter sweep")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable filter sweep ({error})") from error
+    if data.shape[1] != 12:
+        raise MeasurementError(f"{path}: {data.shape[1]} columns, 12 expected")
+    vcp, vctrl, c1top = (data[:, 4 * k + 1] + 1j * data[:, 4 * k + 3] for k in range(3))
+    return filter_values(data[:, 0], vcp, vctrl, c1top)
+
+
+# ring divider
+
+def lock_range(bench, condition, code, centre=3.0e9):
+    """Lowest and highest injection (Hz) held at divide-by-4, each bisected to LOCK_RESOLUTION."""
+    if not bench.locked(condition, code, centre):
+        raise MeasurementError(f"trim {code}: no lock at {centre / 1e9:.3f} GHz")
+    edges = []
+    for direction in (-1, 1):
+        inside, outside = centre, None
+        for share in LOCK_STEPS:
+            trial = centre * (1 + direction * share)
+            if not bench.locked(condition, code, trial):
+                outside = trial
+                break
+            inside = trial
+        if outside is None:
+            raise MeasurementError(f"lock edge beyond {100 * LOCK_STEPS[-1]:.0f} % of the centre")
+        while abs(outside - inside) > LOCK_RESOLUTION:
+            middle = 0.5 * (inside + outside)
+            inside, outside = (middle, outside) if bench.locked(condition, code, middle) else (inside, middle)
+        edges.append(0.5 * (inside + outside))
+    return tuple(edges)
+
+
+def divider_delay(t, ph0, ph180, tap, fb, vdd, start):
+    """Time (s) from the ring's I edge to the fb_pfd edge it clocks, through the phase buffer and the TSPC.
+
+    The buffer's part runs from a crossing of ph0 - ph180 (either way) to the tap's rising
+    edge it makes; the divider's part from that edge to the fb_pfd edge.
+    """
+    ring = np.sort(np.concatenate([measure.differential_crossings(t, ph0, ph180, rising)
+                                   for rising in (True, False)]))
+    clock = measure.crossings(t, tap, vdd / 2)
+    divided = measure.crossings(t, fb, vdd / 2)
+    divided = divided[divided > start]
+    buffered = [edge - ring[ring < edge][-1] for edge in clock[clock > start] if np.any(ring < edge)]
+    counted = [edge - clock[clock < edge][-1] for edge in divided if np.any(clock < edge)]
+    if not buffered or not counted:
+        raise MeasurementError("no fb_pfd edge with a tap and ring edge before it")
+    return float(np.median(buffered) + np.median(counted))
+
+
+def ring_codes():
+    """Codes measured for the trim table: each half's ends and each capacitive bit alone."""
+    return sorted({0, 63, 64, 127} | {1 << bit for bit in range(TRIM_BITS - 1)})
+
+
+def trim_table(periods):
+    """Free-running frequency (Hz) of all 128 codes from the periods of ring_codes().
+
+    Each capacitive bit adds its own period, measured alone in the lower half and
+    scaled in each half so that the sum meets that half's slowest code. That is
+    exact for a ring whose period is linear in its trim capacitance.
+    """
+    missing = [code for code in ring_codes() if code not in periods]
+    if missing:
+        raise MeasurementError(f"trim table needs codes {missing}")
+    weights = np.array([periods[1 << bit] - periods[0] for bit in range(TRIM_BITS - 1)])
+    if np.any(weights <= 0):
+        raise MeasurementError("a trim bit that does not slow the ring")
+    table = []
+    for code in range(1 << TRIM_BITS):
+        base = 64 if code & 64 else 0
+        span = periods[base + 63] - periods[base]
+        bits = np.array([(code >> bit) & 1 for bit in range(TRIM_BITS - 1)])
+        table.append(1 / (periods[base] + span * float(bits @ weights) / float(weights.sum())))
+    return table
+
+
+def ring_frequencies(corner):
+    """The ring's free-running frequency at every trim code (Hz), VCO off."""
+    bench = RingBench(corner, Path(corner.folder) / "ring_table")
+    condition = (corner.temp, corner.vdd)
+    periods = {code: 1 / bench.free_running(condition, code) for code in ring_codes()}
+    return trim_table(periods)
+
+
+# vco
+
+def operating_point(tuning, settled, short, target=RATIO * F_REF):
+    """vctrl (V) and Kvco (Hz/V) where the tuning curve, moved by settled - short, meets target."""
+    v0, coefficients = tuning
+    moved = np.array(coefficients, float)
+    moved[0] += settled - short
+    low, high = vco.WINDOW
+
+    def curve(v):
+        return np.polynomial.polynomial.polyval(v - v0, moved)
+
+    if curve(low) > target or curve(high) < target:
+        raise MeasurementError(f"{target:g} Hz outside the band over {low}-{high} V")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if curve(middle) < target else (low, middle)
+    vctrl = 0.5 * (low + high)
+    kvco = float(np.polynomial.polynomial.polyval(vctrl - v0, np.polynomial.polynomial.polyder(moved)))
+    if not kvco > 0:
+        raise MeasurementError(f"Kvco {kvco:g} Hz/V at {vctrl:.3f} V")
+    return vctrl, kvco
+
+
+def settled_offset(corner, band, trim):
+    """Settled minus short-run frequency (Hz) at vmid on the band, as the band search reads it."""
+    from benches.loop import ring_surroundings
+    vmid = round(corner.vdd / 2, 6)
+    point = vco.Point(band, vmid)
+    around = ring_surroundings(trim)
+    settled = vco.run_points(corner, [point], "settled", surroundings=around, settle=60e-9, stop=76e-9)
+    short = vco.run_points(corner, [point], "short", surroundings=around, settle=6e-9, stop=16e-9)
+    return settled[point]["frequency"], short[point]["frequency"]
+
+
+def band_frequencies(corner, trim, offset):
+    """VCO frequency (Hz) of every band at vmid: short runs moved by the settled run's offset on the found band."""
+    from benches.loop import ring_surroundings
+    vmid = round(corner.vdd / 2, 6)
+    points = [vco.Point(code, vmid) for code in range(vco.TOP_CODE + 1)]
+    results = vco.run_points(corner, points, "bands", surroundings=ring_surroundings(trim))
+    return [results[point]["frequency"] + offset for point in points]
+
+
+# the corner
+
+def fit_corner(corner, trim, band, tuning):
+    """Measure at the corner what the model takes, at the operating point of the found codes."""
+    settled, short = settled_offset(corner, band, trim)
+    vctrl, kvco = operating_point(tuning, settled, short)
+    up, down, leak = pump_currents(corner, vctrl)
+    reset = reset_width(corner)
+    lpf = filter_fit(corner, band, vctrl)
+
+    bench = RingBench(corner, Path(corner.folder) / "ring_lock")
+    condition = (corner.temp, corner.vdd)
+    saved = ("v(ph0)", "v(ph180)", "v(tap_i)", "v(fb_pfd)")
+    (t, ph0), (_, ph180), (_, tap), (_, fb) = bench.simulate(
+        bench.deck(condition, trim, stop=40e-9, saved=saved), saved)
+    free = ring_frequency(t, ph0, ph180, 10e-9)
+    delay = divider_delay(t, ph0, ph180, tap, fb, corner.vdd, 10e-9)
+    low, high = lock_range(bench, condition, trim)
+    half = (high - low) / 8
+    centre = (high + low) / 8
+    corner_hz = model.lock_corner(half, RATIO * F_REF / 4 - centre)
+
+    fit = LoopFit(corner=corner.name, icp_up_a=up, icp_down_a=down, reset_s=reset, leak_a=leak,
+                  r1_ohm=lpf["r1_ohm"], c1_f=lpf["c1_f"], c2_f=lpf["c2_f"], r3_ohm=lpf["r3_ohm"],
+                  c3_f=lpf["c3_f"], kvco_hz_v=kvco, vctrl_v=vctrl, ratio=RATIO, divider_delay_s=delay,
+                  ring_lock_hz=half, ring_corner_hz=corner_hz, f_ref_hz=F_REF,
+                  vmid_v=round(corner.vdd / 2, 6), ring_centre_hz=centre, ring_free_hz=free,
+                  vco_offset_hz=settled - short)
+    model.check(fit)
+    return fit
+
+
+def model_figures(fit):
+    """The model's figures at the fit, in the units the rows use."""
+    model.check(fit)
+    return {
+        "bw_mhz": model.bw(fit) / 1e6,
+        "pm_deg": model.phase_margin(fit),
+        "closed_bw_mhz": model.closed_bandwidth(fit) / 1e6,
+        "peaking_db": model.peaking(fit),
+        "lock_corner_mhz": fit.ring_corner_hz / 1e6,
+        "ring_lock_mhz": fit.ring_lock_hz / 1e6,
+        "kvco_mhz_v": fit.kvco_hz_v / 1e6,
+        "icp_ma": model.pump_current(fit) * 1e3,
+        "static_offset_ps": model.static_offset(fit) * 1e12,
+        "icp_for_2p5_ma": model.pump_current(fit) * model.pump_scale_for(fit, 2.5e6) * 1e3,
+    }
+
+
+def plant_parameters(fit, ring_hz, vco_hz):
+    """The logic bench's plant at the fit's corner, SI units."""
+    model.check(fit)
+    ring_hz, vco_hz = list(map(float, ring_hz)), list(map(float, vco_hz))
+    if len(ring_hz) != 1 << TRIM_BITS or len(vco_hz) != vco.TOP_CODE + 1:
+        raise MeasurementError(f"{len(ring_hz)} trim and {len(vco_hz)} band frequencies")
+    if not all(math.isfinite(x) and x > 0 for x in ring_hz + vco_hz):
+        raise MeasurementError("a trim or band frequency is not a positive number")
+    if not all(math.isfinite(x) for x in (fit.vmid_v, fit.ring_centre_hz, fit.ring_free_hz)):
+        raise MeasurementError("the fit has no vmid or no ring centre")
+    return {
+        "f_ref_hz": fit.f_ref_hz,
+        "ratio": fit.ratio,
+        "ring_hz": ring_hz,
+        "ring_lock_hz": fit.ring_lock_hz,
+        "ring_shift_hz": fit.ring_centre_hz - fit.ring_free_hz,
+        "vco_hz": vco_hz,
+        "kvco_hz_v": fit.kvco_hz_v,
+        "vmid_v": fit.vmid_v,
+        "window_v": list(vco.WINDOW),
+        "icp_a": model.pump_current(fit),
+        "r1_ohm": fit.r1_ohm,
+        "c1_f": fit.c1_f,
+        "c2_f": fit.c2_f,
+        "r3_ohm": fit.r3_ohm,
+        "c3_f": fit.c3_f,
+    }
+

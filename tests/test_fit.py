@@ -1,0 +1,164 @@
+import math
+
+import numpy as np
+import pytest
+
+from pasquad import fit as fitting
+from pasquad.waves import MeasurementError
+
+VALUES = dict(r1_ohm=12e3, c1_f=30e-12, c2_f=1e-12, r3_ohm=1.5e3, c3_f=0.8e-12)
+
+
+def sweep(r1_ohm, c1_f, c2_f, r3_ohm, c3_f):
+    """vcp, vctrl and C1's top plate for 1 A into vcp, from the lumped filter."""
+    f = np.logspace(3, 9, 301)
+    s = 2j * np.pi * f
+    y1 = s * c1_f / (1 + s * r1_ohm * c1_f)
+    y3 = s * c3_f / (1 + s * r3_ohm * c3_f)
+    vcp = 1 / (s * c2_f + y1 + y3)
+    return f, vcp, vcp / (1 + s * r3_ohm * c3_f), vcp / (1 + s * r1_ohm * c1_f)
+
+
+def test_filter_values_from_a_known_filter():
+    found = fitting.filter_values(*sweep(**VALUES))
+    for name, value in VALUES.items():
+        assert found[name] == pytest.approx(value, rel=1e-3)
+    other = dict(r1_ohm=10e3, c1_f=36e-12, c2_f=1.3e-12, r3_ohm=2e3, c3_f=0.6e-12)
+    found = fitting.filter_values(*sweep(**other))
+    for name, value in other.items():
+        assert found[name] == pytest.approx(value, rel=1e-3)
+
+
+def test_filter_values_with_swapped_nodes_fail():
+    f, vcp, vctrl, c1top = sweep(**VALUES)
+    with pytest.raises(MeasurementError):
+        fitting.filter_values(f, vcp, c1top, vctrl)
+
+
+def test_garbled_filter_sweep_fails():
+    f, vcp, vctrl, c1top = sweep(**VALUES)
+    vcp = vcp.copy()
+    vcp[40] = np.nan
+    with pytest.raises(MeasurementError):
+        fitting.filter_values(f, vcp, vctrl, c1top)
+    with pytest.raises(MeasurementError):
+        fitting.filter_values(f[:10], vcp[:10], vctrl[:10], c1top[:10])
+
+
+def test_pump_reading_of_known_charges():
+    # two periods, base charge 3 fC, a 200 ps longer up pulse adds 2 x 0.58 mA x 200 ps
+    base = 3e-15
+    found = {"charge_base": base, "charge_up": base + 2 * 0.58e-3 * 200e-12,
+             "charge_down": base - 2 * 0.56e-3 * 200e-12, "leak": 2e-12}
+    up, down, leak = fitting.pump_reading(found)
+    assert up == pytest.approx(0.58e-3)
+    assert down == pytest.approx(0.56e-3)
+    assert leak == pytest.approx(2e-12)
+    swapped = dict(found, charge_up=found["charge_down"], charge_down=found["charge_up"])
+    with pytest.raises(MeasurementError):
+        fitting.pump_reading(swapped)
+
+
+def test_spice_figures_need_every_name():
+    log = "charge_base = 1.5e-15\ncharge_up = 2.5e-13\nnoise line\n"
+    assert fitting.spice_figures(log, ["charge_base", "charge_up"]) == {"charge_base": 1.5e-15,
+                                                                      "charge_up": 2.5e-13}
+    with pytest.raises(MeasurementError):
+        fitting.spice_figures(log, ["charge_base", "leak"])
+    with pytest.raises(MeasurementError):
+        fitting.spice_figures("leak = abc\n", ["leak"])
+
+
+def test_pulse_widths():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.where(((t > 2e-9) & (t < 2.2e-9)) | ((t > 6e-9) & (t < 6.3e-9)), 1.8, 0.0)
+    widths = fitting.pulse_widths(t, v, 0.9, 1e-9)
+    assert widths == pytest.approx([0.2e-9, 0.3e-9], abs=2e-12)
+    with pytest.raises(MeasurementError):
+        fitting.pulse_widths(t, v, 0.9, 7e-9)
+
+
+def linear_ring(top_half_extra=0.45e-9):
+    """Periods of a ring whose period is linear in its trim: 1.0 ns plus 0.01 ns a capacitive step."""
+    def period(code):
+        return 1.0e-9 + (code & 63) * 0.01e-9 + (top_half_extra if code & 64 else 0.0)
+    return period
+
+
+def test_trim_table_of_a_linear_ring():
+    period = linear_ring()
+    table = fitting.trim_table({code: period(code) for code in fitting.ring_codes()})
+    assert len(table) == 128
+    for code in (0, 5, 37, 63, 64, 100, 127):
+        assert table[code] == pytest.approx(1 / period(code), rel=1e-9)
+    assert table[0] > table[63] > table[127]
+
+
+def test_trim_table_fails_on_a_missing_code_or_a_bit_that_speeds_up():
+    period = linear_ring()
+    periods = {code: period(code) for code in fitting.ring_codes()}
+    with pytest.raises(MeasurementError):
+        fitting.trim_table({code: value for code, value in periods.items() if code != 8})
+    periods[4] = periods[0] - 1e-12
+    with pytest.raises(MeasurementError):
+        fitting.trim_table(periods)
+
+
+def test_divider_delay_through_buffer_and_tspc():
+    t = np.linspace(0, 40e-9, 400001)
+    ring = np.sin(2 * np.pi * 750e6 * t)
+    # the tap rises 80 ps after every falling crossing of ph0 - ph180; fb rises 300 ps after every 8th tap
+    falls = (np.arange(30) + 0.5) / 750e6
+    tap = np.zeros_like(t)
+    for edge in falls:
+        tap[(t >= edge + 80e-12) & (t < edge + 80e-12 + 0.5 / 750e6)] = 1.8
+    fb = np.zeros_like(t)
+    for edge in falls[::8]:
+        fb[(t >= edge + 380e-12) & (t < edge + 380e-12 + 4 / 750e6)] = 1.8
+    delay = fitting.divider_delay(t, 0.9 + 0.5 * ring, 0.9 - 0.5 * ring, tap, fb, 1.8, 5e-9)
+    assert delay == pytest.approx(380e-12, abs=2e-12)
+    with pytest.raises(MeasurementError):
+        fitting.divider_delay(t, 0.9 + 0.5 * ring, 0.9 - 0.5 * ring, tap, np.zeros_like(t), 1.8, 5e-9)
+
+
+def test_operating_point_on_a_known_curve():
+    tuning = (0.9, [2.99e9, 85e6, 10e6])
+    vctrl, kvco = fitting.operating_point(tuning, 0.0, 0.0)
+    expected = 0.9 + (-85e6 + math.sqrt(85e6 ** 2 + 4 * 10e6 * 10e6)) / (2 * 10e6)
+    assert vctrl == pytest.approx(expected, rel=1e-9)
+    assert kvco == pytest.approx(85e6 + 2 * 10e6 * (expected - 0.9), rel=1e-9)
+    lower, _ = fitting.operating_point(tuning, 2.99e9 - 5e6, 2.99e9)
+    assert lower > vctrl
+    higher, _ = fitting.operating_point(tuning, 2.99e9 + 5e6, 2.99e9)
+    assert higher < vctrl
+    with pytest.raises(MeasurementError):
+        fitting.operating_point((0.9, [2.5e9, 85e6]), 0.0, 0.0)
+
+
+def plant_fit():
+    return fitting.LoopFit(corner="tt", icp_up_a=0.58e-3, icp_down_a=0.57e-3, reset_s=190e-12, leak_a=0.0,
+                           kvco_hz_v=85e6, vctrl_v=0.95, ratio=32, divider_delay_s=400e-12,
+                           ring_lock_hz=77e6, ring_corner_hz=75e6, f_ref_hz=93.75e6, vmid_v=0.9,
+                           ring_centre_hz=760e6, ring_free_hz=752e6, **VALUES)
+
+
+def test_plant_parameters():
+    found = fitting.plant_parameters(plant_fit(), [750e6] * 128, [3e9] * 16)
+    assert found["icp_a"] == pytest.approx(0.575e-3)
+    assert found["ring_shift_hz"] == pytest.approx(8e6)
+    assert found["window_v"] == [0.5, 1.3]
+    assert found["vmid_v"] == 0.9
+    for key in ("f_ref_hz", "ratio", "ring_hz", "ring_lock_hz", "vco_hz", "kvco_hz_v", "r1_ohm",
+                "c1_f", "c2_f", "r3_ohm", "c3_f"):
+        assert key in found
+
+
+def test_plant_parameters_refuse_garbled_tables():
+    with pytest.raises(MeasurementError):
+        fitting.plant_parameters(plant_fit(), [750e6] * 127, [3e9] * 16)
+    with pytest.raises(MeasurementError):
+        fitting.plant_parameters(plant_fit(), [750e6] * 128, [3e9] * 15 + [math.nan])
+    missing = plant_fit()
+    missing.ring_free_hz = math.nan
+    with pytest.raises(MeasurementError):
+        fitting.plant_parameters(missing, [750e6] * 128, [3e9] * 16)
