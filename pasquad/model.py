@@ -218,7 +218,7 @@ def _edge(plant, state, start, stop, current, target):
     return time
 
 
-def step_response(fit, times_s, step_s):
+def step_response(fit, times_s, step_s, vctrl_offset_v=0.0):
     """fb - ref (s) at times_s after every reference edge from t = 0 on comes step_s later.
 
     The PFD is a tri-state machine on the edges: a reference edge starts up (or ends
@@ -228,11 +228,16 @@ def step_response(fit, times_s, step_s):
     reaches k T, with lag the ring's phase in seconds. Between edges the error is
     that continuous lag less the step, so at the reference edges it is the error the
     PFD sees. The static offset (reset mismatch, leakage) is left out.
+
+    A vctrl_offset_v presets the whole filter away from lock by that voltage, so
+    the VCO also starts off frequency by Kvco times it.
     """
     check(fit)
     times = np.asarray(times_s, float)
     if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)) or np.any(times < 0):
         raise MeasurementError("step response needs finite times from 0 on")
+    if not math.isfinite(vctrl_offset_v):
+        raise MeasurementError("vctrl offset is not a number")
     if not math.isfinite(step_s) or abs(step_s) >= 0.5 / fit.f_ref_hz:
         raise MeasurementError(f"step of {step_s:g} s is not within half a reference period")
     plant = _Plant(fit)
@@ -243,6 +248,7 @@ def step_response(fit, times_s, step_s):
 
     # events: time and state after it, with the pump's direction from then on
     state = np.zeros(plant.size)
+    state[:3] = vctrl_offset_v
     now = min(0.0, step_s) - delay - period / 2
     pump = 0
     records = [(now, state.copy(), pump)]

@@ -168,3 +168,16 @@ def test_garbled_times_and_steps_fail():
         model.step_response(loop(), [0.0, math.nan], 1e-9)
     with pytest.raises(MeasurementError):
         model.step_response(loop(), [0.0], 0.6 * PERIOD)
+
+
+def test_frequency_offset_pulls_fb_early_and_is_corrected():
+    fit = loop(ring_corner_hz=77e6, divider_delay_s=400e-12)
+    times = np.arange(400) * PERIOD
+    fast = model.step_response(fit, times, 0.0, vctrl_offset_v=0.01)
+    faster = model.step_response(fit, times, 0.0, vctrl_offset_v=0.02)
+    slow = model.step_response(fit, times, 0.0, vctrl_offset_v=-0.01)
+    assert fast[1] < 0 and slow[1] > 0
+    assert np.allclose(faster, 2 * fast, atol=0.02 * np.max(np.abs(fast)))
+    assert abs(fast[-1]) < 0.01 * np.max(np.abs(fast))
+    drift = 80e6 * 0.01 / 3.0e9
+    assert fast[1] - fast[0] == pytest.approx(-drift * PERIOD, rel=0.5)

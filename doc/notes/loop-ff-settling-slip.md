@@ -19,3 +19,24 @@ and phase margin at ff.
 
 Status: `pasquad:spec:lock_settle` stands in `signoff/pending` with the figure.
 The run's length was not changed to hide the slip.
+
+## The model's step response at ff
+
+The phase-domain model fitted at ff (Kvco 76.1 MHz/V, Icp 0.730 mA, the
+filter as measured, 427 ps of divider delay, an 85.5 MHz injection lock
+corner) has a unity-gain frequency of 2.49 MHz and 56.4° of phase margin. Its
+response to the same 1 ns step, with the PFD as a tri-state machine and the
+pump driving the real pulse widths, is -1000, 30, 193, 117, 65, 37, 21 and
+12 ps every ten reference cycles (fb − ref, a reference step, so the sign is
+the opposite of the settling run's). It overshoots by 200 ps, stays within
+50 ps from 0.48 µs on, and never slips, because its largest error is the step
+itself, 0.094 of a reference period.
+
+The linear loop cannot slip after this step. To reach the settling run's
+3.1 ns within ten cycles it would need the VCO off by about 165 MHz at the
+start (the model gives 566 ps of peak error for 30 MHz, 0.4 V of vctrl). The
+settling run's growth therefore comes from outside the loop's linear
+dynamics: the behavioural VCO's frequency at the preset vctrl, or the pump's
+large one-sided pulses at -40 °C, remain the suspects. Printing the settling
+run's vctrl and VCO frequency over its first 30 cycles beside the model's
+response would separate the two.
