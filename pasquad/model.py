@@ -176,7 +176,8 @@ class _Plant:
         """States after each of spans (s) from state, with the pump's current held."""
         spans = np.atleast_1d(np.asarray(spans, float))
         augmented = np.append(state, current)
-        return (_expm_stack(self.matrix, spans) @ augmented)[:, :self.size]
+        chunks = [_expm_stack(self.matrix, spans[k:k + 10000]) @ augmented for k in range(0, spans.size, 10000)]
+        return np.concatenate(chunks)[:, :self.size]
 
     def lag(self, states):
         """Delay of the fb edges (s) that the ring's phase gives, before the dividers' delay."""
