@@ -20,6 +20,9 @@ agreement: venv
 logic: venv
 	signoff sim $(CONFIG) logic --corner tt
 
+model: venv
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 

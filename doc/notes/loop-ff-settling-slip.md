@@ -59,5 +59,25 @@ going). The tt run of the same landing started before the fix, with the
 divider free from t = 0, and settled as before: 16.6 ps over the last 200
 cycles, -0.8 ps static.
 
-Status: `pasquad:spec:lock_settle` stays in `signoff/pending` until the loop
-bench has finished at every corner with the fix (ss has not been run).
+The run's length was not changed to hide the slip. The row
+`pasquad:spec:lock_settle` was taken out of `signoff/pending` with the fix; the
+ss corner with the fix is judged in the whole `signoff run` alone.
+
+## The model's step response at ff
+
+The phase-domain model fitted at ff (Kvco 76.1 MHz/V, Icp 0.730 mA, the
+filter as measured, 427 ps of divider delay, an 85.5 MHz injection lock
+corner) has a unity-gain frequency of 2.49 MHz and 56.4° of phase margin. Its
+response to the same 1 ns step, with the PFD as a tri-state machine and the
+pump driving the real pulse widths, is -1000, 30, 193, 117, 65, 37, 21 and
+12 ps every ten reference cycles (fb − ref, a reference step, so the sign is
+the opposite of the settling run's). It overshoots by 200 ps, stays within
+50 ps from 0.48 µs on, and never slips, because its largest error is the step
+itself, 0.094 of a reference period.
+
+The linear loop cannot slip after this step. To reach the settling run's
+3.1 ns within ten cycles it would need the VCO off by about 165 MHz at the
+start (the model gives 566 ps of peak error for 30 MHz, 0.4 V of vctrl). The
+settling run's growth therefore came from outside the loop's linear dynamics,
+which agrees with the cause found above: the PFD paired the edges the wrong
+way at the start, and the pump drove vctrl to the rail.
