@@ -29,7 +29,8 @@ STEP = 200e-12
 RESPONSE = 2e-6
 HOLD = 4
 SETTLE_BUDGET_MINUTES = 25
-VCO_INPUT = 0.55e-12
+# the VCO's control input at its operating point, which is the whole of the filter's C3
+VCO_INPUT = 0.96e-12
 # Ways to start the whole deck, tried in turn until the operating point converges with the
 # presets held (doc/notes/loop-operating-point-hang.md): the start-up kick on the VCO's outputs
 # (V on lp, lm), whether the filter is preset at all three nodes or at C1 alone (R1 and R3 carry
@@ -340,7 +341,7 @@ def vco_edges(waves, after=0.0):
 
 def filter_charge(waves, window):
     """Net charge into the loop filter over the window, from its capacitors' voltages (nominal values)."""
-    capacitance = {"vcp": 1.0e-12, "c1": 30e-12, "vctrl": 0.8e-12}
+    capacitance = {"vcp": 0.7e-12, "c1": 30e-12, "vctrl": VCO_INPUT}
     total = 0.0
     for name, farads in capacitance.items():
         t, v = waves[name]
@@ -385,10 +386,10 @@ def print_figures(figures):
 
 
 def model_bench():
-    corner = spice.Corner()
-    fit, _ = model()
-    trim, band, curve = calibrated(corner)
-    print_figures(fit.model_figures(fit.fit_corner(corner, trim, band, curve)))
+    """The model bench: search, fit and the model's figures, with the logic's lock time around the fitted plant."""
+    model()
+    from benches import model as fitted
+    fitted.main()
 
 
 def main(respond):

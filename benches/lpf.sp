@@ -4,8 +4,8 @@ lpf: impedance at vcp, the vctrl pole, and the loop it makes with the typical ga
 
 iin 0 vcp dc 0 ac 1
 xfilter vcp vctrl 0 lpf
-* the VCO's control input as the filter's C3 assumes it, at vmid while oscillating
-cvco vctrl 0 0.55p
+* the VCO's control input, the filter's whole C3, as the model bench reads it at tt
+cvco vctrl 0 0.96p
 
 .control
 set num_threads=1
