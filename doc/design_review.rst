@@ -138,10 +138,12 @@ built yet, it says which part will carry it and the case stands in
        81.5-87.0 MHz/V put the unity-gain frequency at 2.56-2.71 MHz, above
        the 2.4-2.6 MHz held at typical.
      - Blocks ``bw_typical``.
-     - Icp·R1·Kvco re-centred from the measured Kvco by the pump's source
-       mirror, so that typical sits at 2.5 MHz and ss stays under 3.1 MHz.
+     - Icp re-centred by the pump's reference diode (550/56). The model
+       then showed C3 at about 1.2 pF with the VCO's input, which cost the
+       margin at tt and ss, so the filter's C3 MIM was removed and C2 is
+       0.7 pF (``doc/notes/model-phase-margin.md``).
      - ``model`` bench at every corner (rows ``bw_typical``, ``bw``,
-       ``phase_margin``); fault ``tests/faults/cp_short_sources.patch``
+       ``phase_margin``); fault ``tests/faults/cp-short-sources.patch``
        moves ``bw_typical``.
    * - DR-14
      - After the 1 ns step at ff the settling run's error grew and slipped
@@ -159,10 +161,12 @@ built yet, it says which part will carry it and the case stands in
        measurements as the model, so a wrong gain cancels in the comparison.
      - Leaves ``model_agreement`` proving little.
      - The model is compared with the whole transistor deck over 2 µs after a
-       phase step taken from lock, in the run that also gives the ten-cycle
-       count and sign. KLU and shorter pump-off warm-ups pay for it.
-     - ``loop`` bench: ``step_err_pct`` against the whole deck and its CPU
-       (row ``model_agreement``).
+       200 ps reference step taken from lock, after the ten-cycle count and
+       sign. KLU and shorter pump-off warm-ups cut the deck's time, but the
+       run still takes 80 to 135 minutes a corner, so it runs outside CI.
+     - ``make agreement CORNER=c`` (the ``loop`` bench with ``--step``):
+       ``step_err_pct`` against the whole deck and its CPU (row
+       ``model_agreement``, pending until it has run).
    * - DR-16
      - The ring bench carried no wire estimate on the ring's nodes, and the
        fastest trim code reached only 1.18x of 750 MHz at ss, which drawn
@@ -170,16 +174,22 @@ built yet, it says which part will carry it and the case stands in
      - Blocks the ring's lock rows and quadrature once drawn.
      - Wire estimates on every ring node from a floorplan of the stage, and
        the stage sized so that code 0 is at least 866 MHz at ss and at the
-       slow-cold crossing with them.
-     - ``ringdiv`` bench at every corner (row ``ring_fast_far``); the
-       extracted ring: layout part.
+       slow-cold crossing with them. A first sizing reached it but broke the
+       hold rows and the trim overlap, and was not kept
+       (``doc/notes/ringdiv-wire-estimates.md``).
+     - ``ringdiv`` bench at every corner (row ``ring_fast_far``, pending);
+       ``make crossings`` at the slow-cold crossing; the extracted ring:
+       layout part.
    * - DR-17
      - The VCO drifts about 18 MHz between −40 °C and 85 °C on a held band,
        which with the band search's residual needs vctrl outside 0.5-1.3 V
        when the part is calibrated at one extreme and run at the other.
      - Can drop lock over temperature after calibration.
-     - See ``doc/calibration.md`` for the remedy chosen with the lock-time
-       arithmetic.
+     - Less drift, chosen with the lock-time arithmetic of
+       ``doc/calibration.md``: no count window or band bit closes the rows
+       within 40 µs. The varactor's lower taps now come from a diode
+       reference; the rows are still missed (``doc/notes/vco-hold-drift.md``,
+       attempt 2).
      - ``vco`` bench at every corner (rows ``vco_hold_low`` and
        ``vco_hold_high``); ``model`` bench's lock time.
    * - DR-18
@@ -195,10 +205,11 @@ built yet, it says which part will carry it and the case stands in
      - Fixed wiring on the ring's nodes shrinks the trim's span and the top
        bit's overlap, which at ff becomes a gap at 20 % of wiring.
      - Can break the trim rows.
-     - The stage and its bank sized together with the wire estimates on.
-     - ``ringdiv`` bench at every corner with the estimates (rows
-       ``ring_trim_span``, ``ring_trim_overlap``, ``ring_trim_step``), the
-       slow-cold crossing among its hold conditions.
+     - The stage and its bank sized together with the wire estimates on; not
+       done yet (pending ``ringdiv-wire-estimates``).
+     - ``ringdiv`` bench at every corner (rows ``ring_trim_span``,
+       ``ring_trim_overlap``, ``ring_trim_step``), once the estimates are
+       in.
    * - DR-20
      - The ring's own noise reaches the outputs through the injection lock's
        high-pass, not the loop's, which changes its share of jitter by a
@@ -221,7 +232,9 @@ built yet, it says which part will carry it and the case stands in
        supply partly cancels the temperature drift.
      - Hold rows test the mildest drift.
      - The hold rows take the worse of two holds: the other temperature at
-       the same supply, and the far extreme.
-     - ``ringdiv`` and ``vco`` benches at every corner (rows
-       ``ring_hold_low``, ``ring_hold_high``, ``vco_hold_low``,
-       ``vco_hold_high``).
+       the same supply, and the far extreme. The ``vco`` bench does; the
+       ``ringdiv`` bench still holds at the far extreme alone (pending
+       ``ringdiv-hold-same-supply``).
+     - ``vco`` bench at every corner (rows ``vco_hold_low``,
+       ``vco_hold_high``); ``ringdiv`` bench (rows ``ring_hold_low``,
+       ``ring_hold_high``).
