@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had
 only the specification, the locked limits and the plan. A second review of the
-plan and the specification followed, by reading alone. Each finding below was
+plan and the specification followed, by reading alone, and a review of the
+first loop after it landed. Each finding below was
 checked against the plan's own numbers. No limit was eased. The last column
 names the test or run that covers the case; where that belongs to a part not
 built yet, it says which part will carry it and the case stands in
@@ -29,7 +30,7 @@ built yet, it says which part will carry it and the case stands in
        measured counts.
      - ``tests/test_calibration.py`` (the search rule, both ends). Logic bench
        case with the best band just under a threshold, and the model's
-       post-search vctrl at every corner: logic and model parts.
+       post-search vctrl at every corner (``logic`` and ``model`` benches).
    * - DR-2
      - A single-bias MOS varactor under a 0.4 V swing loses 35-40 % of its
        small-signal Kvco, which takes the bandwidth below 1.9 MHz at ss and
@@ -38,7 +39,7 @@ built yet, it says which part will carry it and the case stands in
      - Varactor in four slices biased about 0.3 V apart; Kvco judged at the
        VCO's own swing; pump current scaled as VDD/R with R1's resistor type.
      - ``vco`` bench prints Kvco over vmid ± 0.35 V at every corner. Model
-       bandwidth at every corner: model part.
+       bandwidth at every corner (``model`` bench).
    * - DR-3
      - The ring moves 0.60-0.74x (slow) and 1.28-1.38x (fast) of typical; a
        5-bit trim over ±30 % reaches neither end, and at ss the search ends at
@@ -48,7 +49,7 @@ built yet, it says which part will carry it and the case stands in
        750 MHz with 5 % to spare at every corner and crossing, with the
        nearest-code decision; lock range at least ±7 %.
      - ``ringdiv`` bench at every corner prints the trim code, residual and
-       lock edges. Crossing runs (ss cold, ff hot at 1.71 V): crossings part.
+       lock edges. Crossing runs (ss cold, ff hot at 1.71 V): ``make crossings``.
    * - DR-4
      - With the trimmed ring off centre, Adler pulling can make every band
        trial read the same sign, so the band search runs to an end.
@@ -58,14 +59,14 @@ built yet, it says which part will carry it and the case stands in
        ring's centre shift when injection turns on is counted in δ.
      - ``ringdiv`` bench prints the injection-on centre shift. The pulled
        count's sign across the band-search span and the logic bench case with
-       the VCO outside the ring's lock range: logic part.
+       the VCO outside the ring's lock range (``logic`` bench).
    * - DR-5
      - A lock detector of |count − 64| ≤ 1 keeps lock high while the VCO sits
        0.5 % low and the clocks slip a cycle every 2.1 µs.
      - Breaks lock and loss-of-lock detection.
      - Slip counter of fb edges minus reference edges since acquisition: lock
        within ±1 for 256 cycles, loss of lock beyond ±2.
-     - Logic bench case with a 0.5 % frequency error after lock: logic part.
+     - ``logic`` bench case with a 0.5 % frequency error after lock.
    * - DR-6
      - The XOR pairing reads ε + (b − a)/2, so "Q alone 5° late" reads 2.5°
        and a duty error on I reads as a centring error.
@@ -97,7 +98,7 @@ built yet, it says which part will carry it and the case stands in
        latched state at power-up.
      - Noted, not serious.
      - Cross-coupled pair at most 0.3 of the main inverters.
-     - Start-up from a 0 V supply ramp: crossings part.
+     - Start-up from a 0 V supply ramp: ``make crossings`` (bias and ring).
    * - DR-10
      - The ring is trimmed once. Fast silicon trimmed at −40 °C and 1.89 V and
        then run at 85 °C and 1.71 V drifts 7.2 %; with the 1.5 % residual it
