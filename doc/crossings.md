@@ -61,7 +61,7 @@ after the 10 us ramp.
 
 ## Results
 
-The last whole run took 51.3 CPU minutes of ngspice and 31.3 minutes of wall time, with at most 2 ngspice runs at once. Every figure is from the schematic. Each run's deck and log
+The last whole run took 57.4 CPU minutes of ngspice and 29.7 minutes of wall time, with at most 2 ngspice runs at once. Every figure is from the schematic. Each run's deck and log
 are kept in `build/crossings/`, and the figures in `build/crossings/results.csv`.
 
 | block | figure | unit | limit | slow_cold | fast_hot | slow_passives_low | fast_passives_high | verdict | note |
@@ -73,43 +73,42 @@ are kept in `build/crossings/`, and the figures in `build/crossings/results.csv`
 | ringdiv | holds_2p93 |  | = 1 | 1 | 1 | 1 | 1 | pass | divides by 4 at 2.93 GHz, trim code |
 | ringdiv | holds_3p07 |  | = 1 | 1 | 1 | 1 | 1 | pass | divides by 4 at 3.07 GHz, trim code |
 | ringdiv | ramp_start |  | = 1 | 1 | 1 | 1 | 1 | pass | toggles after a 0 V ramp over 100 ns, no kick |
-| ringdiv | ramp_mhz | MHz |  | 506.4 | 643.2 | 494.7 | 838.8 |  | slow_cold: 100-140 ns, bias still rising; kicked 652.3 MHz; fast_hot: 100-140 ns, bias still rising; kicked 747.8 MHz; slow_passives_low: 100-140 ns, bias still rising; kicked 751.7 MHz; fast_passives_high: 100-140 ns, bias still rising; kicked 751.3 MHz |
-| vco | flow_ghz | GHz | at most 2.93 | 2.635 | 2.9 | 2.911 | 2.618 | pass | band 15 at 0.5 V, settled |
-| vco | swing_low_v | V | at least 0.8 | 1.005 | 1.17 | 1.242 | 1.03 | pass | differential peak |
-| vco | power_low_mw | mW | at most 12 | 7.995 | 10.1 | 10.26 | 9.888 | pass | budget at tt |
-| vco | fhigh_ghz | GHz | at least 3.07 | 3.126 | 3.393 | 3.402 | 3.091 | pass | band 0 at 1.3 V, settled |
-| vco | swing_high_v | V | at least 0.8 | 1.231 | 1.369 | 1.466 | 1.224 | pass | differential peak |
-| vco | power_high_mw | mW | at most 12 | 7.973 | 10.06 | 10.21 | 9.854 | pass | budget at tt |
+| ringdiv | ramp_mhz | MHz |  | 506.4 | 643.2 | 494.7 | 838.8 |  | slow_cold: 100-140 ns after the start; kicked 652.3 MHz; fast_hot: 100-140 ns after the start; kicked 747.8 MHz; slow_passives_low: 100-140 ns after the start; kicked 751.7 MHz; fast_passives_high: 100-140 ns after the start; kicked 751.3 MHz |
+| vco | flow_ghz | GHz | at most 2.93 | 2.636 | 2.897 | 2.907 | 2.622 | pass | band 15 at 0.5 V, settled |
+| vco | swing_low_v | V | at least 0.8 | 1.005 | 1.169 | 1.24 | 1.032 | pass | differential peak |
+| vco | power_low_mw | mW | at most 12 | 8.13 | 10.27 | 10.43 | 10.06 | pass | budget at tt |
+| vco | fhigh_ghz | GHz | at least 3.07 | 3.127 | 3.391 | 3.399 | 3.097 | pass | band 0 at 1.3 V, settled |
+| vco | swing_high_v | V | at least 0.8 | 1.231 | 1.367 | 1.463 | 1.227 | pass | differential peak |
+| vco | power_high_mw | mW | at most 12 | 8.108 | 10.23 | 10.39 | 10.02 | pass | budget at tt |
 | bias | start_us | us | at most 11.5 | 9.171 | 9.028 | 9.067 | 9.124 | pass | last current within 10 % after the 10 us ramp, against the ramp and the logic's 1.5 us wait |
 | bias | ib_cp_ua | uA |  | 42.43 | 53.85 | 54.63 | 47.02 |  |  |
 | bias | ib_vco_ua | uA |  | 84.95 | 107.6 | 109.3 | 93.94 |  |  |
 | bias | ib_ring_ua | uA |  | 13.68 | 27.56 | 28.9 | 13.7 |  |  |
 | bias | vmid_share |  |  | 0.5004 | 0.501 | 0.5015 | 0.5002 |  |  |
 | bias | power_mw | mW | at most 0.6 | 0.1233 | 0.1794 | 0.1842 | 0.1451 | pass | budget at tt |
-| cp | dc_mismatch_pct | % | at most 3 | 0.5981 | 0.924 | 0.6078 | 0.1542 | pass | held, 0.5-1.3 V in 0.1 V steps |
-| cp | spread_pct | % |  | 8.692 | 10.22 | 9.253 | 8.451 |  | up current over the window |
-| cp | power_mw | mW | at most 2.5 | 1.234 | 1.813 | 1.809 | 1.564 | pass | budget at tt |
-| lpf | fc_mhz | MHz | 1.9 to 3.1 | 2.765 | 2.365 | 2.335 | 2.799 | pass | filter with the first-cut Icp and Kvco |
-| lpf | pm_deg | deg | at least 55 | 63.73 | 65.9 | 65.83 | 63.44 | pass | filter with the first-cut Icp and Kvco |
-| lpf | c_total_pf | pF |  | 35.14 | 27.89 | 27.89 | 35.14 |  |  |
+| cp | dc_mismatch_pct | % | at most 3 | 0.599 | 0.9288 | 0.5881 | 0.1451 | pass | held, 0.5-1.3 V in 0.1 V steps |
+| cp | spread_pct | % |  | 8.899 | 10.21 | 9.225 | 8.81 |  | up current over the window |
+| cp | power_mw | mW | at most 2.5 | 1.166 | 1.716 | 1.728 | 1.455 | pass | budget at tt |
+| lpf | fc_mhz | MHz | 1.9 to 3.1 | 2.697 | 2.303 | 2.274 | 2.728 | pass | filter with the first-cut Icp and Kvco |
+| lpf | pm_deg | deg | at least 55 | 60.6 | 62.36 | 62.36 | 60.26 | pass | filter with the first-cut Icp and Kvco |
+| lpf | c_total_pf | pF |  | 35.33 | 28.21 | 28.21 | 35.33 |  |  |
 | refbuf | rise_pfd_ps | ps | at most 100 | 68.07 | 59.13 | 69.31 | 50.42 | pass | 10-90 % |
 | refbuf | fall_pfd_ps | ps | at most 100 | 46.05 | 46.93 | 54.93 | 37.2 | pass | 90-10 % |
 | refbuf | power_mw | mW | at most 0.3 | 0.01895 | 0.02031 | 0.01957 | 0.02324 | pass | budget at tt |
-| pfd | up_width_ps | ps | 150 to 250 | 173 | 199.5 | 175.6 | 213.6 | pass | in lock, the reset delay |
-| pfd | dn_width_ps | ps | 150 to 250 | 173 | 199.5 | 175.6 | 213.6 | pass | in lock, the reset delay |
-| pfd | power_uw | uW | at most 200 | 92.87 | 105.1 | 97.13 | 124.5 | pass | budget at tt |
+| pfd | up_width_ps | ps | 150 to 250 | 172.8 | 197.5 | 170.3 | 213.5 | pass | in lock, the reset delay |
+| pfd | dn_width_ps | ps | 150 to 250 | 172.8 | 197.5 | 170.3 | 213.4 | pass | in lock, the reset delay |
+| pfd | power_uw | uW | at most 200 | 98.64 | 113.1 | 104.4 | 133.4 | pass | budget at tt |
 | tspc8 | ratio_min_2000 |  | 7.99 to 8.01 | 8 | 8 | 8 | 8 | pass | 2.0 GHz clk, the fastest fb |
 | tspc8 | ratio_max_2000 |  | 7.99 to 8.01 | 8 | 8 | 8 | 8 | pass | 2.0 GHz clk, the fastest fb |
 | tspc8 | ratio_min_750 |  | 7.99 to 8.01 | 8 | 8 | 8 | 8 | pass |  |
 | tspc8 | ratio_max_750 |  | 7.99 to 8.01 | 8 | 8 | 8 | 8 | pass |  |
 | tspc8 | power_uw | uW | at most 300 | 50.63 | 53.11 | 53.39 | 61.62 | pass | budget at tt |
-| quadmon | offset_mv | mV |  | 1.484 | 4.348e-05 | 0.4948 | 14.06 |  | comparator, ramps up and down |
-| quadmon | hysteresis_mv | mV |  | 9.353 | 0.4479 | 7.375 | -11.85 |  |  |
-| quadmon | first_flip_ns | ns | at least 300 | 1.6e+04 | 1.395e+04 | 1.6e+04 | 7.947 (miss) | miss at fast_passives_high | earliest trip, after the first clock edge |
+| quadmon | offset_mv | mV |  | 1.484 | 4.348e-05 | 0.4948 | 3.623e-05 |  | comparator, ramps up and down |
+| quadmon | hysteresis_mv | mV |  | 9.353 | 0.4479 | 7.375 | 16.28 |  |  |
+| quadmon | first_flip_ns | ns | at least 300 | 1.6e+04 | 1.395e+04 | 1.6e+04 | 1.942e+04 | pass | earliest trip, after the first clock edge |
 
 ## Misses
 
 - slow_cold, ringdiv code0_mhz: 652.3 MHz (at least 866). free-running, fastest code
 - slow_cold, ringdiv trim_code: 0  (1 to 126). the logic's count, not at an end
 - slow_cold, ringdiv trim_residual_pct: -13.03 % (-1.1 to 1.1). against 750 MHz
-- fast_passives_high, quadmon first_flip_ns: 7.947 ns (at least 300). earliest trip, after the first clock edge
