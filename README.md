@@ -11,9 +11,11 @@ current-steering pump and a third-order passive filter close the loop. A
 monitor reports the sign of the quadrature error.
 
 Every block is a hand-written SPICE subcircuit of kit devices in `cells/`. The
-first loop is closed and locks at the typical corner; the logic, the
-phase-domain model, the quadrature and noise benches and the ring's layout
-are not built yet (see `signoff/pending`).
+loop calibrates itself through its logic (`rtl/pasquad_ctrl.sv`), a
+phase-domain model (`pasquad/model.py`) is fitted to the blocks at each
+corner, and the loop is judged at tt, ss and ff. The quadrature, monitor,
+spur and jitter benches, the logic's flow and the ring's layout are not built
+yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -70,14 +72,22 @@ make test              # pytest of the measurement code, then signoff run signof
 ```
 
 `.ci/run` installs what it needs, prints `signoff/pending`, runs `make test`
-and fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN. signoff runs every bench at
-every corner at once; a whole run of `.ci/run` on a clean clone took 30 minutes
-on 8 cores, the loop bench at tt being the longest (29 minutes of CPU). `make bench BENCH=vco CORNER=ss` runs one sign-off
-bench at one corner, and `make blocks CORNER=tt` runs the blocks' own decks
-(bias, pump, filter, reference buffer, PFD, divider, monitor).
+and fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN. signoff runs every
+bench at every corner at once and prints the run's time; `.ci/run` prints its
+own wall time.
 
-The project needs `signoff`, its sign-off tool, on PATH, with ngspice, the
-SKY130 kit under `$PDK_ROOT` and Python 3 with venv. Only a last line of
+| target | what it runs |
+|---|---|
+| `make bench BENCH=vco CORNER=ss` | one sign-off bench at one corner |
+| `make model CORNER=ff` | the model bench: search, fit and the model's figures with the logic's lock time |
+| `make agreement CORNER=tt` | the loop bench with the whole deck's 2 µs phase step (`step_err_pct`), outside CI |
+| `make logic` | the logic's cocotb bench and reset test in Icarus |
+| `make blocks CORNER=tt` | the blocks' own decks (bias, pump, filter, reference buffer, PFD, divider, monitor) |
+| `make crossings` | each block's shortest bench at the four crossings of the corners (`doc/crossings.md`) |
+
+The project needs `signoff`, its sign-off tool, on PATH, with ngspice, Icarus
+Verilog, the SKY130 kit under `$PDK_ROOT` and Python 3 with venv (numpy,
+pytest and cocotb are installed into `build/venv`). Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`, which is the one list of what is not met or not
 built yet.
@@ -91,19 +101,32 @@ its header and netlist, and then:
    the ring's measured free-running period;
 2. finds the VCO band by the logic's search at vmid, with the ring, buffers and
    loads around the VCO, and fits the band's tuning curve (cubic);
-3. runs the whole transistor deck with the pump off and corrects vctrl until
-   the VCO sits within 0.15 MHz of 3 GHz; the first of these runs also gives
-   the whole deck's speed;
+3. runs the whole transistor deck with the pump off (163 ns each, KLU) and
+   corrects vctrl, from the second run by the slope between the last two, until
+   the VCO sits within 0.15 MHz of 3 GHz;
 4. runs the settling run: a 1 ns phase step with the behavioural VCO and
    dividers (`benches/behavioural/`) fitted at this corner and the reference
-   buffer, PFD, pump, filter and bias on transistors, for 3.2 µs;
+   buffer, PFD, pump, filter and bias on transistors, for 3.2 µs; the
+   behavioural divider stays low until two reference edges have reached the
+   PFD, so that the PFD starts in step (`doc/notes/loop-ff-settling-slip.md`);
 5. runs ten reference cycles with every block on transistors (`cells/pasquad.spice`),
    started in lock with the feedback edge 10 ps behind its settled place.
 
-The whole deck runs at about 1.1 s of CPU per simulated nanosecond, so settling
-on transistors would take about an hour a corner (`doc/notes/loop-whole-deck-speed.md`);
-the settling run therefore uses the fitted behavioural VCO and dividers, and
-the bench prints which deck settled.
+With `--step` (`make agreement`) the whole-deck run goes on after the ten
+cycles: four cycles later every reference edge comes 200 ps later, and the run
+lasts 2 µs more. The bench then fits the model at the corner and prints
+`step_err_pct`, the largest difference between the model's and the
+transistors' responses as a share of the step. That run takes 80 to 135
+minutes a corner (1.5 to 2.9 s of CPU a simulated ns, `doc/notes/loop-whole-deck-speed.md`),
+over the loop bench's 75-minute budget, so CI's loop bench stops after the ten
+cycles and `model_agreement` stands in `signoff/pending`.
+
+With `--model` the script stops after the fit: this is the `model` bench
+(`benches/model.py`, `doc/model.md`). It measures the pump's currents, the
+reset width, the filter's impedance with the VCO on vctrl, the dividers'
+delay and the ring's lock range at the corner, prints the bandwidth, phase
+margin and the injection lock's corner, and runs the logic in Icarus around
+the plant fitted at that corner for `lock_time_us`.
 
 ## Calibration rule
 
@@ -111,8 +134,11 @@ A count is the feedback edges over W reference cycles. Each search is binary,
 keeping a bit while the trial code counts at least W (higher codes are slower),
 and ends with a nearest-code decision between the kept code and the next one,
 counted at a longer window and judged by |2 count + 1 − 2 W|. The rule is in
-`pasquad/calibration.py`; the logic must do the same. The band search uses
-W = 128 then 256 on 4 bits; the ring's trim uses W = 128 then 256 on 7 bits.
+`pasquad/calibration.py` and the logic (`rtl/pasquad_ctrl.sv`, `doc/logic.md`)
+does the same. The band search uses W = 128 then 256 on 4 bits; the ring's
+trim uses W = 128 then 256 on 7 bits. `doc/calibration.md` gives the
+residuals and the sequence's time by step, and why no window closes the VCO's
+hold over temperature within the 40 µs lock time.
 
 ## Blocks
 
@@ -129,6 +155,7 @@ W = 128 then 256 on 4 bits; the ring's trim uses W = 128 then 256 on 7 bits.
 | phbuf | `cells/phbuf.spice` | in out tap vdd vss |
 | tspc8 | `cells/tspc8.spice` | clk fb_pfd fb_clk vdd vss |
 | quadmon | `cells/quadmon.spice` | i ib q qb mon_clk ib_cmp qsign vdd vss |
+| logic | `rtl/pasquad_ctrl.sv` | ref_clk rst_n fb_clk qsign reg_addr[3:0] reg_wdata[7:0] reg_we reg_rdata[7:0] bias_en vco_en ring_en cp_en force band[3:0] trim[6:0] mon_clk lock cal_fail |
 
 Three ports differ from the first plan. The pump takes its buffer's bias on
 `ib_ota`. Each phase buffer has a `tap` output (I's feeds the divider, the
