@@ -105,7 +105,7 @@ remaining lock runs under the same header.
 | 1 ns step: within 50 ps after (us) | 0.49 | 0.49 | 0.48 | |
 | lock time (us) | not run | not run | not run | at most 40 |
 
-The phase margin misses 55° at tt and ss (`doc/notes/model-phase-margin.md`).
+These are the first fits, on the filter as first drawn. The phase margin then missed 55° at tt and ss (`doc/notes/model-phase-margin.md`); since the filter's change the model bench gives 2.520 MHz and 59.7° at tt and 2.590 MHz and 57.5° at ss, with a lock time of 31.1 µs, and stops at ff at the filter fit (`doc/notes/model-filter-fit-ff.md`).
 Scaling the pump by 0.957 at every corner puts tt at 2.50 MHz (0.563 mA), ss
 at 2.46 MHz and ff at 2.40 MHz, with 54.9°, 52.3° and 56.6°. The bandwidth rows
 hold at every corner with that scale, and the margin still needs the filter's

@@ -31,3 +31,16 @@ so the margin given here is the lower estimate.
 
 Status: `pasquad:spec:phase_margin` stands in `signoff/pending` with the
 figures of each corner.
+
+## Fix
+
+The filter's C3 MIM was removed, so C3 is the VCO's own input (0.96 pF at tt
+as the model bench reads it), and C2 went from 1.0 to 0.7 pF. With the fitted
+values of the first runs the model put the pump scale for 2.5 MHz at 0.913 of
+the old Icp, 0.537 mA at tt, which is the pump's current after its own
+re-centring (0.536 mA), so the pump was left as it is.
+
+`signoff sim signoff/pasquad.toml model --corner tt,ss,ff` on the changed
+filter (model fitted to the schematic): tt 2.520 MHz and 59.7°, ss 2.590 MHz
+and 57.5°, lock time 31.1 µs at both. At ff the bench stopped at the filter
+fit (`model-filter-fit-ff.md`).
