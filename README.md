@@ -30,18 +30,22 @@ yet (see `signoff/pending`).
 
 ## Results
 
-Figures from `signoff sim signoff/pasquad.toml BENCH --corner C`, one run for
-each bench and corner (the whole `signoff run` of CI on a clean clone printed
-the same figures), on schematics (no block is drawn yet), at the corners
-tt (1.80 V, 27 °C), ss (1.71 V, 85 °C, resistors and capacitors high) and ff
-(1.89 V, −40 °C, resistors and capacitors low). Power is bound at tt alone; the lock rows are held
-at tt (`lock_typical_*`) and at every corner (`lock_*`).
+Every figure is from the schematics (no block is drawn yet) at the corners tt
+(1.80 V, 27 °C), ss (1.71 V, 85 °C, resistors and capacitors high) and ff
+(1.89 V, −40 °C, resistors and capacitors low), from one run of
+`signoff sim signoff/pasquad.toml BENCH --corner C` for each bench and corner
+unless the source column says otherwise. The loop's rows are from the loop
+bench before the filter's and the VCO's last changes (the first loop's runs,
+and the ff settling run with the start-up fix); the whole `signoff run` of CI
+judges every row again on the current design.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
-| vco_low | lowest band at 0.5 V, settled (GHz) | at most 2.93 | 2.758 | 2.641 | 2.859 | schematic, `vco` |
-| vco_high | highest band at 1.3 V, settled (GHz) | at least 3.07 | 3.242 | 3.137 | 3.313 | schematic, `vco` |
-| vco_overlap | least overlap of adjacent bands (MHz) | at least 1 | 32.9 | 28.5 | 32.8 | schematic, `vco` |
+| vco_low | lowest band at 0.5 V, settled (GHz) | at most 2.93 | 2.758 | 2.639 | 2.861 | schematic, `vco` |
+| vco_high | highest band at 1.3 V, settled (GHz) | at least 3.07 | 3.242 | 3.137 | 3.316 | schematic, `vco` |
+| vco_overlap | least overlap of adjacent bands (MHz) | at least 1 | 32.8 | 29.8 | 32.8 | schematic, `vco` |
+| vco_hold_low | least vctrl at 3 GHz, band chosen at the other temperature or the far extreme (V) | at least 0.5 | 0.267 (missed) | 0.371 (missed) | 0.124 (missed) | schematic, `vco` |
+| vco_hold_high | greatest vctrl, the same (V) | at most 1.3 | 1.668 (missed) | 1.532 (missed) | 1.827 (missed) | schematic, `vco` |
 | ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.749 | 2.730 | 2.749 | schematic, `ringdiv` |
 | ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.368 | 3.281 | 3.461 | schematic, `ringdiv` |
 | ring_hold_low | the same at the far temperature and supply, code held (GHz) | at most 2.97 | 2.783 | 2.498 | 2.903 | schematic, `ringdiv` |
@@ -49,20 +53,29 @@ at tt (`lock_typical_*`) and at every corner (`lock_*`).
 | ring_trim_step | largest trim step within a half (%) | at most 1.5 | 1.26 | 1.23 | 1.27 | schematic, `ringdiv` |
 | ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.85 | 2.69 | 2.99 | schematic, `ringdiv` |
 | ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 8.4 | 10.1 | 4.3 | schematic, `ringdiv` |
-| lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 16.2 | 32.8 | 69.0 (missed) | behavioural VCO and dividers fitted to the schematic, the rest schematic; `loop` |
-| lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0057 | 32.0022 | 32.0053 | schematic, `loop` |
-| lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | schematic, `loop` |
-| power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 15.8 | 12.7 | 19.8 | schematic, `loop` |
+| ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | | 813 (missed) | | schematic, `ringdiv` (ss from its first run at −40 °C, 1.89 V) |
+| bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.520 | 2.590 | not measured | model fitted to the schematic, `model` |
+| phase_margin | (deg) | at least 55 | 59.7 | 57.5 | not measured | model, `model` |
+| lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 31.1 | 31.1 | not measured | model and RTL, `model` |
+| model_agreement | model against the whole deck, 2 µs after a 200 ps step (% of the step) | at most 20 | not run | not run | not run | `make agreement` |
+| lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 10.4 | 33.2 | 4.2 | behavioural VCO and dividers fitted to the schematic, the rest schematic; `loop` |
+| lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0057 | 32.0022 | 32.0053 | schematic, `loop` (the first loop's runs) |
+| lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | schematic, `loop` (the first loop's runs) |
+| power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 15.8 | 12.7 | 19.8 | schematic, `loop` (the first loop's runs) |
+| logic_failures, logic_cases, logic_reset | failed checks, cases run, outputs unknown after reset | 0, at least 6, 0 | 0, 18, 0 | | | RTL in Icarus around the plant, `logic` |
 
-At ff the settling run slips cycles after its 1 ns phase step and settles
-only after about 130 reference cycles, so the largest error over its last 200
-cycles is 69.0 ps against 50 ps: `lock_settle` stands in `signoff/pending`
-with that figure (`doc/notes/loop-ff-settling-slip.md`). Its static phase
-error is then 3.3 ps.
+The settling figures at tt and ss are read from the settling runs of
+`signoff sim signoff/pasquad.toml loop --corner tt,ss,ff` on the current
+design (the ten-cycle runs of that command had not finished when this table
+was written), and ff from the loop bench's run with the start-up fix before
+the pump's re-centring (`doc/notes/loop-ff-settling-slip.md`). At ff the model
+bench stops at its filter fit (`doc/notes/model-filter-fit-ff.md`), so `bw`,
+`phase_margin` and `lock_time` have no ff figure and stand in
+`signoff/pending`. The logic bench's cases are listed in `doc/logic.md`.
 
-Rows not in this table (bandwidth, phase margin, lock time, model agreement,
-quadrature spacing and duty, monitor, jitter, reference spur, the logic's rows)
-have no bench yet and stand in `signoff/pending`.
+Rows with no bench yet (quadrature spacing and duty, monitor, jitter,
+reference spur, the logic's flow) stand in `signoff/pending`, as do the rows
+missed above.
 
 ## Running it
 
@@ -174,12 +187,23 @@ the coil's pi model is the only other place with ideal R, L or C.
 ## What is not met or not run
 
 Everything not met, not built or not run is in `signoff/pending` with its
-reason. Beyond it, these budgets of the plan are missed on the schematic:
-the phase buffers' rising edge at the samplers is 86 ps at ss (budget 80 ps)
-and each buffer draws 0.646 mW at ff (budget 0.6 mW, set at tt); the ring
-divider's bench takes 11-15 minutes a corner on two threads (budget 5); the
-VCO's gain moves by up to 13 % between corners (each corner holds ±10 % on its
-own); the static phase offset of the settling run is 26.4 ps at ss (3.8 ps
-at tt, 3.3 ps at ff; budget 15 ps); the settling run at ff slips cycles
-(`lock_settle`, pending). xschem
-schematics, plots and the crossings of the corners are later work.
+reason. The rows missed on the schematic are the VCO's hold over temperature
+(`vco_hold_low`, `vco_hold_high`: a held band drifts 24 to 49 MHz at the far
+extreme, two recorded attempts in `doc/notes/vco-hold-drift.md`), the ring's
+fastest code at the far extreme (`ring_fast_far`, with its wire estimates not
+yet in: `doc/notes/ringdiv-wire-estimates.md`), the model's rows at ff
+(`doc/notes/model-filter-fit-ff.md`) and the model's agreement with the whole
+deck, which runs outside CI (`make agreement`) and has not finished a run yet.
+
+Beyond the rows, these budgets of the plan are missed on the schematic: the
+static phase offset of the settling run is 27.6 ps at ss (−3.4 ps at tt;
+budget 15 ps), while the pump and PFD benches give only 8.1 ps there
+(`doc/notes/pfd-static-offset.md`); the phase buffers' rising edge at the
+samplers is 86 ps at ss (budget 80 ps); the VCO draws 13.3 mW at ff (budget
+12 mW, set at tt) and its gain moves by up to 13 % between corners (each
+corner holds ±10 % on its own); the ringdiv bench takes 11 to 15 minutes a
+corner on two threads, the vco bench about 17 and the model bench about 25
+(budgets 5, 3 and 5); the loop bench's whole-deck step run takes 80 to 135
+minutes a corner against 75. The ringdiv bench holds its code at the far
+extreme alone, not also at the other temperature with the same supply (DR-22).
+xschem schematics and plots are later work.
