@@ -86,8 +86,7 @@ make test              # pytest of the measurement code, then signoff run signof
 
 `.ci/run` installs what it needs, prints `signoff/pending`, runs `make test`
 and fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN. signoff runs every
-bench at every corner at once and prints the run's time; `.ci/run` prints its
-own wall time.
+bench at every corner at once; `.ci/run` prints its wall time at the end.
 
 | target | what it runs |
 |---|---|
