@@ -35,9 +35,9 @@ Every figure is from the schematics (no block is drawn yet) at the corners tt
 (1.89 V, −40 °C, resistors and capacitors low), from one run of
 `signoff sim signoff/pasquad.toml BENCH --corner C` for each bench and corner
 unless the source column says otherwise. The loop's rows are from the loop
-bench before the filter's and the VCO's last changes (the first loop's runs,
-and the ff settling run with the start-up fix); the whole `signoff run` of CI
-judges every row again on the current design.
+bench: the settling rows on the current design, the ten-cycle rows from the
+first loop's runs; the whole `signoff run` of CI judges every row again on the
+current design.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
@@ -58,17 +58,17 @@ judges every row again on the current design.
 | phase_margin | (deg) | at least 55 | 59.7 | 57.5 | not measured | model, `model` |
 | lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 31.1 | 31.1 | not measured | model and RTL, `model` |
 | model_agreement | model against the whole deck, 2 µs after a 200 ps step (% of the step) | at most 20 | not run | not run | not run | `make agreement` |
-| lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 10.4 | 33.2 | 4.2 | behavioural VCO and dividers fitted to the schematic, the rest schematic; `loop` |
+| lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 10.4 | 33.2 | 9.4 | behavioural VCO and dividers fitted to the schematic, the rest schematic; `loop` |
 | lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0057 | 32.0022 | 32.0053 | schematic, `loop` (the first loop's runs) |
 | lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | schematic, `loop` (the first loop's runs) |
 | power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 15.8 | 12.7 | 19.8 | schematic, `loop` (the first loop's runs) |
 | logic_failures, logic_cases, logic_reset | failed checks, cases run, outputs unknown after reset | 0, at least 6, 0 | 0, 18, 0 | | | RTL in Icarus around the plant, `logic` |
 
-The settling figures at tt and ss are read from the settling runs of
+The settling figures are read from the settling runs of
 `signoff sim signoff/pasquad.toml loop --corner tt,ss,ff` on the current
 design (the ten-cycle runs of that command had not finished when this table
-was written), and ff from the loop bench's run with the start-up fix before
-the pump's re-centring (`doc/notes/loop-ff-settling-slip.md`). At ff the model
+was written). At ff the settling run no longer slips: the behavioural divider
+now waits for two reference edges (`doc/notes/loop-ff-settling-slip.md`). At ff the model
 bench stops at its filter fit (`doc/notes/model-filter-fit-ff.md`), so `bw`,
 `phase_margin` and `lock_time` have no ff figure and stand in
 `signoff/pending`. The logic bench's cases are listed in `doc/logic.md`.
@@ -195,7 +195,7 @@ yet in: `doc/notes/ringdiv-wire-estimates.md`), the model's rows at ff
 deck, which runs outside CI (`make agreement`) and has not finished a run yet.
 
 Beyond the rows, these budgets of the plan are missed on the schematic: the
-static phase offset of the settling run is 27.6 ps at ss (−3.4 ps at tt;
+static phase offset of the settling run is 27.6 ps at ss (−3.4 ps at tt, −6.1 ps at ff;
 budget 15 ps), while the pump and PFD benches give only 8.1 ps there
 (`doc/notes/pfd-static-offset.md`); the phase buffers' rising edge at the
 samplers is 86 ps at ss (budget 80 ps); the VCO draws 13.3 mW at ff (budget
