@@ -35,9 +35,8 @@ Every figure is from the schematics (no block is drawn yet) at the corners tt
 (1.89 V, −40 °C, resistors and capacitors low), from one run of
 `signoff sim signoff/pasquad.toml BENCH --corner C` for each bench and corner
 unless the source column says otherwise. The loop's rows are from the loop
-bench: the settling rows on the current design, the ten-cycle rows from the
-first loop's runs; the whole `signoff run` of CI judges every row again on the
-current design.
+bench on the current design; the whole `signoff run` of CI judges every row
+again.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
@@ -59,15 +58,15 @@ current design.
 | lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 31.1 | 31.1 | not measured | model and RTL, `model` |
 | model_agreement | model against the whole deck, 2 µs after a 200 ps step (% of the step) | at most 20 | not run | not run | not run | `make agreement` |
 | lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 10.4 | 33.2 | 9.4 | behavioural VCO and dividers fitted to the schematic, the rest schematic; `loop` |
-| lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0057 | 32.0022 | 32.0053 | schematic, `loop` (the first loop's runs) |
-| lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | schematic, `loop` (the first loop's runs) |
-| power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 15.8 | 12.7 | 19.8 | schematic, `loop` (the first loop's runs) |
+| lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0045 | 31.9998 | 32.0065 | schematic, `loop` |
+| lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 0 (missed) | schematic, `loop` |
+| power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 15.9 | 12.8 | 19.9 | schematic, `loop` |
 | logic_failures, logic_cases, logic_reset | failed checks, cases run, outputs unknown after reset | 0, at least 6, 0 | 0, 18, 0 | | | RTL in Icarus around the plant, `logic` |
 
-The settling figures are read from the settling runs of
-`signoff sim signoff/pasquad.toml loop --corner tt,ss,ff` on the current
-design (the ten-cycle runs of that command had not finished when this table
-was written). At ff the settling run no longer slips: the behavioural divider
+The loop's figures are from `signoff sim signoff/pasquad.toml loop --corner
+tt,ss,ff` on the current design. At ff the pump's net charge over the ten
+cycles had the wrong sign (`doc/notes/loop-ff-correction-sign.md`), a row met
+by the first loop and now in `signoff/pending`. At ff the settling run no longer slips: the behavioural divider
 now waits for two reference edges (`doc/notes/loop-ff-settling-slip.md`). At ff the model
 bench stops at its filter fit (`doc/notes/model-filter-fit-ff.md`), so `bw`,
 `phase_margin` and `lock_time` have no ff figure and stand in
@@ -192,7 +191,8 @@ extreme, two recorded attempts in `doc/notes/vco-hold-drift.md`), the ring's
 fastest code at the far extreme (`ring_fast_far`, with its wire estimates not
 yet in: `doc/notes/ringdiv-wire-estimates.md`), the model's rows at ff
 (`doc/notes/model-filter-fit-ff.md`) and the model's agreement with the whole
-deck, which runs outside CI (`make agreement`) and has not finished a run yet.
+deck, which runs outside CI (`make agreement`) and has not finished a run yet,
+and the sign of the ten cycles' correction at ff (`lock_sign`).
 
 Beyond the rows, these budgets of the plan are missed on the schematic: the
 static phase offset of the settling run is 27.6 ps at ss (−3.4 ps at tt, −6.1 ps at ff;
