@@ -1,7 +1,11 @@
 """Running ngspice decks for the command benches."""
 
+import contextlib
+import fcntl
 import os
 import subprocess
+import tempfile
+import time
 from pathlib import Path
 
 from pasquad.waves import MeasurementError
@@ -44,6 +48,34 @@ class Corner:
         return "\n".join(lines)
 
 
+@contextlib.contextmanager
+def core():
+    """Hold one of the machine's cores for one ngspice run.
+
+    Every bench and every fault's copy of the project takes its cores from one set of lock files,
+    so that benches that run side by side, each with its own pool of runs, never start more
+    ngspice processes than there are cores.
+    """
+    folder = Path(os.environ.get("PASQUAD_CORES", Path(tempfile.gettempdir()) / f"pasquad-cores-{os.getuid()}"))
+    folder.mkdir(parents=True, exist_ok=True)
+    count = int(os.environ.get("PASQUAD_CORE_COUNT", os.cpu_count() or 1))
+    while True:
+        for slot in range(count):
+            stream = open(folder / f"core{slot}", "a")
+            try:
+                fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                stream.close()
+                continue
+            try:
+                yield slot
+            finally:
+                fcntl.flock(stream, fcntl.LOCK_UN)
+                stream.close()
+            return
+        time.sleep(0.2)
+
+
 def run(deck, name, folder, timeout=1800):
     """Write deck as NAME.sp in folder, run ngspice once, and return its log.
 
@@ -55,8 +87,9 @@ def run(deck, name, folder, timeout=1800):
     log = folder / f"{name}.log"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     try:
-        result = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=folder,
-                                capture_output=True, text=True, timeout=timeout)
+        with core():
+            result = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=folder,
+                                    capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise MeasurementError(f"{path}: ngspice ran past {timeout} s") from error
     text = log.read_text(errors="replace") if log.is_file() else ""
