@@ -2,6 +2,7 @@
 
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -57,14 +58,16 @@ def figures(corner):
 
 def main():
     corner = spice.Corner()
-    fit, trim, band, found = figures(corner)
+    with ThreadPoolExecutor(1) as pool:
+        table = pool.submit(fitting.ring_frequencies, corner)
+        fit, trim, band, found = figures(corner)
+        ring_hz = table.result()
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()
 
     # the logic bench around the plant; without it the bench fails after the model's figures
     from benches.logic import lock_time_us
-    ring_hz = fitting.ring_frequencies(corner)
     vco_hz = fitting.band_frequencies(corner, trim, fit.vco_offset_hz)
     lock = lock_time_us(fitting.plant_parameters(fit, ring_hz, vco_hz))
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

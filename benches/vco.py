@@ -1,6 +1,8 @@
 """VCO range, gain, swing, current, start-up margin and hold over temperature at the corner that signoff set."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from pasquad import calibration, spice, vco
@@ -37,7 +39,8 @@ def hold_figures(corner, own_at_vmid):
     conditions = sorted({condition for pair in pairs for condition in pair})
     own = (corner.temp, corner.vdd)
     searches = {c: Search(corner, c, own_at_vmid if c == own else None) for c in conditions}
-    chosen = {c: searches[c].run() for c in conditions}
+    with ThreadPoolExecutor(len(conditions)) as pool:
+        chosen = dict(zip(conditions, pool.map(lambda c: searches[c].run(), conditions)))
 
     holds = [(a, b) for pair in pairs for a, b in (pair, pair[::-1])]
     curves_needed = sorted({(b, chosen[a][0]) for a, b in holds})
@@ -49,7 +52,8 @@ def hold_figures(corner, own_at_vmid):
         results = vco.run_points(corner, points, name, condition=condition)
         return [results[p]["frequency"] for p in points]
 
-    curves = {item: curve(item) for item in curves_needed}
+    with ThreadPoolExecutor(len(curves_needed)) as pool:
+        curves = dict(zip(curves_needed, pool.map(curve, curves_needed)))
 
     lows, highs, drifts = [], [], []
     for calibrated, running in holds:
@@ -79,21 +83,27 @@ def main():
     codes = range(vco.TOP_CODE + 1)
     points = [vco.Point(code, vctrl) for code in codes for vctrl in (low, round(vmid, 6), high)]
     watched = [vco.Point(code, vctrl) for code in (0, vco.TOP_CODE) for vctrl in (low, high)]
-    bands = vco.run_points(corner, points, "bands", margin=True, watched=watched)
+    # the range's ends are read again once the varactor coupling has settled; overlaps and
+    # gains are differences of short runs, in which that settling cancels
+    ends = [vco.Point(vco.TOP_CODE, low), vco.Point(0, high)]
+    with ThreadPoolExecutor(1) as pool:
+        later = pool.submit(vco.run_points, corner, ends, "ends", settle=vco.SETTLED, stop=vco.SETTLED_STOP)
+        bands = vco.run_points(corner, points, "bands", margin=True, watched=watched)
+        settled = later.result()
 
     _, _, overlap = vco.band_ranges({c: bands[vco.Point(c, low)]["frequency"] for c in codes},
                                     {c: bands[vco.Point(c, high)]["frequency"] for c in codes})
 
-    # the range's ends are read again once the varactor coupling has settled; overlaps and
-    # gains are differences of short runs, in which that settling cancels
-    ends = [vco.Point(vco.TOP_CODE, low), vco.Point(0, high)]
-    settled = vco.run_points(corner, ends, "ends", settle=vco.SETTLED, stop=vco.SETTLED_STOP)
     fmin, fmax = (settled[point]["frequency"] for point in ends)
     drift = max(bands[point]["frequency"] - settled[point]["frequency"] for point in ends)
     band = vco.nearest_band({c: bands[vco.Point(c, round(vmid, 6))]["frequency"] for c in codes})
 
     sweep = [vco.Point(band, vctrl) for vctrl in vco.kvco_points(vmid)]
-    curve = vco.run_points(corner, sweep, "kvco")
+    own_at_vmid = {c: bands[vco.Point(c, round(vmid, 6))]["frequency"] for c in codes}
+    with ThreadPoolExecutor(1) as pool:
+        later = pool.submit(hold_figures, corner, own_at_vmid)
+        curve = vco.run_points(corner, sweep, "kvco")
+        held = later.result()
     gains = vco.slopes([p.vctrl for p in sweep], [curve[p]["frequency"] for p in sweep])
 
     everything = list(bands.values()) + list(curve.values())
@@ -121,7 +131,7 @@ def main():
         "band_step_mhz": step / 1e6,
         "stress_v": worst[0],
     }
-    figures.update(hold_figures(corner, {c: bands[vco.Point(c, round(vmid, 6))]["frequency"] for c in codes}))
+    figures.update(held)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"stress at {worst[1]} ({worst[2]}); kvco over vmid +- 0.35 V on band {band}: "

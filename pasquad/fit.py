@@ -1,6 +1,7 @@
 """What the loop model takes at a corner, measured through the corner's header and netlist."""
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -283,8 +284,8 @@ def lock_range(bench, condition, code, centre=3.0e9):
     """Lowest and highest injection (Hz) held at divide-by-4, each bisected to LOCK_RESOLUTION."""
     if not bench.locked(condition, code, centre):
         raise MeasurementError(f"trim {code}: no lock at {centre / 1e9:.3f} GHz")
-    edges = []
-    for direction in (-1, 1):
+
+    def side(direction):
         inside, outside = centre, None
         for share in LOCK_STEPS:
             trial = centre * (1 + direction * share)
@@ -297,8 +298,10 @@ def lock_range(bench, condition, code, centre=3.0e9):
         while abs(outside - inside) > LOCK_RESOLUTION:
             middle = 0.5 * (inside + outside)
             inside, outside = (middle, outside) if bench.locked(condition, code, middle) else (inside, middle)
-        edges.append(0.5 * (inside + outside))
-    return tuple(edges)
+        return 0.5 * (inside + outside)
+
+    with ThreadPoolExecutor(2) as pool:
+        return tuple(pool.map(side, (-1, 1)))
 
 
 def divider_delay(t, ph0, ph180, tap, fb, vdd, start):
@@ -350,7 +353,9 @@ def ring_frequencies(corner):
     """The ring's free-running frequency at every trim code (Hz), VCO off."""
     bench = RingBench(corner, Path(corner.folder) / "ring_table")
     condition = (corner.temp, corner.vdd)
-    periods = {code: 1 / bench.free_running(condition, code) for code in ring_codes()}
+    codes = ring_codes()
+    with ThreadPoolExecutor(4) as pool:
+        periods = dict(zip(codes, pool.map(lambda code: 1 / bench.free_running(condition, code), codes)))
     return trim_table(periods)
 
 
@@ -384,8 +389,10 @@ def settled_offset(corner, band, trim):
     vmid = round(corner.vdd / 2, 6)
     point = vco.Point(band, vmid)
     around = ring_surroundings(trim)
-    settled = vco.run_points(corner, [point], "settled", surroundings=around, settle=60e-9, stop=76e-9)
-    short = vco.run_points(corner, [point], "short", surroundings=around, settle=6e-9, stop=16e-9)
+    with ThreadPoolExecutor(1) as pool:
+        later = pool.submit(vco.run_points, corner, [point], "short", surroundings=around, settle=6e-9, stop=16e-9)
+        settled = vco.run_points(corner, [point], "settled", surroundings=around, settle=60e-9, stop=76e-9)
+        short = later.result()
     return settled[point]["frequency"], short[point]["frequency"]
 
 
@@ -400,14 +407,8 @@ def band_frequencies(corner, trim, offset):
 
 # the corner
 
-def fit_corner(corner, trim, band, tuning):
-    """Measure at the corner what the model takes, at the operating point of the found codes."""
-    settled, short = settled_offset(corner, band, trim)
-    vctrl, kvco = operating_point(tuning, settled, short)
-    up, down, leak = pump_currents(corner, vctrl)
-    reset = reset_width(corner)
-    lpf = filter_fit(corner, band, vctrl)
-
+def ring_at_trim(corner, trim):
+    """Free-running frequency, the dividers' delay and the lock edges (Hz, s, Hz, Hz) at the found trim."""
     bench = RingBench(corner, Path(corner.folder) / "ring_lock")
     condition = (corner.temp, corner.vdd)
     saved = ("v(ph0)", "v(ph180)", "v(tap_i)", "v(fb_pfd)")
@@ -415,7 +416,22 @@ def fit_corner(corner, trim, band, tuning):
         bench.deck(condition, trim, stop=40e-9, saved=saved), saved)
     free = ring_frequency(t, ph0, ph180, 10e-9)
     delay = divider_delay(t, ph0, ph180, tap, fb, corner.vdd, 10e-9)
-    low, high = lock_range(bench, condition, trim)
+    return (free, delay, *lock_range(bench, condition, trim))
+
+
+def fit_corner(corner, trim, band, tuning):
+    """Measure at the corner what the model takes, at the operating point of the found codes."""
+    with ThreadPoolExecutor(3) as pool:
+        ring = pool.submit(ring_at_trim, corner, trim)
+        reset = pool.submit(reset_width, corner)
+        settled, short = settled_offset(corner, band, trim)
+        vctrl, kvco = operating_point(tuning, settled, short)
+        pump = pool.submit(pump_currents, corner, vctrl)
+        lpf = filter_fit(corner, band, vctrl)
+        up, down, leak = pump.result()
+        reset = reset.result()
+        free, delay, low, high = ring.result()
+
     half = (high - low) / 8
     centre = (high + low) / 8
     corner_hz = model.lock_corner(half, RATIO * F_REF / 4 - centre)

@@ -1,6 +1,7 @@
 """Tuning-curve decks and readers for the VCO: frequency, swing, supply current and gm margin."""
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,6 +24,8 @@ COLD, HOT = -40.0, 85.0
 NOMINAL_VDD = 1.8
 LOW_VDD, HIGH_VDD = 1.71, 1.89
 HOLD_VCTRLS = (0.3, 0.7, 1.1, 1.5)
+# the points of one call are shared out over this many ngspice runs, side by side
+RUNS = 4
 PAIR = ("xvco.xm1.msky130_fd_pr__nfet_01v8_lvt", "xvco.xm2.msky130_fd_pr__nfet_01v8_lvt")
 
 
@@ -325,9 +328,16 @@ def run_points(corner, points, name, margin=False, watched=(), surroundings=None
     folder = corner.folder / name
     vdd = corner.vdd if condition is None else condition[1]
     around = cells_around(vdd) if surroundings is None else surroundings
-    text = deck(corner.prelude(), points, around, folder, stop=stop, margin=margin, nodes=nodes,
-                watched=watched, condition=condition)
-    log = spice.run(text, name, folder)
+    groups = [points[k::RUNS] for k in range(min(RUNS, len(points)))]
+
+    def simulate(group, part):
+        text = deck(corner.prelude(), group, around, folder, stop=stop, margin=margin, nodes=nodes,
+                    watched=watched, condition=condition)
+        return spice.run(text, part, folder)
+
+    parts = [name] if len(groups) == 1 else [f"{name}_{k}" for k in range(len(groups))]
+    with ThreadPoolExecutor(len(groups)) as pool:
+        log = "\n".join(pool.map(simulate, groups, parts))
     results = {}
     for point in points:
         result = read_point(folder, point, vdd, start=settle)
