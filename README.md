@@ -84,8 +84,11 @@ make test              # pytest of the measurement code, then signoff run signof
 ```
 
 `.ci/run` installs what it needs, prints `signoff/pending`, runs `make test`
-and fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN. signoff runs every
-bench at every corner at once; `.ci/run` prints its wall time at the end.
+and fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN. signoff starts up
+to eight bench runs at once, and each bench runs its independent ngspice runs
+side by side, every one holding one of the machine's cores from a set of lock
+files (`pasquad/spice.py`), so that no more ngspice processes run than there
+are cores. `.ci/run` prints its wall time at the end.
 
 | target | what it runs |
 |---|---|
@@ -200,9 +203,10 @@ budget 15 ps), while the pump and PFD benches give only 8.1 ps there
 (`doc/notes/pfd-static-offset.md`); the phase buffers' rising edge at the
 samplers is 86 ps at ss (budget 80 ps); the VCO draws 13.3 mW at ff (budget
 12 mW, set at tt) and its gain moves by up to 13 % between corners (each
-corner holds ±10 % on its own); the ringdiv bench takes 11 to 15 minutes a
-corner on two threads, the vco bench about 17 and the model bench about 25
-(budgets 5, 3 and 5); the loop bench's whole-deck step run takes 80 to 135
+corner holds ±10 % on its own); the ringdiv bench took 11 to 15 minutes a
+corner on two threads; with their runs side by side, `signoff sim` of the vco
+bench at tt took 1.8 minutes and the model bench 5.4 minutes (10.7 CPU
+minutes) on a machine shared with other runs (budgets 3 and 5); the loop bench's whole-deck step run takes 80 to 135
 minutes a corner against 75. The ringdiv bench holds its code at the far
 extreme alone, not also at the other temperature with the same supply (DR-22).
 xschem schematics and plots are later work.
