@@ -122,16 +122,17 @@ picoseconds.
 
 | part | value | device |
 |---|---|---|
-| C2, vcp to vss | 1.0 pF | one MIM, 22.21 um square |
+| C2, vcp to vss | 0.7 pF | one MIM, 18.58 um square |
 | R1 | 12 kOhm | two res_high_po units, w 1.41 um, l 24.8 um (the bias cell's unit) |
 | C1, below R1 | 30 pF | four MIM of 7.5 pF, 61.1 um square |
 | R3, vcp to vctrl | 1.5 kOhm | res_high_po, w 1.41 um, l 5.3 um |
-| C3, vctrl to vss | 0.25 pF | one MIM, 11.09 um square |
+| C3, vctrl to vss | the VCO's control input | no MIM (`doc/notes/model-phase-margin.md`) |
 
-C3 is 0.8 pF with the VCO's control input, which is 0.47 to 0.78 pF while
-oscillating (0.55 pF at vmid). The bottom plates (c1) of every MIM are on vss.
+C3 is the VCO's own control input, about 0.96 pF at its operating point at tt
+as the model bench reads it from the filter's measured impedance. A MIM there
+cost 2 to 3 degrees of margin. The bottom plates (c1) of every MIM are on vss.
 
-Schematic, benches/lpf.sp: a 1 A AC current into vcp with 0.55 pF on vctrl
+Schematic, benches/lpf.sp: a 1 A AC current into vcp with 0.96 pF on vctrl
 for the VCO. The total capacitance is read at 1 kHz, the vctrl pole is the
 -3 dB point of vctrl over vcp, and the open loop takes vctrl over the pump's
 current with the typical loop gains (Icp 0.536 mA, Kvco 86 MHz/V, N 32). It
@@ -139,15 +140,14 @@ runs with `build/venv/bin/python -m benches.blocks lpf --corner tt ss ff`.
 
 | corner | total C pF | Z at 2.5 MHz kOhm | vctrl pole MHz | crossover MHz | phase margin deg |
 |---|---|---|---|---|---|
-| tt, 27 C, R and C nominal | 31.8 | 10.9 | 132 | 2.50 | 61.2 |
-| ss, 85 C, R and C high | 35.5 | 12.3 | 109 | 2.77 | 57.4 |
-| ff, -40 C, R and C low | 28.3 | 9.4 | 163 | 2.19 | 61.9 |
+| tt, 27 C, R and C nominal | 31.7 | 11.0 | 110 | 2.52 | 62.2 |
+| ss, 85 C, R and C high | 35.3 | 12.5 | 95 | 2.82 | 59.2 |
+| ff, -40 C, R and C low | 28.2 | 9.4 | 131 | 2.20 | 62.2 |
 
-At tt the bench's crossover equals the arithmetic of the next section. At ss
-and ff the gains are held at their typical values, so the crossover and
-margin show the filter alone; in the loop, Icp falls as R1 rises, and the
-model takes both from the corner's benches. The crossings of the filter were
-run once before the gains were changed and are not repeated here.
+At ss and ff the gains are held at their typical values, so the crossover and
+margin show the filter alone. In the loop, Icp falls as R1 rises, and the
+model takes both from the corner's benches with the dividers' delay and the
+ring's injection lock, which take about 2.5 degrees more (`doc/model.md`).
 
 ## Loop gain
 
@@ -157,28 +157,15 @@ The open-loop gain of the third-order loop is
 
 with Kvco in Hz/V, N = 32, and Z(s) the transimpedance from the pump's current
 at vcp to vctrl: C2 in parallel with R1 + 1/(s C1) and with R3 + 1/(s C3),
-times 1/(1 + s R3 C3). C3 is 0.8 pF, the filter's 0.25 pF plus the VCO's input
-of 0.55 pF at vmid while oscillating. Icp is scaled through the reference
-diode's width, so the unity-gain frequency at tt is 2.5 MHz at the VCO's 86 MHz/V.
-The figures below are this arithmetic, with Icp from the pump bench
-(schematic, pulsed Icp at vcp 0.9 V) and Kvco from the VCO's datasheet.
-
-| Icp | Kvco MHz/V | unity-gain MHz | phase margin deg |
-|---|---|---|---|
-| 0.580 mA, diode 50 um, tt | 81.5 / 86.0 / 87.0 | 2.56 / 2.68 / 2.71 | 61.0 / 60.6 / 60.5 |
-| 0.536 mA, diode 56 um, tt | 81.5 / 86.0 / 87.0 | 2.39 / 2.50 / 2.53 | 61.5 / 61.2 / 61.1 |
-| 0.442 mA, ss | 79.7 / 95.2 | 2.20 / 2.57 | 60.5 / 58.6 |
-| 0.659 mA, ff | 74.3 / 80.4 | 2.31 / 2.48 | 61.9 / 61.9 |
-
-At ss and ff R1 and R3 are taken from the pump bench's Icp R1 at that corner
-(14.0 and 10.0 kOhm) and the MIM parts of C1, C2 and C3 from the filter bench's
-total capacitance (1.12 and 0.886 of typical). The model fitted at each corner
-judges the specification's rows. The unity-gain frequency follows Icp Kvco
-almost linearly near 2.5 MHz (0.93 % for 1 % of gain). At the low end of the
-typical Kvco range (81.5 MHz/V) the loop crosses at 2.39 MHz, so the typical row
-holds only while the VCO's gain at the operating point stays within 4 % of
-86 MHz/V. At ss, with that corner's own Icp R1 and capacitance, the loop
-crosses at 2.57 MHz at the highest gain, under the 3.1 MHz of the corner row.
+times 1/(1 + s R3 C3), C3 being the VCO's input. Icp is scaled through the
+reference diode's width, so the unity-gain frequency at tt is 2.5 MHz at the
+VCO's 86 MHz/V. The model bench fits this network, the pump's currents and
+Kvco at each corner and judges the rows (`doc/model.md`). At tt it read Icp
+0.543 mA and Kvco 85.7 MHz/V, for 2.520 MHz and 59.7 degrees
+(`signoff sim signoff/pasquad.toml model --corner tt`, schematic). The
+unity-gain frequency follows Icp Kvco almost linearly near 2.5 MHz (0.93 % for
+1 % of gain), so the typical row holds while Icp Kvco stays within about 4 %
+of its typical value.
 
 When the VCO's gain moves, Icp must follow it in inverse proportion. The
 diode's finger width is the handle: the current moves as about the 0.7th
@@ -189,5 +176,6 @@ The sign-off fault tests/faults/cp-short-sources.patch draws the up and down
 sources 14 and 7 fingers short (96 and 48 fingers instead of 110 and 55). Held at
 vcp 0.9 V at tt the patched pump sources 468.8 uA and sinks 470.0 uA
 (schematic, the pump bench's held case alone, against 536.2 and 537.7 uA
-unpatched), and the arithmetic above gives
-2.22 MHz at 86 MHz/V, outside the typical row.
+unpatched). That is 12.6 % less Icp, or about 12 % less unity-gain frequency
+by the arithmetic above, well outside the typical row of 2.4 to 2.6 MHz, and
+`signoff run` catches it through the model bench's `bw_typical` at tt.
