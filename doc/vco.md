@@ -149,16 +149,19 @@ part of it can be at most about 0.25 pF.
 
 ## Crossings
 
-The bench was also run once at the crossings of the specification's ranges, in
-its first form (a stand-in ring divider load, fmin and fmax from the short runs),
-outside sign-off, before the varactor's diode reference was added.
+The VCO's range ends were read at the crossings of the specification's ranges
+by `make crossings` (schematic, settled window, with the varactor's diode
+reference; `doc/crossings.md`). The crossings are ss at 1.71 V and -40 C with R
+and C high (slow_cold), ff at 1.71 V and 85 C (fast_hot), ss with R and C low
+and ff with R and C high.
 
-| crossing | fmin (GHz) | fmax (GHz) | overlap (MHz) | gm margin | Kvco (MHz/V) |
-|---|---|---|---|---|---|
-| ss, 1.71 V, -40 C, passives high | 2.647 | 3.142 | 30.4 | 3.16 | 87.7 to 94.9 |
-| ff, 1.71 V, 85 C, passives low | 2.908 | 3.402 | 38.3 | 2.99 | 75.4 to 87.4 |
-| ss, 1.71 V, 85 C, passives low | 2.922 | 3.414 | 39.3 | 3.27 | 73.8 to 87.5 |
-| ff, 1.89 V, -40 C, passives high | 2.627 | 3.102 | 24.3 | 3.02 | 80.5 to 86.3 |
+| crossing | lowest band at 0.5 V (GHz) | highest band at 1.3 V (GHz) | swing, low end (V) | power, low end (mW) |
+|---|---|---|---|---|
+| slow_cold | 2.636 | 3.127 | 1.005 | 8.13 |
+| fast_hot | 2.897 | 3.391 | 1.169 | 10.27 |
+| slow, passives low | 2.907 | 3.399 | 1.24 | 10.43 |
+| fast, passives high | 2.622 | 3.097 | 1.032 | 10.06 |
 
-The tightest margins are fmin with slow devices and low passives (8 MHz) and
-fmax with fast devices and high passives (32 MHz).
+The tightest margins are the lowest band with slow devices and low passives
+(23 MHz under 2.93 GHz) and the highest band with fast devices and high
+passives (27 MHz over 3.07 GHz).
