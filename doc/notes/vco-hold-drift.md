@@ -103,3 +103,55 @@ self-biased reference inside the cell (a threshold or constant-gm loop with
 its start-up), from which both the tail and the taps are fed, so that the top
 tap can also come off vdd. A diode fed by VDD/R cannot do it, because its
 current still moves by 10 % over the supply.
+
+## Attempt 3: the tail current from a supply-independent reference
+
+The tail's reference, ib_vco, was taken off the bias cell's VDD/R current in
+scratch runs at tt (band 7, 0.9 V, the VCO with its bias cell and ring divider,
+schematic), with the taps of attempt 2. Each row is one deck a condition at
+0.55, 0.9 and 1.25 V, read over 6 to 16 ns. The temperature drift is at
+1.8 V, the supply drift at 27 C, and the far drift is 85 C at 1.71 V against
+-40 C at 1.89 V. Kvco, the differential peak swing and the VCO's supply
+current are taken over the six conditions. Rows marked diagnostic use ideal
+sources and cannot be built as they stand. The other blocks' currents (ib_cp,
+ib_ring, ib_ota, ib_cmp) and vmid were unchanged in every row.
+
+| ib_vco (100 uA at 27 C) and top tap | drift over temperature (MHz) | drift over supply (MHz) | far drift (MHz) | Kvco (MHz/V) | swing (V) | VCO current (mA) |
+|---|---|---|---|---|---|---|
+| VDD/R, top tap 0.92 vdd (committed) | +14.0 | +20.6 | +34.4 | 77 to 91 | 1.160 to 1.306 | 5.22 to 6.08 |
+| ten units of the bias cell's constant-gm core | -34.8 | +10.7 | -24.2 | 74 to 90 | 1.116 to 1.316 | 4.61 to 6.45 |
+| 70 % VDD/R, 30 % constant-gm | -0.8 | +17.6 | +16.8 | 76 to 91 | 1.197 to 1.267 | 5.37 to 5.93 |
+| ideal fixed current (diagnostic) | +10.0 | +5.9 | +15.6 | 76 to 91 | 1.223 to 1.266 | 5.69 to 5.76 |
+| ideal fixed current, top tap an ideal 1.656 V (diagnostic) | +10.0 | +2.2 | +12.0 | 81 to 86 | 1.221 to 1.266 | 5.64 to 5.70 |
+| constant-gm, top tap an ideal 1.656 V (diagnostic) | -34.8 | +7.1 | -27.7 | 80 to 86 | 1.116 to 1.316 | 4.56 to 6.40 |
+| ideal 78 uA and 22 uA of constant-gm, top tap an ideal 1.656 V (diagnostic) | -0.1 | +3.3 | +3.2 | 82 to 86 | 1.233 to 1.249 | 5.43 to 5.86 |
+
+The scratch deck reproduces the committed cell's figures of attempt 2 within
+0.2 MHz. At a fixed tail current the swing still falls by 36 mV from -40 C
+to 85 C and the tank speeds up by 10 MHz. The constant-gm core's current
+rises by 40 % over the same span, which overturns the drift to -35 MHz, and
+it moves by 5 % over 1.71 to 1.89 V, so it removes only half of the supply
+term. A tail current that rises by about 8 % from -40 C to 85 C holds the
+swing within 16 mV and cancels the temperature drift. With that tail and
+the top tap off vdd the far drift falls to 3.2 MHz and Kvco narrows to 82 to
+86 MHz/V. That drift costs about 0.04 V of control. It is near the 5 MHz
+that `doc/calibration.md` allows at tt, but that figure assumed 91 MHz/V, and
+at 84 MHz/V the 0.355 V left below vmid at 1.71 V holds only 30 MHz, so a
+27 MHz residual leaves about 3 MHz for the drift. Even this diagnostic reaches
+the window's edge and no further.
+
+Neither buildable row gets there. The core's current is too hot, and a blend
+with VDD/R brings the supply term back. The cell was left as it is, and the
+`vco` bench was not run on any of these variants. The hold figures stand as
+in attempt 2 (tt 0.267 to 1.668 V, ss 0.371 to 1.532 V, ff 0.124 to 1.827 V,
+`signoff sim signoff/pasquad.toml vco`, schematic).
+
+The next attempt needs two references inside the VCO, each with its
+start-up. The first is a tail reference of about 100 uA that moves by less
+than 1 % over the supply and rises by about 8 % from -40 C to 85 C, for
+example a constant-gm cell with cascoded mirrors summed with a threshold
+reference's current. The second holds the top tap near 1.66 V at 1.71 V,
+which its feed can only do as a low-dropout stage or with the ladder moved
+down and the slices re-spaced (attempt 2 found the latter raises Kvco by up
+to 20 %). Both must then pass the range, overlap, gain, swing, margin and
+stress rows at tt, ss and ff before the hold rows are judged.
