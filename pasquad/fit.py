@@ -224,38 +224,83 @@ def filter_deck(corner, band, vctrl):
 def filter_values(f, vcp, vctrl, c1top):
     """R1, C1, C2, R3, C3 from the impedance at vcp (1 A in) and the voltages inside the filter.
 
-    R1 C1 comes from vcp over C1's top plate and R3 C3 from vcp over vctrl; the
-    three capacitances then follow from the admittance by least squares. The VCO's
-    input is not a pure capacitor (its varactor slices hang on a resistor ladder), so
-    R3 C3 is read from 0.3 to 30 MHz, around the loop's crossover. Fails when the
-    lumped filter misses the measured impedance by more than 3 % up to 30 MHz.
+    R1 C1 comes from vcp over C1's top plate, which is exact for that branch. The
+    VCO's input is not a bare capacitor, because its varactor slices hang on a
+    resistor ladder, so the branch through R3 is read from the impedance itself.
+    Its time constant is searched for, from a quarter of the R3 C3 that vcp over
+    vctrl gives up to a tenth of R1 C1, and at each trial the three capacitances
+    are fitted for the least largest relative error up to 30 MHz (Lawson's
+    reweighted least squares). Fails when the best lumped network still misses
+    the measured impedance by more than 3 % up to 30 MHz.
     """
     f, vcp, vctrl, c1top = (np.asarray(x) for x in (f, vcp, vctrl, c1top))
+    if not (f.ndim == vcp.ndim == vctrl.ndim == c1top.ndim == 1):
+        raise MeasurementError("filter sweep is not one column a quantity")
     if not (f.size == vcp.size == vctrl.size == c1top.size) or f.size < 20:
         raise MeasurementError("filter sweep too short or unequal")
-    if not np.all(np.isfinite(np.concatenate([vcp, vctrl, c1top]).view(float))):
+    if not np.all(np.isfinite(np.concatenate([f, vcp, vctrl, c1top]).astype(complex).view(float))):
         raise MeasurementError("filter sweep holds nan or inf")
-    w = 2 * np.pi * f
+    if not f[0] > 0 or not np.all(np.diff(f) > 0):
+        raise MeasurementError("filter sweep frequencies do not rise from above 0")
+    s = 2j * np.pi * f
     first = (f >= 1e4) & (f <= 1e7)
     third = (f >= 3e5) & (f <= 3e7)
-    tau1 = float(np.median(((vcp / c1top - 1) / (1j * w))[first].real))
-    tau3 = float(np.median(((vcp / vctrl - 1) / (1j * w))[third].real))
-    if not tau3 > 0 or not tau1 > 10 * tau3:
-        raise MeasurementError(f"filter time constants R1 C1 {tau1:g} s and R3 C3 {tau3:g} s: "
+    band = f <= 3e7
+    if np.count_nonzero(first) < 5 or np.count_nonzero(third) < 5 or np.count_nonzero(band) < 20:
+        raise MeasurementError("filter sweep does not cover 10 kHz to 30 MHz")
+    tau1 = float(np.median(((vcp / c1top - 1) / s)[first].real))
+    seen = float(np.median(((vcp / vctrl - 1) / s)[third].real))
+    if not seen > 0 or not tau1 > 10 * seen:
+        raise MeasurementError(f"filter time constants R1 C1 {tau1:g} s and R3 C3 {seen:g} s: "
                                "the zero must lie well below the third pole")
-    s = 1j * w
-    columns = np.stack([s, s / (1 + s * tau1), s / (1 + s * tau3)], axis=1)
-    admittance = 1 / vcp
-    weights = 1 / np.abs(admittance)
-    rows = columns * weights[:, None]
-    target = admittance * weights
-    solution, *_ = np.linalg.lstsq(np.concatenate([rows.real, rows.imag]),
-                                   np.concatenate([target.real, target.imag]), rcond=None)
+
+    admittance = 1 / vcp[band]
+    s = s[band]
+
+    def admittances(tau3):
+        return np.stack([s, s / (1 + s * tau1), s / (1 + s * tau3)], axis=1)
+
+    def capacitances(tau3):
+        """C2, C1, C3 with the least largest miss at this R3 C3, and that miss."""
+        columns = admittances(tau3) / admittance[:, None]
+        weights = np.full(admittance.size, 1 / admittance.size)
+        best = (math.inf, None)
+        for _ in range(100):
+            root = np.sqrt(weights)
+            rows = columns * root[:, None]
+            solution, *_ = np.linalg.lstsq(np.concatenate([rows.real, rows.imag]),
+                                           np.concatenate([root, np.zeros_like(root)]), rcond=None)
+            ratio = columns @ solution
+            miss = float(np.max(np.abs(1 / ratio - 1)))
+            if miss < best[0]:
+                best = (miss, solution)
+            error = np.abs(ratio - 1)
+            if not error.sum() > 1e-12:
+                break
+            weights = weights * error / np.sum(weights * error)
+        return best
+
+    # R3 C3 of the branch: a grid in log, then golden section about its best point
+    grid = np.geomspace(seen / 4, tau1 / 10, 81)
+    misses = [capacitances(tau)[0] for tau in grid]
+    best = int(np.argmin(misses))
+    if best in (0, grid.size - 1):
+        raise MeasurementError(f"no best R3 C3 between {grid[0]:g} and {grid[-1]:g} s")
+    low, high = math.log(grid[best - 1]), math.log(grid[best + 1])
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(50):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if capacitances(math.exp(left))[0] < capacitances(math.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    tau3 = math.exp(0.5 * (low + high))
+    miss, solution = capacitances(tau3)
+    if miss > misses[best]:
+        tau3, (miss, solution) = grid[best], capacitances(grid[best])
     c2, c1, c3 = (float(x) for x in solution)
     if min(c1, c2, c3) <= 0:
         raise MeasurementError(f"filter fit gives C1 {c1:g}, C2 {c2:g}, C3 {c3:g} F")
-    fitted = 1 / (columns @ solution)
-    miss = float(np.max(np.abs(fitted / vcp - 1)[f <= 3e7]))
     if miss > 0.03:
         raise MeasurementError(f"lumped filter misses the impedance by {100 * miss:.1f} %")
     return {"r1_ohm": tau1 / c1, "c1_f": c1, "c2_f": c2, "r3_ohm": tau3 / c3, "c3_f": c3, "miss": miss}

@@ -9,14 +9,18 @@ from pasquad.waves import MeasurementError
 VALUES = dict(r1_ohm=12e3, c1_f=30e-12, c2_f=1e-12, r3_ohm=1.5e3, c3_f=0.8e-12)
 
 
-def sweep(r1_ohm, c1_f, c2_f, r3_ohm, c3_f):
-    """vcp, vctrl and C1's top plate for 1 A into vcp, from the lumped filter."""
+def sweep(r1_ohm, c1_f, c2_f, r3_ohm, c3_f, ladder_ohm=0.0):
+    """vcp, vctrl and C1's top plate for 1 A into vcp, from the lumped filter.
+
+    ladder_ohm puts a resistor between vctrl and C3, as the VCO's varactor ladder does.
+    """
     f = np.logspace(3, 9, 301)
     s = 2j * np.pi * f
     y1 = s * c1_f / (1 + s * r1_ohm * c1_f)
-    y3 = s * c3_f / (1 + s * r3_ohm * c3_f)
+    y3 = s * c3_f / (1 + s * (r3_ohm + ladder_ohm) * c3_f)
     vcp = 1 / (s * c2_f + y1 + y3)
-    return f, vcp, vcp / (1 + s * r3_ohm * c3_f), vcp / (1 + s * r1_ohm * c1_f)
+    vctrl = vcp * (1 + s * ladder_ohm * c3_f) / (1 + s * (r3_ohm + ladder_ohm) * c3_f)
+    return f, vcp, vctrl, vcp / (1 + s * r1_ohm * c1_f)
 
 
 def test_filter_values_from_a_known_filter():
@@ -29,6 +33,20 @@ def test_filter_values_from_a_known_filter():
         assert found[name] == pytest.approx(value, rel=1e-3)
 
 
+def test_filter_values_take_the_ladder_into_r3():
+    # 1.5 kOhm in the filter and 2.1 kOhm of ladder before the varactors: the branch is 3.6 kOhm
+    found = fitting.filter_values(*sweep(**VALUES, ladder_ohm=2.1e3))
+    expected = dict(VALUES, r3_ohm=3.6e3)
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=1e-3)
+    assert found["miss"] < 1e-6
+    found = fitting.filter_values(*sweep(r1_ohm=10e3, c1_f=27e-12, c2_f=0.7e-12, r3_ohm=1.5e3, c3_f=1.1e-12,
+                                         ladder_ohm=6e3))
+    assert found["r3_ohm"] == pytest.approx(7.5e3, rel=1e-3)
+    assert found["c3_f"] == pytest.approx(1.1e-12, rel=1e-3)
+    assert found["c2_f"] == pytest.approx(0.7e-12, rel=1e-3)
+
+
 def test_filter_values_with_swapped_nodes_fail():
     f, vcp, vctrl, c1top = sweep(**VALUES)
     with pytest.raises(MeasurementError):
@@ -37,12 +55,28 @@ def test_filter_values_with_swapped_nodes_fail():
 
 def test_garbled_filter_sweep_fails():
     f, vcp, vctrl, c1top = sweep(**VALUES)
-    vcp = vcp.copy()
-    vcp[40] = np.nan
+    broken = vcp.copy()
+    broken[40] = np.nan
     with pytest.raises(MeasurementError):
-        fitting.filter_values(f, vcp, vctrl, c1top)
+        fitting.filter_values(f, broken, vctrl, c1top)
     with pytest.raises(MeasurementError):
         fitting.filter_values(f[:10], vcp[:10], vctrl[:10], c1top[:10])
+    with pytest.raises(MeasurementError):
+        fitting.filter_values(f[::-1], vcp, vctrl, c1top)
+    with pytest.raises(MeasurementError):
+        fitting.filter_values(f[f > 1e8], vcp[f > 1e8], vctrl[f > 1e8], c1top[f > 1e8])
+
+
+def test_filter_of_the_wrong_sign_or_not_lumped_fails():
+    f, vcp, vctrl, c1top = sweep(**VALUES)
+    with pytest.raises(MeasurementError):
+        fitting.filter_values(f, np.conj(vcp), np.conj(vctrl), np.conj(c1top))
+    # a second branch that no lumped R3 C3 holds: 2 pF more behind 20 kOhm
+    s = 2j * np.pi * f
+    extra = s * 2e-12 / (1 + s * 20e3 * 2e-12)
+    bent = 1 / (1 / vcp + extra)
+    with pytest.raises(MeasurementError, match="misses"):
+        fitting.filter_values(f, bent, bent * vctrl / vcp, bent * c1top / vcp)
 
 
 def test_pump_reading_of_known_charges():

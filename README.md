@@ -53,9 +53,9 @@ again.
 | ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.85 | 2.69 | 2.99 | schematic, `ringdiv` |
 | ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 8.4 | 10.1 | 4.3 | schematic, `ringdiv` |
 | ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | | 813 (missed) | | schematic, `ringdiv` (ss from its first run at −40 °C, 1.89 V) |
-| bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.520 | 2.590 | not measured | model fitted to the schematic, `model` |
-| phase_margin | (deg) | at least 55 | 59.7 | 57.5 | not measured | model, `model` |
-| lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 31.1 | 31.1 | not measured | model and RTL, `model` |
+| bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.496 | 2.570 | 2.312 | model fitted to the schematic, `model` |
+| phase_margin | (deg) | at least 55 | 58.6 | 56.7 | 58.4 | model, `model` |
+| lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 31.2 | 31.1 | 30.3 | model and RTL, `model` |
 | model_agreement | model against the whole deck, 2 µs after a 200 ps step (% of the step) | at most 20 | not run | not run | not run | `make agreement` |
 | lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 10.4 | 33.2 | 9.4 | behavioural VCO and dividers fitted to the schematic, the rest schematic; `loop` |
 | lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0045 | 31.9998 | 32.0065 | schematic, `loop` |
@@ -67,10 +67,10 @@ The loop's figures are from `signoff sim signoff/pasquad.toml loop --corner
 tt,ss,ff` on the current design. At ff the pump's net charge over the ten
 cycles had the wrong sign (`doc/notes/loop-ff-correction-sign.md`), a row met
 by the first loop and now in `signoff/pending`. At ff the settling run no longer slips: the behavioural divider
-now waits for two reference edges (`doc/notes/loop-ff-settling-slip.md`). At ff the model
-bench stops at its filter fit (`doc/notes/model-filter-fit-ff.md`), so `bw`,
-`phase_margin` and `lock_time` have no ff figure and stand in
-`signoff/pending`. The logic bench's cases are listed in `doc/logic.md`.
+now waits for two reference edges (`doc/notes/loop-ff-settling-slip.md`). The model's
+figures are from `signoff sim signoff/pasquad.toml model` run at tt, ss and ff
+one corner at a time, with the filter's R3 C3 read from the measured impedance
+(`doc/notes/model-filter-fit-ff.md`). The logic bench's cases are listed in `doc/logic.md`.
 
 Rows with no bench yet (quadrature spacing and duty, monitor, jitter,
 reference spur, the logic's flow) stand in `signoff/pending`, as do the rows
@@ -189,8 +189,7 @@ reason. The rows missed on the schematic are the VCO's hold over temperature
 (`vco_hold_low`, `vco_hold_high`: a held band drifts 24 to 49 MHz at the far
 extreme, two recorded attempts in `doc/notes/vco-hold-drift.md`), the ring's
 fastest code at the far extreme (`ring_fast_far`, with its wire estimates not
-yet in: `doc/notes/ringdiv-wire-estimates.md`), the model's rows at ff
-(`doc/notes/model-filter-fit-ff.md`) and the model's agreement with the whole
+yet in: `doc/notes/ringdiv-wire-estimates.md`), the model's agreement with the whole
 deck, which runs outside CI (`make agreement`) and has not finished a run yet,
 and the sign of the ten cycles' correction at ff (`lock_sign`).
 

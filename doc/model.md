@@ -14,7 +14,11 @@ The open loop, with Icp the mean of the pump's up and down currents, is
     Z(s) = 1 / (s C2 + s C1/(1 + s R1 C1) + s C3/(1 + s R3 C3))
 
 Z is the filter's impedance at vcp and Z/(1 + s R3 C3) the control voltage per
-unit of pump current. C3 includes the VCO's control input. Kvco is the slope of
+unit of pump current. R3 and C3 are the branch from vcp into the VCO's control
+input, read as one series R and C. The varactor ladder's resistance joins the
+filter's R3 there, and the part of the VCO's input that sees no ladder
+resistance joins C2, so the control voltage is the voltage on the fitted C3
+rather than on the vctrl node. Kvco is the slope of
 the band's tuning curve where it meets 3.0 GHz, N is 32 and tau is the delay of
 the phase buffer and the TSPC divider from the ring's I edge to fb_pfd.
 
@@ -64,7 +68,7 @@ one. The VCO and filter stay linear.
 | vctrl, Kvco | one settled run (60 to 76 ns) and one short run at vmid on the band | tuning curve moved by their difference, solved for 3.0 GHz, slope there |
 | Iup, Idn, leakage | bias, pump and filter, vcp held at vctrl, pulses through two inverters | charge of a 200 ps longer up or down pulse over two periods; leakage with en low |
 | reset width | reference buffer into both PFD inputs, in phase, pump and filter as load | mean up and dn pulse width |
-| R1, C1, C2, R3, C3 | AC current into vcp, the VCO (band, bias, coil) on vctrl at its DC point | R1 C1 from vcp over C1's plate, R3 C3 from vcp over vctrl (0.3 to 30 MHz), capacitances by least squares on the admittance |
+| R1, C1, C2, R3, C3 | AC current into vcp, the VCO (band, bias, coil) on vctrl at its DC point | R1 C1 from vcp over C1's plate; R3 C3 searched for, with the capacitances at each trial fitted for the least largest relative error of the impedance up to 30 MHz |
 | tau | ring at the trim code, free-running | ring crossing to the tap's edge, plus tap to fb_pfd |
 | fL, lock centre | ring at the trim code with 3.0 GHz injection (ringdiv bench's deck) | lock edges from 3.0 GHz in steps of 6 %, then bisected to 60 MHz |
 
@@ -73,52 +77,46 @@ frequency at every trim code and the VCO's frequency on every band at vmid.
 
 ## Results
 
-Model fitted to the schematic blocks. The ss figures were printed by
-`signoff sim signoff/pasquad.toml model --corner ss`, which then failed at the
-lock time (below). The tt figures come from the same code (`trim_search`,
-`band_search`, `tuning`, `fit_corner`) run under the header and netlist that
-`signoff sim ... model --corner tt` wrote, with the lock edges bisected to
-30 MHz. The ff run of `signoff sim` reached its 20-minute limit during the
-lock-edge runs, and the fit was completed from that run's own outputs with the
-remaining lock runs under the same header.
+Model fitted to the schematic blocks, on the current filter (C2 0.7 pF, C3 the
+VCO's own input), from `signoff sim signoff/pasquad.toml model --corner tt`,
+`--corner ss` and `--corner ff`, each run alone (10.7, 10.2 and 12.2 minutes
+of wall time).
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| trim code, band | 32, 6 | 15, 3 | 49, 10 | |
-| vctrl at 3.0 GHz (V) | 0.739 | 0.926 | 0.933 | |
-| Kvco (MHz/V) | 85.86 | 93.83 | 76.11 | |
-| Iup, Idn (uA) | 588.4, 587.1 | 469.9, 471.9 | 729.7, 729.7 | |
-| reset width (ps) | 193.7 | 207.3 | 173.8 | |
-| leakage into vcp (pA) | 2.6 | -9.0 | 0.2 | |
-| R1 (kOhm), C1 (pF) | 11.87, 30.30 | 13.85, 33.84 | 9.90, 26.94 | |
-| C2 (pF) | 1.015 | 1.136 | 0.903 | |
-| R3 (kOhm), C3 (pF) | 1.623, 1.214 | 1.838, 1.257 | 1.412, 1.190 | |
-| divider delay (ps) | 538 | 693 | 427 | |
-| ring lock half-range, centre (MHz) | 78.8, 764.1 | 73.1, 750.0 | 90.0, 778.1 | |
-| injection lock corner (MHz) | 77.5 | 73.1 | 85.5 | |
-| unity-gain frequency (MHz) | 2.594 | 2.548 | 2.488 | 2.4 to 2.6 at tt, 1.9 to 3.1 |
-| phase margin (deg) | 54.4 | 51.6 | 56.4 | at least 55 |
-| closed-loop -3 dB (MHz) | 4.45 | 4.39 | 4.17 | |
-| closed-loop peaking (dB) | 1.42 | 1.47 | 1.70 | |
-| static phase error (ps) | -0.44 | 0.87 | 0.00 | |
-| Icp for 2.5 MHz (mA) | 0.563 | 0.460 | 0.734 | |
-| 1 ns step: within 50 ps after (us) | 0.49 | 0.49 | 0.48 | |
-| lock time (us) | not run | not run | not run | at most 40 |
+| trim code, band | 32, 6 | 15, 3 | 49, 10 |  |
+| vctrl at 3.0 GHz (V) | 0.736 | 0.944 | 0.894 |  |
+| Kvco (MHz/V) | 85.70 | 95.73 | 75.67 |  |
+| Iup, Idn (uA) | 544.1, 542.5 | 440.7, 442.5 | 662.0, 661.6 |  |
+| reset width (ps) | 192.2 | 204.2 | 174.1 |  |
+| leakage into vcp (pA) | 2.6 | -9.3 | 0.8 |  |
+| R1 (kOhm), C1 (pF) | 11.75, 30.61 | 13.73, 34.15 | 9.80, 27.23 |  |
+| C2 (pF) | 1.084 | 1.074 | 1.123 |  |
+| R3 (kOhm), C3 (pF) | 5.002, 0.605 | 3.954, 0.715 | 7.197, 0.503 |  |
+| divider delay (ps) | 538 | 693 | 427 |  |
+| ring lock half-range, centre (MHz) | 78.8, 766.9 | 73.1, 750.0 | 90.0, 778.1 |  |
+| injection lock corner (MHz) | 76.9 | 73.1 | 85.5 |  |
+| unity-gain frequency (MHz) | 2.496 | 2.570 | 2.312 | 2.4 to 2.6 at tt, 1.9 to 3.1 |
+| phase margin (deg) | 58.6 | 56.7 | 58.4 | at least 55 |
+| closed-loop -3 dB (MHz) | 4.21 | 4.41 | 3.81 |  |
+| closed-loop peaking (dB) | 1.30 | 1.09 | 1.72 |  |
+| static phase error (ps) | -0.55 | 0.86 | -0.11 |  |
+| Icp for 2.5 MHz (mA) | 0.544 | 0.428 | 0.722 |  |
+| 1 ns step: within 50 ps after (us) | 0.53 | 0.52 | 0.52 |  |
+| lock time (us) | 31.2 | 31.1 | 30.3 | at most 40 |
 
-These are the first fits, on the filter as first drawn. The phase margin then missed 55° at tt and ss (`doc/notes/model-phase-margin.md`); since the filter's change the model bench gives 2.520 MHz and 59.7° at tt and 2.590 MHz and 57.5° at ss, with a lock time of 31.1 µs, and stops at ff at the filter fit (`doc/notes/model-filter-fit-ff.md`).
-Scaling the pump by 0.957 at every corner puts tt at 2.50 MHz (0.563 mA), ss
-at 2.46 MHz and ff at 2.40 MHz, with 54.9°, 52.3° and 56.6°. The bandwidth rows
-hold at every corner with that scale, and the margin still needs the filter's
-change.
+The first fits, on the filter as first drawn, missed 55° of margin at tt and
+ss (`doc/notes/model-phase-margin.md`). The filter as now drawn was first
+fitted with R3 C3 read from vcp over vctrl, which stopped at ff with a 3.1 %
+miss (`doc/notes/model-filter-fit-ff.md`). The figures above use the reading
+from the impedance.
 
-The lock time comes from the logic bench (`benches.logic.lock_time_us`) run
-around the plant of `plant_parameters`. That bench is not in the project yet,
-so the model bench prints its other figures and then fails, and no lock time is
-given.
+The lock time comes from the logic bench (`benches.logic.lock_time_us`) run in
+Icarus around the plant of `plant_parameters`.
 
 After a 1 ns reference step the linear loop's largest error is the step itself
-(0.094 of a reference period) and it never slips. At ff its error every ten
-cycles is -1000, 30, 193, 117, 65 and 37 ps
+(0.094 of a reference period) and it never slips. On the filter as first drawn
+its error at ff every ten cycles was -1000, 30, 193, 117, 65 and 37 ps
 (`doc/notes/loop-ff-settling-slip.md`).
 
 ## Approximations
@@ -127,10 +125,12 @@ cycles is -1000, 30, 193, 117, 65 and 37 ps
   The VCO schematic's input is about 10 % lower averaged over an oscillation
   (`doc/notes/lpf-vco-input.md`), so C3 reads high and the phase margin low.
 - The VCO's input is not a pure capacitor, because its varactor slices hang on a
-  resistor ladder. The lumped filter meets the measured impedance within about
-  2 % up to 30 MHz. At tt the open loop built from the measured control
-  transfer itself gives a unity-gain frequency 1.5 % lower and a margin 0.3°
-  lower than the lumped fit.
+  resistor ladder, and about a fifth of it sits behind the ladder's resistance
+  at ff. One series R3 C3 stands for both parts. The lumped filter meets the
+  measured impedance within 1.38 %, 1.23 % and 1.54 % up to 30 MHz at tt, ss
+  and ff, and the voltage on its C3 lags the vctrl node by 1.2° at 2.5 MHz at
+  ff (`doc/notes/model-filter-fit-ff.md`). Which of the two voltages the VCO's
+  frequency follows has not been measured.
 - The trim table takes each capacitive bit's period from the bit alone in the
   lower half, scaled in each half so that the bits' sum meets that half's
   slowest code (codes 0, 1, 2, 4, 8, 16, 32, 63, 64 and 127 are run). This is
