@@ -1,5 +1,6 @@
 """The ringdiv sign-off bench: trim by count, lock edges, drift at a held code, trim figures."""
 
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -7,10 +8,13 @@ from pasquad import ringdiv, spice
 from pasquad.ringdiv import CODES, NOMINAL_VDD, RingBench
 from pasquad.waves import MeasurementError
 
+COLD, HOT = -40.0, 85.0
+RUNS_AT_ONCE = 4
+
 
 def far_conditions(corner):
     """The other end of temperature and supply: trimmed hot runs cold, trimmed cold runs hot."""
-    cold, hot = (-40.0, round(NOMINAL_VDD * 1.05, 3)), (85.0, round(NOMINAL_VDD * 0.95, 3))
+    cold, hot = (COLD, round(NOMINAL_VDD * 1.05, 3)), (HOT, round(NOMINAL_VDD * 0.95, 3))
     if corner.temp >= 50:
         return [cold]
     if corner.temp <= 0:
@@ -27,46 +31,61 @@ def main():
     bench = RingBench(corner)
     near = (corner.temp, corner.vdd)
 
+    # the trim search needs each count before the next code
     code = bench.search(near)
     free = bench.free_running(near, code)
     say("trim_code", code)
     say("trim_residual_pct", 100 * (free / ringdiv.TARGET_HZ - 1))
 
-    with ThreadPoolExecutor(2) as pool:
-        frequencies = dict(zip(CODES, pool.map(lambda c: bench.free_running(near, c), CODES)))
-    step, span, overlap = ringdiv.trim_figures(frequencies)
-    say("trim_fast_mhz", frequencies[0] / 1e6)
-    say("trim_slow_mhz", frequencies[127] / 1e6)
-    say("trim_step_max_pct", step)
-    say("trim_span", span)
-    say("trim_overlap_pct", overlap)
+    # every other run is independent; the long edge searches go in first
+    far = far_conditions(corner)
+    holds = far
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+        hold_edges = {condition: [pool.submit(bench.lock_edge, condition, code, direction) for direction in (-1, 1)]
+                      for condition in holds}
+        near_edges = [pool.submit(bench.lock_edge, near, code, direction) for direction in (-1, 1)]
+        budget = pool.submit(bench.budget_run, code)
+        trim = {c: pool.submit(bench.free_running, near, c) for c in CODES}
+        ends = {condition: {c: pool.submit(bench.free_running, condition, c) for c in (0, 127, code)}
+                for condition in holds}
 
-    low, high = bench.lock_edges(near, code)
-    say("lock_lo_ghz", low / 1e9)
-    say("lock_hi_ghz", high / 1e9)
-    say("centre_shift_pct", ringdiv.centre_shift(low, high, free))
+        frequencies = {c: run.result() for c, run in trim.items()}
+        step, span, overlap = ringdiv.trim_figures(frequencies)
+        say("trim_fast_mhz", frequencies[0] / 1e6)
+        say("trim_slow_mhz", frequencies[127] / 1e6)
+        say("trim_step_max_pct", step)
+        say("trim_span", span)
+        say("trim_overlap_pct", overlap)
 
-    ring_power, buffer_power, rise, fall = bench.budget_run(code)
-    say("ring_power_mw", ring_power * 1e3)
-    say("phbuf_power_mw", buffer_power * 1e3)
-    say("sampler_rise_ps", rise * 1e12)
-    say("sampler_fall_ps", fall * 1e12)
+        low, high = (run.result() for run in near_edges)
+        say("lock_lo_ghz", low / 1e9)
+        say("lock_hi_ghz", high / 1e9)
+        say("centre_shift_pct", ringdiv.centre_shift(low, high, free))
 
-    far_low, far_high, far_fast, far_slow = [], [], [], []
-    for condition in far_conditions(corner):
-        low, high = bench.lock_edges(condition, code)
-        far_low.append(low)
-        far_high.append(high)
-        with ThreadPoolExecutor(2) as pool:
-            fast, slow = pool.map(lambda c: bench.free_running(condition, c), (0, 127))
-        far_fast.append(fast)
-        far_slow.append(slow)
-        print(f"# far {condition[0]:g} C {condition[1]:g} V: lock {low / 1e9:.4f}-{high / 1e9:.4f} GHz, "
-              f"free {bench.free_running(condition, code) / 1e6:.1f} MHz at code {code}", flush=True)
-    say("far_lock_lo_ghz", max(far_low) / 1e9)
-    say("far_lock_hi_ghz", min(far_high) / 1e9)
-    say("far_fast_mhz", min(far_fast) / 1e6)
-    say("far_slow_mhz", max(far_slow) / 1e6)
+        ring_power, buffer_power, rise, fall = budget.result()
+        say("ring_power_mw", ring_power * 1e3)
+        say("phbuf_power_mw", buffer_power * 1e3)
+        say("sampler_rise_ps", rise * 1e12)
+        say("sampler_fall_ps", fall * 1e12)
+
+        hold_low, hold_high = [], []
+        for condition in holds:
+            low, high = (run.result() for run in hold_edges[condition])
+            hold_low.append(low)
+            hold_high.append(high)
+            print(f"# far {condition[0]:g} C {condition[1]:g} V: lock {low / 1e9:.4f}-{high / 1e9:.4f} GHz, "
+                  f"free {ends[condition][code].result() / 1e6:.1f} MHz at code {code}, "
+                  f"{ends[condition][0].result() / 1e6:.1f} MHz at code 0, "
+                  f"{ends[condition][127].result() / 1e6:.1f} MHz at code 127", flush=True)
+
+    say("far_lock_lo_ghz", max(hold_low) / 1e9)
+    say("far_lock_hi_ghz", min(hold_high) / 1e9)
+    say("far_fast_mhz", min(ends[condition][0].result() for condition in far) / 1e6)
+    say("far_slow_mhz", max(ends[condition][127].result() for condition in far) / 1e6)
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say("cpu_min", (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60)
 
 
 if __name__ == "__main__":

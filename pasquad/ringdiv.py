@@ -1,5 +1,6 @@
 """The ring divider bench: decks around the ring with its buffers and loads, and their readers."""
 
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from itertools import count as numbering
 from pathlib import Path
@@ -105,6 +106,8 @@ class RingBench:
                 raise MeasurementError(f"{corner.netlist}: no {cell}")
         self.names = numbering()
         self.free_cache = {}
+        self.starts = {}
+        self.guard = threading.Lock()
 
     def deck(self, condition, code, injection=None, stop=FREE_STOP, saved=("v(ph0)", "v(ph180)")):
         temp, vdd = condition
@@ -161,25 +164,38 @@ class RingBench:
             self.deck(condition, code, injection, LOCK_STOP, saved), saved)
         return divides_by_four(t, injp, injn, plus, minus, LOCK_START)
 
+    def lock_start(self, condition, code):
+        """A locked injection to search the edges from: 3.0 GHz, or the ring's own centre.
+
+        Both sides of a lock range ask for it, so the first caller runs it and the other waits.
+        """
+        with self.guard:
+            entry = self.starts.setdefault((condition, code), [threading.Lock(), None])
+        with entry[0]:
+            if entry[1] is None:
+                start = 3.0e9
+                if not self.locked(condition, code, start):
+                    start = 4 * self.free_running(condition, code)
+                    if not self.locked(condition, code, start):
+                        raise MeasurementError(f"no lock at 3.0 GHz or at {start / 1e9:.3f} GHz")
+                entry[1] = start
+        return entry[1]
+
+    def lock_edge(self, condition, code, direction):
+        """The low (direction -1) or high (+1) lock edge, bisected to RESOLUTION."""
+        start = self.lock_start(condition, code)
+        inside = start
+        for step in range(1, 12):
+            trial = start * (1 + direction * 0.04 * step)
+            if not self.locked(condition, code, trial):
+                return edge(lambda f: self.locked(condition, code, f), inside, trial, RESOLUTION)
+            inside = trial
+        raise MeasurementError("lock edge beyond 44 % of the start")
+
     def lock_edges(self, condition, code):
-        """Lock edges bisected to RESOLUTION, from 3.0 GHz or the ring's own centre."""
-        start = 3.0e9
-        if not self.locked(condition, code, start):
-            start = 4 * self.free_running(condition, code)
-            if not self.locked(condition, code, start):
-                raise MeasurementError(f"no lock at 3.0 GHz or at {start / 1e9:.3f} GHz")
-
-        def side(direction):
-            inside = start
-            for step in range(1, 12):
-                trial = start * (1 + direction * 0.04 * step)
-                if not self.locked(condition, code, trial):
-                    return edge(lambda f: self.locked(condition, code, f), inside, trial, RESOLUTION)
-                inside = trial
-            raise MeasurementError("lock edge beyond 44 % of the start")
-
+        """Both lock edges, searched side by side."""
         with ThreadPoolExecutor(2) as pool:
-            low, high = pool.map(side, (-1, 1))
+            low, high = pool.map(lambda direction: self.lock_edge(condition, code, direction), (-1, 1))
         return low, high
 
     def search(self, condition):

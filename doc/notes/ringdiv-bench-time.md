@@ -14,3 +14,17 @@ lock range are searched side by side. The budget is still missed; the
 configuration allows the bench 15 minutes. A shorter edge search (a swept
 injection, or starting the bisection from the last corner's edges) would be the
 next step.
+
+In CI the bench then ran past its 60 minutes at tt while the other benches
+shared the machine, because only the two edges of a lock range went side by
+side and every other run waited for the one before it. Only the trim search
+is sequential now (each trial needs the count of the last). Every other run
+goes through one pool of four: the free-running codes, the two edges at the
+corner, the budget run, and at each hold condition its two edges and its
+fast, slow and held codes. The two edges of a range share their first lock
+check. The longest chains, the edge searches, are queued first. The bench
+prints its own and its ngspice runs' CPU as `cpu_min`.
+
+With the same-supply holds added (one more condition at ss and ff, two more
+at tt), the ringdiv bench at ss took 6.4 minutes wall and 21.4 CPU minutes
+(schematic).
