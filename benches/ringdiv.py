@@ -12,14 +12,33 @@ COLD, HOT = -40.0, 85.0
 RUNS_AT_ONCE = 4
 
 
+def checked(corner):
+    """The corner's temperature and supply, refused outside the specified ranges."""
+    low, high = round(NOMINAL_VDD * 0.95, 3), round(NOMINAL_VDD * 1.05, 3)
+    if not (COLD <= corner.temp <= HOT and low <= corner.vdd <= high):
+        raise MeasurementError(f"corner at {corner.temp} C {corner.vdd} V is outside the specified ranges")
+    return corner.temp, corner.vdd
+
+
 def far_conditions(corner):
     """The other end of temperature and supply: trimmed hot runs cold, trimmed cold runs hot."""
+    temp, _ = checked(corner)
     cold, hot = (COLD, round(NOMINAL_VDD * 1.05, 3)), (HOT, round(NOMINAL_VDD * 0.95, 3))
-    if corner.temp >= 50:
+    if temp >= 50:
         return [cold]
-    if corner.temp <= 0:
+    if temp <= 0:
         return [hot]
     return [cold, hot]
+
+
+def same_supply_conditions(corner):
+    """The other temperature extreme at the corner's own supply (both extremes from typical)."""
+    temp, vdd = checked(corner)
+    if temp >= 50:
+        return [(COLD, vdd)]
+    if temp <= 0:
+        return [(HOT, vdd)]
+    return [(COLD, vdd), (HOT, vdd)]
 
 
 def say(name, value):
@@ -39,7 +58,7 @@ def main():
 
     # every other run is independent; the long edge searches go in first
     far = far_conditions(corner)
-    holds = far
+    holds = far + [condition for condition in same_supply_conditions(corner) if condition not in far]
     with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         hold_edges = {condition: [pool.submit(bench.lock_edge, condition, code, direction) for direction in (-1, 1)]
                       for condition in holds}
@@ -73,11 +92,13 @@ def main():
             low, high = (run.result() for run in hold_edges[condition])
             hold_low.append(low)
             hold_high.append(high)
-            print(f"# far {condition[0]:g} C {condition[1]:g} V: lock {low / 1e9:.4f}-{high / 1e9:.4f} GHz, "
+            kind = "far" if condition in far else "same supply"
+            print(f"# {kind} {condition[0]:g} C {condition[1]:g} V: lock {low / 1e9:.4f}-{high / 1e9:.4f} GHz, "
                   f"free {ends[condition][code].result() / 1e6:.1f} MHz at code {code}, "
                   f"{ends[condition][0].result() / 1e6:.1f} MHz at code 0, "
                   f"{ends[condition][127].result() / 1e6:.1f} MHz at code 127", flush=True)
 
+    # hold over both kinds; the trim's ends at the far extreme only
     say("far_lock_lo_ghz", max(hold_low) / 1e9)
     say("far_lock_hi_ghz", min(hold_high) / 1e9)
     say("far_fast_mhz", min(ends[condition][0].result() for condition in far) / 1e6)

@@ -55,15 +55,22 @@ trial is code 64 stays inside one monotonic half.
 The header's current follows ib_ring, which rises with temperature, and the
 fully-on path's current falls with mobility. With the two sized about 4 to 1
 in current at typical, the frequency at a held code moves by less than 9 %
-between -40 C at 1.89 V and 85 C at 1.71 V, inside the lock range, so a code
-found at one end of the range holds lock at the other.
+between -40 C at 1.89 V and 85 C at 1.71 V, inside the lock range. At a fixed
+supply it moves much further (26 % between the temperature extremes at ss),
+because the supply's own effect no longer cancels part of the temperature's.
+A code held over temperature at the same supply leaves the lock range at every
+corner (`doc/notes/ringdiv-hold-same-supply.md`).
 
-| corner, trimmed at | code | free-running there (MHz) | far condition | free-running there (MHz) | lock there (GHz) |
+| corner, trimmed at | code | free-running there (MHz) | hold condition | free-running there (MHz) | lock there (GHz) |
 |---|---|---|---|---|---|
 | tt, 27 C, 1.80 V | 32 | 753.1 | -40 C, 1.89 V | 711.7 | 2.6025 to 3.3900 |
 | tt, 27 C, 1.80 V | 32 | 753.1 | 85 C, 1.71 V | 760.1 | 2.7825 to 3.2775 |
+| tt, 27 C, 1.80 V | 32 | 753.1 | -40 C, 1.80 V | 652.0 | 2.3363 to 3.1350 |
+| tt, 27 C, 1.80 V | 32 | 753.1 | 85 C, 1.80 V | 813.8 | 3.0112 to 3.5118 |
 | ss, 85 C, 1.71 V | 15 | 753.4 | -40 C, 1.89 V | 690.8 | 2.4975 to 3.4013 |
-| ff, -40 C, 1.89 V | 49 | 747.2 | 85 C, 1.71 V | 785.9 | 2.9025 to 3.3487 |
+| ss, 85 C, 1.71 V | 15 | 753.4 | -40 C, 1.71 V | 559.8 | 1.9228 to 2.8072 |
+| ff, -40 C, 1.89 V | 49 | 747.2 | 85 C, 1.71 V | 786.2 | 2.9025 to 3.3487 |
+| ff, -40 C, 1.89 V | 49 | 747.2 | 85 C, 1.89 V | 884.1 | 3.3199 to 3.7708 |
 
 The far conditions are also the crossings of the specification's ranges (slow
 and cold, fast and hot at 1.71 V); the trim's ends there are in the table below.
@@ -94,8 +101,8 @@ common mode.
 | low edge about the trimmed centre (%) | -8.8 | -9.4 | -8.0 | at most -7 |
 | high edge about the trimmed centre (%) | +11.8 | +8.9 | +15.8 | at least +7 |
 | lock centre against 4x free-running (%) | +1.52 | -0.27 | +3.85 |  |
-| far condition, low edge (GHz) | 2.7825 | 2.4975 | 2.9025 | at most 2.97 |
-| far condition, high edge (GHz) | 3.2775 | 3.4013 | 3.3487 | at least 3.03 |
+| held code, worst low edge (GHz) | 3.0112 | 2.4975 | 3.3199 | at most 2.97 |
+| held code, worst high edge (GHz) | 3.1350 | 2.8072 | 3.3487 | at least 3.03 |
 | far condition, code 0 (MHz) | 990 | 813 | 1254 | at least 787.5 |
 | far condition, code 127 (MHz) | 396 | 264 | 477 | at most 714 |
 | ring power at lock (mW) | 1.05 | 0.82 | 1.34 | at most 1.5 at tt |
@@ -104,9 +111,12 @@ common mode.
 | 90-10 % fall at the samplers (ps) | 63.5 | 77.3 | 50.5 | at most 80 |
 
 Lock is judged on ph0 and ph180 over the last 23 ns of a 45 ns run, each edge
-bisected to 5 MHz. The far condition is the other end of temperature and supply
-with the code found at the corner: -40 C and 1.89 V for the slow corner, 85 C and
-1.71 V for the fast corner, and both for typical (the worse edge of the two).
+bisected to 5 MHz. The code found at the corner is held at the far condition,
+the other end of temperature and supply (-40 C and 1.89 V for the slow corner,
+85 C and 1.71 V for the fast corner, both for typical), and at the other
+temperature extreme with the corner's own supply (both extremes for typical).
+The held code's edges are the worst over all of these. The trim's ends are
+given at the far condition only.
 Power is at lock at 3.0 GHz. The rise and fall times are 10 to 90 % at the far
 end of I's clock wire, at the samplers.
 
@@ -117,7 +127,9 @@ against 1047 MHz); the search there kept code 15 with a residual of +0.45 %.
 
 The samplers' rise time at the slow corner is 86 ps, over the buffers' budget of
 80 ps, and each buffer draws 0.646 mW at the fast corner
-(0.591 mW at typical). The bench takes 11 to 15 minutes a corner on two threads
-against a budget of 5 minutes. The ring has not been drawn, and an extracted ring
+(0.591 mW at typical). The held code leaves the lock range at the other
+temperature with the same supply at every corner (ring_hold_low at tt and ff,
+ring_hold_high at ss). The bench takes 6.4 to 9.5 minutes a corner with four
+runs at once (19.9 to 31.4 CPU minutes) against a budget of 5 minutes. The ring has not been drawn, and an extracted ring
 will run slower than these schematic figures: at the slow corner's far
 condition code 0 reaches 813 MHz, 3 % above the 787.5 MHz that is needed.

@@ -26,5 +26,6 @@ check. The longest chains, the edge searches, are queued first. The bench
 prints its own and its ngspice runs' CPU as `cpu_min`.
 
 With the same-supply holds added (one more condition at ss and ff, two more
-at tt), the ringdiv bench at ss took 6.4 minutes wall and 21.4 CPU minutes
-(schematic).
+at tt), the ringdiv bench took 6.4 minutes wall and 21.4 CPU minutes at ss,
+6.5 and 19.9 at ff, and 9.5 and 31.4 at tt (schematic, no other bench on the
+machine). The 5-minute budget is still missed.
