@@ -1,4 +1,4 @@
-# Ring divider with wire estimates: first sizing not kept
+# Ring divider with wire estimates: sizings not kept
 
 Wire estimates from a floorplan of the four stages (a 2 x 2 block of stages of
 about 14 x 24 um, 0.15 fF a um of minimum metal 1 and 2) were added to the ring
@@ -48,3 +48,69 @@ ring_trim_overlap) for the speed margin. The ring stays at its first-loop
 sizing without wire estimates. The next attempt needs a pull-up whose current
 does not follow the supply, or a wider lock range above the centre, sized
 together with the common-mode latch margin (`ringdiv-common-mode-latch.md`).
+
+## Attempt 2
+
+Why attempt 1 failed was checked first on the first-loop sizing with the same
+wire estimates (single free-running runs on the ringdiv bench's deck, ss,
+schematic): code 0 ran at 737 MHz at 85 C and 1.71 V, 539 MHz at -40 C and
+1.71 V and 673 MHz at -40 C and 1.89 V. Most of the missing speed is cold at
+the low supply, where the header's mirrored current is least. Only the
+fully-on path, which is faster cold, closes that gap without also speeding up
+the hot end, and the same path follows the supply. Two effects then broke the
+rows. First, the fully-on path is not injected, so the lock range narrows as
+its share of the stage current grows, while the held code's drift at the far
+extreme grows with it. Second, trim6 halves the header and turns off part of
+the fully-on path, and its frequency ratio grows from ss to ff, while the wire
+load shrinks each half's span. At ff the ratio passed the half's span, and the
+halves no longer overlapped.
+
+The second attempt scaled the stage rather than only the fully-on path. The
+inverters and cross-coupled pairs went to 1.4x, the header to 12.88/0.3 (2.3x),
+and the trim bank to 1.9x, against the fixed wire and buffer load. The
+fully-on path was split into 1.7 um always on and 3.6 um switched by trim6, so
+the top bit's ratio stays inside each half's span at ff. The wire estimates
+were those of attempt 1. Nine splits of header, fully-on path and bank were
+tried on single free-running runs at ss and ff, and the one kept for the bench
+gave:
+
+| free-running, code 0 unless given (MHz) | first sizing with wire estimates | attempt 2 |
+|---|---|---|
+| ss, 85 C, 1.71 V | 737 | 1016 |
+| ss, -40 C, 1.71 V | 539 | 899 |
+| ss, -40 C, 1.89 V | 673 | 1125 |
+| ss, 85 C, 1.71 V, code 64 | 486 | 698 |
+| ff, -40 C, 1.89 V, codes 0, 63, 64, 127 |  | 1494, 819, 858, 461 |
+
+These give a span of 3.24 and an overlap of 5.2 % at ff. The ringdiv bench at
+ss (schematic with wire estimates, 8.2 minutes wall, 18.0 CPU minutes) then
+gave:
+
+| figure | first sizing, no wire estimates | attempt 2 | row |
+|---|---|---|---|
+| trim code, residual | 15, +0.45 % | 28, -0.08 % |  |
+| code 0 at the far extreme (MHz) | 813 | 1125 | ring_fast_far, at least 866 |
+| code 0 at -40 C, 1.71 V (MHz) | 652 | 899 | at least 866 |
+| largest step (%) | 1.23 | 1.42 | ring_trim_step, at most 1.5 |
+| span | 2.69 | 2.67 | ring_trim_span, at least 2.5 |
+| overlap (%) | 10.1 | 17.8 | ring_trim_overlap, at least 1 |
+| lock (GHz) | 2.7300 to 3.2812 | 2.9025 to 3.0713 | ring_lock_low/high, 2.93 / 3.07 |
+| held code at -40 C, 1.89 V (MHz, lock in GHz) | 690.8, 2.4975 to 3.4013 | 829.2, 3.1923 to 3.4783 | ring_hold_low, at most 2.97 |
+| held code at -40 C, 1.71 V (MHz, lock in GHz) | 559.8, 1.9228 to 2.8072 | 673.4, 2.5454 to 2.8350 | ring_hold_high, at least 3.03 |
+| ring power at lock (mW) | 0.82 | 1.49 |  |
+
+Code 0 now met 866 MHz at both ss conditions, and the trim rows held. The lock
+range, however, shrank to -3.3 % and +2.4 % about 3.0 GHz. The larger header
+has more gate capacitance behind the same 34 fF coupling capacitor, and the
+fully-on path that is not injected carries a larger share. The held code moved
++10.6 % at the far extreme and -10.1 % at the same supply, so ring_hold_low,
+met at ss on the first sizing, was missed (3.19 GHz), and ring_lock_high was
+met by only 1 MHz. Ring power at lock rose to 1.49 mW at ss, close to the
+1.5 mW budget that applies at tt. The ff and tt benches were not run.
+
+The sizing was not kept, and the ring stays at its first-loop sizing without
+wire estimates. Speed alone is reachable by scaling the stage. What the next
+attempt needs is the lock range, either with more of the injection on the
+header gate (a larger coupling capacitor, at a cost to the VCO's tank) or with
+the fully-on path injected as well, together with a stage current that follows
+the supply less (`ringdiv-hold-same-supply.md`).
