@@ -130,6 +130,6 @@ The samplers' rise time at the slow corner is 86 ps, over the buffers' budget of
 (0.591 mW at typical). The held code leaves the lock range at the other
 temperature with the same supply at every corner (ring_hold_low at tt and ff,
 ring_hold_high at ss). The bench takes 6.4 to 9.5 minutes a corner with four
-runs at once (19.9 to 31.4 CPU minutes) against a budget of 5 minutes. The ring has not been drawn, and an extracted ring
-will run slower than these schematic figures: at the slow corner's far
+runs at once (19.9 to 31.4 CPU minutes) against a budget of 5 minutes. The
+ring has not been drawn, and an extracted ring will run slower than these schematic figures: at the slow corner's far
 condition code 0 reaches 813 MHz, 3 % above the 787.5 MHz that is needed.
