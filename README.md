@@ -47,8 +47,8 @@ again.
 | vco_hold_high | greatest vctrl, the same (V) | at most 1.3 | 1.668 (missed) | 1.532 (missed) | 1.827 (missed) | schematic, `vco` |
 | ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.749 | 2.730 | 2.749 | schematic, `ringdiv` |
 | ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.368 | 3.281 | 3.461 | schematic, `ringdiv` |
-| ring_hold_low | the same at the far temperature and supply, code held (GHz) | at most 2.97 | 2.783 | 2.498 | 2.903 | schematic, `ringdiv` |
-| ring_hold_high | the same, highest (GHz) | at least 3.03 | 3.278 | 3.401 | 3.349 | schematic, `ringdiv` |
+| ring_hold_low | the same, code held, worst of the far extreme and the other temperature at the same supply (GHz) | at most 2.97 | 3.011 (missed) | 2.498 | 3.320 (missed) | schematic, `ringdiv` |
+| ring_hold_high | the same, highest (GHz) | at least 3.03 | 3.135 | 2.807 (missed) | 3.349 | schematic, `ringdiv` |
 | ring_trim_step | largest trim step within a half (%) | at most 1.5 | 1.26 | 1.23 | 1.27 | schematic, `ringdiv` |
 | ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.85 | 2.69 | 2.99 | schematic, `ringdiv` |
 | ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 8.4 | 10.1 | 4.3 | schematic, `ringdiv` |
