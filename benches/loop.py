@@ -4,6 +4,7 @@ import importlib
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -21,6 +22,13 @@ WARMUP = 120e-9
 WARM_CYCLES = 4
 TEN_PRESET = 10e-12
 TEN_CYCLES = 10
+# Phase errors (fb - ref) set at the reference, one a cycle after the pump turns on, that find the
+# whole deck's own lock point. They alternate so that the VCO's phase stays near where it started,
+# and the first cycle is left out because the pump's enable still settles in it.
+LOCK_SWEEP = (0.0, 40e-12, -40e-12, 20e-12, -20e-12, 40e-12, -40e-12)
+# a cycle's charge is read from 1 ns before its reference edge, so that it holds its own pump
+# pulse whole even when fb leads
+PULSE_LEAD = 1e-9
 # The whole deck's phase step is 200 ps: its first pump pulse (0.12 pC) moves vcp by a fifth of
 # what the settling run's 1 ns does, so vcp stays well inside the pump's window, and it is a
 # few hundred times the reading's resolution and 20 times the ten cycles' preset, whose tail
@@ -162,14 +170,14 @@ def settling_deck(corner, v0, coefficients, vlock):
     ])
 
 
-def reference(corner, refdelay, stop, step_edge=None, step=0.0):
-    """The reference source, 200 ps edges through 50 ohm; from edge step_edge on every edge comes step later."""
-    if step_edge is None:
+def reference(corner, refdelay, stop, delay=None):
+    """The reference source, 200 ps edges through 50 ohm; edge k comes delay(k) late when delay is given."""
+    if delay is None:
         return (f"vref refsrc 0 pulse(0 {{vdd}} {{refdelay}} {REF_EDGE:g} {REF_EDGE:g} "
                 f"{REF_PERIOD / 2 - REF_EDGE:.6g} {REF_PERIOD:.6g})")
     points = ["0 0"]
     for k in range(int((stop - refdelay) / REF_PERIOD) + 1):
-        rise = refdelay + k * REF_PERIOD + (step if k >= step_edge else 0.0)
+        rise = refdelay + k * REF_PERIOD + delay(k)
         fall = rise + REF_PERIOD / 2
         points += [f"{rise:.10g} 0", f"{rise + REF_EDGE:.10g} {corner.vdd:g}",
                    f"{fall:.10g} {corner.vdd:g}", f"{fall + REF_EDGE:.10g} 0"]
@@ -178,7 +186,7 @@ def reference(corner, refdelay, stop, step_edge=None, step=0.0):
 
 
 def full_deck(corner, band, trim, vctrl, refdelay, pump_at, stop, title, start=START[0], probe=False,
-              step_edge=None, phase_step=0.0):
+              delay=None):
     """Every analog block on transistors through the top cell, pump enabled at pump_at.
 
     A probe deck stops after two steps and saves nothing: it only shows whether the
@@ -198,7 +206,7 @@ def full_deck(corner, band, trim, vctrl, refdelay, pump_at, stop, title, start=S
         f".param refdelay={refdelay:.6g}",
         corner.prelude(spice.LOADS / "lanes.spice", TOP),
         "vdd vdd 0 {vdd}",
-        reference(corner, refdelay, stop, step_edge, phase_step),
+        reference(corner, refdelay, stop, delay),
         "rref refsrc ref_in 50",
         "cpad ref_in 0 0.5p",
         "* logic outputs through their drivers (driver estimate)",
@@ -284,33 +292,70 @@ def warm_up(corner, band, trim, vfit, kvco):
     raise MeasurementError(f"VCO still at {frequency / 1e9:.6f} GHz after {len(seconds)} pump-off runs")
 
 
-def ten_cycles_and_step(corner, band, trim, warm, offset, respond):
-    """Ten reference cycles on transistors from the warm-up's state, then, when respond, a reference phase step.
+def placement(corner, warm, lag):
+    """Reference delay that puts fb lag behind ref at the pins when the pump turns on.
 
-    offset is the static phase error (fb - ref) of the settling run. The
-    reference is placed so that fb lags it by offset + TEN_PRESET when the pump
-    turns on; the preset error is that departure from lock, which the pump's
-    net charge must reduce. HOLD cycles after the ten, every reference edge
-    comes STEP later, and the run goes on for RESPONSE.
+    Returns the delay, the index of the first reference edge after the pump
+    turns on, the pump's enable time and the fb edge that the placement is
+    taken from.
     """
     fb = edges(warm["waves"], "fb", corner.vdd)
     ref = edges(warm["waves"], "ref", corner.vdd)
-    lag = (ref - REF_PERIOD - REF_EDGE / 2 + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
-    refbuf_delay = float(np.median(lag))
+    late = (ref - REF_PERIOD - REF_EDGE / 2 + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
+    refbuf_delay = float(np.median(late))
     first = fb[fb > WARMUP - REF_PERIOD / 2][0]
-    placed = first - offset - TEN_PRESET - refbuf_delay - REF_EDGE / 2
+    placed = first - lag - refbuf_delay - REF_EDGE / 2
     refdelay = placed - REF_PERIOD * np.floor(placed / REF_PERIOD - 1)
-    step_edge = int(round((placed - refdelay) / REF_PERIOD)) + TEN_CYCLES + HOLD
-    pump_at = first - REF_PERIOD / 2
+    index = int(round((placed - refdelay) / REF_PERIOD))
+    return refdelay, index, first - REF_PERIOD / 2, first
+
+
+def own_lock(corner, band, trim, warm):
+    """The whole deck's own static phase error (fb - ref) and the pump's net charge a cycle per second of it.
+
+    The reference is placed for fb on ref at the pins, and each edge after
+    the pump turns on is moved so that fb lags it by the next of LOCK_SWEEP;
+    every cycle but the first gives its phase error at the pins and its net
+    charge into the filter.
+    """
+    refdelay, index, pump_at, first = placement(corner, warm, 0.0)
+    sweep = {index + k: -lag for k, lag in enumerate(LOCK_SWEEP)}
+    cycles = len(LOCK_SWEEP)
+    stop = first + (cycles + 0.5) * REF_PERIOD
+    waves, _, _ = run_full(corner, "lock", start=warm["start"], timeout=7200, band=band, trim=trim,
+                           vctrl=warm["vctrl"], refdelay=refdelay, pump_at=pump_at, stop=stop,
+                           delay=lambda k: sweep.get(k, 0.0))
+    ref = edges(waves, "ref", corner.vdd)
+    fb = edges(waves, "fb", corner.vdd)
+    ref = ref[ref >= pump_at]
+    if ref.size < cycles + 1:
+        raise MeasurementError(f"{ref.size} reference edges after the pump turned on, {cycles + 1} needed")
+    errors = measure.phase_errors(ref[1:cycles], fb)
+    charges = [filter_charge(waves, (ref[k] - PULSE_LEAD, ref[k + 1] - PULSE_LEAD)) for k in range(1, cycles)]
+    zero, slope = loop.lock_point(errors, charges)
+    return {"offset": zero, "slope": slope, "errors": errors, "charges": np.asarray(charges)}
+
+
+def ten_cycles_and_step(corner, band, trim, warm, offset, respond):
+    """Ten reference cycles on transistors from the warm-up's state, then, when respond, a reference phase step.
+
+    offset is the whole deck's own static phase error (fb - ref). The
+    reference is placed so that fb lags it by offset + TEN_PRESET when the pump
+    turns on; the preset error is that departure from lock, which the pump's
+    net charge over the ten cycles' pulses must reduce. HOLD cycles after the
+    ten, every reference edge comes STEP later, and the run goes on for RESPONSE.
+    """
+    refdelay, index, pump_at, first = placement(corner, warm, offset + TEN_PRESET)
+    step_edge = index + TEN_CYCLES + HOLD
     if respond:
         stop = first + (TEN_CYCLES + HOLD) * REF_PERIOD + RESPONSE + 1.5 * REF_PERIOD
-        name, step_edge, phase_step = "step", step_edge, STEP
+        name, delay = "step", (lambda k: STEP if k >= step_edge else 0.0)
     else:
         stop = first + (TEN_CYCLES + 1.5) * REF_PERIOD
-        name, step_edge, phase_step = "ten", None, 0.0
+        name, delay = "ten", None
     waves, spent, _ = run_full(corner, name, start=warm["start"], timeout=14400, band=band, trim=trim,
                                vctrl=warm["vctrl"], refdelay=refdelay, pump_at=pump_at, stop=stop,
-                               step_edge=step_edge, phase_step=phase_step)
+                               delay=delay)
     ref = edges(waves, "ref", corner.vdd)
     fb = edges(waves, "fb", corner.vdd)
     ref = ref[ref < stop - REF_PERIOD / 2]
@@ -320,7 +365,7 @@ def ten_cycles_and_step(corner, band, trim, warm, offset, respond):
     preset = float(measure.phase_errors(later[:1], fb)[0]) - offset
     ratio = loop.divide_ratio(ref, vco_edges(waves), pump_at, TEN_CYCLES)
     window = (later[0], later[TEN_CYCLES])
-    charge = filter_charge(waves, window)
+    charge = filter_charge(waves, (later[0] - PULSE_LEAD, later[TEN_CYCLES] - PULSE_LEAD))
     t, supply = waves["supply"]
     power = -measure.average_power(t, supply, corner.vdd, *window)
     figures = {"tran_ratio": ratio, "tran_sign": loop.correction_sign(preset, charge),
@@ -405,8 +450,11 @@ def main(respond):
     shift = warm["frequency"] - np.polynomial.polynomial.polyval(warm["vctrl"] - v0, coefficients)
     shifted = coefficients + np.array([shift] + [0.0] * (len(coefficients) - 1))
     vlock = loop.solve_tuning(v0, shifted, F_VCO, low, high)
-    settle_error, static, vsettled = settling(corner, v0, shifted, vlock)
-    whole = ten_cycles_and_step(corner, band, trim, warm, static, respond)
+    with ThreadPoolExecutor(2) as pool:
+        settled = pool.submit(settling, corner, v0, shifted, vlock)
+        own = own_lock(corner, band, trim, warm)
+        settle_error, static, vsettled = settled.result()
+    whole = ten_cycles_and_step(corner, band, trim, warm, own["offset"], respond)
     if respond:
         np.savetxt(corner.folder / "step_response.txt", np.column_stack([whole["times"], whole["response"]]),
                    header=f"time after the {STEP:g} s reference step (s), "
@@ -427,12 +475,17 @@ def main(respond):
         "fit_shift_mhz": shift / 1e6,
         "kvco_mhz_v": kvco / 1e6,
         "static_phase_ps": static * 1e12,
+        "deck_static_phase_ps": own["offset"] * 1e12,
+        "deck_pump_gain_fc_ps": own["slope"] * 1e3,
+        "warm_error_mhz": (warm["frequency"] - F_VCO) / 1e6,
         "ten_preset_ps": whole["ten_preset_ps"],
         "ten_charge_fc": whole["ten_charge_fc"],
         "start_way": START.index(warm["start"]),
         "warm_runs": warm["runs"],
     }
     print_figures(figures)
+    for error, charge in zip(own["errors"], own["charges"]):
+        print(f"lock point cycle: fb - ref {error * 1e12:.3f} ps, net charge {charge * 1e15:.3f} fC", flush=True)
     print("settle_err_ps: settling run with the behavioural VCO and dividers fitted at this corner; "
           "tran_ratio, tran_sign, power_mw and the step response: every block on transistors", flush=True)
     if not respond:

@@ -35,6 +35,29 @@ def correction_sign(preset_error, net_charge):
     return int(np.sign(preset_error) == np.sign(net_charge))
 
 
+def lock_point(errors, charges):
+    """Phase error at which the pump's net charge a cycle crosses zero, and the charge's slope.
+
+    errors and charges are pairs from single cycles (fb - ref at the pins, net
+    charge into the filter); a straight line is fitted through them. A slope
+    that is not positive leaves the loop with no lock point, so it fails.
+    """
+    errors = np.asarray(errors, float)
+    charges = np.asarray(charges, float)
+    if errors.ndim != 1 or errors.shape != charges.shape:
+        raise MeasurementError("phase errors and charges of unequal shape")
+    if errors.size < 3:
+        raise MeasurementError(f"{errors.size} cycles, 3 needed for a lock point")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("phase errors or charges hold nan or inf")
+    if np.ptp(errors) == 0:
+        raise MeasurementError("every cycle at the same phase error")
+    slope, intercept = np.polynomial.polynomial.polyfit(errors, charges, 1)[::-1]
+    if slope <= 0:
+        raise MeasurementError(f"the pump's net charge falls with phase error ({slope:.4g} C/s)")
+    return float(-intercept / slope), float(slope)
+
+
 def fit_tuning(vctrl, frequency, order=3):
     """Polynomial f(v - v0) about the window's centre v0, as (v0, coefficients low first)."""
     vctrl = np.asarray(vctrl, float)

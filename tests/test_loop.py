@@ -37,6 +37,30 @@ def test_correction_sign():
         loop.correction_sign(40e-12, 0.0)
 
 
+def test_lock_point_finds_the_zero_crossing():
+    errors = np.array([36, -36, 18, -18, 36, -36]) * 1e-12 + 2e-12
+    charges = 0.535e-3 * (errors + 12e-12)
+    zero, slope = loop.lock_point(errors, charges)
+    assert zero == pytest.approx(-12e-12, abs=1e-16)
+    assert slope == pytest.approx(0.535e-3)
+    late = loop.lock_point(errors, 0.535e-3 * (errors - 5e-12))
+    assert late[0] == pytest.approx(5e-12, abs=1e-16)
+
+
+def test_lock_point_fails_without_a_rising_charge():
+    errors = np.array([36, -36, 18, -18]) * 1e-12
+    with pytest.raises(MeasurementError):
+        loop.lock_point(errors, -0.535e-3 * errors)
+    with pytest.raises(MeasurementError):
+        loop.lock_point(errors[:2], errors[:2])
+    with pytest.raises(MeasurementError):
+        loop.lock_point(errors, errors[:3])
+    with pytest.raises(MeasurementError):
+        loop.lock_point(np.full(4, 1e-12), errors)
+    with pytest.raises(MeasurementError):
+        loop.lock_point(errors, np.array([1.0, np.nan, 1.0, 1.0]))
+
+
 def test_tuning_fit_and_solve():
     v = np.linspace(0.5, 1.3, 6)
     f = 2.95e9 + 80e6 * (v - 0.5)
