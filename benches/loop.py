@@ -22,13 +22,16 @@ WARMUP = 120e-9
 WARM_CYCLES = 4
 TEN_PRESET = 10e-12
 TEN_CYCLES = 10
-# Phase errors (fb - ref) set at the reference, one a cycle after the pump turns on, that find the
-# whole deck's own lock point. They alternate so that the VCO's phase stays near where it started,
-# and the first cycle is left out because the pump's enable still settles in it.
-LOCK_SWEEP = (0.0, 40e-12, -40e-12, 20e-12, -20e-12, 40e-12, -40e-12)
-# a cycle's charge is read from 1 ns before its reference edge, so that it holds its own pump
-# pulse whole even when fb leads
-PULSE_LEAD = 1e-9
+# Phase errors (fb - ref) set at the reference after the pump turns on, each held for LOCK_BLOCK
+# cycles, that find the whole deck's own lock point. The charge of one pulse takes about two
+# cycles to spread from C2 and the VCO's input to C1, and the corner's R and C are not the nominal
+# ones that the charge is read with, so only whole blocks are read. The first cycle is left out
+# because the pump's enable still settles in it.
+LOCK_LAGS = (40e-12, -40e-12, 40e-12)
+LOCK_BLOCK = 4
+# The filter's voltages are read as their mean over nine VCO cycles, because vctrl carries the
+# VCO's 6 GHz ripple (about 180 mV peak to peak at ff, 170 fC on the VCO's input).
+SPAN = 3e-9
 # The whole deck's phase step is 200 ps: its first pump pulse (0.12 pC) moves vcp by a fifth of
 # what the settling run's 1 ns does, so vcp stays well inside the pump's window, and it is a
 # few hundred times the reading's resolution and 20 times the ten cycles' preset, whose tail
@@ -313,14 +316,15 @@ def placement(corner, warm, lag):
 def own_lock(corner, band, trim, warm):
     """The whole deck's own static phase error (fb - ref) and the pump's net charge a cycle per second of it.
 
-    The reference is placed for fb on ref at the pins, and each edge after
-    the pump turns on is moved so that fb lags it by the next of LOCK_SWEEP;
-    every cycle but the first gives its phase error at the pins and its net
-    charge into the filter.
+    The reference is placed for fb on ref at the pins, and after the first
+    cycle with the pump on, its edges are moved so that fb lags them by each
+    of LOCK_LAGS in turn for LOCK_BLOCK cycles. Every block gives its mean
+    phase error at the pins and its net charge a cycle into the filter.
     """
     refdelay, index, pump_at, first = placement(corner, warm, 0.0)
-    sweep = {index + k: -lag for k, lag in enumerate(LOCK_SWEEP)}
-    cycles = len(LOCK_SWEEP)
+    lags = [0.0] + [lag for lag in LOCK_LAGS for _ in range(LOCK_BLOCK)]
+    sweep = {index + k: -lag for k, lag in enumerate(lags)}
+    cycles = len(lags)
     stop = first + (cycles + 0.5) * REF_PERIOD
     waves, _, _ = run_full(corner, "lock", start=warm["start"], timeout=7200, band=band, trim=trim,
                            vctrl=warm["vctrl"], refdelay=refdelay, pump_at=pump_at, stop=stop,
@@ -330,8 +334,11 @@ def own_lock(corner, band, trim, warm):
     ref = ref[ref >= pump_at]
     if ref.size < cycles + 1:
         raise MeasurementError(f"{ref.size} reference edges after the pump turned on, {cycles + 1} needed")
-    errors = measure.phase_errors(ref[1:cycles], fb)
-    charges = [filter_charge(waves, (ref[k] - PULSE_LEAD, ref[k + 1] - PULSE_LEAD)) for k in range(1, cycles)]
+    errors, charges = [], []
+    for start in range(1, cycles, LOCK_BLOCK):
+        errors.append(float(np.mean(measure.phase_errors(ref[start:start + LOCK_BLOCK], fb))))
+        window = (ref[start] - REF_PERIOD / 2, ref[start + LOCK_BLOCK] - REF_PERIOD / 2)
+        charges.append(filter_charge(waves, window) / LOCK_BLOCK)
     zero, slope = loop.lock_point(errors, charges)
     return {"offset": zero, "slope": slope, "errors": errors, "charges": np.asarray(charges)}
 
@@ -342,7 +349,8 @@ def ten_cycles_and_step(corner, band, trim, warm, offset, respond):
     offset is the whole deck's own static phase error (fb - ref). The
     reference is placed so that fb lags it by offset + TEN_PRESET when the pump
     turns on; the preset error is that departure from lock, which the pump's
-    net charge over the ten cycles' pulses must reduce. HOLD cycles after the
+    net charge over the ten cycles must reduce. The charge is read from
+    before the pump turns on to the middle of the cycle after the tenth edge. HOLD cycles after the
     ten, every reference edge comes STEP later, and the run goes on for RESPONSE.
     """
     refdelay, index, pump_at, first = placement(corner, warm, offset + TEN_PRESET)
@@ -365,7 +373,7 @@ def ten_cycles_and_step(corner, band, trim, warm, offset, respond):
     preset = float(measure.phase_errors(later[:1], fb)[0]) - offset
     ratio = loop.divide_ratio(ref, vco_edges(waves), pump_at, TEN_CYCLES)
     window = (later[0], later[TEN_CYCLES])
-    charge = filter_charge(waves, (later[0] - PULSE_LEAD, later[TEN_CYCLES] - PULSE_LEAD))
+    charge = filter_charge(waves, (pump_at - SPAN / 2, later[TEN_CYCLES] - REF_PERIOD / 2))
     t, supply = waves["supply"]
     power = -measure.average_power(t, supply, corner.vdd, *window)
     figures = {"tran_ratio": ratio, "tran_sign": loop.correction_sign(preset, charge),
@@ -385,12 +393,16 @@ def vco_edges(waves, after=0.0):
 
 
 def filter_charge(waves, window):
-    """Net charge into the loop filter over the window, from its capacitors' voltages (nominal values)."""
+    """Net charge into the loop filter over the window, from its capacitors' voltages (nominal values).
+
+    Each voltage is its mean over SPAN about either end of the window, so the
+    ends must fall between pump pulses.
+    """
     capacitance = {"vcp": 0.7e-12, "c1": 30e-12, "vctrl": VCO_INPUT}
     total = 0.0
     for name, farads in capacitance.items():
         t, v = waves[name]
-        start, stop = np.interp(window, t, v)
+        start, stop = (measure.mean_over(t, v, end - SPAN / 2, end + SPAN / 2) for end in window)
         total += farads * (stop - start)
     return total
 
@@ -485,7 +497,8 @@ def main(respond):
     }
     print_figures(figures)
     for error, charge in zip(own["errors"], own["charges"]):
-        print(f"lock point cycle: fb - ref {error * 1e12:.3f} ps, net charge {charge * 1e15:.3f} fC", flush=True)
+        print(f"lock point block: fb - ref {error * 1e12:.3f} ps, net charge {charge * 1e15:.3f} fC a cycle",
+              flush=True)
     print("settle_err_ps: settling run with the behavioural VCO and dividers fitted at this corner; "
           "tran_ratio, tran_sign, power_mw and the step response: every block on transistors", flush=True)
     if not respond:

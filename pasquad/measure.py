@@ -93,13 +93,20 @@ def lock_edges(frequencies, locks, centre):
     return frequencies[low], frequencies[high]
 
 
-def average_power(t, current, vdd, start, stop):
-    """Mean of vdd times the current drawn from the supply over [start, stop]."""
+def mean_over(t, v, start, stop):
+    """Time average of v over [start, stop], trapezoidal between the samples."""
     t = np.asarray(t, float)
-    current = np.asarray(current, float)
-    if t[0] > start or t[-1] < stop or stop <= start:
-        raise MeasurementError("supply current does not cover the window")
+    v = np.asarray(v, float)
+    if t.size != v.size or t.size < 2 or t[0] > start or t[-1] < stop or stop <= start:
+        raise MeasurementError("waveform does not cover the window")
     inside = (t >= start) & (t <= stop)
     grid = np.concatenate(([start], t[inside], [stop]))
-    values = np.interp(grid, t, current)
-    return vdd * np.trapezoid(values, grid) / (stop - start)
+    return float(np.trapezoid(np.interp(grid, t, v), grid) / (stop - start))
+
+
+def average_power(t, current, vdd, start, stop):
+    """Mean of vdd times the current drawn from the supply over [start, stop]."""
+    try:
+        return vdd * mean_over(t, current, start, stop)
+    except MeasurementError as error:
+        raise MeasurementError("supply current does not cover the window") from error

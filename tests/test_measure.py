@@ -63,6 +63,17 @@ def test_average_power_of_a_square_current():
     assert measure.average_power(t, i, 1.8, 0, 2e-9) == pytest.approx(1.8e-3, rel=2e-3)
 
 
+def test_mean_over_whole_cycles_drops_the_ripple():
+    t = np.linspace(0, 4e-9, 4001)
+    v = 0.95 + 0.09 * np.sin(2 * np.pi * 6e9 * t)
+    assert measure.mean_over(t, v, 0.5e-9, 3.5e-9) == pytest.approx(0.95, abs=1e-5)
+    assert measure.mean_over(t, 2 * t, 1e-9, 3e-9) == pytest.approx(4e-9)
+    with pytest.raises(MeasurementError):
+        measure.mean_over(t, v, 1e-9, 5e-9)
+    with pytest.raises(MeasurementError):
+        measure.mean_over(t, v[:10], 1e-9, 2e-9)
+
+
 def test_wrdata_reader(tmp_path):
     path = tmp_path / "w.txt"
     path.write_text("0 1 0 2\n1e-9 3 1e-9 4\n")
