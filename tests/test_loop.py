@@ -146,3 +146,18 @@ def test_step_error_refuses_short_or_garbled_input():
         loop.step_error(times[::-1], known, known, step)
     with pytest.raises(MeasurementError):
         loop.step_error(times, known, known, 0.0)
+
+
+def test_filter_charge_reads_through_the_vco_ripple():
+    from benches import loop as bench
+
+    t = np.linspace(0, 40e-9, 40001)
+    c1 = 0.97 + 1e-3 * (t > 20e-9)
+    ripple = 0.09 * np.sin(2 * np.pi * 6e9 * t)
+    waves = {"vcp": (t, c1), "c1": (t, c1), "vctrl": (t, c1 + ripple)}
+    window = (5e-9 + 1 / 24e9, 35e-9)
+    expected = (0.7e-12 + 30e-12 + bench.VCO_INPUT) * 1e-3
+    assert bench.filter_charge(waves, window) == pytest.approx(expected, abs=0.3e-15)
+    assert bench.filter_charge(waves, window[::-1]) == pytest.approx(-expected, abs=0.3e-15)
+    with pytest.raises(MeasurementError):
+        bench.filter_charge(waves, (5e-9, 39.5e-9))

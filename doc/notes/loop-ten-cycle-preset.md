@@ -15,3 +15,7 @@ Fix: the displacement is now 10 ps, still a clear error for the sign (about
 40 fC of net charge expected against 83 fC at 20 ps) and inside the 50 ps
 lock window, so the run still starts in lock. The warm-up's 0.15 MHz
 tolerance adds at most 5 ps over the ten cycles.
+
+The settled place is now the whole deck's own lock point, read on the deck
+itself rather than taken from the settling run's static offset
+(`loop-ff-correction-sign.md`, attempt 2).
