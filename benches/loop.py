@@ -1,4 +1,4 @@
-"""Closed loop at the corner that signoff set: settling run, then the whole transistor deck's ten cycles and phase step."""
+"""Closed loop at the corner that signoff set: settling run and the whole transistor deck's own lock point, then its ten cycles and phase step."""
 
 import importlib
 import resource
@@ -350,8 +350,9 @@ def ten_cycles_and_step(corner, band, trim, warm, offset, respond):
     reference is placed so that fb lags it by offset + TEN_PRESET when the pump
     turns on; the preset error is that departure from lock, which the pump's
     net charge over the ten cycles must reduce. The charge is read from
-    before the pump turns on to the middle of the cycle after the tenth edge. HOLD cycles after the
-    ten, every reference edge comes STEP later, and the run goes on for RESPONSE.
+    before the pump turns on to the middle of the cycle after the tenth edge.
+    HOLD cycles after the ten, every reference edge comes STEP later, and the
+    run goes on for RESPONSE.
     """
     refdelay, index, pump_at, first = placement(corner, warm, offset + TEN_PRESET)
     step_edge = index + TEN_CYCLES + HOLD

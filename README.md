@@ -58,15 +58,16 @@ again.
 | lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 31.1 | 31.1 | not measured | model and RTL, `model` |
 | model_agreement | model against the whole deck, 2 µs after a 200 ps step (% of the step) | at most 20 | not run | not run | not run | `make agreement` |
 | lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 10.4 | 33.2 | 9.4 | behavioural VCO and dividers fitted to the schematic, the rest schematic; `loop` |
-| lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0045 | 31.9998 | 32.0065 | schematic, `loop` |
-| lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 0 (missed) | schematic, `loop` |
+| lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0004 | 31.9982 | 32.004 | schematic, `loop` |
+| lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | schematic, `loop` |
 | power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 15.9 | 12.8 | 19.9 | schematic, `loop` |
 | logic_failures, logic_cases, logic_reset | failed checks, cases run, outputs unknown after reset | 0, at least 6, 0 | 0, 18, 0 | | | RTL in Icarus around the plant, `logic` |
 
 The loop's figures are from `signoff sim signoff/pasquad.toml loop --corner
-tt,ss,ff` on the current design. At ff the pump's net charge over the ten
-cycles had the wrong sign (`doc/notes/loop-ff-correction-sign.md`), a row met
-by the first loop and now in `signoff/pending`. At ff the settling run no longer slips: the behavioural divider
+tt,ss,ff` on the current design. The ten cycles start 10 ps behind the whole
+deck's own lock point, which a short run of the deck finds (5 to 14 ps earlier
+than the settling run's), and their net charge is read through the VCO's
+ripple on vctrl (`doc/notes/loop-ff-correction-sign.md`). At ff the settling run no longer slips: the behavioural divider
 now waits for two reference edges (`doc/notes/loop-ff-settling-slip.md`). At ff the model
 bench stops at its filter fit (`doc/notes/model-filter-fit-ff.md`), so `bw`,
 `phase_margin` and `lock_time` have no ff figure and stand in
@@ -191,8 +192,7 @@ extreme, two recorded attempts in `doc/notes/vco-hold-drift.md`), the ring's
 fastest code at the far extreme (`ring_fast_far`, with its wire estimates not
 yet in: `doc/notes/ringdiv-wire-estimates.md`), the model's rows at ff
 (`doc/notes/model-filter-fit-ff.md`) and the model's agreement with the whole
-deck, which runs outside CI (`make agreement`) and has not finished a run yet,
-and the sign of the ten cycles' correction at ff (`lock_sign`).
+deck, which runs outside CI (`make agreement`) and has not finished a run yet.
 
 Beyond the rows, these budgets of the plan are missed on the schematic: the
 static phase offset of the settling run is 27.6 ps at ss (−3.4 ps at tt, −6.1 ps at ff;

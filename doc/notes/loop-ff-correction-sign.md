@@ -76,4 +76,24 @@ The three blocks of the `lock` run at ff were 33.1 ps (32.2 fC a cycle),
 meets the third within 0.4 fC. Over the ten cycles the phase error at the
 pins went from -5.5 ps to -18.5 ps, through the deck's own lock point.
 
-Status: `pasquad:spec:lock_sign` is met at ff.
+Both changes act at every corner, so tt and ss were run again with the same
+bench (schematic, 16 min wall each, run side by side on two processes):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| tran_sign | 1 | 1 | 1 |
+| tran_ratio | 32.0004 | 31.9982 | 32.004 |
+| settle_err_ps | 10.44 | 33.21 | 9.39 |
+| static phase error of the settling run (ps) | -3.45 | -27.63 | -6.14 |
+| deck's own lock point (ps) | -17.48 | -32.58 | -15.40 |
+| pump's gain (fC/ps) | 0.529 | 0.551 | 0.655 |
+| preset (ps) | 9.99 | 9.99 | 9.86 |
+| net charge over the ten cycles (fC) | +44.4 | +55.0 | +33.8 |
+| cpu_min | 15.4 | 15.0 | 16.5 |
+
+The whole deck locks 5 to 14 ps earlier than the settling run at every
+corner. At tt and ss the ripple on vctrl is about 100 mV peak to peak, and
+the old reading of the same waves lies within 7 fC (tt) and 14 fC (ss) of the
+new one, which is why only ff turned.
+
+Status: `pasquad:spec:lock_sign` is met at every corner.
