@@ -37,6 +37,30 @@ def test_correction_sign():
         loop.correction_sign(40e-12, 0.0)
 
 
+def test_lock_point_finds_the_zero_crossing():
+    errors = np.array([36, -36, 18, -18, 36, -36]) * 1e-12 + 2e-12
+    charges = 0.535e-3 * (errors + 12e-12)
+    zero, slope = loop.lock_point(errors, charges)
+    assert zero == pytest.approx(-12e-12, abs=1e-16)
+    assert slope == pytest.approx(0.535e-3)
+    late = loop.lock_point(errors, 0.535e-3 * (errors - 5e-12))
+    assert late[0] == pytest.approx(5e-12, abs=1e-16)
+
+
+def test_lock_point_fails_without_a_rising_charge():
+    errors = np.array([36, -36, 18, -18]) * 1e-12
+    with pytest.raises(MeasurementError):
+        loop.lock_point(errors, -0.535e-3 * errors)
+    with pytest.raises(MeasurementError):
+        loop.lock_point(errors[:2], errors[:2])
+    with pytest.raises(MeasurementError):
+        loop.lock_point(errors, errors[:3])
+    with pytest.raises(MeasurementError):
+        loop.lock_point(np.full(4, 1e-12), errors)
+    with pytest.raises(MeasurementError):
+        loop.lock_point(errors, np.array([1.0, np.nan, 1.0, 1.0]))
+
+
 def test_tuning_fit_and_solve():
     v = np.linspace(0.5, 1.3, 6)
     f = 2.95e9 + 80e6 * (v - 0.5)
@@ -122,3 +146,18 @@ def test_step_error_refuses_short_or_garbled_input():
         loop.step_error(times[::-1], known, known, step)
     with pytest.raises(MeasurementError):
         loop.step_error(times, known, known, 0.0)
+
+
+def test_filter_charge_reads_through_the_vco_ripple():
+    from benches import loop as bench
+
+    t = np.linspace(0, 40e-9, 40001)
+    c1 = 0.97 + 1e-3 * (t > 20e-9)
+    ripple = 0.09 * np.sin(2 * np.pi * 6e9 * t)
+    waves = {"vcp": (t, c1), "c1": (t, c1), "vctrl": (t, c1 + ripple)}
+    window = (5e-9 + 1 / 24e9, 35e-9)
+    expected = (0.7e-12 + 30e-12 + bench.VCO_INPUT) * 1e-3
+    assert bench.filter_charge(waves, window) == pytest.approx(expected, abs=0.3e-15)
+    assert bench.filter_charge(waves, window[::-1]) == pytest.approx(-expected, abs=0.3e-15)
+    with pytest.raises(MeasurementError):
+        bench.filter_charge(waves, (5e-9, 39.5e-9))
