@@ -175,9 +175,10 @@ built yet, it says which part will carry it and the case stands in
      - Blocks the ring's lock rows and quadrature once drawn.
      - Wire estimates on every ring node from a floorplan of the stage, and
        the stage sized so that code 0 is at least 866 MHz at ss and at the
-       slow-cold crossing with them. A first sizing reached it but broke the
-       hold rows and the trim overlap, and was not kept
-       (``doc/notes/ringdiv-wire-estimates.md``).
+       slow-cold crossing with them. Two sizings reached it, the first
+       breaking the hold rows and the trim overlap, the second narrowing the
+       lock range to 2.90-3.07 GHz at ss; neither was kept
+       (``doc/notes/ringdiv-wire-estimates.md``, attempts 1 and 2).
      - ``ringdiv`` bench at every corner (row ``ring_fast_far``, pending);
        ``make crossings`` at the slow-cold crossing; the extracted ring:
        layout part.
@@ -189,8 +190,10 @@ built yet, it says which part will carry it and the case stands in
      - Less drift, chosen with the lock-time arithmetic of
        ``doc/calibration.md``: no count window or band bit closes the rows
        within 40 µs. The varactor's lower taps now come from a diode
-       reference; the rows are still missed (``doc/notes/vco-hold-drift.md``,
-       attempt 2).
+       reference. A tail from the bias cell's constant-gm core, alone or
+       mixed with the V/R current, was tried in scratch runs and not built;
+       the rows are still missed after three recorded attempts
+       (``doc/notes/vco-hold-drift.md``).
      - ``vco`` bench at every corner (rows ``vco_hold_low`` and
        ``vco_hold_high``); ``model`` bench's lock time.
    * - DR-18
@@ -206,8 +209,8 @@ built yet, it says which part will carry it and the case stands in
      - Fixed wiring on the ring's nodes shrinks the trim's span and the top
        bit's overlap, which at ff becomes a gap at 20 % of wiring.
      - Can break the trim rows.
-     - The stage and its bank sized together with the wire estimates on; not
-       done yet (pending ``ringdiv-wire-estimates``).
+     - The stage and its bank sized together with the wire estimates on; two
+       sizings were tried and not kept (pending ``ringdiv-wire-estimates``).
      - ``ringdiv`` bench at every corner (rows ``ring_trim_span``,
        ``ring_trim_overlap``, ``ring_trim_step``), once the estimates are
        in.
@@ -233,9 +236,10 @@ built yet, it says which part will carry it and the case stands in
        supply partly cancels the temperature drift.
      - Hold rows test the mildest drift.
      - The hold rows take the worse of two holds: the other temperature at
-       the same supply, and the far extreme. The ``vco`` bench does; the
-       ``ringdiv`` bench still holds at the far extreme alone (pending
-       ``ringdiv-hold-same-supply``).
+       the same supply, and the far extreme. Both the ``vco`` and the
+       ``ringdiv`` bench do. With the same-supply hold the ring's held code
+       drifts 8 % (tt) to 26 % (ss) and each corner misses one hold row
+       (``doc/notes/ringdiv-hold-same-supply.md``).
      - ``vco`` bench at every corner (rows ``vco_hold_low``,
        ``vco_hold_high``); ``ringdiv`` bench (rows ``ring_hold_low``,
        ``ring_hold_high``).
