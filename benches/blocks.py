@@ -1,4 +1,4 @@
-"""Runs the blocks' own decks (bias, pump, filter, reference buffer, PFD, divider, monitor) at a named corner.
+"""Runs the blocks' own decks (bias, pump, filter, reference buffer, PFD, divider, monitor, phase buffer) at a named corner.
 
 Each deck reads header.spice and cells.spice from its run folder. Under signoff
 both come from its environment, otherwise they are written here.
@@ -41,6 +41,8 @@ BENCHES = {
                                               "lock_offset_ps"]),
     "tspc8": (["tspc8", "pfd"], ["ratio_min_300", "ratio_max_300", "ratio_min_750", "ratio_max_750",
                                  "ratio_min_2000", "ratio_max_2000", "power_uw", "duty_pct"]),
+    "phbuf": (["phbuf"], ["sampler_rise_ps", "sampler_fall_ps", "out_rise_ps", "mid3_fall_ps", "power_mw",
+                          "load_power_mw", "switched_ff"]),
     "quadmon": (["quadmon", "bias"], ["pos_ok", "pos_margin_mv", "neg_ok", "neg_margin_mv", "zero_mv",
                                       "gain_mv_per_deg", "power_uw"]),
 }
@@ -86,6 +88,8 @@ def prepare(bench, corner, folder):
         (folder / "cells.spice").write_text("".join(f".include {ROOT / 'cells' / name}.spice\n" for name in cells))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     shutil.copyfile(ROOT / "benches" / f"{bench}.sp", folder / f"{bench}.sp")
+    for load in (spice.LOADS / "lanes.spice", ROOT / "benches" / "ringdiv_standins.spice"):
+        shutil.copyfile(load, folder / load.name)
     return bench
 
 

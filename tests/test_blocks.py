@@ -97,3 +97,31 @@ def test_pfd_static_offset_is_read_with_its_sign():
 def test_pfd_log_without_its_static_offset_fails():
     with pytest.raises(MeasurementError):
         blocks.figures("pfd", PFD_LOG.replace("lock_offset_ps = -9.406350e+00\n", ""))
+
+
+PHBUF_LOG = """
+sampler_rise_ps = 8.598650e+01
+sampler_fall_ps = 7.712742e+01
+out_rise_ps = 8.264706e+01
+mid3_fall_ps = 6.625985e+01
+power_mw = 5.349333e-01
+load_power_mw = 2.581830e-01
+switched_ff = 2.439190e+02
+"""
+
+
+def test_phase_buffer_deck_gets_its_loads(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    blocks.prepare("phbuf", "ss", tmp_path)
+    deck = (tmp_path / "phbuf.sp").read_text()
+    for name in ("lanes.spice", "ringdiv_standins.spice"):
+        assert f".include {name}" in deck and (tmp_path / name).is_file()
+    assert "phbuf.spice" in (tmp_path / "cells.spice").read_text()
+
+
+def test_phase_buffer_figures_and_a_failed_measure():
+    values = blocks.figures("phbuf", PHBUF_LOG)
+    assert values["sampler_rise_ps"] == pytest.approx(85.9865)
+    assert values["power_mw"] == pytest.approx(0.5349333)
+    with pytest.raises(MeasurementError):
+        blocks.figures("phbuf", PHBUF_LOG + "\nError: measure  rise_pins  : failed\n")

@@ -117,7 +117,11 @@ against 1047 MHz); the search there kept code 15 with a residual of +0.45 %.
 
 The samplers' rise time at the slow corner is 86 ps, over the buffers' budget of
 80 ps, and each buffer draws 0.646 mW at the fast corner
-(0.591 mW at typical). The bench takes 11 to 15 minutes a corner on two threads
+(0.591 mW at typical). The buffer's power is CV^2f of about 243 fF with no
+crowbar to speak of, so it follows the supply, and no sizing of its last two
+stages meets 80 ps at the slow corner within 0.6 mW at typical
+(`doc/notes/phbuf-edge-and-power.md`, phase buffer deck
+`python -m benches.blocks phbuf`). The bench takes 11 to 15 minutes a corner on two threads
 against a budget of 5 minutes. The ring has not been drawn, and an extracted ring
 will run slower than these schematic figures: at the slow corner's far
 condition code 0 reaches 813 MHz, 3 % above the 787.5 MHz that is needed.

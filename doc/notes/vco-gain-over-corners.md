@@ -18,3 +18,36 @@ fed from the V/R current) was considered; it needs about 0.2 V of headroom
 above the top tap, which the slow corner does not have. The loop's budget for
 Icp R1 Kvco (+-15 %) still holds, because Icp R1 moves with vdd (-5 % at slow,
 +5 % at fast) against the gain's +13 % and -12 %.
+
+## What the loop's bandwidth shows of it
+
+Above the filter's zero and below its upper pole the open loop falls as 1/f,
+and its unity-gain frequency is about
+
+    fc = Icp R1 Kvco / (2 pi N) . C1 / (C1 + C2 + C3)
+
+so a change in Kvco shows in the bandwidth one for one, and Icp and R1 share
+the rest. The model bench's first fits (doc/model.md, model fitted to the
+schematic at each corner's own vctrl) give, as ratios to tt:
+
+| corner | Kvco | Icp | R1 | Icp R1 | Icp R1 Kvco | unity gain, model fit |
+|---|---|---|---|---|---|---|
+| tt | 85.86 MHz/V | 0.588 mA | 11.87 kOhm | 1 | 1 | 2.594 MHz |
+| ss | +9.3 % | -19.9 % | +16.7 % | -6.5 % | +2.2 % | -1.8 % |
+| ff | -11.4 % | +24.2 % | -16.6 % | +3.5 % | -8.2 % | -4.1 % |
+
+The pump's current follows VDD over a res_high_po of R1's type, so Icp R1
+follows the supply (-5 % at 1.71 V, +5 % at 1.89 V). Because the gain rises
+at the corner whose supply is low, Icp R1 cancels part of its spread. Of the gain's +9.3 % at ss, the bandwidth keeps
++2.2 % by this arithmetic, and of its -11.4 % at ff it keeps -8.2 %. The
+capacitor ratio C1 / (C1 + C2 + C3) moves by under 0.4 %. The fitted model
+moves less than the arithmetic (-1.8 % at ss, -4.1 % at ff), because the
+crossover sits only 4 to 8 times above the zero (442 kHz at tt, 340 kHz at
+ss, 597 kHz at ff), which lifts the loop gain most where the zero is highest.
+
+On the present filter the model bench gives 2.520 MHz at tt and 2.590 MHz at
+ss (+2.8 %, against +2.2 % by the arithmetic). It has not given ff yet
+(doc/notes/model-filter-fit-ff.md). The arithmetic puts ff at about 2.31 MHz
+(-8.2 %) and the first fits' ratio at about 2.42 MHz (-4.1 %), both inside
+1.9 to 3.1 MHz. The gain's spread is therefore worth at most about 9 % of
+bandwidth at a corner, and the ff figure still needs its run.
