@@ -40,8 +40,12 @@ current at that vcp are not the cause. What the held bench leaves out is the
 filter's ripple: in the loop vcp moves during each pulse, and at ss, 1.71 V,
 the up source's pfet has about 0.6 V left above 1.05 V, so its current falls
 while vcp rises during the pulse and the loop settles with fb early to make up
-the charge. This reading fits the growth with vctrl but was not run on its own
-(for example the PFD bench with the filter in place of the held source).
+the charge. A copy of the PFD bench at ss with the filter in place of the held
+source (filter preset at the vctrl, charge still read through a 0 V source)
+confirms it: -15.2 ps at 0.855 V and -24.5 ps at 1.05 V, against -8.1 ps and
+-9.8 ps held. The ripple alone costs 7 ps at mid-supply and 15 ps at 1.05 V.
+The sweep's own net charge moves the filter by a few mV over its 17 cycles,
+which these figures include.
 
 The settling run's 50 ps largest step adds to the offset too. At 1.05 V and
 2.4 us it reads -28.1 ps against -23.5 ps with a 20 ps step and -22.2 ps with
