@@ -44,8 +44,8 @@ the charge. A copy of the PFD bench at ss with the filter in place of the held
 source (filter preset at the vctrl, charge still read through a 0 V source)
 confirms it: -15.2 ps at 0.855 V and -24.5 ps at 1.05 V, against -8.1 ps and
 -9.8 ps held. The ripple alone costs 7 ps at mid-supply and 15 ps at 1.05 V.
-The sweep's own net charge moves the filter by a few mV over its 17 cycles,
-which these figures include.
+The sweep's own net charge also moves the filter over its 17 cycles, and
+these figures include that.
 
 The settling run's 50 ps largest step adds to the offset too. At 1.05 V and
 2.4 us it reads -28.1 ps against -23.5 ps with a 20 ps step and -22.2 ps with
