@@ -127,7 +127,11 @@ against 1047 MHz); the search there kept code 15 with a residual of +0.45 %.
 
 The samplers' rise time at the slow corner is 86 ps, over the buffers' budget of
 80 ps, and each buffer draws 0.646 mW at the fast corner
-(0.591 mW at typical). The held code leaves the lock range at the other
+(0.591 mW at typical). The buffer's power is CV^2f of about 243 fF with no
+crowbar to speak of, so it follows the supply, and no sizing of its last two
+stages meets 80 ps at the slow corner within 0.6 mW at typical
+(`doc/notes/phbuf-edge-and-power.md`, phase buffer deck
+`python -m benches.blocks phbuf`). The held code leaves the lock range at the other
 temperature with the same supply at every corner (ring_hold_low at tt and ff,
 ring_hold_high at ss). The bench takes 6.4 to 9.5 minutes a corner with four
 runs at once (19.9 to 31.4 CPU minutes) against a budget of 5 minutes. The
