@@ -196,16 +196,19 @@ fastest code at the far extreme (`ring_fast_far`, with its wire estimates not
 yet in: `doc/notes/ringdiv-wire-estimates.md`) and the model's agreement with the whole
 deck, which runs outside CI (`make agreement`) and has not finished a run yet.
 
-Beyond the rows, these budgets of the plan are missed on the schematic: the
-static phase offset of the settling run is 27.6 ps at ss (−3.4 ps at tt, −6.1 ps at ff;
-budget 15 ps), while the pump and PFD benches give only 8.1 ps there
-(`doc/notes/pfd-static-offset.md`); the phase buffers' rising edge at the
-samplers is 86 ps at ss (budget 80 ps); the VCO draws 13.3 mW at ff (budget
-12 mW, set at tt) and its gain moves by up to 13 % between corners (each
-corner holds ±10 % on its own); the ringdiv bench took 11 to 15 minutes a
-corner on two threads; with their runs side by side, `signoff sim` of the vco
-bench at tt took 1.8 minutes and the model bench 5.4 minutes (10.7 CPU
-minutes) on a machine shared with other runs (budgets 3 and 5); the loop bench's whole-deck step run takes 80 to 135
-minutes a corner against 75. The ringdiv bench holds its code at the far
-extreme alone, not also at the other temperature with the same supply (DR-22).
+Beyond the rows, these budgets of the plan are missed on the schematic, each
+with its cause in a note. The settling run's static phase offset is 27.6 ps at
+ss (budget 15 ps): vcp moves on the filter during each pump pulse with little
+headroom for the up source at 1.71 V, which grows with the settled vctrl, and
+the run's 50 ps step adds about 6 ps (`doc/notes/loop-static-offset-ss.md`).
+The phase buffers' rising edge at the samplers is 86 ps at ss (budget 80 ps)
+and each buffer draws 0.646 mW at ff (0.6 mW, set at tt); the power is CV²f
+and no sizing meets the edge within the power (`doc/notes/phbuf-edge-and-power.md`).
+The VCO draws 13.3 mW at ff (budget 12 mW, set at tt), and its gain moves by up
+to 13 % between corners, of which the model's bandwidth keeps at most about
+8 % (`doc/notes/vco-gain-over-corners.md`). The benches' own time budgets
+(ringdiv 5, vco 3 and model 5 minutes a corner) are missed by the ringdiv and
+model benches: with their runs side by side, `signoff sim` took 6.4 to 9.5
+minutes a corner for the ringdiv bench, 10 to 12 for the model bench and 1.8
+for the vco bench at tt, on a machine shared with other runs.
 xschem schematics and plots are later work.
