@@ -191,10 +191,13 @@ the coil's pi model is the only other place with ideal R, L or C.
 Everything not met, not built or not run is in `signoff/pending` with its
 reason. The rows missed on the schematic are the VCO's hold over temperature
 (`vco_hold_low`, `vco_hold_high`: a held band drifts 24 to 49 MHz at the far
-extreme, two recorded attempts in `doc/notes/vco-hold-drift.md`), the ring's
-fastest code at the far extreme (`ring_fast_far`, with its wire estimates not
-yet in: `doc/notes/ringdiv-wire-estimates.md`) and the model's agreement with the whole
-deck, which runs outside CI (`make agreement`) and has not finished a run yet.
+extreme, three recorded attempts in `doc/notes/vco-hold-drift.md`), the ring's
+hold at the other temperature with the same supply (`ring_hold_low` at tt and
+ff, `ring_hold_high` at ss: the held code drifts 8 to 26 %,
+`doc/notes/ringdiv-hold-same-supply.md`), the ring's fastest code at the far
+extreme (`ring_fast_far`, with its wire estimates not yet in, two sizings
+recorded in `doc/notes/ringdiv-wire-estimates.md`) and the model's agreement
+with the whole deck, which runs outside CI (`make agreement`).
 
 Beyond the rows, these budgets of the plan are missed on the schematic, each
 with its cause in a note. The settling run's static phase offset is 27.6 ps at
