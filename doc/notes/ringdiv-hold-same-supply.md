@@ -52,6 +52,7 @@ fully-on path were changed. The variants were:
 | E | 20 uA mirrored from the V/R diode (nd) by a new 12.8/2 branch |
 | F | half from the constant-gm core (1x unit), half from nd (6.4/2) |
 | G | as A, with the fully-on path turned off |
+| H1, H2, H3 | fully-on path off, headers 16.8/0.3 (3x), ideal sink of 20 uA at 27 C falling 0.20, 0.10 and 0.05 %/K |
 
 Drift of the free-running frequency at the held code from the frequency at the
 corner's own condition, in %. Same supply is the other temperature at the
@@ -67,17 +68,18 @@ corner's supply, far is the other end of temperature and supply.
 | E | 745 / 713 / 782 | -7.7 | +4.3 | +1.3 | -3.6 | -16.5 | +4.3 | +8.6 | -5.4 |
 | F | 749 / 734 / 766 | -10.6 | +6.2 | -2.0 | -1.2 | -21.4 | -2.3 | +13.3 | -0.1 |
 | G | 373 / 481 / 278 | -14.0 | +11.2 | -14.9 | +10.8 | -21.3 | -21.6 | +30.1 | +30.0 |
+| H1 | 888 / 900 / 832 | +4.3 | -5.4 | +7.0 | -7.3 | +4.1 | +18.9 | -9.6 | -10.4 |
+| H2 | 888 / 923 / 788 | +0.1 | -1.5 | +1.8 | -4.0 | -0.7 | +11.9 | +0.3 | -1.1 |
+| H3 | 888 / 933 / 764 | -2.1 | +0.5 | -0.8 | -2.4 | -3.0 | +8.3 | +5.8 | +4.4 |
 
 About half of the drift at a fixed supply comes from ib_ring. With a flat
 current (A) the drift at ss falls from -25.7 % to -14.4 % and at ff from
 +18.3 % to +10.5 %. The rest is the ring's own devices: at a fixed stage
-current the ring still runs faster hot, and most at ss, where the threshold
-is highest and 1.71 V leaves the least overdrive cold.
+current the ring still runs faster hot, and most at ss.
 
 The frequency follows ib_ring weakly. A current falling 0.12 %/K (C), about
 15 % over the range, moves the same-supply drift at ss by only 4 points. A
-current that falls with temperature also
-moves the far drift by the same amount, and the supply alone makes the held
+current that falls with temperature also moves the far drift by the same amount, and the supply alone makes the held
 code 16 to 19 % faster from 1.71 V to 1.89 V (A). The two holds at ss are
 therefore about 16 to 19 % apart whatever the current's law, against a lock
 range of about 18 % in all. The steepest ideal law tried (D) places ss at
@@ -90,8 +92,17 @@ follows vdd. The mix (F) lies between the two. Without the fully-on path (G)
 the ring hardly follows the supply, but it runs at about half speed and drifts
 more with temperature at a flat current.
 
-No circuit was changed and the ringdiv bench was not run for this attempt.
-A fix needs the supply sensitivity brought down first, for example a
-header-only stage as in G with its current restored and an ib_ring that falls
-with temperature by about the ring's own drift, and then the hold at both
-kinds of condition checked with the bench at tt, ss and ff.
+A header-only stage with its current restored by a header three times as
+wide (H1 to H3) follows the stage current closely, so a small slope in ib_ring
+sets its temperature drift. Its supply sensitivity at ss comes back (12 to
+14 % from 1.71 V to 1.89 V cold), but at 0.05 %/K (H3) every condition stays
+within -3.0 % and +8.3 % of the trimmed frequency, the far hold at ss being
+the closest to the lock range's edge. These runs kept the codes found with the
+cell as drawn, at which H1 to H3 run 2 to 24 % fast, and the wider headers'
+lock range, trim, power and code 0 at the far condition were not measured.
+
+No circuit was changed and the ringdiv bench was not run for this attempt. The
+next step is a stage as in H3 with an ib_ring branch in the bias cell falling
+about 0.05 %/K (the constant-gm core's 2x unit rises with temperature, and the
+V/R current did no better), resized for 750 MHz near the middle of the trim,
+then checked with the ringdiv bench at tt, ss and ff.
