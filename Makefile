@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON := build/venv/bin/python
 CONFIG := signoff/pasquad.toml
 
-.PHONY: venv loop agreement logic model bench blocks crossings unit test clean
+.PHONY: venv loop ten logic model bench blocks crossings unit test clean
 
 venv: $(PYTHON)
 
@@ -14,8 +14,8 @@ $(PYTHON): requirements.txt
 loop: venv
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-agreement: venv
-	signoff sim $(CONFIG) loop --corner $(CORNER) -D loop_mode=--step
+ten: venv
+	signoff sim $(CONFIG) loop --corner $(CORNER) -D loop_mode=--ten
 
 logic: venv
 	signoff sim $(CONFIG) logic --corner tt

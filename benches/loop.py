@@ -503,7 +503,7 @@ def main(respond):
     print("settle_err_ps: settling run with the behavioural VCO and dividers fitted at this corner; "
           "tran_ratio, tran_sign, power_mw and the step response: every block on transistors", flush=True)
     if not respond:
-        print("no step response: the whole deck's 2 us phase step runs only with --step (make agreement)")
+        print("no step response: --ten (make ten) stops the whole deck after the ten cycles")
         print_figures({"cpu_min": cpu_minutes()})
         return
     print_figures({"step_offset_ps": whole["step_offset_ps"]})
@@ -525,7 +525,7 @@ def cpu_minutes():
 
 if __name__ == "__main__":
     try:
-        model_bench() if "--model" in sys.argv[1:] else main(respond="--step" in sys.argv[1:])
+        model_bench() if "--model" in sys.argv[1:] else main(respond="--ten" not in sys.argv[1:])
     except MeasurementError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

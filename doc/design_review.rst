@@ -163,11 +163,11 @@ built yet, it says which part will carry it and the case stands in
      - Leaves ``model_agreement`` proving little.
      - The model is compared with the whole transistor deck over 2 µs after a
        200 ps reference step taken from lock, after the ten-cycle count and
-       sign. KLU and shorter pump-off warm-ups cut the deck's time, but the
-       run still takes 80 to 135 minutes a corner, so it runs outside CI.
-     - ``make agreement CORNER=c`` (the ``loop`` bench with ``--step``):
-       ``step_err_pct`` against the whole deck and its CPU (row
-       ``model_agreement``, pending until it has run).
+       sign. With KLU, two pump-off warm-ups and the deck at about 0.6 s a
+       simulated ns the bench takes 39 to 44 CPU minutes a corner.
+     - ``loop`` bench at every corner: ``step_err_pct`` against the whole
+       deck (row ``model_agreement``: 11.1 % at tt, 8.5 % at ss, 16.3 % at
+       ff) and its ``cpu_min``.
    * - DR-16
      - The ring bench carried no wire estimate on the ring's nodes, and the
        fastest trim code reached only 1.18x of 750 MHz at ss, which drawn

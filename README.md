@@ -56,7 +56,7 @@ again.
 | bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.496 | 2.570 | 2.312 | model fitted to the schematic, `model` |
 | phase_margin | (deg) | at least 55 | 58.6 | 56.7 | 58.4 | model, `model` |
 | lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 31.2 | 31.1 | 30.3 | model and RTL, `model` |
-| model_agreement | model against the whole deck, 2 µs after a 200 ps step (% of the step) | at most 20 | not run | not run | not run | `make agreement` |
+| model_agreement | model against the whole deck, 2 µs after a 200 ps step (% of the step) | at most 20 | 11.1 | 8.5 | 16.3 | model and schematic, `loop` (`signoff sim` at each corner) |
 | lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 10.4 | 33.2 | 9.4 | behavioural VCO and dividers fitted to the schematic, the rest schematic; `loop` |
 | lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0004 | 31.9982 | 32.004 | schematic, `loop` |
 | lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | schematic, `loop` |
@@ -95,7 +95,7 @@ are cores. `.ci/run` prints its wall time at the end.
 |---|---|
 | `make bench BENCH=vco CORNER=ss` | one sign-off bench at one corner |
 | `make model CORNER=ff` | the model bench: search, fit and the model's figures with the logic's lock time |
-| `make agreement CORNER=tt` | the loop bench with the whole deck's 2 µs phase step (`step_err_pct`), outside CI |
+| `make ten CORNER=tt` | the loop bench without the whole deck's 2 µs phase step, while designing |
 | `make logic` | the logic's cocotb bench and reset test in Icarus |
 | `make blocks CORNER=tt` | the blocks' own decks (bias, pump, filter, reference buffer, PFD, divider, monitor) |
 | `make crossings` | each block's shortest bench at the four crossings of the corners (`doc/crossings.md`) |
@@ -127,14 +127,13 @@ its header and netlist, and then:
 5. runs ten reference cycles with every block on transistors (`cells/pasquad.spice`),
    started in lock with the feedback edge 10 ps behind its settled place.
 
-With `--step` (`make agreement`) the whole-deck run goes on after the ten
-cycles: four cycles later every reference edge comes 200 ps later, and the run
-lasts 2 µs more. The bench then fits the model at the corner and prints
-`step_err_pct`, the largest difference between the model's and the
-transistors' responses as a share of the step. That run takes 80 to 135
-minutes a corner (1.5 to 2.9 s of CPU a simulated ns, `doc/notes/loop-whole-deck-speed.md`),
-over the loop bench's 75-minute budget, so CI's loop bench stops after the ten
-cycles and `model_agreement` stands in `signoff/pending`.
+The whole-deck run then goes on: four cycles after the ten, every reference
+edge comes 200 ps later, and the run lasts 2 µs more. The bench fits the model
+at the corner and prints `step_err_pct`, the largest difference between the
+model's and the transistors' responses as a share of the step, and its CPU
+(`cpu_min`). The deck runs at about 0.6 s of CPU a simulated ns, so the bench
+takes about 40 CPU minutes a corner (`doc/notes/loop-whole-deck-speed.md`).
+With `--ten` (`make ten`) the whole deck stops after the ten cycles.
 
 With `--model` the script stops after the fit: this is the `model` bench
 (`benches/model.py`, `doc/model.md`). It measures the pump's currents, the
@@ -196,8 +195,7 @@ hold at the other temperature with the same supply (`ring_hold_low` at tt and
 ff, `ring_hold_high` at ss: the held code drifts 8 to 26 %,
 `doc/notes/ringdiv-hold-same-supply.md`), the ring's fastest code at the far
 extreme (`ring_fast_far`, with its wire estimates not yet in, two sizings
-recorded in `doc/notes/ringdiv-wire-estimates.md`) and the model's agreement
-with the whole deck, which runs outside CI (`make agreement`).
+recorded in `doc/notes/ringdiv-wire-estimates.md`).
 
 Beyond the rows, these budgets of the plan are missed on the schematic, each
 with its cause in a note. The settling run's static phase offset is 27.6 ps at

@@ -79,3 +79,21 @@ bench, on a quieter machine, read 1.5 s a ns, which would bring this bench to
 about 80 minutes. The remaining cost is the device evaluation of the
 whole deck at 50 steps a VCO cycle; the figure to record is the `cpu_min` that
 the finished runs print.
+
+## Step runs
+
+On a quieter machine the whole deck ran at 0.60 to 0.66 s of CPU a simulated
+ns, and two pump-off warm-ups were enough at every corner, so the bench with
+the 2 us phase step fits its budget and runs in CI. `signoff sim
+signoff/pasquad.toml loop --corner C` with the step (schematic, the model
+fitted at the corner, the three corners side by side with other benches)
+printed:
+
+| corner | step_err_pct | cpu_min | wall (min) | s a simulated ns |
+|---|---|---|---|---|
+| tt | 11.1 | 40.4 | 37 | 0.61 |
+| ss | 8.5 | 39.1 | 34 | 0.60 |
+| ff | 16.3 | 43.7 | 38 | 0.66 |
+
+The bench therefore runs the step by default, and `make ten` (`--ten`) stops
+the whole deck after the ten cycles while designing.
