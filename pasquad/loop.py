@@ -38,9 +38,10 @@ def correction_sign(preset_error, net_charge):
 def lock_point(errors, charges):
     """Phase error at which the pump's net charge a cycle crosses zero, and the charge's slope.
 
-    errors and charges are pairs from single cycles (fb - ref at the pins, net
-    charge into the filter); a straight line is fitted through them. A slope
-    that is not positive leaves the loop with no lock point, so it fails.
+    errors and charges are pairs from cycles or blocks of cycles (mean fb - ref at
+    the pins, net charge a cycle into the filter); a straight line is fitted
+    through them. A slope that is not positive leaves the loop with no lock
+    point, so it fails.
     """
     errors = np.asarray(errors, float)
     charges = np.asarray(charges, float)

@@ -25,6 +25,14 @@ fast, slow and held codes. The two edges of a range share their first lock
 check. The longest chains, the edge searches, are queued first. The bench
 prints its own and its ngspice runs' CPU as `cpu_min`.
 
+The other half of that time-out was the machine itself: signoff ran eight
+bench runs at once, and the ringdiv and model benches each started two ngspice
+processes, so about a dozen runs shared eight cores. Every ngspice run of the
+benches now holds one core from a set of lock files in the temporary folder,
+one a core (`pasquad.spice.core`), so benches side by side and the faults'
+copies never start more runs than there are cores, and each bench can run its
+independent runs in a pool without slowing the others.
+
 With the same-supply holds added (one more condition at ss and ff, two more
 at tt), the ringdiv bench took 6.4 minutes wall and 21.4 CPU minutes at ss,
 6.5 and 19.9 at ff, and 9.5 and 31.4 at tt (schematic, no other bench on the
