@@ -125,6 +125,13 @@ against 1047 MHz); the search there kept code 15 with a residual of +0.45 %.
 
 ## Unmet and not run
 
+The figures on this page were made with ib_ring from the bias cell's
+constant-gm core, which rose about 0.27 %/K. ib_ring now comes from the bias
+cell's gate-source over R branch, which falls about 0.05 %/K, and the ringdiv
+bench has not been run on the ring as drawn with it. A header-only stage sized
+for that current, with wire estimates, held the code at ss and ff but was not
+kept (`doc/notes/ringdiv-hold-same-supply.md`, attempt 2).
+
 The samplers' rise time at the slow corner is 86 ps, over the buffers' budget of
 80 ps, and each buffer draws 0.646 mW at the fast corner
 (0.591 mW at typical). The buffer's power is CV^2f of about 243 fF with no

@@ -106,3 +106,131 @@ next step is a stage as in H3 with an ib_ring branch in the bias cell falling
 about 0.05 %/K (the constant-gm core's 2x unit rises with temperature, and the
 V/R current did no better), resized for 750 MHz near the middle of the trim,
 then checked with the ringdiv bench at tt, ss and ff.
+
+## Attempt 2: a header-only stage on the new ib_ring
+
+Variant H3 of attempt 1 was built as a circuit. The fully-on pull-ups and
+their gate were removed, and each stage's header went to 16.8/0.3 (3x), so
+the header carries the whole stage current and all of it is injected through
+the 34 fF coupling capacitor. The wire estimates of
+`ringdiv-wire-estimates.md` were added as capacitors on every node (phase
+nodes, header tops, injection gates, trim lines, enable). Trim6 still doubles
+the bias diode. ib_ring came from the bias cell's new gate-source over R
+branch (`bias-ring-branch.md`), whose diode W/L of 0.5 gives about
+-0.05 %/K. Before that branch was available, the ring was sized with an ideal
+20 uA sink falling 0.05 %/K written into a scratch copy of the bias cell.
+
+Sizing runs used scratch copies of the ringdiv bench's free-running deck at
+tt, ss and ff (schematic, with the wire estimates, about 6 s a run, four runs
+at once, 2 to 5 minutes a variant). Each found its code by the logic's search
+at the corner and then ran the trim's ends and the held code at the hold
+conditions. The top bit's ratio (code 0 over code 64) and the halves' overlap
+were what limited every variant:
+
+| variant (scratch, schematic) | ib_ring | code 0 over code 64, tt / ss / ff | span, tt / ss / ff | overlap (%), tt / ss / ff | largest step (%) |
+|---|---|---|---|---|---|
+| H3, header 16.8, diode top bit | ideal | 1.75 / 1.46 / 2.22 | 2.96 / 2.45 / 3.60 | -4.8 / 7.9 / -19.5 | 1.16 |
+| H3 | bias cell | 1.75 / 1.55 / 2.05 | 2.96 / 2.59 / 3.43 | -4.8 / 3.7 / -16.9 | 1.21 |
+| header 19.6, bank 1.2x, slow diode 0.8 | ideal | 1.51 / 1.31 / 1.82 | 2.69 / 2.27 / 3.25 | 11.9 / 22.0 / -2.0 | 1.41 |
+| header 19.6, bank 1.2x, slow diode 0.6 | bias cell | 1.37 / 1.28 / 1.49 | 2.43 / 2.23 / 2.67 | 21.2 / 23.0 / 16.8 | 1.27 |
+| header 19.6, bank 1.25x, slow diode 0.7 | bias cell | 1.44 / 1.33 / 1.59 | 2.60 / 2.35 / 2.89 | 17.4 / 20.6 / 10.7 | 1.41 |
+| header split 6.5 + 13.1 switched off by trim6, bank 1.25x | ideal | 1.68 / 1.39 / 2.07 | 3.07 / 2.51 / 3.58 | 3.7 / 16.0 / -8.4 | 1.41 |
+| header 16.8, top bit a 56-unit gate capacitor, bank 1.2x | ideal | 1.50 / 1.48 / 1.51 | 2.05 / 2.02 / 2.09 | 2.5 / 2.3 / 3.1 | 0.89 |
+
+A current step in a header-only stage moves the frequency by a ratio that
+depends on the corner, about 1.5x at ss and 2.0 to 2.2x at ff for the same
+halving of ib_ring. The likely reason is the inversion level. At ss (85 C,
+1.71 V) the diode and the header run in strong inversion and the header acts
+nearly as a resistor, whose conductance falls by about the square root of two.
+At ff (-40 C, 1.89 V) they run nearer moderate inversion and the stage follows
+the current itself. Meanwhile the
+capacitive bank's half spans only 1.62 to 1.69x. A top bit large enough for a
+span of 2.5 at ss leaves the halves apart at ff, and one small enough for the
+halves to overlap at ff leaves the span short at ss. Splitting the header and
+switching one part off gave the same spread, and a capacitive top bit, which
+moves every corner alike, lost code 0's speed to its own off-state load and
+reached a span of only 2.0. The as-drawn ring's top bit also turned off half of
+the fully-on path, whose current does not follow ib_ring, and its halves
+overlapped at every corner.
+
+The held code followed the ideal law's prediction. With the bias cell's
+ib_ring, the H3 sizing moved at most -3.3 % at tt (-40 C, 1.80 V), -4.7 % and
++3.3 % at ss and +0.9 % and +4.8 % at ff (scratch, free-running). The lock
+range is not centred on four times the free-running frequency. At ss it
+reached -14.7 % and +6.7 % of it (scratch, ideal ib_ring), so a held code that
+runs fast keeps more margin than one that runs slow.
+
+The H3 sizing, being the one that best held the code, was run on the ringdiv
+bench at ss, then ff, then tt (schematic with wire estimates, bias cell's
+ib_ring):
+
+| figure | ss | ff | tt | row |
+|---|---|---|---|---|
+| trim code, residual | 18, -0.36 % | 50, +0.58 % | 36, +0.23 % |  |
+| code 0, code 127 (MHz) | 880.9, 339.8 | 1153.6, 336.3 | 1031.3, 348.8 |  |
+| largest step (%) | 1.16 | 1.43 | 1.22 | ring_trim_step, at most 1.5 |
+| span | 2.59 | 3.43 | 2.96 | ring_trim_span, at least 2.5 |
+| overlap (%) | 3.68 | -16.95 | -4.80 | ring_trim_overlap, at least 1 |
+| lock (GHz) | 2.4900 to 3.2513 | 2.3550 to 3.6338 | 2.4300 to 3.3937 | ring_lock_low/high, 2.93 / 3.07 |
+| held code, worst low edge (GHz) | 2.2912 | 2.7412 | 2.5463 | ring_hold_low, at most 2.97 |
+| held code, worst high edge (GHz) | 3.1463 | 3.3150 | 3.2025 | ring_hold_high, at least 3.03 |
+| code 0 at the far condition (MHz) | 910.3 | 1152.8 | 1000.2 | ring_fast_far, at least 866 |
+| ring power at lock (mW) | 0.96 | 1.50 | 1.21 | 1.5 at tt |
+| wall time, CPU time (min) | 6.9, 23.1 | 7.9, 23.2 | 10.9, 36.7 |  |
+
+Held code in detail (free-running at the code, lock there):
+
+| corner | hold condition | free-running (MHz) | lock (GHz) |
+|---|---|---|---|
+| ss, code 18 | -40 C, 1.89 V | 771.9 | 2.2912 to 3.6862 |
+| ss, code 18 | -40 C, 1.71 V | 712.4 | 2.0700 to 3.1463 |
+| ff, code 50 | 85 C, 1.71 V | 761.5 | 2.6025 to 3.3150 |
+| ff, code 50 | 85 C, 1.89 V | 790.7 | 2.7412 to 3.5850 |
+| tt, code 36 | -40 C, 1.89 V | 739.0 | 2.2275 to 3.5737 |
+| tt, code 36 | 85 C, 1.71 V | 731.7 | 2.4600 to 3.2025 |
+| tt, code 36 | -40 C, 1.80 V | 727.2 | 2.1525 to 3.3788 |
+| tt, code 36 | 85 C, 1.80 V | 754.1 | 2.5463 to 3.3788 |
+
+The held code now stays inside the lock range at the same supply as well as at
+the far extreme at all three corners, and the hold rows are met at tt, ss and
+ff (against 3.011 GHz at tt, 3.320 GHz at ff and 2.807 GHz at ss before).
+Code 0 at ss reaches 910 MHz at -40 C and 1.89 V (ring_fast_far met at every
+corner) but 830 MHz at -40 C and 1.71 V, short of 866 MHz. The halves of the
+top bit miss overlapping at tt (-4.80 %) and ff (-16.95 %), where they
+overlapped before, as the scratch runs predicted. Ring power at lock is
+1.21 mW at tt, within 1.5 mW.
+
+Cause: the top bit halves ib_ring, and the header turns that into a frequency
+ratio of 1.55 at ss and 2.05 at ff, while a half of the capacitive bank spans
+only 1.63 to 1.67.
+
+The sizing was not kept, because ring_trim_overlap, met before, is missed at
+tt and ff. The ring stays at its first-loop sizing without wire estimates, now
+on the new ib_ring, with which the ringdiv bench was not run.
+
+## Attempt 3: a top bit that moves every corner alike
+
+Attempt 2 shows that the holds are met and the top bit is not. Its slow diode
+is the same short 1/0.3 device as the main diode, so two equal diodes split
+ib_ring evenly at every corner, and the header turns that into a ratio that
+depends on the corner. A slow diode with a long channel shares the current
+with the short main diode differently at each inversion level, and in the runs
+below it took a smaller share at ff than at ss, against the header's spread.
+
+Scratch runs of the attempt 2 sizing with only the slow diode changed
+(free-running decks, schematic with wire estimates, bias cell's ib_ring, 7.4
+minutes a variant on one core):
+
+| slow diode | code 0 over code 64, tt / ss / ff | span, tt / ss / ff | overlap (%), tt / ss / ff |
+|---|---|---|---|
+| 1/0.3 (attempt 2) | 1.75 / 1.55 / 2.05 | 2.96 / 2.59 / 3.43 | -4.8 / 3.7 / -16.9 |
+| 8.7/2 | 1.31 / 1.25 / 1.36 | 2.19 / 2.08 / 2.31 | 21.7 / 21.2 / 21.4 |
+| 24/2 | 1.71 / 1.62 / 1.83 | 2.91 / 2.72 / 3.07 | -3.3 / 0.2 / -8.1 |
+
+The long slow diode cut the spread of the top bit's ratio (ff over ss) from
+1.32 to 1.09 and 1.13. With the bank's halves at 1.63 to 1.67, the trim needs a
+ratio of at least 1.54 at ss for its span and at most about 1.63 at ff for the
+overlap, a spread of no more than 1.06, so neither length shown meets both. A
+long slow diode between the two widths with the bank about 10 % larger (halves
+near 1.75, largest step about 1.3 %) would leave a spread of 1.2 to work in.
+That sizing was not run, and the ringdiv bench was not run for this attempt.

@@ -114,3 +114,14 @@ attempt needs is the lock range, either with more of the injection on the
 header gate (a larger coupling capacitor, at a cost to the VCO's tank) or with
 the fully-on path injected as well, together with a stage current that follows
 the supply less (`ringdiv-hold-same-supply.md`).
+
+## Attempt 3
+
+The third sizing with wire estimates is attempt 2 of
+`ringdiv-hold-same-supply.md`: a header-only stage (headers 16.8/0.3, no
+fully-on path) on the bias cell's gate-source over R ib_ring. Code 0 reached
+910 MHz at ss, -40 C and 1.89 V, and 1153 MHz at ff, 85 C and 1.71 V (ringdiv
+bench, schematic), and 830 MHz at ss, -40 C and 1.71 V. The lock and hold rows
+were met at tt, ss and ff. The top bit's ratio grows from 1.55 at ss to 2.05
+at ff, so the halves missed overlapping at tt (-4.8 %) and ff (-16.9 %), and
+the sizing was not kept.
