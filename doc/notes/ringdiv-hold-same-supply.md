@@ -226,11 +226,15 @@ minutes a variant on one core):
 | 1/0.3 (attempt 2) | 1.75 / 1.55 / 2.05 | 2.96 / 2.59 / 3.43 | -4.8 / 3.7 / -16.9 |
 | 8.7/2 | 1.31 / 1.25 / 1.36 | 2.19 / 2.08 / 2.31 | 21.7 / 21.2 / 21.4 |
 | 24/2 | 1.71 / 1.62 / 1.83 | 2.91 / 2.72 / 3.07 | -3.3 / 0.2 / -8.1 |
+| 14/2, bank 1.1x | 1.46 / 1.40 / 1.53 | 2.54 / 2.38 / 2.67 | 12.5 / 13.4 / 10.4 |
+| 16/2, bank 1.15x | 1.51 / 1.44 / 1.59 | 2.67 / 2.51 / 2.80 | 10.2 / 11.4 / 7.8 |
 
 The long slow diode cut the spread of the top bit's ratio (ff over ss) from
-1.32 to 1.09 and 1.13. With the bank's halves at 1.63 to 1.67, the trim needs a
-ratio of at least 1.54 at ss for its span and at most about 1.63 at ff for the
-overlap, a spread of no more than 1.06, so neither length shown meets both. A
-long slow diode between the two widths with the bank about 10 % larger (halves
-near 1.75, largest step about 1.3 %) would leave a spread of 1.2 to work in.
-That sizing was not run, and the ringdiv bench was not run for this attempt.
+1.32 to about 1.1. With a 16/2 slow diode and the bank 1.15x as wide, the
+scratch runs met the trim rows at all three corners (largest step 1.36 % at
+tt, span 2.51 at ss, overlap at least 7.8 %), and the held code moved
+-3.8 % to +0.4 % at tt, -5.0 % and +1.9 % at ss and +2.0 % and +5.6 % at ff,
+as in attempt 2. The larger bank costs code 0 about 4 %: 863 MHz at ss, -40 C
+and 1.89 V, 3 MHz short of ring_fast_far, and 793 MHz at -40 C and 1.71 V. A
+header about 5 % wider should restore it. That sizing was not run, no cell was
+changed, and the ringdiv bench was not run for this attempt.
