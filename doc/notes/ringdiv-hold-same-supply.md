@@ -218,8 +218,8 @@ with the short main diode differently at each inversion level, and in the runs
 below it took a smaller share at ff than at ss, against the header's spread.
 
 Scratch runs of the attempt 2 sizing with only the slow diode changed
-(free-running decks, schematic with wire estimates, bias cell's ib_ring, 7.4
-minutes a variant on one core):
+(free-running decks, schematic with wire estimates, bias cell's ib_ring, 2 to 7
+minutes a variant):
 
 | slow diode | code 0 over code 64, tt / ss / ff | span, tt / ss / ff | overlap (%), tt / ss / ff |
 |---|---|---|---|
