@@ -24,6 +24,7 @@ xoffpg pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xoffnd nd enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xoffpb: takes nd to vss, the V/R outputs off
 xoffgpg gpg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xoffpb: gpg to vdd turns off xgspass, xgscopy and xcasbias
 xoffgd gd enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xoffpb: takes gd to vss, ib_ring off
+xoffgk gk enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xoffpb: holds gk low, no slew kick while off
 
 * constant-gm outputs
 xota ib_ota nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1x unit: 10 uA
@@ -41,6 +42,12 @@ xgscomp gpg vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF: dominant pole, a 
 xgspass gres gpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 5 uA: gref across xgsres1 and xgsres2
 xgsres1 gres gmid vss sky130_fd_pr__res_high_po w=0.69 l=155.1 $ two 74 kOhm legs trimmed for 20 uA at tt with xgsdiode's W/L
 xgsres2 gmid vss vss sky130_fd_pr__res_high_po w=0.69 l=155.1
+
+* slew kick
+xkpull gk enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L: under 1 uA pull-up
+xkswitch gpg gk gks vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
+xksink gks nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1x unit: 10 uA, four times the amplifier's tail
+xkrelease gk gres vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate on gres; outruns xkpull well before gres reaches its 0.77 V
 
 * ib_ring output
 xgscopy gd gpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of xgspass

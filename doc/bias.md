@@ -52,6 +52,7 @@ these currents, so the pins sit at 0.5 to 0.8 V. Every output runs at about
 | ib_ring amplifier | lvt nMOS pair 4/1 um, pMOS mirror 4/2 um, 2.5 uA tail | 1.6 pF from the pass device's gate to vdd |
 | ib_ring pass and copy | pfet_01v8 8/2 um each, 4.3 uA | copy into an 8/2 um nMOS diode |
 | ib_ring output | 32/2 um (4x the diode) under a 16/1 um cascode | cascode gate from a 1/6 um diode at 2.2 uA, output drain near 0.2 V |
+| ib_ring slew kick | 10 uA core unit through a 1/0.5 um switch into the pass device's gate | on from en until gres passes about 0.4 V |
 
 A 50 mV step of vdd with a 0.1 ns edge (a one-off run at tt, ss and ff, not a
 bench of its own) moves the V/R loop without ringing, and it settles within
@@ -72,13 +73,13 @@ output currents are drawn from vdd through the users' diodes and add
 
 | corner | ib_cp uA | ib_vco uA | ib_ring uA | ib_ota, ib_cmp uA | vmid V | power mW | start-up us | off nA |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 50.1 | 100.2 | 20.0 | 9.98 | 0.901 | 0.193 | 9.12 | 0.13 |
+| tt, 1.80 V, 27 C | 50.1 | 100.2 | 20.0 | 9.98 | 0.901 | 0.194 | 9.12 | 0.13 |
 | ss, 1.71 V, 85 C, R and C high | 41.0 | 82.2 | 17.5 | 9.70 | 0.857 | 0.160 | 9.10 | 0.23 |
-| ff, 1.89 V, -40 C, R and C low | 62.5 | 124.9 | 23.4 | 10.08 | 0.946 | 0.237 | 9.14 | 0.10 |
-| ss, 1.71 V, -40 C, R and C high | 42.4 | 84.9 | 18.6 | 6.81 | 0.856 | 0.150 | 9.24 | 0.11 |
-| ff, 1.71 V, 85 C, R and C low | 53.8 | 107.6 | 22.2 | 13.8 | 0.857 | 0.216 | 9.04 | 0.30 |
-| ss, 1.71 V, 85 C, R and C low | 54.6 | 109.3 | 25.2 | 14.4 | 0.858 | 0.223 | 9.06 | 0.23 |
-| ff, 1.89 V, -40 C, R and C high | 47.0 | 93.9 | 16.6 | 6.88 | 0.945 | 0.172 | 9.15 | 0.38 |
+| ff, 1.89 V, -40 C, R and C low | 62.5 | 124.9 | 23.4 | 10.08 | 0.946 | 0.238 | 9.14 | 0.10 |
+| ss, 1.71 V, -40 C, R and C high | 42.4 | 84.9 | 18.6 | 6.81 | 0.856 | 0.150 | 9.20 | 0.11 |
+| ff, 1.71 V, 85 C, R and C low | 53.8 | 107.6 | 22.2 | 13.8 | 0.857 | 0.217 | 9.02 | 0.30 |
+| ss, 1.71 V, 85 C, R and C low | 54.6 | 109.3 | 25.2 | 14.4 | 0.858 | 0.224 | 9.07 | 0.23 |
+| ff, 1.89 V, -40 C, R and C high | 47.0 | 93.9 | 16.6 | 6.88 | 0.945 | 0.174 | 9.15 | 0.10 |
 
 The cell's own power plus the output currents is 0.53 mW at tt, within the
 0.6 mW budget. vmid is within 3 mV of vdd/2 at every corner. The
@@ -88,7 +89,11 @@ currents follow vdd over R. ib_ring moves from 0.83 to 1.26 times its typical
 value, mostly with the resistor's corner.
 
 After en has been low for 10 us and high again for 19 us, ib_cp and ib_ring are
-within 0.4 % of their first reading at every corner and crossing.
+within 0.5 % of their first reading at every corner and crossing except
+ss, -40 C (0.988). There the 1.2 % is trapezoidal ringing in the ammeter's
+current, which alternates sign every time step while every node of the branch
+holds its voltage. Its mean from 55 to 69.5 us is within 0.01 % of the first
+reading, and a run with gear integration shows no ringing.
 
 The last four rows are the crossings, run once outside CI. The tt, ss and ff
 rows were run again with the pump's reference diode widened, which the bias
@@ -118,7 +123,17 @@ The slope from -40 C to 85 C at 1.80 V, as a share of the 27 C current, is
 -0.044 %/K at tt, -0.049 %/K at ss and -0.036 %/K at ff. The constant-gm
 current it replaces rose 0.27 %/K and moved 4.5 % over the same supply range.
 Start-up from the 0 V ramp and the en pulse pass at all 27 points (start-up
-9.09 to 9.24 us, off at most 0.31 nA).
+9.02 to 9.22 us, off at most 0.98 nA; the readings above 0.31 nA are the same
+trapezoidal ringing as below).
+
+The amplifier's 2.5 uA tail alone slewed the 1.6 pF on the pass device's gate
+for 1.7 us after en rose at ss, -40 C, longer than the logic's 1.5 us wait
+after bias_en. A kick from a 10 uA core unit pulls that gate down until the
+resistor's top (gres) rises, and is then released and idle. From en rising in
+10 ns with vdd already up, ib_ring settles within 1 % in 0.24 us at tt and
+0.39 us at ss, -40 C, 1.71 V, with a brief overshoot of 13 to 27 % (scratch
+deck, gear integration, tt, ss and ff at the temperature and supply
+extremes).
 
 The slope is set by the W/L of xgsdiode at its 2.2 uA. A narrow diode runs at
 a larger overdrive, which rises with temperature and cancels more of the
@@ -140,6 +155,8 @@ follows the core's supply dependence enough to move ib_ring 1.5 % at ff.
 
 The ring's own diode (pfet_01v8 1/0.3 um) pulls the pin lower than the bench's
 load. A scratch deck with that diode on ib_ring and a 50 mV supply step held
-the current at every corner: the pin sat at 0.29 V at ss, -40 C, 1.71 V with
+the current at every corner: the pin sat at 0.31 V at ss, -40 C, 1.71 V with
 the current within 0.2 % of the bench's reading, and the step settled within
-0.1 us without ringing at tt, ss and ff.
+0.1 us without ringing at tt, ss and ff. A 0.3 uA step injected at gres
+undershoots by about 13 % of its peak at every corner, with or without the
+kick's release device on that node.

@@ -20,3 +20,12 @@ range, all but 0.2 % of it in the output as its drain followed the pin. An
 L = 8 um output left 1.05 %. A cascode whose gate comes from a long diode holds
 the output's drain near 0.2 V and brought the whole range to 0.45 % at tt, ss
 and ff.
+
+After en, the amplifier's 2.5 uA tail had to slew the pass device's gate by
+about 1.1 V across the 1.6 pF compensation capacitor. ib_ring took 1.7 us to
+reach 90 % at ss, -40 C, beyond the logic's 1.5 us wait after bias_en. A
+smaller capacitor (0.8 pF) with a 5 uA tail settled in 0.44 us but undershot
+by half the peak after a 0.3 uA step at the resistor's top, so the loop was
+left as it was and a kick was added instead: a 10 uA core unit pulls the gate
+down until the resistor's top rises, then a small release device turns it off.
+ib_ring now settles within 1 % in 0.39 us at ss, -40 C.
