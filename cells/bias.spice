@@ -33,13 +33,13 @@ xcmp ib_cmp nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8
 * gate-source over R for ib_ring
 xgsbias gref pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of xcore4: 2.5 uA into xgsdiode
 xgsdiode gref gref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 0.5 sets the slope: -0.05 %/K (doc/bias.md)
-xgstail gtail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter unit: 2.5 uA tail
-xgsa gpg gref gtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lvt: tail headroom at 0.6 V inputs
+xgstail gtail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter unit: about 2.2 uA tail
+xgsa gpg gref gtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lvt: tail headroom at 0.77 V inputs
 xgsb gob gres gtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matches xgsa
-xgsc gpg gob vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ current density of xgspass: low offset
+xgsc gpg gob vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L = 2 um: mirror gain and matching
 xgsd gob gob vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xgsc
 xgscomp gpg vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF: dominant pole, a 50 mV supply step settles in 0.1 us
-xgspass gres gpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 5 uA: gref across xgsres1 and xgsres2
+xgspass gres gpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 5.2 uA: gref across xgsres1 and xgsres2
 xgsres1 gres gmid vss sky130_fd_pr__res_high_po w=0.69 l=155.1 $ two 74 kOhm legs trimmed for 20 uA at tt with xgsdiode's W/L
 xgsres2 gmid vss vss sky130_fd_pr__res_high_po w=0.69 l=155.1
 
@@ -54,7 +54,7 @@ xgscopy gd gpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8
 xgsmirror gd gd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ ~0.1 V overdrive, as the other output diodes
 xring gcas gd vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 4x xgsmirror: 20 uA
 xringcas ib_ring gc gcas vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ cascode: an unshielded L = 2 um output moved 1.9 % over the supply
-xcasbias gc gpg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xgspass: 2.5 uA
+xcasbias gc gpg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xgspass: 2.6 uA
 xcasdiode gc gc vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 1/6: holds gcas near 0.2 V
 
 * vmid divider

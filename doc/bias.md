@@ -11,7 +11,7 @@ the supply alone.
 
 The ring divider's current comes from a third reference, a gate-source voltage
 over a resistor. The constant-gm core biases a diode-connected nMOS (xgsdiode)
-at 2.2 uA, and an amplifier forces its gate voltage across 148 kOhm of
+at 2.5 uA, and an amplifier forces its gate voltage across 148 kOhm of
 res_high_po. A copy of the resistor's current is mirrored four times into
 ib_ring through a cascoded output. The threshold voltage falls with
 temperature and the diode's overdrive rises, so the diode's W/L sets the
@@ -48,11 +48,11 @@ these currents, so the pins sit at 0.5 to 0.8 V. Every output runs at about
 | V/R amplifier | lvt nMOS pair 4/1 um, pMOS mirror 4/2 um, 10 uA tail | 3.2 pF from the pass device's gate to vdd sets the dominant pole |
 | V/R pass device | pfet_01v8 20/2 um, 25 uA | copied 1:1 into the output diode |
 | outputs | 16/2 um diode (25 uA), 32/2 um (ib_cp), 64/2 um (ib_vco) | nf of 4 um fingers |
-| ib_ring reference | nMOS diode 1/2 um at 2.2 uA, two res_high_po legs of 0.69/155.1 um | the diode's W/L sets the slope, the legs' length the current |
-| ib_ring amplifier | lvt nMOS pair 4/1 um, pMOS mirror 4/2 um, 2.5 uA tail | 1.6 pF from the pass device's gate to vdd |
-| ib_ring pass and copy | pfet_01v8 8/2 um each, 4.3 uA | copy into an 8/2 um nMOS diode |
-| ib_ring output | 32/2 um (4x the diode) under a 16/1 um cascode | cascode gate from a 1/6 um diode at 2.2 uA, output drain near 0.2 V |
-| ib_ring slew kick | 10 uA core unit through a 1/0.5 um switch into the pass device's gate | on from en until gres passes about 0.4 V |
+| ib_ring reference | nMOS diode 1/2 um at 2.5 uA, two res_high_po legs of 0.69/155.1 um | the diode's W/L sets the slope, the legs' length the current |
+| ib_ring amplifier | lvt nMOS pair 4/1 um, pMOS mirror 4/2 um, 2.2 uA tail | 1.6 pF from the pass device's gate to vdd |
+| ib_ring pass and copy | pfet_01v8 8/2 um each, 5.2 uA | copy into an 8/2 um nMOS diode |
+| ib_ring output | 32/2 um (4x the diode) under a 16/1 um cascode | cascode gate from a 1/6 um diode at 2.6 uA, output drain near 0.2 V |
+| ib_ring slew kick | 10 uA core unit through a 1/0.5 um switch into the pass device's gate | on from en until gres passes the threshold of xkrelease |
 
 A 50 mV step of vdd with a 0.1 ns edge (a one-off run at tt, ss and ff, not a
 bench of its own) moves the V/R loop without ringing, and it settles within
@@ -126,7 +126,7 @@ Start-up from the 0 V ramp and the en pulse pass at all 27 points (start-up
 9.02 to 9.22 us, off at most 0.98 nA; the readings above 0.31 nA are the same
 trapezoidal ringing as below).
 
-The amplifier's 2.5 uA tail alone slewed the 1.6 pF on the pass device's gate
+The amplifier's 2.2 uA tail alone slewed the 1.6 pF on the pass device's gate
 for 1.7 us after en rose at ss, -40 C, longer than the logic's 1.5 us wait
 after bias_en. A kick from a 10 uA core unit pulls that gate down until the
 resistor's top (gres) rises, and is then released and idle. From en rising in
@@ -135,7 +135,7 @@ resistor's top (gres) rises, and is then released and idle. From en rising in
 deck, gear integration, tt, ss and ff at the temperature and supply
 extremes).
 
-The slope is set by the W/L of xgsdiode at its 2.2 uA. A narrow diode runs at
+The slope is set by the W/L of xgsdiode at its 2.5 uA. A narrow diode runs at
 a larger overdrive, which rises with temperature and cancels more of the
 threshold's fall. A new W/L needs the two resistor legs trimmed back to 20 uA
 at tt, so both are given. The rows below come from the same scratch runs on
@@ -158,5 +158,5 @@ load. A scratch deck with that diode on ib_ring and a 50 mV supply step held
 the current at every corner: the pin sat at 0.31 V at ss, -40 C, 1.71 V with
 the current within 0.2 % of the bench's reading, and the step settled within
 0.1 us without ringing at tt, ss and ff. A 0.3 uA step injected at gres
-undershoots by about 13 % of its peak at every corner, with or without the
-kick's release device on that node.
+undershoots by 9 to 17 % of its peak (7 to 14 % without the kick's release
+device on that node) at the same conditions.

@@ -21,7 +21,7 @@ L = 8 um output left 1.05 %. A cascode whose gate comes from a long diode holds
 the output's drain near 0.2 V and brought the whole range to 0.45 % at tt, ss
 and ff.
 
-After en, the amplifier's 2.5 uA tail had to slew the pass device's gate by
+After en, the amplifier's 2.2 uA tail had to slew the pass device's gate by
 about 1.1 V across the 1.6 pF compensation capacitor. ib_ring took 1.7 us to
 reach 90 % at ss, -40 C, beyond the logic's 1.5 us wait after bias_en. A
 smaller capacitor (0.8 pF) with a 5 uA tail settled in 0.44 us but undershot
