@@ -23,7 +23,8 @@ from 1.71 V to 1.89 V.
 Each output is an nMOS mirror that sinks its current from the user's
 diode-connected pMOS. The kit's pfet_01v8 needs 1.0 to 1.2 V of gate voltage at
 these currents, so the pins sit at 0.5 to 0.8 V. Every output runs at about
-0.1 V of overdrive and holds its current down to a pin voltage of about 0.25 V.
+0.1 V of overdrive and holds its current down to a pin voltage of about 0.25 V
+(ib_ring, under its cascode, held it at 0.31 V).
 
 ## Ports
 
@@ -139,8 +140,8 @@ The slope is set by the W/L of xgsdiode at its 2.5 uA. A narrow diode runs at
 a larger overdrive, which rises with temperature and cancels more of the
 threshold's fall. A new W/L needs the two resistor legs trimmed back to 20 uA
 at tt, so both are given. The rows below come from the same scratch runs on
-copies of the cell with only these sizes changed, before the drain areas were
-written in (the committed sizing read the same to 0.02 uA).
+copies of the cell with only these sizes changed, before the slew kick and
+the drain areas were added (the committed cell read the same to 0.02 uA).
 
 | xgsdiode w/l (um) | W/L | leg l (um) | slope tt / ss / ff (%/K) | 27 C, 1.80 V at ss / ff (uA) | worst supply (%) |
 |---|---|---|---|---|---|
