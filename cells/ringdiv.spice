@@ -1,8 +1,8 @@
 .subckt ringdiv injp injn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_ring en ph0 ph90 ph180 ph270 vdd vss
 
 * bias: own diode on ib_ring; en low lifts it to vdd and stops the ring
-xdiode ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ W/L 3.3 at 20 uA: strong inversion, so the header stays linear under the swing
-xdiodeslow slowdiode ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ trim6 doubles the diode: half the header current
+xdiode ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ W/L 3.3 at 20 uA: the header copies it 20x, 400 uA a stage at most
+xdiodeslow slowdiode ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=0.85 l=0.3 ad=0.2465 as=0.2465 pd=2.28 ps=2.28  $ 0.85 of xdiode: trim6 cuts the stage current 1.85x, inside each half's span at ff
 xslowswitch ib_ring trimb6 slowdiode vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ min L: switch only, in series with xdiodeslow
 xdisable ib_ring en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ min L: lifts the diode to vdd while en is low
 
@@ -23,70 +23,62 @@ xtrimp5 trimb5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xtrimn5 trimb5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xenn
 xtrimp6 trimb6 trim6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xenp
 xtrimn6 trimb6 trim6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xenn
-* fastpath gate: low while enabled and trim6 is clear
-xnandp1 fastgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum: static gate for the xfastslow devices
-xnandp2 fastgate trimb6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xnandp1
-xnandn1 fastgate en nandmid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 0.84: stack of two, static
-xnandn2 nandmid trimb6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xnandn1
 
 * start: while en is low, stage 0 is held in its differential state
-xholdn ph0 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds ph0 low in reset, pull-ups off
+xholdn ph0 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds ph0 low in reset
 xholdp ph180 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2x xholdn, p/n 2: holds ph180 high in reset
 
 * stage 0: ph0 and ph180, injection from injp
-xheader0 top0 gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.3 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ 5.6x the diode: 112 uA, rising with temperature
-xbias0 ib_ring gate0 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ 19 kohm with 34 fF: corner near 250 MHz, far below the injection
-xcouple0 injp gate0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ 34 fF: about 70 % of the swing onto the header gate
-xfast0 top0 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ mobility path: slows when hot, against the header
-xfastslow0 top0 fastgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ off with trim6, as the header halves
-xpa0 ph0 ph135 top0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ min L: 2x L misses 787 MHz at ss cold
-xna0 ph0 ph135 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of xpa0: p/n 2, min L as xpa0
+xheader0 top0 gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 20x the diode and the stage's only pull-up: its current follows ib_ring, not the supply
+xbias0 ib_ring gate0 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ 19 kohm: corner near 80 MHz with the gate and coupling capacitance, far below the injection
+xcouple0 injp gate0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ 34 fF: about a third of the swing onto the 20/0.3 gate
+xpa0 ph0 ph135 top0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ min L for speed at ss cold
+xna0 ph0 ph135 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of xpa0: p/n 2
 xcrosspa0 ph0 ph180 top0 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ 0.3 of the main pair: never latches
 xcrossna0 ph0 ph180 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrosspa0: 0.3 of xna0
 xpb0 ph180 ph315 top0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xpa0
 xnb0 ph180 ph315 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xna0
 xcrosspb0 ph180 ph0 top0 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xcrosspa0
 xcrossnb0 ph180 ph0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrossna0
-* trim loads: gate capacitance switched by its channel's bias, steps of 1.2 %
-xband0a0 trimb0 ph0 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ unit step, 0.34 fF
-xband1a0 trimb1 ph0 trimb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.22 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ two unit fingers: 2 units
-xband2a0 trimb2 ph0 trimb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.73 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long unit, four steps: less off-state load
-xband3a0 trimb3 ph0 trimb3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.73 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ two long fingers: 8 units
-xband4a0 trimb4 ph0 trimb4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.73 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26  $ four long fingers: 16 units
-xband5a0 trimb5 ph0 trimb5 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.73 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1  $ eight long fingers: 32 units
-xband0b0 trimb0 ph180 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xband0a0
-xband1b0 trimb1 ph180 trimb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.22 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ as xband1a0
-xband2b0 trimb2 ph180 trimb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.73 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xband2a0
-xband3b0 trimb3 ph180 trimb3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.73 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ as xband3a0
-xband4b0 trimb4 ph180 trimb4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.73 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26  $ as xband4a0
-xband5b0 trimb5 ph180 trimb5 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.73 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1  $ as xband5a0
+* trim loads: gate capacitance switched by its channel's bias
+xband0a0 trimb0 ph0 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.22 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ unit, 1.35x the first sizing: the span against the wire load
+xband1a0 trimb1 ph0 trimb1 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.22 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ two unit fingers
+xband2a0 trimb2 ph0 trimb2 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.73 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ long unit, four steps: less off-state load
+xband3a0 trimb3 ph0 trimb3 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.73 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ two long fingers: 8 units
+xband4a0 trimb4 ph0 trimb4 vss sky130_fd_pr__nfet_01v8 w=2.211 l=0.73 nf=4 ad=0.3206 as=0.481 pd=3.371 ps=5.057  $ four long fingers, 2.5 % narrow: the carry into bit 4 stays under 1.5 % in the slow half
+xband5a0 trimb5 ph0 trimb5 vss sky130_fd_pr__nfet_01v8 w=4.536 l=0.73 nf=8 ad=0.6577 as=0.8222 pd=6.856 ps=8.57  $ eight long fingers: 32 units
+xband0b0 trimb0 ph180 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.22 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ as xband0a0
+xband1b0 trimb1 ph180 trimb1 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.22 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ as xband1a0
+xband2b0 trimb2 ph180 trimb2 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.73 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ as xband2a0
+xband3b0 trimb3 ph180 trimb3 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.73 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ as xband3a0
+xband4b0 trimb4 ph180 trimb4 vss sky130_fd_pr__nfet_01v8 w=2.211 l=0.73 nf=4 ad=0.3206 as=0.481 pd=3.371 ps=5.057  $ as xband4a0
+xband5b0 trimb5 ph180 trimb5 vss sky130_fd_pr__nfet_01v8 w=4.536 l=0.73 nf=8 ad=0.6577 as=0.8222 pd=6.856 ps=8.57  $ as xband5a0
 
 * stage 1: ph225 and ph45, injection from injn
-xheader1 top1 gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.3 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ as xheader0
+xheader1 top1 gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as xheader0
 xbias1 ib_ring gate1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcouple1 injn gate1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xfast1 top1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ as xfast0
-xfastslow1 top1 fastgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ as xfastslow0
 xpa1 ph225 ph0 top1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xpa0
 xna1 ph225 ph0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xna0
 xcrosspa1 ph225 ph45 top1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xcrosspa0
 xcrossna1 ph225 ph45 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrossna0
-xpb1 ph45 ph180 top1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xpb0
-xnb1 ph45 ph180 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xnb0
-xcrosspb1 ph45 ph225 top1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xcrosspb0
-xcrossnb1 ph45 ph225 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrossnb0
-xband0a1 trimb0 ph225 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xband0a0
-xband1a1 trimb1 ph225 trimb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.22 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ as xband1a0
-xband2a1 trimb2 ph225 trimb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.73 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xband2a0
-xband3a1 trimb3 ph225 trimb3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.73 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ as xband3a0
-xband4a1 trimb4 ph225 trimb4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.73 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26  $ as xband4a0
-xband5a1 trimb5 ph225 trimb5 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.73 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1  $ as xband5a0
-xband0b1 trimb0 ph45 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xband0a0
-xband1b1 trimb1 ph45 trimb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.22 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ as xband1a0
-xband2b1 trimb2 ph45 trimb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.73 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xband2a0
-xband3b1 trimb3 ph45 trimb3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.73 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ as xband3a0
-xband4b1 trimb4 ph45 trimb4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.73 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26  $ as xband4a0
-xband5b1 trimb5 ph45 trimb5 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.73 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1  $ as xband5a0
+xpb1 ph45 ph180 top1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xpa0
+xnb1 ph45 ph180 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xna0
+xcrosspb1 ph45 ph225 top1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xcrosspa0
+xcrossnb1 ph45 ph225 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrossna0
+* trim loads
+xband0a1 trimb0 ph225 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.22 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ as xband0a0
+xband1a1 trimb1 ph225 trimb1 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.22 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ as xband1a0
+xband2a1 trimb2 ph225 trimb2 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.73 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ as xband2a0
+xband3a1 trimb3 ph225 trimb3 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.73 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ as xband3a0
+xband4a1 trimb4 ph225 trimb4 vss sky130_fd_pr__nfet_01v8 w=2.211 l=0.73 nf=4 ad=0.3206 as=0.481 pd=3.371 ps=5.057  $ as xband4a0
+xband5a1 trimb5 ph225 trimb5 vss sky130_fd_pr__nfet_01v8 w=4.536 l=0.73 nf=8 ad=0.6577 as=0.8222 pd=6.856 ps=8.57  $ as xband5a0
+xband0b1 trimb0 ph45 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.22 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ as xband0a0
+xband1b1 trimb1 ph45 trimb1 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.22 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ as xband1a0
+xband2b1 trimb2 ph45 trimb2 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.73 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ as xband2a0
+xband3b1 trimb3 ph45 trimb3 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.73 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ as xband3a0
+xband4b1 trimb4 ph45 trimb4 vss sky130_fd_pr__nfet_01v8 w=2.211 l=0.73 nf=4 ad=0.3206 as=0.481 pd=3.371 ps=5.057  $ as xband4a0
+xband5b1 trimb5 ph45 trimb5 vss sky130_fd_pr__nfet_01v8 w=4.536 l=0.73 nf=8 ad=0.6577 as=0.8222 pd=6.856 ps=8.57  $ as xband5a0
 * dummy phase buffer inputs
 xdummypa1 dummya1 ph225 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ copy of phbuf xp1: same load on every ring node
 xdummyna1 dummya1 ph225 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ copy of phbuf xn1
@@ -98,58 +90,56 @@ xdummyp2b1 dummyoutb1 dummyb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16
 xdummyn2b1 dummyoutb1 dummyb1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as xdummyn2a1
 
 * stage 2: ph90 and ph270, injection from injp
-xheader2 top2 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.3 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ as xheader0
+xheader2 top2 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as xheader0
 xbias2 ib_ring gate2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcouple2 injp gate2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xfast2 top2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ as xfast0
-xfastslow2 top2 fastgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ as xfastslow0
 xpa2 ph90 ph225 top2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xpa0
 xna2 ph90 ph225 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xna0
 xcrosspa2 ph90 ph270 top2 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xcrosspa0
 xcrossna2 ph90 ph270 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrossna0
-xpb2 ph270 ph45 top2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xpb0
-xnb2 ph270 ph45 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xnb0
-xcrosspb2 ph270 ph90 top2 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xcrosspb0
-xcrossnb2 ph270 ph90 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrossnb0
-xband0a2 trimb0 ph90 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xband0a0
-xband1a2 trimb1 ph90 trimb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.22 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ as xband1a0
-xband2a2 trimb2 ph90 trimb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.73 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xband2a0
-xband3a2 trimb3 ph90 trimb3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.73 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ as xband3a0
-xband4a2 trimb4 ph90 trimb4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.73 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26  $ as xband4a0
-xband5a2 trimb5 ph90 trimb5 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.73 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1  $ as xband5a0
-xband0b2 trimb0 ph270 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xband0a0
-xband1b2 trimb1 ph270 trimb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.22 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ as xband1a0
-xband2b2 trimb2 ph270 trimb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.73 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xband2a0
-xband3b2 trimb3 ph270 trimb3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.73 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ as xband3a0
-xband4b2 trimb4 ph270 trimb4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.73 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26  $ as xband4a0
-xband5b2 trimb5 ph270 trimb5 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.73 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1  $ as xband5a0
+xpb2 ph270 ph45 top2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xpa0
+xnb2 ph270 ph45 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xna0
+xcrosspb2 ph270 ph90 top2 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xcrosspa0
+xcrossnb2 ph270 ph90 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrossna0
+* trim loads
+xband0a2 trimb0 ph90 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.22 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ as xband0a0
+xband1a2 trimb1 ph90 trimb1 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.22 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ as xband1a0
+xband2a2 trimb2 ph90 trimb2 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.73 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ as xband2a0
+xband3a2 trimb3 ph90 trimb3 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.73 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ as xband3a0
+xband4a2 trimb4 ph90 trimb4 vss sky130_fd_pr__nfet_01v8 w=2.211 l=0.73 nf=4 ad=0.3206 as=0.481 pd=3.371 ps=5.057  $ as xband4a0
+xband5a2 trimb5 ph90 trimb5 vss sky130_fd_pr__nfet_01v8 w=4.536 l=0.73 nf=8 ad=0.6577 as=0.8222 pd=6.856 ps=8.57  $ as xband5a0
+xband0b2 trimb0 ph270 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.22 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ as xband0a0
+xband1b2 trimb1 ph270 trimb1 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.22 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ as xband1a0
+xband2b2 trimb2 ph270 trimb2 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.73 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ as xband2a0
+xband3b2 trimb3 ph270 trimb3 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.73 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ as xband3a0
+xband4b2 trimb4 ph270 trimb4 vss sky130_fd_pr__nfet_01v8 w=2.211 l=0.73 nf=4 ad=0.3206 as=0.481 pd=3.371 ps=5.057  $ as xband4a0
+xband5b2 trimb5 ph270 trimb5 vss sky130_fd_pr__nfet_01v8 w=4.536 l=0.73 nf=8 ad=0.6577 as=0.8222 pd=6.856 ps=8.57  $ as xband5a0
 
 * stage 3: ph315 and ph135, injection from injn
-xheader3 top3 gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.3 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ as xheader0
+xheader3 top3 gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as xheader0
 xbias3 ib_ring gate3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcouple3 injn gate3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xfast3 top3 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ as xfast0
-xfastslow3 top3 fastgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ as xfastslow0
 xpa3 ph315 ph90 top3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xpa0
 xna3 ph315 ph90 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xna0
 xcrosspa3 ph315 ph135 top3 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xcrosspa0
 xcrossna3 ph315 ph135 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrossna0
-xpb3 ph135 ph270 top3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xpb0
-xnb3 ph135 ph270 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xnb0
-xcrosspb3 ph135 ph315 top3 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xcrosspb0
-xcrossnb3 ph135 ph315 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrossnb0
-xband0a3 trimb0 ph315 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xband0a0
-xband1a3 trimb1 ph315 trimb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.22 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ as xband1a0
-xband2a3 trimb2 ph315 trimb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.73 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xband2a0
-xband3a3 trimb3 ph315 trimb3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.73 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ as xband3a0
-xband4a3 trimb4 ph315 trimb4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.73 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26  $ as xband4a0
-xband5a3 trimb5 ph315 trimb5 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.73 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1  $ as xband5a0
-xband0b3 trimb0 ph135 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xband0a0
-xband1b3 trimb1 ph135 trimb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.22 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ as xband1a0
-xband2b3 trimb2 ph135 trimb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.73 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xband2a0
-xband3b3 trimb3 ph135 trimb3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.73 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ as xband3a0
-xband4b3 trimb4 ph135 trimb4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.73 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26  $ as xband4a0
-xband5b3 trimb5 ph135 trimb5 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.73 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1  $ as xband5a0
+xpb3 ph135 ph270 top3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xpa0
+xnb3 ph135 ph270 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xna0
+xcrosspb3 ph135 ph315 top3 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xcrosspa0
+xcrossnb3 ph135 ph315 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrossna0
+* trim loads
+xband0a3 trimb0 ph315 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.22 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ as xband0a0
+xband1a3 trimb1 ph315 trimb1 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.22 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ as xband1a0
+xband2a3 trimb2 ph315 trimb2 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.73 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ as xband2a0
+xband3a3 trimb3 ph315 trimb3 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.73 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ as xband3a0
+xband4a3 trimb4 ph315 trimb4 vss sky130_fd_pr__nfet_01v8 w=2.211 l=0.73 nf=4 ad=0.3206 as=0.481 pd=3.371 ps=5.057  $ as xband4a0
+xband5a3 trimb5 ph315 trimb5 vss sky130_fd_pr__nfet_01v8 w=4.536 l=0.73 nf=8 ad=0.6577 as=0.8222 pd=6.856 ps=8.57  $ as xband5a0
+xband0b3 trimb0 ph135 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.22 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ as xband0a0
+xband1b3 trimb1 ph135 trimb1 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.22 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ as xband1a0
+xband2b3 trimb2 ph135 trimb2 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.73 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ as xband2a0
+xband3b3 trimb3 ph135 trimb3 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.73 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ as xband3a0
+xband4b3 trimb4 ph135 trimb4 vss sky130_fd_pr__nfet_01v8 w=2.211 l=0.73 nf=4 ad=0.3206 as=0.481 pd=3.371 ps=5.057  $ as xband4a0
+xband5b3 trimb5 ph135 trimb5 vss sky130_fd_pr__nfet_01v8 w=4.536 l=0.73 nf=8 ad=0.6577 as=0.8222 pd=6.856 ps=8.57  $ as xband5a0
 * dummy phase buffer inputs
 xdummypa3 dummya3 ph315 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as xdummypa1
 xdummyna3 dummya3 ph315 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xdummyna1
@@ -159,4 +149,30 @@ xdummypb3 dummyb3 ph135 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as
 xdummynb3 dummyb3 ph135 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xdummyna1
 xdummyp2b3 dummyoutb3 dummyb3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xdummyp2a1
 xdummyn2b3 dummyoutb3 dummyb3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as xdummyn2a1
+
+* wire estimates until drawn: the floorplan's routes at 0.15 fF a um
+cw_ph0 ph0 vss 6f
+cw_ph45 ph45 vss 6f
+cw_ph90 ph90 vss 6f
+cw_ph135 ph135 vss 6f
+cw_ph180 ph180 vss 6f
+cw_ph225 ph225 vss 6f
+cw_ph270 ph270 vss 6f
+cw_ph315 ph315 vss 6f
+cw_top0 top0 vss 3f
+cw_top1 top1 vss 3f
+cw_top2 top2 vss 3f
+cw_top3 top3 vss 3f
+cw_gate0 gate0 vss 2f
+cw_gate1 gate1 vss 2f
+cw_gate2 gate2 vss 2f
+cw_gate3 gate3 vss 2f
+cw_trimb0 trimb0 vss 10f
+cw_trimb1 trimb1 vss 10f
+cw_trimb2 trimb2 vss 10f
+cw_trimb3 trimb3 vss 10f
+cw_trimb4 trimb4 vss 10f
+cw_trimb5 trimb5 vss 10f
+cw_trimb6 trimb6 vss 2f
+cw_enb enb vss 9f
 .ends

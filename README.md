@@ -4,7 +4,7 @@ Pasquad is a 3.0 GHz LC charge-pump PLL on SKY130 at 1.8 V. Its first divider
 is an injection-locked ring: a four-stage pseudo-differential CMOS ring, locked
 by the VCO's differential output injected into the pMOS of its stages, divides
 by 4 and hands quadrature clocks at 750 MHz (I, Q, Ib, Qb) to the samplers of
-four 1.5 Gb/s half-rate receive lanes. The ring costs about 1 mW where
+four 1.5 Gb/s half-rate receive lanes. The ring costs about 1.3 mW where
 full-rate flip-flops would cost several, and it gives the four phases directly.
 A 93.75 MHz reference, N = 32 (ring 4, TSPC 8), a tri-state PFD, a
 current-steering pump and a third-order passive filter close the loop. A
@@ -45,14 +45,14 @@ again.
 | vco_overlap | least overlap of adjacent bands (MHz) | at least 1 | 32.8 | 29.8 | 32.8 | schematic, `vco` |
 | vco_hold_low | least vctrl at 3 GHz, band chosen at the other temperature or the far extreme (V) | at least 0.5 | 0.267 (missed) | 0.371 (missed) | 0.124 (missed) | schematic, `vco` |
 | vco_hold_high | greatest vctrl, the same (V) | at most 1.3 | 1.668 (missed) | 1.532 (missed) | 1.827 (missed) | schematic, `vco` |
-| ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.749 | 2.730 | 2.749 | schematic, `ringdiv` |
-| ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.368 | 3.281 | 3.461 | schematic, `ringdiv` |
-| ring_hold_low | the same, code held, worst of the far extreme and the other temperature at the same supply (GHz) | at most 2.97 | 3.011 (missed) | 2.498 | 3.320 (missed) | schematic, `ringdiv` |
-| ring_hold_high | the same, highest (GHz) | at least 3.03 | 3.135 | 2.807 (missed) | 3.349 | schematic, `ringdiv` |
-| ring_trim_step | largest trim step within a half (%) | at most 1.5 | 1.26 | 1.23 | 1.27 | schematic, `ringdiv` |
-| ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.85 | 2.69 | 2.99 | schematic, `ringdiv` |
-| ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 8.4 | 10.1 | 4.3 | schematic, `ringdiv` |
-| ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | | 813 (missed) | | schematic, `ringdiv` (ss from its first run at −40 °C, 1.89 V) |
+| ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.501 | 2.588 | 2.411 | schematic with wire estimates, `ringdiv` |
+| ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.270 | 3.184 | 3.424 | schematic with wire estimates, `ringdiv` |
+| ring_hold_low | the same, code held, worst of the far extreme and the other temperature at the same supply (GHz) | at most 2.97 | 2.591 | 2.479 | 2.708 | schematic with wire estimates, `ringdiv` |
+| ring_hold_high | the same, highest (GHz) | at least 3.03 | 3.075 | 3.079 | 3.098 | schematic with wire estimates, `ringdiv` |
+| ring_trim_step | largest trim step within a half (%) | at most 1.5 | 1.47 | 1.44 | 1.48 | schematic with wire estimates, `ringdiv` |
+| ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.83 | 2.52 | 3.23 | schematic with wire estimates, `ringdiv` |
+| ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 12.2 | 17.7 | 1.9 | schematic with wire estimates, `ringdiv` |
+| ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | 991 | 935 | 1136 | schematic with wire estimates, `ringdiv` |
 | bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.496 | 2.570 | 2.312 | model fitted to the schematic, `model` |
 | phase_margin | (deg) | at least 55 | 58.6 | 56.7 | 58.4 | model, `model` |
 | lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 31.2 | 31.1 | 30.3 | model and RTL, `model` |
@@ -190,12 +190,7 @@ the coil's pi model is the only other place with ideal R, L or C.
 Everything not met, not built or not run is in `signoff/pending` with its
 reason. The rows missed on the schematic are the VCO's hold over temperature
 (`vco_hold_low`, `vco_hold_high`: a held band drifts 24 to 49 MHz at the far
-extreme, three recorded attempts in `doc/notes/vco-hold-drift.md`), the ring's
-hold at the other temperature with the same supply (`ring_hold_low` at tt and
-ff, `ring_hold_high` at ss: the held code drifts 8 to 26 %,
-`doc/notes/ringdiv-hold-same-supply.md`), the ring's fastest code at the far
-extreme (`ring_fast_far`, with its wire estimates not yet in, two sizings
-recorded in `doc/notes/ringdiv-wire-estimates.md`).
+extreme, three recorded attempts in `doc/notes/vco-hold-drift.md`).
 
 Beyond the rows, these budgets of the plan are missed on the schematic, each
 with its cause in a note. The settling run's static phase offset is 27.6 ps at
@@ -205,11 +200,14 @@ the run's 50 ps step adds about 6 ps (`doc/notes/loop-static-offset-ss.md`).
 The phase buffers' rising edge at the samplers is 86 ps at ss (budget 80 ps)
 and each buffer draws 0.646 mW at ff (0.6 mW, set at tt); the power is CV²f
 and no sizing meets the edge within the power (`doc/notes/phbuf-edge-and-power.md`).
+The ring's lock range at ss reaches +6.5 % above its trimmed centre (budget
++7 %), and the ring draws 1.66 mW at ff (1.5 mW, set at tt; 1.32 mW at tt)
+(`doc/notes/ringdiv-hold-same-supply.md`).
 The VCO draws 13.3 mW at ff (budget 12 mW, set at tt), and its gain moves by up
 to 13 % between corners, of which the model's bandwidth keeps at most about
 8 % (`doc/notes/vco-gain-over-corners.md`). The benches' own time budgets
 (ringdiv 5, vco 3 and model 5 minutes a corner) are missed by the ringdiv and
 model benches: with their runs side by side, `signoff sim` took 6.4 to 9.5
-minutes a corner for the ringdiv bench, 10 to 12 for the model bench and 1.8
+minutes a corner for the ringdiv bench (6.8 to 10.2 with the wire estimates in), 10 to 12 for the model bench and 1.8
 for the vco bench at tt, on a machine shared with other runs.
 xschem schematics and plots are later work.

@@ -6,9 +6,9 @@ Each stage is a pair of inverters (a and b) with a cross-coupled pair of 0.3 of
 their strength between them. Stage 0 drives stage 1 a to a and b to b, and so on,
 and stage 3 drives stage 0 crossed over, so each stage delays by 45 degrees of
 the ring's period. The a and b inverters of a stage draw their pull-up current
-from a shared node fed by a header pfet mirrored from ib_ring, into whose gate
-the VCO's swing is coupled, and by a fully-on path of two small pfets that is
-not injected.
+from a shared node fed only by a 20/0.3 header pfet, which copies ib_ring 20
+times and into whose gate the VCO's swing is coupled. All of the stage's
+current is therefore injected, and it follows ib_ring rather than the supply.
 
 The tank nodes lp and lm reach every stage through a 34 fF MIM capacitor onto
 the header's gate, injp into stages 0 and 2 and injn into stages 1 and 3. Each
@@ -40,37 +40,54 @@ node sees the same load.
 
 | bits | element per ring node | step |
 |---|---|---|
-| trim0, trim1 | nfet gate 0.42/0.22, one and two fingers | 1 and 2 units of about 0.34 fF |
-| trim2..trim5 | nfet gate 0.42/0.73, 1 to 8 fingers | 4 to 32 units |
-| trim6 | doubles the bias diode and turns off one of the two fully-on pfets | about 1.6x slower |
+| trim0, trim1 | nfet gate 0.567/0.22, one and two fingers | 1 and 2 units of about 0.46 fF |
+| trim2..trim5 | nfet gate 0.567/0.73, 1 to 8 fingers (trim4's 2.5 % narrower) | 4 to 32 units |
+| trim6 | adds a 0.85/0.3 diode beside the ring's 1/0.3 diode, so the headers carry 1/1.85 of the current | 1.4x (ss) to 1.8x (ff) slower |
 
 The six capacitive bits switch gate capacitance: the gate is the ring node and
 the source and drain are the inverted trim bit, so a cleared bit keeps the
-channel from forming. The top bit roughly halves the stage current. Its two
-halves (codes 0 to 63 and 64 to 127) overlap, so a binary search whose first
-trial is code 64 stays inside one monotonic half.
+channel from forming. The top bit divides the stage current by 1.85. Its
+frequency ratio grows from ss to ff, because the header is partly in triode at
+ss and carries the whole stage current at ff, and the bank is sized so that the
+ratio stays inside each half's span at ff while the span still reaches 2.5 at
+ss. The two halves (codes 0 to 63 and 64 to 127) overlap, so a binary search
+whose first trial is code 64 stays inside one monotonic half.
+
+## Wire estimates
+
+The schematic carries wire estimates on every node until the ring is drawn.
+They come from a floorplan of the four stages as a 2 x 2 block of about
+14 x 24 um, at 0.15 fF a um of minimum metal 1 and 2, and every figure below
+includes them.
+
+| nodes | route | estimate |
+|---|---|---|
+| ph0 to ph315 (eight phase nodes) | 40 um | 6 fF each |
+| header tops | 20 um | 3 fF |
+| injection gates | 13 um | 2 fF |
+| trim lines 0 to 5 | 65 um | 10 fF |
+| trim line 6 | 13 um | 2 fF |
+| enable | 60 um | 9 fF |
 
 ## Drift over temperature and supply
 
-The header's current follows ib_ring, which rises with temperature, and the
-fully-on path's current falls with mobility. With the two sized about 4 to 1
-in current at typical, the frequency at a held code moves by less than 9 %
-between -40 C at 1.89 V and 85 C at 1.71 V, inside the lock range. At a fixed
-supply it moves much further (26 % between the temperature extremes at ss),
-because the supply's own effect no longer cancels part of the temperature's.
-A code held over temperature at the same supply leaves the lock range at every
-corner (`doc/notes/ringdiv-hold-same-supply.md`).
+The header carries all of each stage's current and follows ib_ring, which
+falls 0.05 %/K, so the held code's frequency changes little with temperature.
+The supply still moves it, by about 12 % from 1.71 V to 1.89 V at ss, but the
+whole current is injected, so the lock range is wide enough to hold the code
+at the far extreme and at the other temperature with the same supply at every
+corner (`doc/notes/ringdiv-hold-same-supply.md`, attempt 2).
 
-| corner, trimmed at | code | free-running there (MHz) | hold condition | free-running there (MHz) | lock there (GHz) |
+| corner, trimmed at | code | free-running there (MHz) | hold condition | free-running there (MHz) | drift (%) |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.80 V | 32 | 753.1 | -40 C, 1.89 V | 711.7 | 2.6025 to 3.3900 |
-| tt, 27 C, 1.80 V | 32 | 753.1 | 85 C, 1.71 V | 760.1 | 2.7825 to 3.2775 |
-| tt, 27 C, 1.80 V | 32 | 753.1 | -40 C, 1.80 V | 652.0 | 2.3363 to 3.1350 |
-| tt, 27 C, 1.80 V | 32 | 753.1 | 85 C, 1.80 V | 813.8 | 3.0112 to 3.5118 |
-| ss, 85 C, 1.71 V | 15 | 753.4 | -40 C, 1.89 V | 690.8 | 2.4975 to 3.4013 |
-| ss, 85 C, 1.71 V | 15 | 753.4 | -40 C, 1.71 V | 559.8 | 1.9228 to 2.8072 |
-| ff, -40 C, 1.89 V | 49 | 747.2 | 85 C, 1.71 V | 786.2 | 2.9025 to 3.3487 |
-| ff, -40 C, 1.89 V | 49 | 747.2 | 85 C, 1.89 V | 884.1 | 3.3199 to 3.7708 |
+| tt, 27 C, 1.80 V | 31 | 750.2 | -40 C, 1.89 V | 748.4 | -0.2 |
+| tt, 27 C, 1.80 V | 31 | 750.2 | 85 C, 1.71 V | 719.3 | -4.1 |
+| tt, 27 C, 1.80 V | 31 | 750.2 | -40 C, 1.80 V | 728.8 | -2.9 |
+| tt, 27 C, 1.80 V | 31 | 750.2 | 85 C, 1.80 V | 749.7 | -0.1 |
+| ss, 85 C, 1.71 V | 14 | 747.3 | -40 C, 1.89 V | 798.4 | +6.8 |
+| ss, 85 C, 1.71 V | 14 | 747.3 | -40 C, 1.71 V | 711.8 | -4.7 |
+| ff, -40 C, 1.89 V | 45 | 747.4 | 85 C, 1.71 V | 728.5 | -2.5 |
+| ff, -40 C, 1.89 V | 45 | 747.4 | 85 C, 1.89 V | 767.8 | +2.7 |
 
 The far conditions are also the crossings of the specification's ranges (slow
 and cold, fast and hot at 1.71 V); the trim's ends there are in the table below.
@@ -78,7 +95,7 @@ and cold, fast and hot at 1.71 V); the trim's ends there are in the table below.
 ## Performance
 
 Figures are from `signoff sim signoff/pasquad.toml ringdiv --corner C` on the
-schematic, one run a corner, with the bias cell and the feedback divider's cell
+schematic with its wire estimates, one run a corner, with the bias cell and the feedback divider's cell
 on I's tap. The other three taps drive a 2/1 um inverter each, and the
 quadrature monitor's inputs are two 2/1 um inverters per phase (stand-ins in
 `benches/ringdiv_standins.spice`; the loop bench uses the monitor's cell). The injection is a
@@ -89,24 +106,24 @@ common mode.
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| trim code found | 32 | 15 | 49 |  |
-| residual against 750 MHz (%) | +0.42 | +0.45 | -0.33 |  |
-| code 0, free-running (MHz) | 1047 | 886 | 1203 | at least 787.5 |
-| code 127, free-running (MHz) | 368 | 330 | 402 | at most 714 |
-| largest step inside a half (%) | 1.26 | 1.23 | 1.27 | at most 1.5 |
-| span, fastest over slowest code | 2.85 | 2.69 | 2.99 | at least 2.5 |
-| overlap of the halves (% of 750 MHz) | 8.4 | 10.1 | 4.3 | above 0 |
-| lock, low edge (GHz) | 2.7487 | 2.7300 | 2.7487 | at most 2.93 |
-| lock, high edge (GHz) | 3.3675 | 3.2812 | 3.4613 | at least 3.07 |
-| low edge about the trimmed centre (%) | -8.8 | -9.4 | -8.0 | at most -7 |
-| high edge about the trimmed centre (%) | +11.8 | +8.9 | +15.8 | at least +7 |
-| lock centre against 4x free-running (%) | +1.52 | -0.27 | +3.85 |  |
-| held code, worst low edge (GHz) | 3.0112 | 2.4975 | 3.3199 | at most 2.97 |
-| held code, worst high edge (GHz) | 3.1350 | 2.8072 | 3.3487 | at least 3.03 |
-| far condition, code 0 (MHz) | 990 | 813 | 1254 | at least 787.5 |
-| far condition, code 127 (MHz) | 396 | 264 | 477 | at most 714 |
-| ring power at lock (mW) | 1.05 | 0.82 | 1.34 | at most 1.5 at tt |
-| phase buffer power, each (mW) | 0.591 | 0.535 | 0.646 | at most 0.6 at tt |
+| trim code found | 31 | 14 | 45 |  |
+| residual against 750 MHz (%) | +0.02 | -0.37 | -0.35 |  |
+| code 0, free-running (MHz) | 1036 | 875 | 1178 | at least 866 |
+| code 127, free-running (MHz) | 366 | 347 | 364 | at most 714 |
+| largest step inside a half (%) | 1.47 | 1.44 | 1.48 | at most 1.5 |
+| span, fastest over slowest code | 2.83 | 2.52 | 3.23 | at least 2.5 |
+| overlap of the halves (% of 750 MHz) | 12.2 | 17.7 | 1.9 | at least 1 |
+| lock, low edge (GHz) | 2.5013 | 2.5875 | 2.4112 | at most 2.93 |
+| lock, high edge (GHz) | 3.2700 | 3.1838 | 3.4238 | at least 3.07 |
+| low edge about the trimmed centre (%) | -16.6 | -13.4 | -19.3 | at most -7 |
+| high edge about the trimmed centre (%) | +9.0 | +6.5 | +14.5 | at least +7 |
+| lock centre against 4x free-running (%) | -3.83 | -3.46 | -2.41 |  |
+| held code, worst low edge (GHz) | 2.5913 | 2.4788 | 2.7075 | at most 2.97 |
+| held code, worst high edge (GHz) | 3.0750 | 3.0788 | 3.0975 | at least 3.03 |
+| far condition, code 0 (MHz) | 991 | 935 | 1136 | at least 866 |
+| far condition, code 127 (MHz) | 378 | 313 | 430 | at most 714 |
+| ring power at lock (mW) | 1.32 | 1.03 | 1.66 | at most 1.5 at tt |
+| phase buffer power, each (mW) | 0.591 | 0.536 | 0.646 | at most 0.6 at tt |
 | 10-90 % rise at the samplers (ps) | 74.2 | 86.1 | 63.7 | at most 80 |
 | 90-10 % fall at the samplers (ps) | 63.5 | 77.3 | 50.5 | at most 80 |
 
@@ -120,8 +137,12 @@ given at the far condition only.
 Power is at lock at 3.0 GHz. The rise and fall times are 10 to 90 % at the far
 end of I's clock wire, at the samplers.
 
-At the slow corner the ring runs at 0.85 of its typical speed (code 0 at 886 MHz
-against 1047 MHz); the search there kept code 15 with a residual of +0.45 %.
+At the slow corner the ring runs at 0.84 of its typical speed (code 0 at 875 MHz
+against 1036 MHz); the search there kept code 14 with a residual of -0.37 %.
+The lock edges of the held code at tt, from the same run, are 2.3550 to
+3.4500 GHz at -40 C and 1.89 V, 2.4937 to 3.0750 GHz at 85 C and 1.71 V,
+2.2725 to 3.2437 GHz at -40 C and 1.80 V, and 2.5913 to 3.2475 GHz at 85 C and
+1.80 V.
 
 ## Unmet and not run
 
@@ -131,9 +152,13 @@ The samplers' rise time at the slow corner is 86 ps, over the buffers' budget of
 crowbar to speak of, so it follows the supply, and no sizing of its last two
 stages meets 80 ps at the slow corner within 0.6 mW at typical
 (`doc/notes/phbuf-edge-and-power.md`, phase buffer deck
-`python -m benches.blocks phbuf`). The held code leaves the lock range at the other
-temperature with the same supply at every corner (ring_hold_low at tt and ff,
-ring_hold_high at ss). The bench takes 6.4 to 9.5 minutes a corner with four
-runs at once (19.9 to 31.4 CPU minutes) against a budget of 5 minutes. The
-ring has not been drawn, and an extracted ring will run slower than these schematic figures: at the slow corner's far
-condition code 0 reaches 813 MHz, 3 % above the 787.5 MHz that is needed.
+`python -m benches.blocks phbuf`). The lock range at ss reaches only +6.5 %
+above the trimmed centre, short of the +7 % budget, though both lock rows and
+the hold rows are met there. The ring draws 1.66 mW at the fast corner (1.32 mW
+at typical, within its 1.5 mW). Code 0 at ss, -40 C and 1.71 V runs at 825 MHz,
+below the 866 MHz that DR-19 asks at that crossing. The trim's margins are thin:
+the span at ss is 2.52 (at least 2.5), the overlap at ff 1.9 % (at least 1) and
+the largest step 1.48 % at ff (at most 1.5). The bench takes 6.8 to 10.2
+minutes a corner with four runs at once (22.0 to 35.3 CPU minutes) against a
+budget of 5 minutes. The ring has not been drawn, and its wire estimates stand
+in for the extracted wiring until it is.

@@ -114,3 +114,14 @@ attempt needs is the lock range, either with more of the injection on the
 header gate (a larger coupling capacitor, at a cost to the VCO's tank) or with
 the fully-on path injected as well, together with a stage current that follows
 the supply less (`ringdiv-hold-same-supply.md`).
+
+## Attempt 3
+
+The wire estimates above were placed on every node of a header-only stage,
+sized together with its trim bank and top bit (attempt 2 of
+`ringdiv-hold-same-supply.md`, which gives the runs and figures). The
+enable's 9 fF now loads only the start-up pull-down, since the fully-on gate
+is gone. With the header carrying all of the stage current, code 0 reaches
+935 MHz at ss at the far extreme (-40 C, 1.89 V) and 825 MHz at -40 C and
+1.71 V (ringdiv bench at ss, schematic), the trim rows are met with the
+estimates, and the lock range at ss is 2.59 to 3.18 GHz.
