@@ -125,3 +125,14 @@ bench, schematic), and 830 MHz at ss, -40 C and 1.71 V. The lock and hold rows
 were met at tt, ss and ff. The top bit's ratio grows from 1.55 at ss to 2.05
 at ff, so the halves missed overlapping at tt (-4.8 %) and ff (-16.9 %), and
 the sizing was not kept.
+
+## Attempt 4
+
+The wire estimates above were placed on every node of a header-only stage,
+sized together with its trim bank and top bit (attempt 4 of
+`ringdiv-hold-same-supply.md`, which gives the runs and figures). The
+enable's 9 fF now loads only the start-up pull-down, since the fully-on gate
+is gone. With the header carrying all of the stage current, code 0 reaches
+935 MHz at ss at the far extreme (-40 C, 1.89 V) and 825 MHz at -40 C and
+1.71 V (ringdiv bench at ss, schematic), the trim rows are met with the
+estimates, and the lock range at ss is 2.59 to 3.18 GHz.
