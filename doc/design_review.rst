@@ -175,12 +175,13 @@ built yet, it says which part will carry it and the case stands in
      - Blocks the ring's lock rows and quadrature once drawn.
      - Wire estimates on every ring node from a floorplan of the stage, and
        the stage sized so that code 0 is at least 866 MHz at ss and at the
-       slow-cold crossing with them. Two sizings reached it, the first
-       breaking the hold rows and the trim overlap, the second narrowing the
-       lock range to 2.90-3.07 GHz at ss; neither was kept
-       (``doc/notes/ringdiv-wire-estimates.md``, attempts 1 and 2).
-     - ``ringdiv`` bench at every corner (row ``ring_fast_far``, pending);
-       ``make crossings`` at the slow-cold crossing; the extracted ring:
+       slow-cold crossing with them. The fourth sizing (a header-only stage
+       on a falling ib_ring) runs code 0 at 935 MHz at ss's far extreme but
+       825 MHz at ss, -40 C, 1.71 V (``doc/notes/ringdiv-wire-estimates.md``,
+       attempts 1 to 4).
+     - ``ringdiv`` bench at every corner (row ``ring_fast_far``, met);
+       ``make crossings`` at the slow-cold crossing (pending
+       ``crossings-ringdiv-slow-cold``, not rerun); the extracted ring:
        layout part.
    * - DR-17
      - The VCO drifts about 18 MHz between −40 °C and 85 °C on a held band,
@@ -209,11 +210,10 @@ built yet, it says which part will carry it and the case stands in
      - Fixed wiring on the ring's nodes shrinks the trim's span and the top
        bit's overlap, which at ff becomes a gap at 20 % of wiring.
      - Can break the trim rows.
-     - The stage and its bank sized together with the wire estimates on; two
-       sizings were tried and not kept (pending ``ringdiv-wire-estimates``).
+     - The stage, its top bit and its bank sized together with the wire
+       estimates on (``doc/notes/ringdiv-hold-same-supply.md``, attempt 4).
      - ``ringdiv`` bench at every corner (rows ``ring_trim_span``,
-       ``ring_trim_overlap``, ``ring_trim_step``), once the estimates are
-       in.
+       ``ring_trim_overlap``, ``ring_trim_step``, met with the estimates).
    * - DR-20
      - The ring's own noise reaches the outputs through the injection lock's
        high-pass, not the loop's, which changes its share of jitter by a
@@ -237,9 +237,11 @@ built yet, it says which part will carry it and the case stands in
      - Hold rows test the mildest drift.
      - The hold rows take the worse of two holds: the other temperature at
        the same supply, and the far extreme. Both the ``vco`` and the
-       ``ringdiv`` bench do. With the same-supply hold the ring's held code
-       drifts 8 % (tt) to 26 % (ss) and each corner misses one hold row
-       (``doc/notes/ringdiv-hold-same-supply.md``).
+       ``ringdiv`` bench do. The ring's stage is now a header-only stage on
+       an ib_ring falling about 0.05 %/K, and its held code drifts -4.7 % to
+       +6.8 % (it drifted 8 % to 26 %); the VCO's hold rows are still missed
+       (``doc/notes/ringdiv-hold-same-supply.md``,
+       ``doc/notes/vco-hold-drift.md``).
      - ``vco`` bench at every corner (rows ``vco_hold_low``,
        ``vco_hold_high``); ``ringdiv`` bench (rows ``ring_hold_low``,
        ``ring_hold_high``).

@@ -61,31 +61,30 @@ after the 10 us ramp.
 
 ## Results
 
-The last whole run took 57.4 CPU minutes of ngspice and 29.7 minutes of wall time, with at most 2 ngspice runs at once. Every figure is from the schematic. Each run's deck and log
+The last whole run took 17.8 CPU minutes of ngspice and 9.3 minutes of wall time, with at most 2 ngspice runs at once. Every figure is from the schematic. Each run's deck and log
 are kept in `build/crossings/`, and the figures in `build/crossings/results.csv`.
 
 | block | figure | unit | limit | slow_cold | fast_hot | slow_passives_low | fast_passives_high | verdict | note |
 |---|---|---|---|---|---|---|---|---|---|
-| ringdiv | code0_mhz | MHz | at least 866 | 652.3 (miss) | 1254 | 972.5 | 1106 | miss at slow_cold | free-running, fastest code |
-| ringdiv | code127_mhz | MHz | at most 714.3 | 214 | 477.1 | 388.8 | 369.4 | pass | free-running, slowest code |
-| ringdiv | trim_code |  | 1 to 126 | 0 (miss) | 75 | 25 | 38 | miss at slow_cold | the logic's count, not at an end |
-| ringdiv | trim_residual_pct | % | -1.1 to 1.1 | -13.03 (miss) | -0.2879 | 0.2291 | 0.1768 | miss at slow_cold | against 750 MHz |
-| ringdiv | holds_2p93 |  | = 1 | 1 | 1 | 1 | 1 | pass | divides by 4 at 2.93 GHz, trim code |
-| ringdiv | holds_3p07 |  | = 1 | 1 | 1 | 1 | 1 | pass | divides by 4 at 3.07 GHz, trim code |
-| ringdiv | ramp_start |  | = 1 | 1 | 1 | 1 | 1 | pass | toggles after a 0 V ramp over 100 ns, no kick |
-| ringdiv | ramp_mhz | MHz |  | 506.4 | 643.2 | 494.7 | 838.8 |  | slow_cold: 100-140 ns after the start; kicked 652.3 MHz; fast_hot: 100-140 ns after the start; kicked 747.8 MHz; slow_passives_low: 100-140 ns after the start; kicked 751.7 MHz; fast_passives_high: 100-140 ns after the start; kicked 751.3 MHz |
-| vco | flow_ghz | GHz | at most 2.93 | 2.636 | 2.897 | 2.907 | 2.622 | pass | band 15 at 0.5 V, settled |
-| vco | swing_low_v | V | at least 0.8 | 1.005 | 1.169 | 1.24 | 1.032 | pass | differential peak |
-| vco | power_low_mw | mW | at most 12 | 8.13 | 10.27 | 10.43 | 10.06 | pass | budget at tt |
-| vco | fhigh_ghz | GHz | at least 3.07 | 3.127 | 3.391 | 3.399 | 3.097 | pass | band 0 at 1.3 V, settled |
-| vco | swing_high_v | V | at least 0.8 | 1.231 | 1.367 | 1.463 | 1.227 | pass | differential peak |
-| vco | power_high_mw | mW | at most 12 | 8.108 | 10.23 | 10.39 | 10.02 | pass | budget at tt |
-| bias | start_us | us | at most 11.5 | 9.171 | 9.028 | 9.067 | 9.124 | pass | last current within 10 % after the 10 us ramp, against the ramp and the logic's 1.5 us wait |
+| ringdiv | code0_mhz | MHz | at least 866 | 825 (miss) | 1136 |  | 831.6 (miss) | miss at slow_cold, fast_passives_high | free-running, fastest code |
+| ringdiv | code127_mhz | MHz | at most 714.3 | 321 | 429.6 |  | 229.2 | pass | free-running, slowest code |
+| ringdiv | trim_code |  | 1 to 126 | 9 | 67 |  | 9 | pass | the logic's count, not at an end |
+| ringdiv | trim_residual_pct | % | -1.1 to 1.1 | -0.04416 | 0.5261 |  | -0.6309 | pass | against 750 MHz |
+| ringdiv | holds_2p93 |  | = 1 | 1 | 1 |  | 1 | pass | divides by 4 at 2.93 GHz, trim code |
+| ringdiv | holds_3p07 |  | = 1 | 1 | 1 |  | 1 | pass | divides by 4 at 3.07 GHz, trim code |
+| ringdiv | ramp_start |  | = 1 | 0 (miss) | 0 (miss) |  | 0 (miss) | miss at slow_cold, fast_hot, fast_passives_high | toggles after a 0 V ramp over 100 ns, no kick |
+| vco | flow_ghz | GHz | at most 2.93 | 2.627 | 2.888 | 2.898 | 2.614 | pass | band 15 at 0.5 V, settled |
+| vco | swing_low_v | V | at least 0.8 | 1.004 | 1.168 | 1.241 | 1.031 | pass | differential peak |
+| vco | power_low_mw | mW | at most 12 | 8.131 | 10.27 | 10.43 | 10.06 | pass | budget at tt |
+| vco | fhigh_ghz | GHz | at least 3.07 | 3.112 | 3.377 | 3.384 | 3.083 | pass | band 0 at 1.3 V, settled |
+| vco | swing_high_v | V | at least 0.8 | 1.229 | 1.365 | 1.463 | 1.225 | pass | differential peak |
+| vco | power_high_mw | mW | at most 12 | 8.109 | 10.23 | 10.39 | 10.02 | pass | budget at tt |
+| bias | start_us | us | at most 11.5 | 9.196 | 9.023 | 9.068 | 9.145 | pass | last current within 10 % after the 10 us ramp, against the ramp and the logic's 1.5 us wait |
 | bias | ib_cp_ua | uA |  | 42.43 | 53.85 | 54.63 | 47.02 |  |  |
 | bias | ib_vco_ua | uA |  | 84.95 | 107.6 | 109.3 | 93.94 |  |  |
-| bias | ib_ring_ua | uA |  | 13.68 | 27.56 | 28.9 | 13.7 |  |  |
+| bias | ib_ring_ua | uA |  | 18.57 | 22.24 | 25.19 | 16.56 |  |  |
 | bias | vmid_share |  |  | 0.5004 | 0.501 | 0.5015 | 0.5002 |  |  |
-| bias | power_mw | mW | at most 0.6 | 0.1233 | 0.1794 | 0.1842 | 0.1451 | pass | budget at tt |
+| bias | power_mw | mW | at most 0.6 | 0.1504 | 0.2166 | 0.2241 | 0.1739 | pass | budget at tt |
 | cp | dc_mismatch_pct | % | at most 3 | 0.599 | 0.9288 | 0.5881 | 0.1451 | pass | held, 0.5-1.3 V in 0.1 V steps |
 | cp | spread_pct | % |  | 8.899 | 10.21 | 9.225 | 8.81 |  | up current over the window |
 | cp | power_mw | mW | at most 2.5 | 1.166 | 1.716 | 1.728 | 1.455 | pass | budget at tt |
@@ -106,9 +105,13 @@ are kept in `build/crossings/`, and the figures in `build/crossings/results.csv`
 | quadmon | offset_mv | mV |  | 1.484 | 4.348e-05 | 0.4948 | 3.623e-05 |  | comparator, ramps up and down |
 | quadmon | hysteresis_mv | mV |  | 9.353 | 0.4479 | 7.375 | 16.28 |  |  |
 | quadmon | first_flip_ns | ns | at least 300 | 1.6e+04 | 1.395e+04 | 1.6e+04 | 1.942e+04 | pass | earliest trip, after the first clock edge |
+| ringdiv | run |  |  |  |  | none (miss) |  | miss at slow_passives_low | failed: 0 edges, 4 needed for a frequency |
 
 ## Misses
 
-- slow_cold, ringdiv code0_mhz: 652.3 MHz (at least 866). free-running, fastest code
-- slow_cold, ringdiv trim_code: 0  (1 to 126). the logic's count, not at an end
-- slow_cold, ringdiv trim_residual_pct: -13.03 % (-1.1 to 1.1). against 750 MHz
+- slow_cold, ringdiv code0_mhz: 825 MHz (at least 866). free-running, fastest code
+- slow_cold, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
+- fast_hot, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
+- slow_passives_low, ringdiv run: none  (no figure). failed: 0 edges, 4 needed for a frequency
+- fast_passives_high, ringdiv code0_mhz: 831.6 MHz (at least 866). free-running, fastest code
+- fast_passives_high, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
