@@ -34,17 +34,21 @@ Every figure is from the schematics (no block is drawn yet) at the corners tt
 (1.80 V, 27 °C), ss (1.71 V, 85 °C, resistors and capacitors high) and ff
 (1.89 V, −40 °C, resistors and capacitors low), from one run of
 `signoff sim signoff/pasquad.toml BENCH --corner C` for each bench and corner
-unless the source column says otherwise. The loop's rows are from the loop
-bench on the current design; the whole `signoff run` of CI judges every row
+unless the source column says otherwise. The ring's and the model's rows,
+the VCO's rows at tt and the loop's at tt and ff are from runs on the current cells (the
+header-only ring with wire estimates on the bias cell's falling ib_ring). The
+VCO's rows at ss and ff, `model_agreement` and the loop's rows at ss are
+from the CI run before that ring (commit 24cc673), where the VCO's top
+band at tt ran 14 MHz higher; the whole `signoff run` of CI judges every row
 again.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
-| vco_low | lowest band at 0.5 V, settled (GHz) | at most 2.93 | 2.758 | 2.639 | 2.861 | schematic, `vco` |
-| vco_high | highest band at 1.3 V, settled (GHz) | at least 3.07 | 3.242 | 3.137 | 3.316 | schematic, `vco` |
-| vco_overlap | least overlap of adjacent bands (MHz) | at least 1 | 32.8 | 29.8 | 32.8 | schematic, `vco` |
-| vco_hold_low | least vctrl at 3 GHz, band chosen at the other temperature or the far extreme (V) | at least 0.5 | 0.267 (missed) | 0.371 (missed) | 0.124 (missed) | schematic, `vco` |
-| vco_hold_high | greatest vctrl, the same (V) | at most 1.3 | 1.668 (missed) | 1.532 (missed) | 1.827 (missed) | schematic, `vco` |
+| vco_low | lowest band at 0.5 V, settled (GHz) | at most 2.93 | 2.749 | 2.639 | 2.861 | schematic, `vco` |
+| vco_high | highest band at 1.3 V, settled (GHz) | at least 3.07 | 3.228 | 3.137 | 3.316 | schematic, `vco` |
+| vco_overlap | least overlap of adjacent bands (MHz) | at least 1 | 32.6 | 29.8 | 32.8 | schematic, `vco` |
+| vco_hold_low | least vctrl at 3 GHz, band chosen at the other temperature or the far extreme (V) | at least 0.5 | 0.245 (missed) | 0.371 (missed) | 0.124 (missed) | schematic, `vco` |
+| vco_hold_high | greatest vctrl, the same (V) | at most 1.3 | 1.659 (missed) | 1.532 (missed) | 1.827 (missed) | schematic, `vco` |
 | ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.501 | 2.588 | 2.411 | schematic with wire estimates, `ringdiv` |
 | ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.270 | 3.184 | 3.424 | schematic with wire estimates, `ringdiv` |
 | ring_hold_low | the same, code held, worst of the far extreme and the other temperature at the same supply (GHz) | at most 2.97 | 2.591 | 2.479 | 2.708 | schematic with wire estimates, `ringdiv` |
@@ -53,18 +57,19 @@ again.
 | ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.83 | 2.52 | 3.23 | schematic with wire estimates, `ringdiv` |
 | ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 12.2 | 17.7 | 1.9 | schematic with wire estimates, `ringdiv` |
 | ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | 991 | 935 | 1136 | schematic with wire estimates, `ringdiv` |
-| bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.496 | 2.570 | 2.312 | model fitted to the schematic, `model` |
-| phase_margin | (deg) | at least 55 | 58.6 | 56.7 | 58.4 | model, `model` |
-| lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 31.2 | 31.1 | 30.3 | model and RTL, `model` |
+| bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.490 | 2.674 | 2.270 | model fitted to the schematic, `model` |
+| phase_margin | (deg) | at least 55 | 59.1 | 56.1 | 59.0 | model, `model` |
+| lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 30.2 | 30.8 | 29.5 | model and RTL, `model` |
 | model_agreement | model against the whole deck, 2 µs after a 200 ps step (% of the step) | at most 20 | 11.1 | 8.5 | 16.3 | model and schematic, `loop` (`signoff sim` at each corner) |
-| lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 10.4 | 33.2 | 9.4 | behavioural VCO and dividers fitted to the schematic, the rest schematic; `loop` |
-| lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0004 | 31.9982 | 32.004 | schematic, `loop` |
+| lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 25.3 | 33.2 | 11.3 | behavioural VCO and dividers fitted to the schematic, the rest schematic; `loop` |
+| lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0016 | 31.9982 | 32.0045 | schematic, `loop` |
 | lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | schematic, `loop` |
-| power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 15.9 | 12.8 | 19.9 | schematic, `loop` |
+| power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 16.1 | 12.8 | 20.2 | schematic, `loop` |
 | logic_failures, logic_cases, logic_reset | failed checks, cases run, outputs unknown after reset | 0, at least 6, 0 | 0, 18, 0 | | | RTL in Icarus around the plant, `logic` |
 
-The loop's figures are from `signoff sim signoff/pasquad.toml loop --corner
-tt,ss,ff` on the current design. The ten cycles start 10 ps behind the whole
+The loop's figures at tt and ff are from `make ten` on the current cells (the
+ten cycles and the settling run, without the 2 µs step), those at ss and
+`model_agreement` from the loop bench before the header-only ring. The ten cycles start 10 ps behind the whole
 deck's own lock point, which a short run of the deck finds (5 to 14 ps earlier
 than the settling run's), and their net charge is read through the VCO's
 ripple on vctrl (`doc/notes/loop-ff-correction-sign.md`). At ff the settling run no longer slips: the behavioural divider
