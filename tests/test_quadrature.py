@@ -66,9 +66,9 @@ def test_known_spacing_error():
 
 
 def test_worst_spacing_in_both_orders():
-    worst, name = spacing_error_deg(trains([0, 93, 180, 275]))
-    assert (worst, name) == (pytest.approx(5.0), "ib-qb")
-    worst, name = spacing_error_deg(trains([0, 95, 180, 272]))
+    worst, name = spacing_error_deg(trains([0, 93, 181, 275]))
+    assert (worst, name) == (pytest.approx(5.0), "qb-i")
+    worst, name = spacing_error_deg(trains([0, 95, 181, 272]))
     assert (worst, name) == (pytest.approx(5.0), "i-q")
 
 
