@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had
 only the specification, the locked limits and the plan. A second review of the
 plan and the specification followed, by reading alone, and a review of the
-first loop after it landed. Each finding below was
+first loop after it landed, and one of the logic, model and corners
+(DR-23 to DR-37), with the model's loop gain recomputed at each corner from
+its own fitted values. Each finding below was
 checked against the plan's own numbers. No limit was eased. The last column
 names the test or run that covers the case; where that belongs to a part not
 built yet, it says which part will carry it and the case stands in
@@ -105,11 +107,12 @@ built yet, it says which part will carry it and the case stands in
        leaves a ±7 % lock range and drops ÷4.
      - Breaks the lanes' clocks over the operating range; every row passes
        because each corner is trimmed afresh.
-     - Each stage has a fully-on pfet path beside its injection header. Its
-       current falls with mobility as the constant-gm header current rises
-       with temperature, so a held code drifts by under 5 % between −40 °C at
-       1.89 V and 85 °C at 1.71 V, and the lock range (−8 % to +12 % about
-       the trimmed centre at typical) covers the drift and the residual.
+     - Each stage is a header-only stage: its 20/0.3 header, mirrored from
+       ib_ring, is its only pull-up and carries the injection. ib_ring comes
+       from its own gate-source-over-R branch in the bias cell and falls
+       about 0.05 %/K, which holds a trimmed code within -4.7 % to +6.8 %
+       between the extremes, inside the lock range about the trimmed
+       centre (``doc/notes/ringdiv-hold-same-supply.md``).
      - ``ringdiv`` bench: trim at the corner's own temperature and supply,
        lock edges at the far extremes with the held code (rows
        ``ring_hold_low`` and ``ring_hold_high``).
@@ -245,3 +248,124 @@ built yet, it says which part will carry it and the case stands in
      - ``vco`` bench at every corner (rows ``vco_hold_low``,
        ``vco_hold_high``); ``ringdiv`` bench (rows ``ring_hold_low``,
        ``ring_hold_high``).
+   * - DR-23
+     - Each ring node rises through its header and falls through the full
+       nMOS, and each phase buffer sliced its node alone at vdd/2: with no
+       mismatch the duty at the sampler pins was 44.5 to 44.7 %, where the
+       differential crossing of ph0 and ph180 sits at 49.97 %.
+     - Blocks the duty row.
+     - The I and Ib buffers (and Q and Qb) switch at their pair's crossing
+       (``doc/phbuf.md``).
+     - ``ringdiv`` bench prints ``sampler_duty_err_pct`` at every corner;
+       ``quad`` bench over 20 seeds (row ``duty``); ``make crossings``.
+   * - DR-24
+     - The 6 fF phase-node estimates rested on a floorplan that could not
+       hold the cell, and the top's phase wire was left out of the ringdiv
+       bench: code 0 at ss far fell from 936 MHz to 801 MHz with 12 fF on
+       each phase node.
+     - Blocks ``ring_fast_far`` and the trim once drawn.
+     - Floorplan from real footprints, the top's phase wire in the ringdiv
+       bench, the stage sized for it, and the rows judged on the extracted
+       ring. The estimates left the cell, which is the LVS source.
+     - ``ringdiv`` bench on the extracted ring (``ring_fast_far``, trim
+       rows); ``signoff run signoff/ringdiv.toml`` (DRC, LVS,
+       ``ring_lock_drawn``); the slow-cold crossing.
+   * - DR-25
+     - Lock reasserted 256 cycles after each loss under a steady error of
+       0.2 to 0.78 %, so it chattered and the timeout never set.
+     - Lock chatters under a frequency error.
+     - Lock asserts only after a span that rejects 0.2 % passes clean, and
+       stays low after a loss until that span passes clean again or the
+       loop recalibrates.
+     - ``logic`` bench: steady errors of 0.2, 0.5 and 0.78 % after lock,
+       lock sampled every cycle.
+   * - DR-26
+     - With no injection every band trial counted the ring's own frequency
+       and the sequencer acquired.
+     - A dead VCO reads locked.
+     - The kept band and the band two steps away, both inside the ring's
+       lock, are counted at W = 256; under 2 counts apart is cal_fail.
+     - ``logic`` bench: no injection, expecting ``cal_fail``.
+   * - DR-27
+     - An end band up to 46.9 MHz from 3 GHz was accepted while the pump
+       reaches 31 to 34 MHz.
+     - An end band the pump cannot hold.
+     - End-of-range limit from the pump's reach less one count; a lock
+       timeout on an end band is ``cal_fail``.
+     - ``logic`` bench: an end band 35 to 45 MHz out.
+   * - DR-28
+     - A zero count at any trial ended the trim in ``cal_fail``, and code
+       127 stalls at ss, 85 °C with R and C low.
+     - ``cal_fail`` on a healthy ring.
+     - A zero count at a binary step reads as too slow; ``cal_fail`` only
+       when the final kept code counts zero.
+     - ``logic`` bench: the slow half stalled, and the dead feedback case
+       for its later failure; the crossing rerun.
+   * - DR-29
+     - The strict-compare fault changed an outcome only at one trial that
+       read exactly 128, on even odds.
+     - The logic fault was caught by chance.
+     - A case with codes at 128.5 and 127.5 edges over a sweep of starting
+       feedback phases.
+     - ``logic`` bench and the fault entry
+       ``tests/faults/logic_search_strict_compare.patch``.
+   * - DR-30
+     - The loop bench added the settled-minus-short offset twice, so its fit
+       sat about 82 mV above the deck's own vctrl at tt.
+     - Model agreement judged on a shifted fit.
+     - One fit at the whole deck's own vctrl.
+     - ``loop`` bench prints the fit's vctrl and Kvco beside
+       ``step_err_pct`` at every corner.
+   * - DR-31
+     - The injection lock's corner was taken from the output half-range,
+       four times low.
+     - Phase margin off by 1.2 to 1.5°, the ring's noise share too high.
+     - Corner from the input-referred half-range with its detuning.
+     - pytest against an Adler case at N = 4; ``model`` bench prints the
+       corner. The transistor check by a phase step of the injection belongs
+       to the jitter bench, which is not built yet (``signoff/pending``).
+   * - DR-32
+     - The choice of the settling run's deck rested on a wall-clock estimate
+       that moved with the machine's load.
+     - The fallback decided on load.
+     - Decided from ngspice's own CPU rate on the whole deck against 30
+       minutes a corner, and printed.
+     - ``loop`` bench at every corner.
+   * - DR-33
+     - The first dead-VCO rule, on the search's first trials, failed a
+       healthy loop whose ring was pulled just past its lock edge.
+     - ``cal_fail`` on a healthy loop.
+     - The distance is judged after the final decision, on two bands inside
+       the lock by design (DR-26).
+     - ``logic`` bench: a first band trial 10 to 30 MHz past the lock edge,
+       expecting lock.
+   * - DR-34
+     - With a lock wait never cleared by a loss, any one loss set the
+       timeout bit, and errors of 0.1 to 0.2 % still chattered.
+     - The timeout bit repeats the lost-lock flag.
+     - Each acquisition timed on its own; a second loss without
+       recalibration sets the bit. The lock span stays out of lock time.
+     - ``logic`` bench: one loss with the error removed relocks with the
+       bit clear; repeated losses set it.
+   * - DR-35
+     - A kick on the locked ring decays within 0.32 to 0.58 ns, so read on
+       the locked ring it understates the ring's sensitivity.
+     - Jitter share read too late.
+     - The ring's impulse sensitivity is measured free-running (injection
+       off, trimmed code) and shaped by the lock's high-pass.
+     - The jitter bench, which is not built yet (``signoff/pending``).
+   * - DR-36
+     - The logic bench's corner table was typed from an earlier ring, and
+       the pulled-ring case's band now lay inside the lock.
+     - The logic's cases go stale with the ring.
+     - The table is generated from the benches' runs, naming the run, and
+       the pulled case's bands are placed from its lock edges.
+     - ``logic`` bench on the regenerated table.
+   * - DR-37
+     - The crossings ran before the buffers' duty repair and the ring's
+       resizing.
+     - Blocks changed after their crossings.
+     - ``make crossings`` again for every changed block, with the duty at
+       the sampler pins among its figures; CI runs on a clean clone with
+       and without the shared folder beside it.
+     - ``make crossings`` (``doc/crossings.md``); ``.ci/run``.
