@@ -2,11 +2,9 @@
 
 import argparse
 import json
-import math
 import os
 import sys
 import tempfile
-import tomllib
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -14,7 +12,6 @@ from pasquad.plant import checked
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "pasquad_ctrl.sv"
-CORNERS = ROOT / "tests" / "cases" / "logic_corners.toml"
 TEST_MODULE = "benches.logic_cocotb"
 RESET_TEST = "reset_unknowns"
 LOCK_TEST = "lock_time"
@@ -23,39 +20,6 @@ TIME_LIMIT_S = 600
 
 class BenchError(RuntimeError):
     pass
-
-
-def corner_parameters(corner):
-    """The plant at a corner, from the block figures typed into tests/cases."""
-    figures = tomllib.loads(CORNERS.read_text())[corner]
-
-    # trim: each half of the top bit loads the ring as 1 + slope * code
-    code = figures["ring_trimmed_code"]
-    slope = (figures["ring_code0_hz"] / figures["ring_trimmed_hz"] - 1) / code
-    slow_half = figures["ring_code127_hz"] * (1 + 63 * slope)
-    ring = [figures["ring_code0_hz"] / (1 + slope * c) for c in range(64)]
-    ring += [slow_half / (1 + slope * c) for c in range(64)]
-    low, high = (edge * 1e9 / 4 for edge in figures["ring_lock_ghz"])
-
-    # bands: the bank adds equal capacitance a step
-    vmid = figures["vdd_v"] / 2
-    kvco = 1e6 * sum(figures["kvco_mhz_v"]) / 2
-    if "vco_at_vmid_ghz" in figures:
-        vco = [f * 1e9 for f in figures["vco_at_vmid_ghz"]]
-    else:
-        fastest = figures["vco_ends_ghz"][0] * 1e9 - kvco * (1.3 - vmid)
-        slowest = figures["vco_ends_ghz"][1] * 1e9 + kvco * (vmid - 0.5)
-        spread = ((fastest / slowest) ** 2 - 1) / 15
-        vco = [fastest / math.sqrt(1 + spread * band) for band in range(16)]
-
-    scale = figures["filter_total_pf"] / 31.8
-    return {
-        "f_ref_hz": 93.75e6, "ratio": 32, "ring_hz": ring,
-        "ring_lock_hz": (high - low) / 2, "ring_shift_hz": (high + low) / 2 - figures["ring_trimmed_hz"],
-        "vco_hz": vco, "kvco_hz_v": kvco, "vmid_v": vmid, "window_v": [0.5, 1.3],
-        "icp_a": 1e-6 * sum(figures["icp_ua"]) / 2,
-        "r1_ohm": 12e3, "c1_f": 30e-12 * scale, "c2_f": 1e-12 * scale, "r3_ohm": 1.5e3, "c3_f": 0.8e-12 * scale,
-    }
 
 
 def run_cocotb(folder, testcase=None, parameters=None):

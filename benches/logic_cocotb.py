@@ -7,16 +7,20 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from benches.logic import corner_parameters
-from pasquad.plant import Controls, Plant, search_outcomes
+from benches.logic_corners import corner_parameters
+from pasquad import calibration
+from pasquad.plant import RING_RATIO, Controls, Plant, search_outcomes
 
 BIAS_WAIT = 141
 VCO_WAIT = 47
+SETTLE = 8
 TRIM_WINDOW, TRIM_FINAL_WINDOW = 128, 256
 BAND_WINDOW, BAND_FINAL_WINDOW = 128, 256
+LOCK_SPAN = 1024
 LOCK_TIMEOUT = 2048
 SETTLED_S = 50e-12
 SETTLED_CYCLES = 200
+TARGET_HZ = 3e9
 
 MANUAL, BIAS_START, TRIM_SEARCH, VCO_START, BAND_SEARCH, ACQUIRE, LOCKED, FAILED = range(8)
 CONTROL, STATUS, BAND, TRIM, MONITOR = range(5)
@@ -145,14 +149,35 @@ class Harness:
     def first(self, predicate, after=0):
         return next((entry[0] for entry in self.history if entry[0] >= after and predicate(entry)), None)
 
-    def codes_expected(self):
-        """Trim and band codes the calibration rule can give on this plant."""
-        rate = self.parameters["f_ref_hz"]
-        trims = search_outcomes(lambda code: self.plant.feedback_hz(code, 0, vco_en=False),
-                                7, TRIM_WINDOW, TRIM_FINAL_WINDOW, rate)
-        trim = self.read("trim")
-        bands = search_outcomes(lambda band: self.plant.feedback_hz(trim, band),
-                                4, BAND_WINDOW, BAND_FINAL_WINDOW, rate)
+    def trim_outcomes(self):
+        """(code, failure) ends of the trim search that the calibration rule allows on this plant."""
+        return search_outcomes(lambda code: self.plant.feedback_hz(code, 0, vco_en=False), "trim",
+                               self.parameters["f_ref_hz"])
+
+    def band_outcomes(self, trim):
+        return search_outcomes(lambda band: self.plant.feedback_hz(trim, band), "band", self.parameters["f_ref_hz"])
+
+    def failed_in(self):
+        """The search that was running when the sequencer failed, or None."""
+        if self.state() != FAILED:
+            return None
+        return next((e[3] for e in reversed(self.history) if e[3] in (TRIM_SEARCH, BAND_SEARCH)), None)
+
+    def check_codes(self):
+        """The codes, and cal_fail or its absence, against every end the calibration rule allows."""
+        trim, failed = self.read("trim"), self.failed_in()
+        trims = self.trim_outcomes()
+        if failed == TRIM_SEARCH:
+            self.check(any(code == trim and why for code, why in trims),
+                       f"cal_fail in the trim search at {trim}, the rule gives {sorted(trims, key=str)}")
+            return trims, set()
+        self.check((trim, None) in trims, f"trim {trim}, the rule gives {sorted(trims, key=str)}")
+        band, bands = self.read("band"), self.band_outcomes(trim)
+        if failed == BAND_SEARCH:
+            self.check(any(code == band and why for code, why in bands),
+                       f"cal_fail in the band search at {band}, the rule gives {sorted(bands, key=str)}")
+        else:
+            self.check((band, None) in bands, f"band {band}, the rule gives {sorted(bands, key=str)}")
         return trims, bands
 
     def check_sequence(self):
@@ -205,10 +230,7 @@ async def calibrate(h, control=None, limit=9000):
         await h.run(4)
         await h.write(CONTROL, control)
     await h.until_state((ACQUIRE, FAILED), limit)
-    trims, bands = h.codes_expected()
-    h.check(h.read("trim") in trims, f"trim {h.read('trim')}, the rule gives {sorted(trims)}")
-    h.check(h.read("band") in bands, f"band {h.read('band')}, the rule gives {sorted(bands)}")
-    return trims, bands
+    return h.check_codes()
 
 
 async def start_up(dut, corner):
@@ -250,6 +272,7 @@ async def unreachable(dut, parameters, end):
     await h.until_state(FAILED, 4000)
     h.check(h.read("cal_fail"), "cal_fail not set")
     h.check(h.read("trim") == end, f"trim {h.read('trim')}, the search should end at code {end}")
+    h.check_codes()
     await h.run(1000)
     h.check(all(e[3] == FAILED and not e[1].vco_en and not e[1].cp_en and e[1].force for e in h.history[-1000:]),
             "sequencer moved on after cal_fail")
@@ -278,26 +301,33 @@ async def trim_too_fast(dut):
 
 
 @case
-async def bands_too_fast(dut):
-    # the slowest band 100 MHz above 3 GHz: still inside the ring's lock, so the counts are true
-    h = Harness(dut, band_plant("tt", [3.1e9 + 30e6 * (15 - band) for band in range(16)]))
-    await h.start()
-    await h.until_state(FAILED, 4000)
-    h.check(h.read("cal_fail") and h.read("band") == 15, f"cal_fail {h.read('cal_fail')}, band {h.read('band')}")
-    await h.run(500)
-    h.check(all(e[3] == FAILED and not e[1].cp_en and e[1].force for e in h.history[-500:]),
-            "sequencer moved on after cal_fail")
+async def trim_slow_half_stalled(dut):
+    # every code of the slow half stalls, the first trial (64) among them
+    parameters = corner_parameters("ss")
+    parameters["ring_hz"] = parameters["ring_hz"][:64] + [0.0] * 64
+    h = Harness(dut, parameters)
+    await calibrate(h)
+    h.check(h.state() == ACQUIRE and not h.read("cal_fail"), f"state {h.state()}, cal_fail {h.read('cal_fail')}")
+    h.check(h.read("trim") < 64, f"trim {h.read('trim')} in the stalled half")
+    h.check(any(e[1].trim == 64 and e[3] == TRIM_SEARCH for e in h.history), "code 64 never tried")
+    h.check(await h.run(4000, until=lambda h: h.read("lock")), "lock never asserted")
     h.finish()
 
 
 @case
 async def feedback_dead(dut):
+    # every trial reads as too slow, so the search ends at code 0 and fails on its final count
     parameters = corner_parameters("tt")
     parameters["ring_hz"] = [0.0] * 128
     h = Harness(dut, parameters)
     await h.start()
-    await h.until_state(FAILED, BIAS_WAIT + 8 + TRIM_WINDOW + 20)
+    earliest = 2 + BIAS_WAIT + 1 + 7 * (SETTLE + TRIM_WINDOW) + SETTLE + TRIM_FINAL_WINDOW - 4
+    await h.run(earliest - 1)
+    h.check(h.state() == TRIM_SEARCH and not h.read("cal_fail"), f"state {h.state()} before the final count ended")
+    await h.until_state(FAILED, 60)
     h.check(h.read("cal_fail"), "cal_fail not set with fb_clk still")
+    h.check(h.read("trim") == 0, f"trim {h.read('trim')}, the search should end at code 0")
+    h.check_codes()
     await h.run(300)
     h.check(h.state() == FAILED and not h.read("vco_en"), "sequencer moved on")
     h.finish()
@@ -309,22 +339,139 @@ def band_plant(corner, frequencies):
     return parameters
 
 
+@case
+async def bands_too_fast(dut):
+    # the slowest band 100 MHz above 3 GHz: still inside the ring's lock, so the counts are true
+    h = Harness(dut, band_plant("tt", [3.1e9 + 30e6 * (15 - band) for band in range(16)]))
+    await calibrate(h)
+    h.check(h.read("cal_fail") and h.read("band") == 15, f"cal_fail {h.read('cal_fail')}, band {h.read('band')}")
+    await h.run(500)
+    h.check(all(e[3] == FAILED and not e[1].cp_en and e[1].force for e in h.history[-500:]),
+            "sequencer moved on after cal_fail")
+    h.finish()
+
+
+@case
+async def end_band_out_of_reach(dut):
+    # the pump reaches about 31 MHz from vmid: an end band 35 or 45 MHz out must fail at either end
+    for offset in (35e6, 45e6):
+        for end in (15, 0):
+            if end == 15:
+                bands = [TARGET_HZ + offset + 30e6 * (15 - band) for band in range(16)]
+            else:
+                bands = [TARGET_HZ - offset - 30e6 * band for band in range(16)]
+            h = Harness(dut, band_plant("ss", bands))
+            await calibrate(h)
+            h.check(h.read("cal_fail") and h.read("band") == end,
+                    f"{offset / 1e6:g} MHz out at band {end}: cal_fail {h.read('cal_fail')}, band {h.read('band')}")
+            h.check(not any(e[1].cp_en for e in h.history), f"{offset / 1e6:g} MHz out: the pump was turned on")
+            h.finish()
+
+
+@case
+async def end_band_lock_timeout(dut):
+    # band 15 is accepted 8 MHz fast, then the VCO moves 45 MHz fast, past the pump's reach
+    h = Harness(dut, band_plant("tt", [TARGET_HZ + 8e6 + 30e6 * (15 - band) for band in range(16)]))
+    await calibrate(h)
+    h.check(h.state() == ACQUIRE and h.read("band") == 15, f"state {h.state()}, band {h.read('band')}")
+    h.plant.vco_offset_hz = 45e6
+    start = h.cycle
+    await h.run(LOCK_TIMEOUT - 16)
+    h.check(h.state() == ACQUIRE and not h.read("cal_fail"), f"failed {h.cycle - start} cycles into acquisition")
+    await h.until_state(FAILED, 40)
+    status = await h.register(STATUS)
+    h.check(h.read("cal_fail") and status & 0x08, f"status {status:#04x} after the timeout on band 15")
+    h.check(not any(e[4] for e in h.history if e[0] >= start), "lock asserted")
+    await h.run(100)
+    h.check(not h.read("cp_en") and h.read("force"), "pump left on after cal_fail")
+    h.finish()
+
+
+def lock_edges(h):
+    """Lowest and highest injection (at the VCO) that the trimmed ring follows, over every trim the rule gives."""
+    p = h.parameters
+    trims = [code for code, why in h.trim_outcomes() if why is None]
+    centres = [p["ring_hz"][code] + p["ring_shift_hz"] for code in trims]
+    return (RING_RATIO * (min(centres) - p["ring_lock_hz"]), RING_RATIO * (max(centres) + p["ring_lock_hz"]))
+
+
+@case
+async def ring_pulled_in_band_search(dut):
+    # the first trial (band 8) lies 10 or 30 MHz below the ring's lower lock edge at tt; the bands are
+    # placed from the corner table's edges, with the nearest band 4 MHz above 3 GHz
+    for past in (10e6, 30e6):
+        h = Harness(dut, corner_parameters("tt"))
+        low, _ = lock_edges(h)
+        first = low - past
+        nearest = min(5, max(0, 8 - round((TARGET_HZ - first) / 50e6)))
+        step = (TARGET_HZ + 4e6 - first) / (8 - nearest)
+        h = Harness(dut, band_plant("tt", [TARGET_HZ + 4e6 - step * (band - nearest) for band in range(16)]))
+        h.check(step < 80e6 and nearest + 2 < 8, f"no band placement: step {step / 1e6:.0f} MHz, band {nearest}")
+        await calibrate(h)
+        h.check(h.read("band") == nearest, f"{past / 1e6:g} MHz past: band {h.read('band')}, nearest {nearest}")
+        searching = [e for e in h.history if e[3] == BAND_SEARCH and e[1].band == 8]
+        h.check(searching and all(not e[2].ring_locked and e[2].ring_hz > 0 for e in searching),
+                f"{past / 1e6:g} MHz past: the ring held lock at band 8")
+        h.check(await h.run(4000, until=lambda h: h.read("lock")), f"{past / 1e6:g} MHz past: lock never asserted")
+        h.finish()
+
+
+@case
+async def vco_dead(dut):
+    # no injection, then every band at the ring's own frequency: the ring runs at its trim either way
+    h = Harness(dut, corner_parameters("tt"))
+    h.plant.injection = False
+    await no_injection(h)
+    trims = [code for code, why in h.trim_outcomes() if why is None]
+    own = RING_RATIO * (h.parameters["ring_hz"][trims[0]] + h.parameters["ring_shift_hz"])
+    await no_injection(Harness(dut, band_plant("tt", [own] * 16)))
+
+
+async def no_injection(h):
+    await calibrate(h)
+    h.check(h.read("cal_fail") and h.failed_in() == BAND_SEARCH, f"state {h.state()}, cal_fail {h.read('cal_fail')}")
+    chosen = h.read("band")
+    far = calibration.far_band(chosen)
+    tail = [e[1].band for e in h.history if e[3] == BAND_SEARCH][-(SETTLE + BAND_FINAL_WINDOW):]
+    h.check(tail.count(far) >= BAND_FINAL_WINDOW, f"band {far}, two from band {chosen}, was not counted")
+    await h.run(300)
+    h.check(h.state() == FAILED and not h.read("cp_en"), "sequencer moved on after cal_fail")
+    h.finish()
+
+
+@case
+async def trim_count_at_window(dut):
+    # code 64 counts 128.5 edges at W = 128 and code 65 127.5: over eight starting phases of fb_clk
+    # code 64 reads 128 in some and 129 in others, and both must keep it
+    ratio = 128.5 / 127.5
+    fb_64 = 128.5 / TRIM_WINDOW * 93.75e6
+    readings = set()
+    for phase in range(8):
+        parameters = corner_parameters("tt")
+        parameters["ring_hz"] = [8 * fb_64 * ratio ** (64 - code) for code in range(128)]
+        h = Harness(dut, parameters)
+        h.plant.fb_phase = phase / 8
+        await h.start()
+
+        def window_ends(h):
+            return (int(h.dut.counting.value) and int(h.dut.stage.value) == 0 and h.read("trim") == 64
+                    and int(h.dut.timer.value) == TRIM_WINDOW - 1)
+
+        if await h.run(2000, until=window_ends):
+            readings.add(int(h.dut.measured.value))
+        await h.until_state(VCO_START, 2000)
+        h.check((h.read("trim"), None) in h.trim_outcomes() and h.read("trim") == 65,
+                f"phase {phase}/8: trim {h.read('trim')}, the rule gives 65")
+        h.finish()
+    h.check(readings == {128, 129}, f"code 64 read {sorted(readings)} over the phases, 128 and 129 needed")
+    h.finish()
+
+
 async def calibrate_and_lock(h, band):
     await calibrate(h)
     h.check(h.read("band") == band, f"band {h.read('band')}, the nearest band is {band}")
     locked = await h.run(4000, until=lambda h: h.read("lock"))
     h.check(locked, "lock never asserted")
-
-
-@case
-async def ring_pulled_in_band_search(dut):
-    # band 2 nearest, 60 MHz steps: the first trial leaves the ring 90 MHz below 750 MHz, outside its lock range
-    h = Harness(dut, band_plant("tt", [3.012e9 + 60e6 * (2 - band) for band in range(16)]))
-    await calibrate_and_lock(h, 2)
-    searching = [e for e in h.history if e[3] == BAND_SEARCH]
-    h.check(any(not e[2].ring_locked and e[2].ring_hz > 0 for e in searching),
-            "the ring never left lock in the band search")
-    h.finish()
 
 
 @case
@@ -378,54 +525,135 @@ async def acquisition_slips_twice(dut):
 
 @case
 async def acquisition_never_locks(dut):
-    # 80 MHz low needs vctrl 1.85 V: held at the window's edge the loop slips every 65 cycles
-    h = Harness(dut, residual_plant(-80e6))
+    # band 7 kept 28 MHz low, then the VCO 52 MHz lower: 80 MHz low needs vctrl 1.85 V, and held at
+    # the window's edge the loop slips every 37 cycles
+    h = Harness(dut, residual_plant(-28e6))
     await calibrate(h)
+    h.check(h.state() == ACQUIRE and h.read("band") == 7, f"state {h.state()}, band {h.read('band')}")
+    h.plant.vco_offset_hz = -52e6
     start = h.cycle
     await h.run(LOCK_TIMEOUT - 16)
     h.check(not (await h.register(STATUS)) & 0x08, "timeout set before 2048 cycles")
     await h.run(600)
     status = await h.register(STATUS)
     h.check(status & 0x08, f"status {status:#04x}: no lock timeout after {h.cycle - start} cycles")
+    h.check(not h.read("cal_fail") and h.state() == ACQUIRE, "a timeout on band 7 ended the acquisition")
     h.check(not any(e[4] for e in h.history if e[0] >= start), "lock asserted")
     h.finish()
 
 
-async def lock_then_error(h, control=None):
-    await calibrate(h, control)
+async def lock_then_error(h, error, control=None):
+    """Lock, then hold the VCO `error` (a share) low with the pump node at its limit, as after warming.
+
+    Returns the cycles at which the error began and lock fell.
+    """
+    if control is None:
+        await calibrate(h)
+    else:
+        await calibrate(h, control)
     h.check(await h.run(4000, until=lambda h: h.read("lock")), "lock never asserted")
     await h.run(300)
-
-    # the VCO 0.5 % low with the pump node held at its limit, as after warming
-    h.plant.vco_offset_hz = -0.005 * 3e9
-    h.plant.window_v[1] = float(h.plant.state[1])
-    erred = h.cycle
-    fell = await h.run(1200, until=lambda h: not h.read("lock"))
-    h.check(fell, "lock held with a 0.5 % frequency error")
+    erred = apply_error(h, error)
+    fell = await h.run(2 * LOCK_SPAN, until=lambda h: not h.read("lock"))
+    h.check(fell, f"lock held with a {100 * error:g} % frequency error")
     h.check(await h.register(STATUS) & 0x02, "no lost-lock flag")
-    return erred
+    return erred, h.cycle
+
+
+def apply_error(h, error):
+    h.plant.vco_offset_hz = -error * TARGET_HZ
+    h.plant.window_v[1] = float(h.plant.state[1])
+    return h.cycle
+
+
+def remove_error(h):
+    h.plant.vco_offset_hz = 0.0
+    h.plant.window_v[1] = h.parameters["window_v"][1]
+
+
+async def steady_error(dut, error):
+    h = Harness(dut, corner_parameters("tt"))
+    erred, fell = await lock_then_error(h, error)
+
+    # lock must stay low, sampled every cycle, and the acquisition after the loss must time out
+    await h.run(LOCK_TIMEOUT - 16)
+    h.check(not await h.register(STATUS) & 0x08, f"timeout set {h.cycle - fell} cycles after the loss")
+    await h.run(2 * LOCK_SPAN)
+    again = [e[0] - fell for e in h.history if e[0] >= fell and e[4]]
+    h.check(not again, f"lock asserted again {again[:1]} cycles after the loss, the error still there")
+    status = await h.register(STATUS)
+    h.check(status & 0x0A == 0x0A, f"status {status:#04x}: lost lock or timeout not set")
+    await h.write(STATUS, 0x02)
+    h.check(not await h.register(STATUS) & 0x02, "lost-lock flag does not clear")
+    h.finish()
+    return fell - erred
 
 
 @case
-async def frequency_error_after_lock(dut):
+async def error_after_lock_0p2(dut):
+    await steady_error(dut, 0.002)
+
+
+@case
+async def error_after_lock_0p5(dut):
+    record("lock_loss_cycles", await steady_error(dut, 0.005))
+
+
+@case
+async def error_after_lock_0p78(dut):
+    await steady_error(dut, 0.0078)
+
+
+@case
+async def relock_after_one_loss(dut):
+    # the error goes away at the loss: a clean span relocks within the acquisition's own 2048 cycles
     h = Harness(dut, corner_parameters("tt"))
-    erred = await lock_then_error(h)
-    await h.run(600)
-    h.check(h.read("lock") == 0, "lock came back with the error still there")
-    h.check(await h.register(STATUS) & 0x02, "lost-lock flag not sticky")
-    record("lock_loss_cycles", h.first(lambda e: not e[4], erred) - erred)
-    await h.write(STATUS, 0x02)
-    h.check(not await h.register(STATUS) & 0x02, "lost-lock flag does not clear")
+    _, fell = await lock_then_error(h, 0.005)
+    remove_error(h)
+    h.check(await h.run(LOCK_TIMEOUT - 16, until=lambda h: h.read("lock")), "no relock after the error went")
+    status = await h.register(STATUS)
+    h.check(status & 0x0B == 0x03, f"status {status:#04x}: lock and lost lock without the timeout expected")
+    await h.run(LOCK_TIMEOUT)
+    status = await h.register(STATUS)
+    h.check(status & 0x0B == 0x03 and not any(not e[4] for e in h.history[-LOCK_TIMEOUT:]),
+            f"status {status:#04x}: lock fell or the timeout set after the relock")
+    h.finish()
+
+
+@case
+async def second_loss_sets_timeout(dut):
+    h = Harness(dut, corner_parameters("tt"))
+    await lock_then_error(h, 0.005)
+    remove_error(h)
+    h.check(await h.run(LOCK_TIMEOUT - 16, until=lambda h: h.read("lock")), "no relock after the error went")
+    await h.run(300)
+    h.check(not await h.register(STATUS) & 0x08, "timeout set before the second loss")
+    apply_error(h, 0.005)
+    h.check(await h.run(2 * LOCK_SPAN, until=lambda h: not h.read("lock")), "no second loss")
+    await h.run(2)
+    status = await h.register(STATUS)
+    h.check(status & 0x0A == 0x0A, f"status {status:#04x}: the second loss did not set the timeout")
+
+    # recalibration clears the count of losses with the flags
+    remove_error(h)
+    await h.write(CONTROL, 0x05)
+    h.check(await h.until_state(ACQUIRE, 4000), "no recalibration")
+    h.check(not await h.register(STATUS) & 0x0A, "flags not cleared by recalibration")
+    h.check(await h.run(LOCK_TIMEOUT - 16, until=lambda h: h.read("lock")), "no lock after recalibration")
+    apply_error(h, 0.005)
+    h.check(await h.run(2 * LOCK_SPAN, until=lambda h: not h.read("lock")), "no loss after recalibration")
+    await h.run(2)
+    status = await h.register(STATUS)
+    h.check(status & 0x0A == 0x02, f"status {status:#04x}: the first loss after recalibration set the timeout")
     h.finish()
 
 
 @case
 async def relock_after_loss(dut):
     h = Harness(dut, corner_parameters("tt"))
-    await lock_then_error(h, control=0x03)
-    h.plant.vco_offset_hz = 0.0
-    h.plant.window_v[1] = h.parameters["window_v"][1]
-    h.check(await h.until_state(TRIM_SEARCH, 10), "no recalibration after loss of lock")
+    await lock_then_error(h, 0.005, control=0x03)
+    remove_error(h)
+    h.check(h.state() == TRIM_SEARCH, f"state {h.state()}: no recalibration after loss of lock")
     h.check(not h.read("vco_en") and h.read("force"), "recalibration without the VCO off and force")
     h.check(await h.run(8000, until=lambda h: h.read("lock")), "no lock after recalibration")
     h.finish()

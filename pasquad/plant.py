@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from pasquad import calibration
+
 TRIM_CODES = 128
 BANDS = 16
 RING_RATIO = 4
@@ -159,6 +161,7 @@ class Plant:
         self.slip_origin = None
         self.vco_offset_hz = 0.0
         self.window_v = list(self.p["window_v"])
+        self.injection = True
 
     def vco_frequency(self, band, vctrl):
         return self.p["vco_hz"][band] + self.vco_offset_hz + self.p["kvco_hz_v"] * (vctrl - self.p["vmid_v"])
@@ -168,7 +171,7 @@ class Plant:
         if not (controls.bias_en and controls.ring_en):
             return 0.0, False
         free = self.p["ring_hz"][controls.trim]
-        if not (controls.vco_en and vco_hz > 0):
+        if not (controls.vco_en and vco_hz > 0 and self.injection):
             return free, False
         if free <= 0:
             return 0.0, False
@@ -205,10 +208,13 @@ class Plant:
         state, vctrl_integral = self.state.copy(), 0.0
         low, high = self.window_v
         for start, stop, sign in pieces:
-            # the pump holds its current inside the window alone: clamp the pump node in short steps
+            # the pump holds its current inside the window alone: at an edge it gives none outward,
+            # and the pump node is clamped in short steps
             steps = max(1, math.ceil((stop - start) / COMPLIANCE_STEP_S)) if sign else 1
             for _ in range(steps):
-                state, integral = self.filter.evolve(state, (stop - start) / steps, sign * self.p["icp_a"])
+                outward = (sign > 0 and state[1] >= high) or (sign < 0 and state[1] <= low)
+                current = 0.0 if outward else sign * self.p["icp_a"]
+                state, integral = self.filter.evolve(state, (stop - start) / steps, current)
                 vctrl_integral += integral[2]
                 state[1] = min(max(state[1], low), high)
         after = self.pfd.state, self.pfd.slips
@@ -257,33 +263,59 @@ class Plant:
         return Cycle(toggles, error_cycles * t, self.state[2], vco, ring, locked, count, self.pfd.slips)
 
 
-def search_outcomes(feedback_hz_at, bits, window, final_window, ref_hz):
-    """Every code the calibration rule can keep when each count reads its truncated value or one more.
+def readings(feedback_hz, window, ref_hz):
+    """What a count can read: a window opens at an arbitrary phase of fb_clk, so W f / f_ref edges
+    read as their floor or one more, and a still fb_clk reads none."""
+    edges = window * feedback_hz / ref_hz
+    if edges <= 0:
+        return (0,)
+    return (math.floor(edges), math.floor(edges) + 1)
 
-    A window opens at an arbitrary phase of fb_clk, so a count of W f / f_ref
-    edges reads floor or floor + 1.
+
+def search_outcomes(feedback_hz_at, kind, ref_hz):
+    """Every end the calibration rule allows over every reading of its counts, as (code, failure).
+
+    kind is "trim" or "band"; failure is None or the reason the logic sets
+    cal_fail. A band search that passes its end check also counts the band two
+    steps away.
     """
+    if kind == "trim":
+        bits, final_window = 7, calibration.FINAL_WINDOW
+    elif kind == "band":
+        bits, final_window = 4, calibration.BAND_FINAL_WINDOW
+    else:
+        raise PlantError(f"no search of kind {kind!r}")
+    rates = {}
 
-    def readings(code, w):
-        edges = w * feedback_hz_at(code) / ref_hz
-        return {math.floor(edges), math.floor(edges) + 1}
+    def rate(code):
+        if code not in rates:
+            rates[code] = feedback_hz_at(code)
+        return rates[code]
 
-    top = (1 << bits) - 1
-    kept_codes = {0}
-    for bit in reversed(range(bits)):
-        following = set()
-        for code in kept_codes:
-            trial = code | (1 << bit)
-            for count in readings(trial, window):
-                following.add(trial if count >= window else code)
-        kept_codes = following
+    outcomes, pending = set(), [[]]
+    while pending:
+        fixed, taken = pending.pop(), []
 
-    outcomes = set()
-    for code in kept_codes:
-        neighbour = code + 1 if code < top else code - 1
-        for kept_count in readings(code, final_window):
-            for neighbour_count in readings(neighbour, final_window):
-                distances = {code: abs(2 * kept_count + 1 - 2 * final_window),
-                             neighbour: abs(2 * neighbour_count + 1 - 2 * final_window)}
-                outcomes.add(min(distances, key=lambda c: (distances[c], c)))
+        # replay the readings fixed so far; branch at each later one that can read two ways
+        def counts_of(code, window):
+            options = readings(rate(code), window, ref_hz)
+            if len(taken) < len(fixed):
+                pick = fixed[len(taken)]
+            else:
+                pick = 0
+                if len(options) > 1:
+                    pending.append(taken + [1])
+            taken.append(pick)
+            return options[pick]
+
+        decision = calibration.decide(counts_of, bits, calibration.STEP_WINDOW, final_window)
+        if kind == "trim":
+            failure = calibration.trim_failure(decision, bits, final_window)
+        else:
+            failure = calibration.band_end_failure(decision, bits, final_window)
+            if failure is None:
+                far = counts_of(calibration.far_band(decision.code, bits), final_window)
+                if calibration.vco_dead(decision.counts[decision.code], far):
+                    failure = "no injection"
+        outcomes.add((decision.code, failure))
     return outcomes

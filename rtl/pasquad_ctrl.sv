@@ -8,8 +8,9 @@ module pasquad_ctrl #(
     parameter int BAND_WINDOW = 128,
     parameter int BAND_FINAL_WINDOW = 256,
     parameter int TRIM_RANGE_COUNTS = 18,
-    parameter int BAND_STEP_COUNTS = 3,
-    parameter int LOCK_WINDOW = 256,
+    parameter int BAND_REACH_COUNTS = 1,
+    parameter int DEAD_VCO_COUNTS = 2,
+    parameter int LOCK_SPAN = 1024,
     parameter int LOCK_TIMEOUT = 2048
 ) (
     input  logic       ref_clk,
@@ -52,8 +53,12 @@ module pasquad_ctrl #(
   typedef enum logic [1:0] {
     BINARY          = 2'd0,
     FINAL_KEPT      = 2'd1,
-    FINAL_NEIGHBOUR = 2'd2
+    FINAL_NEIGHBOUR = 2'd2,
+    FAR_BAND        = 2'd3
   } stage_t;
+
+  localparam int SPAN_BITS = $clog2(LOCK_SPAN);
+  localparam int WAIT_BITS = $clog2(LOCK_TIMEOUT);
 
   // reset synchronisers
 
@@ -114,7 +119,7 @@ module pasquad_ctrl #(
 
   logic       auto_mode, relock_enable;
   logic [4:0] manual_enables;
-  logic       lost_lock, lock_timeout;
+  logic       lost_lock, lost_once, lock_timeout;
   logic       write_control, write_status, recalibrate;
   state_t     state;
 
@@ -168,21 +173,23 @@ module pasquad_ctrl #(
   logic [11:0]           timer;
   logic                  counting;
   logic [2:0]            bit_index;
-  logic [6:0]            kept, trial;
-  logic [COUNT_BITS-1:0] count_start, kept_count;
+  logic [6:0]            kept, trial, chosen;
+  logic [COUNT_BITS-1:0] count_start, kept_count, chosen_count;
   logic [COUNT_BITS-1:0] slip_reference;
-  logic [8:0]            lock_timer;
-  logic [11:0]           lock_wait;
+  logic [SPAN_BITS-1:0]  lock_timer;
+  logic [WAIT_BITS-1:0]  lock_wait;
 
   logic                  trimming;
   logic [6:0]            top;
   logic [11:0]           window;
   logic [COUNT_BITS-1:0] measured;
   logic                  measured_enough;
-  logic [6:0]            neighbour;
-  logic [COUNT_BITS+1:0] kept_distance, neighbour_distance, best_distance, fail_distance;
+  logic [6:0]            neighbour, far;
+  logic [COUNT_BITS+1:0] kept_distance, neighbour_distance;
   logic [6:0]            best;
-  logic                  best_at_end, search_failed;
+  logic [COUNT_BITS-1:0] best_count;
+  logic                  best_at_end, trim_out_of_reach, band_out_of_reach, search_failed;
+  logic                  vco_dead, end_band;
   logic [COUNT_BITS-1:0] slip_drift;
   logic                  drift_small;
 
@@ -192,6 +199,11 @@ module pasquad_ctrl #(
     twice = $signed({2'b00, count, 1'b1}) - $signed({{(COUNT_BITS - 10) {1'b0}}, target, 1'b0});
     magnitude = twice < 0 ? -twice : twice;
     distance = magnitude[COUNT_BITS+1:0];
+  endfunction
+
+  function automatic logic [COUNT_BITS-1:0] apart(input logic [COUNT_BITS-1:0] a,
+                                                  input logic [COUNT_BITS-1:0] b);
+    apart = a >= b ? a - b : b - a;
   endfunction
 
   assign trimming = state == TRIM_SEARCH;
@@ -213,11 +225,18 @@ module pasquad_ctrl #(
   // faster code on a tie
   assign best = (kept_distance < neighbour_distance || (kept_distance == neighbour_distance && kept < neighbour))
       ? kept : neighbour;
-  assign best_distance = best == kept ? kept_distance : neighbour_distance;
+  assign best_count = best == kept ? kept_count : measured;
   assign best_at_end = best == 7'd0 || best == top;
-  assign fail_distance = trimming ? (COUNT_BITS + 2)'(2 * TRIM_RANGE_COUNTS + 1)
-                                  : (COUNT_BITS + 2)'(2 * BAND_STEP_COUNTS + 1);
-  assign search_failed = best_at_end && best_distance > fail_distance;
+
+  // an end code must lie within the ring's lock (trim) or the pump's reach less one count (band)
+  assign trim_out_of_reach = distance(best_count, window) > (COUNT_BITS + 2)'(2 * TRIM_RANGE_COUNTS + 1);
+  assign band_out_of_reach = apart(best_count, COUNT_BITS'(window)) > COUNT_BITS'(BAND_REACH_COUNTS);
+  assign search_failed = best_at_end && (trimming ? trim_out_of_reach : band_out_of_reach);
+
+  // no injection: the ring runs free and two bands apart count alike
+  assign far = best + 7'd2 <= top ? best + 7'd2 : best - 7'd2;
+  assign vco_dead = apart(chosen_count, measured) < COUNT_BITS'(DEAD_VCO_COUNTS);
+  assign end_band = band == 4'd0 || band == 4'd15;
 
   assign slip_drift = slip - slip_reference;
   assign drift_small = slip_drift == '0 || slip_drift == COUNT_BITS'(1) || slip_drift == '1;
@@ -225,6 +244,13 @@ module pasquad_ctrl #(
   task automatic apply(input logic [6:0] code);
     if (trimming) trim <= code;
     else band <= code[3:0];
+  endtask
+
+  task automatic fail();
+    state    <= FAILED;
+    cal_fail <= 1'b1;
+    cp_en    <= 1'b0;
+    \force   <= 1'b1;
   endtask
 
   task automatic start_search(input logic trim_search);
@@ -247,8 +273,10 @@ module pasquad_ctrl #(
       bit_index      <= '0;
       kept           <= '0;
       trial          <= '0;
+      chosen         <= '0;
       count_start    <= '0;
       kept_count     <= '0;
+      chosen_count   <= '0;
       slip_reference <= '0;
       lock_timer     <= '0;
       lock_wait      <= '0;
@@ -261,6 +289,7 @@ module pasquad_ctrl #(
       trim           <= '0;
       lock           <= 1'b0;
       lost_lock      <= 1'b0;
+      lost_once      <= 1'b0;
       lock_timeout   <= 1'b0;
       cal_fail       <= 1'b0;
     end else begin
@@ -271,6 +300,7 @@ module pasquad_ctrl #(
         timer        <= '0;
         lock         <= 1'b0;
         lost_lock    <= 1'b0;
+        lost_once    <= 1'b0;
         lock_timeout <= 1'b0;
         cal_fail     <= 1'b0;
         cp_en        <= 1'b0;
@@ -313,48 +343,56 @@ module pasquad_ctrl #(
                 counting <= 1'b0;
                 timer    <= '0;
 
-                // a dead feedback divider reads no edge at all
-                if (measured == '0) begin
-                  state    <= FAILED;
-                  cal_fail <= 1'b1;
-                end else
-                  case (stage)
-                    BINARY: begin
-                      if (bit_index == 3'd0) begin
-                        stage <= FINAL_KEPT;
-                        apply(measured_enough ? trial : kept);
-                      end else begin
-                        trial <= (measured_enough ? trial : kept) | (7'd1 << (bit_index - 1'b1));
-                        apply((measured_enough ? trial : kept) | (7'd1 << (bit_index - 1'b1)));
-                      end
-                      if (measured_enough) kept <= trial;
-                      bit_index <= bit_index - 1'b1;
+                // a stalled trial reads no edge and counts as too slow
+                case (stage)
+                  BINARY: begin
+                    if (bit_index == 3'd0) begin
+                      stage <= FINAL_KEPT;
+                      apply(measured_enough ? trial : kept);
+                    end else begin
+                      trial <= (measured_enough ? trial : kept) | (7'd1 << (bit_index - 1'b1));
+                      apply((measured_enough ? trial : kept) | (7'd1 << (bit_index - 1'b1)));
                     end
+                    if (measured_enough) kept <= trial;
+                    bit_index <= bit_index - 1'b1;
+                  end
 
-                    FINAL_KEPT: begin
+                  // the feedback is dead only when the kept code itself reads no edge
+                  FINAL_KEPT:
+                    if (measured == '0) fail();
+                    else begin
                       kept_count <= measured;
                       stage      <= FINAL_NEIGHBOUR;
                       apply(neighbour);
                     end
 
-                    default: begin
-                      apply(best);
-                      if (search_failed) begin
-                        state    <= FAILED;
-                        cal_fail <= 1'b1;
-                      end else if (trimming) begin
-                        state  <= VCO_START;
-                        vco_en <= 1'b1;
-                      end else begin
-                        state          <= ACQUIRE;
-                        \force         <= 1'b0;
-                        cp_en          <= 1'b1;
-                        lock_timer     <= '0;
-                        lock_wait      <= '0;
-                        slip_reference <= slip;
-                      end
+                  FINAL_NEIGHBOUR: begin
+                    chosen       <= best;
+                    chosen_count <= best_count;
+                    apply(best);
+                    if (search_failed) fail();
+                    else if (trimming) begin
+                      state  <= VCO_START;
+                      vco_en <= 1'b1;
+                    end else begin
+                      stage <= FAR_BAND;
+                      apply(far);
                     end
-                  endcase
+                  end
+
+                  default: begin
+                    apply(chosen);
+                    if (vco_dead) fail();
+                    else begin
+                      state          <= ACQUIRE;
+                      \force         <= 1'b0;
+                      cp_en          <= 1'b1;
+                      lock_timer     <= '0;
+                      lock_wait      <= '0;
+                      slip_reference <= slip;
+                    end
+                  end
+                endcase
               end
             end
 
@@ -366,36 +404,42 @@ module pasquad_ctrl #(
             end
           end
 
+          // each acquisition is timed from its own entry; an end band that cannot lock has failed
           ACQUIRE: begin
-            if (lock_wait == 12'(LOCK_TIMEOUT - 1)) lock_timeout <= 1'b1;
-            else lock_wait <= lock_wait + 1'b1;
+            if (lock_wait != WAIT_BITS'(LOCK_TIMEOUT - 1)) lock_wait <= lock_wait + 1'b1;
+            else lock_timeout <= 1'b1;
 
-            // judge the slip count's change over each window, restarting it on any larger change
-            if (!drift_small) begin
+            // the slip count must hold within one of a reference for the whole span
+            if (lock_wait == WAIT_BITS'(LOCK_TIMEOUT - 1) && end_band) fail();
+            else if (!drift_small) begin
               slip_reference <= slip;
               lock_timer     <= '0;
-            end else if (lock_timer == 9'(LOCK_WINDOW - 1)) begin
+            end else if (lock_timer == SPAN_BITS'(LOCK_SPAN - 1)) begin
               state          <= LOCKED;
               lock           <= 1'b1;
               slip_reference <= slip;
             end else lock_timer <= lock_timer + 1'b1;
           end
 
+          // a second loss without recalibration also sets the timeout
           LOCKED:
             if (!drift_small) begin
-              lock       <= 1'b0;
-              lost_lock  <= 1'b1;
-              lock_timer <= '0;
-              lock_wait  <= '0;
+              lock         <= 1'b0;
+              lost_lock    <= 1'b1;
+              lock_timer   <= '0;
+              lock_wait    <= '0;
               if (relock_enable) begin
-                state   <= TRIM_SEARCH;
-                vco_en  <= 1'b0;
-                cp_en   <= 1'b0;
-                \force  <= 1'b1;
+                state     <= TRIM_SEARCH;
+                vco_en    <= 1'b0;
+                cp_en     <= 1'b0;
+                \force    <= 1'b1;
+                lost_once <= 1'b0;
                 start_search(1'b1);
               end else begin
                 state          <= ACQUIRE;
                 slip_reference <= slip;
+                lost_once      <= 1'b1;
+                if (lost_once) lock_timeout <= 1'b1;
               end
             end
 

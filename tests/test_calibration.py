@@ -80,4 +80,51 @@ def test_worst_residual_past_the_end_of_the_range():
 
 def test_search_cycles_of_the_band_and_the_trim():
     assert calibration.search_cycles(4, 128, calibration.BAND_FINAL_WINDOW) == 512 + 2 * calibration.BAND_FINAL_WINDOW
+    assert calibration.search_cycles(4, 128, 256, far=True) == 1280
     assert calibration.search_cycles(7) == 1408
+
+
+def test_a_still_trial_reads_as_too_slow():
+    fast_half = linear_trim(1.2e9, 0.015)
+    stalled = lambda code: 0.0 if code >= 64 else fast_half(code)
+    code, counts = calibration.search(stalled, 7)
+    assert code == calibration.search(fast_half, 6)[0]
+    assert min(counts.values()) > 0
+    decision = calibration.decide(lambda code, w: calibration.count(stalled(code), w), 7)
+    assert calibration.trim_failure(decision) is None
+
+
+def test_only_a_still_kept_code_fails():
+    decision = calibration.decide(lambda code, w: 0, 7)
+    assert (decision.code, decision.kept) == (0, 0)
+    assert calibration.trim_failure(decision) == "feedback still"
+    assert calibration.band_end_failure(calibration.decide(lambda code, w: 0, 4)) == "feedback still"
+
+
+def test_an_end_trim_fails_beyond_the_ring_lock():
+    # 2 * 18 + 1 = 37 half counts from the target
+    inside = calibration.Decision(0, 0, {0: 237, 1: 235})
+    outside = calibration.Decision(0, 0, {0: 236, 1: 234})
+    assert calibration.trim_failure(inside) is None
+    assert calibration.trim_failure(outside) == "trim out of reach"
+    assert calibration.trim_failure(calibration.Decision(127, 127, {127: 274, 126: 276})) is None
+    assert calibration.trim_failure(calibration.Decision(127, 127, {127: 275, 126: 277})) == "trim out of reach"
+    middle = calibration.Decision(60, 60, {60: 200, 61: 199})
+    assert calibration.trim_failure(middle) is None
+
+
+def test_an_end_band_fails_past_the_pump_reach_less_a_count():
+    for count, failure in ((257, None), (255, None), (258, "band out of reach"), (254, "band out of reach")):
+        for end, other in ((0, 1), (15, 14)):
+            decision = calibration.Decision(end, end, {end: count, other: 300})
+            assert calibration.band_end_failure(decision) == failure
+    assert calibration.band_end_failure(calibration.Decision(7, 7, {7: 250, 8: 240})) is None
+
+
+def test_bands_two_apart_must_count_apart():
+    for chosen, far, dead in ((256, 256, True), (256, 255, True), (255, 256, True),
+                              (256, 254, False), (252, 256, False), (256, 252, False)):
+        assert calibration.vco_dead(chosen, far) is dead
+    # a live VCO: 46 MHz between the two bands is 3.9 counts at W = 256
+    assert 2 * 23e6 / calibration.count_hz(256) == pytest.approx(3.93, abs=0.01)
+    assert [calibration.far_band(code) for code in (0, 7, 13, 14, 15)] == [2, 9, 15, 12, 13]

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from pasquad import calibration
-from pasquad.plant import Controls, Filter, PhaseDetector, Plant, PlantError, pulled, search_outcomes
+from pasquad.plant import Controls, Filter, PhaseDetector, Plant, PlantError, pulled, readings, search_outcomes
 
 F_REF = 93.75e6
 T = 1 / F_REF
@@ -135,24 +135,64 @@ def test_a_vco_held_fast_gains_edges_and_one_held_slow_loses_them():
 def test_search_outcomes_match_the_rule_away_from_thresholds():
     bank = [3.2073, 3.1748, 3.1417, 3.1111, 3.0783, 3.0495, 3.0201, 2.9928,
             2.9623, 2.9365, 2.9102, 2.8857, 2.8596, 2.8363, 2.8125, 2.7902]
-    assert search_outcomes(lambda c: bank[c] * 1e9 / 32, 4, 128, 256, F_REF) == {7}
+    assert search_outcomes(lambda c: bank[c] * 1e9 / 32, "band", F_REF) == {(7, None)}
     swapped = bank[:6] + [3.0020, 2.9710] + bank[8:]
-    assert search_outcomes(lambda c: swapped[c] * 1e9 / 32, 4, 128, 256, F_REF) == {6}
+    assert search_outcomes(lambda c: swapped[c] * 1e9 / 32, "band", F_REF) == {(6, None)}
     ring = lambda code: 1.2e9 / (1 + 0.015 * code) / 8
-    assert search_outcomes(ring, 6, 128, 256, F_REF) == {calibration.search(ring, 6)[0]}
+    assert search_outcomes(ring, "trim", F_REF) == {(calibration.search(ring, 7)[0], None)}
+    with pytest.raises(PlantError):
+        search_outcomes(ring, "ring", F_REF)
 
 
 def test_search_outcomes_hold_both_readings_near_a_threshold():
     # band 3 counts 127.4 at W = 128: read as 128 it is kept, read as 127 band 2 is, and
     # then bands 2 and 3 can tie at W = 256 (257.4 and 254.8), which the faster one wins
     bank = [3e9 * (1 - 0.6 / 128) + 30e6 * (3 - band) for band in range(16)]
-    assert search_outcomes(lambda c: bank[c] / 32, 4, 128, 256, F_REF) == {2, 3}
+    assert search_outcomes(lambda c: bank[c] / 32, "band", F_REF) == {(2, None), (3, None)}
     bank[2] = 3.03e9
-    assert search_outcomes(lambda c: bank[c] / 32, 4, 128, 256, F_REF) == {3}
-    slow = [2.95e9 - 30e6 * band for band in range(16)]
-    assert search_outcomes(lambda c: slow[c] / 32, 4, 128, 256, F_REF) == {0}
-    fast = [3.5e9 - 30e6 * band for band in range(16)]
-    assert search_outcomes(lambda c: fast[c] / 32, 4, 128, 256, F_REF) == {15}
+    assert search_outcomes(lambda c: bank[c] / 32, "band", F_REF) == {(3, None)}
+
+
+def test_an_end_band_fails_past_the_pump_reach_at_either_end():
+    for offset, accepted in ((8e6, True), (35e6, False), (45e6, False)):
+        slow = [3e9 - offset - 30e6 * band for band in range(16)]
+        fast = [3e9 + offset + 30e6 * (15 - band) for band in range(16)]
+        expected = None if accepted else "band out of reach"
+        assert search_outcomes(lambda c: slow[c] / 32, "band", F_REF) == {(0, expected)}
+        assert search_outcomes(lambda c: fast[c] / 32, "band", F_REF) == {(15, expected)}
+
+
+def test_a_still_code_reads_zero_and_counts_as_too_slow():
+    assert readings(0.0, 128, F_REF) == (0,)
+    assert readings(F_REF * 1.004, 128, F_REF) == (128, 129)
+    stalled = lambda code: 0.0 if code >= 64 else 1.2e9 / (1 + 0.015 * code) / 8
+    outcomes = search_outcomes(stalled, "trim", F_REF)
+    assert outcomes == {(calibration.search(stalled, 7)[0], None)}
+    assert all(code < 64 for code, _ in outcomes)
+    assert search_outcomes(lambda code: 0.0, "trim", F_REF) == {(0, "feedback still")}
+
+
+def test_bands_that_count_alike_are_a_dead_vco():
+    outcomes = search_outcomes(lambda band: 750e6 / 8, "band", F_REF)
+    assert outcomes and all(why == "no injection" for _, why in outcomes)
+    plant = Plant(parameters())
+    plant.injection = False
+    free = 1050e6 / (1 + 0.012 * 27) / 8
+    assert plant.feedback_hz(27, 3) == pytest.approx(free) == plant.feedback_hz(27, 12)
+    plant.injection = True
+    assert plant.feedback_hz(27, 7) == pytest.approx(3.004e9 / 32)
+
+
+def test_a_pump_at_its_window_edge_gives_no_charge_outward():
+    plant = Plant(parameters())
+    plant.state[:] = 0.95
+    plant.window_v = [0.5, 0.95]
+    # band 7 runs at 3.0082 GHz at 0.95 V: 14.2 MHz lower leaves it 0.2 % slow
+    plant.vco_offset_hz = -14.2e6
+    cycles = run(plant, Controls(1, 1, 1, 1, 0, band=7, trim=27), 1500)
+    assert max(plant.state) == pytest.approx(0.95, abs=1e-4)
+    assert cycles[-1].vco_hz == pytest.approx(2.994e9, rel=1e-6)
+    assert cycles[-1].slip_count <= -2
 
 
 def test_parameters_that_cannot_make_a_plant_are_refused():

@@ -1,0 +1,219 @@
+"""The logic bench's corner table: the plant at each corner, and its generator from the block benches' runs.
+
+python -m benches.logic_corners rewrites tests/cases/logic_corners.toml from the
+newest runs of the ringdiv, vco and model benches under build/signoff. A figure
+that no run printed keeps its value from the table, and the corner's source
+says which.
+"""
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ROOT / "tests" / "cases" / "logic_corners.toml"
+RUNS = ROOT / "build" / "signoff"
+NAMES = ("tt", "ss", "ff")
+F_REF = 93.75e6
+TARGET_RING_HZ = 750e6
+NOMINAL_FILTER_PF = 31.8
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+KEYS = ("vdd_v", "ring_code0_hz", "ring_trimmed_code", "ring_trimmed_hz", "ring_code127_hz", "ring_lock_ghz",
+        "vco_at_vmid_ghz", "vco_ends_ghz", "kvco_mhz_v", "icp_ua", "filter_total_pf")
+
+
+class CornerError(ValueError):
+    pass
+
+
+def corner_figures(corner, path=CORNERS):
+    table = tomllib.loads(Path(path).read_text())
+    if corner not in table:
+        raise CornerError(f"no corner {corner!r} in {path}")
+    return table[corner]
+
+
+def corner_parameters(corner, path=CORNERS):
+    """The plant at a corner, from the block figures of the corner table."""
+    figures = corner_figures(corner, path)
+
+    # trim: each half of the top bit loads the ring as 1 + slope * code
+    code = figures["ring_trimmed_code"]
+    slope = (figures["ring_code0_hz"] / figures["ring_trimmed_hz"] - 1) / code
+    slow_half = figures["ring_code127_hz"] * (1 + 63 * slope)
+    ring = [figures["ring_code0_hz"] / (1 + slope * c) for c in range(64)]
+    ring += [slow_half / (1 + slope * c) for c in range(64)]
+    low, high = (edge * 1e9 / 4 for edge in figures["ring_lock_ghz"])
+
+    # bands: the bank adds equal capacitance a step
+    vmid = figures["vdd_v"] / 2
+    kvco = 1e6 * sum(figures["kvco_mhz_v"]) / 2
+    if "vco_at_vmid_ghz" in figures:
+        vco = [f * 1e9 for f in figures["vco_at_vmid_ghz"]]
+    else:
+        fastest = figures["vco_ends_ghz"][0] * 1e9 - kvco * (1.3 - vmid)
+        slowest = figures["vco_ends_ghz"][1] * 1e9 + kvco * (vmid - 0.5)
+        spread = ((fastest / slowest) ** 2 - 1) / 15
+        vco = [fastest / math.sqrt(1 + spread * band) for band in range(16)]
+
+    scale = figures["filter_total_pf"] / NOMINAL_FILTER_PF
+    return {
+        "f_ref_hz": F_REF, "ratio": 32, "ring_hz": ring,
+        "ring_lock_hz": (high - low) / 2, "ring_shift_hz": (high + low) / 2 - figures["ring_trimmed_hz"],
+        "vco_hz": vco, "kvco_hz_v": kvco, "vmid_v": vmid, "window_v": [0.5, 1.3],
+        "icp_a": 1e-6 * sum(figures["icp_ua"]) / 2,
+        "r1_ohm": 12e3, "c1_f": 30e-12 * scale, "c2_f": 1e-12 * scale, "r3_ohm": 1.5e3, "c3_f": 0.8e-12 * scale,
+    }
+
+
+# the generator
+
+def printed(log):
+    """The figures a bench printed as `name = number`; a name printed twice keeps its last value."""
+    figures = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                continue
+            if math.isfinite(value):
+                figures[match.group(1)] = value
+    return figures
+
+
+def newest_run(bench, corner, runs=RUNS):
+    """The newest log of `bench` at `corner` under the sign-off folders, or None."""
+    logs = [log for log in Path(runs).glob(f"*/spec/{bench}/{corner}/command.log") if log.stat().st_size]
+    return max(logs, key=lambda log: log.stat().st_mtime) if logs else None
+
+
+def run_name(log, root=ROOT):
+    when = datetime.fromtimestamp(Path(log).stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    try:
+        where = Path(log).resolve().relative_to(root)
+    except ValueError:
+        where = Path(log)
+    return f"{where.parent} of {when}"
+
+
+def from_runs(ringdiv, vco, model):
+    """Table entries from the figures of each bench (empty dicts where no run was found), and which bench gave each."""
+    found, given = {}, {}
+
+    def take(key, value, bench):
+        found[key], given[key] = value, bench
+
+    if {"trim_code", "trim_residual_pct"} <= ringdiv.keys():
+        take("ring_trimmed_code", int(ringdiv["trim_code"]), "ringdiv")
+        take("ring_trimmed_hz", TARGET_RING_HZ * (1 + ringdiv["trim_residual_pct"] / 100), "ringdiv")
+    elif {"trim", "ring_free_mhz"} <= model.keys():
+        take("ring_trimmed_code", int(model["trim"]), "model")
+        take("ring_trimmed_hz", model["ring_free_mhz"] * 1e6, "model")
+    if "trim_fast_mhz" in ringdiv:
+        take("ring_code0_hz", ringdiv["trim_fast_mhz"] * 1e6, "ringdiv")
+    if "trim_slow_mhz" in ringdiv:
+        take("ring_code127_hz", ringdiv["trim_slow_mhz"] * 1e6, "ringdiv")
+    if {"lock_lo_ghz", "lock_hi_ghz"} <= ringdiv.keys():
+        take("ring_lock_ghz", [ringdiv["lock_lo_ghz"], ringdiv["lock_hi_ghz"]], "ringdiv")
+    elif {"ring_centre_mhz", "ring_lock_mhz"} <= model.keys():
+        centre, half = model["ring_centre_mhz"], model["ring_lock_mhz"]
+        take("ring_lock_ghz", [4 * (centre - half) / 1e3, 4 * (centre + half) / 1e3], "model")
+
+    if {"fmax_ghz", "fmin_ghz"} <= vco.keys():
+        take("vco_ends_ghz", [vco["fmax_ghz"], vco["fmin_ghz"]], "vco")
+    if {"kvco_min_mhz_v", "kvco_max_mhz_v"} <= vco.keys():
+        take("kvco_mhz_v", [vco["kvco_min_mhz_v"], vco["kvco_max_mhz_v"]], "vco")
+    elif "kvco_mhz_v" in model:
+        take("kvco_mhz_v", [model["kvco_mhz_v"], model["kvco_mhz_v"]], "model")
+
+    if {"icp_up_ua", "icp_down_ua"} <= model.keys():
+        take("icp_ua", [model["icp_up_ua"], model["icp_down_ua"]], "model")
+    if {"c1_pf", "c2_pf", "c3_pf"} <= model.keys():
+        take("filter_total_pf", model["c1_pf"] + model["c2_pf"] + model["c3_pf"], "model")
+    return found, given
+
+
+def corner_entry(previous, runs, names):
+    """One corner's entries and its source line; runs and names are by bench, a run's figures or {}."""
+    found, given = from_runs(runs.get("ringdiv", {}), runs.get("vco", {}), runs.get("model", {}))
+    entry = {key: previous[key] for key in KEYS if key in previous}
+    entry.update(found)
+    if "vco_ends_ghz" in given and "vco_at_vmid_ghz" in entry:
+        del entry["vco_at_vmid_ghz"]
+
+    missing = [key for key in KEYS if key not in entry and key != "vco_at_vmid_ghz" and key != "vco_ends_ghz"]
+    if missing or not ({"vco_at_vmid_ghz", "vco_ends_ghz"} & entry.keys()):
+        raise CornerError(f"no value for {missing or 'the bands'}, from a run or the previous table")
+    kept = [key for key in KEYS if key in entry and key not in given and key != "vdd_v"]
+    used = [f"{bench} {names[bench]}" for bench in ("ringdiv", "vco", "model") if bench in given.values()]
+    source = "schematic runs: " + ("; ".join(used) if used else "none found")
+    if kept:
+        source += "; kept from the previous table, no run printed them: " + ", ".join(kept)
+    if kept:
+        entry["kept_from"] = previous.get("kept_from", previous.get("source", "no source given"))
+    return entry, source
+
+
+def number(value):
+    return f"{value:.6g}" if isinstance(value, float) else str(value)
+
+
+def quoted(text):
+    return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
+
+
+def render(entries):
+    lines = ["# Generated by `python -m benches.logic_corners` from the printed figures of the ringdiv, vco and",
+             "# model benches' newest runs under build/signoff; regenerate it rather than editing it.",
+             "# benches/logic_corners.py builds the plant's 128 trim and 16 band frequencies from these figures."]
+    for corner, (entry, source) in entries.items():
+        lines += ["", f"[{corner}]", f"source = {quoted(source)}"]
+        if "kept_from" in entry:
+            lines.append(f"kept_from = {quoted(entry['kept_from'])}")
+        for key in KEYS:
+            if key in entry:
+                value = entry[key]
+                text = "[" + ", ".join(number(v) for v in value) + "]" if isinstance(value, list) else number(value)
+                lines.append(f"{key} = {text}")
+    return "\n".join(lines) + "\n"
+
+
+def generate(path=CORNERS, runs=RUNS):
+    previous = tomllib.loads(Path(path).read_text())
+    entries = {}
+    for corner in NAMES:
+        figures, names = {}, {}
+        for bench in ("ringdiv", "vco", "model"):
+            log = newest_run(bench, corner, runs)
+            if log is not None:
+                figures[bench], names[bench] = printed(log), run_name(log)
+        entries[corner] = corner_entry(previous.get(corner, {}), figures, names)
+    text = render(entries)
+    tomllib.loads(text)
+    Path(path).write_text(text)
+    return entries
+
+
+def main(argv=None):
+    arguments = argparse.ArgumentParser(description="rewrite the logic bench's corner table from the block benches' runs")
+    arguments.add_argument("--table", default=str(CORNERS))
+    arguments.add_argument("--runs", default=str(RUNS))
+    options = arguments.parse_args(argv)
+    try:
+        entries = generate(options.table, options.runs)
+    except (CornerError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"corner table not written: {error}", file=sys.stderr)
+        return 1
+    for corner, (_, source) in entries.items():
+        print(f"{corner}: {source}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
