@@ -321,10 +321,10 @@ async def feedback_dead(dut):
     parameters["ring_hz"] = [0.0] * 128
     h = Harness(dut, parameters)
     await h.start()
-    earliest = 2 + BIAS_WAIT + 1 + 7 * (SETTLE + TRIM_WINDOW) + SETTLE + TRIM_FINAL_WINDOW - 4
-    await h.run(earliest - 1)
-    h.check(h.state() == TRIM_SEARCH and not h.read("cal_fail"), f"state {h.state()} before the final count ended")
-    await h.until_state(FAILED, 60)
+    await h.until_state(FAILED, 1500)
+    failed = h.cycle - h.reset_cycle
+    h.check(failed >= 1357, f"cal_fail {failed} cycles after reset, 1357 at least")
+    record("dead_feedback_cycles", failed)
     h.check(h.read("cal_fail"), "cal_fail not set with fb_clk still")
     h.check(h.read("trim") == 0, f"trim {h.read('trim')}, the search should end at code 0")
     h.check_codes()
@@ -418,13 +418,16 @@ async def ring_pulled_in_band_search(dut):
 
 @case
 async def vco_dead(dut):
-    # no injection, then every band at the ring's own frequency: the ring runs at its trim either way
-    h = Harness(dut, corner_parameters("tt"))
+    # the trimmed ring set 0.1 % fast, so every band trial reads 128 or 129 and the end check passes;
+    # then no injection, or every band at the ring's own frequency: the ring runs at its trim either way
+    parameters = corner_parameters("tt")
+    trims = [code for code, why in Harness(dut, parameters).trim_outcomes() if why is None]
+    own = 1.001 * TARGET_HZ / RING_RATIO
+    parameters["ring_hz"] = [f * own / parameters["ring_hz"][trims[0]] for f in parameters["ring_hz"]]
+    h = Harness(dut, parameters)
     h.plant.injection = False
     await no_injection(h)
-    trims = [code for code, why in h.trim_outcomes() if why is None]
-    own = RING_RATIO * (h.parameters["ring_hz"][trims[0]] + h.parameters["ring_shift_hz"])
-    await no_injection(Harness(dut, band_plant("tt", [own] * 16)))
+    await no_injection(Harness(dut, dict(parameters, vco_hz=[RING_RATIO * own] * 16)))
 
 
 async def no_injection(h):

@@ -31,11 +31,35 @@ judged by |2 count + 1 - 2 W|, the distance of the middle of its count's
 interval from the target, and the nearer one is chosen, the faster one on a
 tie.
 
+A trial that counts no edge is read as too slow, like any count below the
+window, so a stalled slow code (the top trim bit sets the ring's header
+current, and code 127 can stall at a slow, hot, low supply corner) moves the
+search to faster codes rather than ending it. The search fails only on counts
+taken after its binary steps:
+
+| failure | condition |
+|---|---|
+| feedback still | the kept code counts no edge at the final window |
+| trim out of reach | the chosen trim is code 0 or 127 and its distance exceeds 2 `TRIM_RANGE_COUNTS` + 1 |
+| band out of reach | the chosen band is 0 or 15 and its count differs from the window by more than `BAND_REACH_COUNTS` |
+| no injection | the chosen band and the band two steps away (`far_band`) count within `DEAD_VCO_COUNTS` at the final window |
+
+Both bands of the last check lie within about 3 % of 3 GHz, inside the ring's
+lock, so a running VCO moves the ring with them and they count 3.9 counts or
+more apart (two band steps of at least 23 MHz). A ring without injection runs
+at its trim whatever the band, so the two counts differ by 0 or 1. Two bands
+further apart would not do: a band past the ring's lock edge pulls the ring to
+a mean frequency close to that of a locked band a few steps nearer, and a
+healthy loop would read as dead.
+
 | constant | value | use |
 |---|---|---|
 | `STEP_WINDOW` | 128 | every binary trial, both searches |
 | `FINAL_WINDOW` | 256 | the trim's final decision |
-| `BAND_FINAL_WINDOW` | 256 | the band's final decision |
+| `BAND_FINAL_WINDOW` | 256 | the band's final decision and the far band's count |
+| `TRIM_RANGE_COUNTS` | 18 | 7 % of 256, the ring's lock range, at an end trim code |
+| `BAND_REACH_COUNTS` | 1 | the pump's reach (26 to 34 MHz, 2.2 to 2.9 counts at W = 256) less one count |
+| `DEAD_VCO_COUNTS` | 2 | least difference of the two band counts with the VCO running |
 | `DIVIDE` | 32 | VCO cycles per feedback edge |
 
 ## Residual
@@ -55,15 +79,22 @@ distance replaces the half step.
 
 | step | reference cycles | time |
 |---|---|---|
-| bias start | | 1.5 us |
+| bias start | 142 | 1.5 us |
 | ring trim: 7 trials at 128, two counts at 256 | 1408 | 15.0 us |
-| VCO start | | 0.5 us |
+| VCO start | 47 | 0.5 us |
 | band search: 4 trials at 128, two counts at 256 | 1024 | 10.9 us |
-| waits between trials | | at most 3 us |
-| acquisition | | at most 4 us |
-| total | | 34.9 us |
+| dead-VCO count: the far band at 256 | 256 | 2.7 us |
+| settling before each of the 16 counts | 128 | 1.4 us |
+| acquisition to a phase error held within 50 ps | | at most 4 us |
+| total | | 36.0 us |
 
-The specification allows 40 us, so 5.1 us is left.
+The specification allows 40 us, so 4.0 us is left. The dead-VCO count with its
+settling adds 264 cycles (2.8 us) to the earlier sequence. Lock time is judged
+on the phase error, so the 1024-cycle lock span (10.9 us) that asserts `lock`
+is not part of it. The logic bench's start-up cases read 33.4 us at tt, 32.8 us
+at ss and 33.3 us at ff from reset release to the phase error held within
+50 ps (plant from the corner table, RTL in Icarus), and the model bench reads
+32.6 us at tt on the plant fitted to the schematic blocks (11.4 CPU minutes).
 
 ## Hold over temperature and supply
 
@@ -104,7 +135,9 @@ Each remedy was set against the two worst holds at tt: calibrated at 85 C and
 run at -40 C at 1.8 V (band 7, half step 15.5 MHz, drift -17.0 MHz, about
 81 MHz/V over the span), and calibrated at -40 C and 1.89 V and run at 85 C and
 1.71 V (band 6, half step 13.2 MHz, drift +42.6 MHz, about 91 MHz/V). The
-sequence's time is the plan's 34.9 us plus what the remedy adds.
+sequence's time is the plan's 34.9 us plus what the remedy adds (taken
+before the dead-VCO count, which adds 2.8 us to each, and a third count at the
+band's final window where that window grows).
 
 | remedy | same supply, highest vctrl (V) | far extreme, lowest vctrl (V) | sequence | ports |
 |---|---|---|---|---|

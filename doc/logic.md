@@ -43,38 +43,57 @@ Every output comes from a flip-flop except reg_rdata.
 | 1 | bias start | bias_en | BIAS_WAIT = 141 cycles (1.5 us) have passed |
 | 2 | trim search | bias_en, ring_en, force | the trim search ends |
 | 3 | VCO start | bias_en, ring_en, vco_en, force | VCO_WAIT = 47 cycles (0.5 us) have passed |
-| 4 | band search | bias_en, ring_en, vco_en, force | the band search ends |
-| 5 | acquire | bias_en, ring_en, vco_en, cp_en | the slip count holds for a lock window |
+| 4 | band search | bias_en, ring_en, vco_en, force | the band search and its dead-VCO count end |
+| 5 | acquire | bias_en, ring_en, vco_en, cp_en | the slip count holds for a lock span |
 | 6 | locked | as acquire, and lock | the slip count leaves its latched value by 2 |
 | 7 | failed | as when the failure was found, with cp_en low and force high | reset or recalibration |
 | 0 | manual | the control register's enables | auto mode is written |
 
-Both searches follow the calibration rule of the project's loop bench. The
-binary part tests one bit a step from the top, at a window of TRIM_WINDOW or
-BAND_WINDOW (128) cycles, and keeps the bit while the count is at least the
-window. The kept code and its neighbour across the last boundary (the next
-code, or the code below when the kept code is the top one) are then counted
-at TRIM_FINAL_WINDOW or BAND_FINAL_WINDOW (256), and the one with the smaller
-|2 count + 1 - 2 W| is kept, the faster (lower) code on a tie. A trial code is
-applied SETTLE = 8 cycles before its window opens. The windows are parameters
-of the module and must match the rule in `pasquad/calibration.py`.
+Both searches follow the calibration rule of `pasquad/calibration.py`
+(`doc/calibration.md`). The binary part tests one bit a step from the top, at
+a window of TRIM_WINDOW or BAND_WINDOW (128) cycles, and keeps the bit while
+the count is at least the window. A trial that counts no edge (a stalled slow
+trim code) is therefore read as too slow and the search goes on among faster
+codes. The kept code and its neighbour across the last boundary (the next
+code, or the code below when the kept code is the top one) are then counted at
+TRIM_FINAL_WINDOW or BAND_FINAL_WINDOW (256), and the one with the smaller
+|2 count + 1 - 2 W| is chosen, the faster (lower) code on a tie. After the band
+search the band two steps slower than the chosen one (two faster when the
+chosen band is 14 or 15) is counted at BAND_FINAL_WINDOW as well, and the
+chosen band is applied again before acquisition starts. A trial code is
+applied SETTLE = 8 cycles before its window opens. The windows and limits are
+parameters of the module and must match the constants of
+`pasquad/calibration.py`.
 
 The trim search runs with the VCO off, so the ring free-runs. The band search
 runs with force high, so vctrl sits at vmid; an unlocked ring is pulled toward
 the VCO's quarter rate and is counted at its pulled frequency.
 
-A whole start-up takes 1408 + 1024 cycles of counting, 72 + 48 cycles of
-settling and the two waits: 2740 cycles (29.2 us) before acquisition starts.
+A whole start-up takes 1408 + 1280 cycles of counting, 72 + 56 cycles of
+settling and the two waits: 3004 cycles (32.0 us) before acquisition starts.
 
 ## Calibration failure
 
-cal_fail is set only from measured counts, in these cases:
+cal_fail is set only from measured counts and the lock timeout, in these
+cases:
 
 | case | condition |
 |---|---|
-| feedback still | any window counts no edge |
-| trim out of reach | the kept trim code is 0 or 127 and its final distance |2 count + 1 - 512| exceeds 2 TRIM_RANGE_COUNTS + 1 = 37 (7 % of 256, the ring's lock range, plus one edge) |
-| band out of reach | the kept band is 0 or 15 and its final distance exceeds 2 BAND_STEP_COUNTS + 1 = 7 (a band step, 3 counts at W = 256, plus one edge) |
+| feedback still | the kept code counts no edge in its final window |
+| trim out of reach | the chosen trim code is 0 or 127 and its final distance |2 count + 1 - 512| exceeds 2 TRIM_RANGE_COUNTS + 1 = 37 (7 % of 256, the ring's lock range, plus one edge) |
+| band out of reach | the chosen band is 0 or 15 and its final count differs from 256 by more than BAND_REACH_COUNTS = 1 |
+| no injection | the chosen band and the band two steps away count within DEAD_VCO_COUNTS = 2 of each other at W = 256 |
+| end band unlocked | an acquisition on band 0 or 15 reaches the lock timeout |
+
+The pump reaches 26 to 34 MHz from vmid over the corners (Kvco times the 0.355
+to 0.445 V that the window leaves), which is 2.2 to 2.9 counts at W = 256.
+A count reads within one edge of the true one, so an end band is accepted only
+within the reach less one count: a count at most 1 from 256 puts the band
+within 2 counts (23.4 MHz) of 3 GHz, and an end band 2 counts or more out
+always fails. Both bands of the dead-VCO count lie within about 3 % of 3 GHz,
+inside the ring's lock at every corner, so with the VCO running they count at
+least two band steps (46 MHz, 3.9 counts) apart. With no injection the ring
+runs at its trim whatever the band and the two counts differ by 0 or 1.
 
 The sequencer then stays in the failed state with the pump off and force
 high until a reset or a recalibration.
@@ -82,24 +101,31 @@ high until a reset or a recalibration.
 ## Lock detection
 
 The slip count is the fb_clk edges less the reference edges, taken from the
-same Gray counter and a reference counter. In acquisition the count's change
-is judged against the value at the start of a LOCK_WINDOW = 256 cycle window.
-Whenever it leaves plus or minus 1 the window restarts from the present
-value, so a pull-in or a cycle slip during acquisition never keeps lock low.
-When a window completes, lock is asserted and the count is latched. Loss of
-lock is the count leaving the latched value by 2 or more: lock falls, the lost
-lock flag is set, and the sequencer returns to acquisition, or to the trim
-search when relock is enabled. A 0.5 % frequency error slips a cycle every
-200 reference cycles and drops lock within about 400.
+same Gray counter and a reference counter. In acquisition the count is judged
+against a reference value. Whenever it leaves plus or minus 1 of the reference
+the reference is taken again and the span restarts, so a pull-in or a cycle
+slip during acquisition never keeps lock low for good. When the count has
+stayed within plus or minus 1 for LOCK_SPAN = 1024 cycles, lock is asserted
+and the count is latched. Loss of lock is the count leaving the latched value
+by 2 or more: lock falls, the lost lock flag is set, and the sequencer returns
+to acquisition, or to the trim search when relock is enabled.
 
 The tolerance of plus or minus 1 is kept for the synchroniser, whose reading
 can flip by one edge when the feedback edge sits on the reference edge. A
-frequency error below 2 counts a window (0.78 %) can therefore complete a
-window between two slips: lock is asserted and falls again at the next slip,
-with the lost lock flag set.
+steady frequency error e slips e 1023 cycles over a span, so any error of
+0.2 % or more moves the count by at least 2 inside every span and lock is
+never asserted under it. After a loss, lock therefore stays low until the
+error has gone and a whole span has passed clean, or until recalibration.
 
-An acquisition that lasts LOCK_TIMEOUT = 2048 cycles sets the lock timeout
-flag. The search goes on.
+Each acquisition is timed from its own entry. One that lasts LOCK_TIMEOUT =
+2048 cycles sets the lock timeout flag and goes on, except on band 0 or 15,
+where it sets cal_fail. A second loss of lock without a calibration between
+(reset, recalibrate, or the trim search started by relock) also sets the flag,
+which catches lock that comes and goes. A single loss followed by a clean
+relock leaves it clear.
+
+The lock span is not part of the lock time, which is judged on the phase error
+(`doc/calibration.md`).
 
 ## Registers
 
@@ -112,7 +138,7 @@ flag. The search goes on.
 | 0x1 | status | 0 lock | r | 0 | lock output |
 | | | 1 lost lock | r, write 1 to clear | 0 | lock fell since the last clear |
 | | | 2 cal_fail | r | 0 | cal_fail output |
-| | | 3 lock timeout | r | 0 | acquisition lasted 2048 cycles |
+| | | 3 lock timeout | r | 0 | an acquisition lasted 2048 cycles, or lock was lost a second time since the last calibration |
 | | | 4 to 7 state | r | 1 | sequencer state (table above) |
 | 0x2 | band | 0 to 3 | r, w in manual | 0 | VCO band |
 | 0x3 | trim | 0 to 6 | r, w in manual | 0 | ring trim |
@@ -131,17 +157,24 @@ around the phase-domain plant `pasquad/plant.py` and prints the failures, the
 cases and the reset test's unknown output bits.
 
 The plant runs one reference cycle a step. The ring free-runs at its trim
-code's frequency with the VCO off. With injection on, its centre moves by
-ring_shift_hz, it follows the VCO's phase over four inside ring_lock_hz, and
-outside it runs at Adler's pulled mean frequency. fb_clk is the ring over
-eight. A tri-state PFD keeps its state across cycles, so a second edge of one
-input is a cycle slip, and the pump's current drives the third-order filter
-exactly over each pulse, the pump node held inside the control window. The
-plant's parameters at each corner are built from the block figures of the
-ringdiv, vco and loop benches and the pump and filter datasheets
-(`tests/cases/logic_corners.toml`), from schematic runs at tt, ss and ff.
-The filter's resistors are nominal at every corner and its capacitors are
-scaled by the filter datasheet's total capacitance at the corner.
+code's frequency with the VCO off, or with the injection switched off in the
+plant (a dead VCO). With injection on, its centre moves by ring_shift_hz, it
+follows the VCO's phase over four inside ring_lock_hz, and outside it runs at
+Adler's pulled mean frequency. fb_clk is the ring over eight. A tri-state PFD
+keeps its state across cycles, so a second edge of one input is a cycle slip,
+and the pump's current drives the third-order filter exactly over each pulse.
+The pump node is held inside the control window, and at an edge of the
+window the pump gives no current outward, so a VCO pinned there keeps a
+steady frequency error.
+
+The plant's parameters at each corner are built by `benches/logic_corners.py`
+from the corner table `tests/cases/logic_corners.toml`, which
+`python -m benches.logic_corners` generates from the printed figures of the
+newest ringdiv, vco and model runs under `build/signoff`. Each corner's
+`source` names the runs it used and the figures it kept from the previous
+table because no run printed them. The filter's resistors are nominal at
+every corner and its capacitors are scaled by the total capacitance at the
+corner.
 
 A case's codes are checked against every outcome that the calibration rule
 allows, since a window opening at an arbitrary fb_clk phase reads W f / f_ref
@@ -152,19 +185,33 @@ edges as its floor or one more.
 | start_typical, start_slow, start_fast | tt, ss, ff | codes by the rule, enables and waits in order, lock, no flag, phase within 50 ps |
 | trim_too_slow | ss ring scaled so code 0 runs at 650 MHz | cal_fail at trim 0, held 1000 cycles, cleared by recalibrate |
 | trim_too_fast | ff ring scaled so code 127 runs at 850 MHz | cal_fail at trim 127, held, cleared by recalibrate |
+| trim_slow_half_stalled | ss, codes 64 to 127 still | code 64 tried, trim in the fast half by the rule, lock |
+| feedback_dead | ring never runs | no cal_fail before the final count of code 0 ends (1357 cycles after reset), then cal_fail at trim 0 |
 | bands_too_fast | slowest band at 3.1 GHz | cal_fail at band 15, held |
-| feedback_dead | ring never runs | cal_fail within the first window |
-| ring_pulled_in_band_search | 60 MHz band steps, band 2 nearest | the ring leaves lock in the search, band 2 kept, lock |
+| end_band_out_of_reach | ss, band 15 35 and 45 MHz fast, band 0 35 and 45 MHz slow | cal_fail at the end band, pump never on |
+| end_band_lock_timeout | band 15 8 MHz fast, then the VCO 45 MHz fast in acquisition | no lock, cal_fail and the timeout flag at 2048 cycles and not before |
+| ring_pulled_in_band_search | tt, band 8 10 and 30 MHz below the lower lock edge of the corner table's ring, the nearest band 4 MHz above 3 GHz | the ring pulled at band 8, the nearest band kept, lock |
+| vco_dead | tt with no injection, then every band at the ring's own frequency | cal_fail in the band search after the band two away was counted |
+| trim_count_at_window | code 64 at 128.5 and code 65 at 127.5 edges at W = 128, eight starting phases of fb_clk | code 64 read as 128 and as 129 over the phases, trim 65 at every phase |
 | fastest_band_under_threshold | band 0 at a count of 127.6 of 128, the rest slower | band 0, lock |
 | slowest_band_under_threshold | band 15 at 127.6 of 128, the rest faster | band 15, lock |
 | acquisition_slips_once | band kept 28 MHz high, pump at 0.015 of its current, 0.95 of a period late | one PFD slip, lock |
 | acquisition_slips_twice | 28 MHz low, pump at 0.01, 0.95 late | two PFD slips, lock |
-| acquisition_never_locks | band kept 80 MHz low (vctrl 1.85 V needed) | no lock, timeout flag after 2048 cycles and not before |
-| frequency_error_after_lock | VCO 0.5 % low after lock, pump node held | lock falls, lost lock sticky, clears on write |
-| relock_after_loss | as above with relock enabled | trim search restarts with the VCO off, lock again |
+| acquisition_never_locks | band 7 kept 28 MHz low, then the VCO 52 MHz lower (vctrl 1.85 V needed) | no lock, timeout flag after 2048 cycles and not before, no cal_fail |
+| error_after_lock_0p2, error_after_lock_0p5, error_after_lock_0p78 | VCO 0.2, 0.5 and 0.78 % low after lock, pump node held | lock falls and, sampled every cycle, never returns over 4000 cycles; timeout flag 2048 cycles after the loss; lost lock sticky, clears on write |
+| relock_after_one_loss | 0.5 % low after lock, removed at the loss | relock within 2048 cycles, timeout clear, lock held 2048 cycles more |
+| second_loss_sets_timeout | as above, then the error again | timeout flag at the second loss; recalibrate clears it and a first loss after it does not set it |
+| relock_after_loss | 0.5 % low after lock with relock enabled | trim search restarts with the VCO off, lock again |
 | reset_in_band_search | ss, reset 300 cycles into the band search | reset values, a whole new sequence, lock |
 | manual_codes | tt | band and trim written and read in manual mode, ignored in auto, auto restarts |
 | monitor_majority | qsign high then low | mon_clk period 64, count and majority |
+
+A case's codes, and its cal_fail or the lack of one, are checked against every
+end that the calibration rule allows over both readings of every count
+(`pasquad.plant.search_outcomes`). The trim_count_at_window case makes a search
+turn on a count of exactly the window at W = 128: the strict comparison of
+`tests/faults/logic_search_strict_compare.patch` drops code 64 at the phases
+that read 128 and ends at trim 64, which the case fails.
 
 The slip cases lower the pump's current because at its own current the loop
 pulls in the worst band residual (28 MHz) from any starting phase without a
@@ -185,12 +232,25 @@ Model runs (RTL in Icarus around the phase-domain plant),
 | figure | value | limit |
 |---|---|---|
 | failures | 0 | at most 0 |
-| cases | 18 | at least 6 |
+| cases | 27 | at least 6 |
 | unknown output bits after reset | 0 | at most 0 |
-| lock time, tt plant (us) | 31.0 | at most 40 |
-| lock time, ss plant (us) | 30.4 | at most 40 |
-| lock time, ff plant (us) | 29.9 | at most 40 |
+| lock time, tt plant (us) | 33.5 | at most 40 |
+| lock time, ss plant (us) | 32.8 | at most 40 |
+| lock time, ff plant (us) | 33.3 | at most 40 |
+| loss of lock after a 0.5 % error (cycles) | 404 | |
+| cal_fail with the feedback still (cycles after reset) | 1360 | at least 1357 |
+
+The tt plant is built from the corner table after its regeneration from the
+model bench's run at tt. The ss and ff plants are the table's earlier figures
+(see the corners' `source`). The same bench with
+`tests/faults/logic_search_strict_compare.patch` applied to a copy of the
+project reads 4 failures (trim_count_at_window at every run, and three cases
+whose readings happen to fall on the threshold).
+
+The model bench (`signoff sim signoff/pasquad.toml model --corner tt`, 11.4 CPU
+minutes) reads a lock time of 32.6 us on the plant fitted to the schematic
+blocks at tt, against 40 us.
 
 `yosys -p "read_slang rtl/pasquad_ctrl.sv; synth -top pasquad_ctrl"`
-synthesises the module to 262 flip-flops and about 1060 gates of the generic
+synthesises the module to 283 flip-flops and about 1340 gates of the generic
 library. The flow through OpenROAD has not been run.

@@ -17,3 +17,9 @@ The rule is the one the architecture gives, so it is kept and the limit is
 stated in the logic's datasheet. The case now keeps the band 80 MHz low
 (1.54 %, a slip every 65 cycles), which never completes a window, and the
 0.5 % error after lock is covered by frequency_error_after_lock.
+
+That allowance was later removed. Lock now needs the slip count to stay
+within plus or minus 1 of one reference for 1024 cycles, which any error of
+0.2 % or more breaks inside every span, so lock is never asserted between
+slips. The error_after_lock cases at 0.2, 0.5 and 0.78 % sample lock every
+cycle for 4000 cycles after the loss (`doc/logic.md`).
