@@ -404,7 +404,7 @@ module pasquad_ctrl #(
             end
           end
 
-          // each acquisition is timed from its own entry; an end band that cannot lock has failed
+          // each acquisition is timed from its own entry, and an end band that cannot lock has failed
           ACQUIRE: begin
             if (lock_wait != WAIT_BITS'(LOCK_TIMEOUT - 1)) lock_wait <= lock_wait + 1'b1;
             else lock_timeout <= 1'b1;

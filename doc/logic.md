@@ -89,7 +89,7 @@ The pump reaches 26 to 34 MHz from vmid over the corners (Kvco times the 0.355
 to 0.445 V that the window leaves), which is 2.2 to 2.9 counts at W = 256.
 A count reads within one edge of the true one, so an end band is accepted only
 within the reach less one count: a count at most 1 from 256 puts the band
-within 2 counts (23.4 MHz) of 3 GHz, and an end band 2 counts or more out
+within 2 counts (23.4 MHz) of 3 GHz, and an end band more than 2 counts out
 always fails. Both bands of the dead-VCO count lie within about 3 % of 3 GHz,
 inside the ring's lock at every corner, so with the VCO running they count at
 least two band steps (46 MHz, 3.9 counts) apart. With no injection the ring
@@ -112,8 +112,8 @@ to acquisition, or to the trim search when relock is enabled.
 
 The tolerance of plus or minus 1 is kept for the synchroniser, whose reading
 can flip by one edge when the feedback edge sits on the reference edge. A
-steady frequency error e slips e 1023 cycles over a span, so any error of
-0.2 % or more moves the count by at least 2 inside every span and lock is
+steady frequency error e moves the count by 1023 e edges over a span, so any
+error of 0.2 % or more moves it by at least 2 inside every span and lock is
 never asserted under it. After a loss, lock therefore stays low until the
 error has gone and a whole span has passed clean, or until recalibration.
 
