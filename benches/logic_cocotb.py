@@ -88,7 +88,22 @@ class Harness:
     def now_ps(self):
         return cocotb.utils.get_sim_time("ps")
 
+    def check_parameters(self):
+        """The module's parameters against the bench's and the calibration rule's constants."""
+        expected = dict(BIAS_WAIT=BIAS_WAIT, VCO_WAIT=VCO_WAIT, SETTLE=SETTLE, TRIM_WINDOW=TRIM_WINDOW,
+                        TRIM_FINAL_WINDOW=TRIM_FINAL_WINDOW, BAND_WINDOW=BAND_WINDOW,
+                        BAND_FINAL_WINDOW=BAND_FINAL_WINDOW, LOCK_SPAN=LOCK_SPAN, LOCK_TIMEOUT=LOCK_TIMEOUT,
+                        TRIM_RANGE_COUNTS=calibration.TRIM_RANGE_COUNTS,
+                        BAND_REACH_COUNTS=calibration.BAND_REACH_COUNTS,
+                        DEAD_VCO_COUNTS=calibration.DEAD_VCO_COUNTS)
+        rule = dict(TRIM_WINDOW=calibration.STEP_WINDOW, BAND_WINDOW=calibration.STEP_WINDOW,
+                    TRIM_FINAL_WINDOW=calibration.FINAL_WINDOW, BAND_FINAL_WINDOW=calibration.BAND_FINAL_WINDOW)
+        for name, value in expected.items():
+            found = int(getattr(self.dut, name).value)
+            self.check(found == value == rule.get(name, value), f"{name} = {found} in the RTL, {value} here")
+
     async def start(self):
+        self.check_parameters()
         for name, value in (("rst_n", 0), ("ref_clk", 0), ("fb_clk", 0), ("qsign", 0),
                             ("reg_addr", 0), ("reg_wdata", 0), ("reg_we", 0)):
             getattr(self.dut, name).value = value
