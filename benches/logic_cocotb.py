@@ -412,8 +412,8 @@ def lock_edges(h):
 
 @case
 async def ring_pulled_in_band_search(dut):
-    # the first trial (band 8) lies 10 or 30 MHz below the ring's lower lock edge at tt; the bands are
-    # placed from the corner table's edges, with the nearest band 4 MHz above 3 GHz
+    # the first trial (band 8) lies 10 or 30 MHz below the lower lock edge of the corner table's ring at tt,
+    # and the nearest band 4 MHz above 3 GHz
     for past in (10e6, 30e6):
         h = Harness(dut, corner_parameters("tt"))
         low, _ = lock_edges(h)
@@ -433,8 +433,8 @@ async def ring_pulled_in_band_search(dut):
 
 @case
 async def vco_dead(dut):
-    # the trimmed ring set 0.1 % fast, so every band trial reads 128 or 129 and the end check passes;
-    # then no injection, or every band at the ring's own frequency: the ring runs at its trim either way
+    # the trimmed ring is set 0.1 % fast, so every band trial reads 128 or 129 and the end check passes,
+    # then runs at its trim with no injection or with every band at its own frequency
     parameters = corner_parameters("tt")
     trims = [code for code, why in Harness(dut, parameters).trim_outcomes() if why is None]
     own = 1.001 * TARGET_HZ / RING_RATIO

@@ -1,10 +1,4 @@
-"""The logic bench's corner table: the plant at each corner, and its generator from the block benches' runs.
-
-python -m benches.logic_corners rewrites tests/cases/logic_corners.toml from the
-newest runs of the ringdiv, vco and model benches under build/signoff. A figure
-that no run printed keeps its value from the table, and the corner's source
-says which.
-"""
+"""The logic bench's corner table: the plant at each corner, and the table's generator from the block benches' runs."""
 
 import argparse
 import math
