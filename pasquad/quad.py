@@ -1,0 +1,221 @@
+"""The quadrature bench: the ring at its trimmed code, injected by the VCO, read at the samplers' clock pins."""
+
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from itertools import count as numbering
+from pathlib import Path
+
+import numpy as np
+
+from pasquad import calibration, measure, quadrature, ringdiv, spice, vco
+from pasquad.spice import LOADS
+from pasquad.waves import MeasurementError, read_wrdata
+
+TARGET_HZ = 3.0e9
+PHASES = (("i", "ph0"), ("q", "ph90"), ("ib", "ph180"), ("qb", "ph270"))
+CELLS = ("bias", "vco", "coil", "lpf", "ringdiv", "phbuf", "tspc8", "quadmon")
+TRIM_BITS = 7
+TRIM_START = 64
+
+# The ring's bias settles with about 5 ns after start-up, and its first cycles run up to 7 %
+# fast (typical, schematic), so each trim trial runs 28 ns and is read over its last 10 ns,
+# within 0.1 % of the frequency that it settles to.
+FREE_STEP, FREE_STOP, FREE_START = 20e-12, 28e-9, 18e-9
+
+VCO_STEP = 1 / (vco.FASTEST_HZ * vco.STEPS_PER_CYCLE)
+VCO_STOP, VCO_START = 12e-9, 5e-9
+BAND_TRIALS = (4, 11)
+VCTRL_SPAN = 0.15
+VCO_TOLERANCE = 15e6
+
+# A 2 ps step puts about 40 points on each sampler edge. Against 0.5 ps it moved no spacing
+# by more than 0.002 deg and no duty by more than 0.002 %; 5.6 ps (50 a VCO cycle) moved
+# them by up to 0.007 deg and 0.012 %.
+LOCK_STEP = 2e-12
+READ_START = 14e-9
+READ_CYCLES = 8
+LOCK_STOP = READ_START + (READ_CYCLES + 1.5) * 4 / TARGET_HZ
+PINS = tuple(f"v(xload_{name}.pins)" for name, _ in PHASES)
+
+
+def buffer_lines():
+    """The four phase buffers, each from its ring node to its clock output, as in the top cell."""
+    return [f"xbuf_{name} {node} {name} tap_{name} vdd 0 phbuf" for name, node in PHASES]
+
+
+def deck(corner, setting, control):
+    """One sample's circuit at a setting (trim code, band, vctrl, VCO on), with the given control lines.
+
+    Every run of a sample expands the same instances in the same order, so that each
+    device draws the same mismatch from the header's seed in every run; the setting
+    changes only .param values and the start-up kick.
+    """
+    code, band, vctrl, vco_on = setting
+    if not 0 <= code < 1 << TRIM_BITS:
+        raise MeasurementError(f"trim code {code} outside 0..{(1 << TRIM_BITS) - 1}")
+    trims = " ".join(f"trim{bit}" for bit in range(TRIM_BITS))
+    bands = " ".join(f"band{bit}" for bit in range(vco.BITS))
+    params = ([f"t{bit}={code >> bit & 1}" for bit in range(TRIM_BITS)]
+              + [f"b{bit}={level}" for bit, level in enumerate(vco.bits(band))]
+              + [f"vc={vctrl:.6g}", f"vco_on={int(vco_on)}"])
+    kick = f".ic v(ph0)={corner.vdd:g} v(ph180)=0" + (" v(lp)=1.2 v(lm)=0.8" if vco_on else "")
+    lines = [
+        "* quadrature bench",
+        corner.prelude(LOADS / "lanes.spice"),
+        ".param " + " ".join(params),
+        "vdd vdd 0 {vdd}",
+        "",
+        "* logic outputs",
+        *[f"vtrim{bit} trim{bit} 0 {{t{bit}*vdd}}" for bit in range(TRIM_BITS)],
+        *[f"vband{bit} band{bit} 0 {{b{bit}*vdd}}" for bit in range(vco.BITS)],
+        "vvco_en vco_en 0 {vco_on*vdd}",
+        "vring_en ring_en 0 {vdd}",
+        "vmon mon_clk 0 0",
+        "",
+        "* bias, with diodes for the pump's outputs",
+        "xbias vdd vmid ib_cp ib_vco ib_ring ib_ota ib_cmp vdd 0 bias",
+        *[f"xuser_{pin} {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+          for pin in ("ib_cp", "ib_ota")],
+        "",
+        "* control voltage: a bench source on the filter's pump node through 6 kohm",
+        "vcontrol control 0 {vc}",
+        "xpump control vcp 0 sky130_fd_pr__res_high_po w=1.41 l=24.8",
+        "xlpf vcp vctrl 0 lpf",
+        "",
+        "* oscillator, ring divider, phase buffers",
+        f"xvco lp lm ct vctrl {bands} ib_vco vco_en vdd 0 vco",
+        "xcoil lp lm ct 0 coil",
+        f"xring lp lm {trims} ib_ring ring_en ph0 ph90 ph180 ph270 vdd 0 ringdiv",
+        *buffer_lines(),
+        "",
+        "* feedback divider, monitor, lanes",
+        "xdiv tap_i fb_pfd fb_clk vdd 0 tspc8",
+        "xmon i ib q qb mon_clk ib_cmp qsign vdd 0 quadmon",
+        *[f"xload_{name} {name} vdd 0 phase_load" for name, _ in PHASES],
+        "",
+        "* wire estimates of the top cell",
+        "cw_lp lp 0 10f",
+        "cw_lm lm 0 10f",
+        *[f"cw_{node} {node} 0 3f" for _, node in PHASES],
+        "cw_tap_i tap_i 0 6f",
+        "cw_fb_pfd fb_pfd 0 6f",
+        "cw_fb_clk fb_clk 0 20f",
+        "cw_vctrl vctrl 0 10f",
+        *[f"cw_{pin} {pin} 0 20f" for pin in ("ib_cp", "ib_vco", "ib_ring", "ib_ota", "ib_cmp", "vmid")],
+        "",
+        "* start-up kicks",
+        kick,
+        ".options method=trap klu",
+        ".control",
+        "set num_threads=1",
+        spice.OP_FALLBACK,
+        *control,
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def band_between(low_code, low_hz, high_code, high_hz, target_hz=TARGET_HZ):
+    """The band nearest the target, interpolated between two band trials at one vctrl (higher code, slower)."""
+    if high_code <= low_code or not high_hz < low_hz:
+        raise MeasurementError("band trials must run slower at the higher code")
+    code = low_code + (low_hz - target_hz) / (low_hz - high_hz) * (high_code - low_code)
+    return int(np.clip(np.rint(code), 0, vco.TOP_CODE))
+
+
+def read_locked(t, injp, injn, pins, vdd, start=READ_START):
+    """Spacing errors and duties of the four phases at the sampler pins, once each divides the injection by 4.
+
+    pins maps i, q, ib, qb to their voltages. Returns, read after start, the VCO's
+    frequency (Hz), the spacing errors (deg, i-q, q-ib, ib-qb, qb-i), the duties (%),
+    and the worst spacing error and duty error, each with the one that sets it.
+    """
+    missing = [name for name, _ in PHASES if name not in pins]
+    if missing:
+        raise MeasurementError(f"no waveform for {', '.join(missing)}")
+    injection = measure.differential_crossings(t, injp, injn)
+    edges = {name: measure.crossings(t, pins[name], vdd / 2) for name, _ in PHASES}
+    for name, _ in PHASES:
+        if not measure.locked(injection, edges[name], 4, (start, t[-1])):
+            raise MeasurementError(f"{name} does not divide the injection by 4 after {start:g} s")
+    duties = {name: quadrature.duty_percent(t, pins[name], vdd / 2, start) for name, _ in PHASES}
+    return {
+        "frequency": measure.frequency(injection[injection >= start]),
+        "errors": quadrature.spacing_errors_deg(edges, start),
+        "duties": duties,
+        "worst_spacing": quadrature.spacing_error_deg(edges, start),
+        "worst_duty": quadrature.duty_error_pct(duties),
+    }
+
+
+class QuadBench:
+    """One sample's runs, all of one deck: trim trials, VCO setting trials and the locked run."""
+
+    def __init__(self, corner, folder=None):
+        self.corner = corner
+        self.folder = Path(folder or corner.folder)
+        text = corner.netlist.read_text().lower()
+        for cell in CELLS:
+            if f".subckt {cell} " not in text:
+                raise MeasurementError(f"{corner.netlist}: no {cell}")
+        self.names = numbering()
+        self.guard = threading.Lock()
+        self.free = {}
+
+    def simulate(self, setting, tran, saved, prefix):
+        with self.guard:
+            name = f"{prefix}{next(self.names)}"
+        control = [tran, "run", f"wrdata {name}.txt " + " ".join(saved)]
+        spice.run(deck(self.corner, setting, control), name, self.folder)
+        waves = read_wrdata(self.folder / f"{name}.txt", [f"w{k}" for k in range(len(saved))])
+        return [waves[f"w{k}"] for k in range(len(saved))]
+
+    def free_running(self, code):
+        """The ring's own frequency at a trim code, VCO off."""
+        if code not in self.free:
+            (t, plus), (_, minus) = self.simulate((code, 0, 0.0, False), f"tran {FREE_STEP:g} {FREE_STOP:g} 0 {FREE_STEP:g}",
+                                                  ("v(ph0)", "v(ph180)"), "free")
+            self.free[code] = ringdiv.ring_frequency(t, plus, minus, FREE_START)
+        return self.free[code]
+
+    def trim(self):
+        """The logic's trim search, each trial counted from the free-running ring's frequency."""
+        code, _ = calibration.search(lambda trial: self.free_running(trial) / 8, TRIM_BITS)
+        return code
+
+    def oscillator(self, band, vctrl):
+        """The VCO's frequency at a band and vctrl, with the ring at the search's first trial."""
+        (t, plus), (_, minus) = self.simulate((TRIM_START, band, vctrl, True),
+                                              f"tran {VCO_STEP:.4g} {VCO_STOP:g} 0 {VCO_STEP:.4g}",
+                                              ("v(lp)", "v(lm)"), "vco")
+        return vco.oscillation(t, plus, minus, VCO_START)[0]
+
+    def setting(self):
+        """A band and vctrl for 3.0 GHz: two bands at vmid, then the chosen band at vmid +- VCTRL_SPAN.
+
+        Returns the band, the vctrl and the four trials as {(band, vctrl): Hz}.
+        """
+        vmid = round(self.corner.vdd / 2, 6)
+        trials = {}
+        with ThreadPoolExecutor(2) as pool:
+            first = [(band, vmid) for band in BAND_TRIALS]
+            trials.update(zip(first, pool.map(lambda point: self.oscillator(*point), first)))
+            low, high = first
+            band = band_between(low[0], trials[low], high[0], trials[high])
+            second = [(band, round(vmid + sign * VCTRL_SPAN, 6)) for sign in (-1, 1)]
+            trials.update(zip(second, pool.map(lambda point: self.oscillator(*point), second)))
+        vctrl = vco.control_for([point[1] for point in second], [trials[point] for point in second], TARGET_HZ)
+        if not vco.WINDOW[0] <= vctrl <= vco.WINDOW[1]:
+            raise MeasurementError(f"band {band} needs {vctrl:.3f} V for {TARGET_HZ / 1e9:g} GHz, outside the pump's window")
+        return band, vctrl, trials
+
+    def locked(self, code, band, vctrl):
+        """The locked run, read at the sampler pins (read_locked)."""
+        saved = ("v(lp)", "v(lm)") + PINS
+        waves = self.simulate((code, band, vctrl, True), f"tran {LOCK_STEP:g} {LOCK_STOP:.6g} 0 {LOCK_STEP:g}",
+                              saved, "locked")
+        t = waves[0][0]
+        pins = {name: waves[2 + k][1] for k, (name, _) in enumerate(PHASES)}
+        return read_locked(t, waves[0][1], waves[1][1], pins, self.corner.vdd)
