@@ -50,6 +50,7 @@ def main():
     say("err_deg", worst_spacing)
     say("duty_err_pct", worst_duty)
     print(f"# worst spacing {spacing_name}, worst duty {duty_name}", flush=True)
+    say("ring_err_deg", reading["ring_worst_spacing"][0])
     say("cpu_min", cpu_minutes())
 
 

@@ -125,6 +125,15 @@ def band_between(low_code, low_hz, high_code, high_hz, target_hz=TARGET_HZ):
     return int(np.clip(np.rint(code), 0, vco.TOP_CODE))
 
 
+def ring_edges(t, nodes):
+    """Each phase's rising edges at the ring, where its node crosses its pair's other node (ph0 with ph180, ph90 with ph270)."""
+    pairs = {"i": ("ph0", "ph180"), "q": ("ph90", "ph270"), "ib": ("ph180", "ph0"), "qb": ("ph270", "ph90")}
+    missing = sorted({node for pair in pairs.values() for node in pair} - set(nodes))
+    if missing:
+        raise MeasurementError(f"no waveform for {', '.join(missing)}")
+    return {name: measure.differential_crossings(t, nodes[plus], nodes[minus]) for name, (plus, minus) in pairs.items()}
+
+
 def read_locked(t, injp, injn, pins, vdd, start=READ_START):
     """Spacing errors and duties of the four phases at the sampler pins, once each divides the injection by 4.
 
@@ -212,10 +221,14 @@ class QuadBench:
         return band, vctrl, trials
 
     def locked(self, code, band, vctrl):
-        """The locked run, read at the sampler pins (read_locked)."""
-        saved = ("v(lp)", "v(lm)") + PINS
+        """The locked run, read at the sampler pins (read_locked), and the ring's own worst spacing from its pairs' crossings."""
+        nodes = [node for _, node in PHASES]
+        saved = ("v(lp)", "v(lm)") + PINS + tuple(f"v({node})" for node in nodes)
         waves = self.simulate((code, band, vctrl, True), f"tran {LOCK_STEP:g} {LOCK_STOP:.6g} 0 {LOCK_STEP:g}",
                               saved, "locked")
         t = waves[0][0]
         pins = {name: waves[2 + k][1] for k, (name, _) in enumerate(PHASES)}
-        return read_locked(t, waves[0][1], waves[1][1], pins, self.corner.vdd)
+        reading = read_locked(t, waves[0][1], waves[1][1], pins, self.corner.vdd)
+        ring = {node: waves[6 + k][1] for k, node in enumerate(nodes)}
+        reading["ring_worst_spacing"] = quadrature.spacing_error_deg(ring_edges(t, ring), READ_START)
+        return reading

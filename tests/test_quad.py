@@ -1,0 +1,129 @@
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from pasquad import quad
+from pasquad.waves import MeasurementError
+
+VDD = 1.8
+RING_HZ = 750e6
+
+
+def corner():
+    return SimpleNamespace(vdd=VDD, prelude=lambda *paths: "* models and cells")
+
+
+def instances(text):
+    return [line for line in text.splitlines()
+            if line and not line.startswith((".param", ".ic", "*", "tran", "wrdata"))]
+
+
+def phase(t, shift_deg, duty=50.0, frequency=RING_HZ):
+    """A smooth clock whose rising edge is shift_deg late and which is high for duty % of a cycle."""
+    angle = 2 * np.pi * (frequency * t - shift_deg / 360) - np.pi * duty / 100
+    return VDD / 2 * (1 + np.tanh((np.cos(angle) - np.cos(np.pi * duty / 100)) / 0.05))
+
+
+def injection(t):
+    swing = 0.4 * np.sin(2 * np.pi * 4 * RING_HZ * t)
+    return 1.15 + swing, 1.15 - swing
+
+
+def clocks(shifts, duties=(50, 50, 50, 50), stop=30e-9):
+    t = np.linspace(0, stop, int(stop / 0.5e-12) + 1)
+    pins = {name: phase(t, shift, duty) for (name, _), shift, duty in zip(quad.PHASES, shifts, duties)}
+    return t, pins
+
+
+def test_every_setting_expands_the_same_instances():
+    first = quad.deck(corner(), (64, 4, 0.9, False), ["tran 20p 28n", "wrdata a.txt v(ph0)"])
+    second = quad.deck(corner(), (29, 7, 1.04, True), ["tran 2p 26n", "wrdata b.txt v(lp)"])
+    assert instances(first) == instances(second)
+    assert first != second
+
+
+def test_deck_sets_the_trim_and_band_bits():
+    text = quad.deck(corner(), (0b1010011, 0b0110, 0.9, True), [])
+    assert ".param t0=1 t1=1 t2=0 t3=0 t4=1 t5=0 t6=1 b0=0 b1=1 b2=1 b3=0 vc=0.9 vco_on=1" in text
+    with pytest.raises(MeasurementError):
+        quad.deck(corner(), (128, 0, 0.9, True), [])
+
+
+def test_buffers_take_the_ring_nodes_in_quadrature_order():
+    lines = quad.buffer_lines()
+    assert [line.split()[1:3] for line in lines] == [["ph0", "i"], ["ph90", "q"], ["ph180", "ib"], ["ph270", "qb"]]
+
+
+def test_band_between_two_trials():
+    assert quad.band_between(4, 3.0735e9, 11, 2.8817e9) == 7
+    assert quad.band_between(4, 3.20e9, 11, 3.06e9) == 14
+    assert quad.band_between(4, 3.30e9, 11, 3.16e9) == 15
+    assert quad.band_between(4, 2.95e9, 11, 2.80e9) == 2
+    assert quad.band_between(4, 2.90e9, 11, 2.75e9) == 0
+
+
+def test_band_between_refuses_trials_in_the_wrong_order():
+    with pytest.raises(MeasurementError):
+        quad.band_between(4, 2.88e9, 11, 3.07e9)
+    with pytest.raises(MeasurementError):
+        quad.band_between(11, 2.88e9, 4, 3.07e9)
+
+
+def test_locked_reading_of_known_phases():
+    t, pins = clocks((0, 94, 180, 270), duties=(50, 50, 47.5, 50))
+    reading = quad.read_locked(t, *injection(t), pins, VDD, start=5e-9)
+    assert reading["frequency"] == pytest.approx(3.0e9, rel=1e-4)
+    assert reading["errors"]["i-q"] == pytest.approx(4.0, abs=0.05)
+    assert reading["errors"]["q-ib"] == pytest.approx(-4.0, abs=0.05)
+    assert reading["duties"]["ib"] == pytest.approx(47.5, abs=0.05)
+    assert reading["worst_duty"] == (pytest.approx(2.5, abs=0.05), "ib")
+    assert reading["worst_spacing"][0] == pytest.approx(4.0, abs=0.05)
+
+
+def test_locked_reading_of_a_short_duty_on_every_phase():
+    t, pins = clocks((0, 90, 180, 270), duties=(44.6, 44.6, 44.6, 44.6))
+    reading = quad.read_locked(t, *injection(t), pins, VDD, start=5e-9)
+    assert reading["worst_duty"][0] == pytest.approx(5.4, abs=0.05)
+    assert reading["worst_spacing"][0] == pytest.approx(0.0, abs=0.05)
+
+
+def test_a_phase_that_slips_fails_the_reading():
+    t, pins = clocks((0, 90, 180, 270))
+    pins["qb"] = phase(t, 270, frequency=760e6)
+    with pytest.raises(MeasurementError):
+        quad.read_locked(t, *injection(t), pins, VDD, start=5e-9)
+
+
+def test_a_ring_at_a_third_of_the_injection_fails_the_reading():
+    t, pins = clocks((0, 90, 180, 270))
+    injp = 1.15 + 0.4 * np.sin(2 * np.pi * 3 * RING_HZ * t)
+    with pytest.raises(MeasurementError):
+        quad.read_locked(t, injp, 2.3 - injp, pins, VDD, start=5e-9)
+
+
+def test_a_missing_or_flat_phase_fails_the_reading():
+    t, pins = clocks((0, 90, 180, 270))
+    del pins["ib"]
+    with pytest.raises(MeasurementError):
+        quad.read_locked(t, *injection(t), pins, VDD, start=5e-9)
+    t, pins = clocks((0, 90, 180, 270))
+    pins["q"] = np.full_like(t, VDD)
+    with pytest.raises(MeasurementError):
+        quad.read_locked(t, *injection(t), pins, VDD, start=5e-9)
+
+
+def test_ring_edges_pair_each_node_with_its_opposite():
+    t = np.linspace(0, 20e-9, 40001)
+    nodes = {node: phase(t, shift) for node, shift in (("ph0", 0), ("ph90", 92), ("ph180", 180), ("ph270", 270))}
+    errors = quad.quadrature.spacing_errors_deg(quad.ring_edges(t, nodes), 2e-9)
+    # a pair crosses halfway between its two nodes' edges, so ph90's 2 deg moves Q and Qb by 1 deg
+    assert errors["i-q"] == pytest.approx(1.0, abs=0.05)
+    assert errors["q-ib"] == pytest.approx(-1.0, abs=0.05)
+    assert errors["ib-qb"] == pytest.approx(1.0, abs=0.05)
+    swapped = dict(nodes, ph90=nodes["ph270"], ph270=nodes["ph90"])
+    with pytest.raises(MeasurementError):
+        quad.quadrature.spacing_errors_deg(quad.ring_edges(t, swapped), 2e-9)
+    del nodes["ph270"]
+    with pytest.raises(MeasurementError):
+        quad.ring_edges(t, nodes)
