@@ -1,0 +1,136 @@
+# Quadrature bench
+
+The quadrature bench (`benches/quad.py`, with its deck and runs in
+`pasquad/quad.py`) measures the spacing and duty of I, Q, Ib and Qb at the
+samplers' clock pins, before any trim, for one mismatch sample. The ring
+divider runs at the trim code that its own calibration finds for that sample
+and is injected by the VCO with its coil at 3.0 GHz. Every device carries its
+own mismatch from the header that signoff writes for the sample, and the ring
+is taken from `$SIGNOFF_NETLIST`, so the extracted ring is simulated once its
+layout key is in `signoff/pasquad.toml`. The bench probes only the ring's
+ports.
+
+## Circuit
+
+The deck wires the blocks as the top cell (`cells/pasquad.spice`) does, with
+the top cell's wire estimates on the nets that it holds.
+
+| block | connection |
+|---|---|
+| bias | enabled, ib_vco to the VCO, ib_ring to the ring, ib_cmp to the monitor, ib_cp and ib_ota into 4/0.5 pfet diodes |
+| lpf | vcp driven by the bench's control source through a 6 kohm res_high_po (w 1.41, l 24.8), vctrl to the VCO |
+| vco, coil | band pins and en from the bench's levels, lp and lm to the ring's injection inputs |
+| ringdiv | trim pins from the bench's levels, en high |
+| phbuf (4) | ph0, ph90, ph180, ph270 to i, q, ib, qb |
+| tspc8 | on I's tap; the other taps are open, as in the top cell |
+| quadmon | on i, q, ib and qb, its clock held low |
+| phase_load (4) | on i, q, ib and qb: 400 um of wire and four lanes' sampler clock inputs (`benches/loads/lanes.spice`) |
+
+Every run of a sample uses this one deck. Between runs only the `.param`
+values (trim code, band, vctrl, VCO on or off) and the start-up preset change.
+The header's seed draws each device's mismatch in the order in which the
+instances are expanded, so the ring that the trim search counts is the ring
+that is then read. A deck with other instances before the ring (the ringdiv
+bench's, for example) would draw another ring.
+
+## Sequence
+
+1. Trim: the logic's binary search with its nearest-code decision
+   (`pasquad/calibration.py`, 7 bits, W = 128 then 256), each trial counted
+   from the free-running frequency of ph0 and ph180 with the VCO off. A trial
+   runs 28 ns at 20 ps steps from a preset on ph0 and ph180 and is read over
+   its last 10 ns, within about 0.1 % of the settled frequency
+   (`doc/notes/quad-trim-trial-settling.md`).
+2. VCO setting, beside the trim search: bands 4 and 11 at vmid (0.9 V) give the
+   band nearest 3.0 GHz by interpolation, and that band at vmid ± 0.15 V gives
+   vctrl. Each trial runs 12 ns at 5.6 ps steps with the ring at code 64 and is
+   read after 5 ns.
+3. Locked run at the trim code, band and vctrl: 26.7 ns at 2 ps steps, with
+   presets on the tank (lp, lm) and the ring. From 14 ns, every pin must divide
+   the injection by exactly 4 with its phase steady within 2 % of a cycle
+   (`pasquad.measure.locked`), and the VCO must lie within 15 MHz of 3.0 GHz;
+   otherwise the sample fails. The spacings and duties are read at vdd/2 over
+   the eight ring cycles after 14 ns (`pasquad/quadrature.py`).
+
+From 10 ns on, the spacings of the locked run stay within 0.03 deg of their
+value at 30 ns (typical, no mismatch). The step of the locked run was chosen
+from one locked run at four steps (typical, no mismatch, schematic, trim code
+33, band 7, 0.97 V, read over four cycles from 15.8 ns):
+
+| step (ps) | I→Q (deg) | Q→Ib | Ib→Qb | Qb→I | I's duty (%) | CPU for 26 ns (s) |
+|---|---|---|---|---|---|---|
+| 5.6 | 89.497 | 90.553 | 89.463 | 90.486 | 44.680 | 20 for 40 ns |
+| 2 | 89.504 | 90.553 | 89.457 | 90.486 | 44.691 | 31 |
+| 1 | 89.504 | 90.552 | 89.457 | 90.486 | 44.692 | 61 |
+| 0.5 | 89.504 | 90.552 | 89.457 | 90.486 | 44.692 | 125 |
+
+At 2 ps no reading moves by more than 0.001 deg or 0.001 % against 0.5 ps,
+a hundredth of the 0.1 deg to which the figures are given. 5.6 ps (50 steps a
+VCO cycle, the rule for frequency) moves them by up to 0.007 deg and 0.012 %.
+
+## Figures
+
+| figure | unit | meaning |
+|---|---|---|
+| err_deg | deg | largest \|spacing − 90\| of I→Q, Q→Ib, Ib→Qb, Qb→I at the sampler pins (row quad_error) |
+| duty_err_pct | % | largest \|duty − 50\| of the four at the sampler pins (row duty) |
+| spacing_i_q_deg, spacing_q_ib_deg, spacing_ib_qb_deg, spacing_qb_i_deg | deg | the four spacings |
+| duty_i_pct, duty_q_pct, duty_ib_pct, duty_qb_pct | % | the four duties |
+| ring_err_deg | deg | largest spacing error at the ring, each phase read where its node crosses its pair's other node |
+| trim_code, ring_free_mhz | | the code found, and its free-running frequency |
+| band, vctrl_v, vco_ghz | | the VCO's setting, and its frequency in the locked run's read window |
+| cpu_min | min | the bench's own and its ngspice runs' CPU |
+
+## Results
+
+Schematic, tt (1.80 V, 27 °C), `signoff sim signoff/pasquad.toml quad
+--corner tt --samples 0` (no mismatch) and `--samples 20` (the 20 fixed seeds).
+
+| figure | no mismatch | 20 seeds, worst | mean | sigma | limit |
+|---|---|---|---|---|---|
+| err_deg | 0.57 | 4.76 (sample 20) | 2.87 | 1.20 | at most 4 |
+| duty_err_pct | 5.79 | 7.03 (sample 3) | 6.24 | 0.45 | at most 3 |
+| ring_err_deg | 0.23 | 1.95 (sample 2) | 1.02 | 0.46 | |
+| trim_code | 29 | 25 to 32 | 28.6 | 2.2 | |
+| vco_ghz | 2.9990 | 2.9988 to 2.9992 | | | |
+| cpu_min | 1.88 | 2.04 | 1.95 | 0.06 | 2 (plan) |
+
+Over the 20 seeds each of the four spacings has a mean within 1 deg of 90
+(−0.03, +0.49, −0.96 and +0.49 deg) and a sigma of 1.8 to 2.4 deg, against the
+plan's 1 deg systematic and 0.8 deg random (2.4 deg at 3 sigma). Five samples
+exceed 4 deg. The four duties average 44.2 to 44.4 % with a sigma of 0.44 to
+0.71 %. Both rows are missed on the schematic, and the cause of both is that
+each phase buffer slices its ring node alone (`doc/notes/quad-single-ended-buffers.md`).
+
+| sample | trim | I→Q | Q→Ib | Ib→Qb | Qb→I | duty I | Q | Ib | Qb | err_deg | duty_err_pct | ring_err_deg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 30 | 90.32 | 88.44 | 90.74 | 90.50 | 44.08 | 43.70 | 43.94 | 43.79 | 1.56 | 6.30 | 1.02 |
+| 2 | 32 | 89.66 | 93.42 | 88.56 | 88.36 | 45.26 | 44.63 | 43.89 | 44.43 | 3.42 | 6.11 | 1.95 |
+| 3 | 27 | 90.88 | 90.89 | 85.78 | 92.45 | 43.80 | 43.28 | 42.97 | 44.46 | 4.22 | 7.03 | 1.14 |
+| 4 | 25 | 91.65 | 89.99 | 88.91 | 89.45 | 44.14 | 43.95 | 43.58 | 43.96 | 1.65 | 6.42 | 0.69 |
+| 5 | 31 | 93.89 | 90.23 | 86.79 | 89.09 | 45.48 | 44.16 | 44.02 | 45.19 | 3.89 | 5.98 | 0.50 |
+| 6 | 27 | 89.84 | 89.87 | 89.34 | 90.95 | 43.71 | 43.88 | 43.88 | 43.69 | 0.95 | 6.31 | 1.08 |
+| 7 | 32 | 88.59 | 91.00 | 91.43 | 88.98 | 44.63 | 45.10 | 45.11 | 44.53 | 1.43 | 5.47 | 0.99 |
+| 8 | 29 | 86.22 | 91.56 | 88.83 | 93.39 | 43.35 | 45.09 | 44.72 | 44.66 | 3.78 | 6.65 | 1.30 |
+| 9 | 30 | 86.71 | 93.59 | 87.73 | 91.97 | 44.64 | 45.30 | 44.69 | 45.48 | 3.59 | 5.36 | 0.83 |
+| 10 | 29 | 92.36 | 87.88 | 89.52 | 90.24 | 44.35 | 43.70 | 44.39 | 44.35 | 2.36 | 6.30 | 0.37 |
+| 11 | 29 | 93.20 | 89.99 | 85.78 | 91.04 | 44.71 | 43.42 | 43.74 | 44.54 | 4.22 | 6.58 | 1.32 |
+| 12 | 26 | 94.00 | 87.01 | 89.47 | 89.51 | 44.52 | 43.48 | 44.72 | 44.43 | 4.00 | 6.52 | 0.42 |
+| 13 | 26 | 89.29 | 92.17 | 86.86 | 91.68 | 43.89 | 43.41 | 43.69 | 44.20 | 3.14 | 6.59 | 1.68 |
+| 14 | 29 | 92.02 | 90.06 | 92.03 | 85.89 | 45.15 | 44.12 | 44.70 | 44.09 | 4.11 | 5.91 | 0.51 |
+| 15 | 28 | 90.21 | 91.36 | 88.29 | 90.13 | 44.12 | 44.21 | 43.70 | 44.05 | 1.71 | 6.30 | 0.77 |
+| 16 | 26 | 88.42 | 88.17 | 90.21 | 93.19 | 43.16 | 43.82 | 44.09 | 44.27 | 3.19 | 6.84 | 0.67 |
+| 17 | 29 | 89.98 | 88.68 | 90.70 | 90.65 | 44.15 | 44.23 | 44.75 | 44.01 | 1.33 | 5.99 | 1.81 |
+| 18 | 26 | 88.49 | 89.83 | 89.72 | 91.97 | 43.74 | 44.28 | 44.16 | 44.01 | 1.97 | 6.26 | 0.85 |
+| 19 | 32 | 88.46 | 92.05 | 91.15 | 88.34 | 45.29 | 45.47 | 45.01 | 44.55 | 2.05 | 5.45 | 1.33 |
+| 20 | 29 | 85.24 | 93.60 | 89.04 | 92.12 | 43.51 | 45.42 | 44.30 | 44.62 | 4.76 | 6.49 | 1.25 |
+
+## CPU
+
+A sample took 1.86 to 2.04 CPU minutes (mean 1.95) over the 20 seeds: seven
+or eight trim trials, four VCO trials and the locked run. Sample 20's decks,
+run again side by side on the shared machine, took 8.0 CPU seconds for a trim
+trial, 9.5 s for a VCO trial and 35.4 s for the locked run. The VCO's trials
+run beside the trim search, whose trials wait for each other, so a sample holds
+at most three cores. The 20 seeds took 39 CPU minutes and 19 minutes of wall
+time on the shared machine.
