@@ -29,7 +29,7 @@ VCTRL_SPAN = 0.15
 VCO_TOLERANCE = 15e6
 
 # A 2 ps step puts about 40 points on each sampler edge. Against 0.5 ps it moved no spacing
-# by more than 0.002 deg and no duty by more than 0.002 %; 5.6 ps (50 a VCO cycle) moved
+# by more than 0.001 deg and no duty by more than 0.001 %; 5.6 ps (50 a VCO cycle) moved
 # them by up to 0.007 deg and 0.012 %.
 LOCK_STEP = 2e-12
 READ_START = 14e-9

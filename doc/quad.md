@@ -52,8 +52,8 @@ bench's, for example) would draw another ring.
    otherwise the sample fails. The spacings and duties are read at vdd/2 over
    the eight ring cycles after 14 ns (`pasquad/quadrature.py`).
 
-From 10 ns on, the spacings of the locked run stay within 0.03 deg of their
-value at 30 ns (typical, no mismatch). The step of the locked run was chosen
+From 13 ns on, the spacings of a 40 ns locked run stayed within 0.03 deg of
+their value at 29 ns (typical, no mismatch, 5.6 ps steps). The step of the locked run was chosen
 from one locked run at four steps (typical, no mismatch, schematic, trim code
 33, band 7, 0.97 V, read over four cycles from 15.8 ns):
 
