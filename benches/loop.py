@@ -1,15 +1,13 @@
 """Closed loop at the corner that signoff set: settling run and the whole transistor deck's own lock point, then its ten cycles and phase step."""
 
-import importlib
-import resource
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from pasquad import calibration, loop, measure, spice, vco
-from pasquad.ringdiv import trim_search
+from pasquad import fit as fitting
+from pasquad import loop, measure, model, spice
+from pasquad.fit import pins
 from pasquad.waves import MeasurementError, read_wrdata
 
 F_VCO = 3.0e9
@@ -39,7 +37,8 @@ SPAN = 3e-9
 STEP = 200e-12
 RESPONSE = 2e-6
 HOLD = 4
-SETTLE_BUDGET_MINUTES = 25
+# the specification's line for settling on the whole deck, in CPU minutes a corner
+SETTLE_BUDGET_MINUTES = 30
 # the VCO's control input at its operating point, which is the whole of the filter's C3
 VCO_INPUT = 0.96e-12
 # Ways to start the whole deck, tried in turn until the operating point converges with the
@@ -51,66 +50,6 @@ START = (((1.2, 0.8), True, None), ((1.2, 0.8), True, "1e12"), ((1.2, 0.8), Fals
          ((1.3, 0.7), True, None), ((1.1, 0.9), False, None), ((1.35, 0.65), False, "1e12"))
 BEHAVIOURAL = spice.ROOT / "benches" / "behavioural"
 TOP = spice.ROOT / "cells" / "pasquad.spice"
-
-
-def pins(prefix, code, bits):
-    return {f"{prefix}{k}": (code >> k) & 1 for k in range(bits)}
-
-
-def ring_surroundings(trim):
-    """The ring divider at the found trim, with its buffers and their loads, around the VCO bench."""
-    levels = pins("trim", trim, 7)
-    lines = [
-        "xbias on vmid ib_cp ib_vco ib_ring ib_ota ib_cmp vdd_rest 0 bias",
-        *[f"xd_{pin} {pin} {pin} vdd_rest vdd_rest sky130_fd_pr__pfet_01v8 w=4 l=0.5 "
-          "ad=1.16 as=1.16 pd=8.58 ps=8.58" for pin in ("ib_cp", "ib_ota", "ib_cmp")],
-        f"xring lp lm {' '.join(levels)} ib_ring on ph0 ph90 ph180 ph270 vdd_rest 0 ringdiv",
-        *[f"vt{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items()],
-        f".include {spice.LOADS / 'lanes.spice'}",
-    ]
-    for phase, out in (("ph0", "i"), ("ph90", "q"), ("ph180", "ib"), ("ph270", "qb")):
-        lines += [f"xbuf_{out} {phase} {out} tap_{out} vdd_rest 0 phbuf",
-                  f"xload_{out} {out} vdd_rest 0 phase_load"]
-    lines.append("xdiv tap_i fbp fbc vdd_rest 0 tspc8")
-    return "\n".join(lines)
-
-
-def band_search(corner, trim):
-    """The logic's band search at vmid (force high) on the VCO with its real load.
-
-    Each trial reads the oscillator after 60 ns, once its varactor coupling has
-    mostly settled, as the logic counts only after its 0.5 us start wait.
-    """
-    vmid = round(corner.vdd / 2, 6)
-    surroundings = ring_surroundings(trim)
-    tried = {}
-
-    def feedback(code):
-        if code not in tried:
-            point = vco.Point(code, vmid)
-            result = vco.run_points(corner, [point], f"band{code:02d}", surroundings=surroundings,
-                                    settle=60e-9, stop=76e-9)
-            tried[code] = result[point]["frequency"]
-        return tried[code] / RATIO
-
-    band, _ = calibration.search(feedback, vco.BITS)
-    return band, tried
-
-
-def tuning(corner, band, trim):
-    """Shape of f(vctrl) on the chosen band over the pump's window, from short runs.
-
-    The short runs read a few MHz high (the varactor coupling has not settled),
-    so only the shape is kept: the offset is set from the band trial at vmid and
-    then from the whole deck.
-    """
-    low, high = vco.WINDOW
-    points = [vco.Point(band, round(v, 6)) for v in np.linspace(low, high, 9)]
-    results = vco.run_points(corner, points, "tuning", surroundings=ring_surroundings(trim),
-                             settle=6e-9, stop=16e-9)
-    vctrl = [p.vctrl for p in points]
-    frequency = [results[p]["frequency"] for p in points]
-    return loop.fit_tuning(vctrl, frequency)
 
 
 def front_end(corner, pump_at):
@@ -245,7 +184,7 @@ FULL_WAVES = ["ref", "fb", "lp", "lm", "supply", "vcp", "c1", "vctrl"]
 def run_full(corner, name, start=None, timeout=1800, **deck):
     """Run the whole deck; without a given start, the first of START whose operating point holds.
 
-    Returns the waves, the main run's wall time and the start used.
+    Returns the waves, the main run's ngspice CPU seconds and the start used.
     """
     folder = corner.folder / name
     if start is None:
@@ -259,9 +198,8 @@ def run_full(corner, name, start=None, timeout=1800, **deck):
             break
         else:
             raise MeasurementError(f"{name}: no way of starting gives an operating point with the presets")
-    started = time.monotonic()
-    spice.run(full_deck(corner, title=name, start=start, **deck), name, folder, timeout=timeout)
-    return read_wrdata(folder / "full.txt", FULL_WAVES), time.monotonic() - started, start
+    log = spice.run(full_deck(corner, title=name, start=start, **deck), name, folder, timeout=timeout)
+    return read_wrdata(folder / "full.txt", FULL_WAVES), log.cpu_s, start
 
 
 def edges(waves, name, vdd):
@@ -274,25 +212,28 @@ def warm_up(corner, band, trim, vfit, kvco):
 
     Each run moves vctrl by the frequency error over the gain (the fitted one,
     then the slope between the last two runs) until the VCO is within 0.15 MHz
-    of 3 GHz over the WARM_CYCLES reference cycles after WARMUP.
+    of 3 GHz over the WARM_CYCLES reference cycles after WARMUP. The way of
+    starting is probed for on the first run only.
     """
     stop = WARMUP + WARM_CYCLES * REF_PERIOD
-    tried, seconds = [], []
-    vctrl = vfit
+    tried = []
+    vctrl, start = vfit, None
     for attempt in range(4):
-        waves, spent, start = run_full(corner, f"warm{attempt}", band=band, trim=trim, vctrl=vctrl,
-                                      refdelay=REF_PERIOD, pump_at=stop, stop=stop)
-        seconds.append(spent)
+        deck = dict(band=band, trim=trim, vctrl=vctrl, refdelay=REF_PERIOD, pump_at=stop, stop=stop)
+        try:
+            waves, _, start = run_full(corner, f"warm{attempt}", start=start, **deck)
+        except spice.OperatingPointLost:
+            waves, _, start = run_full(corner, f"warm{attempt}", **deck)
         frequency = measure.frequency(vco_edges(waves, after=WARMUP))
         if abs(frequency - F_VCO) < 0.15e6:
             return {"waves": waves, "vctrl": vctrl, "frequency": frequency, "stop": stop, "start": start,
-                    "rate_s_per_us": seconds[0] / (stop * 1e6), "runs": len(seconds)}
+                    "runs": attempt + 1}
         tried.append((vctrl, frequency))
         if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
             slope = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
             kvco = slope if slope > 0.5 * kvco else kvco
         vctrl += (F_VCO - frequency) / kvco
-    raise MeasurementError(f"VCO still at {frequency / 1e9:.6f} GHz after {len(seconds)} pump-off runs")
+    raise MeasurementError(f"VCO still at {frequency / 1e9:.6f} GHz after {len(tried)} pump-off runs")
 
 
 def placement(corner, warm, lag):
@@ -362,7 +303,7 @@ def ten_cycles_and_step(corner, band, trim, warm, offset, respond):
     else:
         stop = first + (TEN_CYCLES + 1.5) * REF_PERIOD
         name, delay = "ten", None
-    waves, spent, _ = run_full(corner, name, start=warm["start"], timeout=14400, band=band, trim=trim,
+    waves, cpu, _ = run_full(corner, name, start=warm["start"], timeout=14400, band=band, trim=trim,
                                vctrl=warm["vctrl"], refdelay=refdelay, pump_at=pump_at, stop=stop,
                                delay=delay)
     ref = edges(waves, "ref", corner.vdd)
@@ -379,7 +320,7 @@ def ten_cycles_and_step(corner, band, trim, warm, offset, respond):
     power = -measure.average_power(t, supply, corner.vdd, *window)
     figures = {"tran_ratio": ratio, "tran_sign": loop.correction_sign(preset, charge),
                "power_mw": power * 1e3, "ten_preset_ps": preset * 1e12, "ten_charge_fc": charge * 1e15,
-               "rate_s_per_us": spent / (stop * 1e6)}
+               "cpu_s_per_ns": cpu / (stop * 1e9)}
     if respond:
         stepped = int(np.searchsorted(ref, pump_at)) + TEN_CYCLES + HOLD
         times, response, static = loop.step_response(ref, fb, stepped, STEP, before=HOLD)
@@ -420,22 +361,16 @@ def settling(corner, v0, coefficients, vlock):
     return loop.settle_error(ref, fb), static, float(vctrl[-1])
 
 
-def calibrated(corner):
-    """Trim, band and the band's tuning curve, its offset set from the band trial at vmid."""
-    trim = trim_search(corner)
-    band, tried = band_search(corner, trim)
-    v0, coefficients = tuning(corner, band, trim)
-    vmid = round(corner.vdd / 2, 6)
-    coefficients[0] += tried[band] - np.polynomial.polynomial.polyval(vmid - v0, coefficients)
-    return trim, band, (v0, coefficients)
+def settle_deck(cpu_s_per_ns):
+    """CPU minutes that the whole deck would take over the settling run's span, and whether that is over the line.
 
-
-def model():
-    """The phase-domain model's modules; the bench fails without them."""
-    try:
-        return importlib.import_module("pasquad.fit"), importlib.import_module("pasquad.model")
-    except ImportError as error:
-        raise MeasurementError(f"the loop model is missing ({error})") from error
+    The rate is ngspice's own CPU on the whole deck's longest run, so the choice does not
+    follow the machine's load.
+    """
+    if not cpu_s_per_ns > 0:
+        raise MeasurementError(f"whole deck at {cpu_s_per_ns!r} s of CPU a simulated ns")
+    minutes = cpu_s_per_ns * (SETTLE_STOP + WARMUP) * 1e9 / 60
+    return minutes, minutes > SETTLE_BUDGET_MINUTES
 
 
 def print_figures(figures):
@@ -443,50 +378,42 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}", flush=True)
 
 
-def model_bench():
-    """The model bench: search, fit and the model's figures, with the logic's lock time around the fitted plant."""
-    model()
-    from benches import model as fitted
-    fitted.main()
-
-
 def main(respond):
     corner = spice.Corner()
-    trim, band, (v0, coefficients) = calibrated(corner)
-    low, high = vco.WINDOW
-    vfit = loop.solve_tuning(v0, coefficients, F_VCO, low, high)
-    kvco = np.polynomial.polynomial.polyval(vfit - v0, np.polynomial.polynomial.polyder(coefficients))
-    warm = warm_up(corner, band, trim, vfit, kvco)
-    minutes = warm["rate_s_per_us"] * (SETTLE_STOP + WARMUP) * 1e6 / 60
-    if minutes <= SETTLE_BUDGET_MINUTES:
-        raise MeasurementError(f"the whole deck would settle in {minutes:.1f} min: settle it on transistors")
-    shift = warm["frequency"] - np.polynomial.polynomial.polyval(warm["vctrl"] - v0, coefficients)
-    shifted = coefficients + np.array([shift] + [0.0] * (len(coefficients) - 1))
-    vlock = loop.solve_tuning(v0, shifted, F_VCO, low, high)
-    with ThreadPoolExecutor(2) as pool:
-        settled = pool.submit(settling, corner, v0, shifted, vlock)
+    trim, _ = fitting.ring_trim(corner)
+    with ThreadPoolExecutor(3) as pool:
+        ring = pool.submit(fitting.ring_at_trim, corner, trim) if respond else None
+        found = fitting.calibrate(corner, trim)
+        band = found.band
+        vfit, kvco_fit = fitting.operating_point(found.settled)
+        warm = warm_up(corner, band, trim, vfit, kvco_fit)
+
+        # the tuning curve through the whole deck's own pump-off reading: the settling run's VCO and the fit's point
+        curve, shift = fitting.moved(found.settled, warm["vctrl"], warm["frequency"])
+        vlock, kvco = fitting.operating_point(curve)
+        settled = pool.submit(settling, corner, *curve, vlock)
+        fitted = (pool.submit(fitting.fit_corner, corner, trim, band, vlock, kvco, found.offset_hz, ring)
+                  if respond else None)
         own = own_lock(corner, band, trim, warm)
+        whole = ten_cycles_and_step(corner, band, trim, warm, own["offset"], respond)
         settle_error, static, vsettled = settled.result()
-    whole = ten_cycles_and_step(corner, band, trim, warm, own["offset"], respond)
-    if respond:
-        np.savetxt(corner.folder / "step_response.txt", np.column_stack([whole["times"], whole["response"]]),
-                   header=f"time after the {STEP:g} s reference step (s), "
-                          f"fb - ref less {whole['step_offset_ps']:.4g} ps (s)")
+        fit = fitted.result() if respond else None
+
+    minutes, behavioural = settle_deck(whole["cpu_s_per_ns"])
     figures = {
         "settle_err_ps": settle_error * 1e12,
         "tran_ratio": whole["tran_ratio"],
         "tran_sign": whole["tran_sign"],
         "power_mw": whole["power_mw"],
-        "settle_on_transistors": 0,
+        "settle_on_transistors": int(not behavioural),
+        "deck_cpu_s_per_ns": whole["cpu_s_per_ns"],
         "whole_deck_settle_min": minutes,
-        "whole_deck_s_per_ns": whole["rate_s_per_us"] / 1e3,
         "band": band,
         "trim": trim,
         "vctrl_lock_v": vlock,
         "vctrl_settled_v": vsettled,
         "vctrl_warm_v": warm["vctrl"],
         "fit_shift_mhz": shift / 1e6,
-        "kvco_mhz_v": kvco / 1e6,
         "static_phase_ps": static * 1e12,
         "deck_static_phase_ps": own["offset"] * 1e12,
         "deck_pump_gain_fc_ps": own["slope"] * 1e3,
@@ -500,32 +427,31 @@ def main(respond):
     for error, charge in zip(own["errors"], own["charges"]):
         print(f"lock point block: fb - ref {error * 1e12:.3f} ps, net charge {charge * 1e15:.3f} fC a cycle",
               flush=True)
+    print(f"settle_deck_choice: {'behavioural VCO and dividers' if behavioural else 'whole transistor deck'} "
+          f"({minutes:.1f} CPU min over the settling span against {SETTLE_BUDGET_MINUTES})", flush=True)
     print("settle_err_ps: settling run with the behavioural VCO and dividers fitted at this corner; "
           "tran_ratio, tran_sign, power_mw and the step response: every block on transistors", flush=True)
-    if not respond:
-        print("no step response: --ten (make ten) stops the whole deck after the ten cycles")
-        print_figures({"cpu_min": cpu_minutes()})
-        return
-    print_figures({"step_offset_ps": whole["step_offset_ps"]})
     try:
-        fit, phase = model()
-        fitted = fit.fit_corner(corner, trim, band, (v0, coefficients))
-        modelled = np.asarray(phase.step_response(fitted, whole["times"], STEP), float)
-        figures = {"step_err_pct": loop.step_error(whole["times"], whole["response"], modelled, STEP, RESPONSE)}
+        if not behavioural:
+            raise MeasurementError(f"the whole deck would settle in {minutes:.1f} CPU min: settle it on transistors")
+        if not respond:
+            print("no step response: --ten (make ten) stops the whole deck after the ten cycles")
+            return
+        print_figures({"step_offset_ps": whole["step_offset_ps"], "fit_vctrl_v": fit.vctrl_v,
+                       "kvco_mhz_v": fit.kvco_hz_v / 1e6, "ring_corner_mhz": fit.ring_corner_hz / 1e6})
+        np.savetxt(corner.folder / "step_response.txt", np.column_stack([whole["times"], whole["response"]]),
+                   header=f"time after the {STEP:g} s reference step (s), "
+                          f"fb - ref less {whole['step_offset_ps']:.4g} ps (s)")
+        modelled = np.asarray(model.step_response(fit, whole["times"], STEP), float)
+        print_figures({"step_err_pct": loop.step_error(whole["times"], whole["response"], modelled, STEP, RESPONSE)})
     finally:
-        print_figures({"cpu_min": cpu_minutes()})
-    print_figures(figures)
-
-
-def cpu_minutes():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return (children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime) / 60
+        print_figures({"cpu_min": spice.cpu_minutes()})
+        print(f"ngspice cpu by part (min): {spice.usage_by_part(corner.folder)}", flush=True)
 
 
 if __name__ == "__main__":
     try:
-        model_bench() if "--model" in sys.argv[1:] else main(respond="--ten" not in sys.argv[1:])
+        main(respond="--ten" not in sys.argv[1:])
     except MeasurementError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

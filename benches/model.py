@@ -1,12 +1,10 @@
-"""The loop model fitted at the corner that signoff set: the same search and fit as `benches.loop --model`."""
+"""The loop model fitted at the corner that signoff set, and the logic's lock time around it."""
 
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches.loop import band_search, trim_search, tuning
 from pasquad import fit as fitting
 from pasquad import model, spice
 from pasquad.waves import MeasurementError
@@ -30,15 +28,9 @@ def step_figures(fit, step=STEP):
             "step_settle_us": settle * 1e6}
 
 
-def figures(corner):
-    trim = trim_search(corner)
-    band, _ = band_search(corner, trim)
-    fit = fitting.fit_corner(corner, trim, band, tuning(corner, band, trim))
-    found = fitting.model_figures(fit)
-    found.update(step_figures(fit))
-    found.update({
-        "trim": trim,
-        "band": band,
+def fit_figures(fit, found):
+    return {
+        **found,
         "vctrl": fit.vctrl_v,
         "icp_up_ua": fit.icp_up_a * 1e6,
         "icp_down_ua": fit.icp_down_a * 1e6,
@@ -50,30 +42,46 @@ def figures(corner):
         "r3_kohm": fit.r3_ohm / 1e3,
         "c3_pf": fit.c3_f * 1e12,
         "divider_delay_ps": fit.divider_delay_s * 1e12,
+        "ring_lock_low_ghz": fit.ring_low_hz / 1e9,
+        "ring_lock_high_ghz": fit.ring_high_hz / 1e9,
         "ring_centre_mhz": fit.ring_centre_hz / 1e6,
         "ring_free_mhz": fit.ring_free_hz / 1e6,
-    })
-    return fit, trim, band, found
+        "vco_offset_mhz": fit.vco_offset_hz / 1e6,
+    }
 
 
 def main():
     corner = spice.Corner()
-    with ThreadPoolExecutor(1) as pool:
-        table = pool.submit(fitting.ring_frequencies, corner)
-        fit, trim, band, found = figures(corner)
+
+    # searches, with the ring's lock and both tables beside them
+    trim, ring_bench = fitting.ring_trim(corner)
+    with ThreadPoolExecutor(3) as pool:
+        ring = pool.submit(fitting.ring_at_trim, corner, trim)
+        table = pool.submit(fitting.ring_frequencies, corner, ring_bench)
+        bands = pool.submit(fitting.band_frequencies, corner, trim)
+        found = fitting.calibrate(corner, trim)
+        vctrl, kvco = fitting.operating_point(found.settled)
+        fit = fitting.fit_corner(corner, trim, found.band, vctrl, kvco, found.offset_hz, ring=ring)
         ring_hz = table.result()
-    for name, value in found.items():
+        vco_hz = [frequency + found.offset_hz for frequency in bands.result()]
+
+    figures = fit_figures(fit, {"trim": trim, "band": found.band})
+    figures.update(fitting.model_figures(fit))
+    figures.update(step_figures(fit))
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()
 
     # the logic bench around the plant; without it the bench fails after the model's figures
     from benches.logic import lock_time_us
-    vco_hz = fitting.band_frequencies(corner, trim, fit.vco_offset_hz)
-    lock = lock_time_us(fitting.plant_parameters(fit, ring_hz, vco_hz))
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        lock = lock_time_us(fitting.plant_parameters(fit, ring_hz, vco_hz))
+    finally:
+        print(f"cpu_min = {spice.cpu_minutes():.6g}")
+        print(f"ngspice cpu by part (min): {spice.usage_by_part(corner.folder)}")
     print(f"lock_time_us = {lock:.6g}")
-    print(f"cpu_min = {(children.ru_utime + children.ru_stime) / 60:.6g}")
-    print("every figure: phase-domain model fitted to this corner's schematic block benches")
+    print("every figure: phase-domain model fitted to this corner's schematic block benches; "
+          "lock_time_us: the logic in Icarus around that plant")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pasquad import measure, model, spice, vco
+from pasquad import calibration, loop, measure, model, spice, vco
 from pasquad.ringdiv import RingBench, ring_frequency
 from pasquad.waves import MeasurementError, read_wrdata
 
@@ -53,6 +53,8 @@ class LoopFit:
     ring_centre_hz: float = math.nan
     ring_free_hz: float = math.nan
     vco_offset_hz: float = math.nan
+    ring_low_hz: float = math.nan
+    ring_high_hz: float = math.nan
 
 
 # pump and PFD
@@ -326,10 +328,11 @@ def filter_fit(corner, band, vctrl):
 # ring divider
 
 def lock_range(bench, condition, code, centre=3.0e9):
-    """Lowest and highest injection (Hz) held at divide-by-4, each bisected to LOCK_RESOLUTION."""
-    if not bench.locked(condition, code, centre):
-        raise MeasurementError(f"trim {code}: no lock at {centre / 1e9:.3f} GHz")
+    """Lowest and highest injection (Hz) held at divide-by-4, each bisected to LOCK_RESOLUTION.
 
+    Each side steps out from the centre by LOCK_STEPS. The centre itself is run only
+    when a side's first step does not lock, since a lock range is one interval.
+    """
     def side(direction):
         inside, outside = centre, None
         for share in LOCK_STEPS:
@@ -340,6 +343,8 @@ def lock_range(bench, condition, code, centre=3.0e9):
             inside = trial
         if outside is None:
             raise MeasurementError(f"lock edge beyond {100 * LOCK_STEPS[-1]:.0f} % of the centre")
+        if inside == centre and not bench.locked(condition, code, centre):
+            raise MeasurementError(f"trim {code}: no lock at {centre / 1e9:.3f} GHz")
         while abs(outside - inside) > LOCK_RESOLUTION:
             middle = 0.5 * (inside + outside)
             inside, outside = (middle, outside) if bench.locked(condition, code, middle) else (inside, middle)
@@ -394,9 +399,12 @@ def trim_table(periods):
     return table
 
 
-def ring_frequencies(corner):
-    """The ring's free-running frequency at every trim code (Hz), VCO off."""
-    bench = RingBench(corner, Path(corner.folder) / "ring_table")
+def ring_frequencies(corner, bench=None):
+    """The ring's free-running frequency at every trim code (Hz), VCO off.
+
+    A bench that ran the trim search already holds some of the codes' frequencies.
+    """
+    bench = bench or RingBench(corner, Path(corner.folder) / "ring_table")
     condition = (corner.temp, corner.vdd)
     codes = ring_codes()
     with ThreadPoolExecutor(4) as pool:
@@ -404,46 +412,113 @@ def ring_frequencies(corner):
     return trim_table(periods)
 
 
-# vco
+# operating point
 
-def operating_point(tuning, settled, short, target=RATIO * F_REF):
-    """vctrl (V) and Kvco (Hz/V) where the tuning curve, moved by settled - short, meets target."""
-    v0, coefficients = tuning
-    moved = np.array(coefficients, float)
-    moved[0] += settled - short
+def pins(prefix, code, bits):
+    return {f"{prefix}{k}": (code >> k) & 1 for k in range(bits)}
+
+
+def ring_surroundings(trim):
+    """The ring divider at the found trim, with its buffers and their loads, around the VCO bench."""
+    levels = pins("trim", trim, 7)
+    lines = [
+        "xbias on vmid ib_cp ib_vco ib_ring ib_ota ib_cmp vdd_rest 0 bias",
+        *[f"xd_{pin} {pin} {pin} vdd_rest vdd_rest sky130_fd_pr__pfet_01v8 w=4 l=0.5 "
+          "ad=1.16 as=1.16 pd=8.58 ps=8.58" for pin in ("ib_cp", "ib_ota", "ib_cmp")],
+        f"xring lp lm {' '.join(levels)} ib_ring on ph0 ph90 ph180 ph270 vdd_rest 0 ringdiv",
+        *[f"vt{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items()],
+        f".include {spice.LOADS / 'lanes.spice'}",
+    ]
+    for phase, out in (("ph0", "i"), ("ph90", "q"), ("ph180", "ib"), ("ph270", "qb")):
+        lines += [f"xbuf_{out} {phase} {out} tap_{out} vdd_rest 0 phbuf",
+                  f"xload_{out} {out} vdd_rest 0 phase_load"]
+    lines.append("xdiv tap_i fbp fbc vdd_rest 0 tspc8")
+    return "\n".join(lines)
+
+
+def band_search(corner, trim):
+    """The logic's band search at vmid (force high) on the VCO with its real load.
+
+    Each trial reads the oscillator after 60 ns, once its varactor coupling has
+    mostly settled, as the logic counts only after its 0.5 us start wait.
+    Returns the band and every trial's frequency (Hz).
+    """
+    vmid = round(corner.vdd / 2, 6)
+    surroundings = ring_surroundings(trim)
+    tried = {}
+
+    def feedback(code):
+        if code not in tried:
+            point = vco.Point(code, vmid)
+            result = vco.run_points(corner, [point], f"band{code:02d}", surroundings=surroundings,
+                                    settle=60e-9, stop=76e-9)
+            tried[code] = result[point]["frequency"]
+        return tried[code] / RATIO
+
+    band, _ = calibration.search(feedback, vco.BITS)
+    return band, tried
+
+
+def tuning(corner, band, trim):
+    """Shape of f(vctrl) on the band over the pump's window, from short runs (v0, coefficients)."""
     low, high = vco.WINDOW
+    points = [vco.Point(band, round(v, 6)) for v in np.linspace(low, high, 9)]
+    results = vco.run_points(corner, points, "tuning", surroundings=ring_surroundings(trim),
+                             settle=6e-9, stop=16e-9)
+    return loop.fit_tuning([p.vctrl for p in points], [results[p]["frequency"] for p in points])
 
-    def curve(v):
-        return np.polynomial.polynomial.polyval(v - v0, moved)
 
-    if curve(low) > target or curve(high) < target:
-        raise MeasurementError(f"{target:g} Hz outside the band over {low}-{high} V")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        low, high = (middle, high) if curve(middle) < target else (low, middle)
-    vctrl = 0.5 * (low + high)
-    kvco = float(np.polynomial.polynomial.polyval(vctrl - v0, np.polynomial.polynomial.polyder(moved)))
+def moved(tuning, vctrl, frequency):
+    """The tuning curve moved to pass through a reading (vctrl, Hz), and the shift (Hz)."""
+    v0, coefficients = tuning
+    shift = frequency - float(np.polynomial.polynomial.polyval(vctrl - v0, coefficients))
+    coefficients = np.array(coefficients, float)
+    coefficients[0] += shift
+    return (v0, coefficients), shift
+
+
+def operating_point(tuning, target=RATIO * F_REF):
+    """vctrl (V) where the tuning curve meets target within the pump's window, and Kvco (Hz/V) there."""
+    v0, coefficients = tuning
+    low, high = vco.WINDOW
+    vctrl = loop.solve_tuning(v0, coefficients, target, low, high)
+    kvco = float(np.polynomial.polynomial.polyval(vctrl - v0, np.polynomial.polynomial.polyder(coefficients)))
     if not kvco > 0:
         raise MeasurementError(f"Kvco {kvco:g} Hz/V at {vctrl:.3f} V")
     return vctrl, kvco
 
 
-def settled_offset(corner, band, trim):
-    """Settled minus short-run frequency (Hz) at vmid on the band, as the band search reads it."""
-    from benches.loop import ring_surroundings
-    vmid = round(corner.vdd / 2, 6)
-    point = vco.Point(band, vmid)
-    around = ring_surroundings(trim)
-    with ThreadPoolExecutor(1) as pool:
-        later = pool.submit(vco.run_points, corner, [point], "short", surroundings=around, settle=6e-9, stop=16e-9)
-        settled = vco.run_points(corner, [point], "settled", surroundings=around, settle=60e-9, stop=76e-9)
-        short = later.result()
-    return settled[point]["frequency"], short[point]["frequency"]
+@dataclass
+class Calibration:
+    trim: int
+    band: int
+    tried: dict
+    short: tuple
+    settled: tuple
+    offset_hz: float
 
 
-def band_frequencies(corner, trim, offset):
-    """VCO frequency (Hz) of every band at vmid: short runs moved by the settled run's offset on the found band."""
-    from benches.loop import ring_surroundings
+def ring_trim(corner):
+    """The logic's trim search on the ring at the corner, VCO off: the code and the bench it ran on."""
+    bench = RingBench(corner, Path(corner.folder) / "ring_trim")
+    return bench.search((corner.temp, corner.vdd)), bench
+
+
+def calibrate(corner, trim):
+    """Band by the logic's search at the found trim, and the band's tuning curve moved onto its settled trial.
+
+    The tuning points are short runs, which read a few MHz high while the varactor
+    coupling settles, so only their shape is kept: the curve is moved onto the band
+    search's own settled trial at vmid.
+    """
+    band, tried = band_search(corner, trim)
+    short = tuning(corner, band, trim)
+    settled, offset = moved(short, round(corner.vdd / 2, 6), tried[band])
+    return Calibration(trim, band, tried, short, settled, offset)
+
+
+def band_frequencies(corner, trim, offset=0.0):
+    """VCO frequency (Hz) of every band at vmid: short runs moved by the settled offset on the found band."""
     vmid = round(corner.vdd / 2, 6)
     points = [vco.Point(code, vmid) for code in range(vco.TOP_CODE + 1)]
     results = vco.run_points(corner, points, "bands", surroundings=ring_surroundings(trim))
@@ -457,36 +532,36 @@ def ring_at_trim(corner, trim):
     bench = RingBench(corner, Path(corner.folder) / "ring_lock")
     condition = (corner.temp, corner.vdd)
     saved = ("v(ph0)", "v(ph180)", "v(tap_i)", "v(fb_pfd)")
-    (t, ph0), (_, ph180), (_, tap), (_, fb) = bench.simulate(
-        bench.deck(condition, trim, stop=40e-9, saved=saved), saved)
-    free = ring_frequency(t, ph0, ph180, 10e-9)
-    delay = divider_delay(t, ph0, ph180, tap, fb, corner.vdd, 10e-9)
-    return (free, delay, *lock_range(bench, condition, trim))
+    with ThreadPoolExecutor(1) as pool:
+        edges = pool.submit(lock_range, bench, condition, trim)
+        (t, ph0), (_, ph180), (_, tap), (_, fb) = bench.simulate(
+            bench.deck(condition, trim, stop=40e-9, saved=saved), saved)
+        free = ring_frequency(t, ph0, ph180, 10e-9)
+        delay = divider_delay(t, ph0, ph180, tap, fb, corner.vdd, 10e-9)
+        return (free, delay, *edges.result())
 
 
-def fit_corner(corner, trim, band, tuning):
-    """Measure at the corner what the model takes, at the operating point of the found codes."""
-    with ThreadPoolExecutor(3) as pool:
-        ring = pool.submit(ring_at_trim, corner, trim)
+def fit_corner(corner, trim, band, vctrl, kvco, offset=math.nan, ring=None):
+    """Measure at the corner what the model takes, at the operating point (vctrl, Kvco) of the found codes.
+
+    ring, when given, is a future of ring_at_trim already under way.
+    """
+    with ThreadPoolExecutor(4) as pool:
+        ring = ring or pool.submit(ring_at_trim, corner, trim)
         reset = pool.submit(reset_width, corner)
-        settled, short = settled_offset(corner, band, trim)
-        vctrl, kvco = operating_point(tuning, settled, short)
         pump = pool.submit(pump_currents, corner, vctrl)
         lpf = filter_fit(corner, band, vctrl)
         up, down, leak = pump.result()
         reset = reset.result()
         free, delay, low, high = ring.result()
 
-    half = (high - low) / 8
-    centre = (high + low) / 8
-    corner_hz = model.lock_corner(half, RATIO * F_REF / 4 - centre)
-
+    injection = RATIO * F_REF
     fit = LoopFit(corner=corner.name, icp_up_a=up, icp_down_a=down, reset_s=reset, leak_a=leak,
                   r1_ohm=lpf["r1_ohm"], c1_f=lpf["c1_f"], c2_f=lpf["c2_f"], r3_ohm=lpf["r3_ohm"],
                   c3_f=lpf["c3_f"], kvco_hz_v=kvco, vctrl_v=vctrl, ratio=RATIO, divider_delay_s=delay,
-                  ring_lock_hz=half, ring_corner_hz=corner_hz, f_ref_hz=F_REF,
-                  vmid_v=round(corner.vdd / 2, 6), ring_centre_hz=centre, ring_free_hz=free,
-                  vco_offset_hz=settled - short)
+                  ring_lock_hz=(high - low) / 8, ring_corner_hz=model.lock_corner(low, high, injection),
+                  f_ref_hz=F_REF, vmid_v=round(corner.vdd / 2, 6), ring_centre_hz=(high + low) / 8,
+                  ring_free_hz=free, vco_offset_hz=offset, ring_low_hz=low, ring_high_hz=high)
     model.check(fit)
     return fit
 
@@ -499,7 +574,7 @@ def model_figures(fit):
         "pm_deg": model.phase_margin(fit),
         "closed_bw_mhz": model.closed_bandwidth(fit) / 1e6,
         "peaking_db": model.peaking(fit),
-        "lock_corner_mhz": fit.ring_corner_hz / 1e6,
+        "ring_corner_mhz": fit.ring_corner_hz / 1e6,
         "ring_lock_mhz": fit.ring_lock_hz / 1e6,
         "kvco_mhz_v": fit.kvco_hz_v / 1e6,
         "icp_ma": model.pump_current(fit) * 1e3,

@@ -47,7 +47,7 @@ def control_transfer(fit, f):
 
 
 def injection_transfer(fit, f):
-    """The ring's output phase over the VCO's phase (divided by 4): a first-order low-pass."""
+    """The ring's output phase (times 4) over the VCO's phase: a first-order low-pass at the lock's corner."""
     return 1 / (1 + 1j * np.asarray(f, float) / fit.ring_corner_hz)
 
 
@@ -56,11 +56,19 @@ def ring_noise_transfer(fit, f):
     return 1 - injection_transfer(fit, f)
 
 
-def lock_corner(lock_hz, detuning_hz):
-    """Corner of an injection lock (Adler): the half-range, narrowed by the detuning from its centre."""
-    if not lock_hz > 0 or not abs(detuning_hz) < lock_hz:
-        raise MeasurementError(f"detuning {detuning_hz:g} Hz outside a lock of +-{lock_hz:g} Hz")
-    return math.sqrt(lock_hz ** 2 - detuning_hz ** 2)
+def lock_corner(low_hz, high_hz, injection_hz):
+    """Corner (Hz) of an injection lock, from its lock edges and the injection, all at the injection.
+
+    For an injection at N times the ring's frequency (Adler) the error phi_inj - N theta
+    decays at N K cos(psi0), K the half-range at the ring's output and sin(psi0) the
+    detuning over K. Referred to the injection that is sqrt(half^2 - detuning^2), with
+    the half-range and the detuning from the lock's centre both taken at the injection.
+    """
+    half = 0.5 * (high_hz - low_hz)
+    detuning = injection_hz - 0.5 * (high_hz + low_hz)
+    if not half > 0 or not abs(detuning) < half:
+        raise MeasurementError(f"injection at {injection_hz:g} Hz outside a lock from {low_hz:g} to {high_hz:g} Hz")
+    return math.sqrt(half ** 2 - detuning ** 2)
 
 
 def open_loop(fit, f):

@@ -3,8 +3,11 @@
 import contextlib
 import fcntl
 import os
+import resource
+import signal
 import subprocess
 import tempfile
+import threading
 import time
 from pathlib import Path
 
@@ -76,8 +79,39 @@ def core():
         time.sleep(0.2)
 
 
+class Log(str):
+    """An ngspice run's log, with the CPU seconds that the kernel counted for its process."""
+
+    cpu_s = 0.0
+
+
+# every run's (folder, name, CPU seconds), for a bench's own account of its time
+USAGE = []
+_usage_guard = threading.Lock()
+
+
+def _wait(process, timeout):
+    """Exit status and CPU seconds (user and system) of a process, killed after timeout seconds.
+
+    ngspice-45's own report gives wall-clock times only (its analysis time doubles on a shared core),
+    so the process's CPU is read from the kernel as it is reaped.
+    """
+    limit = time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > limit:
+            process.send_signal(signal.SIGKILL)
+            os.wait4(process.pid, 0)
+            process.returncode = -signal.SIGKILL
+            return None, 0.0
+        time.sleep(0.05)
+
+
 def run(deck, name, folder, timeout=1800):
-    """Write deck as NAME.sp in folder, run ngspice once, and return its log.
+    """Write deck as NAME.sp in folder, run ngspice once, and return its log (a Log, with its CPU).
 
     A non-zero exit, a time-out or an error line in the log is a failed run.
     """
@@ -85,17 +119,20 @@ def run(deck, name, folder, timeout=1800):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    output = folder / f"{name}.out"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
-    try:
-        with core():
-            result = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=folder,
-                                    capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise MeasurementError(f"{path}: ngspice ran past {timeout} s") from error
+    with core(), open(output, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name, "-o", log.name], cwd=folder,
+                                   stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+        code, cpu = _wait(process, timeout)
+    if code is None:
+        raise MeasurementError(f"{path}: ngspice ran past {timeout} s")
+    with _usage_guard:
+        USAGE.append((folder, name, cpu))
     text = log.read_text(errors="replace") if log.is_file() else ""
-    text += result.stdout + result.stderr
-    if result.returncode != 0:
-        raise MeasurementError(f"{path}: ngspice exited with {result.returncode}")
+    text += output.read_text(errors="replace")
+    if code != 0:
+        raise MeasurementError(f"{path}: ngspice exited with {code}")
     if "transient op started" in text.lower() and any(
             line.lower().startswith(".ic") for line in path.read_text().splitlines()):
         raise OperatingPointLost(f"{path}: operating point from the transient fallback, presets lost")
@@ -103,4 +140,26 @@ def run(deck, name, folder, timeout=1800):
         lowered = line.lower()
         if any(word in lowered for word in ERRORS) and "warning" not in lowered:
             raise MeasurementError(f"{path}: {line.strip()}")
-    return text
+    result = Log(text)
+    result.cpu_s = cpu
+    return result
+
+
+def cpu_minutes():
+    """This process's CPU and that of every child it has reaped, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def usage_by_part(folder):
+    """CPU minutes of this process's ngspice runs, by each run folder's first part under folder."""
+    parts = {}
+    for run_folder, name, seconds in list(USAGE):
+        try:
+            part = Path(run_folder).relative_to(folder).parts[0]
+        except (ValueError, IndexError):
+            part = name
+        part = part.rstrip("0123456789_") or part
+        parts[part] = parts.get(part, 0.0) + seconds / 60
+    return ", ".join(f"{part} {minutes:.2f}" for part, minutes in sorted(parts.items()))

@@ -157,16 +157,62 @@ def test_divider_delay_through_buffer_and_tspc():
 
 def test_operating_point_on_a_known_curve():
     tuning = (0.9, [2.99e9, 85e6, 10e6])
-    vctrl, kvco = fitting.operating_point(tuning, 0.0, 0.0)
+    vctrl, kvco = fitting.operating_point(tuning)
     expected = 0.9 + (-85e6 + math.sqrt(85e6 ** 2 + 4 * 10e6 * 10e6)) / (2 * 10e6)
     assert vctrl == pytest.approx(expected, rel=1e-9)
     assert kvco == pytest.approx(85e6 + 2 * 10e6 * (expected - 0.9), rel=1e-9)
-    lower, _ = fitting.operating_point(tuning, 2.99e9 - 5e6, 2.99e9)
-    assert lower > vctrl
-    higher, _ = fitting.operating_point(tuning, 2.99e9 + 5e6, 2.99e9)
-    assert higher < vctrl
     with pytest.raises(MeasurementError):
-        fitting.operating_point((0.9, [2.5e9, 85e6]), 0.0, 0.0)
+        fitting.operating_point((0.9, [2.5e9, 85e6]))
+    with pytest.raises(MeasurementError):
+        fitting.operating_point((0.9, [3.0e9, -85e6]))
+
+
+def test_curve_moved_onto_a_reading_once():
+    short = (0.9, [2.99e9, 85e6, 10e6])
+    curve, shift = fitting.moved(short, 0.9, 2.983e9)
+    assert shift == pytest.approx(-7e6)
+    assert curve[1][0] == pytest.approx(2.983e9)
+    assert list(short[1]) == [2.99e9, 85e6, 10e6]
+    slower, _ = fitting.operating_point(curve)
+    faster, _ = fitting.operating_point(fitting.moved(short, 0.9, 2.997e9)[0])
+    plain, _ = fitting.operating_point(short)
+    assert faster < plain < slower
+    assert slower - plain == pytest.approx(7e6 / 85e6, rel=0.1)
+    again, shift = fitting.moved(curve, 1.0, np.polynomial.polynomial.polyval(0.1, curve[1]))
+    assert shift == pytest.approx(0.0, abs=1e-3)
+
+
+class Ring:
+    """A ring whose lock holds from low to high (Hz at the injection), counting its runs."""
+
+    def __init__(self, low, high):
+        self.low, self.high, self.runs = low, high, []
+
+    def locked(self, condition, code, injection):
+        self.runs.append(injection)
+        return self.low <= injection <= self.high
+
+
+def test_lock_range_of_a_known_ring():
+    ring = Ring(2.50e9, 3.27e9)
+    low, high = fitting.lock_range(ring, None, 32)
+    assert low == pytest.approx(2.50e9, abs=fitting.LOCK_RESOLUTION / 2)
+    assert high == pytest.approx(3.27e9, abs=fitting.LOCK_RESOLUTION / 2)
+    assert 3.0e9 not in ring.runs
+    swapped = Ring(2.73e9, 3.50e9)
+    low, high = fitting.lock_range(swapped, None, 32)
+    assert (low, high) == (pytest.approx(2.73e9, abs=3e7), pytest.approx(3.50e9, abs=3e7))
+
+
+def test_lock_range_runs_the_centre_when_a_first_step_fails():
+    ring = Ring(2.50e9, 3.10e9)
+    low, high = fitting.lock_range(ring, None, 32)
+    assert 3.0e9 in ring.runs
+    assert high == pytest.approx(3.10e9, abs=3e7)
+    with pytest.raises(MeasurementError):
+        fitting.lock_range(Ring(3.05e9, 3.15e9), None, 32)
+    with pytest.raises(MeasurementError):
+        fitting.lock_range(Ring(1.0e9, 5.0e9), None, 32)
 
 
 def plant_fit():

@@ -161,3 +161,17 @@ def test_filter_charge_reads_through_the_vco_ripple():
     assert bench.filter_charge(waves, window[::-1]) == pytest.approx(-expected, abs=0.3e-15)
     with pytest.raises(MeasurementError):
         bench.filter_charge(waves, (5e-9, 39.5e-9))
+
+
+def test_settle_deck_from_the_cpu_rate():
+    from benches import loop as bench
+
+    minutes, behavioural = bench.settle_deck(0.6)
+    assert minutes == pytest.approx(0.6 * 3320 / 60)
+    assert behavioural
+    minutes, behavioural = bench.settle_deck(0.5)
+    assert minutes == pytest.approx(27.67, abs=0.01)
+    assert not behavioural
+    for garbled in (0.0, -0.6, float("nan")):
+        with pytest.raises(MeasurementError):
+            bench.settle_deck(garbled)

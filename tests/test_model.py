@@ -127,11 +127,49 @@ def test_injection_lock_transfer():
     assert math.degrees(np.angle(model.injection_transfer(fit, 77e6))) == pytest.approx(-45)
     assert abs(model.ring_noise_transfer(fit, 77e6)) == pytest.approx(1 / math.sqrt(2))
     assert abs(model.ring_noise_transfer(fit, 1e6)) == pytest.approx(1e6 / 77e6, rel=1e-3)
-    assert model.lock_corner(77e6, 0) == pytest.approx(77e6)
-    assert model.lock_corner(5e6, 3e6) == pytest.approx(4e6)
-    assert model.lock_corner(5e6, -3e6) == pytest.approx(4e6)
+
+
+def adler(free_hz, lock_hz, injection_hz, ratio, kick, stop, step=0.5e-12):
+    """N theta of a ring locked (Adler) to an injection at N times its frequency, less its locked ramp,
+    after the injection's phase steps by kick at t = 0 (RK4 from the locked state)."""
+    def slope(theta, phase):
+        return 2 * math.pi * free_hz + 2 * math.pi * lock_hz * math.sin(phase - ratio * theta)
+
+    error = math.asin((injection_hz / ratio - free_hz) / lock_hz)
+    theta, t, times, moved = -error / ratio, 0.0, [], []
+    while t < stop:
+        phase = [2 * math.pi * injection_hz * (t + share * step) + kick for share in (0, 0.5, 1)]
+        k1 = slope(theta, phase[0])
+        k2 = slope(theta + 0.5 * step * k1, phase[1])
+        k3 = slope(theta + 0.5 * step * k2, phase[1])
+        k4 = slope(theta + step * k3, phase[2])
+        theta += step * (k1 + 2 * k2 + 2 * k3 + k4) / 6
+        t += step
+        times.append(t)
+        moved.append(ratio * theta - (2 * math.pi * injection_hz * t - error))
+    return np.array(times), np.array(moved)
+
+
+@pytest.mark.parametrize("free_hz", [740e6, 760e6])
+def test_lock_corner_against_adler_at_four(free_hz):
+    half, ratio, injection, kick = 80e6, 4, 3.0e9, 0.01
+    low, high = ratio * (free_hz - half), ratio * (free_hz + half)
+    corner = model.lock_corner(low, high, injection)
+    assert corner == pytest.approx(ratio * math.sqrt(half ** 2 - (injection / ratio - free_hz) ** 2))
+    assert corner == pytest.approx(317.49e6, rel=1e-4)
+    times, moved = adler(free_hz, half, injection, ratio, kick, 3 / (2 * math.pi * corner))
+    expected = kick * (1 - np.exp(-2 * math.pi * corner * times))
+    assert np.max(np.abs(moved - expected)) < 0.01 * kick
+    assert moved[-1] > 0.9 * kick
+
+
+def test_lock_corner_refuses_an_injection_outside_the_lock():
+    assert model.lock_corner(2.5e9, 3.3e9, 2.9e9) == pytest.approx(400e6)
+    assert model.lock_corner(2.5e9, 3.3e9, 3.0e9) == model.lock_corner(2.5e9, 3.3e9, 2.8e9)
     with pytest.raises(MeasurementError):
-        model.lock_corner(5e6, 6e6)
+        model.lock_corner(2.5e9, 2.9e9, 3.0e9)
+    with pytest.raises(MeasurementError):
+        model.lock_corner(3.3e9, 2.5e9, 3.0e9)
 
 
 def test_static_offset_takes_the_sign_of_the_charge():

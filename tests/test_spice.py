@@ -1,5 +1,9 @@
+import subprocess
+import sys
 import threading
 import time
+
+import pytest
 
 from pasquad import spice
 
@@ -36,3 +40,21 @@ def test_core_is_given_back_after_a_failure(tmp_path, monkeypatch):
         pass
     with spice.core() as slot:
         assert slot == 0
+
+
+def test_wait_reads_cpu_not_wall_time():
+    burn = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.4: pass\ntime.sleep(0.6)"
+    started = time.monotonic()
+    code, cpu = spice._wait(subprocess.Popen([sys.executable, "-c", burn]), 30)
+    assert code == 0
+    assert time.monotonic() - started > 0.9
+    assert cpu == pytest.approx(0.4, abs=0.15)
+
+
+def test_wait_gives_the_exit_code_and_kills_at_the_timeout():
+    code, _ = spice._wait(subprocess.Popen([sys.executable, "-c", "raise SystemExit(3)"]), 30)
+    assert code == 3
+    started = time.monotonic()
+    code, cpu = spice._wait(subprocess.Popen([sys.executable, "-c", "import time; time.sleep(30)"]), 0.5)
+    assert code is None and cpu == 0.0
+    assert time.monotonic() - started < 5
