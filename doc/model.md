@@ -4,7 +4,9 @@ The phase-domain model of the Pasquad loop (`pasquad/model.py`) takes every
 gain, pole and delay from the blocks' own benches at the corner being judged
 (`pasquad/fit.py`). The `model` bench (`benches/model.py`, `make model
 CORNER=ff`) finds the ring's trim code and the VCO band by the logic's rule,
-fits the model at that operating point and prints its figures.
+fits the model at that operating point and prints its figures. The loop bench
+runs the same searches and fit from `pasquad/fit.py`, at the whole deck's own
+operating point.
 
 ## Equations
 
@@ -23,13 +25,19 @@ the band's tuning curve where it meets 3.0 GHz, N is 32 and tau is the delay of
 the phase buffer and the TSPC divider from the ring's I edge to fb_pfd.
 
 The ring divider follows the VCO's phase (divided by 4) as a first-order
-injection lock. Its corner is
+injection lock. For an injection at N times the ring's frequency (Adler, N = 4)
+the ring's phase θ obeys dθ/dt = ω0 + K sin(φinj − Nθ), with K the half-range
+of the lock at the ring's output. The error φinj − Nθ therefore decays at
+N K cos ψ0, where sin ψ0 is the detuning over K. Referred to the injection,
+the corner is
 
     wL = 2 pi sqrt(fL^2 - d^2)
 
-with fL the half-range of the lock at the ring's 750 MHz output and d the
-distance of 750 MHz from the lock's centre. The same lock high-passes the
-ring's own phase noise with that corner (`ring_noise_transfer`).
+with fL the half-range of the lock and d the distance of 3.0 GHz from the
+lock's centre, both at the 3 GHz injection (four times their values at the
+ring's output). The same lock high-passes the ring's own phase noise with that
+corner (`ring_noise_transfer`). `tests/test_model.py` integrates the Adler
+equation at N = 4 and checks the corner against its decay.
 
 The unity-gain frequency (`bw`) is where |L| = 1, and the phase margin is 180°
 plus the unwrapped phase of L there. The closed loop fb/ref is L/(1 + L), whose
@@ -63,14 +71,14 @@ one. The VCO and filter stay linear.
 
 | quantity | run | reading |
 |---|---|---|
-| trim code | `trim_search` (loop bench) | logic's search on the ring's free-running period |
-| band, tuning curve | `band_search`, `tuning` (loop bench) | logic's search at vmid, cubic fit over 0.5 to 1.3 V |
-| vctrl, Kvco | one settled run (60 to 76 ns) and one short run at vmid on the band | tuning curve moved by their difference, solved for 3.0 GHz, slope there |
+| trim code | `ring_trim` | logic's search on the ring's free-running period |
+| band, tuning curve | `band_search`, `tuning` | logic's search at vmid, cubic fit over 0.5 to 1.3 V |
+| vctrl, Kvco | the band search's settled trial at vmid (60 to 76 ns) | short-run tuning curve moved onto that trial, solved for 3.0 GHz, slope there |
 | Iup, Idn, leakage | bias, pump and filter, vcp held at vctrl, pulses through two inverters | charge of a 200 ps longer up or down pulse over two periods; leakage with en low |
 | reset width | reference buffer into both PFD inputs, in phase, pump and filter as load | mean up and dn pulse width |
 | R1, C1, C2, R3, C3 | AC current into vcp, the VCO (band, bias, coil) on vctrl at its DC point | R1 C1 from vcp over C1's plate; R3 C3 searched for, with the capacitances at each trial fitted for the least largest relative error of the impedance up to 30 MHz |
 | tau | ring at the trim code, free-running | ring crossing to the tap's edge, plus tap to fb_pfd |
-| fL, lock centre | ring at the trim code with 3.0 GHz injection (ringdiv bench's deck) | lock edges from 3.0 GHz in steps of 6 %, then bisected to 60 MHz |
+| fL, lock centre | ring at the trim code with injection (ringdiv bench's deck) | lock edges stepped out from 3.0 GHz by 6 %, then bisected to 60 MHz; 3.0 GHz itself is run only when a first step does not lock |
 
 For the logic bench's plant the bench also measures the ring's free-running
 frequency at every trim code and the VCO's frequency on every band at vmid.
