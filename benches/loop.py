@@ -385,11 +385,11 @@ def main(respond):
         ring = pool.submit(fitting.ring_at_trim, corner, trim) if respond else None
         found = fitting.calibrate(corner, trim)
         band = found.band
-        vfit, kvco_fit = fitting.operating_point(found.settled)
+        vfit, kvco_fit = fitting.operating_point(found.curve)
         warm = warm_up(corner, band, trim, vfit, kvco_fit)
 
         # the tuning curve through the whole deck's own pump-off reading: the settling run's VCO and the fit's point
-        curve, shift = fitting.moved(found.settled, warm["vctrl"], warm["frequency"])
+        curve, shift = fitting.moved(found.curve, warm["vctrl"], warm["frequency"])
         vlock, kvco = fitting.operating_point(curve)
         settled = pool.submit(settling, corner, *curve, vlock)
         fitted = (pool.submit(fitting.fit_corner, corner, trim, band, vlock, kvco, found.offset_hz, ring)

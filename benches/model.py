@@ -55,15 +55,13 @@ def main():
 
     # searches, with the ring's lock and both tables beside them
     trim, ring_bench = fitting.ring_trim(corner)
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(2) as pool:
         ring = pool.submit(fitting.ring_at_trim, corner, trim)
         table = pool.submit(fitting.ring_frequencies, corner, ring_bench)
-        bands = pool.submit(fitting.band_frequencies, corner, trim)
         found = fitting.calibrate(corner, trim)
-        vctrl, kvco = fitting.operating_point(found.settled)
+        vctrl, kvco = fitting.operating_point(found.curve)
         fit = fitting.fit_corner(corner, trim, found.band, vctrl, kvco, found.offset_hz, ring=ring)
         ring_hz = table.result()
-        vco_hz = [frequency + found.offset_hz for frequency in bands.result()]
 
     figures = fit_figures(fit, {"trim": trim, "band": found.band})
     figures.update(fitting.model_figures(fit))
@@ -75,7 +73,7 @@ def main():
     # the logic bench around the plant; without it the bench fails after the model's figures
     from benches.logic import lock_time_us
     try:
-        lock = lock_time_us(fitting.plant_parameters(fit, ring_hz, vco_hz))
+        lock = lock_time_us(fitting.plant_parameters(fit, ring_hz, found.table))
     finally:
         print(f"cpu_min = {spice.cpu_minutes():.6g}")
         print(f"ngspice cpu by part (min): {spice.usage_by_part(corner.folder)}")

@@ -15,8 +15,8 @@ F_REF = 93.75e6
 RATIO = 32
 PERIOD = 1 / F_REF
 TRIM_BITS = 7
-LOCK_STEPS = (0.06, 0.12, 0.18, 0.27, 0.36)
-LOCK_RESOLUTION = 60e6
+LOCK_STEPS = (0.08, 0.16, 0.24, 0.32, 0.40)
+LOCK_RESOLUTION = 120e6
 WIDTH = 250e-12
 LONGER = 200e-12
 DRIVER = """.subckt driver in out vdd vss
@@ -436,27 +436,42 @@ def ring_surroundings(trim):
     return "\n".join(lines)
 
 
-def band_search(corner, trim):
-    """The logic's band search at vmid (force high) on the VCO with its real load.
-
-    Each trial reads the oscillator after 60 ns, once its varactor coupling has
-    mostly settled, as the logic counts only after its 0.5 us start wait.
-    Returns the band and every trial's frequency (Hz).
-    """
+def band_table(corner, trim):
+    """VCO frequency (Hz) of every band at vmid from short runs (6 to 16 ns), the ring at the trim around it."""
     vmid = round(corner.vdd / 2, 6)
-    surroundings = ring_surroundings(trim)
-    tried = {}
+    points = [vco.Point(code, vmid) for code in range(vco.TOP_CODE + 1)]
+    results = vco.run_points(corner, points, "bands", surroundings=ring_surroundings(trim))
+    return [results[point]["frequency"] for point in points]
 
-    def feedback(code):
-        if code not in tried:
-            point = vco.Point(code, vmid)
-            result = vco.run_points(corner, [point], f"band{code:02d}", surroundings=surroundings,
-                                    settle=60e-9, stop=76e-9)
-            tried[code] = result[point]["frequency"]
-        return tried[code] / RATIO
 
-    band, _ = calibration.search(feedback, vco.BITS)
-    return band, tried
+def settled_frequency(corner, trim, band):
+    """VCO frequency (Hz) at vmid on the band, read from 60 to 76 ns, once its varactor coupling has mostly settled."""
+    point = vco.Point(band, round(corner.vdd / 2, 6))
+    result = vco.run_points(corner, [point], f"band{band:02d}", surroundings=ring_surroundings(trim),
+                            settle=60e-9, stop=76e-9)
+    return result[point]["frequency"]
+
+
+def band_search(corner, trim, table, tries=3):
+    """The logic's band search at vmid (force high) on the bands' settled frequencies.
+
+    The logic counts only after its 0.5 us start wait, when the varactor coupling
+    has settled. Each band's settled frequency is taken as its short run moved by
+    the settled offset of the band that the search keeps: that band is run settled,
+    and the search is repeated with its offset until it keeps the same band.
+    Returns the band and the settled frequency of every band run settled (Hz).
+    """
+    settled = {}
+    band, _ = calibration.search(lambda code: table[code] / RATIO, vco.BITS)
+    for _ in range(tries):
+        if band not in settled:
+            settled[band] = settled_frequency(corner, trim, band)
+        offset = settled[band] - table[band]
+        kept, _ = calibration.search(lambda code: (table[code] + offset) / RATIO, vco.BITS)
+        if kept == band:
+            return band, settled
+        band = kept
+    raise MeasurementError(f"band search moves between bands {sorted(settled)} with their own offsets")
 
 
 def tuning(corner, band, trim):
@@ -492,9 +507,8 @@ def operating_point(tuning, target=RATIO * F_REF):
 class Calibration:
     trim: int
     band: int
-    tried: dict
-    short: tuple
-    settled: tuple
+    table: list
+    curve: tuple
     offset_hz: float
 
 
@@ -505,24 +519,17 @@ def ring_trim(corner):
 
 
 def calibrate(corner, trim):
-    """Band by the logic's search at the found trim, and the band's tuning curve moved onto its settled trial.
+    """Band by the logic's search at the found trim, and the band's tuning curve moved onto its settled run.
 
     The tuning points are short runs, which read a few MHz high while the varactor
-    coupling settles, so only their shape is kept: the curve is moved onto the band
-    search's own settled trial at vmid.
+    coupling settles, so only their shape is kept: the curve is moved onto the
+    found band's settled run at vmid. The table holds every band's frequency at
+    vmid, the short runs moved by the found band's settled offset.
     """
-    band, tried = band_search(corner, trim)
-    short = tuning(corner, band, trim)
-    settled, offset = moved(short, round(corner.vdd / 2, 6), tried[band])
-    return Calibration(trim, band, tried, short, settled, offset)
-
-
-def band_frequencies(corner, trim, offset=0.0):
-    """VCO frequency (Hz) of every band at vmid: short runs moved by the settled offset on the found band."""
-    vmid = round(corner.vdd / 2, 6)
-    points = [vco.Point(code, vmid) for code in range(vco.TOP_CODE + 1)]
-    results = vco.run_points(corner, points, "bands", surroundings=ring_surroundings(trim))
-    return [results[point]["frequency"] + offset for point in points]
+    table = band_table(corner, trim)
+    band, settled = band_search(corner, trim, table)
+    curve, offset = moved(tuning(corner, band, trim), round(corner.vdd / 2, 6), settled[band])
+    return Calibration(trim, band, [frequency + offset for frequency in table], curve, offset)
 
 
 # the corner

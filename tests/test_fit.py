@@ -201,14 +201,14 @@ def test_lock_range_of_a_known_ring():
     assert 3.0e9 not in ring.runs
     swapped = Ring(2.73e9, 3.50e9)
     low, high = fitting.lock_range(swapped, None, 32)
-    assert (low, high) == (pytest.approx(2.73e9, abs=3e7), pytest.approx(3.50e9, abs=3e7))
+    assert (low, high) == (pytest.approx(2.73e9, abs=6e7), pytest.approx(3.50e9, abs=6e7))
 
 
 def test_lock_range_runs_the_centre_when_a_first_step_fails():
     ring = Ring(2.50e9, 3.10e9)
     low, high = fitting.lock_range(ring, None, 32)
     assert 3.0e9 in ring.runs
-    assert high == pytest.approx(3.10e9, abs=3e7)
+    assert high == pytest.approx(3.10e9, abs=6e7)
     with pytest.raises(MeasurementError):
         fitting.lock_range(Ring(3.05e9, 3.15e9), None, 32)
     with pytest.raises(MeasurementError):
@@ -242,3 +242,28 @@ def test_plant_parameters_refuse_garbled_tables():
     missing.ring_free_hz = math.nan
     with pytest.raises(MeasurementError):
         fitting.plant_parameters(missing, [750e6] * 128, [3e9] * 16)
+
+
+def test_band_search_on_the_table_with_the_kept_band_settled(monkeypatch):
+    settled = [3.21e9 - 40e6 * code for code in range(16)]
+    runs = []
+
+    def settled_frequency(corner, trim, band):
+        runs.append(band)
+        return settled[band]
+
+    monkeypatch.setattr(fitting, "settled_frequency", settled_frequency)
+    band, found = fitting.band_search(None, 31, [f + 7e6 for f in settled])
+    assert (band, runs) == (5, [5])
+    assert found == {5: settled[5]}
+    runs.clear()
+    band, found = fitting.band_search(None, 31, [f + 25e6 for f in settled])
+    assert (band, runs) == (5, [6, 5])
+
+
+def test_band_search_that_moves_between_two_bands_fails(monkeypatch):
+    table = [3.235e9 - 40e6 * code for code in range(16)]
+    offsets = {5: 0.0, 6: -40e6}
+    monkeypatch.setattr(fitting, "settled_frequency", lambda corner, trim, band: table[band] + offsets[band])
+    with pytest.raises(MeasurementError):
+        fitting.band_search(None, 31, table)
