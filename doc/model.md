@@ -72,8 +72,9 @@ one. The VCO and filter stay linear.
 | quantity | run | reading |
 |---|---|---|
 | trim code | `ring_trim` | logic's search on the ring's free-running period |
-| band, tuning curve | `band_search`, `tuning` | logic's search at vmid, cubic fit over 0.5 to 1.3 V |
-| vctrl, Kvco | the band search's settled trial at vmid (60 to 76 ns) | short-run tuning curve moved onto that trial, solved for 3.0 GHz, slope there |
+| band table | every band at vmid, short runs (6 to 16 ns) | frequency of each band |
+| band | `band_search`: the found band at vmid read from 60 to 76 ns | logic's search on the table moved by the found band's settled offset, repeated until it keeps the band it was moved by |
+| tuning curve, vctrl, Kvco | nine short runs on the band over 0.5 to 1.3 V | cubic fit moved onto the band's settled run, solved for 3.0 GHz, slope there |
 | Iup, Idn, leakage | bias, pump and filter, vcp held at vctrl, pulses through two inverters | charge of a 200 ps longer up or down pulse over two periods; leakage with en low |
 | reset width | reference buffer into both PFD inputs, in phase, pump and filter as load | mean up and dn pulse width |
 | R1, C1, C2, R3, C3 | AC current into vcp, the VCO (band, bias, coil) on vctrl at its DC point | R1 C1 from vcp over C1's plate; R3 C3 searched for, with the capacitances at each trial fitted for the least largest relative error of the impedance up to 30 MHz |
@@ -81,7 +82,8 @@ one. The VCO and filter stay linear.
 | fL, lock centre | ring at the trim code with injection (ringdiv bench's deck) | lock edges stepped out from 3.0 GHz by 8 %, then bisected to 120 MHz; 3.0 GHz itself is run only when a first step does not lock |
 
 For the logic bench's plant the bench also measures the ring's free-running
-frequency at every trim code and the VCO's frequency on every band at vmid.
+frequency at every trim code. The band table, moved by the found band's
+settled offset, gives the VCO's frequency on every band at vmid.
 
 ## Results
 
@@ -144,8 +146,12 @@ its error at ff every ten cycles was -1000, 30, 193, 117, 65 and 37 ps
   slowest code (codes 0, 1, 2, 4, 8, 16, 32, 63, 64 and 127 are run). This is
   exact for a period linear in the trim capacitance.
 - The band table runs all 16 bands at vmid in short runs, moved by the settled
-  offset measured on the found band. The coupling's settling is taken to be the
-  same on every band.
+  offset measured on the found band, and the band search decides on it. The
+  coupling's settling is taken to be the same on every band. Read band by band
+  (model bench runs at tt and ss before the search moved onto the table), the
+  settled-minus-short offset moved by 0.05 to 0.6 MHz from one band searched to
+  the next (bands 4 to 8 at tt, 2 to 8 at ss), against 11.7 MHz for one count
+  of the search's final window.
 - The PFD's and pump's own delays are not in tau. They are tens of
   picoseconds against tau's half nanosecond.
 - Each lock edge is known within 60 MHz at 3 GHz, so the lock's corner within
