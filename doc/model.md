@@ -87,33 +87,40 @@ settled offset, gives the VCO's frequency on every band at vmid.
 
 ## Results
 
-Model fitted to the schematic blocks, on the current filter (C2 0.7 pF, C3 the
-VCO's own input), from `signoff sim signoff/pasquad.toml model --corner tt`,
-`--corner ss` and `--corner ff`, each run alone (10.7, 10.2 and 12.2 minutes
-of wall time).
+Model fitted to the schematic blocks (the header-only ring with wire
+estimates), from `signoff sim signoff/pasquad.toml model --corner tt`,
+`--corner ss` and `--corner ff` on commit 7ed19d5, one corner at a time on a
+machine shared with other benches. The bench's CPU is its `cpu_min`.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| trim code, band | 32, 6 | 15, 3 | 49, 10 |  |
-| vctrl at 3.0 GHz (V) | 0.736 | 0.944 | 0.894 |  |
-| Kvco (MHz/V) | 85.70 | 95.73 | 75.67 |  |
-| Iup, Idn (uA) | 544.1, 542.5 | 440.7, 442.5 | 662.0, 661.6 |  |
+| trim code, band | 31, 6 | 14, 2 | 45, 10 |  |
+| vctrl at 3.0 GHz (V) | 0.870 | 0.741 | 1.034 |  |
+| Kvco (MHz/V) | 86.16 | 98.29 | 75.19 |  |
+| Iup, Idn (uA) | 537.7, 538.7 | 451.3, 449.6 | 652.1, 652.4 |  |
 | reset width (ps) | 192.2 | 204.2 | 174.1 |  |
-| leakage into vcp (pA) | 2.6 | -9.3 | 0.8 |  |
-| R1 (kOhm), C1 (pF) | 11.75, 30.61 | 13.73, 34.15 | 9.80, 27.23 |  |
-| C2 (pF) | 1.084 | 1.074 | 1.123 |  |
-| R3 (kOhm), C3 (pF) | 5.002, 0.605 | 3.954, 0.715 | 7.197, 0.503 |  |
-| divider delay (ps) | 538 | 693 | 427 |  |
-| ring lock half-range, centre (MHz) | 78.8, 766.9 | 73.1, 750.0 | 90.0, 778.1 |  |
-| injection lock corner (MHz) | 76.9 | 73.1 | 85.5 |  |
-| unity-gain frequency (MHz) | 2.496 | 2.570 | 2.312 | 2.4 to 2.6 at tt, 1.9 to 3.1 |
-| phase margin (deg) | 58.6 | 56.7 | 58.4 | at least 55 |
-| closed-loop -3 dB (MHz) | 4.21 | 4.41 | 3.81 |  |
-| closed-loop peaking (dB) | 1.30 | 1.09 | 1.72 |  |
-| static phase error (ps) | -0.55 | 0.86 | -0.11 |  |
-| Icp for 2.5 MHz (mA) | 0.544 | 0.428 | 0.722 |  |
-| 1 ns step: within 50 ps after (us) | 0.53 | 0.52 | 0.52 |  |
-| lock time (us) | 31.2 | 31.1 | 30.3 | at most 40 |
+| leakage into vcp (pA) | 0.5 | -6.0 | -1.4 |  |
+| R1 (kOhm), C1 (pF) | 11.75, 30.60 | 13.73, 34.15 | 9.80, 27.23 |  |
+| C2 (pF) | 1.084 | 1.074 | 1.122 |  |
+| R3 (kOhm), C3 (pF) | 5.058, 0.597 | 3.954, 0.715 | 7.220, 0.501 |  |
+| divider delay (ps) | 546 | 701 | 432 |  |
+| ring lock edges at the injection (GHz) | 2.46, 3.30 | 2.58, 3.18 | 2.46, 3.42 |  |
+| injection lock corner (MHz) | 402 | 275 | 476 |  |
+| unity-gain frequency (MHz) | 2.490 | 2.676 | 2.270 | 2.4 to 2.6 at tt, 1.9 to 3.1 |
+| phase margin (deg) | 60.2 | 57.6 | 59.7 | at least 55 |
+| closed-loop -3 dB (MHz) | 4.08 | 4.51 | 3.63 |  |
+| closed-loop peaking (dB) | 1.26 | 1.03 | 1.69 |  |
+| static phase error (ps) | 0.35 | -0.79 | 0.07 |  |
+| Icp for 2.5 MHz (mA) | 0.541 | 0.416 | 0.726 |  |
+| 1 ns step: within 50 ps after (us) | 0.53 | 0.49 | 0.53 |  |
+| lock time (us) | 30.3 | 30.8 | 29.5 | at most 40 |
+| bench CPU (min) | 8.2 | 7.7 | 9.7 |  |
+
+The corner's fix (`doc/notes/model-ring-corner.md`) raised the phase margin by
+1.1 deg at tt (59.06 deg in the run before it, same cells). At ss and ff the
+change of atan(bw/corner) from a quarter of the corner to the corner itself is
+1.6 and 0.8 deg (computed from the figures above, not run), because the corner
+is lowest at ss and highest at ff.
 
 The first fits, on the filter as first drawn, missed 55° of margin at tt and
 ss (`doc/notes/model-phase-margin.md`). The filter as now drawn was first

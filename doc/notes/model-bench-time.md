@@ -1,15 +1,46 @@
 # Model bench over its time
 
-The plan allows the model bench about 10 minutes a corner. The first
+The plan allows the model bench 5 minutes of CPU a corner. The first
 `signoff sim signoff/pasquad.toml model --corner ff` reached the 20 minutes
 then set in `signoff/pasquad.toml` during its lock-edge runs, and the ss run
 took about 22 minutes, on a machine shared with six other benches.
 
-The loop bench's searches take half of it (ring trim, band search and the
-tuning points), and each injection run of the ring's lock edges about 45 s at
-that load. The edges are bisected only to 60 MHz at 3 GHz, which is enough for
-the injection lock's corner within about 10 %, and the PFD's reset run was cut
-to three reference periods.
+## Where the time goes
 
-The bench is allowed 45 minutes. Cutting it further needs a shorter lock-edge
-search (a swept injection), which the ringdiv bench needs as well.
+The bench prints `cpu_min` (its own CPU and that of every process it started)
+and the ngspice CPU of each part. At tt (schematic with wire estimates) the
+bench as it was took 11.3 CPU minutes and 5.7 minutes of wall time (commit
+d12dd8e, whole process under `/usr/bin/time`). The same bench with the changes
+below took 8.2 CPU minutes. Its wall time, 8.2 minutes, was taken on a machine
+with a load of about 8 on its 8 cores and is not comparable.
+
+| part | runs | CPU (min), after |
+|---|---|---|
+| ring trim and trim table | free-running ring, about 15 codes | 1.55 |
+| band table | 16 bands at vmid, 16 ns each, in 4 runs | 1.89 |
+| band search | the kept band from 60 to 76 ns | 0.53 |
+| tuning points | 9 points on the band, 16 ns each, in 4 runs | 1.08 |
+| ring at the trim | free-running run, lock edges (7 runs) | 2.42 |
+| pump, PFD, filter | 3 transients, 1 transient, 1 AC | 0.65 |
+| logic in Icarus | lock time | under 0.1 |
+
+## What was cut
+
+- The band search counted each trial band from its own 76 ns run (four or
+  five runs a corner). It now searches on the band table, which the logic's
+  plant needs anyway, moved by the settled offset of the band it keeps, and
+  runs only that band settled (`doc/model.md`).
+- The fit measured the settled-minus-short offset again with two more VCO
+  runs (`loop-fit-double-offset.md`).
+- The lock edges step out by 8 % and are bisected to 120 MHz rather than by 6 %
+  to 60 MHz, and the 3.0 GHz run is left out when both first steps lock: seven
+  injection runs at tt instead of ten. With the injection lock's corner near
+  400 MHz (`model-ring-corner.md`) the coarser edges move the phase margin by
+  less than 0.1 deg. The ring's free-running run goes beside them.
+- The trim table takes the codes that the trim search has already run from the
+  same bench.
+- The ring's lock and trim table run beside the band search, and the pump, PFD
+  and filter beside each other.
+
+The remaining time is the ring and VCO transients themselves, and the bench
+stays over its 5 minutes.
