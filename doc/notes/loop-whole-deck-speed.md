@@ -97,3 +97,59 @@ printed:
 
 The bench therefore runs the step by default, and `make ten` (`--ten`) stops
 the whole deck after the ten cycles while designing.
+
+## Choice of the settling deck
+
+The specification puts the settling run on the whole transistor deck where
+that deck would settle within 30 minutes a corner. The bench first decided
+from the first warm-up's wall time against 25 minutes. That time held the
+operating point and the wait for a core, and it read 2.6 s a ns in one run
+where the step run read 0.61 s a ns in another, so the choice followed the
+machine's load and lay near the line.
+
+ngspice-45's own report cannot serve: its analysis and transient times are
+wall-clock times. A 600 ns RC deck that shared its core with a busy loop
+reported 2.27 s of transient time for 1.14 s of CPU (scratch run). The bench
+therefore reads the CPU that the kernel counted for the whole deck's ngspice
+process as it is reaped (`pasquad/spice.py`), divides it by the step run's
+simulated span (`deck_cpu_s_per_ns`) and multiplies that by the settling run's
+span with the warm-up, 3.32 us (`whole_deck_settle_min`). Over 30 minutes the
+behavioural settling run stands (`settle_deck_choice`,
+`settle_on_transistors = 0`). At 30 minutes or less the bench fails, because no
+settling run on transistors is built (`signoff/pending`). The line lies at
+0.54 s of CPU a simulated ns.
+
+CPU time does not count the waits of a loaded machine, but it still rises
+somewhat with the load, through the shared caches and memory. The same deck
+read 0.60 to 0.66 s a ns in the quieter step runs above and 0.754 s a ns at tt
+with a load of about 8 on the 8 cores.
+
+## Runs side by side
+
+The bench now takes its searches and the fit from `pasquad/fit.py`, as the
+model bench does. The behavioural settling run and every block measurement of
+the fit (ring lock edges, pump, PFD, filter) run beside the whole deck's lock
+and step runs, the ring's lock edges from the end of the trim search on. The
+first warm-up alone probes the way of starting. The fit's two extra VCO runs
+are gone (`loop-fit-double-offset.md`).
+
+`signoff sim signoff/pasquad.toml loop --corner tt` on commit 04cce41
+(schematic, the machine loaded by other benches at about 8 on its 8 cores)
+printed every row met, and spent its ngspice CPU as follows.
+
+| part | CPU (min) |
+|---|---|
+| ring trim search | 0.77 |
+| band search (four settled trials) | 2.07 |
+| tuning points | 1.08 |
+| pump-off warm-ups (two, and one probe) | 4.36 |
+| the deck's own lock point (`lock`, about 265 ns) | 3.55 |
+| ten cycles, step and 2 us (`step`, 2.29 us) | 28.78 |
+| behavioural settling run | 2.64 |
+| the fit: ring lock edges, pump, PFD, filter | 3.72 |
+| bench (`cpu_min`) | 47.1 |
+
+Its wall time was 50 minutes. The figures were `settle_err_ps` 25.3,
+`tran_ratio` 32.0016, `tran_sign` 1, `power_mw` 16.15, `step_err_pct` 9.99
+with the fit at the deck's own 0.938 V and 86.35 MHz/V, and
+`deck_cpu_s_per_ns` 0.754 (41.7 minutes over the settling span).
