@@ -4,7 +4,9 @@ The phase-domain model of the Pasquad loop (`pasquad/model.py`) takes every
 gain, pole and delay from the blocks' own benches at the corner being judged
 (`pasquad/fit.py`). The `model` bench (`benches/model.py`, `make model
 CORNER=ff`) finds the ring's trim code and the VCO band by the logic's rule,
-fits the model at that operating point and prints its figures.
+fits the model at that operating point and prints its figures. The loop bench
+runs the same searches and fit from `pasquad/fit.py`, at the whole deck's own
+operating point.
 
 ## Equations
 
@@ -23,13 +25,19 @@ the band's tuning curve where it meets 3.0 GHz, N is 32 and tau is the delay of
 the phase buffer and the TSPC divider from the ring's I edge to fb_pfd.
 
 The ring divider follows the VCO's phase (divided by 4) as a first-order
-injection lock. Its corner is
+injection lock. For an injection at N times the ring's frequency (Adler, N = 4)
+the ring's phase θ obeys dθ/dt = ω0 + K sin(φinj − Nθ), with K the half-range
+of the lock at the ring's output. The error φinj − Nθ therefore decays at
+N K cos ψ0, where sin ψ0 is the detuning over K. Referred to the injection,
+the corner is
 
     wL = 2 pi sqrt(fL^2 - d^2)
 
-with fL the half-range of the lock at the ring's 750 MHz output and d the
-distance of 750 MHz from the lock's centre. The same lock high-passes the
-ring's own phase noise with that corner (`ring_noise_transfer`).
+with fL the half-range of the lock and d the distance of 3.0 GHz from the
+lock's centre, both at the 3 GHz injection (four times their values at the
+ring's output). The same lock high-passes the ring's own phase noise with that
+corner (`ring_noise_transfer`). `tests/test_model.py` integrates the Adler
+equation at N = 4 and checks the corner against its decay.
 
 The unity-gain frequency (`bw`) is where |L| = 1, and the phase margin is 180°
 plus the unwrapped phase of L there. The closed loop fb/ref is L/(1 + L), whose
@@ -63,47 +71,56 @@ one. The VCO and filter stay linear.
 
 | quantity | run | reading |
 |---|---|---|
-| trim code | `trim_search` (loop bench) | logic's search on the ring's free-running period |
-| band, tuning curve | `band_search`, `tuning` (loop bench) | logic's search at vmid, cubic fit over 0.5 to 1.3 V |
-| vctrl, Kvco | one settled run (60 to 76 ns) and one short run at vmid on the band | tuning curve moved by their difference, solved for 3.0 GHz, slope there |
+| trim code | `ring_trim` | logic's search on the ring's free-running period |
+| band table | every band at vmid, short runs (6 to 16 ns) | frequency of each band |
+| band | `band_search`: the found band at vmid read from 60 to 76 ns | logic's search on the table moved by the found band's settled offset, repeated until it keeps the band it was moved by |
+| tuning curve, vctrl, Kvco | nine short runs on the band over 0.5 to 1.3 V | cubic fit moved onto the band's settled run, solved for 3.0 GHz, slope there |
 | Iup, Idn, leakage | bias, pump and filter, vcp held at vctrl, pulses through two inverters | charge of a 200 ps longer up or down pulse over two periods; leakage with en low |
 | reset width | reference buffer into both PFD inputs, in phase, pump and filter as load | mean up and dn pulse width |
 | R1, C1, C2, R3, C3 | AC current into vcp, the VCO (band, bias, coil) on vctrl at its DC point | R1 C1 from vcp over C1's plate; R3 C3 searched for, with the capacitances at each trial fitted for the least largest relative error of the impedance up to 30 MHz |
 | tau | ring at the trim code, free-running | ring crossing to the tap's edge, plus tap to fb_pfd |
-| fL, lock centre | ring at the trim code with 3.0 GHz injection (ringdiv bench's deck) | lock edges from 3.0 GHz in steps of 6 %, then bisected to 60 MHz |
+| fL, lock centre | ring at the trim code with injection (ringdiv bench's deck) | lock edges stepped out from 3.0 GHz by 8 %, then bisected to 120 MHz; 3.0 GHz itself is run only when a first step does not lock |
 
 For the logic bench's plant the bench also measures the ring's free-running
-frequency at every trim code and the VCO's frequency on every band at vmid.
+frequency at every trim code. The band table, moved by the found band's
+settled offset, gives the VCO's frequency on every band at vmid.
 
 ## Results
 
-Model fitted to the schematic blocks, on the current filter (C2 0.7 pF, C3 the
-VCO's own input), from `signoff sim signoff/pasquad.toml model --corner tt`,
-`--corner ss` and `--corner ff`, each run alone (10.7, 10.2 and 12.2 minutes
-of wall time).
+Model fitted to the schematic blocks (the header-only ring with wire
+estimates), from `signoff sim signoff/pasquad.toml model --corner tt`,
+`--corner ss` and `--corner ff` on commit 7ed19d5, one corner at a time on a
+machine shared with other benches. The bench's CPU is its `cpu_min`.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| trim code, band | 32, 6 | 15, 3 | 49, 10 |  |
-| vctrl at 3.0 GHz (V) | 0.736 | 0.944 | 0.894 |  |
-| Kvco (MHz/V) | 85.70 | 95.73 | 75.67 |  |
-| Iup, Idn (uA) | 544.1, 542.5 | 440.7, 442.5 | 662.0, 661.6 |  |
+| trim code, band | 31, 6 | 14, 2 | 45, 10 |  |
+| vctrl at 3.0 GHz (V) | 0.870 | 0.741 | 1.034 |  |
+| Kvco (MHz/V) | 86.16 | 98.29 | 75.19 |  |
+| Iup, Idn (uA) | 537.7, 538.7 | 451.3, 449.6 | 652.1, 652.4 |  |
 | reset width (ps) | 192.2 | 204.2 | 174.1 |  |
-| leakage into vcp (pA) | 2.6 | -9.3 | 0.8 |  |
-| R1 (kOhm), C1 (pF) | 11.75, 30.61 | 13.73, 34.15 | 9.80, 27.23 |  |
-| C2 (pF) | 1.084 | 1.074 | 1.123 |  |
-| R3 (kOhm), C3 (pF) | 5.002, 0.605 | 3.954, 0.715 | 7.197, 0.503 |  |
-| divider delay (ps) | 538 | 693 | 427 |  |
-| ring lock half-range, centre (MHz) | 78.8, 766.9 | 73.1, 750.0 | 90.0, 778.1 |  |
-| injection lock corner (MHz) | 76.9 | 73.1 | 85.5 |  |
-| unity-gain frequency (MHz) | 2.496 | 2.570 | 2.312 | 2.4 to 2.6 at tt, 1.9 to 3.1 |
-| phase margin (deg) | 58.6 | 56.7 | 58.4 | at least 55 |
-| closed-loop -3 dB (MHz) | 4.21 | 4.41 | 3.81 |  |
-| closed-loop peaking (dB) | 1.30 | 1.09 | 1.72 |  |
-| static phase error (ps) | -0.55 | 0.86 | -0.11 |  |
-| Icp for 2.5 MHz (mA) | 0.544 | 0.428 | 0.722 |  |
-| 1 ns step: within 50 ps after (us) | 0.53 | 0.52 | 0.52 |  |
-| lock time (us) | 31.2 | 31.1 | 30.3 | at most 40 |
+| leakage into vcp (pA) | 0.5 | -6.0 | -1.4 |  |
+| R1 (kOhm), C1 (pF) | 11.75, 30.60 | 13.73, 34.15 | 9.80, 27.23 |  |
+| C2 (pF) | 1.084 | 1.074 | 1.122 |  |
+| R3 (kOhm), C3 (pF) | 5.058, 0.597 | 3.954, 0.715 | 7.220, 0.501 |  |
+| divider delay (ps) | 546 | 701 | 432 |  |
+| ring lock edges at the injection (GHz) | 2.46, 3.30 | 2.58, 3.18 | 2.46, 3.42 |  |
+| injection lock corner (MHz) | 402 | 275 | 476 |  |
+| unity-gain frequency (MHz) | 2.490 | 2.676 | 2.270 | 2.4 to 2.6 at tt, 1.9 to 3.1 |
+| phase margin (deg) | 60.2 | 57.6 | 59.7 | at least 55 |
+| closed-loop -3 dB (MHz) | 4.08 | 4.51 | 3.63 |  |
+| closed-loop peaking (dB) | 1.26 | 1.03 | 1.69 |  |
+| static phase error (ps) | 0.35 | -0.79 | 0.07 |  |
+| Icp for 2.5 MHz (mA) | 0.541 | 0.416 | 0.726 |  |
+| 1 ns step: within 50 ps after (us) | 0.53 | 0.49 | 0.53 |  |
+| lock time (us) | 30.3 | 30.8 | 29.5 | at most 40 |
+| bench CPU (min) | 8.2 | 7.7 | 9.7 |  |
+
+The corner's fix (`doc/notes/model-ring-corner.md`) raised the phase margin by
+1.1 deg at tt (59.06 deg in the run before it, same cells). At ss and ff the
+change of atan(bw/corner) from a quarter of the corner to the corner itself is
+1.6 and 0.8 deg (computed from the figures above, not run), because the corner
+is lowest at ss and highest at ff.
 
 The first fits, on the filter as first drawn, missed 55° of margin at tt and
 ss (`doc/notes/model-phase-margin.md`). The filter as now drawn was first
@@ -136,9 +153,14 @@ its error at ff every ten cycles was -1000, 30, 193, 117, 65 and 37 ps
   slowest code (codes 0, 1, 2, 4, 8, 16, 32, 63, 64 and 127 are run). This is
   exact for a period linear in the trim capacitance.
 - The band table runs all 16 bands at vmid in short runs, moved by the settled
-  offset measured on the found band. The coupling's settling is taken to be the
-  same on every band.
+  offset measured on the found band, and the band search decides on it. The
+  coupling's settling is taken to be the same on every band. Read band by band
+  (model bench runs at tt and ss before the search moved onto the table), the
+  settled-minus-short offset moved by 0.05 to 0.6 MHz from one band searched to
+  the next (bands 4 to 8 at tt, 2 to 8 at ss), against 11.7 MHz for one count
+  of the search's final window.
 - The PFD's and pump's own delays are not in tau. They are tens of
   picoseconds against tau's half nanosecond.
 - Each lock edge is known within 60 MHz at 3 GHz, so the lock's corner within
-  about 10 %, which moves the phase margin by less than 0.2°.
+  about 20 %. With the corner near 390 MHz that moves the phase margin by less
+  than 0.1°. The logic's plant takes the same half-range.
