@@ -68,8 +68,9 @@ def ring_surroundings(trim):
         *[f"vt{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items()],
         f".include {spice.LOADS / 'lanes.spice'}",
     ]
-    for phase, out in (("ph0", "i"), ("ph90", "q"), ("ph180", "ib"), ("ph270", "qb")):
-        lines += [f"xbuf_{out} {phase} {out} tap_{out} vdd_rest 0 phbuf",
+    for phase, out, partner in (("ph0", "i", "ib"), ("ph90", "q", "qb"), ("ph180", "ib", "i"), ("ph270", "qb", "q")):
+        lines += [f"xbuf_{out} {phase} {out} tap_{out} first_{out} first_{partner} vdd_rest 0 phbuf",
+                  f"cw_first_{out} first_{out} 0 2f",
                   f"xload_{out} {out} vdd_rest 0 phase_load"]
     lines.append("xdiv tap_i fbp fbc vdd_rest 0 tspc8")
     return "\n".join(lines)

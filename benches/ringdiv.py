@@ -81,10 +81,11 @@ def main():
         say("lock_hi_ghz", high / 1e9)
         say("centre_shift_pct", ringdiv.centre_shift(low, high, free))
 
-        ring_power, buffer_power, rise, fall = budget.result()
+        ring_power, buffer_power, rise, fall, duty_error = budget.result()
         say("ring_power_mw", ring_power * 1e3)
         say("phbuf_power_mw", buffer_power * 1e3)
         say("sampler_rise_ps", rise * 1e12)
+        say("sampler_duty_err_pct", duty_error)
         say("sampler_fall_ps", fall * 1e12)
 
         hold_low, hold_high = [], []

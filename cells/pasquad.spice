@@ -16,10 +16,10 @@ xcoil lp lm ct vss coil
 
 * ring divider and phase buffers
 xring lp lm trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_ring ring_en ph0 ph90 ph180 ph270 vdd vss ringdiv
-xbuf_i ph0 i tap_i vdd vss phbuf
-xbuf_q ph90 q tap_q vdd vss phbuf
-xbuf_ib ph180 ib tap_ib vdd vss phbuf
-xbuf_qb ph270 qb tap_qb vdd vss phbuf
+xbuf_i ph0 i tap_i first_i first_ib vdd vss phbuf
+xbuf_q ph90 q tap_q first_q first_qb vdd vss phbuf
+xbuf_ib ph180 ib tap_ib first_ib first_i vdd vss phbuf
+xbuf_qb ph270 qb tap_qb first_qb first_q vdd vss phbuf
 
 * feedback divider and monitor
 xdiv tap_i fb_pfd fb_clk vdd vss tspc8
@@ -32,6 +32,10 @@ cw_ph0 ph0 vss 3f
 cw_ph90 ph90 vss 3f
 cw_ph180 ph180 vss 3f
 cw_ph270 ph270 vss 3f
+cw_first_i first_i vss 2f
+cw_first_q first_q vss 2f
+cw_first_ib first_ib vss 2f
+cw_first_qb first_qb vss 2f
 cw_tap_i tap_i vss 6f
 cw_fb_pfd fb_pfd vss 6f
 cw_ref_pfd ref_pfd vss 6f

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pasquad import calibration, measure, spice
+from pasquad import calibration, measure, quadrature, spice
 from pasquad.measure import average_power
 from pasquad.spice import LOADS, ROOT
 from pasquad.waves import MeasurementError, read_wrdata
@@ -130,8 +130,9 @@ class RingBench:
             lines.append(f"xuser_{pin} {pin} {pin} vaux vaux sky130_fd_pr__pfet_01v8 w=4 l=0.5 "
                          "ad=1.16 as=1.16 pd=8.58 ps=8.58")
         lines.append("xring injp injn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_ring en ph0 ph90 ph180 ph270 vring 0 ringdiv")
-        for name, phase in (("i", "ph0"), ("q", "ph90"), ("ib", "ph180"), ("qb", "ph270")):
-            lines += [f"xbuffer_{name} {phase} clock_{name} tap_{name} vbuffer 0 phbuf",
+        for name, phase, partner in (("i", "ph0", "ib"), ("q", "ph90", "qb"), ("ib", "ph180", "i"), ("qb", "ph270", "q")):
+            lines += [f"xbuffer_{name} {phase} clock_{name} tap_{name} first_{name} first_{partner} vbuffer 0 phbuf",
+                      f"cw_first_{name} first_{name} 0 2f",
                       f"xload_{name} clock_{name} vaux 0 phase_load",
                       f"xmonitor1_{name} clock_{name} vaux 0 ringdiv_monitor_standin",
                       f"xmonitor2_{name} clock_{name} vaux 0 ringdiv_monitor_standin"]
@@ -205,15 +206,19 @@ class RingBench:
         return code
 
     def budget_run(self, code):
-        """Ring and buffer power and the samplers' edges, locked at 3.0 GHz."""
-        saved = ("i(vring)", "i(vbuffer)", "v(xload_i.pins)")
+        """Ring and buffer power, the samplers' edges and their worst duty error (%), locked at 3.0 GHz."""
+        saved = ("i(vring)", "i(vbuffer)") + tuple(f"v(xload_{name}.pins)" for name in quadrature.ORDER)
         condition = (self.corner.temp, self.corner.vdd)
-        (t, ring), (_, buffers), (_, pins) = self.simulate(self.deck(condition, code, 3.0e9, LOCK_STOP, saved), saved)
+        (t, ring), (_, buffers), *samplers = self.simulate(self.deck(condition, code, 3.0e9, LOCK_STOP, saved), saved)
         vdd = self.corner.vdd
+        pins = samplers[0][1]
+        duties = {name: quadrature.duty_percent(t, wave, vdd / 2, LOCK_START)
+                  for name, (_, wave) in zip(quadrature.ORDER, samplers)}
         return (average_power(t, -ring, vdd, LOCK_START, t[-1]),
                 average_power(t, -buffers, vdd, LOCK_START, t[-1]) / 4,
                 transition(t[t > LOCK_START], pins[t > LOCK_START], 0.1 * vdd, 0.9 * vdd, True),
-                transition(t[t > LOCK_START], pins[t > LOCK_START], 0.1 * vdd, 0.9 * vdd, False))
+                transition(t[t > LOCK_START], pins[t > LOCK_START], 0.1 * vdd, 0.9 * vdd, False),
+                quadrature.duty_error_pct(duties)[0])
 
 
 def trim_search(corner, folder=None):
