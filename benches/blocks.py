@@ -41,8 +41,8 @@ BENCHES = {
                                               "lock_offset_ps"]),
     "tspc8": (["tspc8", "pfd"], ["ratio_min_300", "ratio_max_300", "ratio_min_750", "ratio_max_750",
                                  "ratio_min_2000", "ratio_max_2000", "power_uw", "duty_pct"]),
-    "phbuf": (["phbuf"], ["sampler_rise_ps", "sampler_fall_ps", "out_rise_ps", "mid3_fall_ps", "power_mw",
-                          "load_power_mw", "switched_ff"]),
+    "phbuf": (["phbuf"], ["sampler_rise_ps", "sampler_fall_ps", "out_rise_ps", "mid3_fall_ps", "duty_pct",
+                          "partner_duty_pct", "input_duty_pct", "power_mw", "load_power_mw", "switched_ff"]),
     "quadmon": (["quadmon", "bias"], ["pos_ok", "pos_margin_mv", "neg_ok", "neg_margin_mv", "zero_mv",
                                       "gain_mv_per_deg", "power_uw"]),
 }

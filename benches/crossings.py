@@ -271,10 +271,12 @@ def ring(crossing):
                    -RESIDUAL_PCT, RESIDUAL_PCT, "against 750 MHz")]
 
     # the rows' two ends, not bisected edges: a lock run costs about 1.5 CPU minutes here
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
+        budget = pool.submit(buffer_rows, name, bench, code)
         low, high = pool.map(lambda injection: bench.locked(near, code, injection), LOCK_ENDS)
     rows += [result(name, "ringdiv", "holds_2p93", int(low), "", 1, 1, "divides by 4 at 2.93 GHz, trim code"),
              result(name, "ringdiv", "holds_3p07", int(high), "", 1, 1, "divides by 4 at 3.07 GHz, trim code")]
+    rows += budget.result()
 
     saved = ("v(ph0)", "v(ph180)")
     (t, plus), (_, minus) = bench.simulate(ramp_deck(bench.deck(near, code, saved=saved), crossing.vdd), saved)
@@ -285,6 +287,31 @@ def ring(crossing):
         rows.append(result(name, "ringdiv", "ramp_mhz", ramped / 1e6, "MHz", None, None,
                            f"{RAMP * 1e9:g}-{RAMP_STOP * 1e9:g} ns after the start; kicked {free / 1e6:.1f} MHz"))
     return rows
+
+
+# phase buffers: the ring locked at 3.0 GHz at its trim code, the four buffers and the lanes' loads
+
+DUTY_ERROR_PCT = 3.0
+EDGE_PS = 80
+BUFFER_MW = 0.6
+
+
+def buffer_figures(name, budget):
+    """Rows of the buffers' budget run (ring power, buffer power, rise, fall, duty error): duty, edges and power."""
+    _, buffer_power, rise, fall, duty_error = budget
+    return [result(name, "phbuf", "sampler_duty_err_pct", duty_error, "%", None, DUTY_ERROR_PCT,
+                   "worst |duty - 50 %| of the four sampler pins, no mismatch"),
+            result(name, "phbuf", "sampler_rise_ps", rise * 1e12, "ps", None, EDGE_PS, "10-90 % at I's samplers"),
+            result(name, "phbuf", "sampler_fall_ps", fall * 1e12, "ps", None, EDGE_PS, "90-10 % at I's samplers"),
+            result(name, "phbuf", "power_mw", buffer_power * 1e3, "mW", None, BUFFER_MW, "each buffer, budget at tt")]
+
+
+def buffer_rows(name, bench, code):
+    """The buffers' rows from one locked run; a failed run is a row, so the ring's rows are kept."""
+    try:
+        return buffer_figures(name, bench.budget_run(code))
+    except MeasurementError as error:
+        return [result(name, "phbuf", "run", None, "", None, None, f"failed: {error}")]
 
 
 # runs and reports
@@ -428,6 +455,7 @@ blocks' own decks do.
 | quadmon | `benches/quadmon_offset.sp` | the comparator's offset and hysteresis |
 | vco | `pasquad.vco.run_points`, settled window | lowest band at 0.5 V, highest band at 1.3 V |
 | ringdiv | `pasquad.ringdiv.RingBench` | codes 0 and 127, the logic's trim, ÷4 at 2.93 and 3.07 GHz at that code, start from a 0 V ramp |
+| phbuf | `pasquad.ringdiv.RingBench.budget_run` | duty at the four sampler pins, I's edges and each buffer's power, the ring locked at 3.0 GHz at its trim code |
 
 The pump's pulsed sweep, leakage, stopped and force runs are 27 transients
 that take over ten minutes a crossing, so only the held sweep runs here. The
@@ -441,6 +469,12 @@ bias. It counts as a start when the ring toggles at least eight times in the
 the kicked one, because the bias cell is still coming up, so the run shows
 that the ring does not latch, not that it has settled in its own mode.
 
+The phase buffers are run inside the ring's task, because they need the
+trim code that the logic's count finds there. Their figures are for the
+buffers that switch at their pair's crossing (`doc/phbuf.md`) on the ring
+before its resizing for speed at ss, so the ring's rows and the buffers'
+must be run again once that ring is in.
+
 The comparator's offset and hysteresis are read from its two ramps, and
 count only when both trips come after the first clock edge at
 {FIRST_DECISION * 1e9:g} ns. An earlier trip is the latch settling from its
@@ -449,7 +483,8 @@ operating point, not a decision.
 Limits are the specification's rows (vco_low, vco_high, ring_lock_low,
 ring_lock_high, and bw and phase_margin for the filter with its first-cut
 gains), the architecture's budgets (power, edges, mismatch, reset delay, VCO
-swing; power budgets are set at tt and shown here for scale) and the design
+swing, the buffers' edges; power budgets are set at tt and shown here for
+scale), the specification's duty row (±3 %, before mismatch) and the design
 review (code 0 at least {CODE0_LEAST_HZ / 1e6:.0f} MHz, slowest code at most
 {SLOWEST_MOST_HZ / 1e6:.1f} MHz, the trim's residual within
 ±{RESIDUAL_PCT:g} %). The bias cell must be up within the logic's 1.5 us wait

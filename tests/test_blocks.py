@@ -104,6 +104,9 @@ sampler_rise_ps = 8.598650e+01
 sampler_fall_ps = 7.712742e+01
 out_rise_ps = 8.264706e+01
 mid3_fall_ps = 6.625985e+01
+duty_pct = 4.944200e+01
+partner_duty_pct = 4.944200e+01
+input_duty_pct = 4.458680e+01
 power_mw = 5.349333e-01
 load_power_mw = 2.581830e-01
 switched_ff = 2.439190e+02
@@ -122,6 +125,74 @@ def test_phase_buffer_deck_gets_its_loads(tmp_path, monkeypatch):
 def test_phase_buffer_figures_and_a_failed_measure():
     values = blocks.figures("phbuf", PHBUF_LOG)
     assert values["sampler_rise_ps"] == pytest.approx(85.9865)
+    assert values["duty_pct"] == pytest.approx(49.442)
     assert values["power_mw"] == pytest.approx(0.5349333)
     with pytest.raises(MeasurementError):
         blocks.figures("phbuf", PHBUF_LOG + "\nError: measure  rise_pins  : failed\n")
+
+
+def test_phase_buffer_figures_need_the_duty():
+    with pytest.raises(MeasurementError):
+        blocks.figures("phbuf", PHBUF_LOG.replace("duty_pct = 4.944200e+01\n", ""))
+
+
+PHBUF_PORTS = ["in", "out", "tap", "first", "partner", "vdd", "vss"]
+PARTNERS = {"i": "ib", "ib": "i", "q": "qb", "qb": "q"}
+
+
+def phase_buffers(text):
+    """Each phbuf instance's nodes by port, keyed by its own first-stage node."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and words[-1] == "phbuf":
+            assert len(words) == len(PHBUF_PORTS) + 2, line
+            nodes = dict(zip(PHBUF_PORTS, words[1:-1]))
+            found[nodes["first"]] = nodes
+    return found
+
+
+def check_pairs(buffers):
+    assert len(buffers) == 4
+    for first, nodes in buffers.items():
+        partner = buffers[nodes["partner"]]
+        assert partner["partner"] == first
+        assert PARTNERS[first.split("_")[-1]] == nodes["partner"].split("_")[-1]
+
+
+def test_cell_has_the_ports_its_instances_use():
+    from pasquad.spice import ROOT
+    header = (ROOT / "cells" / "phbuf.spice").read_text().splitlines()[0].split()
+    assert header[:2] == [".subckt", "phbuf"] and header[2:] == PHBUF_PORTS
+
+
+def test_every_buffer_is_tied_to_its_complement():
+    from pasquad.spice import ROOT
+    check_pairs(phase_buffers((ROOT / "cells" / "pasquad.spice").read_text()))
+    from benches import loop
+    check_pairs(phase_buffers(loop.ring_surroundings(37)))
+
+
+def test_pair_check_catches_a_buffer_tied_to_the_wrong_phase():
+    from pasquad.spice import ROOT
+    text = (ROOT / "cells" / "pasquad.spice").read_text()
+    with pytest.raises(AssertionError):
+        check_pairs(phase_buffers(text.replace("first_q first_qb vdd", "first_q first_ib vdd")))
+    with pytest.raises(AssertionError):
+        check_pairs(phase_buffers(text.replace("first_i first_ib vdd vss phbuf", "first_i vdd vss phbuf")))
+
+
+def test_ring_bench_ties_each_buffer_to_its_complement(tmp_path):
+    from pasquad.ringdiv import RingBench
+
+    class Corner:
+        temp, vdd, folder = 27.0, 1.8, tmp_path
+        header = tmp_path / "header.spice"
+        netlist = tmp_path / "cells.spice"
+
+        def prelude(self, *includes):
+            return ""
+
+    Corner.netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in ("bias", "ringdiv", "phbuf", "tspc8")))
+    deck = RingBench(Corner()).deck((27.0, 1.8), 31, 3.0e9)
+    check_pairs(phase_buffers(deck))

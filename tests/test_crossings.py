@@ -129,3 +129,37 @@ def test_first_flip_needs_both_trips():
         crossings.first_flip("flip                =  1.941600e-05\n")
     with pytest.raises(MeasurementError):
         crossings.first_flip("trip_up_mv = 8.1\n")
+
+
+BUDGET = (1.32e-3, 0.599e-3, 74.8e-12, 63.9e-12, 0.35)
+
+
+def test_buffer_rows_carry_duty_edges_and_power_in_their_units():
+    rows = {row["figure"]: row for row in crossings.buffer_figures("slow_cold", BUDGET)}
+    assert rows["sampler_duty_err_pct"]["value"] == pytest.approx(0.35)
+    assert rows["sampler_rise_ps"]["value"] == pytest.approx(74.8)
+    assert rows["sampler_fall_ps"]["value"] == pytest.approx(63.9)
+    assert rows["power_mw"]["value"] == pytest.approx(0.599)
+    assert all(row["block"] == "phbuf" and row["verdict"] == "pass" for row in rows.values())
+
+
+def test_buffer_rows_miss_a_duty_past_three_percent_and_a_slow_edge():
+    rows = {row["figure"]: row for row in crossings.buffer_figures("fast_hot", (0, 0.5e-3, 86e-12, 70e-12, 3.2))}
+    assert rows["sampler_duty_err_pct"]["verdict"] == "miss"
+    assert rows["sampler_rise_ps"]["verdict"] == "miss"
+    assert rows["sampler_fall_ps"]["verdict"] == "pass"
+
+
+def test_buffer_rows_refuse_a_short_budget():
+    with pytest.raises(ValueError):
+        crossings.buffer_figures("fast_hot", BUDGET[:4])
+
+
+def test_a_failed_buffer_run_is_a_missed_row():
+    class Failing:
+        def budget_run(self, code):
+            raise MeasurementError("0 rising edges")
+
+    rows = crossings.buffer_rows("slow_cold", Failing(), 9)
+    assert len(rows) == 1 and rows[0]["block"] == "phbuf" and rows[0]["verdict"] == "miss"
+    assert "0 rising edges" in rows[0]["note"]

@@ -171,7 +171,7 @@ hold over temperature within the 40 µs lock time.
 | vco | `cells/vco.spice` | lp lm ct vctrl band0 band1 band2 band3 ib_vco en vdd vss |
 | coil | `cells/coil.spice` | lp lm ct vss |
 | ringdiv | `cells/ringdiv.spice` | injp injn trim0 … trim6 ib_ring en ph0 ph90 ph180 ph270 vdd vss |
-| phbuf | `cells/phbuf.spice` | in out tap vdd vss |
+| phbuf | `cells/phbuf.spice` | in out tap first partner vdd vss |
 | tspc8 | `cells/tspc8.spice` | clk fb_pfd fb_clk vdd vss |
 | quadmon | `cells/quadmon.spice` | i ib q qb mon_clk ib_cmp qsign vdd vss |
 | logic | `rtl/pasquad_ctrl.sv` | ref_clk rst_n fb_clk qsign reg_addr[3:0] reg_wdata[7:0] reg_we reg_rdata[7:0] bias_en vco_en ring_en cp_en force band[3:0] trim[6:0] mon_clk lock cal_fail |
