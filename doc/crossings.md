@@ -32,6 +32,7 @@ blocks' own decks do.
 | quadmon | `benches/quadmon_offset.sp` | the comparator's offset and hysteresis |
 | vco | `pasquad.vco.run_points`, settled window | lowest band at 0.5 V, highest band at 1.3 V |
 | ringdiv | `pasquad.ringdiv.RingBench` | codes 0 and 127, the logic's trim, ÷4 at 2.93 and 3.07 GHz at that code, start from a 0 V ramp |
+| phbuf | `pasquad.ringdiv.RingBench.budget_run` | duty at the four sampler pins, I's edges and each buffer's power, the ring locked at 3.0 GHz at its trim code |
 
 The pump's pulsed sweep, leakage, stopped and force runs are 27 transients
 that take over ten minutes a crossing, so only the held sweep runs here. The
@@ -45,6 +46,12 @@ bias. It counts as a start when the ring toggles at least eight times in the
 the kicked one, because the bias cell is still coming up, so the run shows
 that the ring does not latch, not that it has settled in its own mode.
 
+The phase buffers are run inside the ring's task, because they need the
+trim code that the logic's count finds there. Their figures are for the
+buffers that switch at their pair's crossing (`doc/phbuf.md`) on the ring
+before its resizing for speed at ss, so the ring's rows and the buffers'
+must be run again once that ring is in.
+
 The comparator's offset and hysteresis are read from its two ramps, and
 count only when both trips come after the first clock edge at
 300 ns. An earlier trip is the latch settling from its
@@ -53,7 +60,8 @@ operating point, not a decision.
 Limits are the specification's rows (vco_low, vco_high, ring_lock_low,
 ring_lock_high, and bw and phase_margin for the filter with its first-cut
 gains), the architecture's budgets (power, edges, mismatch, reset delay, VCO
-swing; power budgets are set at tt and shown here for scale) and the design
+swing, the buffers' edges; power budgets are set at tt and shown here for
+scale), the specification's duty row (±3 %, before mismatch) and the design
 review (code 0 at least 866 MHz, slowest code at most
 714.3 MHz, the trim's residual within
 ±1.1 %). The bias cell must be up within the logic's 1.5 us wait
@@ -61,20 +69,24 @@ after the 10 us ramp.
 
 ## Results
 
-The last whole run took 17.8 CPU minutes of ngspice and 9.3 minutes of wall time, with at most 2 ngspice runs at once. Every figure is from the schematic. Each run's deck and log
+The last whole run took 20.9 CPU minutes of ngspice and 22.6 minutes of wall time, with at most 2 ngspice runs at once. Every figure is from the schematic. Each run's deck and log
 are kept in `build/crossings/`, and the figures in `build/crossings/results.csv`.
 
 | block | figure | unit | limit | slow_cold | fast_hot | slow_passives_low | fast_passives_high | verdict | note |
 |---|---|---|---|---|---|---|---|---|---|
-| ringdiv | code0_mhz | MHz | at least 866 | 825 (miss) | 1136 |  | 831.6 (miss) | miss at slow_cold, fast_passives_high | free-running, fastest code |
-| ringdiv | code127_mhz | MHz | at most 714.3 | 321 | 429.6 |  | 229.2 | pass | free-running, slowest code |
-| ringdiv | trim_code |  | 1 to 126 | 9 | 67 |  | 9 | pass | the logic's count, not at an end |
-| ringdiv | trim_residual_pct | % | -1.1 to 1.1 | -0.04416 | 0.5261 |  | -0.6309 | pass | against 750 MHz |
-| ringdiv | holds_2p93 |  | = 1 | 1 | 1 |  | 1 | pass | divides by 4 at 2.93 GHz, trim code |
-| ringdiv | holds_3p07 |  | = 1 | 1 | 1 |  | 1 | pass | divides by 4 at 3.07 GHz, trim code |
-| ringdiv | ramp_start |  | = 1 | 0 (miss) | 0 (miss) |  | 0 (miss) | miss at slow_cold, fast_hot, fast_passives_high | toggles after a 0 V ramp over 100 ns, no kick |
+| ringdiv | code0_mhz | MHz | at least 866 | 846.7 (miss) | 1166 | 983.6 | 868.3 | miss at slow_cold | free-running, fastest code |
+| ringdiv | code127_mhz | MHz | at most 714.3 | 325.7 | 435.8 | 465.6 | 232.4 | pass | free-running, slowest code |
+| ringdiv | trim_code |  | 1 to 126 | 11 | 69 | 73 | 11 | pass | the logic's count, not at an end |
+| ringdiv | trim_residual_pct | % | -1.1 to 1.1 | 5.534e-04 | 0.5943 | -0.0609 | 0.1228 | pass | against 750 MHz |
+| ringdiv | holds_2p93 |  | = 1 | 1 | 1 | 1 | 1 | pass | divides by 4 at 2.93 GHz, trim code |
+| ringdiv | holds_3p07 |  | = 1 | 1 | 1 | 1 | 1 | pass | divides by 4 at 3.07 GHz, trim code |
+| phbuf | sampler_duty_err_pct | % | at most 3 | 0.1441 | 0.6053 | 0.1389 | 0.6708 | pass | worst |duty - 50 %| of the four sampler pins, no mismatch |
+| phbuf | sampler_rise_ps | ps | at most 80 | 85.56 (miss) | 76.81 | 86.88 (miss) | 64.3 | miss at slow_cold, slow_passives_low | 10-90 % at I's samplers |
+| phbuf | sampler_fall_ps | ps | at most 80 | 64.55 | 73.59 | 78 | 50.87 | pass | 90-10 % at I's samplers |
+| phbuf | power_mw | mW | at most 0.6 | 0.5185 | 0.567 | 0.5406 | 0.6686 (miss) | miss at fast_passives_high | each buffer, budget at tt |
+| ringdiv | ramp_start |  | = 1 | 0 (miss) | 0 (miss) | 0 (miss) | 0 (miss) | miss at slow_cold, fast_hot, slow_passives_low, fast_passives_high | toggles after a 0 V ramp over 100 ns, no kick |
 | vco | flow_ghz | GHz | at most 2.93 | 2.627 | 2.888 | 2.898 | 2.614 | pass | band 15 at 0.5 V, settled |
-| vco | swing_low_v | V | at least 0.8 | 1.004 | 1.168 | 1.241 | 1.031 | pass | differential peak |
+| vco | swing_low_v | V | at least 0.8 | 1.004 | 1.168 | 1.239 | 1.031 | pass | differential peak |
 | vco | power_low_mw | mW | at most 12 | 8.131 | 10.27 | 10.43 | 10.06 | pass | budget at tt |
 | vco | fhigh_ghz | GHz | at least 3.07 | 3.112 | 3.377 | 3.384 | 3.083 | pass | band 0 at 1.3 V, settled |
 | vco | swing_high_v | V | at least 0.8 | 1.229 | 1.365 | 1.463 | 1.225 | pass | differential peak |
@@ -105,13 +117,14 @@ are kept in `build/crossings/`, and the figures in `build/crossings/results.csv`
 | quadmon | offset_mv | mV |  | 1.484 | 4.348e-05 | 0.4948 | 3.623e-05 |  | comparator, ramps up and down |
 | quadmon | hysteresis_mv | mV |  | 9.353 | 0.4479 | 7.375 | 16.28 |  |  |
 | quadmon | first_flip_ns | ns | at least 300 | 1.6e+04 | 1.395e+04 | 1.6e+04 | 1.942e+04 | pass | earliest trip, after the first clock edge |
-| ringdiv | run |  |  |  |  | none (miss) |  | miss at slow_passives_low | failed: 0 edges, 4 needed for a frequency |
 
 ## Misses
 
-- slow_cold, ringdiv code0_mhz: 825 MHz (at least 866). free-running, fastest code
+- slow_cold, ringdiv code0_mhz: 846.7 MHz (at least 866). free-running, fastest code
+- slow_cold, phbuf sampler_rise_ps: 85.56 ps (at most 80). 10-90 % at I's samplers
 - slow_cold, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
 - fast_hot, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
-- slow_passives_low, ringdiv run: none  (no figure). failed: 0 edges, 4 needed for a frequency
-- fast_passives_high, ringdiv code0_mhz: 831.6 MHz (at least 866). free-running, fastest code
+- slow_passives_low, phbuf sampler_rise_ps: 86.88 ps (at most 80). 10-90 % at I's samplers
+- slow_passives_low, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
+- fast_passives_high, phbuf power_mw: 0.6686 mW (at most 0.6). each buffer, budget at tt
 - fast_passives_high, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick

@@ -67,3 +67,12 @@ read at tt (73.9 ps) and the power budget at tt (0.590 mW), which the drawn
 buffer meets, or the buffer's power budget grows to about 0.61 mW at tt for
 77.6 ps at ss. A shorter clock wire or fewer samplers a phase would lower both
 figures, and the load is outside the buffer.
+
+## After the duty repair
+
+The buffers now switch at their pair's crossing through a minimum nMOS between
+the first stages of I and Ib (and of Q and Qb), whose crowbar costs about
+17 µW at tt. The first two stages were cut to keep 0.6 mW at tt, and the rise
+at ss and the power at ff move to 86.9 ps and 0.659 mW
+(`doc/notes/phbuf-duty-at-samplers.md`, `doc/phbuf.md`). The tables above are
+for the buffer before that change.

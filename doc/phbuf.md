@@ -1,0 +1,118 @@
+# Phase buffer
+
+Four identical phase buffers take the ring divider's phase nodes ph0, ph90,
+ph180 and ph270 and drive I, Q, Ib and Qb into the four lanes' sampler clock
+wire, the quadrature monitor and a tap inverter. Each buffer is four tapered
+inverters, so its output is in phase with its ring node, with a tap inverter
+on the output that feeds the feedback divider on I and a matched dummy load on
+Q, Ib and Qb.
+
+The ring's nodes rise slower than they fall, because each stage's only
+pull-up is its header (340 ps against 135 ps 10-90 % at tt). A buffer that
+sliced its node alone would be high for about 44.6 % of the period. Instead,
+the first stage of each buffer is tied to the first stage of its complement's
+buffer (I with Ib, Q with Qb) by a minimum nMOS, xpair, whose gate is the
+partner's first-stage node. When ph0 rises slowly, ph180 falls fast at the
+same moment, the partner's first node rises fast, and xpair pulls the first
+node of I down with it. Each output edge then follows the fast fall of one of
+the two nodes of a stage, and those falls are half a period apart, so the
+buffers switch at the crossing of their phase and its complement. The cause
+and the sizes tried are in `doc/notes/phbuf-duty-at-samplers.md`.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| in | input | the buffer's ring node (ph0, ph90, ph180 or ph270) |
+| out | output | I, Q, Ib or Qb, to the lanes' clock wire and two monitor inputs |
+| tap | output | inverted out, to the feedback divider (I) or a matched dummy |
+| first | output | the buffer's own first-stage node, to the partner's `partner` |
+| partner | input | the complement buffer's first-stage node |
+| vdd, vss | supply | 1.8 V |
+
+The top cell ties the pairs as follows.
+
+| buffer | in | first | partner |
+|---|---|---|---|
+| xbuf_i | ph0 | first_i | first_ib |
+| xbuf_ib | ph180 | first_ib | first_i |
+| xbuf_q | ph90 | first_q | first_qb |
+| xbuf_qb | ph270 | first_qb | first_q |
+
+Each link carries a 2 fF wire estimate (about 20 µm between neighbouring
+buffers) in the top cell and in the benches. A buffer whose partner pin is
+left open, or tied to a buffer of the other pair, no longer switches at the
+crossing.
+
+## Circuit
+
+| device | W / L (µm) | reason |
+|---|---|---|
+| xp1, xn1 | 0.9, 0.42 / 0.15 | first stage; small because it loads a ring node, and xpair's crowbar runs through xp1 |
+| xpair | 0.42 / 0.15 nMOS | minimum; wider fights xp1 longer and pushes the duty past 50 % above 0.8 µm |
+| xp2, xn2 | 2.6, 1.0 / 0.15 | taper step; cut from 4 and 1.5 µm to pay for xpair's crowbar |
+| xp3, xn3 | 11 (two fingers), 4 / 0.15 | taper step |
+| xp4, xn4 | 28 (four fingers), 10 (two fingers) / 0.15 | about 160 fF of wire, samplers and inputs; the pMOS sets the 10-90 % rise |
+| xp5, xn5 | 2, 1 / 0.15 | tap inverter, 6 µm of divider gate |
+
+The ring's stages 1 and 3 carry a copy of xp1, xn1, xpair, xp2 and xn2 on
+each of their nodes (ph225, ph45, ph315, ph135), with the copies' pair tied
+across the stage, so every ring node carries the same load: 1.32 µm of gate
+and the Miller charge of the same first stage.
+
+## Results
+
+Locked at 3.0 GHz with the four buffers, the lanes' loads
+(`benches/loads/lanes.spice`), the monitor inputs and the divider, as the
+ringdiv bench's budget run builds it. Duty is read at vdd/2 on each of the
+four sampler pins over whole cycles (`pasquad.quadrature`), with no mismatch.
+Schematic with wire estimates.
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| worst duty error at the sampler pins (%) | 0.36 | 0.28 | 0.47 | 1 systematic, 3 with mismatch |
+| 10-90 % rise at I's samplers (ps) | 74.9 | 86.9 | 64.4 | at most 80 |
+| 90-10 % fall at I's samplers (ps) | 63.9 | 78.0 | 50.9 | at most 80 |
+| power, each buffer (mW) | 0.599 | 0.540 | 0.659 | at most 0.6 at tt |
+
+These come from scratch decks of that run at each corner, trim codes 31, 14
+and 45, about 0.33 CPU minutes each. TT_RINGDIV_RUN
+
+The buffer's own deck (`python -m benches.blocks phbuf --corner C`,
+`benches/phbuf.sp`) drives an I and an Ib buffer through 100 ohm from two
+complementary trapezoids shaped as the ring's nodes at tt (425 ps rise,
+170 ps fall, 44.6 % above vdd/2), each loaded as in the ringdiv bench. Its
+duty is set by the trapezoid's shape and is not the figure for the ring.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| duty of the input at vdd/2 (%) | 44.6 | 44.6 | 44.6 |
+| duty at the sampler pins (%) | 49.8 | 49.4 | 50.1 |
+| 10-90 % rise at the samplers (ps) | 74.6 | 86.7 | 63.9 |
+| 90-10 % fall at the samplers (ps) | 63.7 | 77.8 | 50.5 |
+| 90-10 % fall of the last stage's gate (ps) | 59.1 | 73.2 | 46.8 |
+| power, the I buffer (mW) | 0.602 | 0.543 | 0.658 |
+| of it into the wire and samplers (mW) | 0.285 | 0.257 | 0.314 |
+
+At the four crossings of supply, temperature and process (`make crossings`,
+`doc/crossings.md`, schematic, the same locked run at each crossing's own
+trim code), the worst duty error at the sampler pins is 0.14 % (ss, 1.71 V,
+-40 °C), 0.61 % (ff, 1.71 V, 85 °C), 0.14 % (ss, 1.71 V, 85 °C, R and C low)
+and 0.67 % (ff, 1.89 V, -40 °C, R and C high). The rise at the samplers is
+85.6 and 86.9 ps at the two slow crossings, and each buffer draws 0.669 mW at
+ff, 1.89 V, -40 °C. These runs use the ring as it was before its resizing for
+speed at ss.
+
+## Limits
+
+The rise at ss (86.9 ps) and the power at ff (0.659 mW) miss the buffer's
+budgets, as they did before the pair at 86.1 ps and 0.646 mW. The power is
+CV²f of about 248 fF plus the pair's crowbar, and the rise at ss costs about
+0.4 ps a µW at tt (`doc/notes/phbuf-edge-and-power.md`). The block deck's
+power at tt is 3 µW above the ringdiv run's. Its inputs are linear ramps, not
+the ring's edges, and the pair's crowbar depends on how long the first stage
+spends between its rails.
+
+The duty here is systematic only. Mismatch between the two halves of a pair,
+or between xpair and xp1, moves it, and the quadrature bench's 20 seeds must
+judge the duty row.
