@@ -1,12 +1,12 @@
 .subckt phbuf in out tap first partner vdd vss
 
 * first stage, tied to the complement's buffer through first and partner
-xp1 first in vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38  $ small: it loads a ring node, and xpair's crowbar runs through it
-xn1 first in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, p/n 2.1: the pair, not this ratio, sets the switching point
-xpair first partner vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: the partner's fast edge pulls first down, duty within 0.5 % at tt, ss and ff; wider costs crowbar against xp1
+xp1 first in vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.19 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ with xn1, the first cut's 0.32 um2 of gate on the ring node, which the ring's trim steps rest on; long, so xpair's crowbar through it stays small
+xn1 first in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long minimum: a weak pull-down leaves the first node's fall to xpair, duty 50.05 % at tt
+xpair first partner vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: the partner's fast edge pulls first down, duty within 0.3 % at tt, ss and ff; wider costs crowbar against xp1
 * taper, about 3x a stage
-xp2 mid2 first vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ 2.9x xp1: 0.65 of the first cut pays for xpair's crowbar in the power
-xn2 mid2 first vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x xn1, p/n 2.6 as xp2
+xp2 mid2 first vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ 0.65 of the first cut: pays for xpair's crowbar in the power
+xn2 mid2 first vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xp2, p/n 2.6
 xp3 mid3 mid2 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16  $ 4.2x xp2: taper step, two fingers
 xn3 mid3 mid2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4x xn2: taper step
 * output: 140 fF of wire and samplers at 80 ps 10-90
