@@ -69,22 +69,22 @@ after the 10 us ramp.
 
 ## Results
 
-The last whole run took 20.9 CPU minutes of ngspice and 22.6 minutes of wall time, with at most 2 ngspice runs at once. Every figure is from the schematic. Each run's deck and log
+The last whole run took 20.7 CPU minutes of ngspice and 13.6 minutes of wall time, with at most 2 ngspice runs at once. Every figure is from the schematic. Each run's deck and log
 are kept in `build/crossings/`, and the figures in `build/crossings/results.csv`.
 
 | block | figure | unit | limit | slow_cold | fast_hot | slow_passives_low | fast_passives_high | verdict | note |
 |---|---|---|---|---|---|---|---|---|---|
-| ringdiv | code0_mhz | MHz | at least 866 | 846.7 (miss) | 1166 | 983.6 | 868.3 | miss at slow_cold | free-running, fastest code |
-| ringdiv | code127_mhz | MHz | at most 714.3 | 325.7 | 435.8 | 465.6 | 232.4 | pass | free-running, slowest code |
-| ringdiv | trim_code |  | 1 to 126 | 11 | 69 | 73 | 11 | pass | the logic's count, not at an end |
-| ringdiv | trim_residual_pct | % | -1.1 to 1.1 | 5.534e-04 | 0.5943 | -0.0609 | 0.1228 | pass | against 750 MHz |
-| ringdiv | holds_2p93 |  | = 1 | 1 | 1 | 1 | 1 | pass | divides by 4 at 2.93 GHz, trim code |
-| ringdiv | holds_3p07 |  | = 1 | 1 | 1 | 1 | 1 | pass | divides by 4 at 3.07 GHz, trim code |
-| phbuf | sampler_duty_err_pct | % | at most 3 | 0.1441 | 0.6053 | 0.1389 | 0.6708 | pass | worst |duty - 50 %| of the four sampler pins, no mismatch |
-| phbuf | sampler_rise_ps | ps | at most 80 | 85.56 (miss) | 76.81 | 86.88 (miss) | 64.3 | miss at slow_cold, slow_passives_low | 10-90 % at I's samplers |
-| phbuf | sampler_fall_ps | ps | at most 80 | 64.55 | 73.59 | 78 | 50.87 | pass | 90-10 % at I's samplers |
-| phbuf | power_mw | mW | at most 0.6 | 0.5185 | 0.567 | 0.5406 | 0.6686 (miss) | miss at fast_passives_high | each buffer, budget at tt |
-| ringdiv | ramp_start |  | = 1 | 0 (miss) | 0 (miss) | 0 (miss) | 0 (miss) | miss at slow_cold, fast_hot, slow_passives_low, fast_passives_high | toggles after a 0 V ramp over 100 ns, no kick |
+| ringdiv | code0_mhz | MHz | at least 866 | 835.5 (miss) | 1144 |  | 849.5 (miss) | miss at slow_cold, fast_passives_high | free-running, fastest code |
+| ringdiv | code127_mhz | MHz | at most 714.3 | 322 | 430.9 |  | 229.9 | pass | free-running, slowest code |
+| ringdiv | trim_code |  | 1 to 126 | 10 | 68 |  | 9 | pass | the logic's count, not at an end |
+| ringdiv | trim_residual_pct | % | -1.1 to 1.1 | -0.05141 | -0.2096 |  | 0.6299 | pass | against 750 MHz |
+| ringdiv | holds_2p93 |  | = 1 | 1 | 1 |  | 1 | pass | divides by 4 at 2.93 GHz, trim code |
+| ringdiv | holds_3p07 |  | = 1 | 1 | 1 |  | 1 | pass | divides by 4 at 3.07 GHz, trim code |
+| phbuf | sampler_duty_err_pct | % | at most 3 | 0.09052 | 0.1385 |  | 0.0986 | pass | worst |duty - 50 %| of the four sampler pins, no mismatch |
+| phbuf | sampler_rise_ps | ps | at most 80 | 85.53 (miss) | 76.82 |  | 64.35 | miss at slow_cold | 10-90 % at I's samplers |
+| phbuf | sampler_fall_ps | ps | at most 80 | 64.5 | 73.58 |  | 50.83 | pass | 90-10 % at I's samplers |
+| phbuf | power_mw | mW | at most 0.6 | 0.5183 | 0.5682 |  | 0.6723 (miss) | miss at fast_passives_high | each buffer, budget at tt |
+| ringdiv | ramp_start |  | = 1 | 0 (miss) | 0 (miss) |  | 0 (miss) | miss at slow_cold, fast_hot, fast_passives_high | toggles after a 0 V ramp over 100 ns, no kick |
 | vco | flow_ghz | GHz | at most 2.93 | 2.627 | 2.888 | 2.898 | 2.614 | pass | band 15 at 0.5 V, settled |
 | vco | swing_low_v | V | at least 0.8 | 1.004 | 1.168 | 1.239 | 1.031 | pass | differential peak |
 | vco | power_low_mw | mW | at most 12 | 8.131 | 10.27 | 10.43 | 10.06 | pass | budget at tt |
@@ -117,14 +117,15 @@ are kept in `build/crossings/`, and the figures in `build/crossings/results.csv`
 | quadmon | offset_mv | mV |  | 1.484 | 4.348e-05 | 0.4948 | 3.623e-05 |  | comparator, ramps up and down |
 | quadmon | hysteresis_mv | mV |  | 9.353 | 0.4479 | 7.375 | 16.28 |  |  |
 | quadmon | first_flip_ns | ns | at least 300 | 1.6e+04 | 1.395e+04 | 1.6e+04 | 1.942e+04 | pass | earliest trip, after the first clock edge |
+| ringdiv | run |  |  |  |  | none (miss) |  | miss at slow_passives_low | failed: 0 edges, 4 needed for a frequency |
 
 ## Misses
 
-- slow_cold, ringdiv code0_mhz: 846.7 MHz (at least 866). free-running, fastest code
-- slow_cold, phbuf sampler_rise_ps: 85.56 ps (at most 80). 10-90 % at I's samplers
+- slow_cold, ringdiv code0_mhz: 835.5 MHz (at least 866). free-running, fastest code
+- slow_cold, phbuf sampler_rise_ps: 85.53 ps (at most 80). 10-90 % at I's samplers
 - slow_cold, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
 - fast_hot, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
-- slow_passives_low, phbuf sampler_rise_ps: 86.88 ps (at most 80). 10-90 % at I's samplers
-- slow_passives_low, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
-- fast_passives_high, phbuf power_mw: 0.6686 mW (at most 0.6). each buffer, budget at tt
+- slow_passives_low, ringdiv run: none  (no figure). failed: 0 edges, 4 needed for a frequency
+- fast_passives_high, ringdiv code0_mhz: 849.5 MHz (at least 866). free-running, fastest code
+- fast_passives_high, phbuf power_mw: 0.6723 mW (at most 0.6). each buffer, budget at tt
 - fast_passives_high, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick

@@ -46,19 +46,18 @@ crossing.
 
 ## Circuit
 
-| device | W / L (µm) | reason |
+| device | W/L (µm) | reason |
 |---|---|---|
-| xp1, xn1 | 0.9, 0.42 / 0.15 | first stage; small because it loads a ring node, and xpair's crowbar runs through xp1 |
-| xpair | 0.42 / 0.15 nMOS | minimum; wider fights xp1 longer and pushes the duty past 50 % above 0.8 µm |
-| xp2, xn2 | 2.6, 1.0 / 0.15 | taper step; cut from 4 and 1.5 µm to pay for xpair's crowbar |
-| xp3, xn3 | 11 (two fingers), 4 / 0.15 | taper step |
-| xp4, xn4 | 28 (four fingers), 10 (two fingers) / 0.15 | about 160 fF of wire, samplers and inputs; the pMOS sets the 10-90 % rise |
-| xp5, xn5 | 2, 1 / 0.15 | tap inverter, 6 µm of divider gate |
+| xp1, xn1 | 1.2/0.19, 0.42/0.22 | first stage; the first cut's gate area on the ring node (0.32 µm²), which the ring's trim steps rest on, at a length that keeps xpair's crowbar through xp1 small; the weak xn1 leaves the first node's fall to xpair |
+| xpair | 0.42/0.15 nMOS | minimum; wider fights xp1 longer and pushes the duty past 50 % |
+| xp2, xn2 | 2.6/0.15, 1.0/0.15 | taper step; cut from 4 and 1.5 µm to pay for xpair's crowbar |
+| xp3, xn3 | 11/0.15 (two fingers), 4/0.15 | taper step |
+| xp4, xn4 | 28/0.15 (four fingers), 10/0.15 (two fingers) | about 160 fF of wire, samplers and inputs; the pMOS sets the 10-90 % rise |
+| xp5, xn5 | 2/0.15, 1/0.15 | tap inverter, 6 µm of divider gate |
 
 The ring's stages 1 and 3 carry a copy of xp1, xn1, xpair, xp2 and xn2 on
 each of their nodes (ph225, ph45, ph315, ph135), with the copies' pair tied
-across the stage, so every ring node carries the same load: 1.32 µm of gate
-and the Miller charge of the same first stage.
+across the stage, so every ring node carries the same load.
 
 ## Results
 
@@ -70,13 +69,13 @@ Schematic with wire estimates.
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| worst duty error at the sampler pins (%) | 0.36 | 0.28 | 0.47 | 1 systematic, 3 with mismatch |
+| worst duty error at the sampler pins (%) | 0.07 | 0.07 | 0.27 | 1 systematic, 3 with mismatch |
 | 10-90 % rise at I's samplers (ps) | 74.9 | 86.9 | 64.4 | at most 80 |
-| 90-10 % fall at I's samplers (ps) | 63.9 | 78.0 | 50.9 | at most 80 |
-| power, each buffer (mW) | 0.599 | 0.540 | 0.659 | at most 0.6 at tt |
+| 90-10 % fall at I's samplers (ps) | 63.9 | 78.0 | 50.8 | at most 80 |
+| power, each buffer (mW) | 0.599 | 0.540 | 0.661 | at most 0.6 at tt |
 
 These come from scratch decks of that run at each corner, trim codes 31, 14
-and 45, about 0.33 CPU minutes each. TT_RINGDIV_RUN
+and 45, about 0.35 CPU minutes each. TT_RINGDIV_RUN
 
 The buffer's own deck (`python -m benches.blocks phbuf --corner C`,
 `benches/phbuf.sp`) drives an I and an Ib buffer through 100 ohm from two
@@ -87,25 +86,26 @@ duty is set by the trapezoid's shape and is not the figure for the ring.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | duty of the input at vdd/2 (%) | 44.6 | 44.6 | 44.6 |
-| duty at the sampler pins (%) | 49.8 | 49.4 | 50.1 |
+| duty at the sampler pins (%) | 49.6 | 49.2 | 49.4 |
 | 10-90 % rise at the samplers (ps) | 74.6 | 86.7 | 63.9 |
 | 90-10 % fall at the samplers (ps) | 63.7 | 77.8 | 50.5 |
-| 90-10 % fall of the last stage's gate (ps) | 59.1 | 73.2 | 46.8 |
-| power, the I buffer (mW) | 0.602 | 0.543 | 0.658 |
+| 90-10 % fall of the last stage's gate (ps) | 59.2 | 73.3 | 46.7 |
+| power, the I buffer (mW) | 0.602 | 0.543 | 0.660 |
 | of it into the wire and samplers (mW) | 0.285 | 0.257 | 0.314 |
 
-At the four crossings of supply, temperature and process (`make crossings`,
+At the crossings of supply, temperature and process (`make crossings`,
 `doc/crossings.md`, schematic, the same locked run at each crossing's own
-trim code), the worst duty error at the sampler pins is 0.14 % (ss, 1.71 V,
--40 °C), 0.61 % (ff, 1.71 V, 85 °C), 0.14 % (ss, 1.71 V, 85 °C, R and C low)
-and 0.67 % (ff, 1.89 V, -40 °C, R and C high). The rise at the samplers is
-85.6 and 86.9 ps at the two slow crossings, and each buffer draws 0.669 mW at
-ff, 1.89 V, -40 °C. These runs use the ring as it was before its resizing for
-speed at ss.
+trim code), the worst duty error at the sampler pins is 0.09 % (ss, 1.71 V,
+-40 °C, R and C high), 0.14 % (ff, 1.71 V, 85 °C, R and C low) and 0.10 %
+(ff, 1.89 V, -40 °C, R and C high). The rise at the samplers is 85.5 ps at
+the first, and each buffer draws 0.672 mW at the last. At ss, 1.71 V, 85 °C
+with R and C low the buffers were not run, because the ring's slowest code
+stalls there before the trim search. These runs use the ring as it was before
+its resizing for speed at ss.
 
 ## Limits
 
-The rise at ss (86.9 ps) and the power at ff (0.659 mW) miss the buffer's
+The rise at ss (86.9 ps) and the power at ff (0.661 mW) miss the buffer's
 budgets, as they did before the pair at 86.1 ps and 0.646 mW. The power is
 CV²f of about 248 fF plus the pair's crowbar, and the rise at ss costs about
 0.4 ps a µW at tt (`doc/notes/phbuf-edge-and-power.md`). The block deck's

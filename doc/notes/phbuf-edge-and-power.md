@@ -72,7 +72,8 @@ figures, and the load is outside the buffer.
 
 The buffers now switch at their pair's crossing through a minimum nMOS between
 the first stages of I and Ib (and of Q and Qb), whose crowbar costs about
-17 µW at tt. The first two stages were cut to keep 0.6 mW at tt, and the rise
-at ss and the power at ff move to 86.9 ps and 0.659 mW
+17 µW at tt. The second stage was cut and the first lengthened to keep
+0.6 mW at tt, and the rise at ss and the power at ff move to 86.9 ps and
+0.661 mW
 (`doc/notes/phbuf-duty-at-samplers.md`, `doc/phbuf.md`). The tables above are
 for the buffer before that change.
