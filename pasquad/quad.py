@@ -40,7 +40,12 @@ PINS = tuple(f"v(xload_{name}.pins)" for name, _ in PHASES)
 
 def buffer_lines():
     """The four phase buffers, each from its ring node to its clock output, as in the top cell."""
-    return [f"xbuf_{name} {node} {name} tap_{name} vdd 0 phbuf" for name, node in PHASES]
+    partners = {"i": "ib", "ib": "i", "q": "qb", "qb": "q"}
+    lines = []
+    for name, node in PHASES:
+        lines += [f"xbuf_{name} {node} {name} tap_{name} first_{name} first_{partners[name]} vdd 0 phbuf",
+                  f"cw_first_{name} first_{name} 0 2f"]
+    return lines
 
 
 def deck(corner, setting, control):
