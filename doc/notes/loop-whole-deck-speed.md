@@ -153,3 +153,12 @@ Its wall time was 50 minutes. The figures were `settle_err_ps` 25.3,
 `tran_ratio` 32.0016, `tran_sign` 1, `power_mw` 16.15, `step_err_pct` 9.99
 with the fit at the deck's own 0.938 V and 86.35 MHz/V, and
 `deck_cpu_s_per_ns` 0.754 (41.7 minutes over the settling span).
+
+The same command on commit 5304587 (the band search on the band table, the
+lock edges bisected to 120 MHz) found the same trim, band and operating point
+and printed the same rows to the last digit but `step_err_pct`, 9.99 with the
+fit's corner at 402 MHz. Its step run read 0.841 s of CPU a ns (46.5 minutes
+over the settling span), and the bench took 50.0 CPU minutes and 54 minutes of
+wall time, of which the step run took 32.1. The band table and the one
+settled trial took 2.42 CPU minutes against 2.07 for the four settled trials,
+the ring's lock edges 2.47 against 3.03.
