@@ -169,8 +169,8 @@ def test_cell_has_the_ports_its_instances_use():
 def test_every_buffer_is_tied_to_its_complement():
     from pasquad.spice import ROOT
     check_pairs(phase_buffers((ROOT / "cells" / "pasquad.spice").read_text()))
-    from benches import loop
-    check_pairs(phase_buffers(loop.ring_surroundings(37)))
+    from pasquad import fit
+    check_pairs(phase_buffers(fit.ring_surroundings(37)))
 
 
 def test_pair_check_catches_a_buffer_tied_to_the_wrong_phase():

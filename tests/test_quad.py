@@ -51,8 +51,14 @@ def test_deck_sets_the_trim_and_band_bits():
 
 
 def test_buffers_take_the_ring_nodes_in_quadrature_order():
-    lines = quad.buffer_lines()
+    lines = [line for line in quad.buffer_lines() if line.startswith("xbuf_")]
     assert [line.split()[1:3] for line in lines] == [["ph0", "i"], ["ph90", "q"], ["ph180", "ib"], ["ph270", "qb"]]
+
+
+def test_buffers_are_tied_to_their_complements():
+    lines = [line.split() for line in quad.buffer_lines() if line.startswith("xbuf_")]
+    assert [line[4:6] for line in lines] == [["first_i", "first_ib"], ["first_q", "first_qb"],
+                                              ["first_ib", "first_i"], ["first_qb", "first_q"]]
 
 
 def test_band_between_two_trials():
