@@ -13,9 +13,10 @@ monitor reports the sign of the quadrature error.
 Every block is a hand-written SPICE subcircuit of kit devices in `cells/`. The
 loop calibrates itself through its logic (`rtl/pasquad_ctrl.sv`), a
 phase-domain model (`pasquad/model.py`) is fitted to the blocks at each
-corner, and the loop is judged at tt, ss and ff. The quadrature, monitor,
-spur and jitter benches, the logic's flow and the ring's layout are not built
-yet (see `signoff/pending`).
+corner, and the loop is judged at tt, ss and ff. The quadrature bench reads
+spacing and duty at the samplers over 20 seeds. The monitor, spur and jitter
+benches and the logic's flow are not built yet, and the ring's layout is drawn
+but not yet in the loop (see `signoff/pending`).
 
 ## Block diagram
 
@@ -58,14 +59,16 @@ again.
 | ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 12.2 | 17.7 | 1.9 | schematic with wire estimates, `ringdiv` |
 | ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | 991 | 935 | 1136 | schematic with wire estimates, `ringdiv` |
 | bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.490 | 2.674 | 2.270 | model fitted to the schematic, `model` |
-| phase_margin | (deg) | at least 55 | 59.1 | 56.1 | 59.0 | model, `model` |
-| lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 30.2 | 30.8 | 29.5 | model and RTL, `model` |
+| phase_margin | (deg) | at least 55 | 60.2 | 57.6 | 59.7 | model, `model` (injection lock's corner referred to the injection: 402, 275, 476 MHz) |
+| lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 32.6 | 30.8 | 29.5 | model and RTL, `model`; tt with the logic's 1024-cycle lock span and dead-VCO count, ss and ff before them |
 | model_agreement | model against the whole deck, 2 µs after a 200 ps step (% of the step) | at most 20 | 11.1 | 8.5 | 16.3 | model and schematic, `loop` (`signoff sim` at each corner) |
 | lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 25.3 | 33.2 | 11.3 | behavioural VCO and dividers fitted to the schematic, the rest schematic; `loop` |
 | lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0016 | 31.9982 | 32.0045 | schematic, `loop` |
 | lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | schematic, `loop` |
 | power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 16.1 | 12.8 | 20.2 | schematic, `loop` |
-| logic_failures, logic_cases, logic_reset | failed checks, cases run, outputs unknown after reset | 0, at least 6, 0 | 0, 18, 0 | | | RTL in Icarus around the plant, `logic` |
+| quad_error | worst spacing error of I, Q, Ib, Qb at the samplers, 20 seeds (deg) | at most 4 | 4.76 (missed) | | | schematic, `quad` before the buffers' duty repair |
+| duty | worst \|duty − 50 %\| at the samplers, 20 seeds (%) | at most 3 | 7.03 (missed) | | | schematic, `quad` before the buffers' duty repair; 0.066 % nominal after it (`ringdiv` at tt) |
+| logic_failures, logic_cases, logic_reset | failed checks, cases run, outputs unknown after reset | 0, at least 6, 0 | 0, 27, 0 | | | RTL in Icarus around the plant, `logic` |
 
 The loop's figures at tt and ff are from `make ten` on the current cells (the
 ten cycles and the settling run, without the 2 µs step), those at ss and
@@ -140,8 +143,8 @@ model's and the transistors' responses as a share of the step, and its CPU
 takes about 40 CPU minutes a corner (`doc/notes/loop-whole-deck-speed.md`).
 With `--ten` (`make ten`) the whole deck stops after the ten cycles.
 
-With `--model` the script stops after the fit: this is the `model` bench
-(`benches/model.py`, `doc/model.md`). It measures the pump's currents, the
+The `model` bench (`benches/model.py`, `doc/model.md`) shares the search
+and fit with the loop bench through `pasquad/fit.py` and stops after the fit. It measures the pump's currents, the
 reset width, the filter's impedance with the VCO on vctrl, the dividers'
 delay and the ring's lock range at the corner, prints the bandwidth, phase
 margin and the injection lock's corner, and runs the logic in Icarus around
@@ -176,7 +179,10 @@ hold over temperature within the 40 µs lock time.
 | quadmon | `cells/quadmon.spice` | i ib q qb mon_clk ib_cmp qsign vdd vss |
 | logic | `rtl/pasquad_ctrl.sv` | ref_clk rst_n fb_clk qsign reg_addr[3:0] reg_wdata[7:0] reg_we reg_rdata[7:0] bias_en vco_en ring_en cp_en force band[3:0] trim[6:0] mon_clk lock cal_fail |
 
-Three ports differ from the first plan. The pump takes its buffer's bias on
+Four ports differ from the first plan. Each phase buffer also has `first`
+and `partner`, its own first-stage node and its complement's, tied crosswise
+between the I and Ib buffers and between Q and Qb, so that each output switches
+at its pair's crossing (DR-23, `doc/phbuf.md`). The pump takes its buffer's bias on
 `ib_ota`. Each phase buffer has a `tap` output (I's feeds the divider, the
 others are matched dummies). The ring's trim has seven bits: six binary
 capacitive bits with steps under 1.5 % and a coarse top bit whose two halves
@@ -202,8 +208,9 @@ with its cause in a note. The settling run's static phase offset is 27.6 ps at
 ss (budget 15 ps): vcp moves on the filter during each pump pulse with little
 headroom for the up source at 1.71 V, which grows with the settled vctrl, and
 the run's 50 ps step adds about 6 ps (`doc/notes/loop-static-offset-ss.md`).
-The phase buffers' rising edge at the samplers is 86 ps at ss (budget 80 ps)
-and each buffer draws 0.646 mW at ff (0.6 mW, set at tt); the power is CV²f
+The phase buffers' rising edge at the samplers is 86.9 ps at ss (budget 80 ps)
+and each buffer draws 0.661 mW at ff (0.6 mW, set at tt; scratch decks of the
+locked ring after the duty repair); the power is CV²f
 and no sizing meets the edge within the power (`doc/notes/phbuf-edge-and-power.md`).
 The ring's lock range at ss reaches +6.5 % above its trimmed centre (budget
 +7 %), and the ring draws 1.66 mW at ff (1.5 mW, set at tt; 1.32 mW at tt)

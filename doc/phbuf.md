@@ -75,7 +75,7 @@ Schematic with wire estimates.
 | power, each buffer (mW) | 0.599 | 0.540 | 0.661 | at most 0.6 at tt |
 
 These come from scratch decks of that run at each corner, trim codes 31, 14
-and 45, about 0.35 CPU minutes each. TT_RINGDIV_RUN
+and 45, about 0.35 CPU minutes each. The ringdiv bench at tt (`signoff sim signoff/pasquad.toml ringdiv --corner tt`, 41.6 CPU minutes) gives 0.066 %, 74.9 ps, 63.9 ps and 0.599 mW.
 
 The buffer's own deck (`python -m benches.blocks phbuf --corner C`,
 `benches/phbuf.sp`) drives an I and an Ib buffer through 100 ohm from two
