@@ -66,8 +66,8 @@ again.
 | lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0016 | 31.9982 | 32.0045 | schematic, `loop` |
 | lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | schematic, `loop` |
 | power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 16.1 | 12.8 | 20.2 | schematic, `loop` |
-| quad_error | worst spacing error of I, Q, Ib, Qb at the samplers, 20 seeds (deg) | at most 4 | 4.76 (missed) | | | schematic, `quad` before the buffers' duty repair |
-| duty | worst \|duty − 50 %\| at the samplers, 20 seeds (%) | at most 3 | 7.03 (missed) | | | schematic, `quad` before the buffers' duty repair; 0.066 % nominal after it (`ringdiv` at tt) |
+| quad_error | worst spacing error of I, Q, Ib, Qb at the samplers, 20 seeds (deg) | at most 4 | 7.74 (missed) | | | schematic, `quad` in the CI run of 86bafcd (4.76 before the buffers' duty repair) |
+| duty | worst \|duty − 50 %\| at the samplers, 20 seeds (%) | at most 3 | 2.66 | | | schematic, `quad` in the CI run of 86bafcd (7.03 before the buffers' duty repair) |
 | logic_failures, logic_cases, logic_reset | failed checks, cases run, outputs unknown after reset | 0, at least 6, 0 | 0, 27, 0 | | | RTL in Icarus around the plant, `logic` |
 
 The loop's figures at tt and ff are from `make ten` on the current cells (the

@@ -45,3 +45,14 @@ about 135 ps. It is expected to bring the duty near 50 % and to shrink the
 buffers' share of the skew several times. Both rows are to be judged again with this
 bench once that repair is merged; `pasquad.quad.buffer_lines` holds the four
 buffer instances for its port change.
+
+## After the buffers' duty repair
+
+With each buffer pulled through by its complement's first stage (DR-23), the
+quadrature bench over the 20 seeds at tt (CI run of 86bafcd, schematic) reads
+a worst duty error of 2.66 %, so the duty row is met, but a worst spacing
+error of 7.74 deg (0.34 to 7.74 deg, eleven seeds over 4 deg). The pull-down
+ties each output's edge to its complement's, so the mismatch of the two first
+stages of a pair now moves the rising edges against the other pair. The
+spacing row stays pending, and the next attempt is to size the pair's
+devices for matching (longer, wider first stages) within the ring's load.
