@@ -51,7 +51,7 @@ buffer instances for its port change.
 With each buffer pulled through by its complement's first stage (DR-23), the
 quadrature bench over the 20 seeds at tt (CI run of 86bafcd, schematic) reads
 a worst duty error of 2.66 %, so the duty row is met, but a worst spacing
-error of 7.74 deg (0.34 to 7.74 deg, eleven seeds over 4 deg). The pull-down
+error of 7.74 deg (0.34 to 7.74 deg, nine seeds over 4 deg). The pull-down
 ties each output's edge to its complement's, so the mismatch of the two first
 stages of a pair now moves the rising edges against the other pair. The
 spacing row stays pending, and the next attempt is to size the pair's
