@@ -105,6 +105,7 @@ def main():
     say("far_fast_mhz", min(ends[condition][0].result() for condition in far) / 1e6)
     say("far_slow_mhz", max(ends[condition][127].result() for condition in far) / 1e6)
 
+    print(f"# runs started again from reset after a transient operating point: {bench.held_starts}", flush=True)
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     say("cpu_min", (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60)

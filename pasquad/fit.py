@@ -543,7 +543,8 @@ def ring_at_trim(corner, trim):
     with ThreadPoolExecutor(1) as pool:
         edges = pool.submit(lock_range, bench, condition, trim)
         (t, ph0), (_, ph180), (_, tap), (_, fb) = bench.simulate(
-            bench.deck(condition, trim, stop=40e-9, saved=saved), saved)
+            bench.deck(condition, trim, stop=40e-9, saved=saved), saved,
+            bench.deck(condition, trim, stop=40e-9, saved=saved, held=True))
         free = ring_frequency(t, ph0, ph180, 10e-9)
         delay = divider_delay(t, ph0, ph180, tap, fb, corner.vdd, 10e-9)
         return (free, delay, *edges.result())

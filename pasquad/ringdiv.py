@@ -20,6 +20,9 @@ COMMON_MODE = 1.15
 SWING = 0.8
 FREE_STEP, FREE_STOP, FREE_START = 15e-12, 28e-9, 10e-9
 LOCK_STEP, LOCK_STOP, LOCK_START = 6e-12, 45e-9, 22e-9
+# a deck whose operating point needs ngspice's transient fallback starts with the bias cell
+# still waking (4 ns from zero), so it is run again from reset, held off this much longer
+HELD_DELAY = 40e-9
 RESOLUTION = 5e6
 TRIM_PAIRS = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 62, 63]
 CODES = sorted({code + half for code in TRIM_PAIRS for half in (0, 64)})
@@ -108,15 +111,20 @@ class RingBench:
         self.free_cache = {}
         self.starts = {}
         self.guard = threading.Lock()
+        self.held_starts = 0
 
-    def deck(self, condition, code, injection=None, stop=FREE_STOP, saved=("v(ph0)", "v(ph180)")):
+    def deck(self, condition, code, injection=None, stop=FREE_STOP, saved=("v(ph0)", "v(ph180)"), held=False):
         temp, vdd = condition
         lines = [f"* ringdiv bench at {temp} C {vdd} V, code {code}",
                  self.corner.prelude(LOADS / "lanes.spice", STANDINS)]
         if condition != (self.corner.temp, self.corner.vdd):
             lines.append(f".temp {temp}")
-        lines += [f"vring vring 0 {vdd}", f"vbuffer vbuffer 0 {vdd}", f"vaux vaux 0 {vdd}",
-                  f"ven en 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 0.6n 0 0.65n {vdd})"]
+        lines += [f"vring vring 0 {vdd}", f"vbuffer vbuffer 0 {vdd}", f"vaux vaux 0 {vdd}"]
+        if held:
+            lines.append(f"ven en 0 pwl(0 0 0.6n 0 0.65n {vdd})")
+            stop += HELD_DELAY
+        else:
+            lines.append(f"ven en 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 0.6n 0 0.65n {vdd})")
         lines += [f"vtrim{bit} trim{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(7)]
         if injection:
             amplitude = SWING / 2
@@ -145,24 +153,39 @@ class RingBench:
                   "wrdata {name}.txt " + " ".join(saved), ".endc", ".end"]
         return "\n".join(lines)
 
-    def simulate(self, deck, saved):
+    def simulate(self, deck, saved, held_deck=None):
         name = f"run{next(self.names)}"
-        spice.run(deck.replace("{name}", name), name, self.folder)
+        log = spice.run(deck.replace("{name}", name), name, self.folder)
+        delay = 0.0
+        if "transient op started" in log.lower():
+            if held_deck is None:
+                raise MeasurementError(f"{name}: operating point from the transient fallback")
+            name = f"run{next(self.names)}"
+            log = spice.run(held_deck.replace("{name}", name), name, self.folder)
+            if "transient op started" in log.lower():
+                raise MeasurementError(f"{name}: operating point from the transient fallback, even in reset")
+            delay = HELD_DELAY
+            with self.guard:
+                self.held_starts += 1
         waves = read_wrdata(self.folder / f"{name}.txt", [f"w{k}" for k in range(len(saved))])
-        return [waves[f"w{k}"] for k in range(len(saved))]
+        t = waves["w0"][0] - delay
+        kept = t >= 0
+        return [(t[kept], waves[f"w{k}"][1][kept]) for k in range(len(saved))]
 
     def free_running(self, condition, code):
         key = (condition, code)
         if key not in self.free_cache:
             saved = ("v(ph0)", "v(ph180)")
-            (t, plus), (_, minus) = self.simulate(self.deck(condition, code, saved=saved), saved)
+            (t, plus), (_, minus) = self.simulate(self.deck(condition, code, saved=saved), saved,
+                                                  self.deck(condition, code, saved=saved, held=True))
             self.free_cache[key] = ring_frequency(t, plus, minus, FREE_START)
         return self.free_cache[key]
 
     def locked(self, condition, code, injection):
         saved = ("v(injp)", "v(injn)", "v(ph0)", "v(ph180)")
         (t, injp), (_, injn), (_, plus), (_, minus) = self.simulate(
-            self.deck(condition, code, injection, LOCK_STOP, saved), saved)
+            self.deck(condition, code, injection, LOCK_STOP, saved), saved,
+            self.deck(condition, code, injection, LOCK_STOP, saved, held=True))
         return divides_by_four(t, injp, injn, plus, minus, LOCK_START)
 
     def lock_start(self, condition, code):
@@ -209,7 +232,9 @@ class RingBench:
         """Ring and buffer power, the samplers' edges and their worst duty error (%), locked at 3.0 GHz."""
         saved = ("i(vring)", "i(vbuffer)") + tuple(f"v(xload_{name}.pins)" for name in quadrature.ORDER)
         condition = (self.corner.temp, self.corner.vdd)
-        (t, ring), (_, buffers), *samplers = self.simulate(self.deck(condition, code, 3.0e9, LOCK_STOP, saved), saved)
+        (t, ring), (_, buffers), *samplers = self.simulate(
+            self.deck(condition, code, 3.0e9, LOCK_STOP, saved), saved,
+            self.deck(condition, code, 3.0e9, LOCK_STOP, saved, held=True))
         vdd = self.corner.vdd
         pins = samplers[0][1]
         duties = {name: quadrature.duty_percent(t, wave, vdd / 2, LOCK_START)

@@ -92,3 +92,53 @@ def test_centre_shift_sign():
     assert ringdiv.centre_shift(2.7e9, 3.1e9, 750e6) < 0
     with pytest.raises(MeasurementError):
         ringdiv.centre_shift(3.1e9, 2.9e9, 750e6)
+
+
+def _bench(tmp_path):
+    bench = ringdiv.RingBench.__new__(ringdiv.RingBench)
+    bench.folder = tmp_path
+    bench.names = iter(range(100))
+    bench.guard = __import__("threading").Lock()
+    bench.held_starts = 0
+    return bench
+
+
+def _fake_run(fallbacks):
+    """Stand-in for spice.run: writes a 1 GHz sine pair; the first `fallbacks` runs report the transient op."""
+    calls = []
+
+    def run(deck, name, folder):
+        held = "held" in deck
+        t = np.linspace(0, (30e-9 + (ringdiv.HELD_DELAY if held else 0)), 3001)
+        wave = np.sin(2 * np.pi * 1e9 * t)
+        np.savetxt(folder / f"{name}.txt", np.column_stack([t, wave, t, -wave]))
+        calls.append(name)
+        return "Note: Transient op started\n" if len(calls) <= fallbacks else "Note: Starting true gmin stepping\n"
+    return run, calls
+
+
+def test_a_fallback_start_runs_again_from_reset_with_its_time_shifted(tmp_path, monkeypatch):
+    run, calls = _fake_run(1)
+    monkeypatch.setattr(ringdiv.spice, "run", run)
+    bench = _bench(tmp_path)
+    (t, plus), (_, minus) = bench.simulate("deck", ("a", "b"), "held deck")
+    assert calls == ["run0", "run1"] and bench.held_starts == 1
+    assert 0 <= t[0] < 0.03e-9 and t[-1] == pytest.approx(30e-9)
+    assert ringdiv.ring_frequency(t, plus, minus, 10e-9) == pytest.approx(1e9, rel=1e-3)
+
+
+def test_a_direct_start_is_kept_as_it_is(tmp_path, monkeypatch):
+    run, calls = _fake_run(0)
+    monkeypatch.setattr(ringdiv.spice, "run", run)
+    bench = _bench(tmp_path)
+    (t, _), _ = bench.simulate("deck", ("a", "b"), "held deck")
+    assert calls == ["run0"] and bench.held_starts == 0 and t[-1] == pytest.approx(30e-9)
+
+
+def test_a_fallback_without_a_reset_deck_or_in_reset_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ringdiv.spice, "run", _fake_run(1)[0])
+    with pytest.raises(MeasurementError):
+        _bench(tmp_path).simulate("deck", ("a", "b"))
+    monkeypatch.setattr(ringdiv.spice, "run", _fake_run(2)[0])
+    with pytest.raises(MeasurementError):
+        _bench(tmp_path).simulate("deck", ("a", "b"), "held deck")
