@@ -31,3 +31,9 @@ header off, which converges directly) and 40 ns longer, and shifts its time
 axis so its windows stay where they were. It prints how many runs needed this.
 A fallback in the rerun fails the bench. The same applies to the model
 bench's ring run at its trim.
+
+With the fix, `signoff sim signoff/pasquad.toml ringdiv --corner ss`
+(schematic, 26.9 CPU minutes) restarted one run from reset and met every ring
+row at ss: trim 881 to 348 MHz, step 1.46 %, span 2.53, overlap 18.0 %, lock
+2.6025 to 3.2025 GHz, held lock 2.494 to 3.105 GHz, code 0 at 949.8 MHz at
+the far extreme.
