@@ -64,3 +64,15 @@ the top bit's diode sized against it at that crossing), and the ramp check
 needs the ring's current up within its window or a window that waits for the
 bias cell. The cases stand in `signoff/pending` as `crossings-ringdiv-ramp`
 and `crossings-ringdiv-stall`.
+
+A later run of that crossing alone (`python -m benches.crossings --crossing
+slow_passives_low --task ringdiv`, schematic, after the ringdiv bench's
+restart from reset) stopped at code 0, not 127, and its operating point
+explains the stall. The deck's DC solution converged directly with every
+stage's two outputs equal: stages 0 and 2 at 85 mV, stages 1 and 3 at
+1.40 V, the headers fully on. That is the common-mode state of four
+inverting stages (`ringdiv-common-mode-latch.md`), and the 0.35 ns reset of
+stage 0 alone does not pull the ring out of it. The earlier guess about the
+top bit's diode is withdrawn. Which code lands in the state depends on where
+the operating point converges, so the fix is the one the ring needs anyway:
+no common-mode state by construction.
