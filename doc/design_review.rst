@@ -269,7 +269,9 @@ built yet, it says which part will carry it and the case stands in
        ring. The estimates left the cell, which is the LVS source.
      - ``ringdiv`` bench on the extracted ring (``ring_fast_far``, trim
        rows); ``signoff run signoff/ringdiv.toml`` (DRC, LVS,
-       ``ring_lock_drawn``); the slow-cold crossing.
+       ``ring_lock_drawn``); the slow-cold crossing. Open after two
+       attempts: the extracted ring runs code 0 at 624 to 691 MHz at ss
+       (``ringdiv-speed-extracted`` in ``signoff/pending``).
    * - DR-25
      - Lock reasserted 256 cycles after each loss under a steady error of
        0.2 to 0.78 %, so it chattered and the timeout never set.
