@@ -69,60 +69,63 @@ after the 10 us ramp.
 
 ## Results
 
-No timing of the run was kept. Every figure is from the schematic. Each run's deck and log
+The last whole run took 20.7 CPU minutes of ngspice and 13.6 minutes of wall time, with at most 2 ngspice runs at once. Every figure is from the schematic. Each run's deck and log
 are kept in `build/crossings/`, and the figures in `build/crossings/results.csv`.
 
 | block | figure | unit | limit | slow_cold | fast_hot | slow_passives_low | fast_passives_high | verdict | note |
 |---|---|---|---|---|---|---|---|---|---|
-| ringdiv | run |  |  | none (miss) | none (miss) | none (miss) | none (miss) | miss at slow_cold, fast_hot, slow_passives_low, fast_passives_high | slow_cold: ringdiv not run; fast_hot: ringdiv not run; slow_passives_low: failed: 0 edges, 4 needed for a frequency; fast_passives_high: ringdiv not run |
-| vco | run |  |  | none (miss) | none (miss) | none (miss) | none (miss) | miss at slow_cold, fast_hot, slow_passives_low, fast_passives_high | vco_high not run |
-| bias | run |  |  | none (miss) | none (miss) | none (miss) | none (miss) | miss at slow_cold, fast_hot, slow_passives_low, fast_passives_high | bias not run |
-| cp | run |  |  | none (miss) | none (miss) | none (miss) | none (miss) | miss at slow_cold, fast_hot, slow_passives_low, fast_passives_high | cp not run |
-| lpf | run |  |  | none (miss) | none (miss) | none (miss) | none (miss) | miss at slow_cold, fast_hot, slow_passives_low, fast_passives_high | lpf not run |
-| refbuf | run |  |  | none (miss) | none (miss) | none (miss) | none (miss) | miss at slow_cold, fast_hot, slow_passives_low, fast_passives_high | refbuf not run |
-| pfd | run |  |  | none (miss) | none (miss) | none (miss) | none (miss) | miss at slow_cold, fast_hot, slow_passives_low, fast_passives_high | pfd not run |
-| tspc8 | run |  |  | none (miss) | none (miss) | none (miss) | none (miss) | miss at slow_cold, fast_hot, slow_passives_low, fast_passives_high | tspc8 not run |
-| quadmon | run |  |  | none (miss) | none (miss) | none (miss) | none (miss) | miss at slow_cold, fast_hot, slow_passives_low, fast_passives_high | quadmon not run |
+| ringdiv | code0_mhz | MHz | at least 866 | 835.5 (miss) | 1144 |  | 849.5 (miss) | miss at slow_cold, fast_passives_high | free-running, fastest code |
+| ringdiv | code127_mhz | MHz | at most 714.3 | 322 | 430.9 |  | 229.9 | pass | free-running, slowest code |
+| ringdiv | trim_code |  | 1 to 126 | 10 | 68 |  | 9 | pass | the logic's count, not at an end |
+| ringdiv | trim_residual_pct | % | -1.1 to 1.1 | -0.05141 | -0.2096 |  | 0.6299 | pass | against 750 MHz |
+| ringdiv | holds_2p93 |  | = 1 | 1 | 1 |  | 1 | pass | divides by 4 at 2.93 GHz, trim code |
+| ringdiv | holds_3p07 |  | = 1 | 1 | 1 |  | 1 | pass | divides by 4 at 3.07 GHz, trim code |
+| phbuf | sampler_duty_err_pct | % | at most 3 | 0.09052 | 0.1385 |  | 0.0986 | pass | worst |duty - 50 %| of the four sampler pins, no mismatch |
+| phbuf | sampler_rise_ps | ps | at most 80 | 85.53 (miss) | 76.82 |  | 64.35 | miss at slow_cold | 10-90 % at I's samplers |
+| phbuf | sampler_fall_ps | ps | at most 80 | 64.5 | 73.58 |  | 50.83 | pass | 90-10 % at I's samplers |
+| phbuf | power_mw | mW | at most 0.6 | 0.5183 | 0.5682 |  | 0.6723 (miss) | miss at fast_passives_high | each buffer, budget at tt |
+| ringdiv | ramp_start |  | = 1 | 0 (miss) | 0 (miss) |  | 0 (miss) | miss at slow_cold, fast_hot, fast_passives_high | toggles after a 0 V ramp over 100 ns, no kick |
+| vco | flow_ghz | GHz | at most 2.93 | 2.627 | 2.888 | 2.898 | 2.614 | pass | band 15 at 0.5 V, settled |
+| vco | swing_low_v | V | at least 0.8 | 1.004 | 1.168 | 1.239 | 1.031 | pass | differential peak |
+| vco | power_low_mw | mW | at most 12 | 8.131 | 10.27 | 10.43 | 10.06 | pass | budget at tt |
+| vco | fhigh_ghz | GHz | at least 3.07 | 3.112 | 3.377 | 3.384 | 3.083 | pass | band 0 at 1.3 V, settled |
+| vco | swing_high_v | V | at least 0.8 | 1.229 | 1.365 | 1.463 | 1.225 | pass | differential peak |
+| vco | power_high_mw | mW | at most 12 | 8.109 | 10.23 | 10.39 | 10.02 | pass | budget at tt |
+| bias | start_us | us | at most 11.5 | 9.196 | 9.023 | 9.068 | 9.145 | pass | last current within 10 % after the 10 us ramp, against the ramp and the logic's 1.5 us wait |
+| bias | ib_cp_ua | uA |  | 42.43 | 53.85 | 54.63 | 47.02 |  |  |
+| bias | ib_vco_ua | uA |  | 84.95 | 107.6 | 109.3 | 93.94 |  |  |
+| bias | ib_ring_ua | uA |  | 18.57 | 22.24 | 25.19 | 16.56 |  |  |
+| bias | vmid_share |  |  | 0.5004 | 0.501 | 0.5015 | 0.5002 |  |  |
+| bias | power_mw | mW | at most 0.6 | 0.1504 | 0.2166 | 0.2241 | 0.1739 | pass | budget at tt |
+| cp | dc_mismatch_pct | % | at most 3 | 0.599 | 0.9288 | 0.5881 | 0.1451 | pass | held, 0.5-1.3 V in 0.1 V steps |
+| cp | spread_pct | % |  | 8.899 | 10.21 | 9.225 | 8.81 |  | up current over the window |
+| cp | power_mw | mW | at most 2.5 | 1.166 | 1.716 | 1.728 | 1.455 | pass | budget at tt |
+| lpf | fc_mhz | MHz | 1.9 to 3.1 | 2.697 | 2.303 | 2.274 | 2.728 | pass | filter with the first-cut Icp and Kvco |
+| lpf | pm_deg | deg | at least 55 | 60.6 | 62.36 | 62.36 | 60.26 | pass | filter with the first-cut Icp and Kvco |
+| lpf | c_total_pf | pF |  | 35.33 | 28.21 | 28.21 | 35.33 |  |  |
+| refbuf | rise_pfd_ps | ps | at most 100 | 68.07 | 59.13 | 69.31 | 50.42 | pass | 10-90 % |
+| refbuf | fall_pfd_ps | ps | at most 100 | 46.05 | 46.93 | 54.93 | 37.2 | pass | 90-10 % |
+| refbuf | power_mw | mW | at most 0.3 | 0.01895 | 0.02031 | 0.01957 | 0.02324 | pass | budget at tt |
+| pfd | up_width_ps | ps | 150 to 250 | 172.8 | 197.5 | 170.3 | 213.5 | pass | in lock, the reset delay |
+| pfd | dn_width_ps | ps | 150 to 250 | 172.8 | 197.5 | 170.3 | 213.4 | pass | in lock, the reset delay |
+| pfd | power_uw | uW | at most 200 | 98.64 | 113.1 | 104.4 | 133.4 | pass | budget at tt |
+| tspc8 | ratio_min_2000 |  | 7.99 to 8.01 | 8 | 8 | 8 | 8 | pass | 2.0 GHz clk, the fastest fb |
+| tspc8 | ratio_max_2000 |  | 7.99 to 8.01 | 8 | 8 | 8 | 8 | pass | 2.0 GHz clk, the fastest fb |
+| tspc8 | ratio_min_750 |  | 7.99 to 8.01 | 8 | 8 | 8 | 8 | pass |  |
+| tspc8 | ratio_max_750 |  | 7.99 to 8.01 | 8 | 8 | 8 | 8 | pass |  |
+| tspc8 | power_uw | uW | at most 300 | 50.63 | 53.11 | 53.39 | 61.62 | pass | budget at tt |
+| quadmon | offset_mv | mV |  | 1.484 | 4.348e-05 | 0.4948 | 3.623e-05 |  | comparator, ramps up and down |
+| quadmon | hysteresis_mv | mV |  | 9.353 | 0.4479 | 7.375 | 16.28 |  |  |
+| quadmon | first_flip_ns | ns | at least 300 | 1.6e+04 | 1.395e+04 | 1.6e+04 | 1.942e+04 | pass | earliest trip, after the first clock edge |
+| ringdiv | run |  |  |  |  | none (miss) |  | miss at slow_passives_low | failed: 0 edges, 4 needed for a frequency |
 
 ## Misses
 
-- slow_cold, ringdiv run: none  (no figure). ringdiv not run
-- slow_cold, vco run: none  (no figure). vco_low not run
-- slow_cold, vco run: none  (no figure). vco_high not run
-- slow_cold, bias run: none  (no figure). bias not run
-- slow_cold, cp run: none  (no figure). cp not run
-- slow_cold, lpf run: none  (no figure). lpf not run
-- slow_cold, refbuf run: none  (no figure). refbuf not run
-- slow_cold, pfd run: none  (no figure). pfd not run
-- slow_cold, tspc8 run: none  (no figure). tspc8 not run
-- slow_cold, quadmon run: none  (no figure). quadmon not run
-- fast_hot, ringdiv run: none  (no figure). ringdiv not run
-- fast_hot, vco run: none  (no figure). vco_low not run
-- fast_hot, vco run: none  (no figure). vco_high not run
-- fast_hot, bias run: none  (no figure). bias not run
-- fast_hot, cp run: none  (no figure). cp not run
-- fast_hot, lpf run: none  (no figure). lpf not run
-- fast_hot, refbuf run: none  (no figure). refbuf not run
-- fast_hot, pfd run: none  (no figure). pfd not run
-- fast_hot, tspc8 run: none  (no figure). tspc8 not run
-- fast_hot, quadmon run: none  (no figure). quadmon not run
+- slow_cold, ringdiv code0_mhz: 835.5 MHz (at least 866). free-running, fastest code
+- slow_cold, phbuf sampler_rise_ps: 85.53 ps (at most 80). 10-90 % at I's samplers
+- slow_cold, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
+- fast_hot, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
 - slow_passives_low, ringdiv run: none  (no figure). failed: 0 edges, 4 needed for a frequency
-- slow_passives_low, vco run: none  (no figure). vco_low not run
-- slow_passives_low, vco run: none  (no figure). vco_high not run
-- slow_passives_low, bias run: none  (no figure). bias not run
-- slow_passives_low, cp run: none  (no figure). cp not run
-- slow_passives_low, lpf run: none  (no figure). lpf not run
-- slow_passives_low, refbuf run: none  (no figure). refbuf not run
-- slow_passives_low, pfd run: none  (no figure). pfd not run
-- slow_passives_low, tspc8 run: none  (no figure). tspc8 not run
-- slow_passives_low, quadmon run: none  (no figure). quadmon not run
-- fast_passives_high, ringdiv run: none  (no figure). ringdiv not run
-- fast_passives_high, vco run: none  (no figure). vco_low not run
-- fast_passives_high, vco run: none  (no figure). vco_high not run
-- fast_passives_high, bias run: none  (no figure). bias not run
-- fast_passives_high, cp run: none  (no figure). cp not run
-- fast_passives_high, lpf run: none  (no figure). lpf not run
-- fast_passives_high, refbuf run: none  (no figure). refbuf not run
-- fast_passives_high, pfd run: none  (no figure). pfd not run
-- fast_passives_high, tspc8 run: none  (no figure). tspc8 not run
-- fast_passives_high, quadmon run: none  (no figure). quadmon not run
+- fast_passives_high, ringdiv code0_mhz: 849.5 MHz (at least 866). free-running, fastest code
+- fast_passives_high, phbuf power_mw: 0.6723 mW (at most 0.6). each buffer, budget at tt
+- fast_passives_high, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
