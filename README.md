@@ -50,14 +50,14 @@ again.
 | vco_overlap | least overlap of adjacent bands (MHz) | at least 1 | 32.6 | 29.8 | 32.8 | schematic, `vco` |
 | vco_hold_low | least vctrl at 3 GHz, band chosen at the other temperature or the far extreme (V) | at least 0.5 | 0.245 (missed) | 0.371 (missed) | 0.124 (missed) | schematic, `vco` |
 | vco_hold_high | greatest vctrl, the same (V) | at most 1.3 | 1.659 (missed) | 1.532 (missed) | 1.827 (missed) | schematic, `vco` |
-| ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.501 | 2.603 | 2.411 | schematic with wire estimates, `ringdiv`; ss after the phase buffers' duty repair |
-| ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.270 | 3.203 | 3.424 | schematic with wire estimates, `ringdiv`; ss after the phase buffers' duty repair |
-| ring_hold_low | the same, code held, worst of the far extreme and the other temperature at the same supply (GHz) | at most 2.97 | 2.591 | 2.494 | 2.708 | schematic with wire estimates, `ringdiv`; ss after the phase buffers' duty repair |
-| ring_hold_high | the same, highest (GHz) | at least 3.03 | 3.075 | 3.105 | 3.098 | schematic with wire estimates, `ringdiv`; ss after the phase buffers' duty repair |
-| ring_trim_step | largest trim step within a half (%) | at most 1.5 | 1.47 | 1.46 | 1.48 | schematic with wire estimates, `ringdiv`; ss after the phase buffers' duty repair |
-| ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.83 | 2.53 | 3.23 | schematic with wire estimates, `ringdiv`; ss after the phase buffers' duty repair |
-| ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 12.2 | 18.0 | 1.9 | schematic with wire estimates, `ringdiv`; ss after the phase buffers' duty repair |
-| ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | 991 | 950 | 1136 | schematic with wire estimates, `ringdiv`; ss after the phase buffers' duty repair |
+| ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.513 | 2.603 | 2.423 | schematic with wire estimates, `ringdiv` in the CI run of e1923e8 |
+| ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.285 | 3.203 | 3.443 | schematic with wire estimates, `ringdiv` in the CI run of e1923e8 |
+| ring_hold_low | the same, code held, worst of the far extreme and the other temperature at the same supply (GHz) | at most 2.97 | 2.603 | 2.494 | 2.719 | schematic with wire estimates, `ringdiv` in the CI run of e1923e8 |
+| ring_hold_high | the same, highest (GHz) | at least 3.03 | 3.090 | 3.105 | 3.109 | schematic with wire estimates, `ringdiv` in the CI run of e1923e8 |
+| ring_trim_step | largest trim step within a half (%) | at most 1.5 | 1.47 | 1.46 | 1.83 (missed) | schematic with wire estimates, `ringdiv` in the CI run of e1923e8 |
+| ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.84 | 2.53 | 3.25 | schematic with wire estimates, `ringdiv` in the CI run of e1923e8 |
+| ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 12.5 | 18.0 | 2.7 | schematic with wire estimates, `ringdiv` in the CI run of e1923e8 |
+| ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | 998 | 950 | 1144 | schematic with wire estimates, `ringdiv` in the CI run of e1923e8 |
 | bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.490 | 2.674 | 2.270 | model fitted to the schematic, `model` |
 | phase_margin | (deg) | at least 55 | 60.2 | 57.6 | 59.7 | model, `model` (injection lock's corner referred to the injection: 402, 275, 476 MHz) |
 | lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 32.6 | 30.8 | 29.5 | model and RTL, `model`; tt with the logic's 1024-cycle lock span and dead-VCO count, ss and ff before them |
@@ -201,7 +201,10 @@ the coil's pi model is the only other place with ideal R, L or C.
 Everything not met, not built or not run is in `signoff/pending` with its
 reason. The rows missed on the schematic are the VCO's hold over temperature
 (`vco_hold_low`, `vco_hold_high`: a held band drifts 24 to 49 MHz at the far
-extreme, three recorded attempts in `doc/notes/vco-hold-drift.md`).
+extreme, three recorded attempts in `doc/notes/vco-hold-drift.md`), the
+quadrature spacing (`quad_error`, 7.74 deg worst over the 20 seeds) and the
+ring's trim step at ff (`ring_trim_step`, 1.83 %, read while the slow half
+still settles, `doc/notes/ringdiv-trim-step-ff-window.md`).
 
 Beyond the rows, these budgets of the plan are missed on the schematic, each
 with its cause in a note. The settling run's static phase offset is 27.6 ps at
