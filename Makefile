@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON := build/venv/bin/python
 CONFIG := signoff/pasquad.toml
 
-.PHONY: venv loop ten logic model bench blocks crossings unit test clean
+.PHONY: venv loop ten logic model bench blocks crossings unit gds layout test clean
 
 venv: $(PYTHON)
 
@@ -35,8 +35,15 @@ crossings: venv
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-test: unit
+gds: venv
+	$(PYTHON) layout/ringdiv.py build/gds/ringdiv.gds
+
+layout: gds
+	signoff extract signoff/ringdiv.toml ringdiv
+
+test: unit layout
 	signoff run $(CONFIG)
+	signoff run signoff/ringdiv.toml
 
 clean:
 	rm -rf build

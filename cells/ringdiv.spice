@@ -155,28 +155,4 @@ xdummyp2b3 dummyoutb3 dummyb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.
 xdummyn2b3 dummyoutb3 dummyb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xdummyn2a1
 
 * wire estimates until drawn: the floorplan's routes at 0.15 fF a um
-cw_ph0 ph0 vss 6f
-cw_ph45 ph45 vss 6f
-cw_ph90 ph90 vss 6f
-cw_ph135 ph135 vss 6f
-cw_ph180 ph180 vss 6f
-cw_ph225 ph225 vss 6f
-cw_ph270 ph270 vss 6f
-cw_ph315 ph315 vss 6f
-cw_top0 top0 vss 3f
-cw_top1 top1 vss 3f
-cw_top2 top2 vss 3f
-cw_top3 top3 vss 3f
-cw_gate0 gate0 vss 2f
-cw_gate1 gate1 vss 2f
-cw_gate2 gate2 vss 2f
-cw_gate3 gate3 vss 2f
-cw_trimb0 trimb0 vss 10f
-cw_trimb1 trimb1 vss 10f
-cw_trimb2 trimb2 vss 10f
-cw_trimb3 trimb3 vss 10f
-cw_trimb4 trimb4 vss 10f
-cw_trimb5 trimb5 vss 10f
-cw_trimb6 trimb6 vss 2f
-cw_enb enb vss 9f
 .ends
