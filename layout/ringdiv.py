@@ -231,6 +231,9 @@ def cmos_rows(canvas, x0, y0, columns, n_height, p_height):
         x += width + SPACE
         out.append(entry)
     x1 = x - SPACE + 0.2
+    if any(column.get("n") for column in columns):
+        canvas.rect("nsdm", x0 + 0.8 - 0.125, yn - 0.125, x1 - 0.2 + 0.125, yn + n_height + 0.125)
+    canvas.rect("psdm", x0 + 0.8 - 0.125, yp1 - p_height - 0.125, x1 - 0.2 + 0.125, yp1 + 0.125)
     canvas.rect("li", x0 + 0.2, vss[0], x1, vss[1])
     canvas.rect("li", x0 + 0.2, vdd[0], x1, vdd[1])
     ptap(canvas, x0 + 0.45, vss[0] - 0.35)
@@ -296,6 +299,9 @@ def bank(canvas, x0, ybar, units, trims_below, trims_above):
             x = shape["x1"] + SPACE
             right = max(right, shape["x1"])
     canvas.rect("poly", x0 + 0.6 + END - 0.2, ybar - 0.165, right - END + 0.2, ybar + 0.165)
+    low = bar_low - max(unit[1] for unit in rows[0]) - 0.125
+    high = bar_high + max(unit[1] for unit in rows[1]) + 0.125
+    canvas.rect("nsdm", x0 + 0.6 - 0.125, low, right + 0.125, high)
     contact_x = x0 + 0.4
     canvas.rect("poly", contact_x - 0.135, ybar - 0.165, x0 + 0.6 + END, ybar + 0.165)
     canvas.poly_contact(contact_x, ybar)
@@ -471,6 +477,7 @@ def stage_tile(stage, devices):
 
     # hold of the b node (pfet: drain, gate, source)
     b_right = b_drains[-1]
+    x += 0.1
     if "p" in holds:
         hold = holds["p"]
         shape = island(canvas, "p", x, ypt - hold["w"], hold["w"], [hold["l"]],
@@ -487,6 +494,8 @@ def stage_tile(stage, devices):
         b_right = drain
     x += island_width([holds["p"]["l"] if "p" in holds else 0.15]) + SPACE
     core_right = x - SPACE
+    canvas.rect("nsdm", g + 0.25 - 0.125, yn - 0.125, core_right + 0.125, yn + n_height + 0.125)
+    canvas.rect("psdm", g + 0.25 - 0.125, ypt - p_height - 0.125, core_right + 0.125, ypt + 0.125)
 
     tile_yn = yn
     # node tracks: a on metal 2 at ya, b on metal 2 at yb and metal 1 at yp
@@ -519,7 +528,7 @@ def stage_tile(stage, devices):
     for column in contacts:
         canvas.box("licon", column, yh1 + 0.335, 0.17, 0.17)
         canvas.rect("li", column - 0.085, top_rail[0], column + 0.085, yh0 + 0.1)
-    canvas.rect("npc", contacts[0] - 0.185, yh1 + 0.235, contacts[-1] + 0.185, yh1 + 0.435)
+    canvas.rect("npc", contacts[0] - 0.185, yh1 + 0.15, contacts[-1] + 0.185, yh1 + 0.52)
     gate_x = shape["x1"] + 0.45
     canvas.rect("li", contacts[0] - 0.165, yh1 + 0.25, gate_x + 0.085, yh1 + 0.42)
     canvas.mcon(gate_x, yh1 + 0.335)
