@@ -268,7 +268,7 @@ def bank(canvas, x0, ybar, units, trims_below, trims_above):
     for unit in units:
         rows[unit[4]].append(unit)
     tracks = {}
-    bar_low, bar_high = ybar - 0.165 - 0.13, ybar + 0.165 + 0.13
+    bar_low, bar_high = ybar - 0.085 - 0.13, ybar + 0.085 + 0.13
     right = x0
     for row, members in rows.items():
         x = x0 + 0.6
@@ -298,12 +298,12 @@ def bank(canvas, x0, ybar, units, trims_below, trims_above):
             tracks.setdefault(bit, []).append((via_x, track))
             x = shape["x1"] + SPACE
             right = max(right, shape["x1"])
-    canvas.rect("poly", x0 + 0.6 + END - 0.2, ybar - 0.165, right - END + 0.2, ybar + 0.165)
+    canvas.rect("poly", x0 + 0.6 + END - 0.2, ybar - 0.085, right - END + 0.2, ybar + 0.085)
     low = bar_low - max(unit[1] for unit in rows[0]) - 0.125
     high = bar_high + max(unit[1] for unit in rows[1]) + 0.125
     canvas.rect("nsdm", x0 + 0.6 - 0.125, low, right + 0.125, high)
-    contact_x = x0 + 0.4
-    canvas.rect("poly", contact_x - 0.135, ybar - 0.165, x0 + 0.6 + END, ybar + 0.165)
+    contact_x = x0 + 0.3
+    canvas.rect("poly", contact_x - 0.135, ybar - 0.085, x0 + 0.6 + END, ybar + 0.085)
     canvas.poly_contact(contact_x, ybar)
     canvas.mcon(contact_x, ybar)
     canvas.via1(contact_x, ybar)
@@ -376,7 +376,10 @@ def stage_tile(stage, devices):
     holds = {}
     for name, device in devices.items():
         if name.startswith("xhold") and device["nets"][0] in (node_a, node_b):
-            holds["n" if "nfet" in device["model"] else "p"] = device
+            holds["a" if device["nets"][0] == node_a else "b"] = device
+    if "b" in holds and "nfet" in holds["b"]["model"]:
+        raise SystemExit("ringdiv layout: an nfet hold on a b node has no slot")
+    slot_length = max([device["l"] for name, device in devices.items() if name.startswith("xhold")] + [0.15])
 
     # rows of the core
     count = max(math.ceil(pa["w"] / 2.0 - 1e-9), math.ceil(na["w"] / 2.0 - 1e-9), pa["nf"], na["nf"])
@@ -420,23 +423,33 @@ def stage_tile(stage, devices):
             points.append(column)
         return points
 
-    # hold of the a node (nfet), left of the core
-    hold_length = holds["n"]["l"] if "n" in holds else 0.15
+    # hold of the a node, left of the core: an nfet in the n row or a pfet in the p row
     x = g + 0.25
     a_left = None
-    if "n" in holds:
-        hold = holds["n"]
-        shape = island(canvas, "n", x, yn, hold["w"], [hold["l"]], above=yb + 0.165 - (yn + hold["w"]))
-        source, drain = shape["columns"]
-        canvas.rect("li", source - 0.085, vss_rail[0], source + 0.085, yn + hold["w"] / 2)
+    if "a" in holds:
+        hold = holds["a"]
+        if "nfet" in hold["model"]:
+            shape = island(canvas, "n", x, yn, hold["w"], [hold["l"]], above=yb + 0.165 - (yn + hold["w"]))
+            source, drain = shape["columns"]
+            canvas.rect("li", source - 0.085, vss_rail[0], source + 0.085, yn + hold["w"] / 2)
+            middle = yn + hold["w"] / 2
+        else:
+            shape = island(canvas, "p", x, ypt - hold["w"], hold["w"], [hold["l"]],
+                           below=(ypt - hold["w"]) - yb + 0.165)
+            source, drain = shape["columns"]
+            middle = ypt - hold["w"] / 2
+            supply_y = ypt - 0.3
+            canvas.mcon(source, supply_y)
+            canvas.via1(source, supply_y)
+            pins["hold_a_supply"] = (source, supply_y)
         gate_pad(canvas, shape["fingers"][0], source, yb)
         canvas.via1(source, yb)
-        pins["enb"] = (source, yb)
-        canvas.mcon(drain, yn + hold["w"] / 2)
-        strap(canvas, drain, yn + hold["w"] / 2, ya)
-        canvas.via1(drain, ya)
-        a_left = drain
-    x += island_width([hold_length]) + SPACE
+        pins["hold_a"] = ((source, yb), hold["nets"][1])
+        canvas.mcon(drain, middle)
+        link = yn + fn / 2 if "nfet" in hold["model"] else yp
+        strap(canvas, drain, middle, link, width=0.29)
+        a_left = (drain, link)
+    x += island_width([slot_length]) + SPACE
 
     # a side: main inverter and cross device (drain, gate, source)
     lengths = [na["l"]] * count
@@ -478,21 +491,21 @@ def stage_tile(stage, devices):
     # hold of the b node (pfet: drain, gate, source)
     b_right = b_drains[-1]
     x += 0.1
-    if "p" in holds:
-        hold = holds["p"]
+    if "b" in holds:
+        hold = holds["b"]
         shape = island(canvas, "p", x, ypt - hold["w"], hold["w"], [hold["l"]],
                        below=(ypt - hold["w"]) - yb + 0.165)
         drain, source = shape["columns"]
         canvas.mcon(drain, yp)
         gate_pad(canvas, shape["fingers"][0], drain, yb)
         canvas.via1(drain, yb)
-        pins["en"] = (drain, yb)
-        supply_y = ypt - hold["w"] + 0.35
+        pins["hold_b"] = ((drain, yb), hold["nets"][1])
+        supply_y = ypt - 0.2
         canvas.mcon(source, supply_y)
         canvas.via1(source, supply_y)
-        pins["hold_supply"] = (source, supply_y)
+        pins["hold_b_supply"] = (source, supply_y)
         b_right = drain
-    x += island_width([holds["p"]["l"] if "p" in holds else 0.15]) + SPACE
+    x += island_width([slot_length]) + SPACE
     core_right = x - SPACE
     canvas.rect("nsdm", g + 0.25 - 0.125, yn - 0.125, core_right + 0.125, yn + n_height + 0.125)
     canvas.rect("psdm", g + 0.25 - 0.125, ypt - p_height - 0.125, core_right + 0.125, ypt + 0.125)
@@ -505,7 +518,10 @@ def stage_tile(stage, devices):
     canvas.rect("m2", cross_gate_b - 0.16, yb - 0.07, b_drains[0] + 0.16, yb + 0.07)
     canvas.via1(b_drains[0], yb)
     canvas.rect("m1", b_drains[0] - 0.085, yp - 0.085, b_right + 0.085, yp + 0.085)
-    pins["out_a"] = (a_start, ya)
+    pins["out_a"] = (a_drains[0], ya)
+    pins["a_start"] = (a_drains[0], ya)
+    if a_left:
+        canvas.rect("m1", a_left[0] - 0.085, a_left[1] - 0.085, a_drains[0], a_left[1] + 0.085)
     pins["out_b"] = (b_drains[0], yb)
 
     # rails of the core
@@ -541,12 +557,17 @@ def stage_tile(stage, devices):
     canvas.mcon(a_main["p"]["x0"] + 0.2, yh0 + 0.3)
     strap(canvas, a_main["p"]["x0"] + 0.2, yh0 + 0.3, vdd_rail[1])
     header_right = gate_x + 0.3
-    nwell = (a_main["p"]["x0"] - 0.3, ypt - p_height - 0.3, max(header_right, core_right) + 0.3, yh1 + 0.5)
+    nwell = (g - 0.05, ypt - p_height - 0.3, max(header_right, core_right) + 0.3, yh1 + 0.5)
     canvas.rect("nwell", *nwell)
-    if "hold_supply" in pins:
-        supply_x, supply_y = pins["hold_supply"]
-        canvas.rect("m2", supply_x - 0.07, supply_y, supply_x + 0.07, vdd_rail[0] + 0.15)
-        canvas.via1(supply_x, vdd_rail[0] + 0.15)
+    for key in ("hold_a_supply", "hold_b_supply"):
+        if key in pins:
+            supply_x, supply_y = pins[key]
+            canvas.rect("m2", supply_x - 0.07, supply_y, supply_x + 0.07, vdd_rail[0] + 0.15)
+            canvas.via1(supply_x, vdd_rail[0] + 0.15)
+    if "hold_b" in pins:
+        (pad_x, pad_y), _ = pins["hold_b"]
+        canvas.rect("m2", pad_x - 0.07, pad_y, pad_x + 0.07, ypt + 0.35)
+        pins["hold_b_up"] = (pad_x, ypt + 0.35)
     pins["header_gate"] = (gate_x, yh1 + 0.335)
 
     layout = {"canvas": canvas, "pins": pins, "ya": ya, "yb": yb, "yp": yp, "yn": yn, "ypt": ypt,
@@ -591,8 +612,8 @@ def finish_tile(tile, stage, devices):
     placed_a, below_a, above_a = node_bank(devices, "a", stage)
     tall_below = max(unit[1] for unit in placed_a if unit[4] == 0)
     tall_above = max(unit[1] for unit in placed_a if unit[4] == 1)
-    reach_below = 0.295 + tall_below + 0.45 + 0.45 * len(below_a) + 0.2
-    reach_above = 0.295 + tall_above + 0.45 + 0.45 * len(above_a) + 0.2
+    reach_below = 0.215 + tall_below + 0.45 + 0.45 * len(below_a) + 0.2
+    reach_above = 0.215 + tall_above + 0.45 + 0.45 * len(above_a) + 0.2
     bar_a = max(ya, g + 0.2 + reach_below)
     bank_a = bank(canvas, bank_x, bar_a, placed_a, below_a, above_a)
 
@@ -611,7 +632,7 @@ def finish_tile(tile, stage, devices):
         canvas.via1(*rows_a["columns"][0]["gate"])
 
     # a track
-    canvas.rect("m2", pins["out_a"][0] - 0.16, ya - 0.07, bank_a["gate"][0] + 0.07, ya + 0.07)
+    canvas.rect("m2", pins["a_start"][0] - 0.16, ya - 0.07, bank_a["gate"][0] + 0.07, ya + 0.07)
     canvas.rect("m2", bank_a["gate"][0] - 0.16, min(ya, bar_a) - 0.07, bank_a["gate"][0] + 0.16, max(ya, bar_a) + 0.07)
 
     # upper band: bank b and dummy b, b rising beside the core
@@ -844,15 +865,22 @@ def build(devices=None):
             hline(top, "m5", p0[0], p1[0], 0.0, 1.6)
             top.label("m5", net, 0.0, 0.0)
 
-    # enable and complement to stage 0's hold devices, control strip above
+    # reset holds: en down the channel at +0.55, enb at -0.55
+    lines = {"en": 0.55, "enb": -0.55}
+    lowest = {"en": tiles[1]["top"], "enb": tiles[1]["top"]}
+    for stage, tile in tiles.items():
+        signs = QUADRANT[stage]
+        for key in ("hold_a", "hold_b"):
+            if key not in tile["pins"]:
+                continue
+            pad, net = tile["pins"][key]
+            start = at(signs, tile["pins"][key + "_up"] if key == "hold_b" else pad)
+            hline(top, "m2", start[0], lines[net], start[1], 0.14)
+            top.via2(lines[net], start[1])
+            lowest[net] = min(lowest[net], start[1])
     y_strip = tiles[1]["top"] + 2.4
-    en_from = pin(0, "en") if "en" in tiles[0]["pins"] else None
-    enb_from = pin(0, "enb") if "enb" in tiles[0]["pins"] else None
-    channel_x = -0.55
-    hline(top, "m2", enb_from[0], channel_x, enb_from[1], 0.14)
-    top.via2(channel_x, enb_from[1])
     rows, entries, ib_y = control_strip(top, tiles, devices, y_strip)
-    join_buses(top, tiles, rows, entries, ib_y, en_from, (channel_x, enb_from[1]))
+    join_buses(top, tiles, rows, entries, ib_y, (lines["en"], lowest["en"]), (lines["enb"], lowest["enb"]))
 
     # ring outputs
     for stage in (0, 2):
@@ -949,7 +977,8 @@ def join_buses(top, tiles, rows, entries, ib_y, en_from, enb_from):
     # enable into the strip from below, its complement down the channel
     en_x, _ = entries["en"]["gate"]
     y_en = rows["vss"][0] - 0.9
-    vline(top, "m2", en_from[0], en_from[1], y_en, 0.14)
+    vline(top, "m3", en_from[0], en_from[1], y_en, 0.3)
+    top.via2(en_from[0], y_en)
     hline(top, "m2", en_from[0], en_x, y_en, 0.14)
     vline(top, "m2", en_x, y_en, rows["ygn"], 0.14)
     drain_x, drain_y = entries["en"]["p_drain"]
