@@ -43,9 +43,9 @@ def plot(gds, cell_name, png, title, window=None, width=7.0):
 
 
 if __name__ == "__main__":
-    gds, cell_name, png = sys.argv[1:4]
+    gds, cell_name, png, title = sys.argv[1:5]
     window = None
-    if len(sys.argv) > 4:
-        x0, y0, x1, y1 = map(float, sys.argv[4].split(","))
+    if len(sys.argv) > 5:
+        x0, y0, x1, y1 = map(float, sys.argv[5].split(","))
         window = ((x0, y0), (x1, y1))
-    plot(gds, cell_name, png, cell_name, window)
+    plot(gds, cell_name, png, title, window)

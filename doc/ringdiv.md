@@ -55,8 +55,8 @@ whose first trial is code 64 stays inside one monotonic half.
 
 ## Wire estimates
 
-The schematic carries wire estimates on every node until the ring is drawn.
-They come from a floorplan of the four stages as a 2 x 2 block of about
+The schematic carried wire estimates on every node until the ring was drawn,
+and the figures under Performance were simulated with them. They came from a floorplan of the four stages as a 2 x 2 block of about
 14 x 24 um, at 0.15 fF a um of minimum metal 1 and 2, and every figure below
 includes them.
 
@@ -68,6 +68,88 @@ includes them.
 | trim lines 0 to 5 | 65 um | 10 fF |
 | trim line 6 | 13 um | 2 fF |
 | enable | 60 um | 9 fF |
+
+## Layout
+
+`layout/ringdiv.py` draws the block with gdstk, and `make layout` writes
+`build/gds/ringdiv.gds` and extracts it (`signoff extract signoff/ringdiv.toml
+ringdiv`, capacitance only) to `build/extracted/ringdiv.spice`. Every device's
+W, L and nf is read from `cells/ringdiv.spice` by instance name, so a resized
+cell needs no edit of the drawing. The main pairs are split into fingers of at
+most 2 um and the header into an even number of fingers of at most 5 um; the
+trim loads keep the cell's fingers.
+
+Each stage is one tile, and the four tiles are mirror images placed around the
+block centre: stage 0 upper left, 1 upper right, 2 lower right and 3 lower
+left, so that every hop of the ring crosses one of the two 2 um channels
+between them. A tile holds, from the centre outwards:
+
+- the core in the corner at the centre: the a and b inverters and the cross
+  pair in one n row and one p row on shared poly, with the a side next to the
+  vertical channel and a hold slot at each end;
+- the header above the p row, whose drains share the top node's li rail with
+  the p sources;
+- the injection capacitor over the header and the bias resistor above it, as
+  two 10 um legs in series;
+- the dummy loads (stages 1 and 3 only, their place left empty in stages 0 and
+  2), then the a node's trim bank level with the a track and the b node's bank
+  above it;
+- a metal 3 bus at the outer edge for trimb0 to trimb5, vss, vdd and ib_ring.
+
+The a and b nodes leave the core on metal 2 at two levels of the gap between
+the rows. The a nodes of stages 0 and 2 cross the vertical channel straight at
+their own level, the b nodes run along the vss rails, and the hops from stage
+1 to 2 and the crossed hop from stage 3 to 0 turn in the horizontal channel.
+The injection reaches the four capacitors on metal 4 (injp to stages 0 and 2,
+injn to 1 and 3) along paths that are point-symmetric about the block centre,
+so both capacitors of a net see the same length; injn crosses the centre on
+metal 5. The hold devices sit in the slots next to the node they hold, and en
+and enb run down the vertical channel to them. The control strip above the
+upper tiles holds the bias diodes, the enable and trim inverters and the
+metal 2 lines that join the left and right buses. Every port is labelled on
+metal in the top cell.
+
+The block measures 63.15 x 49.62 um (3133.5 um2), against 88 x 93.5 um for the
+first drawing of the resized ring. `signoff run signoff/ringdiv.toml --only
+drc,lvs,faults` passes: no DRC error in the KLayout deck or Magic, LVS matches,
+and the layout fault (`tests/faults/ringdiv-trim-via.patch`, one trim bit's via
+left out in every bank) is caught by lvs. `make plot` draws
+`doc/ringdiv-layout.png` from the GDS.
+
+Extracted wiring from `make layout` at commit 6ca6c81, each node's figure being
+the sum of every capacitor on it in `build/extracted/ringdiv.spice` (to vss,
+vdd and the other nets), beside the schematic's former estimates:
+
+| node | extracted (fF) | estimate (fF) |
+|---|---|---|
+| ph0 (stage 0 a) | 8.58 | 6 |
+| ph180 (stage 0 b) | 10.38 | 6 |
+| ph225 (stage 1 a) | 9.67 | 6 |
+| ph45 (stage 1 b) | 10.44 | 6 |
+| ph90 (stage 2 a) | 8.18 | 6 |
+| ph270 (stage 2 b) | 9.94 | 6 |
+| ph315 (stage 3 a) | 10.24 | 6 |
+| ph135 (stage 3 b) | 10.78 | 6 |
+| top0 to top3 | 3.71 to 3.88 | 3 |
+| gate0 to gate3 | 6.62 to 6.81 | 2 |
+| trimb0 to trimb5 | 29.1 to 54.4 | 10 |
+| trimb6 | 1.02 | 2 |
+| enb | 4.42 | 9 |
+| en | 5.07 | |
+
+Every phase node is within 11 fF and every top node within 10 fF. The nodes
+are not equal: the a nodes of stages 0 and 2 carry about 1.8 fF less than
+their b nodes, because their hop crosses the vertical channel directly while
+the b hop runs about 10 um along the vss rails, and these two stages have a
+port where stages 1 and 3 have their dummy loads. Between 0.85 and 0.96 fF of
+each phase node is to the other node of its stage and 0.53 to 0.68 fF to its
+stage's top node. Each gate carries about 1.6 fF to its injection net beside
+the 34 fF capacitor, from the bottom plate's edge. The trim lines' figures are
+mostly the bus lines' coupling to each other, which does no harm on static
+lines. With the three holds that the resized ring adds (xholdp1 on ph225,
+xholdp2 on ph270, xholdn3 on ph315) put into a scratch copy of the cell, the
+drawing matched it and the phase nodes carried 8.44 to 10.81 fF and the tops
+3.77 to 3.89 fF (same script, not committed with that cell).
 
 ## Drift over temperature and supply
 
@@ -160,5 +242,6 @@ below the 866 MHz that DR-19 asks at that crossing. The trim's margins are thin:
 the span at ss is 2.52 (at least 2.5), the overlap at ff 1.9 % (at least 1) and
 the largest step 1.48 % at ff (at most 1.5). The bench takes 6.8 to 10.2
 minutes a corner with four runs at once (22.0 to 35.3 CPU minutes) against a
-budget of 5 minutes. The ring has not been drawn, and its wire estimates stand
-in for the extracted wiring until it is.
+budget of 5 minutes. The ring is now drawn (Layout), but no bench has been run
+on its extraction yet, so every figure above is still the schematic's with the
+wire estimates.

@@ -45,3 +45,16 @@ from 2.34 to 2.73 GHz, 2.48 to 2.71 GHz with the code held. The overlap
 (4.8 %) and the low edges were met; the ring drew 1.25 mW
 (`signoff sim signoff/pasquad.toml ringdiv --corner ss`, 13.4 minutes, 41.7 CPU
 minutes).
+
+## Redrawn
+
+The block was drawn again (`layout/ringdiv.py`, layout commit 6ca6c81) with
+the three largest parts cut. Each node's trim bank sits beside its node's
+track instead of behind a 19 um metal 3 route, its poly bar is 0.17 um instead
+of 0.33 um, no poly is shared over a drain, the a and b tracks run at two
+levels on metal 2 and the b node's path to its bank stays on metal 1 in the p
+row, and the top node is an li rail between the p sources and the header's
+drains. The extraction gives 8.18 to 10.78 fF on the phase nodes, 0.85 to
+0.96 fF of it to the other node of the stage and 0.53 to 0.68 fF to the top
+node, and 3.71 to 3.88 fF on the top nodes (`doc/ringdiv.md`, Layout). No
+bench has been run on this extraction yet.
