@@ -68,7 +68,7 @@ class Canvas:
         """Contacts on diffusion between y0 and y1 (the diffusion's edges), with li over them."""
         count = max(1, int((y1 - y0 - 0.12 + 0.17) // 0.34))
         span = count * 0.17 + (count - 1) * 0.17
-        start = (y0 + y1) / 2 - span / 2
+        start = snap((y0 + y1) / 2 - span / 2)
         for index in range(count):
             bottom = start + index * 0.34
             self.rect("licon", xc - 0.085, bottom, xc + 0.085, bottom + 0.17)
@@ -383,13 +383,20 @@ def stage_tile(stage, devices):
 
     # rows of the core
     count = max(math.ceil(pa["w"] / 2.0 - 1e-9), math.ceil(na["w"] / 2.0 - 1e-9), pa["nf"], na["nf"])
+    count += count % 2
     fn, fp = split(na["w"], count), split(pa["w"], count)
-    n_height, p_height = max(fn, cna["w"]), max(fp, cpa["w"])
+    every_hold = [device for name, device in devices.items() if name.startswith("xhold")]
+    hold_n = [device["w"] for device in every_hold if "nfet" in device["model"]]
+    hold_p = [device["w"] for device in every_hold if "pfet" in device["model"]]
+    n_height, p_height = max([fn, cna["w"]] + hold_n), max([fp, cpa["w"]] + hold_p)
     yn = g + 1.0
     ya = yn + n_height + 0.37
     yb = ya + 0.55
     ypt = yb + 0.40 + p_height
-    yp = ypt - min(fp, cpa["w"]) / 2
+    narrow = min(fp, cpa["w"])
+    if narrow < 0.72:
+        raise SystemExit("ringdiv layout: p fingers under 0.72 um leave no room for the b track beside a hold's supply")
+    yp = ypt - narrow + 0.2
     vss_rail = (yn - 0.45, yn - 0.2)
     top_rail = (ypt + 0.2, ypt + 0.45)
 
@@ -438,7 +445,7 @@ def stage_tile(stage, devices):
                            below=(ypt - hold["w"]) - yb + 0.165)
             source, drain = shape["columns"]
             middle = ypt - hold["w"] / 2
-            supply_y = ypt - 0.3
+            supply_y = ypt - 0.15
             canvas.mcon(source, supply_y)
             canvas.via1(source, supply_y)
             pins["hold_a_supply"] = (source, supply_y)
@@ -500,7 +507,7 @@ def stage_tile(stage, devices):
         gate_pad(canvas, shape["fingers"][0], drain, yb)
         canvas.via1(drain, yb)
         pins["hold_b"] = ((drain, yb), hold["nets"][1])
-        supply_y = ypt - 0.2
+        supply_y = ypt - 0.15
         canvas.mcon(source, supply_y)
         canvas.via1(source, supply_y)
         pins["hold_b_supply"] = (source, supply_y)
@@ -531,11 +538,14 @@ def stage_tile(stage, devices):
         canvas.rect("li", tap_x - 0.165, yn - 0.75, tap_x + 0.165, vss_rail[1])
 
     # header: sources to vdd over the gate bar, drains down to the top rail
-    header_count = max(header["nf"], 2 * math.ceil(header["w"] / 5.0 - 1e-9))
+    # as many fingers as fit over the core, at most 5 um each
+    xh = a_main["p"]["x0"] + 0.75
+    fit = int((core_right - xh - 2 * END + BETWEEN) // (header["l"] + BETWEEN))
+    header_count = max(header["nf"], math.ceil(header["w"] / 5.0 - 1e-9), min(fit, math.ceil(header["w"] / 2.5 - 1e-9)))
+    header_count += header_count % 2
     fh = split(header["w"], header_count)
     yh0 = ypt + 0.65
     yh1 = yh0 + fh
-    xh = a_main["p"]["x0"] + 0.75
     shape = island(canvas, "p", xh, yh0, fh, [header["l"]] * header_count, above=0.46)
     canvas.rect("poly", shape["fingers"][0][0], yh1 + 0.13, shape["fingers"][-1][1], yh1 + 0.50)
     contacts = shape["columns"][1::2]
@@ -619,8 +629,11 @@ def finish_tile(tile, stage, devices):
 
     # dummy a: its input on the a track
     lower_top = bar_a + reach_above
-    dummy_a_y0 = ya - 0.82 - n_dummy
+    dummy_a_y0 = tile["vss_rail"][0]
     dummy_top = n_dummy + p_dummy + 2.97
+    dummy_vdd = n_dummy + p_dummy + 2.095
+    vdd_line_a = max(dummy_a_y0 + dummy_vdd, lower_top + 0.35)
+    lower_top = max(lower_top, vdd_line_a + 0.3)
     columns_a = dummy_columns(devices, "a", stage)
     rows_a = rows_b = None
     if template:
@@ -629,7 +642,9 @@ def finish_tile(tile, stage, devices):
         rows_a = cmos_rows(canvas, x_right, dummy_a_y0, columns_a, n_dummy, p_dummy)
         nwell = tile["nwell"]
         canvas.rect("nwell", nwell[2] - 0.1, max(nwell[1], rows_a["ygp"] - 0.2), x_right + 0.1, min(nwell[3], rows_a["top"]))
-        canvas.via1(*rows_a["columns"][0]["gate"])
+        pad_x, pad_y = rows_a["columns"][0]["gate"]
+        canvas.via1(pad_x, pad_y)
+        canvas.rect("m2", pad_x - 0.16, min(pad_y, ya) - 0.13, pad_x + 0.16, max(pad_y, ya) + 0.13)
 
     # a track
     canvas.rect("m2", pins["a_start"][0] - 0.16, ya - 0.07, bank_a["gate"][0] + 0.07, ya + 0.07)
@@ -657,8 +672,10 @@ def finish_tile(tile, stage, devices):
     canvas.rect("m2", rise_x - 0.07, yp, rise_x + 0.07, bar_b)
     canvas.rect("m2", rise_x - 0.07, bar_b - 0.07, bank_b["gate"][0] + 0.07, bar_b + 0.07)
     upper_top = bar_b + reach_above
+    vdd_line_b = upper_top + 0.35
     if template:
-        upper_top = max(upper_top, dummy_b_y0 + dummy_top)
+        vdd_line_b = max(dummy_b_y0 + dummy_vdd, upper_top + 0.35)
+        upper_top = max(upper_top, dummy_b_y0 + dummy_top, vdd_line_b + 0.3)
 
     # dummy loads: each output node drives the other's cross-tied pair
     if rows_a and rows_b:
@@ -683,7 +700,7 @@ def finish_tile(tile, stage, devices):
         canvas.via2(down_x, rows_b["columns"][0]["n_drain"][1])
         canvas.rect("m3", down_x - 0.15, pair_a["gate"][1] - 0.15, down_x + 0.15, rows_b["columns"][0]["n_drain"][1])
         canvas.rect("m3", down_x - 0.15, pair_a["gate"][1] - 0.15, pair_a["gate"][0] + 0.15, pair_a["gate"][1] + 0.15)
-    tile.update({"bank_a": bank_a, "bank_b": bank_b, "rows_a": rows_a, "rows_b": rows_b,
+    tile.update({"vdd_lines": (vdd_line_a, vdd_line_b), "bank_a": bank_a, "bank_b": bank_b, "rows_a": rows_a, "rows_b": rows_b,
                  "upper_top": upper_top, "bank_x": bank_x, "bar_a": bar_a, "bar_b": bar_b})
     return tile
 
@@ -748,7 +765,7 @@ def crown_tile(tile, stage, devices):
     bus_via(canvas, bus["vdd"], vdd_y)
     vss_rail = tile["vss_rail"]
     vss_y = (vss_rail[0] + vss_rail[1]) / 2
-    canvas.rect("li", tile["core_right"] - 1.0, vss_rail[0], bus["vss"] + 0.2, vss_rail[1])
+    canvas.rect("li", CHANNEL + 0.1, vss_rail[0], bus["vss"] + 0.2, vss_rail[1])
     canvas.mcon(bus["vss"], vss_y)
     canvas.via1(bus["vss"], vss_y)
     bus_via(canvas, bus["vss"], vss_y)
@@ -763,10 +780,12 @@ def crown_tile(tile, stage, devices):
         bus_via(canvas, bus["vss"], y)
         rail = rows["vdd"]
         y = (rail[0] + rail[1]) / 2
+        line = tile["vdd_lines"][0 if rows is tile["rows_a"] else 1]
         canvas.mcon(rows["x1"] - 0.5, y)
         canvas.via1(rows["x1"] - 0.5, y)
-        canvas.rect("m2", rows["x1"] - 0.5, y - 0.07, bus["vdd"] + 0.185, y + 0.07)
-        bus_via(canvas, bus["vdd"], y)
+        canvas.rect("m2", rows["x1"] - 0.57, y, rows["x1"] - 0.43, line)
+        canvas.rect("m2", rows["x1"] - 0.57, line - 0.07, bus["vdd"] + 0.185, line + 0.07)
+        bus_via(canvas, bus["vdd"], line)
     tile.update({"bus": bus, "top": top, "width": bus["ib_ring"] + 0.6})
     return tile
 
