@@ -116,40 +116,47 @@ and the layout fault (`tests/faults/ringdiv-trim-via.patch`, one trim bit's via
 left out in every bank) is caught by lvs. `make plot` draws
 `doc/ringdiv-layout.png` from the GDS.
 
-Extracted wiring from `make layout` at commit 6ca6c81, each node's figure being
+Extracted wiring from `make layout` at commit 1d17ffc, each node's figure being
 the sum of every capacitor on it in `build/extracted/ringdiv.spice` (to vss,
 vdd and the other nets), beside the schematic's former estimates:
 
 | node | extracted (fF) | estimate (fF) |
 |---|---|---|
-| ph0 (stage 0 a) | 8.58 | 6 |
-| ph180 (stage 0 b) | 10.38 | 6 |
-| ph225 (stage 1 a) | 9.67 | 6 |
-| ph45 (stage 1 b) | 10.44 | 6 |
-| ph90 (stage 2 a) | 8.18 | 6 |
-| ph270 (stage 2 b) | 9.94 | 6 |
-| ph315 (stage 3 a) | 10.24 | 6 |
-| ph135 (stage 3 b) | 10.78 | 6 |
-| top0 to top3 | 3.71 to 3.88 | 3 |
-| gate0 to gate3 | 6.62 to 6.81 | 2 |
+| ph0 (stage 0 a) | 8.52 | 6 |
+| ph180 (stage 0 b) | 10.34 | 6 |
+| ph225 (stage 1 a) | 9.62 | 6 |
+| ph45 (stage 1 b) | 10.41 | 6 |
+| ph90 (stage 2 a) | 8.12 | 6 |
+| ph270 (stage 2 b) | 9.91 | 6 |
+| ph315 (stage 3 a) | 10.19 | 6 |
+| ph135 (stage 3 b) | 10.75 | 6 |
+| top0 to top3 | 3.67 to 3.84 | 3 |
+| gate0 to gate3 | 6.61 to 6.80 | 2 |
 | trimb0 to trimb5 | 29.1 to 54.4 | 10 |
 | trimb6 | 1.02 | 2 |
 | enb | 4.42 | 9 |
-| en | 5.07 | |
+| en | 5.06 | |
 
 Every phase node is within 11 fF and every top node within 10 fF. The nodes
 are not equal: the a nodes of stages 0 and 2 carry about 1.8 fF less than
 their b nodes, because their hop crosses the vertical channel directly while
 the b hop runs about 10 um along the vss rails, and these two stages have a
-port where stages 1 and 3 have their dummy loads. Between 0.85 and 0.96 fF of
-each phase node is to the other node of its stage and 0.53 to 0.68 fF to its
-stage's top node. Each gate carries about 1.6 fF to its injection net beside
+port where stages 1 and 3 have their dummy loads. Between 0.73 and 0.95 fF of
+each phase node is to the other node of its stage and 0.53 to 0.66 fF to its
+stage's top node. The whole block carries 383.5 fF of wiring (`ringdiv.wiring_fF`). Each gate carries about 1.6 fF to its injection net beside
 the 34 fF capacitor, from the bottom plate's edge. The trim lines' figures are
 mostly the bus lines' coupling to each other, which does no harm on static
-lines. With the three holds that the resized ring adds (xholdp1 on ph225,
-xholdp2 on ph270, xholdn3 on ph315) put into a scratch copy of the cell, the
-drawing matched it and the phase nodes carried 8.44 to 10.81 fF and the tops
-3.77 to 3.89 fF (same script, not committed with that cell).
+lines.
+
+The resized stage is not in this branch's cell yet. Its working copy on branch
+`ring` at 22:00 UTC (header 49 um, main pfets 6 um, cross pair 0.8 and 0.42 um,
+five holds, wire estimates left out) was drawn by the same script into a
+scratch copy: DRC and LVS pass (`signoff run signoff/ringdiv.toml --only
+drc,lvs`), the block grows to 67.79 x 52.55 um, the tops carry 6.47 to 6.64 fF
+and the phase nodes 9.15 to 11.35 fF (ph0 9.41, ph180 11.17, ph225 10.66, ph45
+10.97, ph90 9.15, ph270 11.18, ph315 11.35, ph135 11.22). Four phase nodes are
+then up to 0.35 fF over 11 fF, mostly because the wider core lengthens every
+track to the banks.
 
 ## Drift over temperature and supply
 

@@ -48,13 +48,13 @@ minutes).
 
 ## Redrawn
 
-The block was drawn again (`layout/ringdiv.py`, layout commit 6ca6c81) with
+The block was drawn again (`layout/ringdiv.py`, layout commit 1d17ffc) with
 the three largest parts cut. Each node's trim bank sits beside its node's
 track instead of behind a 19 um metal 3 route, its poly bar is 0.17 um instead
 of 0.33 um, no poly is shared over a drain, the a and b tracks run at two
 levels on metal 2 and the b node's path to its bank stays on metal 1 in the p
 row, and the top node is an li rail between the p sources and the header's
-drains. The extraction gives 8.18 to 10.78 fF on the phase nodes, 0.85 to
-0.96 fF of it to the other node of the stage and 0.53 to 0.68 fF to the top
-node, and 3.71 to 3.88 fF on the top nodes (`doc/ringdiv.md`, Layout). No
+drains. The extraction gives 8.12 to 10.75 fF on the phase nodes, 0.73 to
+0.95 fF of it to the other node of the stage and 0.53 to 0.66 fF to the top
+node, and 3.67 to 3.84 fF on the top nodes (`doc/ringdiv.md`, Layout). No
 bench has been run on this extraction yet.
