@@ -51,7 +51,7 @@ minutes).
 The block was drawn again (`layout/ringdiv.py`, layout commit 1d17ffc) with
 the three largest parts cut. Each node's trim bank sits beside its node's
 track instead of behind a 19 um metal 3 route, its poly bar is 0.17 um instead
-of 0.33 um, no poly is shared over a drain, the a and b tracks run at two
+of 0.33 um, the poly joining the main fingers runs in the gap between the rows, clear of the drains, the a and b tracks run at two
 levels on metal 2 and the b node's path to its bank stays on metal 1 in the p
 row, and the top node is an li rail between the p sources and the header's
 drains. The extraction gives 8.12 to 10.75 fF on the phase nodes, 0.73 to
