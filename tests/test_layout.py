@@ -1,0 +1,45 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+import ringdiv  # noqa: E402
+
+
+def test_sizes_read_by_instance_name():
+    devices = ringdiv.read_devices()
+    band = devices["xband5a0"]
+    assert (band["w"], band["l"], band["nf"]) == (4.536, 0.73, 8)
+    assert band["nets"] == ["trimb5", "ph0", "trimb5", "vss"]
+    assert devices["xcouple1"]["nets"][0] == "injn"
+    assert not any(name.startswith("cw_") for name in devices)
+
+
+def test_every_stage_has_both_hops_and_its_capacitor(tmp_path):
+    library, top, tiles = ringdiv.build()
+    for stage in range(4):
+        pins = tiles[stage]["pins"]
+        for name in ("in_a", "in_b", "out_a", "out_b", "inj", "header_gate"):
+            assert name in pins
+    labels = {label.text for label in top.cell.labels}
+    ports = "injp injn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_ring en ph0 ph90 ph180 ph270 vdd vss".split()
+    assert set(ports) <= labels
+
+
+def test_resized_header_fits_over_the_core(tmp_path):
+    text = ringdiv.SCHEMATIC.read_text().replace("xheader0 top0 gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=20", "xheader0 top0 gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=49")
+    cell = tmp_path / "ringdiv.spice"
+    cell.write_text(text)
+    devices = ringdiv.read_devices(cell)
+    narrow = ringdiv.stage_tile(1, devices)
+    wide = ringdiv.stage_tile(0, devices)
+    assert wide["header_x1"] - wide["xh"] < 2 * (narrow["header_x1"] - narrow["xh"])
+    assert wide["yh1"] - wide["yh0"] > narrow["yh1"] - narrow["yh0"]
+
+
+def test_missing_device_fails(tmp_path):
+    cell = tmp_path / "ringdiv.spice"
+    cell.write_text("\n".join(line for line in ringdiv.SCHEMATIC.read_text().splitlines() if not line.startswith("xheader2")))
+    with pytest.raises(KeyError):
+        ringdiv.stage_tile(2, ringdiv.read_devices(cell))
