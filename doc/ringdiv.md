@@ -75,9 +75,9 @@ includes them.
 `build/gds/ringdiv.gds` and extracts it (`signoff extract signoff/ringdiv.toml
 ringdiv`, capacitance only) to `build/extracted/ringdiv.spice`. Every device's
 W, L and nf is read from `cells/ringdiv.spice` by instance name, so a resized
-cell needs no edit of the drawing. The main pairs are split into fingers of at
-most 2 um and the header into an even number of fingers of at most 5 um; the
-trim loads keep the cell's fingers.
+cell needs no edit of the drawing. The main pairs are split into an even number
+of fingers of at most 2 um, and the header into as many fingers as fit over the
+core, at most 5 um each. The trim loads keep the cell's fingers.
 
 Each stage is one tile, and the four tiles are mirror images placed around the
 block centre: stage 0 upper left, 1 upper right, 2 lower right and 3 lower
@@ -110,7 +110,7 @@ metal 2 lines that join the left and right buses. Every port is labelled on
 metal in the top cell.
 
 The block measures 63.15 x 49.62 um (3133.5 um2), against 88 x 93.5 um for the
-first drawing of the resized ring. `signoff run signoff/ringdiv.toml --only
+earlier drawing of the resized ring (`doc/notes/ringdiv-drawn-not-in-loop.md`). `signoff run signoff/ringdiv.toml --only
 drc,lvs,faults` passes: no DRC error in the KLayout deck or Magic, LVS matches,
 and the layout fault (`tests/faults/ringdiv-trim-via.patch`, one trim bit's via
 left out in every bank) is caught by lvs. `make plot` draws
@@ -143,8 +143,9 @@ their b nodes, because their hop crosses the vertical channel directly while
 the b hop runs about 10 um along the vss rails, and these two stages have a
 port where stages 1 and 3 have their dummy loads. Between 0.73 and 0.95 fF of
 each phase node is to the other node of its stage and 0.53 to 0.66 fF to its
-stage's top node. The whole block carries 383.5 fF of wiring (`ringdiv.wiring_fF`). Each gate carries about 1.6 fF to its injection net beside
-the 34 fF capacitor, from the bottom plate's edge. The trim lines' figures are
+stage's top node. The whole block carries 383.5 fF of wiring
+(`ringdiv.wiring_fF`). Each gate carries about 1.6 fF to its injection net
+beside the 34 fF capacitor, from the bottom plate's edge. The trim lines' figures are
 mostly the bus lines' coupling to each other, which does no harm on static
 lines.
 
