@@ -106,6 +106,7 @@ def main():
     say("far_slow_mhz", max(ends[condition][127].result() for condition in far) / 1e6)
 
     print(f"# runs started again from reset after a transient operating point: {bench.held_starts}", flush=True)
+    print(f"# free-running runs extended because they had not settled: {bench.extended}", flush=True)
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     say("cpu_min", (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60)

@@ -18,7 +18,12 @@ NOMINAL_VDD = 1.8
 SOURCE_OHMS = 150
 COMMON_MODE = 1.15
 SWING = 0.8
-FREE_STEP, FREE_STOP, FREE_START = 15e-12, 28e-9, 10e-9
+# the bench's reset lifts the ring's bias node, which takes about 20 ns to return at ss, so the
+# free-running window starts late; a run still moving by more than SETTLED_PCT between the
+# window's halves is run once more, EXTENSION longer, and a second such run fails
+FREE_STEP, FREE_STOP, FREE_START = 15e-12, 44e-9, 28e-9
+SETTLED_PCT = 0.15
+EXTENSION = 16e-9
 LOCK_STEP, LOCK_STOP, LOCK_START = 6e-12, 45e-9, 22e-9
 # a deck whose operating point needs ngspice's transient fallback starts with the bias cell
 # still waking (4 ns from zero), so it is run again from reset, held off this much longer
@@ -32,6 +37,28 @@ def ring_frequency(t, plus, minus, start):
     """Frequency of a differential phase pair over its rising crossings after start."""
     edges = measure.differential_crossings(t, plus, minus)
     return measure.frequency(edges[edges >= start], least=4)
+
+
+class Unsettled(MeasurementError):
+    """A free-running run whose frequency still moves inside its window."""
+
+
+def settled_frequency(t, plus, minus, start, tolerance=SETTLED_PCT):
+    """Frequency of a differential pair after start, refused unless the window's two halves agree within tolerance (%)."""
+    t, plus, minus = (np.asarray(column, float) for column in (t, plus, minus))
+    if not (t.size == plus.size == minus.size) or not np.all(np.isfinite(t) & np.isfinite(plus) & np.isfinite(minus)):
+        raise MeasurementError("waveform columns unequal or not finite")
+    if t.size < 2 or t[-1] <= start:
+        raise MeasurementError(f"run ends before its window at {start * 1e9:g} ns")
+    edges = measure.differential_crossings(t, plus, minus)
+    edges = edges[edges >= start]
+    if edges.size < 5:
+        raise MeasurementError(f"{edges.size} edges after {start * 1e9:g} ns, 5 needed to judge settling")
+    middle = edges.size // 2
+    drift = 100 * (measure.frequency(edges[middle:]) / measure.frequency(edges[:middle + 1]) - 1)
+    if abs(drift) > tolerance:
+        raise Unsettled(f"frequency still moves {drift:+.3f} % across its window from {start * 1e9:g} ns")
+    return measure.frequency(edges)
 
 
 def divides_by_four(t, injp, injn, plus, minus, start, tolerance=0.02):
@@ -112,6 +139,7 @@ class RingBench:
         self.starts = {}
         self.guard = threading.Lock()
         self.held_starts = 0
+        self.extended = 0
 
     def deck(self, condition, code, injection=None, stop=FREE_STOP, saved=("v(ph0)", "v(ph180)"), held=False):
         temp, vdd = condition
@@ -175,11 +203,19 @@ class RingBench:
     def free_running(self, condition, code):
         key = (condition, code)
         if key not in self.free_cache:
-            saved = ("v(ph0)", "v(ph180)")
-            (t, plus), (_, minus) = self.simulate(self.deck(condition, code, saved=saved), saved,
-                                                  self.deck(condition, code, saved=saved, held=True))
-            self.free_cache[key] = ring_frequency(t, plus, minus, FREE_START)
+            try:
+                self.free_cache[key] = self.free_run(condition, code, FREE_STOP, FREE_START)
+            except Unsettled:
+                with self.guard:
+                    self.extended += 1
+                self.free_cache[key] = self.free_run(condition, code, FREE_STOP + EXTENSION, FREE_START + EXTENSION)
         return self.free_cache[key]
+
+    def free_run(self, condition, code, stop, start):
+        saved = ("v(ph0)", "v(ph180)")
+        (t, plus), (_, minus) = self.simulate(self.deck(condition, code, stop=stop, saved=saved), saved,
+                                              self.deck(condition, code, stop=stop, saved=saved, held=True))
+        return settled_frequency(t, plus, minus, start)
 
     def locked(self, condition, code, injection):
         saved = ("v(injp)", "v(injn)", "v(ph0)", "v(ph180)")

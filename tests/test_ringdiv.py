@@ -142,3 +142,86 @@ def test_a_fallback_without_a_reset_deck_or_in_reset_fails(tmp_path, monkeypatch
     monkeypatch.setattr(ringdiv.spice, "run", _fake_run(2)[0])
     with pytest.raises(MeasurementError):
         _bench(tmp_path).simulate("deck", ("a", "b"), "held deck")
+
+
+def drifting_pair(frequency, stop, drift_per_ns, points=200):
+    """A pair whose frequency rises by drift_per_ns (a fraction) every nanosecond."""
+    t = np.linspace(0, stop, int(stop * frequency * points) + 1)
+    phase = 2 * np.pi * frequency * (t + 0.5 * drift_per_ns * t ** 2 / 1e-9)
+    return t, 0.9 + 0.9 * np.sin(phase), 0.9 - 0.9 * np.sin(phase)
+
+
+def test_settled_frequency_of_a_known_pair():
+    t, plus, minus = pair(750e6, 44e-9)
+    assert ringdiv.settled_frequency(t, plus, minus, 28e-9) == pytest.approx(750e6, rel=1e-4)
+    t, plus, minus = pair(370e6, 44e-9)
+    assert ringdiv.settled_frequency(t, plus, minus, 28e-9) == pytest.approx(370e6, rel=1e-4)
+
+
+def test_a_pair_still_speeding_up_is_refused_and_a_slight_drift_passes():
+    t, plus, minus = drifting_pair(650e6, 44e-9, 4e-4)
+    with pytest.raises(ringdiv.Unsettled):
+        ringdiv.settled_frequency(t, plus, minus, 28e-9)
+    t, plus, minus = drifting_pair(650e6, 44e-9, -4e-4)
+    with pytest.raises(ringdiv.Unsettled):
+        ringdiv.settled_frequency(t, plus, minus, 28e-9)
+    t, plus, minus = drifting_pair(650e6, 44e-9, 5e-5)
+    assert ringdiv.settled_frequency(t, plus, minus, 28e-9) == pytest.approx(650e6 * (1 + 36 * 5e-5), rel=5e-4)
+
+
+@pytest.mark.parametrize("garble", ["short column", "nan", "ends early", "flat"])
+def test_settled_frequency_refuses_garbled_runs(garble):
+    t, plus, minus = pair(750e6, 44e-9)
+    if garble == "short column":
+        minus = minus[:-10]
+    elif garble == "nan":
+        plus = plus.copy()
+        plus[len(plus) // 2] = np.nan
+    elif garble == "ends early":
+        keep = t < 20e-9
+        t, plus, minus = t[keep], plus[keep], minus[keep]
+    else:
+        plus = minus.copy()
+    with pytest.raises(MeasurementError):
+        ringdiv.settled_frequency(t, plus, minus, 28e-9)
+
+
+def _free_bench(tmp_path, monkeypatch, settled_from):
+    """A bench whose runs settle only when they stop at or after settled_from."""
+    bench = _bench(tmp_path)
+    bench.free_cache = {}
+    bench.extended = 0
+    bench.deck = lambda condition, code, stop=0, saved=(), held=False: f"stop {stop!r}"
+    stops = []
+
+    def run(deck, name, folder):
+        stop = float(deck.split()[1])
+        stops.append(stop)
+        if stop >= settled_from:
+            t, plus, minus = pair(750e6, stop)
+        else:
+            t, plus, minus = drifting_pair(750e6, stop, 4e-4)
+        np.savetxt(folder / f"{name}.txt", np.column_stack([t, plus, t, minus]))
+        return "Note: Starting true gmin stepping\n"
+    monkeypatch.setattr(ringdiv.spice, "run", run)
+    return bench, stops
+
+
+def test_an_unsettled_run_is_extended_once(tmp_path, monkeypatch):
+    bench, stops = _free_bench(tmp_path, monkeypatch, ringdiv.FREE_STOP + ringdiv.EXTENSION)
+    assert bench.free_running((27.0, 1.8), 5) == pytest.approx(750e6, rel=1e-4)
+    assert stops == pytest.approx([ringdiv.FREE_STOP, ringdiv.FREE_STOP + ringdiv.EXTENSION])
+    assert bench.extended == 1
+
+
+def test_a_run_unsettled_after_its_extension_fails(tmp_path, monkeypatch):
+    bench, stops = _free_bench(tmp_path, monkeypatch, 1.0)
+    with pytest.raises(ringdiv.Unsettled):
+        bench.free_running((27.0, 1.8), 5)
+    assert len(stops) == 2
+
+
+def test_a_settled_run_is_read_once(tmp_path, monkeypatch):
+    bench, stops = _free_bench(tmp_path, monkeypatch, 0.0)
+    bench.free_running((27.0, 1.8), 5)
+    assert len(stops) == 1 and bench.extended == 0
