@@ -1,5 +1,6 @@
 """The ringdiv sign-off bench: trim by count, lock edges, drift at a held code, trim figures."""
 
+import argparse
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -43,6 +44,28 @@ def same_supply_conditions(corner):
 
 def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def drawn():
+    """The block alone: the logic's trim at the corner, then both lock edges at that code."""
+    corner = spice.Corner()
+    bench = RingBench(corner, drawn=True)
+    near = (corner.temp, corner.vdd)
+    code = bench.search(near)
+    say("trim_code", code)
+    low, high = bench.lock_edges(near, code)
+    say("lock_lo_ghz", low / 1e9)
+    say("lock_hi_ghz", high / 1e9)
+    say("lock_margin_mhz", ringdiv.lock_margin(low, high) / 1e6)
+    print(f"# runs started again from reset after a transient operating point: {bench.held_starts}", flush=True)
+    print(f"# free-running runs extended because they had not settled: {bench.extended}", flush=True)
+    say("cpu_min", cpu_minutes())
 
 
 def main():
@@ -107,14 +130,15 @@ def main():
 
     print(f"# runs started again from reset after a transient operating point: {bench.held_starts}", flush=True)
     print(f"# free-running runs extended because they had not settled: {bench.extended}", flush=True)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    say("cpu_min", (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60)
+    say("cpu_min", cpu_minutes())
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--drawn", action="store_true",
+                        help="the ring divider's netlist alone, with its neighbours from cells/")
     try:
-        main()
+        drawn() if parser.parse_args().drawn else main()
     except MeasurementError as error:
         print(f"ringdiv bench failed: {error}", file=sys.stderr)
         sys.exit(1)

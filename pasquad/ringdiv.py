@@ -29,6 +29,10 @@ LOCK_STEP, LOCK_STOP, LOCK_START = 6e-12, 45e-9, 22e-9
 # still waking (4 ns from zero), so it is run again from reset, held off this much longer
 HELD_DELAY = 40e-9
 RESOLUTION = 5e6
+TOP = ROOT / "cells" / "pasquad.spice"
+# nets of the top that the block-alone deck also has, given the top's wire on each
+TOP_NETS = ("ph0", "ph90", "ph180", "ph270", "tap_i", "fb_pfd", "ib_ring")
+NEIGHBOURS = ("bias", "phbuf", "tspc8")
 TRIM_PAIRS = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 62, 63]
 CODES = sorted({code + half for code in TRIM_PAIRS for half in (0, 64)})
 
@@ -117,6 +121,26 @@ def trim_figures(frequency_at):
     return max(steps), fastest / slowest, 100 * overlap / TARGET_HZ
 
 
+def lock_margin(lock_low, lock_high, centre=3.0e9):
+    """Smaller distance of the two lock edges from centre; negative when an edge is on centre's wrong side."""
+    if not lock_low < lock_high:
+        raise MeasurementError("lock range is empty")
+    return min(centre - lock_low, lock_high - centre)
+
+
+def top_wires(text, nets=TOP_NETS):
+    """The top's wire capacitors on the given nets, as cards for a deck's ground."""
+    wires = {}
+    for line in text.lower().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("cw_") and words[2] == "vss" and words[1] in nets:
+            wires[words[1]] = words[3]
+    missing = [net for net in nets if net not in wires]
+    if missing:
+        raise MeasurementError(f"the top has no wire on {', '.join(missing)}")
+    return [f"cw_top_{net} {net} 0 {wires[net]}" for net in nets]
+
+
 def centre_shift(lock_low, lock_high, free_running_hz):
     """Lock range centre against four times the free-running frequency, in %."""
     if not lock_low < lock_high:
@@ -127,10 +151,16 @@ def centre_shift(lock_low, lock_high, free_running_hz):
 class RingBench:
     """Decks around the ring divider with its buffers and loads, and what they measure."""
 
-    def __init__(self, corner, folder=None):
+    def __init__(self, corner, folder=None, drawn=False):
+        """drawn: the netlist holds the ring divider alone; its neighbours come from cells/ and the top's wires are added."""
         self.corner = corner
         self.folder = Path(folder or corner.folder)
         text = corner.netlist.read_text().lower()
+        self.includes, self.wires = [], []
+        if drawn:
+            self.includes = [ROOT / "cells" / f"{cell}.spice" for cell in NEIGHBOURS if f".subckt {cell} " not in text]
+            self.wires = top_wires(TOP.read_text())
+            text += "".join(path.read_text().lower() for path in self.includes)
         for cell in ("bias", "ringdiv", "phbuf", "tspc8"):
             if f".subckt {cell} " not in text:
                 raise MeasurementError(f"{corner.netlist}: no {cell}")
@@ -144,7 +174,7 @@ class RingBench:
     def deck(self, condition, code, injection=None, stop=FREE_STOP, saved=("v(ph0)", "v(ph180)"), held=False):
         temp, vdd = condition
         lines = [f"* ringdiv bench at {temp} C {vdd} V, code {code}",
-                 self.corner.prelude(LOADS / "lanes.spice", STANDINS)]
+                 self.corner.prelude(*self.includes, LOADS / "lanes.spice", STANDINS)]
         if condition != (self.corner.temp, self.corner.vdd):
             lines.append(f".temp {temp}")
         lines += [f"vring vring 0 {vdd}", f"vbuffer vbuffer 0 {vdd}", f"vaux vaux 0 {vdd}"]
@@ -176,6 +206,7 @@ class RingBench:
                 lines.append("xdivider tap_i fb_pfd fb_clk vaux 0 tspc8")
             else:
                 lines.append(f"xtap_{name} tap_{name} vaux 0 ringdiv_tap_standin")
+        lines += self.wires
         lines += [f".tran {LOCK_STEP if injection else FREE_STEP} {stop}",
                   ".control", spice.OP_FALLBACK, "run",
                   "wrdata {name}.txt " + " ".join(saved), ".endc", ".end"]

@@ -225,3 +225,57 @@ def test_a_settled_run_is_read_once(tmp_path, monkeypatch):
     bench, stops = _free_bench(tmp_path, monkeypatch, 0.0)
     bench.free_running((27.0, 1.8), 5)
     assert len(stops) == 1 and bench.extended == 0
+
+
+@pytest.mark.parametrize("low, high, margin", [
+    (2.90e9, 3.20e9, 100e6),
+    (2.80e9, 3.05e9, 50e6),
+    (3.02e9, 3.30e9, -20e6),
+    (2.60e9, 2.98e9, -20e6),
+])
+def test_lock_margin_is_the_nearer_edge_and_negative_on_the_wrong_side(low, high, margin):
+    assert ringdiv.lock_margin(low, high) == pytest.approx(margin)
+
+
+def test_lock_margin_refuses_an_empty_range():
+    with pytest.raises(MeasurementError):
+        ringdiv.lock_margin(3.1e9, 2.9e9)
+
+
+def test_top_wires_on_the_bench_nets():
+    wires = ringdiv.top_wires(ringdiv.TOP.read_text())
+    assert "cw_top_ph90 ph90 0 3f" in wires and "cw_top_ib_ring ib_ring 0 20f" in wires
+    assert len(wires) == len(ringdiv.TOP_NETS)
+    with pytest.raises(MeasurementError):
+        ringdiv.top_wires(ringdiv.TOP.read_text().replace("cw_tap_i", "* cw_tap_i"))
+
+
+class _Corner:
+    temp, vdd = 27.0, 1.8
+
+    def __init__(self, folder, cells):
+        self.folder = folder
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in cells))
+
+    def prelude(self, *includes):
+        return "\n".join([f".include {self.netlist}"] + [f".include {path}" for path in includes])
+
+
+def test_drawn_deck_brings_the_neighbours_and_the_top_wires(tmp_path):
+    deck = ringdiv.RingBench(_Corner(tmp_path, ["ringdiv"]), drawn=True).deck((27.0, 1.8), 31, 3.0e9)
+    for cell in ringdiv.NEIGHBOURS:
+        assert f"cells/{cell}.spice" in deck
+    assert "cw_top_ph0 ph0 0 3f" in deck and "cw_top_fb_pfd fb_pfd 0 6f" in deck
+
+
+def test_drawn_deck_keeps_neighbours_that_the_netlist_has(tmp_path):
+    deck = ringdiv.RingBench(_Corner(tmp_path, ["ringdiv", "bias", "phbuf"]), drawn=True).deck((27.0, 1.8), 31)
+    assert "cells/tspc8.spice" in deck and "cells/bias.spice" not in deck
+
+
+def test_loop_deck_has_no_top_wires_and_drawn_needs_the_ring(tmp_path):
+    deck = ringdiv.RingBench(_Corner(tmp_path, ["ringdiv", "bias", "phbuf", "tspc8"])).deck((27.0, 1.8), 31)
+    assert "cw_top" not in deck and "cells/" not in deck
+    with pytest.raises(MeasurementError):
+        ringdiv.RingBench(_Corner(tmp_path, ["bias"]), drawn=True)
