@@ -72,24 +72,22 @@ def main():
     corner = spice.Corner()
     bench = RingBench(corner)
     near = (corner.temp, corner.vdd)
-
-    # the trim search needs each count before the next code
-    code = bench.search(near)
-    free = bench.free_running(near, code)
-    say("trim_code", code)
-    say("trim_residual_pct", 100 * (free / ringdiv.TARGET_HZ - 1))
-
-    # every other run is independent; the long edge searches go in first
     far = far_conditions(corner)
     holds = far + [condition for condition in same_supply_conditions(corner) if condition not in far]
+
     with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
-        hold_edges = {condition: [pool.submit(bench.lock_edge, condition, code, direction) for direction in (-1, 1)]
-                      for condition in holds}
+        # the trim's codes run while the search goes on; it waits for any of them that it needs
+        trim = {c: pool.submit(bench.free_running, near, c) for c in CODES}
+        code = bench.search(near)
+        free = bench.free_running(near, code)
+        say("trim_code", code)
+        say("trim_residual_pct", 100 * (free / ringdiv.TARGET_HZ - 1))
+
+        # the long edge searches go in first
+        hold_edges = [pool.submit(bench.worst_edge, holds, code, direction) for direction in (-1, 1)]
         near_edges = [pool.submit(bench.lock_edge, near, code, direction) for direction in (-1, 1)]
         budget = pool.submit(bench.budget_run, code)
-        trim = {c: pool.submit(bench.free_running, near, c) for c in CODES}
-        ends = {condition: {c: pool.submit(bench.free_running, condition, c) for c in (0, 127, code)}
-                for condition in holds}
+        ends = {condition: {c: pool.submit(bench.free_running, condition, c) for c in (0, 127)} for condition in far}
 
         frequencies = {c: run.result() for c, run in trim.items()}
         step, span, overlap = ringdiv.trim_figures(frequencies)
@@ -111,20 +109,19 @@ def main():
         say("sampler_duty_err_pct", duty_error)
         say("sampler_fall_ps", fall * 1e12)
 
-        hold_low, hold_high = [], []
+        (hold_low, own_low), (hold_high, own_high) = (run.result() for run in hold_edges)
         for condition in holds:
-            low, high = (run.result() for run in hold_edges[condition])
-            hold_low.append(low)
-            hold_high.append(high)
             kind = "far" if condition in far else "same supply"
-            print(f"# {kind} {condition[0]:g} C {condition[1]:g} V: lock {low / 1e9:.4f}-{high / 1e9:.4f} GHz, "
-                  f"free {ends[condition][code].result() / 1e6:.1f} MHz at code {code}, "
-                  f"{ends[condition][0].result() / 1e6:.1f} MHz at code 0, "
-                  f"{ends[condition][127].result() / 1e6:.1f} MHz at code 127", flush=True)
+            sides = [f"{own[condition] / 1e9:.4f} GHz" if own[condition] else f"not searched (locks at {worst / 1e9:.4f} GHz"
+                     " or lies beyond it)" for own, worst in ((own_low, hold_low), (own_high, hold_high))]
+            ends_text = "".join(f", {ends[condition][c].result() / 1e6:.1f} MHz at code {c}" for c in (0, 127)
+                                if condition in ends)
+            print(f"# {kind} {condition[0]:g} C {condition[1]:g} V: low edge {sides[0]}, high edge {sides[1]}, "
+                  f"free {bench.free_running(condition, code) / 1e6:.1f} MHz at code {code}{ends_text}", flush=True)
 
     # hold over both kinds; the trim's ends at the far extreme only
-    say("far_lock_lo_ghz", max(hold_low) / 1e9)
-    say("far_lock_hi_ghz", min(hold_high) / 1e9)
+    say("far_lock_lo_ghz", hold_low / 1e9)
+    say("far_lock_hi_ghz", hold_high / 1e9)
     say("far_fast_mhz", min(ends[condition][0].result() for condition in far) / 1e6)
     say("far_slow_mhz", max(ends[condition][127].result() for condition in far) / 1e6)
 

@@ -166,6 +166,7 @@ class RingBench:
                 raise MeasurementError(f"{corner.netlist}: no {cell}")
         self.names = numbering()
         self.free_cache = {}
+        self.free_locks = {}
         self.starts = {}
         self.guard = threading.Lock()
         self.held_starts = 0
@@ -232,14 +233,19 @@ class RingBench:
         return [(t[kept], waves[f"w{k}"][1][kept]) for k in range(len(saved))]
 
     def free_running(self, condition, code):
+        """Free-running frequency at a condition and code; a caller asking for a run in progress waits for it."""
         key = (condition, code)
-        if key not in self.free_cache:
-            try:
-                self.free_cache[key] = self.free_run(condition, code, FREE_STOP, FREE_START)
-            except Unsettled:
-                with self.guard:
-                    self.extended += 1
-                self.free_cache[key] = self.free_run(condition, code, FREE_STOP + EXTENSION, FREE_START + EXTENSION)
+        with self.guard:
+            entry = self.free_locks.setdefault(key, threading.Lock())
+        with entry:
+            if key not in self.free_cache:
+                try:
+                    self.free_cache[key] = self.free_run(condition, code, FREE_STOP, FREE_START)
+                except Unsettled:
+                    with self.guard:
+                        self.extended += 1
+                    self.free_cache[key] = self.free_run(condition, code, FREE_STOP + EXTENSION,
+                                                         FREE_START + EXTENSION)
         return self.free_cache[key]
 
     def free_run(self, condition, code, stop, start):
@@ -282,6 +288,31 @@ class RingBench:
                 return edge(lambda f: self.locked(condition, code, f), inside, trial, RESOLUTION)
             inside = trial
         raise MeasurementError("lock edge beyond 44 % of the start")
+
+    def worst_edge(self, conditions, code, direction):
+        """The innermost low (direction -1) or high (+1) lock edge over conditions, and each condition's own.
+
+        Only the condition whose ring runs fastest (low edge) or slowest (high edge) is searched in full.
+        Every other condition is checked at that edge and searched only when it does not lock there and
+        its own range lies inward; its own edge is then None when it locks at the edge returned.
+        """
+        order = sorted(conditions, key=lambda condition: self.free_running(condition, code), reverse=direction < 0)
+        worst = self.lock_edge(order[0], code, direction)
+        own = {order[0]: worst}
+        others = order[1:]
+        with ThreadPoolExecutor(max(1, len(others))) as pool:
+            holds = dict(zip(others, pool.map(lambda condition: self.locked(condition, code, worst), others)))
+        inner = min if direction > 0 else max
+        for condition in others:
+            own[condition] = None
+            if holds[condition]:
+                continue
+            start = self.lock_start(condition, code)
+            if (start - worst) * direction > 0:
+                continue
+            own[condition] = edge(lambda f: self.locked(condition, code, f), start, worst, RESOLUTION)
+        edges = [value for value in own.values() if value is not None]
+        return inner(edges), own
 
     def lock_edges(self, condition, code):
         """Both lock edges, searched side by side."""

@@ -190,6 +190,7 @@ def _free_bench(tmp_path, monkeypatch, settled_from):
     """A bench whose runs settle only when they stop at or after settled_from."""
     bench = _bench(tmp_path)
     bench.free_cache = {}
+    bench.free_locks = {}
     bench.extended = 0
     bench.deck = lambda condition, code, stop=0, saved=(), held=False: f"stop {stop!r}"
     stops = []
@@ -279,3 +280,68 @@ def test_loop_deck_has_no_top_wires_and_drawn_needs_the_ring(tmp_path):
     assert "cw_top" not in deck and "cells/" not in deck
     with pytest.raises(MeasurementError):
         ringdiv.RingBench(_Corner(tmp_path, ["bias"]), drawn=True)
+
+
+def _range_bench(ranges, free):
+    """A bench whose conditions lock over the given (low, high) ranges and run free as given."""
+    bench = ringdiv.RingBench.__new__(ringdiv.RingBench)
+    bench.guard = __import__("threading").Lock()
+    bench.starts = {}
+    bench.runs = 0
+
+    def locked(condition, code, f):
+        bench.runs += 1
+        low, high = ranges[condition]
+        return low <= f <= high
+    bench.locked = locked
+    bench.free_running = lambda condition, code: free[condition]
+    return bench
+
+
+HOLDS = {
+    # the fastest ring has the highest low edge and the slowest the lowest high edge, as expected
+    "expected": ({"a": (2.55e9, 3.25e9), "b": (2.40e9, 3.10e9), "c": (2.45e9, 3.05e9)},
+                 {"a": 800e6, "b": 760e6, "c": 740e6}),
+    # the order by speed is wrong on both sides
+    "crossed": ({"a": (2.55e9, 3.25e9), "b": (2.62e9, 3.08e9), "c": (2.45e9, 3.20e9)},
+                {"a": 700e6, "b": 760e6, "c": 800e6}),
+    # c's range lies wholly below 3.0 GHz and below a's low edge
+    "apart": ({"a": (2.75e9, 3.25e9), "b": (2.62e9, 3.08e9), "c": (2.10e9, 2.50e9)},
+              {"a": 800e6, "b": 760e6, "c": 600e6}),
+}
+
+
+@pytest.mark.parametrize("case", HOLDS)
+@pytest.mark.parametrize("direction", [-1, 1])
+def test_worst_edge_matches_every_condition_searched_alone(case, direction):
+    ranges, free = HOLDS[case]
+    alone = []
+    for condition in ranges:
+        one = _range_bench(ranges, free)
+        alone.append(one.lock_edge(condition, 31, direction))
+    expected = max(alone) if direction < 0 else min(alone)
+    bench = _range_bench(ranges, free)
+    worst, own = bench.worst_edge(list(ranges), 31, direction)
+    boundary = max(low for low, _ in ranges.values()) if direction < 0 else min(high for _, high in ranges.values())
+    assert abs(worst - expected) <= ringdiv.RESOLUTION
+    assert abs(worst - boundary) <= ringdiv.RESOLUTION and (worst - boundary) * direction <= 0
+    assert set(own) == set(ranges)
+
+
+def test_worst_edge_searches_only_the_expected_condition_when_the_others_lock_there():
+    ranges, free = HOLDS["expected"]
+    bench = _range_bench(ranges, free)
+    worst, own = bench.worst_edge(list(ranges), 31, -1)
+    assert abs(worst - 2.55e9) <= ringdiv.RESOLUTION
+    assert own["b"] is None and own["c"] is None
+    searched_alone = _range_bench(ranges, free)
+    for condition in ranges:
+        searched_alone.lock_edge(condition, 31, -1)
+    assert bench.runs < searched_alone.runs / 2
+
+
+def test_worst_edge_fails_when_a_condition_locks_nowhere():
+    ranges, free = HOLDS["expected"]
+    ranges = dict(ranges, c=(5.0e9, 5.1e9))
+    with pytest.raises(MeasurementError):
+        _range_bench(ranges, free).worst_edge(list(ranges), 31, -1)
