@@ -33,6 +33,9 @@ TOP = ROOT / "cells" / "pasquad.spice"
 # nets of the top that the block-alone deck also has, given the top's wire on each
 TOP_NETS = ("ph0", "ph90", "ph180", "ph270", "tap_i", "fb_pfd", "ib_ring")
 NEIGHBOURS = ("bias", "phbuf", "tspc8")
+BUDGET_HZ = 3.0e9
+LOCK_SAVED = ("v(injp)", "v(injn)", "v(ph0)", "v(ph180)")
+BUDGET_SAVED = ("i(vring)", "i(vbuffer)") + tuple(f"v(xload_{name}.pins)" for name in quadrature.ORDER)
 TRIM_PAIRS = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 62, 63]
 CODES = sorted({code + half for code in TRIM_PAIRS for half in (0, 64)})
 
@@ -167,6 +170,8 @@ class RingBench:
         self.names = numbering()
         self.free_cache = {}
         self.free_locks = {}
+        self.budget_waves = {}
+        self.budget_locks = {}
         self.starts = {}
         self.guard = threading.Lock()
         self.held_starts = 0
@@ -254,11 +259,26 @@ class RingBench:
                                               self.deck(condition, code, stop=stop, saved=saved, held=True))
         return settled_frequency(t, plus, minus, start)
 
+    def lock_run(self, condition, code, injection):
+        """Waves of an injected run: LOCK_SAVED, and BUDGET_SAVED after them in the budget's own run.
+
+        The budget's run (3.0 GHz at the corner's own condition) is also a lock check, so it is run once and kept.
+        """
+        def run(saved):
+            return self.simulate(self.deck(condition, code, injection, LOCK_STOP, saved), saved,
+                                 self.deck(condition, code, injection, LOCK_STOP, saved, held=True))
+
+        if injection != BUDGET_HZ or condition != (self.corner.temp, self.corner.vdd):
+            return run(LOCK_SAVED)
+        with self.guard:
+            entry = self.budget_locks.setdefault(code, threading.Lock())
+        with entry:
+            if code not in self.budget_waves:
+                self.budget_waves[code] = run(LOCK_SAVED + BUDGET_SAVED)
+        return self.budget_waves[code]
+
     def locked(self, condition, code, injection):
-        saved = ("v(injp)", "v(injn)", "v(ph0)", "v(ph180)")
-        (t, injp), (_, injn), (_, plus), (_, minus) = self.simulate(
-            self.deck(condition, code, injection, LOCK_STOP, saved), saved,
-            self.deck(condition, code, injection, LOCK_STOP, saved, held=True))
+        (t, injp), (_, injn), (_, plus), (_, minus) = self.lock_run(condition, code, injection)[:len(LOCK_SAVED)]
         return divides_by_four(t, injp, injn, plus, minus, LOCK_START)
 
     def lock_start(self, condition, code):
@@ -270,7 +290,7 @@ class RingBench:
             entry = self.starts.setdefault((condition, code), [threading.Lock(), None])
         with entry[0]:
             if entry[1] is None:
-                start = 3.0e9
+                start = BUDGET_HZ
                 if not self.locked(condition, code, start):
                     start = 4 * self.free_running(condition, code)
                     if not self.locked(condition, code, start):
@@ -328,11 +348,8 @@ class RingBench:
 
     def budget_run(self, code):
         """Ring and buffer power, the samplers' edges and their worst duty error (%), locked at 3.0 GHz."""
-        saved = ("i(vring)", "i(vbuffer)") + tuple(f"v(xload_{name}.pins)" for name in quadrature.ORDER)
         condition = (self.corner.temp, self.corner.vdd)
-        (t, ring), (_, buffers), *samplers = self.simulate(
-            self.deck(condition, code, 3.0e9, LOCK_STOP, saved), saved,
-            self.deck(condition, code, 3.0e9, LOCK_STOP, saved, held=True))
+        (t, ring), (_, buffers), *samplers = self.lock_run(condition, code, BUDGET_HZ)[len(LOCK_SAVED):]
         vdd = self.corner.vdd
         pins = samplers[0][1]
         duties = {name: quadrature.duty_percent(t, wave, vdd / 2, LOCK_START)

@@ -345,3 +345,24 @@ def test_worst_edge_fails_when_a_condition_locks_nowhere():
     ranges = dict(ranges, c=(5.0e9, 5.1e9))
     with pytest.raises(MeasurementError):
         _range_bench(ranges, free).worst_edge(list(ranges), 31, -1)
+
+
+def test_the_budget_run_is_the_lock_check_at_3_ghz(tmp_path):
+    bench = ringdiv.RingBench(_Corner(tmp_path, ["ringdiv", "bias", "phbuf", "tspc8"]))
+    runs = []
+    t = np.linspace(0, ringdiv.LOCK_STOP, 45001)
+
+    def simulate(deck, saved, held_deck=None):
+        runs.append(saved)
+        injection = 1.15 + 0.4 * np.sin(2 * np.pi * 3e9 * t)
+        ring = np.sin(2 * np.pi * 750e6 * t)
+        clock = 1.8 * (np.sin(2 * np.pi * 750e6 * t) > 0)
+        waves = [injection, 2.3 - injection, ring, -ring, -1e-3 + 0 * t, -2e-3 + 0 * t] + [clock] * 4
+        return [(t, wave) for wave in waves[:len(saved)]]
+    bench.simulate = simulate
+    assert bench.locked((27.0, 1.8), 31, 3.0e9)
+    ring_power, buffer_power, *_ = bench.budget_run(31)
+    assert len(runs) == 1 and runs[0] == ringdiv.LOCK_SAVED + ringdiv.BUDGET_SAVED
+    assert ring_power == pytest.approx(1.8e-3) and buffer_power == pytest.approx(0.9e-3)
+    assert bench.locked((27.0, 1.8), 31, 3.1e9) and bench.locked((85.0, 1.8), 31, 3.0e9)
+    assert runs[1:] == [ringdiv.LOCK_SAVED, ringdiv.LOCK_SAVED]
