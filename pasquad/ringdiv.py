@@ -18,12 +18,24 @@ NOMINAL_VDD = 1.8
 SOURCE_OHMS = 150
 COMMON_MODE = 1.15
 SWING = 0.8
-FREE_STEP, FREE_STOP, FREE_START = 15e-12, 28e-9, 10e-9
+# the bench's reset lifts the ring's bias node, which takes about 20 ns to return at ss, so the
+# free-running window starts late; a run still moving by more than SETTLED_PCT between the
+# window's halves is run once more, EXTENSION longer, and a second such run fails
+FREE_STEP, FREE_STOP, FREE_START = 15e-12, 44e-9, 28e-9
+SETTLED_PCT = 0.15
+EXTENSION = 16e-9
 LOCK_STEP, LOCK_STOP, LOCK_START = 6e-12, 45e-9, 22e-9
 # a deck whose operating point needs ngspice's transient fallback starts with the bias cell
 # still waking (4 ns from zero), so it is run again from reset, held off this much longer
 HELD_DELAY = 40e-9
 RESOLUTION = 5e6
+TOP = ROOT / "cells" / "pasquad.spice"
+# nets of the top that the block-alone deck also has, given the top's wire on each
+TOP_NETS = ("ph0", "ph90", "ph180", "ph270", "tap_i", "fb_pfd", "ib_ring")
+NEIGHBOURS = ("bias", "phbuf", "tspc8")
+BUDGET_HZ = 3.0e9
+LOCK_SAVED = ("v(injp)", "v(injn)", "v(ph0)", "v(ph180)")
+BUDGET_SAVED = ("i(vring)", "i(vbuffer)") + tuple(f"v(xload_{name}.pins)" for name in quadrature.ORDER)
 TRIM_PAIRS = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 62, 63]
 CODES = sorted({code + half for code in TRIM_PAIRS for half in (0, 64)})
 
@@ -32,6 +44,28 @@ def ring_frequency(t, plus, minus, start):
     """Frequency of a differential phase pair over its rising crossings after start."""
     edges = measure.differential_crossings(t, plus, minus)
     return measure.frequency(edges[edges >= start], least=4)
+
+
+class Unsettled(MeasurementError):
+    """A free-running run whose frequency still moves inside its window."""
+
+
+def settled_frequency(t, plus, minus, start, tolerance=SETTLED_PCT):
+    """Frequency of a differential pair after start, refused unless the window's two halves agree within tolerance (%)."""
+    t, plus, minus = (np.asarray(column, float) for column in (t, plus, minus))
+    if not (t.size == plus.size == minus.size) or not np.all(np.isfinite(t) & np.isfinite(plus) & np.isfinite(minus)):
+        raise MeasurementError("waveform columns unequal or not finite")
+    if t.size < 2 or t[-1] <= start:
+        raise MeasurementError(f"run ends before its window at {start * 1e9:g} ns")
+    edges = measure.differential_crossings(t, plus, minus)
+    edges = edges[edges >= start]
+    if edges.size < 5:
+        raise MeasurementError(f"{edges.size} edges after {start * 1e9:g} ns, 5 needed to judge settling")
+    middle = edges.size // 2
+    drift = 100 * (measure.frequency(edges[middle:]) / measure.frequency(edges[:middle + 1]) - 1)
+    if abs(drift) > tolerance:
+        raise Unsettled(f"frequency still moves {drift:+.3f} % across its window from {start * 1e9:g} ns")
+    return measure.frequency(edges)
 
 
 def divides_by_four(t, injp, injn, plus, minus, start, tolerance=0.02):
@@ -90,6 +124,26 @@ def trim_figures(frequency_at):
     return max(steps), fastest / slowest, 100 * overlap / TARGET_HZ
 
 
+def lock_margin(lock_low, lock_high, centre=3.0e9):
+    """Smaller distance of the two lock edges from centre; negative when an edge is on centre's wrong side."""
+    if not lock_low < lock_high:
+        raise MeasurementError("lock range is empty")
+    return min(centre - lock_low, lock_high - centre)
+
+
+def top_wires(text, nets=TOP_NETS):
+    """The top's wire capacitors on the given nets, as cards for a deck's ground."""
+    wires = {}
+    for line in text.lower().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("cw_") and words[2] == "vss" and words[1] in nets:
+            wires[words[1]] = words[3]
+    missing = [net for net in nets if net not in wires]
+    if missing:
+        raise MeasurementError(f"the top has no wire on {', '.join(missing)}")
+    return [f"cw_top_{net} {net} 0 {wires[net]}" for net in nets]
+
+
 def centre_shift(lock_low, lock_high, free_running_hz):
     """Lock range centre against four times the free-running frequency, in %."""
     if not lock_low < lock_high:
@@ -100,23 +154,33 @@ def centre_shift(lock_low, lock_high, free_running_hz):
 class RingBench:
     """Decks around the ring divider with its buffers and loads, and what they measure."""
 
-    def __init__(self, corner, folder=None):
+    def __init__(self, corner, folder=None, drawn=False):
+        """drawn: the netlist holds the ring divider alone; its neighbours come from cells/ and the top's wires are added."""
         self.corner = corner
         self.folder = Path(folder or corner.folder)
         text = corner.netlist.read_text().lower()
+        self.includes, self.wires = [], []
+        if drawn:
+            self.includes = [ROOT / "cells" / f"{cell}.spice" for cell in NEIGHBOURS if f".subckt {cell} " not in text]
+            self.wires = top_wires(TOP.read_text())
+            text += "".join(path.read_text().lower() for path in self.includes)
         for cell in ("bias", "ringdiv", "phbuf", "tspc8"):
             if f".subckt {cell} " not in text:
                 raise MeasurementError(f"{corner.netlist}: no {cell}")
         self.names = numbering()
         self.free_cache = {}
+        self.free_locks = {}
+        self.budget_waves = {}
+        self.budget_locks = {}
         self.starts = {}
         self.guard = threading.Lock()
         self.held_starts = 0
+        self.extended = 0
 
     def deck(self, condition, code, injection=None, stop=FREE_STOP, saved=("v(ph0)", "v(ph180)"), held=False):
         temp, vdd = condition
         lines = [f"* ringdiv bench at {temp} C {vdd} V, code {code}",
-                 self.corner.prelude(LOADS / "lanes.spice", STANDINS)]
+                 self.corner.prelude(*self.includes, LOADS / "lanes.spice", STANDINS)]
         if condition != (self.corner.temp, self.corner.vdd):
             lines.append(f".temp {temp}")
         lines += [f"vring vring 0 {vdd}", f"vbuffer vbuffer 0 {vdd}", f"vaux vaux 0 {vdd}"]
@@ -148,6 +212,7 @@ class RingBench:
                 lines.append("xdivider tap_i fb_pfd fb_clk vaux 0 tspc8")
             else:
                 lines.append(f"xtap_{name} tap_{name} vaux 0 ringdiv_tap_standin")
+        lines += self.wires
         lines += [f".tran {LOCK_STEP if injection else FREE_STEP} {stop}",
                   ".control", spice.OP_FALLBACK, "run",
                   "wrdata {name}.txt " + " ".join(saved), ".endc", ".end"]
@@ -173,19 +238,47 @@ class RingBench:
         return [(t[kept], waves[f"w{k}"][1][kept]) for k in range(len(saved))]
 
     def free_running(self, condition, code):
+        """Free-running frequency at a condition and code; a caller asking for a run in progress waits for it."""
         key = (condition, code)
-        if key not in self.free_cache:
-            saved = ("v(ph0)", "v(ph180)")
-            (t, plus), (_, minus) = self.simulate(self.deck(condition, code, saved=saved), saved,
-                                                  self.deck(condition, code, saved=saved, held=True))
-            self.free_cache[key] = ring_frequency(t, plus, minus, FREE_START)
+        with self.guard:
+            entry = self.free_locks.setdefault(key, threading.Lock())
+        with entry:
+            if key not in self.free_cache:
+                try:
+                    self.free_cache[key] = self.free_run(condition, code, FREE_STOP, FREE_START)
+                except Unsettled:
+                    with self.guard:
+                        self.extended += 1
+                    self.free_cache[key] = self.free_run(condition, code, FREE_STOP + EXTENSION,
+                                                         FREE_START + EXTENSION)
         return self.free_cache[key]
 
+    def free_run(self, condition, code, stop, start):
+        saved = ("v(ph0)", "v(ph180)")
+        (t, plus), (_, minus) = self.simulate(self.deck(condition, code, stop=stop, saved=saved), saved,
+                                              self.deck(condition, code, stop=stop, saved=saved, held=True))
+        return settled_frequency(t, plus, minus, start)
+
+    def lock_run(self, condition, code, injection):
+        """Waves of an injected run: LOCK_SAVED, and BUDGET_SAVED after them in the budget's own run.
+
+        The budget's run (3.0 GHz at the corner's own condition) is also a lock check, so it is run once and kept.
+        """
+        def run(saved):
+            return self.simulate(self.deck(condition, code, injection, LOCK_STOP, saved), saved,
+                                 self.deck(condition, code, injection, LOCK_STOP, saved, held=True))
+
+        if injection != BUDGET_HZ or condition != (self.corner.temp, self.corner.vdd):
+            return run(LOCK_SAVED)
+        with self.guard:
+            entry = self.budget_locks.setdefault(code, threading.Lock())
+        with entry:
+            if code not in self.budget_waves:
+                self.budget_waves[code] = run(LOCK_SAVED + BUDGET_SAVED)
+        return self.budget_waves[code]
+
     def locked(self, condition, code, injection):
-        saved = ("v(injp)", "v(injn)", "v(ph0)", "v(ph180)")
-        (t, injp), (_, injn), (_, plus), (_, minus) = self.simulate(
-            self.deck(condition, code, injection, LOCK_STOP, saved), saved,
-            self.deck(condition, code, injection, LOCK_STOP, saved, held=True))
+        (t, injp), (_, injn), (_, plus), (_, minus) = self.lock_run(condition, code, injection)[:len(LOCK_SAVED)]
         return divides_by_four(t, injp, injn, plus, minus, LOCK_START)
 
     def lock_start(self, condition, code):
@@ -197,7 +290,7 @@ class RingBench:
             entry = self.starts.setdefault((condition, code), [threading.Lock(), None])
         with entry[0]:
             if entry[1] is None:
-                start = 3.0e9
+                start = BUDGET_HZ
                 if not self.locked(condition, code, start):
                     start = 4 * self.free_running(condition, code)
                     if not self.locked(condition, code, start):
@@ -216,6 +309,31 @@ class RingBench:
             inside = trial
         raise MeasurementError("lock edge beyond 44 % of the start")
 
+    def worst_edge(self, conditions, code, direction):
+        """The innermost low (direction -1) or high (+1) lock edge over conditions, and each condition's own.
+
+        Only the condition whose ring runs fastest (low edge) or slowest (high edge) is searched in full.
+        Every other condition is checked at that edge and searched only when it does not lock there and
+        its own range lies inward; its own edge is then None when it locks at the edge returned.
+        """
+        order = sorted(conditions, key=lambda condition: self.free_running(condition, code), reverse=direction < 0)
+        worst = self.lock_edge(order[0], code, direction)
+        own = {order[0]: worst}
+        others = order[1:]
+        with ThreadPoolExecutor(max(1, len(others))) as pool:
+            holds = dict(zip(others, pool.map(lambda condition: self.locked(condition, code, worst), others)))
+        inner = min if direction > 0 else max
+        for condition in others:
+            own[condition] = None
+            if holds[condition]:
+                continue
+            start = self.lock_start(condition, code)
+            if (start - worst) * direction > 0:
+                continue
+            own[condition] = edge(lambda f: self.locked(condition, code, f), start, worst, RESOLUTION)
+        edges = [value for value in own.values() if value is not None]
+        return inner(edges), own
+
     def lock_edges(self, condition, code):
         """Both lock edges, searched side by side."""
         with ThreadPoolExecutor(2) as pool:
@@ -230,11 +348,8 @@ class RingBench:
 
     def budget_run(self, code):
         """Ring and buffer power, the samplers' edges and their worst duty error (%), locked at 3.0 GHz."""
-        saved = ("i(vring)", "i(vbuffer)") + tuple(f"v(xload_{name}.pins)" for name in quadrature.ORDER)
         condition = (self.corner.temp, self.corner.vdd)
-        (t, ring), (_, buffers), *samplers = self.simulate(
-            self.deck(condition, code, 3.0e9, LOCK_STOP, saved), saved,
-            self.deck(condition, code, 3.0e9, LOCK_STOP, saved, held=True))
+        (t, ring), (_, buffers), *samplers = self.lock_run(condition, code, BUDGET_HZ)[len(LOCK_SAVED):]
         vdd = self.corner.vdd
         pins = samplers[0][1]
         duties = {name: quadrature.duty_percent(t, wave, vdd / 2, LOCK_START)

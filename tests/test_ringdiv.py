@@ -142,3 +142,227 @@ def test_a_fallback_without_a_reset_deck_or_in_reset_fails(tmp_path, monkeypatch
     monkeypatch.setattr(ringdiv.spice, "run", _fake_run(2)[0])
     with pytest.raises(MeasurementError):
         _bench(tmp_path).simulate("deck", ("a", "b"), "held deck")
+
+
+def drifting_pair(frequency, stop, drift_per_ns, points=200):
+    """A pair whose frequency rises by drift_per_ns (a fraction) every nanosecond."""
+    t = np.linspace(0, stop, int(stop * frequency * points) + 1)
+    phase = 2 * np.pi * frequency * (t + 0.5 * drift_per_ns * t ** 2 / 1e-9)
+    return t, 0.9 + 0.9 * np.sin(phase), 0.9 - 0.9 * np.sin(phase)
+
+
+def test_settled_frequency_of_a_known_pair():
+    t, plus, minus = pair(750e6, 44e-9)
+    assert ringdiv.settled_frequency(t, plus, minus, 28e-9) == pytest.approx(750e6, rel=1e-4)
+    t, plus, minus = pair(370e6, 44e-9)
+    assert ringdiv.settled_frequency(t, plus, minus, 28e-9) == pytest.approx(370e6, rel=1e-4)
+
+
+def test_a_pair_still_speeding_up_is_refused_and_a_slight_drift_passes():
+    t, plus, minus = drifting_pair(650e6, 44e-9, 4e-4)
+    with pytest.raises(ringdiv.Unsettled):
+        ringdiv.settled_frequency(t, plus, minus, 28e-9)
+    t, plus, minus = drifting_pair(650e6, 44e-9, -4e-4)
+    with pytest.raises(ringdiv.Unsettled):
+        ringdiv.settled_frequency(t, plus, minus, 28e-9)
+    t, plus, minus = drifting_pair(650e6, 44e-9, 5e-5)
+    assert ringdiv.settled_frequency(t, plus, minus, 28e-9) == pytest.approx(650e6 * (1 + 36 * 5e-5), rel=5e-4)
+
+
+@pytest.mark.parametrize("garble", ["short column", "nan", "ends early", "flat"])
+def test_settled_frequency_refuses_garbled_runs(garble):
+    t, plus, minus = pair(750e6, 44e-9)
+    if garble == "short column":
+        minus = minus[:-10]
+    elif garble == "nan":
+        plus = plus.copy()
+        plus[len(plus) // 2] = np.nan
+    elif garble == "ends early":
+        keep = t < 20e-9
+        t, plus, minus = t[keep], plus[keep], minus[keep]
+    else:
+        plus = minus.copy()
+    with pytest.raises(MeasurementError):
+        ringdiv.settled_frequency(t, plus, minus, 28e-9)
+
+
+def _free_bench(tmp_path, monkeypatch, settled_from):
+    """A bench whose runs settle only when they stop at or after settled_from."""
+    bench = _bench(tmp_path)
+    bench.free_cache = {}
+    bench.free_locks = {}
+    bench.extended = 0
+    bench.deck = lambda condition, code, stop=0, saved=(), held=False: f"stop {stop!r}"
+    stops = []
+
+    def run(deck, name, folder):
+        stop = float(deck.split()[1])
+        stops.append(stop)
+        if stop >= settled_from:
+            t, plus, minus = pair(750e6, stop)
+        else:
+            t, plus, minus = drifting_pair(750e6, stop, 4e-4)
+        np.savetxt(folder / f"{name}.txt", np.column_stack([t, plus, t, minus]))
+        return "Note: Starting true gmin stepping\n"
+    monkeypatch.setattr(ringdiv.spice, "run", run)
+    return bench, stops
+
+
+def test_an_unsettled_run_is_extended_once(tmp_path, monkeypatch):
+    bench, stops = _free_bench(tmp_path, monkeypatch, ringdiv.FREE_STOP + ringdiv.EXTENSION)
+    assert bench.free_running((27.0, 1.8), 5) == pytest.approx(750e6, rel=1e-4)
+    assert stops == pytest.approx([ringdiv.FREE_STOP, ringdiv.FREE_STOP + ringdiv.EXTENSION])
+    assert bench.extended == 1
+
+
+def test_a_run_unsettled_after_its_extension_fails(tmp_path, monkeypatch):
+    bench, stops = _free_bench(tmp_path, monkeypatch, 1.0)
+    with pytest.raises(ringdiv.Unsettled):
+        bench.free_running((27.0, 1.8), 5)
+    assert len(stops) == 2
+
+
+def test_a_settled_run_is_read_once(tmp_path, monkeypatch):
+    bench, stops = _free_bench(tmp_path, monkeypatch, 0.0)
+    bench.free_running((27.0, 1.8), 5)
+    assert len(stops) == 1 and bench.extended == 0
+
+
+@pytest.mark.parametrize("low, high, margin", [
+    (2.90e9, 3.20e9, 100e6),
+    (2.80e9, 3.05e9, 50e6),
+    (3.02e9, 3.30e9, -20e6),
+    (2.60e9, 2.98e9, -20e6),
+])
+def test_lock_margin_is_the_nearer_edge_and_negative_on_the_wrong_side(low, high, margin):
+    assert ringdiv.lock_margin(low, high) == pytest.approx(margin)
+
+
+def test_lock_margin_refuses_an_empty_range():
+    with pytest.raises(MeasurementError):
+        ringdiv.lock_margin(3.1e9, 2.9e9)
+
+
+def test_top_wires_on_the_bench_nets():
+    wires = ringdiv.top_wires(ringdiv.TOP.read_text())
+    assert "cw_top_ph90 ph90 0 3f" in wires and "cw_top_ib_ring ib_ring 0 20f" in wires
+    assert len(wires) == len(ringdiv.TOP_NETS)
+    with pytest.raises(MeasurementError):
+        ringdiv.top_wires(ringdiv.TOP.read_text().replace("cw_tap_i", "* cw_tap_i"))
+
+
+class _Corner:
+    temp, vdd = 27.0, 1.8
+
+    def __init__(self, folder, cells):
+        self.folder = folder
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in cells))
+
+    def prelude(self, *includes):
+        return "\n".join([f".include {self.netlist}"] + [f".include {path}" for path in includes])
+
+
+def test_drawn_deck_brings_the_neighbours_and_the_top_wires(tmp_path):
+    deck = ringdiv.RingBench(_Corner(tmp_path, ["ringdiv"]), drawn=True).deck((27.0, 1.8), 31, 3.0e9)
+    for cell in ringdiv.NEIGHBOURS:
+        assert f"cells/{cell}.spice" in deck
+    assert "cw_top_ph0 ph0 0 3f" in deck and "cw_top_fb_pfd fb_pfd 0 6f" in deck
+
+
+def test_drawn_deck_keeps_neighbours_that_the_netlist_has(tmp_path):
+    deck = ringdiv.RingBench(_Corner(tmp_path, ["ringdiv", "bias", "phbuf"]), drawn=True).deck((27.0, 1.8), 31)
+    assert "cells/tspc8.spice" in deck and "cells/bias.spice" not in deck
+
+
+def test_loop_deck_has_no_top_wires_and_drawn_needs_the_ring(tmp_path):
+    deck = ringdiv.RingBench(_Corner(tmp_path, ["ringdiv", "bias", "phbuf", "tspc8"])).deck((27.0, 1.8), 31)
+    assert "cw_top" not in deck and "cells/" not in deck
+    with pytest.raises(MeasurementError):
+        ringdiv.RingBench(_Corner(tmp_path, ["bias"]), drawn=True)
+
+
+def _range_bench(ranges, free):
+    """A bench whose conditions lock over the given (low, high) ranges and run free as given."""
+    bench = ringdiv.RingBench.__new__(ringdiv.RingBench)
+    bench.guard = __import__("threading").Lock()
+    bench.starts = {}
+    bench.runs = 0
+
+    def locked(condition, code, f):
+        bench.runs += 1
+        low, high = ranges[condition]
+        return low <= f <= high
+    bench.locked = locked
+    bench.free_running = lambda condition, code: free[condition]
+    return bench
+
+
+HOLDS = {
+    # the fastest ring has the highest low edge and the slowest the lowest high edge, as expected
+    "expected": ({"a": (2.55e9, 3.25e9), "b": (2.40e9, 3.10e9), "c": (2.45e9, 3.05e9)},
+                 {"a": 800e6, "b": 760e6, "c": 740e6}),
+    # the order by speed is wrong on both sides
+    "crossed": ({"a": (2.55e9, 3.25e9), "b": (2.62e9, 3.08e9), "c": (2.45e9, 3.20e9)},
+                {"a": 700e6, "b": 760e6, "c": 800e6}),
+    # c's range lies wholly below 3.0 GHz and below a's low edge
+    "apart": ({"a": (2.75e9, 3.25e9), "b": (2.62e9, 3.08e9), "c": (2.10e9, 2.50e9)},
+              {"a": 800e6, "b": 760e6, "c": 600e6}),
+}
+
+
+@pytest.mark.parametrize("case", HOLDS)
+@pytest.mark.parametrize("direction", [-1, 1])
+def test_worst_edge_matches_every_condition_searched_alone(case, direction):
+    ranges, free = HOLDS[case]
+    alone = []
+    for condition in ranges:
+        one = _range_bench(ranges, free)
+        alone.append(one.lock_edge(condition, 31, direction))
+    expected = max(alone) if direction < 0 else min(alone)
+    bench = _range_bench(ranges, free)
+    worst, own = bench.worst_edge(list(ranges), 31, direction)
+    boundary = max(low for low, _ in ranges.values()) if direction < 0 else min(high for _, high in ranges.values())
+    assert abs(worst - expected) <= ringdiv.RESOLUTION
+    assert abs(worst - boundary) <= ringdiv.RESOLUTION and (worst - boundary) * direction <= 0
+    assert set(own) == set(ranges)
+
+
+def test_worst_edge_searches_only_the_expected_condition_when_the_others_lock_there():
+    ranges, free = HOLDS["expected"]
+    bench = _range_bench(ranges, free)
+    worst, own = bench.worst_edge(list(ranges), 31, -1)
+    assert abs(worst - 2.55e9) <= ringdiv.RESOLUTION
+    assert own["b"] is None and own["c"] is None
+    searched_alone = _range_bench(ranges, free)
+    for condition in ranges:
+        searched_alone.lock_edge(condition, 31, -1)
+    assert bench.runs < searched_alone.runs / 2
+
+
+def test_worst_edge_fails_when_a_condition_locks_nowhere():
+    ranges, free = HOLDS["expected"]
+    ranges = dict(ranges, c=(5.0e9, 5.1e9))
+    with pytest.raises(MeasurementError):
+        _range_bench(ranges, free).worst_edge(list(ranges), 31, -1)
+
+
+def test_the_budget_run_is_the_lock_check_at_3_ghz(tmp_path):
+    bench = ringdiv.RingBench(_Corner(tmp_path, ["ringdiv", "bias", "phbuf", "tspc8"]))
+    runs = []
+    t = np.linspace(0, ringdiv.LOCK_STOP, 45001)
+
+    def simulate(deck, saved, held_deck=None):
+        runs.append(saved)
+        injection = 1.15 + 0.4 * np.sin(2 * np.pi * 3e9 * t)
+        ring = np.sin(2 * np.pi * 750e6 * t)
+        clock = 1.8 * (np.sin(2 * np.pi * 750e6 * t) > 0)
+        waves = [injection, 2.3 - injection, ring, -ring, -1e-3 + 0 * t, -2e-3 + 0 * t] + [clock] * 4
+        return [(t, wave) for wave in waves[:len(saved)]]
+    bench.simulate = simulate
+    assert bench.locked((27.0, 1.8), 31, 3.0e9)
+    ring_power, buffer_power, *_ = bench.budget_run(31)
+    assert len(runs) == 1 and runs[0] == ringdiv.LOCK_SAVED + ringdiv.BUDGET_SAVED
+    assert ring_power == pytest.approx(1.8e-3) and buffer_power == pytest.approx(0.9e-3)
+    assert bench.locked((27.0, 1.8), 31, 3.1e9) and bench.locked((85.0, 1.8), 31, 3.0e9)
+    assert runs[1:] == [ringdiv.LOCK_SAVED, ringdiv.LOCK_SAVED]
