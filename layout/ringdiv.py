@@ -158,6 +158,14 @@ def fingers_for(device, largest):
     return count, split(device["w"], count)
 
 
+def hold_fingers(device, height):
+    """Fewest fingers no taller than the row, each on the drawing grid."""
+    count = max(device["nf"], math.ceil(device["w"] / height - 1e-9))
+    while abs(split(device["w"], count) * count - device["w"]) > 1e-6:
+        count += 1
+    return count, split(device["w"], count)
+
+
 def ptap(canvas, xc, yc):
     canvas.box("tap", xc, yc, 0.41, 0.41)
     canvas.box("psdm", xc, yc, 0.66, 0.66)
@@ -379,16 +387,24 @@ def stage_tile(stage, devices):
             holds["a" if device["nets"][0] == node_a else "b"] = device
     if "b" in holds and "nfet" in holds["b"]["model"]:
         raise SystemExit("ringdiv layout: an nfet hold on a b node has no slot")
-    slot_length = max([device["l"] for name, device in devices.items() if name.startswith("xhold")] + [0.15])
 
     # rows of the core
     count = max(math.ceil(pa["w"] / 2.0 - 1e-9), math.ceil(na["w"] / 2.0 - 1e-9), pa["nf"], na["nf"])
     count += count % 2
     fn, fp = split(na["w"], count), split(pa["w"], count)
-    every_hold = [device for name, device in devices.items() if name.startswith("xhold")]
-    hold_n = [device["w"] for device in every_hold if "nfet" in device["model"]]
-    hold_p = [device["w"] for device in every_hold if "pfet" in device["model"]]
-    n_height, p_height = max([fn, cna["w"]] + hold_n), max([fp, cpa["w"]] + hold_p)
+    n_height, p_height = max(fn, cna["w"]), max(fp, cpa["w"])
+
+    # a hold is folded to its row's height, and every tile keeps slots as wide as the widest hold
+    def fold(device):
+        return hold_fingers(device, n_height if "nfet" in device["model"] else p_height)
+
+    slots = {"a": island_width([0.15]), "b": island_width([0.15])}
+    for name, device in devices.items():
+        if not name.startswith("xhold"):
+            continue
+        side = "a" if any(devices[f"xpa{other}"]["nets"][0] == device["nets"][0] for other in range(4)) else "b"
+        fingers, _ = fold(device)
+        slots[side] = max(slots[side], island_width([device["l"]] * fingers))
     yn = g + 1.0
     ya = yn + n_height + 0.37
     yb = ya + 0.55
@@ -431,32 +447,39 @@ def stage_tile(stage, devices):
         return points
 
     # hold of the a node, left of the core: an nfet in the n row or a pfet in the p row
+    # sources on the even columns, drains on the odd ones
     x = g + 0.25
     a_left = None
     if "a" in holds:
         hold = holds["a"]
+        fingers, width = fold(hold)
         if "nfet" in hold["model"]:
-            shape = island(canvas, "n", x, yn, hold["w"], [hold["l"]], above=yb + 0.165 - (yn + hold["w"]))
-            source, drain = shape["columns"]
-            canvas.rect("li", source - 0.085, vss_rail[0], source + 0.085, yn + hold["w"] / 2)
-            middle = yn + hold["w"] / 2
+            shape = island(canvas, "n", x, yn, width, [hold["l"]] * fingers, above=yb + 0.165 - (yn + width))
+            for source in shape["columns"][0::2]:
+                canvas.rect("li", source - 0.085, vss_rail[0], source + 0.085, yn + width / 2)
+            middle, link = yn + width / 2, yn + fn / 2
         else:
-            shape = island(canvas, "p", x, ypt - hold["w"], hold["w"], [hold["l"]],
-                           below=(ypt - hold["w"]) - yb + 0.165)
-            source, drain = shape["columns"]
-            middle = ypt - hold["w"] / 2
+            shape = island(canvas, "p", x, ypt - width, width, [hold["l"]] * fingers,
+                           below=(ypt - width) - yb + 0.165)
             supply_y = ypt - 0.15
-            canvas.mcon(source, supply_y)
-            canvas.via1(source, supply_y)
-            pins["hold_a_supply"] = (source, supply_y)
+            for source in shape["columns"][0::2]:
+                canvas.mcon(source, supply_y)
+            canvas.rect("m1", shape["columns"][0] - 0.085, supply_y - 0.085, shape["columns"][-1] + 0.085, supply_y + 0.085)
+            canvas.via1(shape["columns"][0::2][-1], supply_y)
+            pins["hold_a_supply"] = (shape["columns"][0::2][-1], supply_y)
+            middle = link = yp
+        source = shape["columns"][0]
+        canvas.rect("poly", source - 0.135, yb - 0.075, shape["fingers"][-1][1], yb + 0.075)
         gate_pad(canvas, shape["fingers"][0], source, yb)
         canvas.via1(source, yb)
         pins["hold_a"] = ((source, yb), hold["nets"][1])
-        canvas.mcon(drain, middle)
-        link = yn + fn / 2 if "nfet" in hold["model"] else yp
-        strap(canvas, drain, middle, link, width=0.29)
-        a_left = (drain, link)
-    x += island_width([slot_length]) + SPACE
+        hold_drains = shape["columns"][1::2]
+        for drain in hold_drains:
+            canvas.mcon(drain, middle)
+        canvas.rect("m1", hold_drains[0] - 0.085, middle - 0.085, hold_drains[-1] + 0.085, middle + 0.085)
+        strap(canvas, hold_drains[-1], middle, link, width=0.29)
+        a_left = (hold_drains[-1], link)
+    x += slots["a"] + SPACE
 
     # a side: main inverter and cross device (drain, gate, source)
     lengths = [na["l"]] * count
@@ -495,24 +518,30 @@ def stage_tile(stage, devices):
     pins["in_b"] = (last, yb)
     x = b_main["n"]["x1"] + SPACE
 
-    # hold of the b node (pfet: drain, gate, source)
+    # hold of the b node, a pfet: drains on the even columns, sources on the odd ones
     b_right = b_drains[-1]
     x += 0.1
     if "b" in holds:
         hold = holds["b"]
-        shape = island(canvas, "p", x, ypt - hold["w"], hold["w"], [hold["l"]],
-                       below=(ypt - hold["w"]) - yb + 0.165)
-        drain, source = shape["columns"]
-        canvas.mcon(drain, yp)
+        fingers, width = fold(hold)
+        shape = island(canvas, "p", x, ypt - width, width, [hold["l"]] * fingers,
+                       below=(ypt - width) - yb + 0.165)
+        drain = shape["columns"][0]
+        for column in shape["columns"][0::2]:
+            canvas.mcon(column, yp)
+        canvas.rect("poly", drain - 0.135, yb - 0.075, shape["fingers"][-1][1], yb + 0.075)
         gate_pad(canvas, shape["fingers"][0], drain, yb)
         canvas.via1(drain, yb)
         pins["hold_b"] = ((drain, yb), hold["nets"][1])
         supply_y = ypt - 0.15
-        canvas.mcon(source, supply_y)
-        canvas.via1(source, supply_y)
-        pins["hold_b_supply"] = (source, supply_y)
-        b_right = drain
-    x += island_width([slot_length]) + SPACE
+        supplies = shape["columns"][1::2]
+        for column in supplies:
+            canvas.mcon(column, supply_y)
+        canvas.rect("m1", supplies[0] - 0.085, supply_y - 0.085, supplies[-1] + 0.085, supply_y + 0.085)
+        canvas.via1(supplies[-1], supply_y)
+        pins["hold_b_supply"] = (supplies[-1], supply_y)
+        b_right = shape["columns"][0::2][-1]
+    x += slots["b"] + SPACE
     core_right = x - SPACE
     canvas.rect("nsdm", g + 0.25 - 0.125, yn - 0.125, core_right + 0.125, yn + n_height + 0.125)
     canvas.rect("psdm", g + 0.25 - 0.125, ypt - p_height - 0.125, core_right + 0.125, ypt + 0.125)
@@ -573,7 +602,10 @@ def stage_tile(stage, devices):
         if key in pins:
             supply_x, supply_y = pins[key]
             canvas.rect("m2", supply_x - 0.07, supply_y, supply_x + 0.07, vdd_rail[0] + 0.15)
-            canvas.via1(supply_x, vdd_rail[0] + 0.15)
+            # both pads flat, so neither leaves a notch beside a header strap on the rail
+            canvas.box("via", supply_x, vdd_rail[0] + 0.15, 0.15, 0.15)
+            canvas.box("m1", supply_x, vdd_rail[0] + 0.15, 0.32, 0.26)
+            canvas.box("m2", supply_x, vdd_rail[0] + 0.15, 0.32, 0.26)
     if "hold_b" in pins:
         (pad_x, pad_y), _ = pins["hold_b"]
         canvas.rect("m2", pad_x - 0.07, pad_y, pad_x + 0.07, ypt + 0.35)

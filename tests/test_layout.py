@@ -43,3 +43,17 @@ def test_missing_device_fails(tmp_path):
     cell.write_text("\n".join(line for line in ringdiv.SCHEMATIC.read_text().splitlines() if not line.startswith("xheader2")))
     with pytest.raises(KeyError):
         ringdiv.stage_tile(2, ringdiv.read_devices(cell))
+
+
+def test_tall_hold_is_folded_to_the_row(tmp_path):
+    text = ringdiv.SCHEMATIC.read_text()
+    text = text.replace("xholdp ph180 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 ", "xholdp ph180 en vdd vdd sky130_fd_pr__pfet_01v8 w=4 ")
+    text = text.replace("xholdn ph0 enb vss vss sky130_fd_pr__nfet_01v8 w=1 ", "xholdn ph0 enb vss vss sky130_fd_pr__nfet_01v8 w=2 ")
+    cell = tmp_path / "ringdiv.spice"
+    cell.write_text(text)
+    plain, tall = ringdiv.stage_tile(0, ringdiv.read_devices()), ringdiv.stage_tile(0, ringdiv.read_devices(cell))
+    assert tall["ypt"] - tall["yn"] == pytest.approx(plain["ypt"] - plain["yn"])
+    assert tall["b_right"] > plain["b_right"]
+    assert ringdiv.hold_fingers({"w": 4.0, "nf": 1}, 1.5) == (4, 1.0)
+    assert ringdiv.hold_fingers({"w": 2.0, "nf": 1}, 0.6) == (4, 0.5)
+    assert ringdiv.hold_fingers({"w": 1.0, "nf": 1}, 2.0) == (1, 1.0)

@@ -13,6 +13,7 @@ It did not at first, and each fault below was found by `make layout` or
 | dummy loads' rails 0.08 um from the core's | the dummy's vss rail followed the a track's level, which moves with the core's n row | the dummy's vss rail lies on the core's and the a track jogs to the dummy's input |
 | dummy vdd lines across the a bank's tracks | the line to the bus left at the dummy's own vdd rail | the line runs above the bank and the b bank sits above it |
 | 20 header fingers, 12 um wide | the header's fingers were at most 2.5 um whatever the header's width | as many fingers as fit over the core, at most 5 um each |
+| phase nodes at 11.26 to 14.18 fF, 1.5 to 2.8 fF over the earlier copy | the reset holds were strengthened to 2 um (nfet) and 4 um (pfet), and the rows, as tall as the tallest hold, grew to 2 and 4 um in every tile | each hold is folded into fingers no taller than its row, and both hold slots of every tile are as wide as the widest folded hold |
 | a main finger in each tile reached vss only through the substrate | with the header wider than the core, the vss rail's extension to the bus began beyond the end of the core's rail | the extension runs the whole rail |
 
 With these fixes the working copy passes DRC and LVS, and the current cell
