@@ -511,11 +511,11 @@ def stage_tile(stage, devices):
     b_main = core_island(x, lengths, fn, fp)
     sources(b_main, range(0, count + 1, 2))
     b_drains += drains(b_main, range(1, count + 1, 2), fn, fp)
-    last = b_main["n"]["columns"][-1]
-    canvas.rect("poly", b_main["n"]["fingers"][0][0], yb - 0.075, last + 0.135, yb + 0.075)
-    gate_pad(canvas, b_main["n"]["fingers"][-1], last, yb)
-    canvas.via1(last, yb)
-    pins["in_b"] = (last, yb)
+    first = b_main["n"]["columns"][0]
+    canvas.rect("poly", first - 0.135, yb - 0.075, b_main["n"]["fingers"][-1][1], yb + 0.075)
+    gate_pad(canvas, b_main["n"]["fingers"][0], first, yb)
+    canvas.via1(first, yb)
+    pins["in_b"] = (first, yb)
     x = b_main["n"]["x1"] + SPACE
 
     # hold of the b node, a pfet: drains on the even columns, sources on the odd ones
@@ -558,7 +558,7 @@ def stage_tile(stage, devices):
     pins["a_start"] = (a_drains[0], ya)
     if a_left:
         canvas.rect("m1", a_left[0] - 0.085, a_left[1] - 0.085, a_drains[0], a_left[1] + 0.085)
-    pins["out_b"] = (b_drains[0], yb)
+    pins["out_b"] = (cross_gate_b, yb)
 
     # rails of the core
     canvas.rect("li", g + 0.1, vss_rail[0], core_right, vss_rail[1])
@@ -679,8 +679,15 @@ def finish_tile(tile, stage, devices):
         canvas.rect("m2", pad_x - 0.16, min(pad_y, ya) - 0.13, pad_x + 0.16, max(pad_y, ya) + 0.13)
 
     # a track
-    canvas.rect("m2", pins["a_start"][0] - 0.16, ya - 0.07, bank_a["gate"][0] + 0.07, ya + 0.07)
-    canvas.rect("m2", bank_a["gate"][0] - 0.16, min(ya, bar_a) - 0.07, bank_a["gate"][0] + 0.16, max(ya, bar_a) + 0.07)
+    swap = stage in SWAPPED
+    if swap and columns_a:
+        raise SystemExit("ringdiv layout: a stage with dummy loads keeps its a node on the lower bank")
+    rise_x = x_right - 0.35
+    if swap:
+        canvas.rect("m2", pins["a_start"][0] - 0.16, ya - 0.07, rise_x + 0.07, ya + 0.07)
+    else:
+        canvas.rect("m2", pins["a_start"][0] - 0.16, ya - 0.07, bank_a["gate"][0] + 0.07, ya + 0.07)
+        canvas.rect("m2", bank_a["gate"][0] - 0.16, min(ya, bar_a) - 0.07, bank_a["gate"][0] + 0.16, max(ya, bar_a) + 0.07)
 
     # upper band: bank b and dummy b, b rising beside the core
     placed_b, below_b, above_b = node_bank(devices, "b", stage)
@@ -698,10 +705,18 @@ def finish_tile(tile, stage, devices):
     if columns_b:
         rows_b = cmos_rows(canvas, x_right, dummy_b_y0, columns_b, n_dummy, p_dummy)
         canvas.via1(*rows_b["columns"][0]["gate"])
-    rise_x = x_right - 0.35
-    canvas.rect("m1", tile["b_right"] - 0.085, yp - 0.085, rise_x + 0.085, yp + 0.085)
-    canvas.via1(rise_x, yp)
-    canvas.rect("m2", rise_x - 0.07, yp, rise_x + 0.07, bar_b)
+    if swap:
+        # the b node drops past the a node's rise to the lower bank
+        drop_x = rise_x + 0.6
+        canvas.rect("m1", tile["b_right"] - 0.085, yp - 0.085, drop_x + 0.085, yp + 0.085)
+        canvas.via1(drop_x, yp)
+        canvas.rect("m2", drop_x - 0.07, bar_a, drop_x + 0.07, yp)
+        canvas.rect("m2", drop_x - 0.07, bar_a - 0.07, bank_a["gate"][0] + 0.07, bar_a + 0.07)
+        canvas.rect("m2", rise_x - 0.07, ya, rise_x + 0.07, bar_b)
+    else:
+        canvas.rect("m1", tile["b_right"] - 0.085, yp - 0.085, rise_x + 0.085, yp + 0.085)
+        canvas.via1(rise_x, yp)
+        canvas.rect("m2", rise_x - 0.07, yp, rise_x + 0.07, bar_b)
     canvas.rect("m2", rise_x - 0.07, bar_b - 0.07, bank_b["gate"][0] + 0.07, bar_b + 0.07)
     upper_top = bar_b + reach_above
     vdd_line_b = upper_top + 0.35
@@ -823,6 +838,8 @@ def crown_tile(tile, stage, devices):
 
 
 QUADRANT = {0: (-1, 1), 1: (1, 1), 2: (1, -1), 3: (-1, -1)}
+# the b hops of these stages cross the vertical channel the long way, so their a node takes the upper bank
+SWAPPED = (0, 2)
 
 
 def placed(cell, signs):
@@ -846,11 +863,11 @@ def vline(canvas, layer, x, y0, y1, width):
 def hop(canvas, start, end, y_turn):
     """Metal 3 from start to y_turn, metal 2 across, metal 3 on to end; vias at the three corners."""
     canvas.via2(*start)
-    vline(canvas, "m3", start[0], start[1], y_turn, 0.3)
+    vline(canvas, "m3", start[0], start[1], y_turn, 0.3 if abs(start[1] - y_turn) > 0.8 else 0.5)
     canvas.via2(start[0], y_turn)
     hline(canvas, "m2", start[0], end[0], y_turn, 0.37 if abs(start[0] - end[0]) < 0.8 else 0.14)
     canvas.via2(end[0], y_turn)
-    vline(canvas, "m3", end[0], y_turn, end[1], 0.3)
+    vline(canvas, "m3", end[0], y_turn, end[1], 0.3 if abs(end[1] - y_turn) > 0.8 else 0.5)
     canvas.via2(*end)
 
 
@@ -869,10 +886,10 @@ def build(devices=None):
     pin = lambda stage, name: at(QUADRANT[stage], tiles[stage]["pins"][name])
     reference = tiles[1]
     ya, yb = reference["ya"], reference["yb"]
-    y_vss = sum(reference["vss_rail"]) / 2
+    y_over = (reference["yb"] + reference["yp"]) / 2
     names = {stage: {key: devices[f"xp{side}{stage}"]["nets"][0] for key, side in (("a", "a"), ("b", "b"))} for stage in range(4)}
 
-    # hops across the vertical channel: a nodes straight over, b nodes along the vss rails
+    # hops across the vertical channel: a nodes straight over, b nodes over the p rows
     for source, target in ((0, 1), (2, 3)):
         start, end = pin(source, "out_a"), pin(target, "in_a")
         sign = 1 if end[0] > 0 else -1
@@ -883,7 +900,7 @@ def build(devices=None):
         top.via2(jog, end[1])
         hline(top, "m2", jog, end[0], end[1], 0.14)
         ends = (pin(source, "out_b"), pin(target, "in_b"))
-        hop(top, ends[0], ends[1], math.copysign(y_vss, ends[0][1]))
+        hop(top, ends[0], ends[1], math.copysign(y_over, ends[0][1]))
 
     # hops across the horizontal channel: stage 1 to 2 straight, stage 3 to 0 crossed
     hop(top, pin(1, "out_a"), pin(2, "in_a"), 0.0)
