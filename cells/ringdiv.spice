@@ -154,5 +154,4 @@ xdummypairb3 dummyb3 dummya3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xdummyp2b3 dummyoutb3 dummyb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ as xdummyp2a1
 xdummyn2b3 dummyoutb3 dummyb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xdummyn2a1
 
-* wire estimates until drawn: the floorplan's routes at 0.15 fF a um
 .ends
