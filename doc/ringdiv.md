@@ -86,7 +86,9 @@ between them. A tile holds, from the centre outwards:
 
 - the core in the corner at the centre: the a and b inverters and the cross
   pair in one n row and one p row on shared poly, with the a side next to the
-  vertical channel and a hold slot at each end;
+  vertical channel and a hold slot at each end (a hold is folded into fingers
+  no taller than its row, and every tile's slots are as wide as the widest
+  folded hold);
 - the header above the p row, whose drains share the top node's li rail with
   the p sources;
 - the injection capacitor over the header and the bias resistor above it, as
@@ -97,9 +99,15 @@ between them. A tile holds, from the centre outwards:
 - a metal 3 bus at the outer edge for trimb0 to trimb5, vss, vdd and ib_ring.
 
 The a and b nodes leave the core on metal 2 at two levels of the gap between
-the rows. The a nodes of stages 0 and 2 cross the vertical channel straight at
-their own level, the b nodes run along the vss rails, and the hops from stage
-1 to 2 and the crossed hop from stage 3 to 0 turn in the horizontal channel.
+the rows, the b node from the a side's cross gate, and each b inverter takes
+its input at its inner end. The a nodes of stages 0 and 2 cross the vertical
+channel straight at their own level, the b nodes on metal 2 over the p rows,
+and the hops from stage 1 to 2 and the crossed hop from stage 3 to 0 turn in
+the horizontal channel. The b hop across the vertical channel is still about
+6.7 um longer than the a hop, so stages 0 and 2 join their a node to the upper
+bank and their b node to the lower one, and the longer climb of the a node
+makes up for the longer hop of the b node.
+
 The injection reaches the four capacitors on metal 4 (injp to stages 0 and 2,
 injn to 1 and 3) along paths that are point-symmetric about the block centre,
 so both capacitors of a net see the same length; injn crosses the centre on
@@ -110,54 +118,58 @@ metal 2 lines that join the left and right buses. Every port is labelled on
 metal in the top cell.
 
 The block measures 63.15 x 49.62 um (3133.5 um2), against 88 x 93.5 um for the
-earlier drawing of the resized ring (`doc/notes/ringdiv-drawn-not-in-loop.md`). `signoff run signoff/ringdiv.toml --only
-drc,lvs,faults` passes: no DRC error in the KLayout deck or Magic, LVS matches,
-and the layout fault (`tests/faults/ringdiv-trim-via.patch`, one trim bit's via
+earlier drawing of the resized ring (`doc/notes/ringdiv-drawn-not-in-loop.md`).
+`signoff run signoff/ringdiv.toml --only lock,drc,lvs,pex,faults` passes at
+commit d3bec87: no DRC error in the KLayout deck or Magic, LVS matches, and
+the layout fault (`tests/faults/ringdiv-trim-via.patch`, one trim bit's via
 left out in every bank) is caught by lvs. `make plot` draws
 `doc/ringdiv-layout.png` from the GDS.
 
-Extracted wiring from `make layout` at commit 1d17ffc, each node's figure being
-the sum of every capacitor on it in `build/extracted/ringdiv.spice` (to vss,
-vdd and the other nets), beside the schematic's former estimates:
+Extracted wiring from `make layout` with the drawing and the cell of commit
+d3bec87, each node's figure being the sum of every capacitor on it in
+`build/extracted/ringdiv.spice` (to vss, vdd and the other nets). The second
+column is the same drawing on the resized cell of branch `ring` (commit
+730653f, its wire estimates left out), drawn into a scratch copy, where DRC
+and LVS also pass (`signoff run signoff/ringdiv.toml --only drc,lvs`).
 
-| node | extracted (fF) | estimate (fF) |
-|---|---|---|
-| ph0 (stage 0 a) | 8.52 | 6 |
-| ph180 (stage 0 b) | 10.34 | 6 |
-| ph225 (stage 1 a) | 9.62 | 6 |
-| ph45 (stage 1 b) | 10.41 | 6 |
-| ph90 (stage 2 a) | 8.12 | 6 |
-| ph270 (stage 2 b) | 9.91 | 6 |
-| ph315 (stage 3 a) | 10.19 | 6 |
-| ph135 (stage 3 b) | 10.75 | 6 |
-| top0 to top3 | 3.67 to 3.84 | 3 |
-| gate0 to gate3 | 6.61 to 6.80 | 2 |
-| trimb0 to trimb5 | 29.1 to 54.4 | 10 |
-| trimb6 | 1.02 | 2 |
-| enb | 4.42 | 9 |
-| en | 5.06 | |
+| node | this cell (fF) | resized cell (fF) | former estimate (fF) |
+|---|---|---|---|
+| ph0 (stage 0 a) | 9.31 | 10.50 | 6 |
+| ph180 (stage 0 b) | 9.79 | 11.11 | 6 |
+| ph225 (stage 1 a) | 9.67 | 10.43 | 6 |
+| ph45 (stage 1 b) | 10.51 | 10.99 | 6 |
+| ph90 (stage 2 a) | 8.91 | 9.96 | 6 |
+| ph270 (stage 2 b) | 9.32 | 10.33 | 6 |
+| ph315 (stage 3 a) | 10.05 | 10.80 | 6 |
+| ph135 (stage 3 b) | 10.58 | 11.20 | 6 |
+| top0 to top3 | 3.71 to 3.87 | 6.48 to 6.76 | 3 |
+| gate0 to gate3 | 6.62 to 6.80 | 9.13 to 9.34 | 2 |
+| trimb0 to trimb5 | 29.1 to 54.4 | 30.9 to 56.7 | 10 |
+| trimb6 | 1.02 | 1.47 | 2 |
+| enb | 4.49 | 5.34 | 9 |
+| en | 5.04 | 6.37 | |
+| whole block | 383.3 | 443.0 | |
 
-Every phase node is within 11 fF and every top node within 10 fF. The nodes
-are not equal: the a nodes of stages 0 and 2 carry about 1.8 fF less than
-their b nodes, because their hop crosses the vertical channel directly while
-the b hop runs about 10 um along the vss rails, and these two stages have a
-port where stages 1 and 3 have their dummy loads. Between 0.73 and 0.95 fF of
-each phase node is to the other node of its stage and 0.53 to 0.66 fF to its
-stage's top node. The whole block carries 383.5 fF of wiring
-(`ringdiv.wiring_fF`). Each gate carries about 1.6 fF to its injection net
-beside the 34 fF capacitor, from the bottom plate's edge. The trim lines' figures are
+On this cell every phase node is within 11 fF and every top node within
+10 fF. On the resized cell the tops stay within 10 fF, but ph180 and ph135
+are 0.11 and 0.20 fF over 11 fF. The resized block measures 72.69 x 51.42 um,
+wider than this cell's because its 2 um nfet hold and 4 um pfet hold fold
+into four fingers each.
+
+The two nodes of a stage are not yet equal. On the resized cell the b node
+carries 0.61, 0.56, 0.37 and 0.40 fF more than the a node in stages 0 to 3,
+against about 0.3 fF allowed, and the nodes span 9.96 to 11.20 fF. In stages
+1 and 3 the b node's way to its bank is about 3 um longer than the a node's,
+because it climbs past the lower bank and the lower dummy load to the upper
+bank (`doc/notes/ringdiv-layout-node-balance.md`). Stage 0 carries the two holds,
+whose folded fingers and enable lines add about 0.5 fF to ph0 and 0.8 fF to
+ph180 against stage 2. The drawing of commit 10e27f6 had ph0 and ph90 about
+1.8 fF under ph180 and ph270. On the resized cell between 1.17 and 1.21 fF of each stage 0
+and 2 node is to the other node of its stage and 0.61 to 0.81 fF to its
+stage's top node. Each gate carries about 1.6 fF to its injection net beside
+the 34 fF capacitor, from the bottom plate's edge. The trim lines' figures are
 mostly the bus lines' coupling to each other, which does no harm on static
 lines.
-
-The resized stage is not in this branch's cell yet. Its working copy on branch
-`ring` at 22:00 UTC (header 49 um, main pfets 6 um, cross pair 0.8 and 0.42 um,
-five holds, wire estimates left out) was drawn by the same script into a
-scratch copy: DRC and LVS pass (`signoff run signoff/ringdiv.toml --only
-drc,lvs`), the block grows to 67.79 x 52.55 um, the tops carry 6.47 to 6.64 fF
-and the phase nodes 9.15 to 11.35 fF (ph0 9.41, ph180 11.17, ph225 10.66, ph45
-10.97, ph90 9.15, ph270 11.18, ph315 11.35, ph135 11.22). Four phase nodes are
-then up to 0.35 fF over 11 fF, mostly because the wider core lengthens every
-track to the banks.
 
 ## Drift over temperature and supply
 
