@@ -684,9 +684,12 @@ def finish_tile(tile, stage, devices):
         raise SystemExit("ringdiv layout: a stage with dummy loads keeps its a node on the lower bank")
     rise_x = x_right - 0.35
     if swap:
+        # the stub runs below the a track, clear of the b node's line to the lower bank
         canvas.rect("m2", pins["a_start"][0] - 0.16, ya - 0.07, rise_x + 0.07, ya + 0.07)
+        canvas.rect("m2", rise_x - 0.07, ya - 0.72, rise_x + 0.07, ya)
+        canvas.rect("m2", rise_x - 0.07, ya - 0.72, rise_x + 0.07 + A_STUB[stage], ya - 0.58)
     else:
-        canvas.rect("m2", pins["a_start"][0] - 0.16, ya - 0.07, bank_a["gate"][0] + 0.07, ya + 0.07)
+        canvas.rect("m2", pins["a_start"][0] - 0.16, ya - 0.07, bank_a["gate"][0] + 0.07 + A_STUB[stage], ya + 0.07)
         canvas.rect("m2", bank_a["gate"][0] - 0.16, min(ya, bar_a) - 0.07, bank_a["gate"][0] + 0.16, max(ya, bar_a) + 0.07)
 
     # upper band: bank b and dummy b, b rising beside the core
@@ -711,7 +714,7 @@ def finish_tile(tile, stage, devices):
         canvas.rect("m1", tile["b_right"] - 0.085, yp - 0.085, drop_x + 0.085, yp + 0.085)
         canvas.via1(drop_x, yp)
         canvas.rect("m2", drop_x - 0.07, bar_a, drop_x + 0.07, yp)
-        canvas.rect("m2", drop_x - 0.07, bar_a - 0.07, bank_a["gate"][0] + 0.07, bar_a + 0.07)
+        canvas.rect("m2", drop_x - 0.07, bar_a - 0.07, bank_a["gate"][0] + 0.07 + B_STUB[stage], bar_a + 0.07)
         canvas.rect("m2", rise_x - 0.07, ya, rise_x + 0.07, bar_b)
     else:
         canvas.rect("m1", tile["b_right"] - 0.085, yp - 0.085, rise_x + 0.085, yp + 0.085)
@@ -840,6 +843,10 @@ def crown_tile(tile, stage, devices):
 QUADRANT = {0: (-1, 1), 1: (1, 1), 2: (1, -1), 3: (-1, -1)}
 # the b hops of these stages cross the vertical channel the long way, so their a node takes the upper bank
 SWAPPED = (0, 2)
+# dead-end runs on the node tracks, in um: each a node is evened with its b node's longer route,
+# and stage 2, which has neither holds nor dummy loads, with the other stages
+A_STUB = {0: 4.5, 1: 6.3, 2: 8.5, 3: 2.5}
+B_STUB = {0: 0.0, 1: 0.0, 2: 8.7, 3: 0.0}
 
 
 def placed(cell, signs):
@@ -905,8 +912,8 @@ def build(devices=None):
     # hops across the horizontal channel: stage 1 to 2 straight, stage 3 to 0 crossed
     hop(top, pin(1, "out_a"), pin(2, "in_a"), 0.0)
     hop(top, pin(1, "out_b"), pin(2, "in_b"), 0.0)
-    hop(top, pin(3, "out_a"), pin(0, "in_b"), -0.5)
-    hop(top, pin(3, "out_b"), pin(0, "in_a"), 0.5)
+    hop(top, pin(3, "out_a"), pin(0, "in_b"), -0.75)
+    hop(top, pin(3, "out_b"), pin(0, "in_a"), 0.75)
 
     # injection: each net's two capacitors at equal distance from the block centre
     inj = {stage: pin(stage, "inj") for stage in range(4)}
