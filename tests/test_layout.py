@@ -57,3 +57,15 @@ def test_tall_hold_is_folded_to_the_row(tmp_path):
     assert ringdiv.hold_fingers({"w": 4.0, "nf": 1}, 1.5) == (4, 1.0)
     assert ringdiv.hold_fingers({"w": 2.0, "nf": 1}, 0.6) == (4, 0.5)
     assert ringdiv.hold_fingers({"w": 1.0, "nf": 1}, 2.0) == (1, 1.0)
+
+
+def test_swapped_stage_with_dummy_loads_fails(tmp_path):
+    lines = [line for line in ringdiv.SCHEMATIC.read_text().splitlines() if line.startswith("xdummy") and line.split()[0].endswith("1")]
+    extra = [line.split()[0][:-1] + "0 " + " ".join(line.split()[1:]).replace("ph225", "ph0").replace("ph45", "ph180") for line in lines]
+    cell = tmp_path / "ringdiv.spice"
+    cell.write_text(ringdiv.SCHEMATIC.read_text().replace(".ends", "\n".join(extra) + "\n.ends"))
+    devices = ringdiv.read_devices(cell)
+    tile = ringdiv.stage_tile(0, devices)
+    with pytest.raises(SystemExit, match="dummy loads"):
+        ringdiv.finish_tile(tile, 0, devices)
+    assert set(ringdiv.A_STUB) == set(ringdiv.B_STUB) == {0, 1, 2, 3}
