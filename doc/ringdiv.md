@@ -103,10 +103,14 @@ the rows, the b node from the a side's cross gate, and each b inverter takes
 its input at its inner end. The a nodes of stages 0 and 2 cross the vertical
 channel straight at their own level, the b nodes on metal 2 over the p rows,
 and the hops from stage 1 to 2 and the crossed hop from stage 3 to 0 turn in
-the horizontal channel. The b hop across the vertical channel is still about
-6.7 um longer than the a hop, so stages 0 and 2 join their a node to the upper
-bank and their b node to the lower one, and the longer climb of the a node
-makes up for the longer hop of the b node.
+the horizontal channel, the crossed pair 1.5 um apart. The b hop across the
+vertical channel is still about 6.7 um longer than the a hop, so stages 0 and
+2 join their a node to the upper bank and their b node to the lower one, and
+the longer climb of the a node makes up for the longer hop of the b node. What
+remains is evened by dead-end metal 2 runs (`A_STUB` and `B_STUB` in the
+script): on every a track, where the b node's way to its bank is longer, and
+on both nodes of stage 2, which has neither the holds of stage 0 nor the dummy
+loads of stages 1 and 3. Their lengths were set on the resized cell below.
 
 The injection reaches the four capacitors on metal 4 (injp to stages 0 and 2,
 injn to 1 and 3) along paths that are point-symmetric about the block centre,
@@ -120,13 +124,13 @@ metal in the top cell.
 The block measures 63.15 x 49.62 um (3133.5 um2), against 88 x 93.5 um for the
 earlier drawing of the resized ring (`doc/notes/ringdiv-drawn-not-in-loop.md`).
 `signoff run signoff/ringdiv.toml --only lock,drc,lvs,pex,faults` passes at
-commit d3bec87: no DRC error in the KLayout deck or Magic, LVS matches, and
+commit 419b980: no DRC error in the KLayout deck or Magic, LVS matches, and
 the layout fault (`tests/faults/ringdiv-trim-via.patch`, one trim bit's via
 left out in every bank) is caught by lvs. `make plot` draws
 `doc/ringdiv-layout.png` from the GDS.
 
 Extracted wiring from `make layout` with the drawing and the cell of commit
-d3bec87, each node's figure being the sum of every capacitor on it in
+419b980, each node's figure being the sum of every capacitor on it in
 `build/extracted/ringdiv.spice` (to vss, vdd and the other nets). The second
 column is the same drawing on the resized cell of branch `ring` (commit
 730653f, its wire estimates left out), drawn into a scratch copy, where DRC
@@ -134,42 +138,41 @@ and LVS also pass (`signoff run signoff/ringdiv.toml --only drc,lvs`).
 
 | node | this cell (fF) | resized cell (fF) | former estimate (fF) |
 |---|---|---|---|
-| ph0 (stage 0 a) | 9.31 | 10.50 | 6 |
-| ph180 (stage 0 b) | 9.79 | 11.11 | 6 |
-| ph225 (stage 1 a) | 9.67 | 10.43 | 6 |
+| ph0 (stage 0 a) | 9.79 | 10.93 | 6 |
+| ph180 (stage 0 b) | 9.88 | 11.15 | 6 |
+| ph225 (stage 1 a) | 10.09 | 10.91 | 6 |
 | ph45 (stage 1 b) | 10.51 | 10.99 | 6 |
-| ph90 (stage 2 a) | 8.91 | 9.96 | 6 |
-| ph270 (stage 2 b) | 9.32 | 10.33 | 6 |
-| ph315 (stage 3 a) | 10.05 | 10.80 | 6 |
-| ph135 (stage 3 b) | 10.58 | 11.20 | 6 |
+| ph90 (stage 2 a) | 9.88 | 10.96 | 6 |
+| ph270 (stage 2 b) | 10.09 | 10.98 | 6 |
+| ph315 (stage 3 a) | 10.21 | 10.95 | 6 |
+| ph135 (stage 3 b) | 10.56 | 11.18 | 6 |
 | top0 to top3 | 3.71 to 3.87 | 6.48 to 6.76 | 3 |
 | gate0 to gate3 | 6.62 to 6.80 | 9.13 to 9.34 | 2 |
-| trimb0 to trimb5 | 29.1 to 54.4 | 30.9 to 56.7 | 10 |
+| trimb0 to trimb5 | 29.1 to 54.7 | 30.9 to 57.3 | 10 |
 | trimb6 | 1.02 | 1.47 | 2 |
 | enb | 4.49 | 5.34 | 9 |
 | en | 5.04 | 6.37 | |
-| whole block | 383.3 | 443.0 | |
+| whole block | 385.1 | 444.9 | |
 
-On this cell every phase node is within 11 fF and every top node within
-10 fF. On the resized cell the tops stay within 10 fF, but ph180 and ph135
-are 0.11 and 0.20 fF over 11 fF. The resized block measures 72.69 x 51.42 um,
-wider than this cell's because its 2 um nfet hold and 4 um pfet hold fold
-into four fingers each.
+On the resized cell the eight phase nodes lie within 0.27 fF of each other
+(10.91 to 11.18 fF), and the two nodes of a stage differ by 0.22, 0.08, 0.02
+and 0.23 fF in stages 0 to 3. The tops stay within 10 fF, but ph180 and ph135
+are 0.15 and 0.18 fF over 11 fF. Before the runs, stage 0's holds added about
+0.5 fF to ph0 and 0.8 fF to ph180 against stage 2 through their folded fingers
+and enable lines, and the stage 3 nodes cross to stage 0 next to each other,
+so these two b nodes carry the most; no shorter route for them was found
+(`doc/notes/ringdiv-layout-node-balance.md`). On this branch's cell, with its
+1 and 2 um holds, every phase node is within 11 fF and every top within
+10 fF, but the runs, set for the resized cell, leave the nodes 0.77 fF apart
+(9.79 to 10.56 fF). The resized block measures 72.69 x 51.42 um, wider than
+this cell's because its 2 um nfet hold and 4 um pfet hold fold into four
+fingers each.
 
-The two nodes of a stage are not yet equal. On the resized cell the b node
-carries 0.61, 0.56, 0.37 and 0.40 fF more than the a node in stages 0 to 3,
-against about 0.3 fF allowed, and the nodes span 9.96 to 11.20 fF. In stages
-1 and 3 the b node's way to its bank is about 3 um longer than the a node's,
-because it climbs past the lower bank and the lower dummy load to the upper
-bank (`doc/notes/ringdiv-layout-node-balance.md`). Stage 0 carries the two holds,
-whose folded fingers and enable lines add about 0.5 fF to ph0 and 0.8 fF to
-ph180 against stage 2. The drawing of commit 10e27f6 had ph0 and ph90 about
-1.8 fF under ph180 and ph270. On the resized cell between 1.17 and 1.21 fF of each stage 0
-and 2 node is to the other node of its stage and 0.61 to 0.81 fF to its
-stage's top node. Each gate carries about 1.6 fF to its injection net beside
-the 34 fF capacitor, from the bottom plate's edge. The trim lines' figures are
-mostly the bus lines' coupling to each other, which does no harm on static
-lines.
+On the resized cell between 1.31 and 1.51 fF of each stage 0 and 2 node is to
+the other node of its stage and 0.61 to 0.81 fF to its stage's top node. Each
+gate carries about 1.6 fF to its injection net beside the 34 fF capacitor,
+from the bottom plate's edge. The trim lines' figures are mostly the bus
+lines' coupling to each other, which does no harm on static lines.
 
 ## Drift over temperature and supply
 

@@ -57,6 +57,7 @@ row, and the top node is an li rail between the p sources and the header's
 drains. The extraction gives 8.12 to 10.75 fF on the phase nodes, 0.73 to
 0.95 fF of it to the other node of the stage and 0.53 to 0.66 fF to the top
 node, and 3.67 to 3.84 fF on the top nodes. The a nodes of stages 0 and 2
-were then about 1.8 fF under their b nodes, which was cut to 0.4 to 0.5 fF
+were then about 1.8 fF under their b nodes. The nodes have since been
+evened to within 0.27 fF of each other on the resized cell
 (`doc/notes/ringdiv-layout-node-balance.md`, `doc/ringdiv.md`, Layout). No
 bench has been run on this extraction yet.

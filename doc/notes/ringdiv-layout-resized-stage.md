@@ -20,5 +20,5 @@ It did not at first, and each fault below was found by `make layout` or
 
 With these fixes the working copy passed DRC and LVS with its phase nodes at
 9.15 to 11.35 fF. Commit 730653f passes both too, and the current cell still
-does. On commit 730653f the phase nodes carry 9.96 to 11.20 fF after the node balancing
+does. On commit 730653f the phase nodes carry 10.91 to 11.18 fF after the node balancing
 (`doc/ringdiv.md`, Layout, and `doc/notes/ringdiv-layout-node-balance.md`).
