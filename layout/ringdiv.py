@@ -843,7 +843,7 @@ def crown_tile(tile, stage, devices):
 QUADRANT = {0: (-1, 1), 1: (1, 1), 2: (1, -1), 3: (-1, -1)}
 # the b hops of these stages cross the vertical channel the long way, so their a node takes the upper bank
 SWAPPED = (0, 2)
-# dead-end runs on the node tracks, in um: each a node is evened with its b node's longer route,
+# dead-end runs on the node tracks, in um: each a node is evened with its heavier b node,
 # and stage 2, which has neither holds nor dummy loads, with the other stages
 A_STUB = {0: 4.5, 1: 6.3, 2: 8.5, 3: 2.5}
 B_STUB = {0: 0.0, 1: 0.0, 2: 8.7, 3: 0.0}

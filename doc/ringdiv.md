@@ -108,8 +108,8 @@ vertical channel is still about 6.7 um longer than the a hop, so stages 0 and
 2 join their a node to the upper bank and their b node to the lower one, and
 the longer climb of the a node makes up for the longer hop of the b node. What
 remains is evened by dead-end metal 2 runs (`A_STUB` and `B_STUB` in the
-script): on every a track, where the b node's way to its bank is longer, and
-on both nodes of stage 2, which has neither the holds of stage 0 nor the dummy
+script): on every a track, the a node being the lighter of its stage, and on
+both nodes of stage 2, which has neither the holds of stage 0 nor the dummy
 loads of stages 1 and 3. Their lengths were set on the resized cell below.
 
 The injection reaches the four capacitors on metal 4 (injp to stages 0 and 2,
