@@ -158,6 +158,14 @@ def fingers_for(device, largest):
     return count, split(device["w"], count)
 
 
+def hold_fingers(device, height):
+    """Fewest fingers no taller than the row, each on the drawing grid."""
+    count = max(device["nf"], math.ceil(device["w"] / height - 1e-9))
+    while abs(split(device["w"], count) * count - device["w"]) > 1e-6:
+        count += 1
+    return count, split(device["w"], count)
+
+
 def ptap(canvas, xc, yc):
     canvas.box("tap", xc, yc, 0.41, 0.41)
     canvas.box("psdm", xc, yc, 0.66, 0.66)
@@ -379,16 +387,24 @@ def stage_tile(stage, devices):
             holds["a" if device["nets"][0] == node_a else "b"] = device
     if "b" in holds and "nfet" in holds["b"]["model"]:
         raise SystemExit("ringdiv layout: an nfet hold on a b node has no slot")
-    slot_length = max([device["l"] for name, device in devices.items() if name.startswith("xhold")] + [0.15])
 
     # rows of the core
     count = max(math.ceil(pa["w"] / 2.0 - 1e-9), math.ceil(na["w"] / 2.0 - 1e-9), pa["nf"], na["nf"])
     count += count % 2
     fn, fp = split(na["w"], count), split(pa["w"], count)
-    every_hold = [device for name, device in devices.items() if name.startswith("xhold")]
-    hold_n = [device["w"] for device in every_hold if "nfet" in device["model"]]
-    hold_p = [device["w"] for device in every_hold if "pfet" in device["model"]]
-    n_height, p_height = max([fn, cna["w"]] + hold_n), max([fp, cpa["w"]] + hold_p)
+    n_height, p_height = max(fn, cna["w"]), max(fp, cpa["w"])
+
+    # a hold is folded to its row's height, and every tile keeps slots as wide as the widest hold
+    def fold(device):
+        return hold_fingers(device, n_height if "nfet" in device["model"] else p_height)
+
+    slots = {"a": island_width([0.15]), "b": island_width([0.15])}
+    for name, device in devices.items():
+        if not name.startswith("xhold"):
+            continue
+        side = "a" if any(devices[f"xpa{other}"]["nets"][0] == device["nets"][0] for other in range(4)) else "b"
+        fingers, _ = fold(device)
+        slots[side] = max(slots[side], island_width([device["l"]] * fingers))
     yn = g + 1.0
     ya = yn + n_height + 0.37
     yb = ya + 0.55
@@ -431,32 +447,39 @@ def stage_tile(stage, devices):
         return points
 
     # hold of the a node, left of the core: an nfet in the n row or a pfet in the p row
+    # sources on the even columns, drains on the odd ones
     x = g + 0.25
     a_left = None
     if "a" in holds:
         hold = holds["a"]
+        fingers, width = fold(hold)
         if "nfet" in hold["model"]:
-            shape = island(canvas, "n", x, yn, hold["w"], [hold["l"]], above=yb + 0.165 - (yn + hold["w"]))
-            source, drain = shape["columns"]
-            canvas.rect("li", source - 0.085, vss_rail[0], source + 0.085, yn + hold["w"] / 2)
-            middle = yn + hold["w"] / 2
+            shape = island(canvas, "n", x, yn, width, [hold["l"]] * fingers, above=yb + 0.165 - (yn + width))
+            for source in shape["columns"][0::2]:
+                canvas.rect("li", source - 0.085, vss_rail[0], source + 0.085, yn + width / 2)
+            middle, link = yn + width / 2, yn + fn / 2
         else:
-            shape = island(canvas, "p", x, ypt - hold["w"], hold["w"], [hold["l"]],
-                           below=(ypt - hold["w"]) - yb + 0.165)
-            source, drain = shape["columns"]
-            middle = ypt - hold["w"] / 2
+            shape = island(canvas, "p", x, ypt - width, width, [hold["l"]] * fingers,
+                           below=(ypt - width) - yb + 0.165)
             supply_y = ypt - 0.15
-            canvas.mcon(source, supply_y)
-            canvas.via1(source, supply_y)
-            pins["hold_a_supply"] = (source, supply_y)
+            for source in shape["columns"][0::2]:
+                canvas.mcon(source, supply_y)
+            canvas.rect("m1", shape["columns"][0] - 0.085, supply_y - 0.085, shape["columns"][-1] + 0.085, supply_y + 0.085)
+            canvas.via1(shape["columns"][0::2][-1], supply_y)
+            pins["hold_a_supply"] = (shape["columns"][0::2][-1], supply_y)
+            middle = link = yp
+        source = shape["columns"][0]
+        canvas.rect("poly", source - 0.135, yb - 0.075, shape["fingers"][-1][1], yb + 0.075)
         gate_pad(canvas, shape["fingers"][0], source, yb)
         canvas.via1(source, yb)
         pins["hold_a"] = ((source, yb), hold["nets"][1])
-        canvas.mcon(drain, middle)
-        link = yn + fn / 2 if "nfet" in hold["model"] else yp
-        strap(canvas, drain, middle, link, width=0.29)
-        a_left = (drain, link)
-    x += island_width([slot_length]) + SPACE
+        hold_drains = shape["columns"][1::2]
+        for drain in hold_drains:
+            canvas.mcon(drain, middle)
+        canvas.rect("m1", hold_drains[0] - 0.085, middle - 0.085, hold_drains[-1] + 0.085, middle + 0.085)
+        strap(canvas, hold_drains[-1], middle, link, width=0.29)
+        a_left = (hold_drains[-1], link)
+    x += slots["a"] + SPACE
 
     # a side: main inverter and cross device (drain, gate, source)
     lengths = [na["l"]] * count
@@ -488,31 +511,37 @@ def stage_tile(stage, devices):
     b_main = core_island(x, lengths, fn, fp)
     sources(b_main, range(0, count + 1, 2))
     b_drains += drains(b_main, range(1, count + 1, 2), fn, fp)
-    last = b_main["n"]["columns"][-1]
-    canvas.rect("poly", b_main["n"]["fingers"][0][0], yb - 0.075, last + 0.135, yb + 0.075)
-    gate_pad(canvas, b_main["n"]["fingers"][-1], last, yb)
-    canvas.via1(last, yb)
-    pins["in_b"] = (last, yb)
+    first = b_main["n"]["columns"][0]
+    canvas.rect("poly", first - 0.135, yb - 0.075, b_main["n"]["fingers"][-1][1], yb + 0.075)
+    gate_pad(canvas, b_main["n"]["fingers"][0], first, yb)
+    canvas.via1(first, yb)
+    pins["in_b"] = (first, yb)
     x = b_main["n"]["x1"] + SPACE
 
-    # hold of the b node (pfet: drain, gate, source)
+    # hold of the b node, a pfet: drains on the even columns, sources on the odd ones
     b_right = b_drains[-1]
     x += 0.1
     if "b" in holds:
         hold = holds["b"]
-        shape = island(canvas, "p", x, ypt - hold["w"], hold["w"], [hold["l"]],
-                       below=(ypt - hold["w"]) - yb + 0.165)
-        drain, source = shape["columns"]
-        canvas.mcon(drain, yp)
+        fingers, width = fold(hold)
+        shape = island(canvas, "p", x, ypt - width, width, [hold["l"]] * fingers,
+                       below=(ypt - width) - yb + 0.165)
+        drain = shape["columns"][0]
+        for column in shape["columns"][0::2]:
+            canvas.mcon(column, yp)
+        canvas.rect("poly", drain - 0.135, yb - 0.075, shape["fingers"][-1][1], yb + 0.075)
         gate_pad(canvas, shape["fingers"][0], drain, yb)
         canvas.via1(drain, yb)
         pins["hold_b"] = ((drain, yb), hold["nets"][1])
         supply_y = ypt - 0.15
-        canvas.mcon(source, supply_y)
-        canvas.via1(source, supply_y)
-        pins["hold_b_supply"] = (source, supply_y)
-        b_right = drain
-    x += island_width([slot_length]) + SPACE
+        supplies = shape["columns"][1::2]
+        for column in supplies:
+            canvas.mcon(column, supply_y)
+        canvas.rect("m1", supplies[0] - 0.085, supply_y - 0.085, supplies[-1] + 0.085, supply_y + 0.085)
+        canvas.via1(supplies[-1], supply_y)
+        pins["hold_b_supply"] = (supplies[-1], supply_y)
+        b_right = shape["columns"][0::2][-1]
+    x += slots["b"] + SPACE
     core_right = x - SPACE
     canvas.rect("nsdm", g + 0.25 - 0.125, yn - 0.125, core_right + 0.125, yn + n_height + 0.125)
     canvas.rect("psdm", g + 0.25 - 0.125, ypt - p_height - 0.125, core_right + 0.125, ypt + 0.125)
@@ -529,7 +558,7 @@ def stage_tile(stage, devices):
     pins["a_start"] = (a_drains[0], ya)
     if a_left:
         canvas.rect("m1", a_left[0] - 0.085, a_left[1] - 0.085, a_drains[0], a_left[1] + 0.085)
-    pins["out_b"] = (b_drains[0], yb)
+    pins["out_b"] = (cross_gate_b, yb)
 
     # rails of the core
     canvas.rect("li", g + 0.1, vss_rail[0], core_right, vss_rail[1])
@@ -573,7 +602,10 @@ def stage_tile(stage, devices):
         if key in pins:
             supply_x, supply_y = pins[key]
             canvas.rect("m2", supply_x - 0.07, supply_y, supply_x + 0.07, vdd_rail[0] + 0.15)
-            canvas.via1(supply_x, vdd_rail[0] + 0.15)
+            # both pads flat, so neither leaves a notch beside a header strap on the rail
+            canvas.box("via", supply_x, vdd_rail[0] + 0.15, 0.15, 0.15)
+            canvas.box("m1", supply_x, vdd_rail[0] + 0.15, 0.32, 0.26)
+            canvas.box("m2", supply_x, vdd_rail[0] + 0.15, 0.32, 0.26)
     if "hold_b" in pins:
         (pad_x, pad_y), _ = pins["hold_b"]
         canvas.rect("m2", pad_x - 0.07, pad_y, pad_x + 0.07, ypt + 0.35)
@@ -647,8 +679,18 @@ def finish_tile(tile, stage, devices):
         canvas.rect("m2", pad_x - 0.16, min(pad_y, ya) - 0.13, pad_x + 0.16, max(pad_y, ya) + 0.13)
 
     # a track
-    canvas.rect("m2", pins["a_start"][0] - 0.16, ya - 0.07, bank_a["gate"][0] + 0.07, ya + 0.07)
-    canvas.rect("m2", bank_a["gate"][0] - 0.16, min(ya, bar_a) - 0.07, bank_a["gate"][0] + 0.16, max(ya, bar_a) + 0.07)
+    swap = stage in SWAPPED
+    if swap and columns_a:
+        raise SystemExit("ringdiv layout: a stage with dummy loads keeps its a node on the lower bank")
+    rise_x = x_right - 0.35
+    if swap:
+        # the stub runs below the a track, clear of the b node's line to the lower bank
+        canvas.rect("m2", pins["a_start"][0] - 0.16, ya - 0.07, rise_x + 0.07, ya + 0.07)
+        canvas.rect("m2", rise_x - 0.07, ya - 0.72, rise_x + 0.07, ya)
+        canvas.rect("m2", rise_x - 0.07, ya - 0.72, rise_x + 0.07 + A_STUB[stage], ya - 0.58)
+    else:
+        canvas.rect("m2", pins["a_start"][0] - 0.16, ya - 0.07, bank_a["gate"][0] + 0.07 + A_STUB[stage], ya + 0.07)
+        canvas.rect("m2", bank_a["gate"][0] - 0.16, min(ya, bar_a) - 0.07, bank_a["gate"][0] + 0.16, max(ya, bar_a) + 0.07)
 
     # upper band: bank b and dummy b, b rising beside the core
     placed_b, below_b, above_b = node_bank(devices, "b", stage)
@@ -666,10 +708,18 @@ def finish_tile(tile, stage, devices):
     if columns_b:
         rows_b = cmos_rows(canvas, x_right, dummy_b_y0, columns_b, n_dummy, p_dummy)
         canvas.via1(*rows_b["columns"][0]["gate"])
-    rise_x = x_right - 0.35
-    canvas.rect("m1", tile["b_right"] - 0.085, yp - 0.085, rise_x + 0.085, yp + 0.085)
-    canvas.via1(rise_x, yp)
-    canvas.rect("m2", rise_x - 0.07, yp, rise_x + 0.07, bar_b)
+    if swap:
+        # the b node drops past the a node's rise to the lower bank
+        drop_x = rise_x + 0.6
+        canvas.rect("m1", tile["b_right"] - 0.085, yp - 0.085, drop_x + 0.085, yp + 0.085)
+        canvas.via1(drop_x, yp)
+        canvas.rect("m2", drop_x - 0.07, bar_a, drop_x + 0.07, yp)
+        canvas.rect("m2", drop_x - 0.07, bar_a - 0.07, bank_a["gate"][0] + 0.07 + B_STUB[stage], bar_a + 0.07)
+        canvas.rect("m2", rise_x - 0.07, ya, rise_x + 0.07, bar_b)
+    else:
+        canvas.rect("m1", tile["b_right"] - 0.085, yp - 0.085, rise_x + 0.085, yp + 0.085)
+        canvas.via1(rise_x, yp)
+        canvas.rect("m2", rise_x - 0.07, yp, rise_x + 0.07, bar_b)
     canvas.rect("m2", rise_x - 0.07, bar_b - 0.07, bank_b["gate"][0] + 0.07, bar_b + 0.07)
     upper_top = bar_b + reach_above
     vdd_line_b = upper_top + 0.35
@@ -791,6 +841,12 @@ def crown_tile(tile, stage, devices):
 
 
 QUADRANT = {0: (-1, 1), 1: (1, 1), 2: (1, -1), 3: (-1, -1)}
+# the b hops of these stages cross the vertical channel the long way, so their a node takes the upper bank
+SWAPPED = (0, 2)
+# dead-end runs on the node tracks, in um: each a node is evened with its heavier b node,
+# and stage 2, which has neither holds nor dummy loads, with the other stages
+A_STUB = {0: 4.5, 1: 6.3, 2: 8.5, 3: 2.5}
+B_STUB = {0: 0.0, 1: 0.0, 2: 8.7, 3: 0.0}
 
 
 def placed(cell, signs):
@@ -814,11 +870,11 @@ def vline(canvas, layer, x, y0, y1, width):
 def hop(canvas, start, end, y_turn):
     """Metal 3 from start to y_turn, metal 2 across, metal 3 on to end; vias at the three corners."""
     canvas.via2(*start)
-    vline(canvas, "m3", start[0], start[1], y_turn, 0.3)
+    vline(canvas, "m3", start[0], start[1], y_turn, 0.3 if abs(start[1] - y_turn) > 0.8 else 0.5)
     canvas.via2(start[0], y_turn)
     hline(canvas, "m2", start[0], end[0], y_turn, 0.37 if abs(start[0] - end[0]) < 0.8 else 0.14)
     canvas.via2(end[0], y_turn)
-    vline(canvas, "m3", end[0], y_turn, end[1], 0.3)
+    vline(canvas, "m3", end[0], y_turn, end[1], 0.3 if abs(end[1] - y_turn) > 0.8 else 0.5)
     canvas.via2(*end)
 
 
@@ -837,10 +893,10 @@ def build(devices=None):
     pin = lambda stage, name: at(QUADRANT[stage], tiles[stage]["pins"][name])
     reference = tiles[1]
     ya, yb = reference["ya"], reference["yb"]
-    y_vss = sum(reference["vss_rail"]) / 2
+    y_over = (reference["yb"] + reference["yp"]) / 2
     names = {stage: {key: devices[f"xp{side}{stage}"]["nets"][0] for key, side in (("a", "a"), ("b", "b"))} for stage in range(4)}
 
-    # hops across the vertical channel: a nodes straight over, b nodes along the vss rails
+    # hops across the vertical channel: a nodes straight over, b nodes over the p rows
     for source, target in ((0, 1), (2, 3)):
         start, end = pin(source, "out_a"), pin(target, "in_a")
         sign = 1 if end[0] > 0 else -1
@@ -851,13 +907,13 @@ def build(devices=None):
         top.via2(jog, end[1])
         hline(top, "m2", jog, end[0], end[1], 0.14)
         ends = (pin(source, "out_b"), pin(target, "in_b"))
-        hop(top, ends[0], ends[1], math.copysign(y_vss, ends[0][1]))
+        hop(top, ends[0], ends[1], math.copysign(y_over, ends[0][1]))
 
     # hops across the horizontal channel: stage 1 to 2 straight, stage 3 to 0 crossed
     hop(top, pin(1, "out_a"), pin(2, "in_a"), 0.0)
     hop(top, pin(1, "out_b"), pin(2, "in_b"), 0.0)
-    hop(top, pin(3, "out_a"), pin(0, "in_b"), -0.5)
-    hop(top, pin(3, "out_b"), pin(0, "in_a"), 0.5)
+    hop(top, pin(3, "out_a"), pin(0, "in_b"), -0.75)
+    hop(top, pin(3, "out_b"), pin(0, "in_a"), 0.75)
 
     # injection: each net's two capacitors at equal distance from the block centre
     inj = {stage: pin(stage, "inj") for stage in range(4)}
