@@ -1,10 +1,10 @@
 .subckt ringdiv injp injn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_ring en ph0 ph90 ph180 ph270 vdd vss
 
 * bias: own diode on ib_ring; en low lifts it to vdd and stops the ring
-xdiode ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ W/L 3.3 at 20 uA: the header copies it 20x, 400 uA a stage at most
-xdiodeslow slowdiode ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=0.85 l=0.3 ad=0.2465 as=0.2465 pd=2.28 ps=2.28  $ 0.85 of xdiode: trim6 cuts the stage current 1.85x, inside each half's span at ff
+xdiode ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ 2.8/0.3 at 20 uA: a low overdrive keeps the headers saturated at 1.71 V cold
+xdiodeslow slowdiode ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2.716 l=0.3 ad=0.7876 as=0.7876 pd=6.012 ps=6.012  $ 0.97 of xdiode: trim6 halves the stage current, inside each half's span at ff
 xslowswitch ib_ring trimb6 slowdiode vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ min L: switch only, in series with xdiodeslow
-xdisable ib_ring en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ min L: lifts the diode to vdd while en is low
+xdisable ib_ring en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: lifts the diode in reset, and a short en pulse barely moves the header gates
 
 * control inverters
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum: static control inverter
@@ -25,21 +25,21 @@ xtrimp6 trimb6 trim6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xtrimn6 trimb6 trim6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xenn
 
 * start: while en is low, stage 0 is held in its differential state
-xholdn ph0 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds ph0 low in reset
-xholdp ph180 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2x xholdn, p/n 2: holds ph180 high in reset
+xholdn ph0 enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pulls ph0 low against a header at ff hot within a short reset
+xholdp ph180 en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2x xholdn, p/n 2: holds ph180 high in reset
 
 * stage 0: ph0 and ph180, injection from injp
-xheader0 top0 gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 20x the diode and the stage's only pull-up: its current follows ib_ring, not the supply
-xbias0 ib_ring gate0 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ 19 kohm: corner near 80 MHz with the gate and coupling capacitance, far below the injection
-xcouple0 injp gate0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ 34 fF: about a third of the swing onto the 20/0.3 gate
-xpa0 ph0 ph135 top0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ min L for speed at ss cold
-xna0 ph0 ph135 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of xpa0: p/n 2
-xcrosspa0 ph0 ph180 top0 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ 0.3 of the main pair: never latches
-xcrossna0 ph0 ph180 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrosspa0: 0.3 of xna0
-xpb0 ph180 ph315 top0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xpa0
+xheader0 top0 gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=49 l=0.3 ad=14.21 as=14.21 pd=98.58 ps=98.58  $ 17.5x the diode and the stage's only pull-up: its current follows ib_ring, not the supply
+xbias0 ib_ring gate0 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ 19 kohm: corner near 60 MHz with the gate, coupling and wire capacitance, far below the injection
+xcouple0 injp gate0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ 34 fF: about a quarter of the swing onto the 49/0.3 gate and its wiring
+xpa0 ph0 ph135 top0 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ wide enough that the header, not this pfet, sets the pull-up at ss cold
+xna0 ph0 ph135 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a third of xpa0: the fall is not current-limited
+xcrosspa0 ph0 ph180 top0 vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ small: keeps the pair apart with little fight on each edge
+xcrossna0 ph0 ph180 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, a fifth of xna0
+xpb0 ph180 ph315 top0 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as xpa0
 xnb0 ph180 ph315 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xna0
-xcrosspb0 ph180 ph0 top0 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xcrosspa0
-xcrossnb0 ph180 ph0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrossna0
+xcrosspb0 ph180 ph0 top0 vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ as xcrosspa0
+xcrossnb0 ph180 ph0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xcrossna0
 * trim loads: gate capacitance switched by its channel's bias
 xband0a0 trimb0 ph0 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.22 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ unit, 1.35x the first sizing: the span against the wire load
 xband1a0 trimb1 ph0 trimb1 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.22 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ two unit fingers
@@ -55,17 +55,17 @@ xband4b0 trimb4 ph180 trimb4 vss sky130_fd_pr__nfet_01v8 w=2.211 l=0.73 nf=4 ad=
 xband5b0 trimb5 ph180 trimb5 vss sky130_fd_pr__nfet_01v8 w=4.536 l=0.73 nf=8 ad=0.6577 as=0.8222 pd=6.856 ps=8.57  $ as xband5a0
 
 * stage 1: ph225 and ph45, injection from injn
-xheader1 top1 gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as xheader0
+xheader1 top1 gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=49 l=0.3 ad=14.21 as=14.21 pd=98.58 ps=98.58  $ as xheader0
 xbias1 ib_ring gate1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcouple1 injn gate1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xpa1 ph225 ph0 top1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xpa0
+xpa1 ph225 ph0 top1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as xpa0
 xna1 ph225 ph0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xna0
-xcrosspa1 ph225 ph45 top1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xcrosspa0
-xcrossna1 ph225 ph45 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrossna0
-xpb1 ph45 ph180 top1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xpa0
+xcrosspa1 ph225 ph45 top1 vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ as xcrosspa0
+xcrossna1 ph225 ph45 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xcrossna0
+xpb1 ph45 ph180 top1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as xpa0
 xnb1 ph45 ph180 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xna0
-xcrosspb1 ph45 ph225 top1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xcrosspa0
-xcrossnb1 ph45 ph225 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrossna0
+xcrosspb1 ph45 ph225 top1 vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ as xcrosspa0
+xcrossnb1 ph45 ph225 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xcrossna0
 * trim loads
 xband0a1 trimb0 ph225 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.22 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ as xband0a0
 xband1a1 trimb1 ph225 trimb1 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.22 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ as xband1a0
@@ -92,17 +92,17 @@ xdummyp2b1 dummyoutb1 dummyb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.
 xdummyn2b1 dummyoutb1 dummyb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xdummyn2a1
 
 * stage 2: ph90 and ph270, injection from injp
-xheader2 top2 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as xheader0
+xheader2 top2 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=49 l=0.3 ad=14.21 as=14.21 pd=98.58 ps=98.58  $ as xheader0
 xbias2 ib_ring gate2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcouple2 injp gate2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xpa2 ph90 ph225 top2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xpa0
+xpa2 ph90 ph225 top2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as xpa0
 xna2 ph90 ph225 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xna0
-xcrosspa2 ph90 ph270 top2 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xcrosspa0
-xcrossna2 ph90 ph270 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrossna0
-xpb2 ph270 ph45 top2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xpa0
+xcrosspa2 ph90 ph270 top2 vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ as xcrosspa0
+xcrossna2 ph90 ph270 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xcrossna0
+xpb2 ph270 ph45 top2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as xpa0
 xnb2 ph270 ph45 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xna0
-xcrosspb2 ph270 ph90 top2 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xcrosspa0
-xcrossnb2 ph270 ph90 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrossna0
+xcrosspb2 ph270 ph90 top2 vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ as xcrosspa0
+xcrossnb2 ph270 ph90 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xcrossna0
 * trim loads
 xband0a2 trimb0 ph90 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.22 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ as xband0a0
 xband1a2 trimb1 ph90 trimb1 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.22 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ as xband1a0
@@ -118,17 +118,17 @@ xband4b2 trimb4 ph270 trimb4 vss sky130_fd_pr__nfet_01v8 w=2.211 l=0.73 nf=4 ad=
 xband5b2 trimb5 ph270 trimb5 vss sky130_fd_pr__nfet_01v8 w=4.536 l=0.73 nf=8 ad=0.6577 as=0.8222 pd=6.856 ps=8.57  $ as xband5a0
 
 * stage 3: ph315 and ph135, injection from injn
-xheader3 top3 gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as xheader0
+xheader3 top3 gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=49 l=0.3 ad=14.21 as=14.21 pd=98.58 ps=98.58  $ as xheader0
 xbias3 ib_ring gate3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcouple3 injn gate3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xpa3 ph315 ph90 top3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xpa0
+xpa3 ph315 ph90 top3 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as xpa0
 xna3 ph315 ph90 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xna0
-xcrosspa3 ph315 ph135 top3 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xcrosspa0
-xcrossna3 ph315 ph135 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrossna0
-xpb3 ph135 ph270 top3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xpa0
+xcrosspa3 ph315 ph135 top3 vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ as xcrosspa0
+xcrossna3 ph315 ph135 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xcrossna0
+xpb3 ph135 ph270 top3 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as xpa0
 xnb3 ph135 ph270 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xna0
-xcrosspb3 ph135 ph315 top3 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xcrosspa0
-xcrossnb3 ph135 ph315 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xcrossna0
+xcrosspb3 ph135 ph315 top3 vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ as xcrosspa0
+xcrossnb3 ph135 ph315 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xcrossna0
 * trim loads
 xband0a3 trimb0 ph315 trimb0 vss sky130_fd_pr__nfet_01v8 w=0.567 l=0.22 ad=0.1644 as=0.1644 pd=1.714 ps=1.714  $ as xband0a0
 xband1a3 trimb1 ph315 trimb1 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.22 nf=2 ad=0.1644 as=0.3289 pd=1.714 ps=3.428  $ as xband1a0
@@ -154,23 +154,23 @@ xdummypairb3 dummyb3 dummya3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xdummyp2b3 dummyoutb3 dummyb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ as xdummyp2a1
 xdummyn2b3 dummyoutb3 dummyb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xdummyn2a1
 
-* wire estimates until drawn: the floorplan's routes at 0.15 fF a um
-cw_ph0 ph0 vss 6f
-cw_ph45 ph45 vss 6f
-cw_ph90 ph90 vss 6f
-cw_ph135 ph135 vss 6f
-cw_ph180 ph180 vss 6f
-cw_ph225 ph225 vss 6f
-cw_ph270 ph270 vss 6f
-cw_ph315 ph315 vss 6f
-cw_top0 top0 vss 3f
-cw_top1 top1 vss 3f
-cw_top2 top2 vss 3f
-cw_top3 top3 vss 3f
-cw_gate0 gate0 vss 2f
-cw_gate1 gate1 vss 2f
-cw_gate2 gate2 vss 2f
-cw_gate3 gate3 vss 2f
+* wire estimates until drawn: the layout's targets
+cw_ph0 ph0 vss 11f
+cw_ph45 ph45 vss 11f
+cw_ph90 ph90 vss 11f
+cw_ph135 ph135 vss 11f
+cw_ph180 ph180 vss 11f
+cw_ph225 ph225 vss 11f
+cw_ph270 ph270 vss 11f
+cw_ph315 ph315 vss 11f
+cw_top0 top0 vss 10f
+cw_top1 top1 vss 10f
+cw_top2 top2 vss 10f
+cw_top3 top3 vss 10f
+cw_gate0 gate0 vss 12f
+cw_gate1 gate1 vss 12f
+cw_gate2 gate2 vss 12f
+cw_gate3 gate3 vss 12f
 cw_trimb0 trimb0 vss 10f
 cw_trimb1 trimb1 vss 10f
 cw_trimb2 trimb2 vss 10f
