@@ -60,3 +60,40 @@ Fix: not made. The state must be excluded without fighting the header, for
 example by a start that holds the headers off until the bias has settled and
 releases them with every stage differential, or by a bench and product reset
 as long as the header gates need.
+
+## Attempt 3: a held snapshot of the ring
+
+The cell was resized for the layout's wire targets (`ringdiv-layout-targets.md`),
+and two reset constructions were tried on a grid of free-running runs (tt, ss
+and ff at -40 and 85 C, 1.71 and 1.89 V, codes 0 and 127, schematic), each run
+from the bench's deck (operating point with en high, then a 0.35 ns en pulse),
+from its reset deck (operating point with en low) and with en high throughout.
+
+| construction | bench's deck | reset deck | en high throughout |
+|---|---|---|---|
+| a 2/0.15 pfet lifting each header gate while en is low, and holds on five nodes (1 um nfets, 2 um pfets), on the lost resizing's stage | code 0 reads 420 to 730 MHz against 850 to 1260 MHz from reset, code 127 at tt and ss gives too few edges in the window | 24 oscillate | 3 stay in the state |
+| the same holds without the gate pfets | 24 oscillate | 24 oscillate | 4 stay in the state |
+| holds on five nodes (ph0 and ph315 low, ph180, ph225 and ph270 high, 0.42 and 0.84 um), on the kept stage | 24 oscillate | 22 oscillate: ss at 85 C, code 0, both supplies, end in the state | 6 stay in the state |
+| the kept cell: the two holds of stage 0 at 2 and 4 um, a minimum xdisable | 24 oscillate | 24 oscillate | 7 stay in the state |
+
+Lifting the header gates stops the stages at once, but the gates then return
+only as fast as ib_ring discharges them: four gates of about 180 fF each,
+moved by about 1 V, on 14 to 20 uA, which takes 20 to 30 ns.
+
+The five holds failed on the kept stage for a reason that holds for every snapshot. With the
+headers off, a stage whose two inputs are both low ties its two outputs
+together through its main pfets and the floating top node, so holding them
+apart is a fight between two holds through two 6 um pfets (at ss, 85 C,
+1.71 V, ph0 sat at 0.16 V and ph180 at 1.32 V in reset). Once released, such a
+stage equalises its outputs while the headers are still weak, and the ring
+falls into the state. A stage whose two inputs differ must match them, and a
+stage whose outputs are equal makes the next stage's outputs equal too. Four
+stages with the cross-over have odd differential parity, so every differential
+snapshot with the headers off makes one hold fight a main nfet or the other
+hold through the main pfets.
+
+Fix: not made. The three added holds were withdrawn before they were drawn: wider ones, which started every reset run on the earlier stage, cost about 3 % of code 0 at slow-cold (839 against 863 MHz), and the kept stage has no such margin. A start that holds the
+ring until the headers carry their current (a release delayed past the bias's
+recovery, or a bias that en does not disturb) would need its own timing
+element. With en high throughout and no pulse, the operating point itself is
+in the state at 7 of 24 conditions, so the cell needs its reset.

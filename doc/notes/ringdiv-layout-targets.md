@@ -1,0 +1,81 @@
+# Ring divider sized for the layout's wire targets (DR-24, attempt 3)
+
+The drawn ring of attempts 1 and 2 carried 21 to 23 fF of wiring on each
+phase node and about 20 fF on each header top, and ran code 0 at ss at only
+624 MHz (85 C, 1.71 V) and 691 MHz (-40 C, 1.89 V). A tighter layout is
+being drawn for about 11 fF a phase node and 10 fF a top node. The cell's
+wire estimates were raised to those targets (phase nodes 11 fF, tops 10 fF,
+header gates 12 fF, trim lines and enable as before) and the stage was sized
+against them.
+
+Cause: with the targets in place, the header-only stage of main ran code 0
+at 736 MHz at ss, -40 C, 1.71 V with R and C high (slow-cold), against at
+least 866 MHz, and drew 1.36 mW at tt with code 0 free-running.
+
+## Sizing runs
+
+Scratch runs of the ringdiv bench's free-running deck (`RingBench.free_running`,
+schematic, the bench's 0.35 ns en pulse after an operating point with en
+high), one ngspice thread a run, three at once. The ss runs have R and C
+high, the ff runs R and C low. Slow-cold is code 0 at ss, -40 C, 1.71 V.
+Power is the ring's supply at tt, 27 C, 1.8 V, code 0 free-running.
+
+| variant | slow-cold (MHz) | tt power (mW) | note |
+|---|---|---|---|
+| main cell | 736 | 1.36 | |
+| the lost resizing: diode 2.5, header 50, main pfets 6, nfets 2, cross 1.2/0.5, bank 1.1x, slow diode 1.05x | 863 | 1.62 | 1.58 mW locked at tt at code 36 |
+| the same, main nfets 1.5 | 791 | 1.47 | |
+| the same, main pfets 5 or 8 | latched | | common-mode state |
+| the same, bank 1.0x | 893 | 1.64 | each 10 % of bank off-capacitance costs about 3.5 % of speed |
+| the same, header 44 | 787 | 1.51 | |
+| cross pair 0.8/0.42 | 890 | 1.63 | best speed per power of the single changes |
+| cross pair 0.6/0.42, main pfets 7 | latched | | |
+| cross 0.8/0.42, bank 1.0x, slow diode 0.95x, header 46, three more holds (withdrawn) | 877 | 1.57 | ss span 2.51, ff overlap 2.3 % |
+| the same, diode 2.8, header 50 | 876 | 1.56 | 1.50 mW locked at tt (interpolated at code 37) |
+| the same, header 49, slow diode 0.97x, holds 2/4 um, xdisable 0.42 um (kept) | 877 | | 1.50 mW locked at tt (interpolated at code 37) |
+| kept sizing with the 1/2 um holds of main | 869 | | the bench's start fails at ff, 85 C, 1.89 V, code 0 |
+| kept sizing, header 50, 1 um xdisable | latched | | |
+
+Two things limit the search. The ring's power at lock follows the header
+current, and the slow-cold frequency follows the same current less the
+capacitance it drives, so only less capacitance per node or less crowbar
+current buys speed without power. The weaker cross pair and the bank back at
+its unit sizes each gave about 3 %. And every sizing that was light on the
+cross pair or strong in its pull-up risks the common-mode state
+(`ringdiv-common-mode-latch.md`) at slow-cold or at ff hot.
+
+The 0.35 ns en pulse of the bench lifts ib_ring, and the four header gates
+then recover through their 19 kohm while the bias current discharges them,
+which read 3 to 4 % slow in the 10 to 28 ns window. A minimum xdisable lifts
+ib_ring less in so short a pulse, which brought the pulsed reading to within
+about 1.5 % of a run with en held high throughout.
+
+## Grid on the kept sizing
+
+Free-running runs at tt, ss and ff, -40 and 85 C, 1.71 and 1.89 V, codes 0
+and 127, each from three starts: the bench's deck (operating point with en
+high, then its 0.35 ns pulse), the bench's reset deck (operating point with
+en low, released at 0.65 ns, read 40 ns later) and, for comparison, en high
+throughout with no pulse. Schematic, 72 runs, about 5 minutes on three processes.
+
+| corner | -40 C, 1.71 V | -40 C, 1.89 V | 85 C, 1.71 V | 85 C, 1.89 V |
+|---|---|---|---|---|
+| tt, code 0 (MHz) | 988 | 1077 | 1039 | 1116 |
+| tt, code 127 (MHz) | 353 | 344 | 397 | 398 |
+| ss, code 0 (MHz) | 877 | 973 | 920 | 1001 |
+| ss, code 127 (MHz) | 330 | 328 | 365 | 367 |
+| ff, code 0 (MHz) | 1142 | 1228 | 1194 | 1269 |
+| ff, code 127 (MHz) | 395 | 385 | 450 | 450 |
+
+Figures are from the bench's deck. Every one of the 48 runs from the bench's
+deck and from its reset deck oscillates. From reset, code 0 at slow-cold reads
+865.7 MHz. With en high throughout and no pulse, 7 of the 24 runs stay in
+the common-mode state from their operating point (tt at -40 C, 1.71 V,
+code 127; ss at -40 C, both codes at 1.71 V and at 1.89 V; ff at 85 C,
+1.89 V, both codes).
+
+## Not met
+
+The ring's power at tt stays near its 1.5 mW budget (about 1.50 mW locked,
+scratch). The common-mode state is still avoided by the reset, not excluded
+by construction (`ringdiv-common-mode-latch.md`, attempt 3).
