@@ -11,7 +11,7 @@ The ring's nodes rise slower than they fall, because each stage's only
 pull-up is its header (340 ps against 135 ps 10-90 % at tt). A buffer that
 sliced its node alone would be high for about 44.6 % of the period. Instead,
 the first stage of each buffer is tied to the first stage of its complement's
-buffer (I with Ib, Q with Qb) by a minimum nMOS, xpair, whose gate is the
+buffer (I with Ib, Q with Qb) by an nMOS, xpair, whose gate is the
 partner's first-stage node. When ph0 rises slowly, ph180 falls fast at the
 same moment, the partner's first node rises fast, and xpair pulls the first
 node of I down with it. Each output edge then follows the fast fall of one of
@@ -48,9 +48,9 @@ crossing.
 
 | device | W/L (µm) | reason |
 |---|---|---|
-| xp1, xn1 | 1.2/0.19, 0.42/0.22 | first stage; the first cut's gate area on the ring node (0.32 µm²), which the ring's trim steps rest on, at a length that keeps xpair's crowbar through xp1 small; the weak xn1 leaves the first node's fall to xpair |
-| xpair | 0.42/0.15 nMOS | minimum; wider fights xp1 longer and pushes the duty past 50 % |
-| xp2, xn2 | 2.6/0.15, 1.0/0.15 | taper step; cut from 4 and 1.5 µm to pay for xpair's crowbar |
+| xp1, xn1 | 0.5/0.15, 0.9/0.27 | first stage; 0.32 µm² of gate on the ring node, which the ring's trim steps rest on, most of it in xn1, whose Vth sets each rising edge (sigma 13 mV) |
+| xpair | 0.84/0.3 nMOS | the minimum's W/L at four times its area, for matching (sigma 12 mV); stronger pushes the duty past 50 % |
+| xp2, xn2 | 1.3/0.15, 1.8/0.15 | taper step; its low threshold brings the duty back to 50 % with the strong xn1 |
 | xp3, xn3 | 11/0.15 (two fingers), 4/0.15 | taper step |
 | xp4, xn4 | 28/0.15 (four fingers), 10/0.15 (two fingers) | about 160 fF of wire, samplers and inputs; the pMOS sets the 10-90 % rise |
 | xp5, xn5 | 2/0.15, 1/0.15 | tap inverter, 6 µm of divider gate |
@@ -69,13 +69,16 @@ Schematic with wire estimates.
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| worst duty error at the sampler pins (%) | 0.07 | 0.07 | 0.27 | 1 systematic, 3 with mismatch |
-| 10-90 % rise at I's samplers (ps) | 74.9 | 86.9 | 64.4 | at most 80 |
-| 90-10 % fall at I's samplers (ps) | 63.9 | 78.0 | 50.8 | at most 80 |
-| power, each buffer (mW) | 0.599 | 0.540 | 0.661 | at most 0.6 at tt |
+| worst duty error at the sampler pins (%) | 0.28 | 1.30 | 0.80 | 1 systematic, 3 with mismatch |
+| 10-90 % rise at I's samplers (ps) | 77.5 | 89.9 | 66.9 | at most 80 |
+| 90-10 % fall at I's samplers (ps) | 63.6 | 77.5 | 50.6 | at most 80 |
+| power, each buffer (mW) | 0.598 | 0.539 | 0.659 | at most 0.6 at tt |
 
 These come from scratch decks of that run at each corner, trim codes 31, 14
-and 45, about 0.35 CPU minutes each. The ringdiv bench at tt (`signoff sim signoff/pasquad.toml ringdiv --corner tt`, 41.6 CPU minutes) gives 0.066 %, 74.9 ps, 63.9 ps and 0.599 mW.
+and 45, about 0.4 CPU minutes each, with the ring's dummy first stages copied
+from the sizes above. The buffer before its sizing for matching gave 0.07 %,
+74.9 ps, 63.9 ps and 0.599 mW at tt in the same deck, as the ringdiv bench
+did (`doc/notes/quad-single-ended-buffers.md`).
 
 The buffer's own deck (`python -m benches.blocks phbuf --corner C`,
 `benches/phbuf.sp`) drives an I and an Ib buffer through 100 ohm from two
@@ -86,12 +89,12 @@ duty is set by the trapezoid's shape and is not the figure for the ring.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | duty of the input at vdd/2 (%) | 44.6 | 44.6 | 44.6 |
-| duty at the sampler pins (%) | 49.6 | 49.2 | 49.4 |
-| 10-90 % rise at the samplers (ps) | 74.6 | 86.7 | 63.9 |
-| 90-10 % fall at the samplers (ps) | 63.7 | 77.8 | 50.5 |
-| 90-10 % fall of the last stage's gate (ps) | 59.2 | 73.3 | 46.7 |
-| power, the I buffer (mW) | 0.602 | 0.543 | 0.660 |
-| of it into the wire and samplers (mW) | 0.285 | 0.257 | 0.314 |
+| duty at the sampler pins (%) | 49.8 | 50.6 | 48.8 |
+| 10-90 % rise at the samplers (ps) | 77.1 | 89.7 | 66.4 |
+| 90-10 % fall at the samplers (ps) | 63.3 | 77.3 | 50.3 |
+| 90-10 % fall of the last stage's gate (ps) | 79.2 | 96.5 | 65.3 |
+| power, the I buffer (mW) | 0.600 | 0.541 | 0.659 |
+| of it into the wire and samplers (mW) | 0.284 | 0.256 | 0.313 |
 
 At the crossings of supply, temperature and process (`make crossings`,
 `doc/crossings.md`, schematic, the same locked run at each crossing's own
@@ -101,18 +104,22 @@ trim code), the worst duty error at the sampler pins is 0.09 % (ss, 1.71 V,
 the first, and each buffer draws 0.672 mW at the last. At ss, 1.71 V, 85 °C
 with R and C low the buffers were not run, because the ring's slowest code
 stalls there before the trim search. These runs use the ring as it was before
-its resizing for speed at ss.
+its resizing for speed at ss, and the buffer before its sizing for matching,
+so they are to be run again.
 
 ## Limits
 
-The rise at ss (86.9 ps) and the power at ff (0.661 mW) miss the buffer's
-budgets, as they did before the pair at 86.1 ps and 0.646 mW. The power is
+The rise at ss (89.9 ps) and the power at ff (0.659 mW) miss the buffer's
+budgets, as they did before the pair at 86.1 ps and 0.646 mW and before the
+sizing for matching at 86.9 ps and 0.661 mW. The sizing's cut second stage
+costs 3 ps of the rise at ss, and its duty error at ss (1.30 %) is over the
+1 % systematic share. The power is
 CV²f of about 248 fF plus the pair's crowbar, and the rise at ss costs about
 0.4 ps a µW at tt (`doc/notes/phbuf-edge-and-power.md`). The block deck's
-power at tt is 3 µW above the ringdiv run's. Its inputs are linear ramps, not
+power at tt is 2 µW above the ringdiv run's. Its inputs are linear ramps, not
 the ring's edges, and the pair's crowbar depends on how long the first stage
 spends between its rails.
 
-The duty here is systematic only. Mismatch between the two halves of a pair,
-or between xpair and xp1, moves it, and the quadrature bench's 20 seeds must
-judge the duty row.
+The duty here is systematic only. Mismatch in xn1 and xpair moves both the
+duty and the spacing, and the quadrature bench's 20 seeds judge both rows
+(`doc/quad.md`).
