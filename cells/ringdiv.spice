@@ -80,16 +80,16 @@ xband3b1 trimb3 ph45 trimb3 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.73 nf=2 ad=0
 xband4b1 trimb4 ph45 trimb4 vss sky130_fd_pr__nfet_01v8 w=2.211 l=0.73 nf=4 ad=0.3206 as=0.481 pd=3.371 ps=5.057  $ as xband4a0
 xband5b1 trimb5 ph45 trimb5 vss sky130_fd_pr__nfet_01v8 w=4.536 l=0.73 nf=8 ad=0.6577 as=0.8222 pd=6.856 ps=8.57  $ as xband5a0
 * dummy phase buffer inputs
-xdummypa1 dummya1 ph225 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.19 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ copy of phbuf xp1: same load on every ring node
-xdummyna1 dummya1 ph225 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of phbuf xn1
-xdummypaira1 dummya1 dummyb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of phbuf xpair, tied to the complement's copy
-xdummyp2a1 dummyouta1 dummya1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ copy of phbuf xp2
-xdummyn2a1 dummyouta1 dummya1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of phbuf xn2
-xdummypb1 dummyb1 ph45 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.19 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xdummypa1
-xdummynb1 dummyb1 ph45 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xdummyna1
-xdummypairb1 dummyb1 dummya1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xdummypaira1
-xdummyp2b1 dummyoutb1 dummyb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ as xdummyp2a1
-xdummyn2b1 dummyoutb1 dummyb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xdummyn2a1
+xdummypa1 dummya1 ph225 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ copy of phbuf xp1: same load on every ring node
+xdummyna1 dummya1 ph225 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.27 ad=0.261 as=0.261 pd=2.38 ps=2.38  $ copy of phbuf xn1
+xdummypaira1 dummya1 dummyb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ copy of phbuf xpair, tied to the complement's copy
+xdummyp2a1 dummyouta1 dummya1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ copy of phbuf xp2
+xdummyn2a1 dummyouta1 dummya1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ copy of phbuf xn2
+xdummypb1 dummyb1 ph45 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xdummypa1
+xdummynb1 dummyb1 ph45 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.27 ad=0.261 as=0.261 pd=2.38 ps=2.38  $ as xdummyna1
+xdummypairb1 dummyb1 dummya1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xdummypaira1
+xdummyp2b1 dummyoutb1 dummyb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ as xdummyp2a1
+xdummyn2b1 dummyoutb1 dummyb1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ as xdummyn2a1
 
 * stage 2: ph90 and ph270, injection from injp
 xheader2 top2 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=49 l=0.3 ad=14.21 as=14.21 pd=98.58 ps=98.58  $ as xheader0
@@ -143,15 +143,15 @@ xband3b3 trimb3 ph135 trimb3 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.73 nf=2 ad=
 xband4b3 trimb4 ph135 trimb4 vss sky130_fd_pr__nfet_01v8 w=2.211 l=0.73 nf=4 ad=0.3206 as=0.481 pd=3.371 ps=5.057  $ as xband4a0
 xband5b3 trimb5 ph135 trimb5 vss sky130_fd_pr__nfet_01v8 w=4.536 l=0.73 nf=8 ad=0.6577 as=0.8222 pd=6.856 ps=8.57  $ as xband5a0
 * dummy phase buffer inputs
-xdummypa3 dummya3 ph315 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.19 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xdummypa1
-xdummyna3 dummya3 ph315 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xdummyna1
-xdummypaira3 dummya3 dummyb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xdummypaira1
-xdummyp2a3 dummyouta3 dummya3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ as xdummyp2a1
-xdummyn2a3 dummyouta3 dummya3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xdummyn2a1
-xdummypb3 dummyb3 ph135 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.19 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xdummypa1
-xdummynb3 dummyb3 ph135 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xdummyna1
-xdummypairb3 dummyb3 dummya3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xdummypaira1
-xdummyp2b3 dummyoutb3 dummyb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ as xdummyp2a1
-xdummyn2b3 dummyoutb3 dummyb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xdummyn2a1
+xdummypa3 dummya3 ph315 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xdummypa1
+xdummyna3 dummya3 ph315 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.27 ad=0.261 as=0.261 pd=2.38 ps=2.38  $ as xdummyna1
+xdummypaira3 dummya3 dummyb3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xdummypaira1
+xdummyp2a3 dummyouta3 dummya3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ as xdummyp2a1
+xdummyn2a3 dummyouta3 dummya3 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ as xdummyn2a1
+xdummypb3 dummyb3 ph135 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xdummypa1
+xdummynb3 dummyb3 ph135 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.27 ad=0.261 as=0.261 pd=2.38 ps=2.38  $ as xdummyna1
+xdummypairb3 dummyb3 dummya3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xdummypaira1
+xdummyp2b3 dummyoutb3 dummyb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ as xdummyp2a1
+xdummyn2b3 dummyoutb3 dummyb3 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ as xdummyn2a1
 
 .ends
