@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -27,13 +28,22 @@ def test_every_stage_has_both_hops_and_its_capacitor(tmp_path):
     assert set(ports) <= labels
 
 
+def sized(tmp_path, name, **sizes):
+    """A copy of the cell with some devices' widths set, whatever the cell now has."""
+    lines = []
+    for line in ringdiv.SCHEMATIC.read_text().splitlines():
+        device = line.split(" ", 1)[0]
+        if device in sizes:
+            line = re.sub(r" w=\S+", f" w={sizes[device]}", line, count=1)
+        lines.append(line)
+    cell = tmp_path / name
+    cell.write_text("\n".join(lines) + "\n")
+    return ringdiv.read_devices(cell)
+
+
 def test_resized_header_fits_over_the_core(tmp_path):
-    text = ringdiv.SCHEMATIC.read_text().replace("xheader0 top0 gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=20", "xheader0 top0 gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=49")
-    cell = tmp_path / "ringdiv.spice"
-    cell.write_text(text)
-    devices = ringdiv.read_devices(cell)
-    narrow = ringdiv.stage_tile(1, devices)
-    wide = ringdiv.stage_tile(0, devices)
+    narrow = ringdiv.stage_tile(0, sized(tmp_path, "narrow.spice", xheader0=20))
+    wide = ringdiv.stage_tile(0, sized(tmp_path, "wide.spice", xheader0=49))
     assert wide["header_x1"] - wide["xh"] < 2 * (narrow["header_x1"] - narrow["xh"])
     assert wide["yh1"] - wide["yh0"] > narrow["yh1"] - narrow["yh0"]
 
@@ -46,12 +56,8 @@ def test_missing_device_fails(tmp_path):
 
 
 def test_tall_hold_is_folded_to_the_row(tmp_path):
-    text = ringdiv.SCHEMATIC.read_text()
-    text = text.replace("xholdp ph180 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 ", "xholdp ph180 en vdd vdd sky130_fd_pr__pfet_01v8 w=4 ")
-    text = text.replace("xholdn ph0 enb vss vss sky130_fd_pr__nfet_01v8 w=1 ", "xholdn ph0 enb vss vss sky130_fd_pr__nfet_01v8 w=2 ")
-    cell = tmp_path / "ringdiv.spice"
-    cell.write_text(text)
-    plain, tall = ringdiv.stage_tile(0, ringdiv.read_devices()), ringdiv.stage_tile(0, ringdiv.read_devices(cell))
+    plain = ringdiv.stage_tile(0, sized(tmp_path, "plain.spice", xholdp=2, xholdn=1))
+    tall = ringdiv.stage_tile(0, sized(tmp_path, "tall.spice", xholdp=4, xholdn=2))
     assert tall["ypt"] - tall["yn"] == pytest.approx(plain["ypt"] - plain["yn"])
     assert tall["b_right"] > plain["b_right"]
     assert ringdiv.hold_fingers({"w": 4.0, "nf": 1}, 1.5) == (4, 1.0)
