@@ -147,3 +147,19 @@ At tt the power and the edge stay within budget. The cut second stage slows
 the last stage's gate, so the rise at ss grows from 86.9 to 89.9 ps on a
 budget that was already missed there, and the duty at ss moves to 1.30 %,
 over the 1 % systematic share.
+
+### Result
+
+The quadrature bench over the 20 fixed seeds at tt (`signoff sim
+signoff/pasquad.toml quad --corner tt --samples 20`, schematic, 45.9 CPU
+minutes, 1.91 to 2.81 a sample) reads a worst spacing error of 3.07 deg
+(sample 13, 0.54 to 3.07 deg, mean 1.75) and a worst duty error of 1.86 %
+(sample 17). Both rows are met on the schematic. Each spacing's sigma is 1.13
+to 1.41 deg, against 1.8 to 2.4 deg before the duty repair. The ring's own
+spacing (ring_err_deg, 0.38 to 1.69 deg) is unchanged, and each sample's trim
+code is the one it found before, so the buffers' inputs load the ring nodes
+as before (sample 1 runs free at 752.75 MHz against 752.86 MHz at code 30).
+That run kept the ring's dummy first stages at the old sizes, which the
+ring's cell is to copy from `cells/phbuf.spice`. The ringdiv bench (trim
+steps with the new gate mix on the ring nodes) and `make crossings` for the
+buffer were not run after this change.
