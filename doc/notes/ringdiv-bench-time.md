@@ -64,7 +64,7 @@ every row, corner and code that the rows read stays:
 | corner | before (CPU min, runs) | after (CPU min, runs) | figures |
 |---|---|---|---|
 | ff | 29.8, 92 (55 injected) | 23.0, 74 (39 injected) | every figure the same |
-| ss |  | 21.6, 71 (38 injected) |  |
+| ss |  | 21.6, 71 (about 38 injected) |  |
 | tt |  | 27.5 |  |
 
 The ss and tt runs were made before the budget's run was shared, so each has
