@@ -314,7 +314,7 @@ class RingBench:
 
         Only the condition whose ring runs fastest (low edge) or slowest (high edge) is searched in full.
         Every other condition is checked at that edge and searched only when it does not lock there and
-        its own range lies inward; its own edge is then None when it locks at the edge returned.
+        its own range lies inward. A condition's own edge is None where it was not searched.
         """
         order = sorted(conditions, key=lambda condition: self.free_running(condition, code), reverse=direction < 0)
         worst = self.lock_edge(order[0], code, direction)
