@@ -22,6 +22,14 @@ TRIM_START = 64
 # within 0.1 % of the frequency that it settles to.
 FREE_STEP, FREE_STOP, FREE_START = 20e-12, 28e-9, 18e-9
 
+# Every run starts as the logic starts the ring: from its reset (en low in the operating point),
+# released at RELEASE. The extracted ring's operating point with en high can be the common-mode
+# state, which holds under mismatch (two of the 20 samples at tt). The bias wakes from the reset
+# within about 20 ns at tt, so the ring's windows start WAKE later.
+RELEASE = 0.6e-9
+WAKE = 30e-9
+FREE_STOP, FREE_START = FREE_STOP + WAKE, FREE_START + WAKE
+
 VCO_STEP = 1 / (vco.FASTEST_HZ * vco.STEPS_PER_CYCLE)
 VCO_STOP, VCO_START = 12e-9, 5e-9
 BAND_TRIALS = (4, 11)
@@ -32,7 +40,7 @@ VCO_TOLERANCE = 15e6
 # by more than 0.001 deg and no duty by more than 0.001 %; 5.6 ps (50 a VCO cycle) moved
 # them by up to 0.007 deg and 0.012 %.
 LOCK_STEP = 2e-12
-READ_START = 14e-9
+READ_START = 14e-9 + WAKE
 READ_CYCLES = 8
 LOCK_STOP = READ_START + (READ_CYCLES + 1.5) * 4 / TARGET_HZ
 PINS = tuple(f"v(xload_{name}.pins)" for name, _ in PHASES)
@@ -63,7 +71,7 @@ def deck(corner, setting, control):
     params = ([f"t{bit}={code >> bit & 1}" for bit in range(TRIM_BITS)]
               + [f"b{bit}={level}" for bit, level in enumerate(vco.bits(band))]
               + [f"vc={vctrl:.6g}", f"vco_on={int(vco_on)}"])
-    kick = f".ic v(ph0)={corner.vdd:g} v(ph180)=0" + (" v(lp)=1.2 v(lm)=0.8" if vco_on else "")
+    kick = ".ic v(lp)=1.2 v(lm)=0.8" if vco_on else ""
     lines = [
         "* quadrature bench",
         corner.prelude(LOADS / "lanes.spice"),
@@ -74,7 +82,7 @@ def deck(corner, setting, control):
         *[f"vtrim{bit} trim{bit} 0 {{t{bit}*vdd}}" for bit in range(TRIM_BITS)],
         *[f"vband{bit} band{bit} 0 {{b{bit}*vdd}}" for bit in range(vco.BITS)],
         "vvco_en vco_en 0 {vco_on*vdd}",
-        "vring_en ring_en 0 {vdd}",
+        f"vring_en ring_en 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 50e-12:g} {{vdd}})",
         "vmon mon_clk 0 0",
         "",
         "* bias, with diodes for the pump's outputs",
