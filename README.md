@@ -89,7 +89,7 @@ missed above.
 
 ```
 make loop CORNER=tt    # sets up build/venv, then runs the closed-loop bench at one corner
-make test              # pytest of the measurement code, then signoff run signoff/pasquad.toml, whole
+make test              # pytest, make layout, then signoff run on signoff/pasquad.toml and signoff/ringdiv.toml, whole, side by side
 ```
 
 `.ci/run` installs what it needs, prints `signoff/pending`, runs `make test`
@@ -107,10 +107,12 @@ are cores. `.ci/run` prints its wall time at the end.
 | `make logic` | the logic's cocotb bench and reset test in Icarus |
 | `make blocks CORNER=tt` | the blocks' own decks (bias, pump, filter, reference buffer, PFD, divider, monitor) |
 | `make crossings` | each block's shortest bench at the four crossings of the corners (`doc/crossings.md`) |
+| `make layout` | draws the ring divider (`layout/ringdiv.py`, gdstk) into `build/gds/ringdiv.gds` and extracts it (capacitance only) to `build/extracted/ringdiv.spice` |
+| `make plot` | `doc/ringdiv-layout.png` from the drawn GDS |
 
 The project needs `signoff`, its sign-off tool, on PATH, with ngspice, Icarus
-Verilog, the SKY130 kit under `$PDK_ROOT` and Python 3 with venv (numpy,
-pytest and cocotb are installed into `build/venv`). Only a last line of
+Verilog, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT` and Python 3 with venv (numpy,
+pytest, cocotb, gdstk and matplotlib are installed into `build/venv`). Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`, which is the one list of what is not met or not
 built yet.
