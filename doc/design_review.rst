@@ -269,9 +269,13 @@ built yet, it says which part will carry it and the case stands in
        ring. The estimates left the cell, which is the LVS source.
      - ``ringdiv`` bench on the extracted ring (``ring_fast_far``, trim
        rows); ``signoff run signoff/ringdiv.toml`` (DRC, LVS,
-       ``ring_lock_drawn``); the slow-cold crossing. Open after two
-       attempts: the extracted ring runs code 0 at 624 to 691 MHz at ss
-       (``ringdiv-speed-extracted`` in ``signoff/pending``).
+       ``ring_lock_drawn``); the slow-cold crossing. Attempt 3: the ring
+       redrawn with about 11 fF on each phase node and the stage resized
+       for it; the loop's benches simulate the extraction. At ss the
+       extracted ring runs code 0 at 841 MHz (85 °C, 1.71 V) and 909 MHz at
+       the far condition, and every ring row there is met but the trim span,
+       2.37 against 2.5 (``pasquad:spec:ring_trim_span`` in
+       ``signoff/pending``, ``doc/notes/ringdiv-layout-targets.md``).
    * - DR-25
      - Lock reasserted 256 cycles after each loss under a steady error of
        0.2 to 0.78 %, so it chattered and the timeout never set.
