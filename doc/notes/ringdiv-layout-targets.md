@@ -79,3 +79,31 @@ code 127; ss at -40 C, both codes at 1.71 V and at 1.89 V; ff at 85 C,
 The ring's power at tt stays near its 1.5 mW budget (about 1.50 mW locked,
 scratch). The common-mode state is still avoided by the reset, not excluded
 by construction (`ringdiv-common-mode-latch.md`, attempt 3).
+
+## On the extraction
+
+The redrawn ring (phase nodes 9.8 to 11.2 fF of wiring, tops 6.5 to 6.8 fF)
+was given its layout key in `signoff/pasquad.toml`, and the ringdiv bench was
+run on its extraction (`signoff sim signoff/pasquad.toml ringdiv --corner C`,
+one run a corner, before the dummy loads took the phase buffer's new first
+stages at ss, after it at tt and ff):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trim code | 34 | 11 | 68 |
+| code 0 (MHz) | 1030 | 841 | 1240 |
+| code 127 (MHz) | 402 | 355 | 453 |
+| largest step (%) | 1.18 | 1.17 | 1.17 |
+| span | 2.57 | 2.37 | 2.74 |
+| overlap (% of 750 MHz) | 10.9 | 13.4 | 6.9 |
+
+At ss the lock ran 2.666 to 3.225 GHz, the held code 2.734 to 3.206 GHz,
+code 0 at the far condition 909.1 MHz, and the ring drew 1.16 mW. The
+extraction runs code 0 about 9 % slower than the schematic with the wire
+targets (920 MHz at ss), more than the wiring alone: the drawn devices'
+diffusion and the coupling between switching nodes add to it. The span at
+ss (2.37) is the one ring row missed there. A bank about 17 % wider would
+restore it but take code 0 at the far condition under 866 MHz, and a
+stronger top bit would take the overlap at ff under 1 %, so the stage needs
+more current per capacitance, within the 1.5 mW budget, or less capacitance
+on its nodes.
