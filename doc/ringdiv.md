@@ -2,11 +2,11 @@
 
 The ring divider is an injection-locked ring of four pseudo-differential stages
 that divides the VCO's 3.0 GHz by 4 and gives the four 750 MHz phases directly.
-Each stage is a pair of inverters (a and b) with a cross-coupled pair of 0.3 of
-their strength between them. Stage 0 drives stage 1 a to a and b to b, and so on,
+Each stage is a pair of inverters (a and b) with a weak cross-coupled pair
+between them (0.8 um pfets and 0.42 um nfets against the inverters' 6 and 2 um). Stage 0 drives stage 1 a to a and b to b, and so on,
 and stage 3 drives stage 0 crossed over, so each stage delays by 45 degrees of
 the ring's period. The a and b inverters of a stage draw their pull-up current
-from a shared node fed only by a 20/0.3 header pfet, which copies ib_ring 20
+from a shared node fed only by a 49/0.3 header pfet, which copies ib_ring 17.5
 times and into whose gate the VCO's swing is coupled. All of the stage's
 current is therefore injected, and it follows ib_ring rather than the supply.
 
@@ -14,8 +14,9 @@ The tank nodes lp and lm reach every stage through a 34 fF MIM capacitor onto
 the header's gate, injp into stages 0 and 2 and injn into stages 1 and 3. Each
 rising edge of a stage falls a half VCO period after the one before it, so the
 two alternating phases of the injection line up with the stages they drive.
-The header gates are biased from the ring's own 1/0.3 pfet diode on ib_ring
-through 19 kohm, so the VCO's common mode does not matter.
+The header gates are biased from the ring's own 2.8/0.3 pfet diode on ib_ring
+through 19 kohm, so the VCO's common mode does not matter. The diode's low
+overdrive keeps the headers in saturation at 1.71 V and -40 C.
 
 Four identical phase buffers, each of four tapered inverters, drive the samplers'
 clock wire and the quadrature monitor. A tap inverter on each buffer's output
@@ -42,11 +43,11 @@ node sees the same load.
 |---|---|---|
 | trim0, trim1 | nfet gate 0.567/0.22, one and two fingers | 1 and 2 units of about 0.46 fF |
 | trim2..trim5 | nfet gate 0.567/0.73, 1 to 8 fingers (trim4's 2.5 % narrower) | 4 to 32 units |
-| trim6 | adds a 0.85/0.3 diode beside the ring's 1/0.3 diode, so the headers carry 1/1.85 of the current | 1.4x (ss) to 1.8x (ff) slower |
+| trim6 | adds a 2.72/0.3 diode beside the ring's 2.8/0.3 diode, so the headers carry 1/1.97 of the current | 1.4x (ss) to 1.7x (ff) slower |
 
 The six capacitive bits switch gate capacitance: the gate is the ring node and
 the source and drain are the inverted trim bit, so a cleared bit keeps the
-channel from forming. The top bit divides the stage current by 1.85. Its
+channel from forming. The top bit divides the stage current by 1.97. Its
 frequency ratio grows from ss to ff, because the header is partly in triode at
 ss and carries the whole stage current at ff, and the bank is sized so that the
 ratio stays inside each half's span at ff while the span still reaches 2.5 at
@@ -56,38 +57,35 @@ whose first trial is code 64 stays inside one monotonic half.
 ## Wire estimates
 
 The schematic carries wire estimates on every node until the ring is drawn.
-They come from a floorplan of the four stages as a 2 x 2 block of about
-14 x 24 um, at 0.15 fF a um of minimum metal 1 and 2, and every figure below
-includes them.
+The phase nodes, header tops and header gates carry the targets of the
+current layout, which replaces a drawing with 21 to 23 fF on each phase node
+and about 20 fF on each top. The trim lines and the enable keep the
+floorplan's figures. Every figure below includes them.
 
-| nodes | route | estimate |
-|---|---|---|
-| ph0 to ph315 (eight phase nodes) | 40 um | 6 fF each |
-| header tops | 20 um | 3 fF |
-| injection gates | 13 um | 2 fF |
-| trim lines 0 to 5 | 65 um | 10 fF |
-| trim line 6 | 13 um | 2 fF |
-| enable | 60 um | 9 fF |
+| nodes | estimate |
+|---|---|
+| ph0 to ph315 (eight phase nodes) | 11 fF each |
+| header tops | 10 fF |
+| injection gates | 12 fF |
+| trim lines 0 to 5 | 10 fF |
+| trim line 6 | 2 fF |
+| enable | 9 fF |
 
 ## Drift over temperature and supply
 
 The header carries all of each stage's current and follows ib_ring, which
 falls 0.05 %/K, so the held code's frequency changes little with temperature.
-The supply still moves it, by about 12 % from 1.71 V to 1.89 V at ss, but the
-whole current is injected, so the lock range is wide enough to hold the code
-at the far extreme and at the other temperature with the same supply at every
-corner (`doc/notes/ringdiv-hold-same-supply.md`, attempt 4).
+The supply still moves it, by about 8 % from 1.71 V to 1.89 V at ss and
+-40 C, but the whole current is injected, so the lock range is wide enough to
+hold the code at the far extreme and at the other temperature with the same
+supply at every corner (`doc/notes/ringdiv-hold-same-supply.md`, attempt 4).
 
 | corner, trimmed at | code | free-running there (MHz) | hold condition | free-running there (MHz) | drift (%) |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.80 V | 31 | 750.2 | -40 C, 1.89 V | 748.4 | -0.2 |
-| tt, 27 C, 1.80 V | 31 | 750.2 | 85 C, 1.71 V | 719.3 | -4.1 |
-| tt, 27 C, 1.80 V | 31 | 750.2 | -40 C, 1.80 V | 728.8 | -2.9 |
-| tt, 27 C, 1.80 V | 31 | 750.2 | 85 C, 1.80 V | 749.7 | -0.1 |
-| ss, 85 C, 1.71 V | 14 | 747.3 | -40 C, 1.89 V | 798.4 | +6.8 |
-| ss, 85 C, 1.71 V | 14 | 747.3 | -40 C, 1.71 V | 711.8 | -4.7 |
-| ff, -40 C, 1.89 V | 45 | 747.4 | 85 C, 1.71 V | 728.5 | -2.5 |
-| ff, -40 C, 1.89 V | 45 | 747.4 | 85 C, 1.89 V | 767.8 | +2.7 |
+| ss, 85 C, 1.71 V | 21 | 747.6 | -40 C, 1.89 V | 784.1 | +4.9 |
+| ss, 85 C, 1.71 V | 21 | 747.6 | -40 C, 1.71 V | 723.9 | -3.2 |
+| ff, -40 C, 1.89 V | 53 | 747.6 | 85 C, 1.71 V | 743.5 | -0.6 |
+| ff, -40 C, 1.89 V | 53 | 747.6 | 85 C, 1.89 V | 764.6 | +2.3 |
 
 The far conditions are also the crossings of the specification's ranges (slow
 and cold, fast and hot at 1.71 V); the trim's ends there are in the table below.
@@ -106,26 +104,26 @@ common mode.
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| trim code found | 31 | 14 | 45 |  |
-| residual against 750 MHz (%) | +0.02 | -0.37 | -0.35 |  |
-| code 0, free-running (MHz) | 1036 | 875 | 1178 | at least 866 |
-| code 127, free-running (MHz) | 366 | 347 | 364 | at most 714 |
-| largest step inside a half (%) | 1.47 | 1.44 | 1.48 | at most 1.5 |
-| span, fastest over slowest code | 2.83 | 2.52 | 3.23 | at least 2.5 |
-| overlap of the halves (% of 750 MHz) | 12.2 | 17.7 | 1.9 | at least 1 |
-| lock, low edge (GHz) | 2.5013 | 2.5875 | 2.4112 | at most 2.93 |
-| lock, high edge (GHz) | 3.2700 | 3.1838 | 3.4238 | at least 3.07 |
-| low edge about the trimmed centre (%) | -16.6 | -13.4 | -19.3 | at most -7 |
-| high edge about the trimmed centre (%) | +9.0 | +6.5 | +14.5 | at least +7 |
-| lock centre against 4x free-running (%) | -3.83 | -3.46 | -2.41 |  |
-| held code, worst low edge (GHz) | 2.5913 | 2.4788 | 2.7075 | at most 2.97 |
-| held code, worst high edge (GHz) | 3.0750 | 3.0788 | 3.0975 | at least 3.03 |
-| far condition, code 0 (MHz) | 991 | 935 | 1136 | at least 866 |
-| far condition, code 127 (MHz) | 378 | 313 | 430 | at most 714 |
-| ring power at lock (mW) | 1.32 | 1.03 | 1.66 | at most 1.5 at tt |
-| phase buffer power, each (mW) | 0.591 | 0.536 | 0.646 | at most 0.6 at tt |
-| 10-90 % rise at the samplers (ps) | 74.2 | 86.1 | 63.7 | at most 80 |
-| 90-10 % fall at the samplers (ps) | 63.5 | 77.3 | 50.5 | at most 80 |
+| trim code found | not run | 21 | 53 |  |
+| residual against 750 MHz (%) | not run | -0.31 | -0.31 |  |
+| code 0, free-running (MHz) | not run | 920 | 1228 | at least 866 |
+| code 127, free-running (MHz) | not run | 365 | 385 | at most 714 |
+| largest step inside a half (%) | not run | 1.31 | 1.43 | at most 1.5 |
+| span, fastest over slowest code | not run | 2.52 | 3.19 | at least 2.5 |
+| overlap of the halves (% of 750 MHz) | not run | 14.9 | 1.6 | at least 1 |
+| lock, low edge (GHz) | not run | 2.7113 | 2.6513 | at most 2.93 |
+| lock, high edge (GHz) | not run | 3.2625 | 3.4725 | at least 3.07 |
+| low edge about the trimmed centre (%) | not run | -9.3 | -11.3 | at most -7 |
+| high edge about the trimmed centre (%) | not run | +9.1 | +16.1 | at least +7 |
+| lock centre against 4x free-running (%) | not run | -0.12 | +2.38 |  |
+| held code, worst low edge (GHz) | not run | 2.6963 | 2.8763 | at most 2.97 |
+| held code, worst high edge (GHz) | not run | 3.2513 | 3.2400 | at least 3.03 |
+| far condition, code 0 (MHz) | not run | 973 | 1194 | at least 866 |
+| far condition, code 127 (MHz) | not run | 328 | 450 | at most 714 |
+| ring power at lock (mW) | not run | 1.18 | 1.87 | at most 1.5 at tt |
+| phase buffer power, each (mW) | not run | 0.537 | 0.655 | at most 0.6 at tt |
+| 10-90 % rise at the samplers (ps) | not run | 86.9 | 64.3 | at most 80 |
+| 90-10 % fall at the samplers (ps) | not run | 78.0 | 50.8 | at most 80 |
 
 Lock is judged on ph0 and ph180 over the last 23 ns of a 45 ns run, each edge
 bisected to 5 MHz. The code found at the corner is held at the far condition,
@@ -137,28 +135,30 @@ given at the far condition only.
 Power is at lock at 3.0 GHz. The rise and fall times are 10 to 90 % at the far
 end of I's clock wire, at the samplers.
 
-At the slow corner the ring runs at 0.84 of its typical speed (code 0 at 875 MHz
-against 1036 MHz); the search there kept code 14 with a residual of -0.37 %.
-The lock edges of the held code at tt, from the same run, are 2.3550 to
-3.4500 GHz at -40 C and 1.89 V, 2.4937 to 3.0750 GHz at 85 C and 1.71 V,
-2.2725 to 3.2437 GHz at -40 C and 1.80 V, and 2.5913 to 3.2475 GHz at 85 C and
-1.80 V.
+At the slow corner the search kept code 21 with a residual of -0.31 %. From the same runs,
+code 0 at the other temperature with the corner's own supply is 877.3 MHz at
+ss (-40 C, 1.71 V) and 1269.2 MHz at ff (85 C, 1.89 V).
 
 ## Unmet and not run
 
-The samplers' rise time at the slow corner is 86 ps, over the buffers' budget of
-80 ps, and each buffer draws 0.646 mW at the fast corner
-(0.591 mW at typical). The buffer's power is CV^2f of about 243 fF with no
-crowbar to speak of, so it follows the supply, and no sizing of its last two
-stages meets 80 ps at the slow corner within 0.6 mW at typical
-(`doc/notes/phbuf-edge-and-power.md`, phase buffer deck
-`python -m benches.blocks phbuf`). The lock range at ss reaches only +6.5 %
-above the trimmed centre, short of the +7 % budget, though both lock rows and
-the hold rows are met there. The ring draws 1.66 mW at the fast corner (1.32 mW
-at typical, within its 1.5 mW). Code 0 at ss, -40 C and 1.71 V runs at 825 MHz,
-below the 866 MHz that DR-19 asks at that crossing. The trim's margins are thin:
-the span at ss is 2.52 (at least 2.5), the overlap at ff 1.9 % (at least 1) and
-the largest step 1.48 % at ff (at most 1.5). The bench takes 6.8 to 10.2
-minutes a corner with four runs at once (22.0 to 35.3 CPU minutes) against a
-budget of 5 minutes. The ring has not been drawn, and its wire estimates stand
-in for the extracted wiring until it is.
+The samplers' rise time at the slow corner is 86.9 ps, over the buffers'
+budget of 80 ps, and each buffer draws 0.655 mW at the fast corner. The
+buffer's power is CV^2f of about 243 fF with no crowbar to speak of, so it
+follows the supply, and no sizing of its last two stages meets 80 ps at the
+slow corner within 0.6 mW at typical (`doc/notes/phbuf-edge-and-power.md`,
+phase buffer deck `python -m benches.blocks phbuf`).
+
+The ring draws 1.87 mW at the fast corner. The stage was sized against the
+layout's wire targets, 11 fF on each phase node, and the margins that this
+leaves are thin: code 0 at ss, -40 C, 1.71 V runs at 877.3 MHz (at least
+866), the span at ss is 2.52 (at least 2.5) and the largest step at ff is
+1.43 % (at most 1.5) (`doc/notes/ringdiv-layout-targets.md`). The ring's
+common-mode state is avoided by the reset that en gives, not excluded by
+construction: with en high throughout and no reset, the operating point is in
+the state at 7 of 24 conditions of a free-running grid
+(`doc/notes/ringdiv-common-mode-latch.md`, attempt 3).
+
+The bench takes 10 to 13 minutes a corner with at most three ngspice processes
+(26.5 to 27.8 CPU minutes at ss and ff) against a budget of 5 minutes. The
+ring has not been drawn, and its wire estimates stand in for the extracted
+wiring until it is.
