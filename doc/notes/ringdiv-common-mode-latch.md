@@ -92,8 +92,11 @@ stages with the cross-over have odd differential parity, so every differential
 snapshot with the headers off makes one hold fight a main nfet or the other
 hold through the main pfets.
 
-Fix: not made. The three added holds were withdrawn before they were drawn: wider ones, which started every reset run on the earlier stage, cost about 3 % of code 0 at slow-cold (839 against 863 MHz), and the kept stage has no such margin. A start that holds the
-ring until the headers carry their current (a release delayed past the bias's
-recovery, or a bias that en does not disturb) would need its own timing
-element. With en high throughout and no pulse, the operating point itself is
-in the state at 7 of 24 conditions, so the cell needs its reset.
+Fix: not made. The three added holds were withdrawn before they were drawn:
+wider ones, which started every reset run on the earlier stage, cost about 3 %
+of code 0 at slow-cold (839 against 863 MHz), and the kept stage has no such
+margin. A start that holds the ring until the headers carry their current (a
+release delayed past the bias's recovery, or a bias that en does not disturb)
+would need its own timing element. With en high throughout and no pulse, the
+operating point itself is in the state at 7 of 24 conditions, so the cell
+needs its reset.

@@ -23,21 +23,21 @@ Power is the ring's supply at tt, 27 C, 1.8 V, code 0 free-running.
 | variant | slow-cold (MHz) | tt power (mW) | note |
 |---|---|---|---|
 | main cell | 736 | 1.36 | |
-| the lost resizing: diode 2.5, header 50, main pfets 6, nfets 2, cross 1.2/0.5, bank 1.1x, slow diode 1.05x | 863 | 1.62 | 1.58 mW locked at tt at code 36 |
+| the lost resizing: diode 2.5, header 50, main pfets 6, nfets 2, cross 1.2/0.5, bank 1.1x, slow diode 0.89 of the diode | 863 | 1.62 | 1.58 mW locked at tt at code 36 |
 | the same, main nfets 1.5 | 791 | 1.47 | |
 | the same, main pfets 5 or 8 | latched | | common-mode state |
 | the same, bank 1.0x | 893 | 1.64 | each 10 % of bank off-capacitance costs about 3.5 % of speed |
 | the same, header 44 | 787 | 1.51 | |
 | cross pair 0.8/0.42 | 890 | 1.63 | best speed per power of the single changes |
 | cross pair 0.6/0.42, main pfets 7 | latched | | |
-| cross 0.8/0.42, bank 1.0x, slow diode 0.95x, header 46, three more holds (withdrawn) | 877 | 1.57 | ss span 2.51, ff overlap 2.3 % |
+| cross 0.8/0.42, bank 1.0x, slow diode 0.95 of the diode, header 46, three more holds (withdrawn) | 877 | 1.57 | ss span 2.51, ff overlap 2.3 % |
 | the same, diode 2.8, header 50 | 876 | 1.56 | 1.50 mW locked at tt (interpolated at code 37) |
-| the same, header 49, slow diode 0.97x, holds 2/4 um, xdisable 0.42 um (kept) | 877 | | 1.50 mW locked at tt (interpolated at code 37) |
+| the same, header 49, slow diode 0.97 of the diode, holds 2/4 um, xdisable 0.42 um (kept) | 877 | | 1.50 mW locked at tt (interpolated at code 37) |
 | kept sizing with the 1/2 um holds of main | 869 | | the bench's start fails at ff, 85 C, 1.89 V, code 0 |
 | kept sizing, header 50, 1 um xdisable | latched | | |
 
 Two things limit the search. The ring's power at lock follows the header
-current, and the slow-cold frequency follows the same current less the
+current, and the slow-cold frequency follows the same current over the
 capacitance it drives, so only less capacitance per node or less crowbar
 current buys speed without power. The weaker cross pair and the bank back at
 its unit sizes each gave about 3 %. And every sizing that was light on the
