@@ -82,6 +82,10 @@ supply at every corner (`doc/notes/ringdiv-hold-same-supply.md`, attempt 4).
 
 | corner, trimmed at | code | free-running there (MHz) | hold condition | free-running there (MHz) | drift (%) |
 |---|---|---|---|---|---|
+| tt, 27 C, 1.80 V | 37 | 748.8 | -40 C, 1.89 V | 745.6 | -0.4 |
+| tt, 27 C, 1.80 V | 37 | 748.8 | 85 C, 1.71 V | 729.6 | -2.6 |
+| tt, 27 C, 1.80 V | 37 | 748.8 | -40 C, 1.80 V | 729.4 | -2.6 |
+| tt, 27 C, 1.80 V | 37 | 748.8 | 85 C, 1.80 V | 748.7 | 0.0 |
 | ss, 85 C, 1.71 V | 21 | 747.6 | -40 C, 1.89 V | 784.1 | +4.9 |
 | ss, 85 C, 1.71 V | 21 | 747.6 | -40 C, 1.71 V | 723.9 | -3.2 |
 | ff, -40 C, 1.89 V | 53 | 747.6 | 85 C, 1.71 V | 743.5 | -0.6 |
@@ -104,26 +108,26 @@ common mode.
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| trim code found | not run | 21 | 53 |  |
-| residual against 750 MHz (%) | not run | -0.31 | -0.31 |  |
-| code 0, free-running (MHz) | not run | 920 | 1228 | at least 866 |
-| code 127, free-running (MHz) | not run | 365 | 385 | at most 714 |
-| largest step inside a half (%) | not run | 1.31 | 1.43 | at most 1.5 |
-| span, fastest over slowest code | not run | 2.52 | 3.19 | at least 2.5 |
-| overlap of the halves (% of 750 MHz) | not run | 14.9 | 1.6 | at least 1 |
-| lock, low edge (GHz) | not run | 2.7113 | 2.6513 | at most 2.93 |
-| lock, high edge (GHz) | not run | 3.2625 | 3.4725 | at least 3.07 |
-| low edge about the trimmed centre (%) | not run | -9.3 | -11.3 | at most -7 |
-| high edge about the trimmed centre (%) | not run | +9.1 | +16.1 | at least +7 |
-| lock centre against 4x free-running (%) | not run | -0.12 | +2.38 |  |
-| held code, worst low edge (GHz) | not run | 2.6963 | 2.8763 | at most 2.97 |
-| held code, worst high edge (GHz) | not run | 3.2513 | 3.2400 | at least 3.03 |
-| far condition, code 0 (MHz) | not run | 973 | 1194 | at least 866 |
-| far condition, code 127 (MHz) | not run | 328 | 450 | at most 714 |
-| ring power at lock (mW) | not run | 1.18 | 1.87 | at most 1.5 at tt |
-| phase buffer power, each (mW) | not run | 0.537 | 0.655 | at most 0.6 at tt |
-| 10-90 % rise at the samplers (ps) | not run | 86.9 | 64.3 | at most 80 |
-| 90-10 % fall at the samplers (ps) | not run | 78.0 | 50.8 | at most 80 |
+| trim code found | 37 | 21 | 53 |  |
+| residual against 750 MHz (%) | -0.16 | -0.31 | -0.31 |  |
+| code 0, free-running (MHz) | 1074 | 920 | 1228 | at least 866 |
+| code 127, free-running (MHz) | 386 | 365 | 385 | at most 714 |
+| largest step inside a half (%) | 1.33 | 1.31 | 1.43 | at most 1.5 |
+| span, fastest over slowest code | 2.79 | 2.52 | 3.19 | at least 2.5 |
+| overlap of the halves (% of 750 MHz) | 11.1 | 14.9 | 1.6 | at least 1 |
+| lock, low edge (GHz) | 2.6925 | 2.7113 | 2.6513 | at most 2.93 |
+| lock, high edge (GHz) | 3.3788 | 3.2625 | 3.4725 | at least 3.07 |
+| low edge about the trimmed centre (%) | -10.1 | -9.3 | -11.3 | at most -7 |
+| high edge about the trimmed centre (%) | +12.8 | +9.1 | +16.1 | at least +7 |
+| lock centre against 4x free-running (%) | +1.34 | -0.12 | +2.38 |  |
+| held code, worst low edge (GHz) | 2.7563 | 2.6963 | 2.8763 | at most 2.97 |
+| held code, worst high edge (GHz) | 3.2025 | 3.2513 | 3.2400 | at least 3.03 |
+| far condition, code 0 (MHz) | 1039 | 973 | 1194 | at least 866 |
+| far condition, code 127 (MHz) | 397 | 328 | 450 | at most 714 |
+| ring power at lock (mW) | 1.498 | 1.179 | 1.868 | at most 1.5 at tt |
+| phase buffer power, each (mW) | 0.595 | 0.537 | 0.655 | at most 0.6 at tt |
+| 10-90 % rise at the samplers (ps) | 74.9 | 86.9 | 64.3 | at most 80 |
+| 90-10 % fall at the samplers (ps) | 63.9 | 78.0 | 50.8 | at most 80 |
 
 Lock is judged on ph0 and ph180 over the last 23 ns of a 45 ns run, each edge
 bisected to 5 MHz. The code found at the corner is held at the far condition,
@@ -135,9 +139,12 @@ given at the far condition only.
 Power is at lock at 3.0 GHz. The rise and fall times are 10 to 90 % at the far
 end of I's clock wire, at the samplers.
 
-At the slow corner the search kept code 21 with a residual of -0.31 %. From the same runs,
-code 0 at the other temperature with the corner's own supply is 877.3 MHz at
-ss (-40 C, 1.71 V) and 1269.2 MHz at ff (85 C, 1.89 V).
+At the slow corner the ring runs code 0 at 0.86 of its typical speed (920 MHz
+against 1074 MHz), and the search there kept code 21 with a residual of
+-0.31 %. The ring draws 1.498 mW at lock at tt, inside its 1.5 mW with almost
+nothing to spare. From the same runs, code 0 at the other temperature with the
+corner's own supply is 877.3 MHz at ss (-40 C, 1.71 V) and 1269.2 MHz at ff
+(85 C, 1.89 V).
 
 ## Unmet and not run
 
@@ -158,7 +165,7 @@ construction: with en high throughout and no reset, the operating point is in
 the state at 7 of 24 conditions of a free-running grid
 (`doc/notes/ringdiv-common-mode-latch.md`, attempt 3).
 
-The bench takes 10 to 13 minutes a corner with at most three ngspice processes
-(26.5 to 27.8 CPU minutes at ss and ff) against a budget of 5 minutes. The
-ring has not been drawn, and its wire estimates stand in for the extracted
-wiring until it is.
+The bench takes 10 to 25 minutes a corner with at most three ngspice processes
+(26.5 to 27.8 CPU minutes at ss and ff, 44.4 at tt with its four hold
+conditions) against a budget of 5 minutes. The ring has not been drawn, and
+its wire estimates stand in for the extracted wiring until it is.
