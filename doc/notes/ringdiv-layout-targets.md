@@ -74,8 +74,27 @@ the common-mode state from their operating point (tt at -40 C, 1.71 V,
 code 127; ss at -40 C, both codes at 1.71 V and at 1.89 V; ff at 85 C,
 1.89 V, both codes).
 
+## Bench runs
+
+`signoff sim signoff/pasquad.toml ringdiv --corner C` on the schematic with
+the targets, one run a corner, meets every ring row at tt, ss and ff.
+
+| row | tt | ss | ff | bound |
+|---|---|---|---|---|
+| ring_trim_step (%) | 1.33 | 1.31 | 1.43 | at most 1.5 |
+| ring_trim_span | 2.78 | 2.52 | 3.19 | at least 2.5 |
+| ring_trim_overlap (%) | 11.1 | 14.9 | 1.56 | at least 1 |
+| ring_fast_far (MHz) | 1039 | 973 | 1194 | at least 866 |
+| ring_lock_low (GHz) | 2.6925 | 2.7113 | 2.6513 | at most 2.93 |
+| ring_lock_high (GHz) | 3.3788 | 3.2625 | 3.4725 | at least 3.07 |
+| ring_hold_low (GHz) | 2.7563 | 2.6963 | 2.8763 | at most 2.97 |
+| ring_hold_high (GHz) | 3.2025 | 3.2513 | 3.2400 | at least 3.03 |
+| ring power at lock (mW) | 1.498 | 1.179 | 1.868 | at most 1.5 at tt |
+
 ## Not met
 
-The ring's power at tt stays near its 1.5 mW budget (about 1.50 mW locked,
-scratch). The common-mode state is still avoided by the reset, not excluded
+Nothing in the rows above is missed, but the ring's power at tt is 1.498 mW
+against 1.5 mW, code 0 at slow-cold 877 MHz against 866 MHz and the span at
+ss 2.52 against 2.5, so a drawn ring whose wiring exceeds the targets will
+miss them. The common-mode state is still avoided by the reset, not excluded
 by construction (`ringdiv-common-mode-latch.md`, attempt 3).
