@@ -29,9 +29,9 @@ xholdn ph0 enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xholdp ph180 en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2x xholdn, p/n 2: holds ph180 high in reset
 
 * stage 0: ph0 and ph180, injection from injp
-xheader0 top0 gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=49 l=0.3 ad=14.21 as=14.21 pd=98.58 ps=98.58  $ 17.5x the diode and the stage's only pull-up: its current follows ib_ring, not the supply
+xheader0 top0 gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=48.5 l=0.3 ad=14.07 as=14.07 pd=97.58 ps=97.58  $ 17.3x the diode and the stage's only pull-up: its current follows ib_ring, not the supply
 xbias0 ib_ring gate0 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ 19 kohm: corner near 60 MHz with the gate, coupling and wire capacitance, far below the injection
-xcouple0 injp gate0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ 34 fF: about a quarter of the swing onto the 49/0.3 gate and its wiring
+xcouple0 injp gate0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ 34 fF: about a quarter of the swing onto the 48.5/0.3 gate and its wiring
 xpa0 ph0 ph135 top0 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ wide enough that the header, not this pfet, sets the pull-up at ss cold
 xna0 ph0 ph135 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a third of xpa0: the fall is not current-limited
 xcrosspa0 ph0 ph180 top0 vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ small: keeps the pair apart with little fight on each edge
@@ -55,7 +55,7 @@ xband4b0 trimb4 ph180 trimb4 vss sky130_fd_pr__nfet_01v8 w=2.211 l=0.73 nf=4 ad=
 xband5b0 trimb5 ph180 trimb5 vss sky130_fd_pr__nfet_01v8 w=4.536 l=0.73 nf=8 ad=0.6577 as=0.8222 pd=6.856 ps=8.57  $ as xband5a0
 
 * stage 1: ph225 and ph45, injection from injn
-xheader1 top1 gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=49 l=0.3 ad=14.21 as=14.21 pd=98.58 ps=98.58  $ as xheader0
+xheader1 top1 gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=48.5 l=0.3 ad=14.07 as=14.07 pd=97.58 ps=97.58  $ as xheader0
 xbias1 ib_ring gate1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcouple1 injn gate1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xpa1 ph225 ph0 top1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as xpa0
@@ -80,19 +80,19 @@ xband3b1 trimb3 ph45 trimb3 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.73 nf=2 ad=0
 xband4b1 trimb4 ph45 trimb4 vss sky130_fd_pr__nfet_01v8 w=2.211 l=0.73 nf=4 ad=0.3206 as=0.481 pd=3.371 ps=5.057  $ as xband4a0
 xband5b1 trimb5 ph45 trimb5 vss sky130_fd_pr__nfet_01v8 w=4.536 l=0.73 nf=8 ad=0.6577 as=0.8222 pd=6.856 ps=8.57  $ as xband5a0
 * dummy phase buffer inputs
-xdummypa1 dummya1 ph225 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.19 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ copy of phbuf xp1: same load on every ring node
-xdummyna1 dummya1 ph225 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of phbuf xn1
-xdummypaira1 dummya1 dummyb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of phbuf xpair, tied to the complement's copy
-xdummyp2a1 dummyouta1 dummya1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ copy of phbuf xp2
-xdummyn2a1 dummyouta1 dummya1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of phbuf xn2
-xdummypb1 dummyb1 ph45 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.19 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xdummypa1
-xdummynb1 dummyb1 ph45 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xdummyna1
-xdummypairb1 dummyb1 dummya1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xdummypaira1
-xdummyp2b1 dummyoutb1 dummyb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ as xdummyp2a1
-xdummyn2b1 dummyoutb1 dummyb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xdummyn2a1
+xdummypa1 dummya1 ph225 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ copy of phbuf xp1: same load on every ring node
+xdummyna1 dummya1 ph225 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.27 ad=0.261 as=0.261 pd=2.38 ps=2.38  $ copy of phbuf xn1
+xdummypaira1 dummya1 dummyb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ copy of phbuf xpair, tied to the complement's copy
+xdummyp2a1 dummyouta1 dummya1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ copy of phbuf xp2
+xdummyn2a1 dummyouta1 dummya1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ copy of phbuf xn2
+xdummypb1 dummyb1 ph45 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xdummypa1
+xdummynb1 dummyb1 ph45 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.27 ad=0.261 as=0.261 pd=2.38 ps=2.38  $ as xdummyna1
+xdummypairb1 dummyb1 dummya1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xdummypaira1
+xdummyp2b1 dummyoutb1 dummyb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ as xdummyp2a1
+xdummyn2b1 dummyoutb1 dummyb1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ as xdummyn2a1
 
 * stage 2: ph90 and ph270, injection from injp
-xheader2 top2 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=49 l=0.3 ad=14.21 as=14.21 pd=98.58 ps=98.58  $ as xheader0
+xheader2 top2 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=48.5 l=0.3 ad=14.07 as=14.07 pd=97.58 ps=97.58  $ as xheader0
 xbias2 ib_ring gate2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcouple2 injp gate2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xpa2 ph90 ph225 top2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as xpa0
@@ -118,7 +118,7 @@ xband4b2 trimb4 ph270 trimb4 vss sky130_fd_pr__nfet_01v8 w=2.211 l=0.73 nf=4 ad=
 xband5b2 trimb5 ph270 trimb5 vss sky130_fd_pr__nfet_01v8 w=4.536 l=0.73 nf=8 ad=0.6577 as=0.8222 pd=6.856 ps=8.57  $ as xband5a0
 
 * stage 3: ph315 and ph135, injection from injn
-xheader3 top3 gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=49 l=0.3 ad=14.21 as=14.21 pd=98.58 ps=98.58  $ as xheader0
+xheader3 top3 gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=48.5 l=0.3 ad=14.07 as=14.07 pd=97.58 ps=97.58  $ as xheader0
 xbias3 ib_ring gate3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcouple3 injn gate3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xpa3 ph315 ph90 top3 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as xpa0
@@ -143,16 +143,16 @@ xband3b3 trimb3 ph135 trimb3 vss sky130_fd_pr__nfet_01v8 w=1.134 l=0.73 nf=2 ad=
 xband4b3 trimb4 ph135 trimb4 vss sky130_fd_pr__nfet_01v8 w=2.211 l=0.73 nf=4 ad=0.3206 as=0.481 pd=3.371 ps=5.057  $ as xband4a0
 xband5b3 trimb5 ph135 trimb5 vss sky130_fd_pr__nfet_01v8 w=4.536 l=0.73 nf=8 ad=0.6577 as=0.8222 pd=6.856 ps=8.57  $ as xband5a0
 * dummy phase buffer inputs
-xdummypa3 dummya3 ph315 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.19 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xdummypa1
-xdummyna3 dummya3 ph315 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xdummyna1
-xdummypaira3 dummya3 dummyb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xdummypaira1
-xdummyp2a3 dummyouta3 dummya3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ as xdummyp2a1
-xdummyn2a3 dummyouta3 dummya3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xdummyn2a1
-xdummypb3 dummyb3 ph135 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.19 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as xdummypa1
-xdummynb3 dummyb3 ph135 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xdummyna1
-xdummypairb3 dummyb3 dummya3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xdummypaira1
-xdummyp2b3 dummyoutb3 dummyb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ as xdummyp2a1
-xdummyn2b3 dummyoutb3 dummyb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xdummyn2a1
+xdummypa3 dummya3 ph315 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xdummypa1
+xdummyna3 dummya3 ph315 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.27 ad=0.261 as=0.261 pd=2.38 ps=2.38  $ as xdummyna1
+xdummypaira3 dummya3 dummyb3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xdummypaira1
+xdummyp2a3 dummyouta3 dummya3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ as xdummyp2a1
+xdummyn2a3 dummyouta3 dummya3 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ as xdummyn2a1
+xdummypb3 dummyb3 ph135 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xdummypa1
+xdummynb3 dummyb3 ph135 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.27 ad=0.261 as=0.261 pd=2.38 ps=2.38  $ as xdummyna1
+xdummypairb3 dummyb3 dummya3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xdummypaira1
+xdummyp2b3 dummyoutb3 dummyb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ as xdummyp2a1
+xdummyn2b3 dummyoutb3 dummyb3 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ as xdummyn2a1
 
 * wire estimates until drawn: the layout's targets
 cw_ph0 ph0 vss 11f
