@@ -146,6 +146,14 @@ nothing to spare. From the same runs, code 0 at the other temperature with the
 corner's own supply is 877.3 MHz at ss (-40 C, 1.71 V) and 1269.2 MHz at ff
 (85 C, 1.89 V).
 
+These three runs had 49 um headers and the phase buffer's earlier first stages
+in the dummies of stages 1 and 3. The cell now has 48.5 um headers and dummies
+that copy the buffer's new first stages, whose own current the ring's supply
+carries. Scratch runs of the bench's decks on the cell as it stands
+(schematic, not the bench) give code 0 at 871.1 MHz at ss, -40 C, 1.71 V, and
+1.500 mW locked at tt at code 36, the code nearest 750 MHz there (1.493 mW at
+code 35, 1.508 mW at code 37).
+
 ## Unmet and not run
 
 The samplers' rise time at the slow corner is 86.9 ps, over the buffers'

@@ -91,10 +91,19 @@ the targets, one run a corner, meets every ring row at tt, ss and ff.
 | ring_hold_high (GHz) | 3.2025 | 3.2513 | 3.2400 | at least 3.03 |
 | ring power at lock (mW) | 1.498 | 1.179 | 1.868 | at most 1.5 at tt |
 
+After these runs the dummies of stages 1 and 3 were given the phase buffer's
+new first stages, which draw their own current from the ring's supply and
+raised the power locked at tt by about 0.01 mW on scratch runs. The headers
+went to 48.5 um to hold it. On scratch runs of the cell as it stands, code 0
+at slow-cold is 871.1 MHz from the bench's deck and 859.8 MHz from its reset
+deck, and the ring draws 1.500 mW locked at tt at code 36, the code nearest
+750 MHz (1.493 mW at code 35, 1.508 mW at code 37). The bench was not run on
+it at tt or ff.
+
 ## Not met
 
 Nothing in the rows above is missed, but the ring's power at tt is 1.498 mW
-against 1.5 mW, code 0 at slow-cold 877 MHz against 866 MHz and the span at
-ss 2.52 against 2.5, so a drawn ring whose wiring exceeds the targets will
+(1.500 mW on the cell as it stands) against 1.5 mW, code 0 at slow-cold
+877 MHz (871 MHz) against 866 MHz and the span at ss 2.52 against 2.5, so a drawn ring whose wiring exceeds the targets will
 miss them. The common-mode state is still avoided by the reset, not excluded
 by construction (`ringdiv-common-mode-latch.md`, attempt 3).
