@@ -6,7 +6,7 @@ Each stage is a pair of inverters (a and b) with a weak cross-coupled pair
 between them (0.8 um pfets and 0.42 um nfets against the inverters' 6 and 2 um). Stage 0 drives stage 1 a to a and b to b, and so on,
 and stage 3 drives stage 0 crossed over, so each stage delays by 45 degrees of
 the ring's period. The a and b inverters of a stage draw their pull-up current
-from a shared node fed only by a 49/0.3 header pfet, which copies ib_ring 17.5
+from a shared node fed only by a 48.5/0.3 header pfet, which copies ib_ring 17.3
 times and into whose gate the VCO's swing is coupled. All of the stage's
 current is therefore injected, and it follows ib_ring rather than the supply.
 

@@ -50,7 +50,7 @@ which read 3 to 4 % slow in the 10 to 28 ns window. A minimum xdisable lifts
 ib_ring less in so short a pulse, which brought the pulsed reading to within
 about 1.5 % of a run with en held high throughout.
 
-## Grid on the kept sizing
+## Grid on the kept sizing (49 um headers, the earlier dummies)
 
 Free-running runs at tt, ss and ff, -40 and 85 C, 1.71 and 1.89 V, codes 0
 and 127, each from three starts: the bench's deck (operating point with en
