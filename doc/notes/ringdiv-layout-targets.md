@@ -97,8 +97,11 @@ raised the power locked at tt by about 0.01 mW on scratch runs. The headers
 went to 48.5 um to hold it. On scratch runs of the cell as it stands, code 0
 at slow-cold is 871.1 MHz from the bench's deck and 859.8 MHz from its reset
 deck, and the ring draws 1.500 mW locked at tt at code 36, the code nearest
-750 MHz (1.493 mW at code 35, 1.508 mW at code 37). The bench was not run on
-it at tt or ff.
+750 MHz (1.493 mW at code 35, 1.508 mW at code 37). The bench at ss on it
+meets every ring row: code 20, step 1.30 %, span 2.53, overlap 14.6 %, lock
+2.7225 to 3.2775 GHz, held 2.7000 to 3.2625 GHz, ring_fast_far 965.0 MHz,
+code 0 at -40 C, 1.71 V 871.1 MHz, 1.18 mW (27.5 CPU minutes). The bench was
+not run on it at tt or ff.
 
 ## Not met
 
