@@ -23,21 +23,21 @@ Power is the ring's supply at tt, 27 C, 1.8 V, code 0 free-running.
 | variant | slow-cold (MHz) | tt power (mW) | note |
 |---|---|---|---|
 | main cell | 736 | 1.36 | |
-| the lost resizing: diode 2.5, header 50, main pfets 6, nfets 2, cross 1.2/0.5, bank 1.1x, slow diode 1.05x | 863 | 1.62 | 1.58 mW locked at tt at code 36 |
+| the lost resizing: diode 2.5, header 50, main pfets 6, nfets 2, cross 1.2/0.5, bank 1.1x, slow diode 0.89 of the diode | 863 | 1.62 | 1.58 mW locked at tt at code 36 |
 | the same, main nfets 1.5 | 791 | 1.47 | |
 | the same, main pfets 5 or 8 | latched | | common-mode state |
 | the same, bank 1.0x | 893 | 1.64 | each 10 % of bank off-capacitance costs about 3.5 % of speed |
 | the same, header 44 | 787 | 1.51 | |
 | cross pair 0.8/0.42 | 890 | 1.63 | best speed per power of the single changes |
 | cross pair 0.6/0.42, main pfets 7 | latched | | |
-| cross 0.8/0.42, bank 1.0x, slow diode 0.95x, header 46, three more holds (withdrawn) | 877 | 1.57 | ss span 2.51, ff overlap 2.3 % |
+| cross 0.8/0.42, bank 1.0x, slow diode 0.95 of the diode, header 46, three more holds (withdrawn) | 877 | 1.57 | ss span 2.51, ff overlap 2.3 % |
 | the same, diode 2.8, header 50 | 876 | 1.56 | 1.50 mW locked at tt (interpolated at code 37) |
-| the same, header 49, slow diode 0.97x, holds 2/4 um, xdisable 0.42 um (kept) | 877 | | 1.50 mW locked at tt (interpolated at code 37) |
+| the same, header 49, slow diode 0.97 of the diode, holds 2/4 um, xdisable 0.42 um (kept) | 877 | | 1.50 mW locked at tt (interpolated at code 37) |
 | kept sizing with the 1/2 um holds of main | 869 | | the bench's start fails at ff, 85 C, 1.89 V, code 0 |
 | kept sizing, header 50, 1 um xdisable | latched | | |
 
 Two things limit the search. The ring's power at lock follows the header
-current, and the slow-cold frequency follows the same current less the
+current, and the slow-cold frequency follows the same current over the
 capacitance it drives, so only less capacitance per node or less crowbar
 current buys speed without power. The weaker cross pair and the bank back at
 its unit sizes each gave about 3 %. And every sizing that was light on the
@@ -50,7 +50,7 @@ which read 3 to 4 % slow in the 10 to 28 ns window. A minimum xdisable lifts
 ib_ring less in so short a pulse, which brought the pulsed reading to within
 about 1.5 % of a run with en held high throughout.
 
-## Grid on the kept sizing
+## Grid on the kept sizing (49 um headers, the earlier dummies)
 
 Free-running runs at tt, ss and ff, -40 and 85 C, 1.71 and 1.89 V, codes 0
 and 127, each from three starts: the bench's deck (operating point with en
@@ -74,10 +74,41 @@ the common-mode state from their operating point (tt at -40 C, 1.71 V,
 code 127; ss at -40 C, both codes at 1.71 V and at 1.89 V; ff at 85 C,
 1.89 V, both codes).
 
+## Bench runs
+
+`signoff sim signoff/pasquad.toml ringdiv --corner C` on the schematic with
+the targets, one run a corner, meets every ring row at tt, ss and ff.
+
+| row | tt | ss | ff | bound |
+|---|---|---|---|---|
+| ring_trim_step (%) | 1.33 | 1.31 | 1.43 | at most 1.5 |
+| ring_trim_span | 2.78 | 2.52 | 3.19 | at least 2.5 |
+| ring_trim_overlap (%) | 11.1 | 14.9 | 1.56 | at least 1 |
+| ring_fast_far (MHz) | 1039 | 973 | 1194 | at least 866 |
+| ring_lock_low (GHz) | 2.6925 | 2.7113 | 2.6513 | at most 2.93 |
+| ring_lock_high (GHz) | 3.3788 | 3.2625 | 3.4725 | at least 3.07 |
+| ring_hold_low (GHz) | 2.7563 | 2.6963 | 2.8763 | at most 2.97 |
+| ring_hold_high (GHz) | 3.2025 | 3.2513 | 3.2400 | at least 3.03 |
+| ring power at lock (mW) | 1.498 | 1.179 | 1.868 | at most 1.5 at tt |
+
+After these runs the dummies of stages 1 and 3 were given the phase buffer's
+new first stages, which draw their own current from the ring's supply and
+raised the power locked at tt by about 0.01 mW on scratch runs. The headers
+went to 48.5 um to hold it. On scratch runs of the cell as it stands, code 0
+at slow-cold is 871.1 MHz from the bench's deck and 859.8 MHz from its reset
+deck, and the ring draws 1.500 mW locked at tt at code 36, the code nearest
+750 MHz (1.493 mW at code 35, 1.508 mW at code 37). The bench at ss on it
+meets every ring row: code 20, step 1.30 %, span 2.53, overlap 14.6 %, lock
+2.7225 to 3.2775 GHz, held 2.7000 to 3.2625 GHz, ring_fast_far 965.0 MHz,
+code 0 at -40 C, 1.71 V 871.1 MHz, 1.18 mW (27.5 CPU minutes). The bench was
+not run on it at tt or ff.
+
 ## Not met
 
-The ring's power at tt stays near its 1.5 mW budget (about 1.50 mW locked,
-scratch). The common-mode state is still avoided by the reset, not excluded
+Nothing in the rows above is missed, but the ring's power at tt is 1.498 mW
+(1.500 mW on the cell as it stands) against 1.5 mW, code 0 at slow-cold
+877 MHz (871 MHz) against 866 MHz and the span at ss 2.52 against 2.5, so a drawn ring whose wiring exceeds the targets will
+miss them. The common-mode state is still avoided by the reset, not excluded
 by construction (`ringdiv-common-mode-latch.md`, attempt 3).
 
 ## On the extraction
