@@ -116,8 +116,9 @@ by construction (`ringdiv-common-mode-latch.md`, attempt 3).
 The redrawn ring (phase nodes 9.8 to 11.2 fF of wiring, tops 6.5 to 6.8 fF)
 was given its layout key in `signoff/pasquad.toml`, and the ringdiv bench was
 run on its extraction (`signoff sim signoff/pasquad.toml ringdiv --corner C`,
-one run a corner, before the dummy loads took the phase buffer's new first
-stages at ss, after it at tt and ff):
+one run a corner, with 49 um headers, before the dummy loads took the phase
+buffer's new first stages at ss, after it at tt and ff; the final cell's
+48.5 um headers were not run on the extraction before the CI run):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
