@@ -15,8 +15,10 @@ loop calibrates itself through its logic (`rtl/pasquad_ctrl.sv`), a
 phase-domain model (`pasquad/model.py`) is fitted to the blocks at each
 corner, and the loop is judged at tt, ss and ff. The quadrature bench reads
 spacing and duty at the samplers over 20 seeds. The monitor, spur and jitter
-benches and the logic's flow are not built yet, and the ring's layout is drawn
-but not yet in the loop (see `signoff/pending`).
+benches and the logic's flow are not built yet (see `signoff/pending`). The
+ring divider is the one drawn block (`layout/ringdiv.py`); every bench
+simulates its extraction, and `signoff/ringdiv.toml` judges it alone (DRC,
+LVS and its lock margin about 3.0 GHz).
 
 ## Block diagram
 
@@ -201,12 +203,12 @@ the coil's pi model is the only other place with ideal R, L or C.
 ## What is not met or not run
 
 Everything not met, not built or not run is in `signoff/pending` with its
-reason. The rows missed on the schematic are the VCO's hold over temperature
-(`vco_hold_low`, `vco_hold_high`: a held band drifts 24 to 49 MHz at the far
-extreme, three recorded attempts in `doc/notes/vco-hold-drift.md`), the
-quadrature spacing (`quad_error`, 7.74 deg worst over the 20 seeds) and the
-ring's trim step at ff (`ring_trim_step`, 1.83 %, read while the slow half
-still settles, `doc/notes/ringdiv-trim-step-ff-window.md`).
+reason. The rows missed are the VCO's hold over temperature (`vco_hold_low`,
+`vco_hold_high`: a held band drifts 24 to 49 MHz at the far extreme, three
+recorded attempts in `doc/notes/vco-hold-drift.md`), and on the extracted ring
+the quadrature spacing (`quad_error`), the trim's span at ss
+(`ring_trim_span`, `doc/notes/ringdiv-layout-targets.md`) and the held code's
+low edge at ff (`ring_hold_low`).
 
 Beyond the rows, these budgets of the plan are missed on the schematic, each
 with its cause in a note. The settling run's static phase offset is 27.6 ps at
