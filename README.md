@@ -33,43 +33,39 @@ LVS and its lock margin about 3.0 GHz).
 
 ## Results
 
-Every figure is from the schematics (no block is drawn yet) at the corners tt
-(1.80 V, 27 °C), ss (1.71 V, 85 °C, resistors and capacitors high) and ff
-(1.89 V, −40 °C, resistors and capacitors low), from one run of
-`signoff sim signoff/pasquad.toml BENCH --corner C` for each bench and corner
-unless the source column says otherwise. The ring's and the model's rows,
-the VCO's rows at tt and the loop's at tt and ff are from runs on the current cells (the
-header-only ring with wire estimates on the bias cell's falling ib_ring). The
-VCO's rows at ss and ff, `model_agreement` and the loop's rows at ss are
-from the CI run before that ring (commit 24cc673), where the VCO's top
-band at tt ran 14 MHz higher; the whole `signoff run` of CI judges every row
-again.
+Every figure is at the corners tt (1.80 V, 27 °C), ss (1.71 V, 85 °C,
+resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and
+capacitors low), from the benches of the CI run of 278bae1 (`signoff run
+signoff/pasquad.toml`), unless the source column says otherwise. The ring
+divider is simulated from its extraction (capacitance only) in every bench, and
+every other block from its schematic.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
-| vco_low | lowest band at 0.5 V, settled (GHz) | at most 2.93 | 2.749 | 2.639 | 2.861 | schematic, `vco` |
-| vco_high | highest band at 1.3 V, settled (GHz) | at least 3.07 | 3.228 | 3.137 | 3.316 | schematic, `vco` |
-| vco_overlap | least overlap of adjacent bands (MHz) | at least 1 | 32.6 | 29.8 | 32.8 | schematic, `vco` |
-| vco_hold_low | least vctrl at 3 GHz, band chosen at the other temperature or the far extreme (V) | at least 0.5 | 0.245 (missed) | 0.371 (missed) | 0.124 (missed) | schematic, `vco` |
-| vco_hold_high | greatest vctrl, the same (V) | at most 1.3 | 1.659 (missed) | 1.532 (missed) | 1.827 (missed) | schematic, `vco` |
-| ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.513 | 2.603 | 2.423 | schematic with wire estimates, `ringdiv` in the CI run of e1923e8 |
-| ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.285 | 3.203 | 3.443 | schematic with wire estimates, `ringdiv` in the CI run of e1923e8 |
-| ring_hold_low | the same, code held, worst of the far extreme and the other temperature at the same supply (GHz) | at most 2.97 | 2.603 | 2.494 | 2.719 | schematic with wire estimates, `ringdiv` in the CI run of e1923e8 |
-| ring_hold_high | the same, highest (GHz) | at least 3.03 | 3.090 | 3.105 | 3.109 | schematic with wire estimates, `ringdiv` in the CI run of e1923e8 |
-| ring_trim_step | largest trim step within a half (%) | at most 1.5 | 1.47 | 1.46 | 1.83 (missed) | schematic with wire estimates, `ringdiv` in the CI run of e1923e8 |
-| ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.84 | 2.53 | 3.25 | schematic with wire estimates, `ringdiv` in the CI run of e1923e8 |
-| ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 12.5 | 18.0 | 2.7 | schematic with wire estimates, `ringdiv` in the CI run of e1923e8 |
-| ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | 998 | 950 | 1144 | schematic with wire estimates, `ringdiv` in the CI run of e1923e8 |
-| bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.490 | 2.674 | 2.270 | model fitted to the schematic, `model` |
-| phase_margin | (deg) | at least 55 | 60.2 | 57.6 | 59.7 | model, `model` (injection lock's corner referred to the injection: 402, 275, 476 MHz) |
-| lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 32.6 | 30.8 | 29.5 | model and RTL, `model`; tt with the logic's 1024-cycle lock span and dead-VCO count, ss and ff before them |
+| vco_low | lowest band at 0.5 V, settled (GHz) | at most 2.93 | 2.741 | 2.622 | 2.844 | schematic with the ring divider extracted, `vco` in the CI run of 278bae1 |
+| vco_high | highest band at 1.3 V, settled (GHz) | at least 3.07 | 3.214 | 3.109 | 3.289 | schematic with the ring divider extracted, `vco` in the CI run of 278bae1 |
+| vco_overlap | least overlap of adjacent bands (MHz) | at least 1 | 32.3 | 29.3 | 32.1 | schematic with the ring divider extracted, `vco` in the CI run of 278bae1 |
+| vco_hold_low | least vctrl at 3 GHz, band chosen at the other temperature or the far extreme (V) | at least 0.5 | 0.245 (missed) | 0.359 (missed) | 0.098 (missed) | schematic with the ring divider extracted, `vco` in the CI run of 278bae1 |
+| vco_hold_high | greatest vctrl, the same (V) | at most 1.3 | 1.665 (missed) | 1.533 (missed) | 1.833 (missed) | schematic with the ring divider extracted, `vco` in the CI run of 278bae1 |
+| ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.618 | 2.670 | 2.633 | ring extracted, the rest schematic, `ringdiv` in the CI run of 278bae1 |
+| ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.308 | 3.236 | 3.863 | ring extracted, the rest schematic, `ringdiv` in the CI run of 278bae1 |
+| ring_hold_low | the same, code held, worst of the far extreme and the other temperature at the same supply (GHz) | at most 2.97 | 2.665 | 2.738 | 3.043 (missed) | ring extracted, the rest schematic, `ringdiv` in the CI run of 278bae1 |
+| ring_hold_high | the same, highest (GHz) | at least 3.03 | 3.116 | 3.214 | 3.758 | ring extracted, the rest schematic, `ringdiv` in the CI run of 278bae1 |
+| ring_trim_step | largest trim step within a half (%) | at most 1.5 | 1.18 | 1.17 | 1.17 | ring extracted, the rest schematic, `ringdiv` in the CI run of 278bae1 |
+| ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.57 | 2.37 (missed) | 2.74 | ring extracted, the rest schematic, `ringdiv` in the CI run of 278bae1 |
+| ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 10.7 | 13.1 | 6.8 | ring extracted, the rest schematic, `ringdiv` in the CI run of 278bae1 |
+| ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | 989 | 902 | 1179 | ring extracted, the rest schematic, `ringdiv` in the CI run of 278bae1 |
+| ring_lock_drawn | the block alone, trimmed, smaller distance of its lock edges from 3.0 GHz (MHz) | at least 70 | 307.5 | 228.8 | 348.8 | extracted, `ringdiv --drawn` in `signoff run signoff/ringdiv.toml` of the CI run of 278bae1 (SIGNOFF PASS: DRC, LVS, the layout fault caught) |
+| bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.446 | 2.641 | 2.335 | model fitted to the benches (ring extracted), `model` in the CI run of 278bae1 |
+| phase_margin | (deg) | at least 55 | 60.2 | 57.5 | 59.5 | model, `model` in the CI run of 278bae1 (injection lock's corner referred to the injection: 355, 232, 615 MHz) |
+| lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 34.0 | 33.5 | 34.8 | model and RTL, `model` in the CI run of 278bae1 |
 | model_agreement | model against the whole deck, 2 µs after a 200 ps step (% of the step) | at most 20 | 11.1 | 8.5 | 16.3 | model and schematic, `loop` (`signoff sim` at each corner) |
 | lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 25.3 | 33.2 | 11.3 | behavioural VCO and dividers fitted to the schematic, the rest schematic; `loop` |
 | lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0016 | 31.9982 | 32.0045 | schematic, `loop` |
 | lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | schematic, `loop` |
 | power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 16.1 | 12.8 | 20.2 | schematic, `loop` |
-| quad_error | worst spacing error of I, Q, Ib, Qb at the samplers, 20 seeds (deg) | at most 4 | 7.74 (missed) | | | schematic, `quad` in the CI run of 86bafcd (4.76 before the buffers' duty repair) |
-| duty | worst \|duty − 50 %\| at the samplers, 20 seeds (%) | at most 3 | 2.66 | | | schematic, `quad` in the CI run of 86bafcd (7.03 before the buffers' duty repair) |
+| quad_error | worst spacing error of I, Q, Ib, Qb at the samplers, 20 seeds (deg) | at most 4 | 4.24 (missed) |  |  | ring extracted, the rest schematic, `quad` in the CI run of 278bae1 (each run started from the ring's reset); 3.07 on the schematic ring |
+| duty | worst \|duty − 50 %\| at the samplers, 20 seeds (%) | at most 3 | 1.87 | | | ring extracted, the rest schematic, `quad` in the CI run of 278bae1 (each run started from the ring's reset) |
 | logic_failures, logic_cases, logic_reset | failed checks, cases run, outputs unknown after reset | 0, at least 6, 0 | 0, 27, 0 | | | RTL in Icarus around the plant, `logic` |
 
 The loop's figures at tt and ff are from `make ten` on the current cells (the
