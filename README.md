@@ -59,24 +59,22 @@ every other block from its schematic.
 | bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.446 | 2.641 | 2.335 | model fitted to the benches (ring extracted), `model` in the CI run of 278bae1 |
 | phase_margin | (deg) | at least 55 | 60.2 | 57.5 | 59.5 | model, `model` in the CI run of 278bae1 (injection lock's corner referred to the injection: 355, 232, 615 MHz) |
 | lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 34.0 | 33.5 | 34.8 | model and RTL, `model` in the CI run of 278bae1 |
-| model_agreement | model against the whole deck, 2 µs after a 200 ps step (% of the step) | at most 20 | 11.1 | 8.5 | 16.3 | model and schematic, `loop` (`signoff sim` at each corner) |
-| lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 25.3 | 33.2 | 11.3 | behavioural VCO and dividers fitted to the schematic, the rest schematic; `loop` |
-| lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0016 | 31.9982 | 32.0045 | schematic, `loop` |
-| lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | schematic, `loop` |
-| power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 16.1 | 12.8 | 20.2 | schematic, `loop` |
+| model_agreement | model against the whole deck, 2 µs after a 200 ps step (% of the step) | at most 20 | 8.8 | 9.4 | 15.0 | model and the whole deck (ring extracted), `loop` in the CI run of 278bae1 |
+| lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 31.4 | 29.1 | 6.0 | behavioural VCO and dividers fitted to the benches (ring extracted), the rest schematic; `loop` in the CI run of 278bae1 |
+| lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0020 | 31.9972 | 32.0043 | ring extracted, the rest schematic, `loop` in the CI run of 278bae1 |
+| lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | ring extracted, the rest schematic, `loop` in the CI run of 278bae1 |
+| power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 16.4 | 13.2 | 20.1 | ring extracted, the rest schematic, `loop` in the CI run of 278bae1 |
 | quad_error | worst spacing error of I, Q, Ib, Qb at the samplers, 20 seeds (deg) | at most 4 | 4.24 (missed) |  |  | ring extracted, the rest schematic, `quad` in the CI run of 278bae1 (each run started from the ring's reset); 3.07 on the schematic ring |
 | duty | worst \|duty − 50 %\| at the samplers, 20 seeds (%) | at most 3 | 1.87 | | | ring extracted, the rest schematic, `quad` in the CI run of 278bae1 (each run started from the ring's reset) |
 | logic_failures, logic_cases, logic_reset | failed checks, cases run, outputs unknown after reset | 0, at least 6, 0 | 0, 27, 0 | | | RTL in Icarus around the plant, `logic` |
 
-The loop's figures at tt and ff are from `make ten` on the current cells (the
-ten cycles and the settling run, without the 2 µs step), those at ss and
-`model_agreement` from the loop bench before the header-only ring. The ten cycles start 10 ps behind the whole
+The loop bench's whole-deck step run, from which `model_agreement` comes, took
+64 to 69 CPU minutes a corner with the rest of the bench. The ten cycles start 10 ps behind the whole
 deck's own lock point, which a short run of the deck finds (5 to 14 ps earlier
 than the settling run's), and their net charge is read through the VCO's
 ripple on vctrl (`doc/notes/loop-ff-correction-sign.md`). At ff the settling run no longer slips: the behavioural divider
-now waits for two reference edges (`doc/notes/loop-ff-settling-slip.md`). The model's
-figures are from `signoff sim signoff/pasquad.toml model` run at tt, ss and ff
-one corner at a time, with the filter's R3 C3 read from the measured impedance
+now waits for two reference edges (`doc/notes/loop-ff-settling-slip.md`). The model
+reads the filter's R3 C3 from the measured impedance
 (`doc/notes/model-filter-fit-ff.md`). The logic bench's cases are listed in `doc/logic.md`.
 
 Rows with no bench yet (quadrature spacing and duty, monitor, jitter,
