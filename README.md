@@ -213,14 +213,12 @@ The phase buffers' rising edge at the samplers is 86.9 ps at ss (budget 80 ps)
 and each buffer draws 0.661 mW at ff (0.6 mW, set at tt; scratch decks of the
 locked ring after the duty repair); the power is CV²f
 and no sizing meets the edge within the power (`doc/notes/phbuf-edge-and-power.md`).
-The ring's lock range at ss reaches +6.5 % above its trimmed centre (budget
-+7 %), and the ring draws 1.66 mW at ff (1.5 mW, set at tt; 1.32 mW at tt)
-(`doc/notes/ringdiv-hold-same-supply.md`).
+On the extraction the ring draws 1.54 mW at tt, over its 1.5 mW, and 1.45 mW
+at ff (ringdiv bench in the CI run of 278bae1; `doc/notes/ringdiv-layout-targets.md`).
 The VCO draws 13.3 mW at ff (budget 12 mW, set at tt), and its gain moves by up
 to 13 % between corners, of which the model's bandwidth keeps at most about
 8 % (`doc/notes/vco-gain-over-corners.md`). The benches' own time budgets
 (ringdiv 5, vco 3 and model 5 minutes a corner) are missed by the ringdiv and
-model benches: with their runs side by side, `signoff sim` took 6.4 to 9.5
-minutes a corner for the ringdiv bench (6.8 to 10.2 with the wire estimates in), 10 to 12 for the model bench and 1.8
-for the vco bench at tt, on a machine shared with other runs.
+model benches: in the CI run of 278bae1 the ringdiv bench used 35 to 48 CPU
+minutes a corner and the model bench 17 to 21, with their runs side by side.
 xschem schematics and plots are later work.
