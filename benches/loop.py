@@ -127,6 +127,11 @@ def reference(corner, refdelay, stop, delay=None):
     return "vref refsrc 0 pwl(" + "\n+ ".join(rows) + ")"
 
 
+FULL_VECTORS = ("v(xtop.ref_pfd)", "v(xtop.fb_pfd)", "v(xtop.lp)", "v(xtop.lm)", "i(vdd)",
+                "v(xtop.vcp)", "v(xtop.xlpf.c1top)", "v(xtop.vctrl)")
+FULL_WAVES = ["ref", "fb", "lp", "lm", "supply", "vcp", "c1", "vctrl"]
+
+
 def full_deck(corner, band, trim, vctrl, refdelay, pump_at, stop, title, start=START[0], probe=False,
               delay=None):
     """Every analog block on transistors through the top cell, pump enabled at pump_at.
@@ -137,9 +142,7 @@ def full_deck(corner, band, trim, vctrl, refdelay, pump_at, stop, title, start=S
     step = 1 / (F_VCO * 50)
     kick, every_node, shunt = start
     preset = (f"v(xtop.vcp)={vctrl:.6g} v(xtop.vctrl)={vctrl:.6g} " if every_node else "")
-    saved = ("* probe: operating point only" if probe else
-             "wrdata full.txt v(xtop.ref_pfd) v(xtop.fb_pfd) v(xtop.lp) v(xtop.lm) i(vdd) "
-             "v(xtop.vcp) v(xtop.xlpf.c1top) v(xtop.vctrl)")
+    saved = "* probe: operating point only" if probe else "wrdata full.txt " + " ".join(FULL_VECTORS)
     codes = {**pins("band", band, 4), **pins("trim", trim, 7)}
     ports = (["ref_in", "mon_clk", "vdd", "vdd", "vdd", "cp_en", "0"] + [k for k in codes]
              + ["i", "q", "ib", "qb", "ref_clk", "fb_clk", "qsign", "vdd", "0"])
@@ -166,6 +169,8 @@ def full_deck(corner, band, trim, vctrl, refdelay, pump_at, stop, title, start=S
         f".ic {preset}v(xtop.xlpf.c1top)={vctrl:.6g} "
         f"v(xtop.lp)={kick[0]:g} v(xtop.lm)={kick[1]:g} v(xtop.ph0)={corner.vdd:g} v(xtop.ph180)=0",
         ".options method=trap klu" + (f" rshunt={shunt}" if shunt else ""),
+        # only the written vectors are kept: all 2800 of the deck would take 8 GB over the step run
+        ".save " + " ".join(FULL_VECTORS),
         f".tran {step:.4g} {2 * step if probe else stop:.6g} 0 {step:.4g}",
         ".control",
         "set num_threads=1",
@@ -178,7 +183,6 @@ def full_deck(corner, band, trim, vctrl, refdelay, pump_at, stop, title, start=S
     ])
 
 
-FULL_WAVES = ["ref", "fb", "lp", "lm", "supply", "vcp", "c1", "vctrl"]
 
 
 def run_full(corner, name, start=None, timeout=1800, **deck):
