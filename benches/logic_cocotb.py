@@ -511,7 +511,8 @@ async def slowest_band_under_threshold(dut):
 def residual_plant(residual_hz, pump_scale=1.0):
     """tt with band 7 kept at the given offset from 3 GHz and its neighbours farther off."""
     parameters = corner_parameters("tt")
-    step = 2 * abs(residual_hz) + 12e6
+    # the nearer neighbour 24 MHz (two final counts) farther off: with one count, the counts' phase could choose it
+    step = 2 * abs(residual_hz) + 24e6
     parameters["vco_hz"] = [3e9 + residual_hz - step * (band - 7) for band in range(16)]
     parameters["icp_a"] *= pump_scale
     return parameters

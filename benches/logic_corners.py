@@ -87,13 +87,21 @@ def newest_run(bench, corner, runs=RUNS):
     return max(logs, key=lambda log: log.stat().st_mtime) if logs else None
 
 
+def netlist(log):
+    """What the run simulated: the ring divider's extraction where its netlist says so, else the schematic."""
+    cells = Path(log).parent / "cells.spice"
+    if not cells.is_file():
+        return "netlist not kept"
+    return "ring divider extracted" if "extracted by" in cells.read_text(errors="replace") else "schematic"
+
+
 def run_name(log, root=ROOT):
     when = datetime.fromtimestamp(Path(log).stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     try:
         where = Path(log).resolve().relative_to(root)
     except ValueError:
         where = Path(log)
-    return f"{where.parent} of {when}"
+    return f"{where.parent} of {when} ({netlist(log)})"
 
 
 def from_runs(ringdiv, vco, model):
@@ -146,7 +154,7 @@ def corner_entry(previous, runs, names):
         raise CornerError(f"no value for {missing or 'the bands'}, from a run or the previous table")
     kept = [key for key in KEYS if key in entry and key not in given and key != "vdd_v"]
     used = [f"{bench} {names[bench]}" for bench in ("ringdiv", "vco", "model") if bench in given.values()]
-    source = "schematic runs: " + ("; ".join(used) if used else "none found")
+    source = "runs: " + ("; ".join(used) if used else "none found")
     if kept:
         source += "; kept from the previous table, no run printed them: " + ", ".join(kept)
     if kept:

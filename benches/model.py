@@ -78,8 +78,9 @@ def main():
         print(f"cpu_min = {spice.cpu_minutes():.6g}")
         print(f"ngspice cpu by part (min): {spice.usage_by_part(corner.folder)}")
     print(f"lock_time_us = {lock:.6g}")
-    print("every figure: phase-domain model fitted to this corner's schematic block benches; "
-          "lock_time_us: the logic in Icarus around that plant")
+    print("every figure: phase-domain model fitted to this corner's block runs on transistors "
+          "(the netlists that signoff gave: the ring divider's extraction where its layout is listed, "
+          "the other blocks' schematics); lock_time_us: the logic in Icarus around that plant")
 
 
 if __name__ == "__main__":

@@ -235,17 +235,22 @@ Model runs (RTL in Icarus around the phase-domain plant),
 | cases | 27 | at least 6 |
 | unknown output bits after reset | 0 | at most 0 |
 | lock time, tt plant (us) | 33.5 | at most 40 |
-| lock time, ss plant (us) | 32.8 | at most 40 |
-| lock time, ff plant (us) | 33.3 | at most 40 |
+| lock time, ss plant (us) | 33.0 | at most 40 |
+| lock time, ff plant (us) | 33.0 | at most 40 |
 | loss of lock after a 0.5 % error (cycles) | 404 | |
 | cal_fail with the feedback still (cycles after reset) | 1360 | at least 1357 |
 
-The tt plant is built from the corner table after its regeneration from the
-model bench's run at tt. The ss and ff plants are the table's earlier figures
-(see the corners' `source`). The same bench with
+The corner table was regenerated from the ringdiv, vco and model benches of
+the CI run of 278bae1, which simulated the ring divider's extraction at tt, ss
+and ff, and no figure was kept from the earlier table (see the corners'
+`source`). The residual plant of the acquisition cases places band 7's
+neighbours two final counts farther than band 7 itself, because with one
+count between them the phase of the counting window could choose the
+neighbour (it did on the regenerated tt plant). The same bench with
 `tests/faults/logic_search_strict_compare.patch` applied to a copy of the
-project reads 4 failures (trim_count_at_window at every run, and three cases
-whose readings happen to fall on the threshold).
+project reads 15 failures on the regenerated table: trim_count_at_window, and
+14 cases whose trim reading at tt falls on the threshold, so the strict compare
+keeps code 33 where the rule gives 34.
 
 The model bench (`signoff sim signoff/pasquad.toml model --corner tt`, 11.4 CPU
 minutes) reads a lock time of 32.6 us on the plant fitted to the schematic
