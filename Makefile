@@ -29,7 +29,7 @@ bench: venv
 blocks: venv
 	$(PYTHON) -m benches.blocks bias cp lpf refbuf pfd tspc8 quadmon --corner $(CORNER)
 
-crossings: venv
+crossings: layout
 	$(PYTHON) -m benches.crossings
 
 unit: venv

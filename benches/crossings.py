@@ -35,6 +35,8 @@ CROSSINGS = {
     "fast_passives_high": ("ff", 1.89, -40, "high"),
 }
 
+DRAWN = {"ringdiv": ROOT / "build" / "extracted" / "ringdiv.spice"}
+
 INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 RAMP = 100e-9
@@ -75,8 +77,18 @@ def library_cells():
     return config["library"]["cells"]
 
 
+def cell_source(cell):
+    """The netlist a crossing simulates: the drawn ring divider's extraction (make layout), the others' schematics."""
+    if cell in DRAWN:
+        path = DRAWN[cell]
+        if not path.is_file():
+            raise MeasurementError(f"no extraction of {cell} at {path}: run make layout first")
+        return path
+    return ROOT / "cells" / f"{cell}.spice"
+
+
 def netlist(cells):
-    return "".join((ROOT / "cells" / f"{cell}.spice").read_text().rstrip("\n") + "\n" for cell in cells)
+    return "".join(cell_source(cell).read_text().rstrip("\n") + "\n" for cell in cells)
 
 
 def run_folder(path):
@@ -429,8 +441,8 @@ def document(rows, spent):
 # Crossings of the corners
 
 Each block's shortest bench is run once at the crossings of the
-specification's supply, temperature and process ranges, on schematics, outside
-sign-off. The kit's section for the process is read with its resistor and
+specification's supply, temperature and process ranges, outside sign-off, on
+the blocks' schematics and the ring divider's extraction (`make layout`). The kit's section for the process is read with its resistor and
 capacitor corner swapped in, as signoff's header does for its own corners,
 with seed {SEED}, one ngspice thread a run and at most {PROCESSES} runs at once.
 
@@ -470,10 +482,7 @@ the kicked one, because the bias cell is still coming up, so the run shows
 that the ring does not latch, not that it has settled in its own mode.
 
 The phase buffers are run inside the ring's task, because they need the
-trim code that the logic's count finds there. Their figures are for the
-buffers that switch at their pair's crossing (`doc/phbuf.md`) on the ring
-before its resizing for speed at ss, so the ring's rows and the buffers'
-must be run again once that ring is in.
+trim code that the logic's count finds there.
 
 The comparator's offset and hysteresis are read from its two ramps, and
 count only when both trips come after the first clock edge at
@@ -492,7 +501,8 @@ after the 10 us ramp.
 
 ## Results
 
-{spending(spent)} Every figure is from the schematic. Each run's deck and log
+{spending(spent)} Every figure is from the blocks' schematics with the ring divider
+extracted. Each run's deck and log
 are kept in `build/crossings/`, and the figures in `build/crossings/results.csv`.
 
 {table(rows)}
