@@ -2,7 +2,7 @@
 
 * bias: own diode on ib_ring; en low lifts it to vdd and stops the ring
 xdiode ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ 2.8/0.3 at 20 uA: a low overdrive keeps the headers saturated at 1.71 V cold
-xdiodeslow slowdiode ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2.716 l=0.3 ad=0.7876 as=0.7876 pd=6.012 ps=6.012  $ 0.97 of xdiode: trim6 halves the stage current, inside each half's span at ff
+xdiodeslow slowdiode ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=5.56 l=0.35 ad=1.6124 as=1.6124 pd=11.7 ps=11.7  $ longer than xdiode on purpose: its share of ib_ring grows at ss and hot, which widens the span at ss and takes the slow half's hot drift at ff down to the fast half's
 xslowswitch ib_ring trimb6 slowdiode vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ min L: switch only, in series with xdiodeslow
 xdisable ib_ring en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: lifts the diode in reset, and a short en pulse barely moves the header gates
 
