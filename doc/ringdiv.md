@@ -43,16 +43,21 @@ node sees the same load.
 |---|---|---|
 | trim0, trim1 | nfet gate 0.567/0.22, one and two fingers | 1 and 2 units of about 0.46 fF |
 | trim2..trim5 | nfet gate 0.567/0.73, 1 to 8 fingers (trim4's 2.5 % narrower) | 4 to 32 units |
-| trim6 | adds a 2.72/0.3 diode beside the ring's 2.8/0.3 diode, so the headers carry 1/1.97 of the current | 1.4x (ss) to 1.7x (ff) slower |
+| trim6 | adds a 5.56/0.35 diode beside the ring's 2.8/0.3 diode, which takes about half of ib_ring from the headers | 1.53x (ss) to 1.62x (ff) slower on the extraction |
 
 The six capacitive bits switch gate capacitance: the gate is the ring node and
 the source and drain are the inverted trim bit, so a cleared bit keeps the
-channel from forming. The top bit divides the stage current by 1.97. Its
-frequency ratio grows from ss to ff, because the header is partly in triode at
-ss and carries the whole stage current at ff, and the bank is sized so that the
-ratio stays inside each half's span at ff while the span still reaches 2.5 at
-ss. The two halves (codes 0 to 63 and 64 to 127) overlap, so a binary search
-whose first trial is code 64 stays inside one monotonic half.
+channel from forming. The top bit roughly halves the stage current. In the
+fast half the headers are partly in triode, more so at ss, so with a slow
+diode equal to the ring's diode the top bit's ratio would grow from ss to ff
+and its slow half would run faster hot, the headers staying in saturation
+there while the swing falls. The slow diode is therefore longer than the
+ring's diode. Its threshold sits further below the diode's at ss and hot, so
+it takes a larger share of ib_ring there: about 10 % less header current at
+85 C than at -40 C in the slow half at ff, and a larger ratio at ss than a
+matched diode gives (`doc/notes/ringdiv-hold-low-ff-extracted.md`). The two
+halves (codes 0 to 63 and 64 to 127) overlap, so a binary search whose first
+trial is code 64 stays inside one monotonic half.
 
 ## Wire estimates
 
@@ -124,9 +129,11 @@ upper tiles holds the bias diodes, the enable and trim inverters and the
 metal 2 lines that join the left and right buses. Every port is labelled on
 metal in the top cell.
 
-The block measures 63.15 x 49.62 um (3133.5 um2), against 88 x 93.5 um for the
+The block measures 73.09 x 53.17 um (3886.2 um2), against 88 x 93.5 um for the
 earlier drawing of the resized ring (`doc/notes/ringdiv-drawn-not-in-loop.md`).
-`signoff run signoff/ringdiv.toml --only lock,drc,lvs,pex,faults` passes at
+The control strip's p row is as tall as its widest device, now the 5.56 um
+slow diode. `signoff run signoff/ringdiv.toml --only lock,drc,lvs,pex` passes
+on this cell, and `--only lock,drc,lvs,pex,faults` passed at
 commit 419b980: no DRC error in the KLayout deck or Magic, LVS matches, and
 the layout fault (`tests/faults/ringdiv-trim-via.patch`, one trim bit's via
 left out in every bank) is caught by lvs. `make plot` draws

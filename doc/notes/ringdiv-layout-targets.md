@@ -139,3 +139,25 @@ restore it but take code 0 at the far condition under 866 MHz, and a
 stronger top bit would take the overlap at ff under 1 %, so the stage needs
 more current per capacitance, within the 1.5 mW budget, or less capacitance
 on its nodes.
+
+## Span on the extraction (attempt 4)
+
+The span at ss is code 0 at 85 C, 1.71 V over code 127 there, so it is the
+fast half's capacitive ratio times the top bit's ratio. On the extraction
+(48.5 um headers) the top bit slowed the ring 1.39 times at ss and 1.58 times
+at ff (scratch runs of the bench's free-running deck: code 0 at 835.1 MHz and
+code 64 at 599.7 MHz at ss, 85 C, 1.71 V; 1234.5 and 781.0 MHz at ff, -40 C,
+1.89 V). At ss the fast half's headers are deep in triode (top node 0.12 V
+under the supply, 8.2 times the diode's current against 11.5 times in the slow
+half), so halving the diode's current halves much less than the stage current.
+A stronger top bit alone raises both ratios together: the span at ss needed
+at least 1.47 and the overlap at ff at most 1.67, which left no margin.
+
+The slow diode was made longer than xdiode (5.56/0.35 against 2.716/0.3),
+which takes more of ib_ring at ss than at ff
+(`ringdiv-hold-low-ff-extracted.md`, Fix). The fast half is unchanged. In
+scratch runs with the slow diode's line changed in the extracted netlist,
+code 64 ran at 545.8 MHz and code 127 at 318.6 MHz at ss, 85 C, 1.71 V (span
+2.62, overlap 5.9 %), and code 64 at 760.5 MHz at ff, -40 C, 1.89 V (overlap
+4.1 %). A 4.57/0.33 slow diode gave a span of 2.58 and overlaps of 7.0 % (ss)
+and 4.4 % (ff).
