@@ -267,6 +267,38 @@ carries. Scratch runs of the bench's decks on the cell as it stands
 1.500 mW locked at tt at code 36, the code nearest 750 MHz there (1.493 mW at
 code 35, 1.508 mW at code 37).
 
+## Performance on the extraction
+
+Every bench of `signoff/pasquad.toml` simulates the drawn ring's extraction.
+Figures from `signoff sim signoff/pasquad.toml ringdiv --corner C` on the
+extraction of the cell with the 5.56/0.35 slow diode (commit 93f588e), one
+run a corner, with the same bench as above:
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| trim code found | 34 | 10 | 65 |  |
+| residual against 750 MHz (%) | -0.34 | +0.51 | +0.19 |  |
+| code 0, free-running (MHz) | 1025.6 | 835.0 | 1234.1 | |
+| code 127, free-running (MHz) | 370.5 | 318.5 | 438.5 | |
+| largest step inside a half (%) | 1.19 | 1.19 | 1.18 | at most 1.5 |
+| span, fastest over slowest code | 2.77 | 2.62 | 2.81 | at least 2.5 |
+| overlap of the halves (% of 750 MHz) | 4.4 | 5.9 | 4.1 | at least 1 |
+| lock, low edge (GHz) | 2.6175 | 2.6700 | 2.6250 | at most 2.93 |
+| lock, high edge (GHz) | 3.3075 | 3.2363 | 3.8738 | at least 3.07 |
+| held code, worst low edge (GHz) | 2.6647 | 2.7375 | 2.9100 | at most 2.97 |
+| held code, worst high edge (GHz) | 3.1163 | 3.2138 | 3.6263 | at least 3.03 |
+| far condition, code 0 (MHz) | 989.4 | 901.9 | 1179.0 | at least 866 |
+| far condition, code 127 (MHz) | 369.9 | 319.6 | 446.2 | at most 714 |
+| ring power at lock (mW) | 1.543 | 1.155 | 1.430 | at most 1.5 at tt |
+| phase buffer power, each (mW) | 0.595 | 0.537 | 0.664 | at most 0.6 at tt |
+| 10-90 % rise at the samplers (ps) | 77.5 | 89.9 | 66.9 | at most 80 |
+| 90-10 % fall at the samplers (ps) | 63.6 | 77.5 | 50.6 | at most 80 |
+
+The extraction runs code 0 about 9 % slower than the schematic with the wire
+estimates. The search at ff ends in the slow half, and the held code there
+drifts +1.3 % (85 C, 1.71 V) and +3.2 % (85 C, 1.89 V). The ring draws
+1.543 mW at tt, over its 1.5 mW.
+
 ## Unmet and not run
 
 The samplers' rise time at the slow corner is 86.9 ps, over the buffers'
@@ -289,6 +321,5 @@ the state at 7 of 24 conditions of a free-running grid
 The bench takes 10 to 25 minutes a corner with at most three ngspice processes
 (26.5 to 27.8 CPU minutes at ss and ff, 44.4 at tt with its four hold
 conditions) against a budget of 5 minutes. Those figures are the
-schematic's with the wire estimates. On the extraction the ring runs code 0
-about 9 % slower, and the span at ss falls to 2.37, below its 2.5
-(`doc/notes/ringdiv-layout-targets.md`, On the extraction).
+schematic's with the wire estimates. On the extraction it takes 31.1 (ss),
+41.9 (ff) and 45.4 (tt) CPU minutes with at most four ngspice processes.

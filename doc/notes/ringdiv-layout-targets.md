@@ -161,3 +161,28 @@ code 64 ran at 545.8 MHz and code 127 at 318.6 MHz at ss, 85 C, 1.71 V (span
 2.62, overlap 5.9 %), and code 64 at 760.5 MHz at ff, -40 C, 1.89 V (overlap
 4.1 %). A 4.57/0.33 slow diode gave a span of 2.58 and overlaps of 7.0 % (ss)
 and 4.4 % (ff).
+
+The ringdiv bench on the extraction of this cell (`signoff sim
+signoff/pasquad.toml ringdiv --corner C`, commit 93f588e, one run a corner)
+meets every ring row at tt, ss and ff:
+
+| row | tt | ss | ff | bound |
+|---|---|---|---|---|
+| trim code | 34 | 10 | 65 | |
+| code 0, code 127 at the corner (MHz) | 1025.6, 370.5 | 835.0, 318.5 | 1234.1, 438.5 | |
+| ring_trim_step (%) | 1.19 | 1.19 | 1.18 | at most 1.5 |
+| ring_trim_span | 2.77 | 2.62 | 2.81 | at least 2.5 |
+| ring_trim_overlap (%) | 4.4 | 5.9 | 4.1 | at least 1 |
+| ring_fast_far (MHz) | 989.4 | 901.9 | 1179.0 | at least 866 |
+| ring_lock_low (GHz) | 2.6175 | 2.6700 | 2.6250 | at most 2.93 |
+| ring_lock_high (GHz) | 3.3075 | 3.2363 | 3.8738 | at least 3.07 |
+| ring_hold_low (GHz) | 2.6647 | 2.7375 | 2.9100 | at most 2.97 |
+| ring_hold_high (GHz) | 3.1163 | 3.2138 | 3.6263 | at least 3.03 |
+| ring power at lock (mW) | 1.543 | 1.155 | 1.430 | |
+
+The span at ss rose from 2.37 to 2.62. The overlap fell from 10.9 to 13.4 %
+to 4.1 to 5.9 %, because the slow half now starts lower. The fast half is
+unchanged, so code 0, the step and the power at tt (1.543 mW at code 34,
+still over the architecture's 1.5 mW) stay as they were. The ff search again
+ends in the slow half (code 65), whose drift to 85 C is now +1.3 % and
++3.2 % (`ringdiv-hold-low-ff-extracted.md`).
