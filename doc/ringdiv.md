@@ -132,9 +132,9 @@ metal in the top cell.
 The block measures 73.09 x 53.17 um (3886.2 um2), against 88 x 93.5 um for the
 earlier drawing of the resized ring (`doc/notes/ringdiv-drawn-not-in-loop.md`).
 The control strip's p row is as tall as its widest device, now the 5.56 um
-slow diode. `signoff run signoff/ringdiv.toml --only lock,drc,lvs,pex` passes
-on this cell, and `--only lock,drc,lvs,pex,faults` passed at
-commit 419b980: no DRC error in the KLayout deck or Magic, LVS matches, and
+slow diode. `signoff run signoff/ringdiv.toml --only lock,drc,lvs,pex,faults`
+passes on this cell (commit 93f588e) as it did at commit 419b980: no DRC error
+in the KLayout deck or Magic, LVS matches, and
 the layout fault (`tests/faults/ringdiv-trim-via.patch`, one trim bit's via
 left out in every bank) is caught by lvs. `make plot` draws
 `doc/ringdiv-layout.png` from the GDS.
