@@ -50,10 +50,10 @@ diodes is the one element that can set the slow half's current on its own.
 
 ## Fix
 
-The split follows the threshold difference between the two diodes, and the
-kit's pfet threshold depends on length near 0.3 um, more so at ss and hot. A
-slow diode longer than xdiode takes a larger share of ib_ring at ss and at
-85 C than at ff, -40 C. Operating-point runs of the two diodes and the switch
+The split follows the threshold difference between the two diodes. In the
+kit's pfet model the threshold and its corner shift depend on length near
+0.3 um, so a slow diode longer than xdiode takes a larger share of ib_ring at
+ss and at 85 C than at ff, -40 C. Operating-point runs of the two diodes and the switch
 on 20 uA (18.5 uA at ss), each slow diode's width set for a share of 0.515
 to xdiode at ff, -40 C, 1.89 V. The first column is xdiode's share there, the
 others its share elsewhere relative to it:
@@ -66,9 +66,11 @@ others its share elsewhere relative to it:
 | 5.56/0.35 | 0.515 | 0.869 | 0.904 | 0.898 |
 | 7.04/0.38 | 0.515 | 0.854 | 0.906 | 0.901 |
 
-Longer slow diodes (0.5 um and beyond) and the hvt pfet turn the other way.
-With the slow half's current falling about 10 % hot at ff, the slow half's
-drift comes close to the fast half's, and the smaller share at ss raises the
+Lengths of 0.4 to 0.6 um do about as well as 0.35 um at a share of 0.5, but
+need 8.7 to 20 um of width. A 2.7/1 slow diode and a 2.7/0.3 hvt pfet left
+the share flat or rising hot (1.005 to 1.008 at 85 C). With the slow half's
+current falling about 10 % hot at ff, the slow half's drift comes closer to
+the fast half's, and the smaller share at ss raises the
 top bit's ratio there, which gives the span at ss
 (`ringdiv-layout-targets.md`, On the extraction).
 

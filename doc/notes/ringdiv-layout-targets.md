@@ -180,8 +180,8 @@ meets every ring row at tt, ss and ff:
 | ring_hold_high (GHz) | 3.1163 | 3.2138 | 3.6263 | at least 3.03 |
 | ring power at lock (mW) | 1.543 | 1.155 | 1.430 | |
 
-The span at ss rose from 2.37 to 2.62. The overlap fell from 10.9 to 13.4 %
-to 4.1 to 5.9 %, because the slow half now starts lower. The fast half is
+The span at ss rose from 2.37 to 2.62. The overlap fell from 6.9 to 13.4 %
+(the runs above) to 4.1 to 5.9 %, because the slow half now starts lower. The fast half is
 unchanged, so code 0, the step and the power at tt (1.543 mW at code 34,
 still over the architecture's 1.5 mW) stay as they were. The ff search again
 ends in the slow half (code 65), whose drift to 85 C is now +1.3 % and
