@@ -52,8 +52,9 @@ fast half the headers are partly in triode, more so at ss, so with a slow
 diode equal to the ring's diode the top bit's ratio would grow from ss to ff
 and its slow half would run faster hot, the headers staying in saturation
 there while the swing falls. The slow diode is therefore longer than the
-ring's diode. Its threshold sits further below the diode's at ss and hot, so
-it takes a larger share of ib_ring there: about 10 % less header current at
+ring's diode. The longer device's threshold follows corner and temperature
+differently from the diode's, and it takes a larger share of ib_ring at ss
+and hot: about 10 % less header current at
 85 C than at -40 C in the slow half at ff, and a larger ratio at ss than a
 matched diode gives (`doc/notes/ringdiv-hold-low-ff-extracted.md`). The two
 halves (codes 0 to 63 and 64 to 127) overlap, so a binary search whose first
@@ -301,8 +302,8 @@ drifts +1.3 % (85 C, 1.71 V) and +3.2 % (85 C, 1.89 V). The ring draws
 
 ## Unmet and not run
 
-The samplers' rise time at the slow corner is 86.9 ps, over the buffers'
-budget of 80 ps, and each buffer draws 0.655 mW at the fast corner. The
+The samplers' rise time at the slow corner is 86.9 ps (89.9 ps with the
+extracted ring), over the buffers' budget of 80 ps, and each buffer draws 0.655 mW at the fast corner. The
 buffer's power is CV^2f of about 243 fF with no crowbar to speak of, so it
 follows the supply, and no sizing of its last two stages meets 80 ps at the
 slow corner within 0.6 mW at typical (`doc/notes/phbuf-edge-and-power.md`,
