@@ -300,6 +300,12 @@ estimates. The search at ff ends in the slow half, and the held code there
 drifts +1.3 % (85 C, 1.71 V) and +3.2 % (85 C, 1.89 V). The ring draws
 1.543 mW at tt, over its 1.5 mW.
 
+The block alone (`signoff run signoff/ringdiv.toml --only spec`, the bench's
+`--drawn` deck on the same extraction) trims to codes 31, 7 and 55 at tt, ss
+and ff and locks from 2.6213 to 3.3075, 2.6625 to 3.2288 and 2.6325 to
+3.3938 GHz, so `ring_lock_drawn` reads 307.5, 228.8 and 367.5 MHz (at least
+70).
+
 ## Unmet and not run
 
 The samplers' rise time at the slow corner is 86.9 ps (89.9 ps with the

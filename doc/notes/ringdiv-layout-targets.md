@@ -186,3 +186,7 @@ unchanged, so code 0, the step and the power at tt (1.543 mW at code 34,
 still over the architecture's 1.5 mW) stay as they were. The ff search again
 ends in the slow half (code 65), whose drift to 85 C is now +1.3 % and
 +3.2 % (`ringdiv-hold-low-ff-extracted.md`).
+
+`signoff run signoff/ringdiv.toml --only spec` on the same extraction (the
+block alone) gives `ring_lock_drawn` 307.5, 228.8 and 367.5 MHz at tt, ss and
+ff (at least 70), at codes 31, 7 and 55.
