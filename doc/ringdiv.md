@@ -43,16 +43,22 @@ node sees the same load.
 |---|---|---|
 | trim0, trim1 | nfet gate 0.567/0.22, one and two fingers | 1 and 2 units of about 0.46 fF |
 | trim2..trim5 | nfet gate 0.567/0.73, 1 to 8 fingers (trim4's 2.5 % narrower) | 4 to 32 units |
-| trim6 | adds a 2.72/0.3 diode beside the ring's 2.8/0.3 diode, so the headers carry 1/1.97 of the current | 1.4x (ss) to 1.7x (ff) slower |
+| trim6 | adds a 5.56/0.35 diode beside the ring's 2.8/0.3 diode, which takes about half of ib_ring from the headers | 1.53x (ss) to 1.62x (ff) slower on the extraction |
 
 The six capacitive bits switch gate capacitance: the gate is the ring node and
 the source and drain are the inverted trim bit, so a cleared bit keeps the
-channel from forming. The top bit divides the stage current by 1.97. Its
-frequency ratio grows from ss to ff, because the header is partly in triode at
-ss and carries the whole stage current at ff, and the bank is sized so that the
-ratio stays inside each half's span at ff while the span still reaches 2.5 at
-ss. The two halves (codes 0 to 63 and 64 to 127) overlap, so a binary search
-whose first trial is code 64 stays inside one monotonic half.
+channel from forming. The top bit roughly halves the stage current. In the
+fast half the headers are partly in triode, more so at ss, so with a slow
+diode equal to the ring's diode the top bit's ratio would grow from ss to ff
+and its slow half would run faster hot, the headers staying in saturation
+there while the swing falls. The slow diode is therefore longer than the
+ring's diode. The longer device's threshold follows corner and temperature
+differently from the diode's, and it takes a larger share of ib_ring at ss
+and hot: about 10 % less header current at
+85 C than at -40 C in the slow half at ff, and a larger ratio at ss than a
+matched diode gives (`doc/notes/ringdiv-hold-low-ff-extracted.md`). The two
+halves (codes 0 to 63 and 64 to 127) overlap, so a binary search whose first
+trial is code 64 stays inside one monotonic half.
 
 ## Wire estimates
 
@@ -124,10 +130,12 @@ upper tiles holds the bias diodes, the enable and trim inverters and the
 metal 2 lines that join the left and right buses. Every port is labelled on
 metal in the top cell.
 
-The block measures 63.15 x 49.62 um (3133.5 um2), against 88 x 93.5 um for the
+The block measures 73.09 x 53.17 um (3886.2 um2), against 88 x 93.5 um for the
 earlier drawing of the resized ring (`doc/notes/ringdiv-drawn-not-in-loop.md`).
-`signoff run signoff/ringdiv.toml --only lock,drc,lvs,pex,faults` passes at
-commit 419b980: no DRC error in the KLayout deck or Magic, LVS matches, and
+The control strip's p row is as tall as its widest device, now the 5.56 um
+slow diode. `signoff run signoff/ringdiv.toml --only lock,drc,lvs,pex,faults`
+passes on this cell (commit 93f588e) as it did at commit 419b980: no DRC error
+in the KLayout deck or Magic, LVS matches, and
 the layout fault (`tests/faults/ringdiv-trim-via.patch`, one trim bit's via
 left out in every bank) is caught by lvs. `make plot` draws
 `doc/ringdiv-layout.png` from the GDS.
@@ -260,10 +268,48 @@ carries. Scratch runs of the bench's decks on the cell as it stands
 1.500 mW locked at tt at code 36, the code nearest 750 MHz there (1.493 mW at
 code 35, 1.508 mW at code 37).
 
+## Performance on the extraction
+
+Every bench of `signoff/pasquad.toml` simulates the drawn ring's extraction.
+Figures from `signoff sim signoff/pasquad.toml ringdiv --corner C` on the
+extraction of the cell with the 5.56/0.35 slow diode (commit 93f588e), one
+run a corner, with the same bench as above:
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| trim code found | 34 | 10 | 65 |  |
+| residual against 750 MHz (%) | -0.34 | +0.51 | +0.19 |  |
+| code 0, free-running (MHz) | 1025.6 | 835.0 | 1234.1 | |
+| code 127, free-running (MHz) | 370.5 | 318.5 | 438.5 | |
+| largest step inside a half (%) | 1.19 | 1.19 | 1.18 | at most 1.5 |
+| span, fastest over slowest code | 2.77 | 2.62 | 2.81 | at least 2.5 |
+| overlap of the halves (% of 750 MHz) | 4.4 | 5.9 | 4.1 | at least 1 |
+| lock, low edge (GHz) | 2.6175 | 2.6700 | 2.6250 | at most 2.93 |
+| lock, high edge (GHz) | 3.3075 | 3.2363 | 3.8738 | at least 3.07 |
+| held code, worst low edge (GHz) | 2.6647 | 2.7375 | 2.9100 | at most 2.97 |
+| held code, worst high edge (GHz) | 3.1163 | 3.2138 | 3.6263 | at least 3.03 |
+| far condition, code 0 (MHz) | 989.4 | 901.9 | 1179.0 | at least 866 |
+| far condition, code 127 (MHz) | 369.9 | 319.6 | 446.2 | at most 714 |
+| ring power at lock (mW) | 1.543 | 1.155 | 1.430 | at most 1.5 at tt |
+| phase buffer power, each (mW) | 0.595 | 0.537 | 0.664 | at most 0.6 at tt |
+| 10-90 % rise at the samplers (ps) | 77.5 | 89.9 | 66.9 | at most 80 |
+| 90-10 % fall at the samplers (ps) | 63.6 | 77.5 | 50.6 | at most 80 |
+
+The extraction runs code 0 about 9 % slower than the schematic with the wire
+estimates. The search at ff ends in the slow half, and the held code there
+drifts +1.3 % (85 C, 1.71 V) and +3.2 % (85 C, 1.89 V). The ring draws
+1.543 mW at tt, over its 1.5 mW.
+
+The block alone (`signoff run signoff/ringdiv.toml --only spec`, the bench's
+`--drawn` deck on the same extraction) trims to codes 31, 7 and 55 at tt, ss
+and ff and locks from 2.6213 to 3.3075, 2.6625 to 3.2288 and 2.6325 to
+3.3938 GHz, so `ring_lock_drawn` reads 307.5, 228.8 and 367.5 MHz (at least
+70).
+
 ## Unmet and not run
 
-The samplers' rise time at the slow corner is 86.9 ps, over the buffers'
-budget of 80 ps, and each buffer draws 0.655 mW at the fast corner. The
+The samplers' rise time at the slow corner is 86.9 ps (89.9 ps with the
+extracted ring), over the buffers' budget of 80 ps, and each buffer draws 0.655 mW at the fast corner. The
 buffer's power is CV^2f of about 243 fF with no crowbar to speak of, so it
 follows the supply, and no sizing of its last two stages meets 80 ps at the
 slow corner within 0.6 mW at typical (`doc/notes/phbuf-edge-and-power.md`,
@@ -282,6 +328,5 @@ the state at 7 of 24 conditions of a free-running grid
 The bench takes 10 to 25 minutes a corner with at most three ngspice processes
 (26.5 to 27.8 CPU minutes at ss and ff, 44.4 at tt with its four hold
 conditions) against a budget of 5 minutes. Those figures are the
-schematic's with the wire estimates. On the extraction the ring runs code 0
-about 9 % slower, and the span at ss falls to 2.37, below its 2.5
-(`doc/notes/ringdiv-layout-targets.md`, On the extraction).
+schematic's with the wire estimates. On the extraction it takes 31.1 (ss),
+41.9 (ff) and 45.4 (tt) CPU minutes with at most four ngspice processes.
