@@ -844,9 +844,11 @@ QUADRANT = {0: (-1, 1), 1: (1, 1), 2: (1, -1), 3: (-1, -1)}
 # the b hops of these stages cross the vertical channel the long way, so their a node takes the upper bank
 SWAPPED = (0, 2)
 # dead-end runs on the node tracks, in um: each a node is evened with its heavier b node,
-# and stage 2, which has neither holds nor dummy loads, with the other stages
-A_STUB = {0: 4.5, 1: 6.3, 2: 8.5, 3: 2.5}
-B_STUB = {0: 0.0, 1: 0.0, 2: 8.7, 3: 0.0}
+# and stage 2, which has neither holds nor dummy loads, with the other stages.
+# Stage 2's runs also carry about 0.8 fF a node for stage 0's holds, whose drains the wiring
+# figures leave out; without it Q and Qb led I and Ib by 0.6 deg at the samplers.
+A_STUB = {0: 4.5, 1: 6.3, 2: 13.7, 3: 2.5}
+B_STUB = {0: 0.0, 1: 0.0, 2: 15.1, 3: 0.0}
 
 
 def placed(cell, signs):
