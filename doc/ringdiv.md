@@ -114,6 +114,11 @@ remains is evened by dead-end metal 2 runs (`A_STUB` and `B_STUB` in the
 script): on every a track, the a node being the lighter of its stage, and on
 both nodes of stage 2, which has neither the holds of stage 0 nor the dummy
 loads of stages 1 and 3. Their lengths were set on the resized cell below.
+Stage 2's runs carry about 0.8 fF a node more than its wiring asks for,
+because stage 0's holds load ph0 and ph180 with their drains and gate overlap,
+which the wiring figures leave out. Without it, stage 0 was the slower stage,
+and Q and Qb led I and Ib by about 0.6 deg at the samplers
+(`doc/notes/quad-extracted-ring-spacing.md`).
 
 The injection reaches the four capacitors on metal 4 (injp to stages 0 and 2,
 injn to 1 and 3) along paths that are point-symmetric about the block centre,

@@ -163,3 +163,6 @@ That run kept the ring's dummy first stages at the old sizes, which the
 ring's cell is to copy from `cells/phbuf.spice`. The ringdiv bench (trim
 steps with the new gate mix on the ring nodes) and `make crossings` for the
 buffer were not run after this change.
+
+The run on the extracted ring and attempt 3 are in
+`quad-extracted-ring-spacing.md`.
