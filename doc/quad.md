@@ -167,6 +167,52 @@ The four spacings average 89.61, 90.44, 89.65 and 90.31 deg with sigmas of
 | 19 | 33 | 88.97 | 92.97 | 88.61 | 89.45 | 50.61 | 51.32 | 49.79 | 50.02 | 2.97 | 1.32 | 1.41 |
 | 20 | 31 | 90.91 | 92.43 | 87.51 | 89.15 | 50.97 | 50.40 | 49.21 | 50.17 | 2.49 | 0.97 | 0.97 |
 
+## On the extracted ring
+
+With the ring divider simulated as its extraction, the 20 seeds at tt first
+missed err_deg at 4.24 deg (CI run of 278bae1). Stage 0's hold devices made it
+slower than stage 2, which put Q and Qb 0.6 deg early. The drawing now evens
+stage 2's nodes with that load (`doc/notes/quad-extracted-ring-spacing.md`).
+On the extraction of the drawing of be9f59a (`make layout`, then `signoff sim
+signoff/pasquad.toml quad --corner tt`, 116 CPU minutes) both rows are met.
+Without mismatch the same drawing reads 0.20 deg and 0.74 %.
+
+| figure | 20 seeds, worst | mean | sigma | limit |
+|---|---|---|---|---|
+| err_deg | 3.65 (sample 11) | 2.13 | 0.69 | at most 4 |
+| duty_err_pct | 1.86 (sample 3) | 1.27 | 0.27 | at most 3 |
+| ring_err_deg | 2.80 (sample 5) | 1.66 | 0.69 |  |
+| cpu_min | 6.74 (sample 20) | 5.81 | 0.54 |  |
+| trim_code | 22 to 33 | 27.9 | 2.9 | |
+
+| sample | trim | I→Q | Q→Ib | Ib→Qb | Qb→I | duty I | Q | Ib | Qb | err_deg | duty_err_pct | ring_err_deg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 22 | 88.89 | 90.37 | 87.90 | 92.85 | 50.75 | 50.63 | 50.62 | 51.05 | 2.85 | 1.05 | 1.39 |
+| 2 | 29 | 88.65 | 91.55 | 90.07 | 89.73 | 50.95 | 51.22 | 50.79 | 50.41 | 1.55 | 1.22 | 1.06 |
+| 3 | 28 | 92.50 | 90.10 | 88.79 | 88.61 | 51.86 | 50.80 | 49.63 | 50.84 | 2.50 | 1.86 | 2.28 |
+| 4 | 28 | 88.97 | 91.70 | 88.11 | 91.22 | 51.40 | 50.64 | 50.51 | 51.38 | 1.89 | 1.40 | 0.96 |
+| 5 | 25 | 92.84 | 87.79 | 90.05 | 89.33 | 51.52 | 50.32 | 50.58 | 51.27 | 2.84 | 1.52 | 2.80 |
+| 6 | 26 | 90.02 | 89.49 | 89.30 | 91.19 | 49.84 | 50.01 | 50.61 | 51.32 | 1.19 | 1.32 | 2.53 |
+| 7 | 31 | 90.44 | 92.11 | 88.76 | 88.69 | 50.80 | 50.80 | 50.50 | 51.12 | 2.11 | 1.12 | 1.59 |
+| 8 | 28 | 90.82 | 88.74 | 89.05 | 91.38 | 50.64 | 50.35 | 50.91 | 51.63 | 1.38 | 1.63 | 2.39 |
+| 9 | 28 | 89.35 | 90.49 | 89.15 | 91.02 | 50.97 | 50.78 | 50.85 | 51.20 | 1.02 | 1.20 | 1.91 |
+| 10 | 33 | 88.51 | 91.10 | 90.66 | 89.73 | 50.39 | 50.74 | 50.60 | 50.93 | 1.49 | 0.93 | 0.78 |
+| 11 | 26 | 86.35 | 91.69 | 90.76 | 91.20 | 50.27 | 51.17 | 51.28 | 50.24 | 3.65 | 1.28 | 2.65 |
+| 12 | 31 | 91.54 | 88.09 | 89.98 | 90.39 | 50.37 | 51.13 | 50.90 | 51.01 | 1.91 | 1.13 | 2.47 |
+| 13 | 26 | 89.57 | 91.59 | 89.40 | 89.44 | 50.61 | 50.55 | 50.71 | 49.80 | 1.59 | 0.71 | 1.20 |
+| 14 | 31 | 92.02 | 88.72 | 89.63 | 89.63 | 51.46 | 51.17 | 50.63 | 51.22 | 2.02 | 1.46 | 1.80 |
+| 15 | 25 | 92.05 | 91.75 | 87.55 | 88.65 | 51.79 | 50.77 | 49.59 | 50.73 | 2.45 | 1.79 | 1.28 |
+| 16 | 29 | 91.28 | 88.97 | 89.65 | 90.10 | 50.85 | 50.43 | 50.34 | 51.11 | 1.28 | 1.11 | 1.61 |
+| 17 | 28 | 91.98 | 88.92 | 87.38 | 91.72 | 51.15 | 50.16 | 50.95 | 51.19 | 2.62 | 1.19 | 0.79 |
+| 18 | 28 | 87.71 | 92.48 | 87.31 | 92.50 | 50.32 | 51.28 | 49.98 | 50.94 | 2.69 | 1.28 | 0.37 |
+| 19 | 23 | 87.13 | 92.70 | 88.68 | 91.50 | 50.72 | 51.07 | 50.97 | 50.48 | 2.87 | 1.07 | 1.33 |
+| 20 | 33 | 91.97 | 87.29 | 89.82 | 90.92 | 50.56 | 49.59 | 50.42 | 51.11 | 2.71 | 1.11 | 1.99 |
+
+The main nfets of the drawn ring are split into 0.5 µm fingers, whose kit
+mismatch is about twice that of the schematic's 2 µm devices, so ring_err_deg
+reads higher than on the schematic. The sampler pins see a smaller share of
+it. A sample takes about three times the CPU of the schematic ring.
+
 ## CPU
 
 A sample took 1.86 to 2.04 CPU minutes (mean 1.95) over the 20 seeds: seven

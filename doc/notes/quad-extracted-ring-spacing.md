@@ -133,3 +133,18 @@ No sizing within the ring node's 0.32 µm² of gate and the 0.6 mW budget
 moved the spread by more than 3 %. Each edge is still set by a device that
 trips on the ring node's slow rise (about 4 mV/ps), so the buffers were left
 as they are.
+
+## Result
+
+The quadrature bench over the 20 fixed seeds at tt on the extraction of the
+drawing of be9f59a (`make layout`, then `signoff sim signoff/pasquad.toml quad
+--corner tt --out build/x-quad`; 116 CPU minutes, 4.85 to 6.74 a sample) reads
+a worst spacing error of 3.65 deg (sample 11, 1.02 to 3.65 deg, mean 2.13) and
+a worst duty error of 1.86 % (sample 3). Both rows are met. Sample 11 went
+from 4.24 to 3.65 deg and sample 8 from 1.92 to 1.38 deg. The ring's own
+spacing (`ring_err_deg`) still reads 0.37 to 2.80 deg, because the main
+nfets' fingering is unchanged. The spacings' means are +0.13, +0.28, −0.90 and
++0.49 deg and their sigmas 1.85, 1.63, 1.01 and 1.22 deg (I→Q, Q→Ib, Ib→Qb,
+Qb→I). Every sample locked the VCO at 2.9856 to 2.9865 GHz.
+
+The ringdiv bench, the loop and the crossings were not run on this drawing.
