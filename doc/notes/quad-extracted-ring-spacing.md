@@ -147,4 +147,20 @@ nfets' fingering is unchanged. The spacings' means are +0.13, +0.28, −0.90 and
 +0.49 deg and their sigmas 1.85, 1.63, 1.01 and 1.22 deg (I→Q, Q→Ib, Ib→Qb,
 Qb→I). Every sample locked the VCO at 2.9856 to 2.9865 GHz.
 
-The ringdiv bench, the loop and the crossings were not run on this drawing.
+The ringdiv bench at ss on the same extraction (`signoff sim
+signoff/pasquad.toml ringdiv --corner ss`, 37.8 CPU minutes) keeps every ring
+row where it stood. The figures before come from the run recorded in
+`signoff/pending` for `ring_trim_span`:
+
+| figure at ss | before | with stage 2 evened | limit |
+|---|---|---|---|
+| lock (GHz) | 2.666 to 3.225 | 2.655 to 3.221 | at most 2.93, at least 3.07 |
+| held code (GHz) | 2.734 to 3.206 | 2.719 to 3.199 | at most 2.97, at least 3.03 |
+| code 0 at the far condition (MHz) | 909.1 | 896.2 | at least 866 |
+| code 0 and 127 at 85 C, 1.71 V (MHz) | 841.0, 354.8 | 830.2, 350.4 | |
+| span | 2.37 | 2.37 | at least 2.5 (missed) |
+| largest step (%) | 1.17 | 1.17 | at most 1.5 |
+| overlap (%) | 13.4 | 12.8 | at least 1 |
+
+The ringdiv bench at tt and ff, the loop and the crossings were not run on
+this drawing.
