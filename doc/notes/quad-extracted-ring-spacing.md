@@ -162,5 +162,12 @@ row where it stood. The figures before come from the run recorded in
 | largest step (%) | 1.17 | 1.17 | at most 1.5 |
 | overlap (%) | 13.4 | 12.8 | at least 1 |
 
-The ringdiv bench at tt and ff, the loop and the crossings were not run on
-this drawing.
+At ff (`signoff sim signoff/pasquad.toml ringdiv --corner ff`, 59.4 CPU
+minutes) the held code's low edge moves from 3.0285 to 3.0422 GHz
+(`ring_hold_low`, at most 2.97, missed before and after), because the slower
+ring trims to code 67 where it took 68. Every other ring row is met there:
+lock 2.6175 to 3.84 GHz, held up to 3.735 GHz, span 2.73, step 1.16 %,
+overlap 6.5 %, code 0 at the far condition 1172.3 MHz.
+
+The ringdiv bench at tt, the loop and the crossings were not run on this
+drawing.
