@@ -3,8 +3,8 @@
 # Crossings of the corners
 
 Each block's shortest bench is run once at the crossings of the
-specification's supply, temperature and process ranges, on schematics, outside
-sign-off. The kit's section for the process is read with its resistor and
+specification's supply, temperature and process ranges, outside sign-off, on
+the blocks' schematics and the ring divider's extraction (`make layout`). The kit's section for the process is read with its resistor and
 capacitor corner swapped in, as signoff's header does for its own corners,
 with seed 1, one ngspice thread a run and at most 2 runs at once.
 
@@ -47,10 +47,7 @@ the kicked one, because the bias cell is still coming up, so the run shows
 that the ring does not latch, not that it has settled in its own mode.
 
 The phase buffers are run inside the ring's task, because they need the
-trim code that the logic's count finds there. Their figures are for the
-buffers that switch at their pair's crossing (`doc/phbuf.md`) on the ring
-before its resizing for speed at ss, so the ring's rows and the buffers'
-must be run again once that ring is in.
+trim code that the logic's count finds there.
 
 The comparator's offset and hysteresis are read from its two ramps, and
 count only when both trips come after the first clock edge at
@@ -69,27 +66,28 @@ after the 10 us ramp.
 
 ## Results
 
-The last whole run took 20.7 CPU minutes of ngspice and 13.6 minutes of wall time, with at most 2 ngspice runs at once. Every figure is from the schematic. Each run's deck and log
+The last whole run took 60.0 CPU minutes of ngspice and 30.4 minutes of wall time, with at most 2 ngspice runs at once. Every figure is from the blocks' schematics with the ring divider
+extracted. Each run's deck and log
 are kept in `build/crossings/`, and the figures in `build/crossings/results.csv`.
 
 | block | figure | unit | limit | slow_cold | fast_hot | slow_passives_low | fast_passives_high | verdict | note |
 |---|---|---|---|---|---|---|---|---|---|
-| ringdiv | code0_mhz | MHz | at least 866 | 835.5 (miss) | 1144 |  | 849.5 (miss) | miss at slow_cold, fast_passives_high | free-running, fastest code |
-| ringdiv | code127_mhz | MHz | at most 714.3 | 322 | 430.9 |  | 229.9 | pass | free-running, slowest code |
-| ringdiv | trim_code |  | 1 to 126 | 10 | 68 |  | 9 | pass | the logic's count, not at an end |
-| ringdiv | trim_residual_pct | % | -1.1 to 1.1 | -0.05141 | -0.2096 |  | 0.6299 | pass | against 750 MHz |
-| ringdiv | holds_2p93 |  | = 1 | 1 | 1 |  | 1 | pass | divides by 4 at 2.93 GHz, trim code |
-| ringdiv | holds_3p07 |  | = 1 | 1 | 1 |  | 1 | pass | divides by 4 at 3.07 GHz, trim code |
-| phbuf | sampler_duty_err_pct | % | at most 3 | 0.09052 | 0.1385 |  | 0.0986 | pass | worst |duty - 50 %| of the four sampler pins, no mismatch |
-| phbuf | sampler_rise_ps | ps | at most 80 | 85.53 (miss) | 76.82 |  | 64.35 | miss at slow_cold | 10-90 % at I's samplers |
-| phbuf | sampler_fall_ps | ps | at most 80 | 64.5 | 73.58 |  | 50.83 | pass | 90-10 % at I's samplers |
-| phbuf | power_mw | mW | at most 0.6 | 0.5183 | 0.5682 |  | 0.6723 (miss) | miss at fast_passives_high | each buffer, budget at tt |
-| ringdiv | ramp_start |  | = 1 | 0 (miss) | 0 (miss) |  | 0 (miss) | miss at slow_cold, fast_hot, fast_passives_high | toggles after a 0 V ramp over 100 ns, no kick |
-| vco | flow_ghz | GHz | at most 2.93 | 2.627 | 2.888 | 2.898 | 2.614 | pass | band 15 at 0.5 V, settled |
-| vco | swing_low_v | V | at least 0.8 | 1.004 | 1.168 | 1.239 | 1.031 | pass | differential peak |
+| ringdiv | code0_mhz | MHz | at least 866 | 809.3 (miss) | 1172 | 913.2 | 978.8 | miss at slow_cold | free-running, fastest code |
+| ringdiv | code127_mhz | MHz | at most 714.3 | 322.3 | 444.7 | 402.6 | 322.9 | pass | free-running, slowest code |
+| ringdiv | trim_code |  | 1 to 126 | 8 | 66 | 21 | 27 | pass | the logic's count, not at an end |
+| ringdiv | trim_residual_pct | % | -1.1 to 1.1 | 0.06536 | -0.2843 | 0.1976 | -0.1635 | pass | against 750 MHz |
+| ringdiv | holds_2p93 |  | = 1 | 1 | 1 | 1 | 1 | pass | divides by 4 at 2.93 GHz, trim code |
+| ringdiv | holds_3p07 |  | = 1 | 1 | 1 | 1 | 1 | pass | divides by 4 at 3.07 GHz, trim code |
+| phbuf | sampler_duty_err_pct | % | at most 3 | 3.805 (miss) | 1.509 | 2.742 | 0.6669 | miss at slow_cold | worst |duty - 50 %| of the four sampler pins, no mismatch |
+| phbuf | sampler_rise_ps | ps | at most 80 | 87.44 (miss) | 80.42 (miss) | 89.92 (miss) | 66.85 | miss at slow_cold, fast_hot, slow_passives_low | 10-90 % at I's samplers |
+| phbuf | sampler_fall_ps | ps | at most 80 | 64.27 | 73.1 | 77.45 | 50.6 | pass | 90-10 % at I's samplers |
+| phbuf | power_mw | mW | at most 0.6 | 0.5133 | 0.5672 | 0.5357 | 0.6603 (miss) | miss at fast_passives_high | each buffer, budget at tt |
+| ringdiv | ramp_start |  | = 1 | 0 (miss) | 0 (miss) | 0 (miss) | 0 (miss) | miss at slow_cold, fast_hot, slow_passives_low, fast_passives_high | toggles after a 0 V ramp over 100 ns, no kick |
+| vco | flow_ghz | GHz | at most 2.93 | 2.618 | 2.88 | 2.889 | 2.605 | pass | band 15 at 0.5 V, settled |
+| vco | swing_low_v | V | at least 0.8 | 1.001 | 1.167 | 1.239 | 1.029 | pass | differential peak |
 | vco | power_low_mw | mW | at most 12 | 8.131 | 10.27 | 10.43 | 10.06 | pass | budget at tt |
-| vco | fhigh_ghz | GHz | at least 3.07 | 3.112 | 3.377 | 3.384 | 3.083 | pass | band 0 at 1.3 V, settled |
-| vco | swing_high_v | V | at least 0.8 | 1.229 | 1.365 | 1.463 | 1.225 | pass | differential peak |
+| vco | fhigh_ghz | GHz | at least 3.07 | 3.099 | 3.363 | 3.371 | 3.069 (miss) | miss at fast_passives_high | band 0 at 1.3 V, settled |
+| vco | swing_high_v | V | at least 0.8 | 1.225 | 1.364 | 1.46 | 1.222 | pass | differential peak |
 | vco | power_high_mw | mW | at most 12 | 8.109 | 10.23 | 10.39 | 10.02 | pass | budget at tt |
 | bias | start_us | us | at most 11.5 | 9.196 | 9.023 | 9.068 | 9.145 | pass | last current within 10 % after the 10 us ramp, against the ramp and the logic's 1.5 us wait |
 | bias | ib_cp_ua | uA |  | 42.43 | 53.85 | 54.63 | 47.02 |  |  |
@@ -117,15 +115,17 @@ are kept in `build/crossings/`, and the figures in `build/crossings/results.csv`
 | quadmon | offset_mv | mV |  | 1.484 | 4.348e-05 | 0.4948 | 3.623e-05 |  | comparator, ramps up and down |
 | quadmon | hysteresis_mv | mV |  | 9.353 | 0.4479 | 7.375 | 16.28 |  |  |
 | quadmon | first_flip_ns | ns | at least 300 | 1.6e+04 | 1.395e+04 | 1.6e+04 | 1.942e+04 | pass | earliest trip, after the first clock edge |
-| ringdiv | run |  |  |  |  | none (miss) |  | miss at slow_passives_low | failed: 0 edges, 4 needed for a frequency |
 
 ## Misses
 
-- slow_cold, ringdiv code0_mhz: 835.5 MHz (at least 866). free-running, fastest code
-- slow_cold, phbuf sampler_rise_ps: 85.53 ps (at most 80). 10-90 % at I's samplers
+- slow_cold, ringdiv code0_mhz: 809.3 MHz (at least 866). free-running, fastest code
+- slow_cold, phbuf sampler_duty_err_pct: 3.805 % (at most 3). worst |duty - 50 %| of the four sampler pins, no mismatch
+- slow_cold, phbuf sampler_rise_ps: 87.44 ps (at most 80). 10-90 % at I's samplers
 - slow_cold, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
+- fast_hot, phbuf sampler_rise_ps: 80.42 ps (at most 80). 10-90 % at I's samplers
 - fast_hot, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
-- slow_passives_low, ringdiv run: none  (no figure). failed: 0 edges, 4 needed for a frequency
-- fast_passives_high, ringdiv code0_mhz: 849.5 MHz (at least 866). free-running, fastest code
-- fast_passives_high, phbuf power_mw: 0.6723 mW (at most 0.6). each buffer, budget at tt
+- slow_passives_low, phbuf sampler_rise_ps: 89.92 ps (at most 80). 10-90 % at I's samplers
+- slow_passives_low, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
+- fast_passives_high, phbuf power_mw: 0.6603 mW (at most 0.6). each buffer, budget at tt
 - fast_passives_high, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
+- fast_passives_high, vco fhigh_ghz: 3.069 GHz (at least 3.07). band 0 at 1.3 V, settled
