@@ -274,8 +274,13 @@ built yet, it says which part will carry it and the case stands in
        for it; the loop's benches simulate the extraction. At ss the
        extracted ring runs code 0 at 841 MHz (85 °C, 1.71 V) and 909 MHz at
        the far condition, and every ring row there is met but the trim span,
-       2.37 against 2.5 (``pasquad:spec:ring_trim_span`` in
-       ``signoff/pending``, ``doc/notes/ringdiv-layout-targets.md``).
+       2.37 against 2.5. Attempt 4: a longer slow diode (5.56/0.35) widens
+       the top bit's ratio at ss and takes the slow half's hot drift down;
+       the ringdiv bench on the extraction meets every ring row at tt, ss
+       and ff, span 2.62 at ss and held low edge 2.910 GHz at ff
+       (``doc/notes/ringdiv-layout-targets.md``,
+       ``doc/notes/ringdiv-hold-low-ff-extracted.md``). The slow-cold
+       crossing still runs code 0 at 809 MHz (``signoff/pending``).
    * - DR-25
      - Lock reasserted 256 cycles after each loss under a steady error of
        0.2 to 0.78 %, so it chattered and the timeout never set.
