@@ -35,27 +35,37 @@ LVS and its lock margin about 3.0 GHz).
 
 Every figure is at the corners tt (1.80 V, 27 °C), ss (1.71 V, 85 °C,
 resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and
-capacitors low), from the benches of the CI run of 278bae1 (`signoff run
-signoff/pasquad.toml`), unless the source column says otherwise. The ring
-divider is simulated from its extraction (capacitance only) in every bench, and
-every other block from its schematic.
+capacitors low). The VCO, ring and model rows come from the benches of the CI
+run of c426a3b (`signoff run signoff/pasquad.toml`), the loop's rows from the
+CI run of 278bae1, unless the source column says otherwise. The ring divider is
+simulated from its extraction (capacitance only) in every bench, and every
+other block from its schematic.
+
+In the CI run of c426a3b the ringdiv bench at tt and ff was stopped by its
+60-minute time-out before its held-code and far-condition runs
+(`doc/notes/bench-wall-time.md`), so those figures come from the ring cell's
+own runs on the extraction (`signoff sim signoff/pasquad.toml ringdiv --corner
+tt` and `--corner ff` with the slow diode of 93f588e, before stage 2's longer
+dead-end runs, which slow the ring by 0.4 to 0.6 %;
+`doc/notes/ringdiv-layout-targets.md`). At ff the lock edges are from that run
+too.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
-| vco_low | lowest band at 0.5 V, settled (GHz) | at most 2.93 | 2.741 | 2.622 | 2.844 | schematic with the ring divider extracted, `vco` in the CI run of 278bae1 |
-| vco_high | highest band at 1.3 V, settled (GHz) | at least 3.07 | 3.214 | 3.109 | 3.289 | schematic with the ring divider extracted, `vco` in the CI run of 278bae1 |
-| vco_overlap | least overlap of adjacent bands (MHz) | at least 1 | 32.3 | 29.3 | 32.1 | schematic with the ring divider extracted, `vco` in the CI run of 278bae1 |
-| vco_hold_low | least vctrl at 3 GHz, band chosen at the other temperature or the far extreme (V) | at least 0.5 | 0.245 (missed) | 0.359 (missed) | 0.098 (missed) | schematic with the ring divider extracted, `vco` in the CI run of 278bae1 |
-| vco_hold_high | greatest vctrl, the same (V) | at most 1.3 | 1.665 (missed) | 1.533 (missed) | 1.833 (missed) | schematic with the ring divider extracted, `vco` in the CI run of 278bae1 |
-| ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.618 | 2.670 | 2.633 | ring extracted, the rest schematic, `ringdiv` in the CI run of 278bae1 |
-| ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.308 | 3.236 | 3.863 | ring extracted, the rest schematic, `ringdiv` in the CI run of 278bae1 |
-| ring_hold_low | the same, code held, worst of the far extreme and the other temperature at the same supply (GHz) | at most 2.97 | 2.665 | 2.738 | 3.043 (missed) | ring extracted, the rest schematic, `ringdiv` in the CI run of 278bae1 |
-| ring_hold_high | the same, highest (GHz) | at least 3.03 | 3.116 | 3.214 | 3.758 | ring extracted, the rest schematic, `ringdiv` in the CI run of 278bae1 |
-| ring_trim_step | largest trim step within a half (%) | at most 1.5 | 1.18 | 1.17 | 1.17 | ring extracted, the rest schematic, `ringdiv` in the CI run of 278bae1 |
-| ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.57 | 2.37 (missed) | 2.74 | ring extracted, the rest schematic, `ringdiv` in the CI run of 278bae1 |
-| ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 10.7 | 13.1 | 6.8 | ring extracted, the rest schematic, `ringdiv` in the CI run of 278bae1 |
-| ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | 989 | 902 | 1179 | ring extracted, the rest schematic, `ringdiv` in the CI run of 278bae1 |
-| ring_lock_drawn | the block alone, trimmed, smaller distance of its lock edges from 3.0 GHz (MHz) | at least 70 | 307.5 | 228.8 | 348.8 | extracted, `ringdiv --drawn` in `signoff run signoff/ringdiv.toml` of the CI run of 278bae1 (SIGNOFF PASS: DRC, LVS, the layout fault caught) |
+| vco_low | lowest band at 0.5 V, settled (GHz) | at most 2.93 | 2.741 | 2.622 | 2.844 | schematic with the ring divider extracted, `vco` in the CI run of c426a3b |
+| vco_high | highest band at 1.3 V, settled (GHz) | at least 3.07 | 3.215 | 3.109 | 3.289 | schematic with the ring divider extracted, `vco` in the CI run of c426a3b |
+| vco_overlap | least overlap of adjacent bands (MHz) | at least 1 | 32.3 | 29.3 | 32.1 | schematic with the ring divider extracted, `vco` in the CI run of c426a3b |
+| vco_hold_low | least vctrl at 3 GHz, band chosen at the other temperature or the far extreme (V) | at least 0.5 | 0.245 (missed) | 0.359 (missed) | 0.097 (missed) | schematic with the ring divider extracted, `vco` in the CI run of c426a3b |
+| vco_hold_high | greatest vctrl, the same (V) | at most 1.3 | 1.666 (missed) | 1.534 (missed) | 1.834 (missed) | schematic with the ring divider extracted, `vco` in the CI run of c426a3b |
+| ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.629 | 2.655 | 2.625 | ring extracted, the rest schematic; tt and ss `ringdiv` in the CI run of c426a3b, ff the ring cell's own run (see below) |
+| ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.311 | 3.221 | 3.874 | ring extracted, the rest schematic; as ring_lock_low |
+| ring_hold_low | the same, code held, worst of the far extreme and the other temperature at the same supply (GHz) | at most 2.97 | 2.665 | 2.719 | 2.910 | ring extracted, the rest schematic; ss `ringdiv` in the CI run of c426a3b, tt and ff the ring cell's own runs (see below) |
+| ring_hold_high | the same, highest (GHz) | at least 3.03 | 3.116 | 3.199 | 3.626 | ring extracted, the rest schematic; as ring_hold_low |
+| ring_trim_step | largest trim step within a half (%) | at most 1.5 | 1.20 | 1.17 | 1.17 | ring extracted, the rest schematic, `ringdiv` in the CI run of c426a3b |
+| ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.76 | 2.62 | 2.81 | ring extracted, the rest schematic, `ringdiv` in the CI run of c426a3b |
+| ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 4.1 | 5.7 | 3.8 | ring extracted, the rest schematic, `ringdiv` in the CI run of c426a3b |
+| ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | 989 | 896 | 1179 | ring extracted, the rest schematic; ss `ringdiv` in the CI run of c426a3b, tt and ff the ring cell's own runs (see below) |
+| ring_lock_drawn | the block alone, trimmed, smaller distance of its lock edges from 3.0 GHz (MHz) | at least 70 | 318.8 | 213.8 | 375.0 | extracted, `ringdiv --drawn` in `signoff run signoff/ringdiv.toml` of the CI run of c426a3b (SIGNOFF PASS: DRC, LVS, the layout fault caught; area 3886.2 µm²) |
 | bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.446 | 2.641 | 2.335 | model fitted to the benches (ring extracted), `model` in the CI run of 278bae1 |
 | phase_margin | (deg) | at least 55 | 60.2 | 57.5 | 59.5 | model, `model` in the CI run of 278bae1 (injection lock's corner referred to the injection: 355, 232, 615 MHz) |
 | lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 34.0 | 33.5 | 34.8 | model and RTL, `model` in the CI run of 278bae1 |
@@ -199,9 +209,10 @@ the coil's pi model is the only other place with ideal R, L or C.
 Everything not met, not built or not run is in `signoff/pending` with its
 reason. The rows missed are the VCO's hold over temperature (`vco_hold_low`,
 `vco_hold_high`: a held band drifts 24 to 49 MHz at the far extreme, three
-recorded attempts in `doc/notes/vco-hold-drift.md`), and on the extracted ring
-the trim's span at ss (`ring_trim_span`, `doc/notes/ringdiv-layout-targets.md`)
-and the held code's low edge at ff (`ring_hold_low`).
+recorded attempts in `doc/notes/vco-hold-drift.md`). The crossings of the
+corners (`make crossings`, ring extracted) still miss code 0 at slow and cold
+(809 MHz), the ring's start within 40 ns of a supply ramp, the buffers' edge
+and power, and the duty at the samplers at slow and cold (3.8 %).
 
 Beyond the rows, these budgets of the plan are missed on the schematic, each
 with its cause in a note. The settling run's static phase offset is 27.6 ps at
