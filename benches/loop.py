@@ -183,8 +183,6 @@ def full_deck(corner, band, trim, vctrl, refdelay, pump_at, stop, title, start=S
     ])
 
 
-
-
 def run_full(corner, name, start=None, timeout=1800, **deck):
     """Run the whole deck; without a given start, the first of START whose operating point holds.
 
