@@ -74,8 +74,8 @@ too.
 | lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0020 | 31.9972 | 32.0043 | ring extracted, the rest schematic, `loop` in the CI run of 278bae1 |
 | lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | ring extracted, the rest schematic, `loop` in the CI run of 278bae1 |
 | power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 16.4 | 13.2 | 20.1 | ring extracted, the rest schematic, `loop` in the CI run of 278bae1 |
-| quad_error | worst spacing error of I, Q, Ib, Qb at the samplers, 20 seeds (deg) | at most 4 | 3.65 |  |  | ring extracted, the rest schematic, `signoff sim signoff/pasquad.toml quad --corner tt` on the drawing of be9f59a, stage 2 evened with stage 0's holds (`doc/notes/quad-extracted-ring-spacing.md`); 4.24 in the CI run of 278bae1 |
-| duty | worst \|duty − 50 %\| at the samplers, 20 seeds (%) | at most 3 | 1.86 | | | ring extracted, the rest schematic, the same run as quad_error; 1.87 in the CI run of 278bae1 |
+| quad_error | worst spacing error of I, Q, Ib, Qb at the samplers, 20 seeds (deg) | at most 4 | 4.02 (missed) |  |  | ring extracted, the rest schematic, `quad` in the CI run of c426a3b (19 samples finished before this was written); 3.65 on the drawing before the slow diode was lengthened (`doc/notes/quad-extracted-ring-spacing.md`) |
+| duty | worst \|duty − 50 %\| at the samplers, 20 seeds (%) | at most 3 | 2.10 | | | ring extracted, the rest schematic, the same run as quad_error |
 | logic_failures, logic_cases, logic_reset | failed checks, cases run, outputs unknown after reset | 0, at least 6, 0 | 0, 27, 0 | | | RTL in Icarus around the plant, `logic` |
 
 The loop bench's whole-deck step run, from which `model_agreement` comes, took
@@ -209,7 +209,9 @@ the coil's pi model is the only other place with ideal R, L or C.
 Everything not met, not built or not run is in `signoff/pending` with its
 reason. The rows missed are the VCO's hold over temperature (`vco_hold_low`,
 `vco_hold_high`: a held band drifts 24 to 49 MHz at the far extreme, three
-recorded attempts in `doc/notes/vco-hold-drift.md`). The crossings of the
+recorded attempts in `doc/notes/vco-hold-drift.md`), and the quadrature
+spacing on the extraction (`quad_error`, 4.02 deg in one of 20 seeds, three
+attempts in `doc/notes/quad-extracted-ring-spacing.md`). The crossings of the
 corners (`make crossings`, ring extracted) still miss code 0 at slow and cold
 (809 MHz), the ring's start within 40 ns of a supply ramp, the buffers' edge
 and power, and the duty at the samplers at slow and cold (3.8 %).

@@ -171,3 +171,13 @@ overlap 6.5 %, code 0 at the far condition 1172.3 MHz.
 
 The ringdiv bench at tt, the loop and the crossings were not run on this
 drawing.
+
+## With the longer slow diode
+
+The ring divider's slow diode was lengthened (5.56/0.35) for the trim span
+and the held code at the same time. Its taller control strip and the stage-2
+runs together were first run in the CI run of c426a3b, which read 4.02 deg in
+sample 8 (at most 4), 3.88 in sample 1 and 3.78 in sample 19, with duty at
+most 2.10 %. The row stands in `signoff/pending` with this figure. The shares
+of the worst samples above still hold: the buffers' first stage and the
+ring's main nfets, both drawn as narrow fingers, carry most of it.
