@@ -175,7 +175,9 @@ slower than stage 2, which put Q and Qb 0.6 deg early. The drawing now evens
 stage 2's nodes with that load (`doc/notes/quad-extracted-ring-spacing.md`).
 On the extraction of the drawing of be9f59a (`make layout`, then `signoff sim
 signoff/pasquad.toml quad --corner tt`, 116 CPU minutes) both rows are met.
-Without mismatch the same drawing reads 0.20 deg and 0.74 %.
+Without mismatch the same drawing reads 0.20 deg and 0.74 %. With the ring's
+longer slow diode as well (CI run of c426a3b) err_deg is 4.02 deg in sample 8
+and the row is missed again (`signoff/pending`).
 
 | figure | 20 seeds, worst | mean | sigma | limit |
 |---|---|---|---|---|
