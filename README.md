@@ -43,12 +43,11 @@ other block from its schematic.
 
 In the CI run of c426a3b the ringdiv bench at tt and ff was stopped by its
 60-minute time-out before its held-code and far-condition runs
-(`doc/notes/bench-wall-time.md`), so those figures come from the ring cell's
-own runs on the extraction (`signoff sim signoff/pasquad.toml ringdiv --corner
-tt` and `--corner ff` with the slow diode of 93f588e, before stage 2's longer
-dead-end runs, which slow the ring by 0.4 to 0.6 %;
-`doc/notes/ringdiv-layout-targets.md`). At ff the lock edges are from that run
-too.
+(`doc/notes/bench-wall-time.md`). Those figures at ff come from `signoff sim
+signoff/pasquad.toml ringdiv --corner ff` on the same cell and drawing, and at
+tt from the ring cell's own run with the slow diode of 93f588e, before stage
+2's longer dead-end runs, which slow the ring by 0.4 to 0.6 %
+(`doc/notes/ringdiv-layout-targets.md`).
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
@@ -57,14 +56,14 @@ too.
 | vco_overlap | least overlap of adjacent bands (MHz) | at least 1 | 32.3 | 29.3 | 32.1 | schematic with the ring divider extracted, `vco` in the CI run of c426a3b |
 | vco_hold_low | least vctrl at 3 GHz, band chosen at the other temperature or the far extreme (V) | at least 0.5 | 0.245 (missed) | 0.359 (missed) | 0.097 (missed) | schematic with the ring divider extracted, `vco` in the CI run of c426a3b |
 | vco_hold_high | greatest vctrl, the same (V) | at most 1.3 | 1.666 (missed) | 1.534 (missed) | 1.834 (missed) | schematic with the ring divider extracted, `vco` in the CI run of c426a3b |
-| ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.629 | 2.655 | 2.625 | ring extracted, the rest schematic; tt and ss `ringdiv` in the CI run of c426a3b, ff the ring cell's own run (see below) |
-| ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.311 | 3.221 | 3.874 | ring extracted, the rest schematic; as ring_lock_low |
-| ring_hold_low | the same, code held, worst of the far extreme and the other temperature at the same supply (GHz) | at most 2.97 | 2.665 | 2.719 | 2.910 | ring extracted, the rest schematic; ss `ringdiv` in the CI run of c426a3b, tt and ff the ring cell's own runs (see below) |
-| ring_hold_high | the same, highest (GHz) | at least 3.03 | 3.116 | 3.199 | 3.626 | ring extracted, the rest schematic; as ring_hold_low |
+| ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.629 | 2.655 | 2.640 | ring extracted, the rest schematic; tt and ss `ringdiv` in the CI run of c426a3b, ff `signoff sim signoff/pasquad.toml ringdiv --corner ff` on the same cell and drawing |
+| ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.311 | 3.221 | 3.889 | ring extracted, the rest schematic; as ring_lock_low |
+| ring_hold_low | the same, code held, worst of the far extreme and the other temperature at the same supply (GHz) | at most 2.97 | 2.665 | 2.719 | 2.951 | ring extracted, the rest schematic; ss `ringdiv` in the CI run of c426a3b, ff `signoff sim signoff/pasquad.toml ringdiv --corner ff` on the same cell and drawing, tt the ring cell's own run (see below) |
+| ring_hold_high | the same, highest (GHz) | at least 3.03 | 3.116 | 3.199 | 3.656 | ring extracted, the rest schematic; as ring_hold_low |
 | ring_trim_step | largest trim step within a half (%) | at most 1.5 | 1.20 | 1.17 | 1.17 | ring extracted, the rest schematic, `ringdiv` in the CI run of c426a3b |
 | ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.76 | 2.62 | 2.81 | ring extracted, the rest schematic, `ringdiv` in the CI run of c426a3b |
 | ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 4.1 | 5.7 | 3.8 | ring extracted, the rest schematic, `ringdiv` in the CI run of c426a3b |
-| ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | 989 | 896 | 1179 | ring extracted, the rest schematic; ss `ringdiv` in the CI run of c426a3b, tt and ff the ring cell's own runs (see below) |
+| ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | 989 | 896 | 1172 | ring extracted, the rest schematic; as ring_hold_low |
 | ring_lock_drawn | the block alone, trimmed, smaller distance of its lock edges from 3.0 GHz (MHz) | at least 70 | 318.8 | 213.8 | 375.0 | extracted, `ringdiv --drawn` in `signoff run signoff/ringdiv.toml` of the CI run of c426a3b (SIGNOFF PASS: DRC, LVS, the layout fault caught; area 3886.2 µm²) |
 | bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.446 | 2.641 | 2.335 | model fitted to the benches (ring extracted), `model` in the CI run of 278bae1 |
 | phase_margin | (deg) | at least 55 | 60.2 | 57.5 | 59.5 | model, `model` in the CI run of 278bae1 (injection lock's corner referred to the injection: 355, 232, 615 MHz) |
@@ -74,7 +73,7 @@ too.
 | lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0020 | 31.9972 | 32.0043 | ring extracted, the rest schematic, `loop` in the CI run of 278bae1 |
 | lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | ring extracted, the rest schematic, `loop` in the CI run of 278bae1 |
 | power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 16.4 | 13.2 | 20.1 | ring extracted, the rest schematic, `loop` in the CI run of 278bae1 |
-| quad_error | worst spacing error of I, Q, Ib, Qb at the samplers, 20 seeds (deg) | at most 4 | 4.02 (missed) |  |  | ring extracted, the rest schematic, `quad` in the CI run of c426a3b (19 samples finished before this was written); 3.65 on the drawing before the slow diode was lengthened (`doc/notes/quad-extracted-ring-spacing.md`) |
+| quad_error | worst spacing error of I, Q, Ib, Qb at the samplers, 20 seeds (deg) | at most 4 | 4.02 (missed) |  |  | ring extracted, the rest schematic, `quad` in the CI run of c426a3b; 3.65 on the drawing before the slow diode was lengthened (`doc/notes/quad-extracted-ring-spacing.md`) |
 | duty | worst \|duty − 50 %\| at the samplers, 20 seeds (%) | at most 3 | 2.10 | | | ring extracted, the rest schematic, the same run as quad_error |
 | logic_failures, logic_cases, logic_reset | failed checks, cases run, outputs unknown after reset | 0, at least 6, 0 | 0, 27, 0 | | | RTL in Icarus around the plant, `logic` |
 
