@@ -100,3 +100,9 @@ The held code's lowest edge is 2.9100 GHz, at 85 C, 1.89 V, so
 1179.0 MHz, step 1.18 %, span 2.81, overlap 4.1 %, ring power 1.43 mW
 (41.9 CPU minutes). The same bench at ss meets it at 2.7375 GHz; tt is in
 `ringdiv-layout-targets.md` (On the extraction).
+
+With stage 2's longer dead-end runs added as well (the drawing of 5b2c8c6),
+the ringdiv bench at ff (`signoff sim signoff/pasquad.toml ringdiv --corner
+ff`, extraction, 46.6 CPU minutes) reads the held code's low edge at
+2.951 GHz (at most 2.97), trim code 64, lock 2.640 to 3.889 GHz, code 0 at
+the far condition 1172 MHz, span 2.81, step 1.17 %, overlap 3.8 %.
