@@ -6,7 +6,9 @@ only the specification, the locked limits and the plan. A second review of the
 plan and the specification followed, by reading alone, and a review of the
 first loop after it landed, and one of the logic, model and corners
 (DR-23 to DR-37), with the model's loop gain recomputed at each corner from
-its own fitted values. Each finding below was
+its own fitted values. The review of the ring divider's layout, the quadrature
+bench and the repairs (DR-38 to DR-47) worked from a clean-clone sign-off run
+of 680a0fd (6469 s, 606 CPU minutes). Each finding below was
 checked against the plan's own numbers. No limit was eased. The last column
 names the test or run that covers the case; where that belongs to a part not
 built yet, it says which part will carry it and the case stands in
@@ -380,3 +382,93 @@ built yet, it says which part will carry it and the case stands in
        the sampler pins among its figures; CI runs on a clean clone with
        and without the shared folder beside it.
      - ``make crossings`` (``doc/crossings.md``); ``.ci/run``.
+   * - DR-38
+     - Each phase buffer's cross nMOS pair holds its complement's first node,
+       so an edge still trips on the slow rise of a ring node; 13 mV of
+       threshold sigma is then about 0.9 deg an edge (4.02 deg in sample 8,
+       3.81 % duty at the ss, 1.71 V, -40 C crossing).
+     - Blocks ``quad_error`` and the duty at a crossing.
+     - A pMOS-led first stage, so that every edge is timed by a ring node's
+       fast fall, within 0.8 mW a buffer. Not built yet: it belongs to the
+       buffers' next sizing, and stands in ``signoff/pending``
+       (``review-dr38-buffers``).
+     - Next part: the buffer deck with +-20 mV on each input device's
+       threshold; ``quad`` bench over 20 seeds; ``make crossings``.
+   * - DR-39
+     - The ring's rows, the trim codes taken by the model and the loop, the
+       crossings and the logic's corner table come from a ring without the
+       top cell's phase-node wires.
+     - ``ring_fast_far`` at ss may fall below its limit.
+     - Every ring deck carries the top's wires, and the ring is made faster
+       at its cause if it falls short. Not built yet; stands in
+       ``signoff/pending`` (``review-dr39-top-wires``).
+     - Next part: ``ringdiv`` bench at tt, ss and ff; ``model`` and ``loop``;
+       ``make crossings``; the corner table regenerated.
+   * - DR-40
+     - Each trim bank's gates meet in one long poly bar contacted at one end,
+       an RC of 50 to 75 ps that a capacitance-only extraction cannot see.
+     - Smaller trim step and span in silicon, and added noise.
+     - Bank bars and main gates strapped in li at every finger. Not built
+       yet; stands in ``signoff/pending`` (``review-dr40-gate-straps``).
+     - Next part: a scratch RC extraction at codes 0 and 127 at ss, recorded
+       in a note; DRC, LVS and ``ring_lock_drawn``.
+   * - DR-41
+     - The logic's corner table built both halves of the top trim bit from
+       one slope, so at ff (code 67) the halves did not overlap.
+     - The logic's ff case ran on a ring unlike the drawn one.
+     - The ringdiv bench prints codes 63 and 64 (``trim_code63_mhz``,
+       ``trim_code64_mhz``), and each half is built from its own ends.
+     - ``tests/test_logic_corners.py`` (the table gives the measured trimmed
+       frequency within one step at every corner); ``logic`` bench case at
+       ff whose first binary trial lands within a count of the window.
+   * - DR-42
+     - The quad bench's VCO locked 1.4 MHz inside a 15 MHz acceptance, set
+       from trials that read a few MHz high, with the ring detuned 0.47 %.
+     - A small change turns a sample into a bench error.
+     - vctrl is corrected from the locked run's own frequency, and a sample
+       whose VCO is more than 3 MHz from 3.0 GHz fails the bench.
+     - ``quad`` bench: the VCO's frequency printed for every sample.
+   * - DR-43
+     - The sign-off took 108 of CI's 120 minutes, and the loop bench, its
+       longest chain, started 23 minutes in.
+     - No room for the monitor, spur and jitter benches and the flow.
+     - The locked limits name the loop's row first; every bench is brought
+       to its CPU budget (``doc/bench-time.md``), and the loop bench runs
+       its independent measurements side by side.
+     - ``.ci/run`` prints each bench's CPU at each corner and the wall time;
+       clean-clone runs of ``.ci/run``.
+   * - DR-44
+     - The plan's CPU budgets lay below what the loop bench's whole-deck
+       step run and fit must run.
+     - Budgets that cannot be met.
+     - Budgets from the measured floors: loop 60, model 12, ringdiv 12, the
+       drawn ring 8, vco 5, quad 2.5 a sample, logic 2, spur 8, jitter 20.
+       A bench still over after three attempts stands in
+       ``signoff/pending`` under ``cpu-BENCH``.
+     - ``.ci/run`` printing each bench's CPU; the clean-clone run.
+   * - DR-45
+     - The top's wires cost the ring 3.5 to 4 % of speed, which would take
+       ``ring_fast_far`` at ss to 861 to 865 MHz (at least 866), and the ring
+       draws 1.539 mW at tt against 1.5.
+     - Blocks ``ring_fast_far`` at ss once DR-39 is built.
+     - The ring's budget is raised to 2.5 mW, and the ring is sped up at its
+       cause with the wires and the buffers' new load in its benches. Not
+       built yet; stands in ``signoff/pending`` (``review-dr45-ring-speed``).
+     - Next part: ``ringdiv`` bench at tt, ss and ff with the top's wires;
+       ``make crossings`` at slow and cold.
+   * - DR-46
+     - A differential first stage in the buffers would depart from the
+       specification's inverter buffers and need a bias port.
+     - Departs from the specification.
+     - The buffers stay inverter-based (DR-38's pMOS-led stage). Not built
+       yet; stands in ``signoff/pending`` (``review-dr38-buffers``).
+     - Next part: the buffer deck of DR-38.
+   * - DR-47
+     - Time-outs set at 1.5 times a run's wall time would stop a healthy
+       bench on a machine loaded by more benches.
+     - A stopped bench fails its rows.
+     - Each bench's ``minutes`` is at least twice its CPU budget and under
+       100. The loop's budget of 60 cannot meet both, so its bound is 99
+       minutes (``doc/bench-time.md``).
+     - ``signoff/pasquad.toml`` and ``signoff/ringdiv.toml``; the clean-clone
+       run.
