@@ -26,3 +26,11 @@ ring divider's own bench 100. The rows, corners and seeds are unchanged, and
 the time-outs still stop a bench that hangs. The CI run's wall time stays
 over the 100 minutes that the ring divider's layout work was bounded by
 until the ringdiv and loop benches take less CPU.
+
+## Later
+
+Bounds set from one run's wall time trip once more benches share the cores,
+because a bench's wall time follows the load (the ringdiv bench took 21 to 42
+minutes across corners in the run of 680a0fd). The bounds now follow each
+bench's CPU budget instead, at least twice it and under 100 minutes
+(`doc/bench-time.md`), and the benches were cut to those budgets.
