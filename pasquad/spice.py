@@ -51,32 +51,70 @@ class Corner:
         return "\n".join(lines)
 
 
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _first_in_line(queue, ticket):
+    """Whether ticket is the earliest live ticket in the queue; a dead process's tickets are removed."""
+    for waiting in sorted(queue.iterdir()):
+        if waiting.name == ticket.name:
+            return True
+        try:
+            pid = int(waiting.name.split("-")[2])
+        except (IndexError, ValueError):
+            continue
+        if not _alive(pid):
+            waiting.unlink(missing_ok=True)
+            continue
+        return False
+    return True
+
+
 @contextlib.contextmanager
 def core():
     """Hold one of the machine's cores for one ngspice run.
 
     Every bench and every fault's copy of the project takes its cores from one set of lock files,
     so that benches that run side by side, each with its own pool of runs, never start more
-    ngspice processes than there are cores.
+    ngspice processes than there are cores. Waiting runs take a ticket and are served in the
+    order of (PASQUAD_PRIORITY, arrival): without the queue, a bench with many runs in flight
+    took every core that came free, and a lone run waited up to 17 minutes. The loop bench runs
+    at priority 0, ahead of the rest, because its chain sets CI's wall time.
     """
     folder = Path(os.environ.get("PASQUAD_CORES", Path(tempfile.gettempdir()) / f"pasquad-cores-{os.getuid()}"))
-    folder.mkdir(parents=True, exist_ok=True)
+    queue = folder / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
     count = int(os.environ.get("PASQUAD_CORE_COUNT", os.cpu_count() or 1))
-    while True:
-        for slot in range(count):
-            stream = open(folder / f"core{slot}", "a")
-            try:
-                fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                stream.close()
-                continue
-            try:
-                yield slot
-            finally:
-                fcntl.flock(stream, fcntl.LOCK_UN)
-                stream.close()
-            return
-        time.sleep(0.2)
+    priority = min(max(int(os.environ.get("PASQUAD_PRIORITY", "1")), 0), 9)
+    ticket = queue / f"{priority}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    ticket.touch()
+    try:
+        while True:
+            if _first_in_line(queue, ticket):
+                for slot in range(count):
+                    stream = open(folder / f"core{slot}", "a")
+                    try:
+                        fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        stream.close()
+                        continue
+                    ticket.unlink(missing_ok=True)
+                    try:
+                        yield slot
+                    finally:
+                        fcntl.flock(stream, fcntl.LOCK_UN)
+                        stream.close()
+                    return
+            time.sleep(0.2)
+    finally:
+        ticket.unlink(missing_ok=True)
 
 
 class Log(str):

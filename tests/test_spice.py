@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 import threading
@@ -58,3 +59,43 @@ def test_wait_gives_the_exit_code_and_kills_at_the_timeout():
     code, cpu = spice._wait(subprocess.Popen([sys.executable, "-c", "import time; time.sleep(30)"]), 0.5)
     assert code is None and cpu == 0.0
     assert time.monotonic() - started < 5
+
+
+def test_waiting_runs_are_served_in_order_of_priority_and_arrival(tmp_path, monkeypatch):
+    monkeypatch.setenv("PASQUAD_CORES", str(tmp_path))
+    monkeypatch.setenv("PASQUAD_CORE_COUNT", "1")
+    order, guard = [], threading.Lock()
+
+    def job(name, priority):
+        script = (f"import os; os.environ['PASQUAD_PRIORITY'] = '{priority}'\n"
+                  "from pasquad import spice\n"
+                  f"with spice.core():\n    print('{name}', flush=True)\n")
+        result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
+                                env={**os.environ, "PYTHONPATH": str(spice.ROOT)}, timeout=60)
+        with guard:
+            order.append(result.stdout.strip())
+
+    with spice.core():
+        threads = []
+        for name, priority in (("late", 1), ("later", 1), ("urgent", 0)):
+            threads.append(threading.Thread(target=job, args=(name, priority)))
+            threads[-1].start()
+            time.sleep(0.5)
+    for thread in threads:
+        thread.join()
+    assert order == ["urgent", "late", "later"]
+
+
+def test_tickets_of_dead_processes_are_passed_over(tmp_path, monkeypatch):
+    monkeypatch.setenv("PASQUAD_CORES", str(tmp_path))
+    monkeypatch.setenv("PASQUAD_CORE_COUNT", "1")
+    gone = subprocess.Popen([sys.executable, "-c", "pass"])
+    gone.wait()
+    queue = tmp_path / "queue"
+    queue.mkdir()
+    stale = queue / f"0-{0:020d}-{gone.pid}-1"
+    stale.touch()
+    with spice.core() as slot:
+        assert slot == 0
+    assert not stale.exists()
+    assert list(queue.iterdir()) == []

@@ -24,14 +24,21 @@ stopped while a hung one is still caught within CI's 120 minutes.
 | model | 12 a corner | 60 |
 | ringdiv | 12 a corner | 60 |
 | ringdiv, drawn ring alone (`signoff/ringdiv.toml`) | 8 a corner | 50 |
-| vco | 5 a corner | 30 |
-| quad | 2.5 a sample | 30 |
+| vco | 5 a corner | 60 |
+| quad | 2.5 a sample | 45 |
 | logic | 2 | 10 |
 
 The loop's bound cannot be both twice its budget (120) and under 100, so it
 is 99. Its chain is planned within 65 minutes of wall time, and signoff
 submits it first, because the locked limits name `model_agreement` before any
 other row.
+
+Runs waiting for a core are served in order of priority and then arrival
+(`pasquad/spice.py`). The loop bench runs at priority 0
+(`PASQUAD_PRIORITY=0` in its command) and every other bench at 1, so the
+loop's chain, which sets CI's wall time, takes the next free core. Before the
+queue, a bench with many runs in flight took every core that came free, and a
+lone run of the vco bench waited up to 17 minutes.
 
 ## Measured
 
