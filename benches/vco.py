@@ -136,6 +136,8 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"stress at {worst[1]} ({worst[2]}); kvco over vmid +- 0.35 V on band {band}: "
           + " ".join(f"{gain / 1e6:.1f}" for gain in gains))
+    print(f"cpu_min = {spice.cpu_minutes():.6g}")
+    print(f"ngspice cpu by part (min): {spice.usage_by_part(corner.folder)}", flush=True)
 
 
 if __name__ == "__main__":
