@@ -1,6 +1,7 @@
 """VCO range, gain, swing, current, start-up margin and hold over temperature at the corner that signoff set."""
 
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -8,57 +9,73 @@ import numpy as np
 from pasquad import calibration, spice, vco
 from pasquad.waves import MeasurementError
 
-
-class Search:
-    """The band search by the logic's rule at one condition, each trial code simulated once at that vmid."""
-
-    def __init__(self, corner, condition, known=None):
-        self.corner, self.condition = corner, condition
-        self.vmid = round(condition[1] / 2, 6)
-        self.frequency = dict(known or {})
-
-    def at(self, code):
-        if code not in self.frequency:
-            point = vco.Point(code, self.vmid)
-            name = f"search_{vco.condition_name(self.condition)}_b{code:02d}"
-            result = vco.run_points(self.corner, [point], name, condition=self.condition)
-            self.frequency[code] = result[point]["frequency"]
-        return self.frequency[code]
-
-    def run(self):
-        band, counts = calibration.search(lambda code: self.at(code) / calibration.DIVIDE, vco.BITS,
-                                          final_window=calibration.BAND_FINAL_WINDOW)
-        neighbour = next(code for code in counts if code != band)
-        residual = calibration.worst_residual(self.at(band), self.at(neighbour), vco.TARGET_HZ)
-        return band, self.at(band), residual
+# klu reads every point here to the last printed digit of the sparse solver's, a quarter faster
+OPTIONS = "klu"
+# window points at once; each further run costs one more parse of the deck
+WINDOW_RUNS = 8
 
 
-def hold_figures(corner, own_at_vmid):
+class Table:
+    """Band frequencies at vmid at one condition (the corner's own for None), each code simulated once."""
+
+    def __init__(self, corner, condition=None, margin=False):
+        self.corner, self.condition, self.margin = corner, condition, margin
+        vdd = corner.vdd if condition is None else condition[1]
+        self.vmid = round(vdd / 2, 6)
+        self.name = "vmid" if condition is None else f"search_{vco.condition_name(condition)}"
+        self.results = {}
+        self.rounds = 0
+
+    def simulate(self, codes):
+        points = [vco.Point(code, self.vmid) for code in codes]
+        self.rounds += 1
+        found = vco.run_points(self.corner, points, f"{self.name}_{self.rounds}", margin=self.margin,
+                               condition=self.condition, runs=len(points), options=OPTIONS)
+        self.results.update({point.code: found[point] for point in points})
+        return {point.code: found[point]["frequency"] for point in points}
+
+    def frequency(self, code):
+        if code not in self.results:
+            self.simulate([code])
+        return self.results[code]["frequency"]
+
+    def search(self, guess):
+        """Band, its frequency at vmid and the worst residual, by the logic's rule."""
+        band, neighbour, _ = vco.band_search(self.simulate, guess)
+        at_band = self.frequency(band)
+        return band, at_band, calibration.worst_residual(at_band, self.frequency(neighbour), vco.TARGET_HZ)
+
+
+def hold_figures(corner, own, guess, pool):
     """Control voltage needed where the part runs, the band having been chosen at the other end of each hold pair."""
     pairs = vco.hold_pairs(corner.temp, corner.vdd)
     conditions = sorted({condition for pair in pairs for condition in pair})
-    own = (corner.temp, corner.vdd)
-    searches = {c: Search(corner, c, own_at_vmid if c == own else None) for c in conditions}
-    with ThreadPoolExecutor(len(conditions)) as pool:
-        chosen = dict(zip(conditions, pool.map(lambda c: searches[c].run(), conditions)))
-
+    mine = (corner.temp, corner.vdd)
+    searches = {c: own if c == mine else pool.submit(Table(corner, c).search, guess) for c in conditions}
     holds = [(a, b) for pair in pairs for a, b in (pair, pair[::-1])]
-    curves_needed = sorted({(b, chosen[a][0]) for a, b in holds})
 
-    def curve(item):
-        condition, band = item
+    curves, guard = {}, threading.Lock()
+
+    def curve(condition, band):
         points = [vco.Point(band, v) for v in vco.HOLD_VCTRLS]
         name = f"hold_{vco.condition_name(condition)}_b{band:02d}"
-        results = vco.run_points(corner, points, name, condition=condition)
+        results = vco.run_points(corner, points, name, condition=condition, options=OPTIONS)
         return [results[p]["frequency"] for p in points]
 
-    with ThreadPoolExecutor(len(curves_needed)) as pool:
-        curves = dict(zip(curves_needed, pool.map(curve, curves_needed)))
+    def held(calibrated, running):
+        band = searches[calibrated].result()[0]
+        with guard:
+            if (running, band) not in curves:
+                curves[running, band] = pool.submit(curve, running, band)
+        return curves[running, band].result()
+
+    frequencies_of = [pool.submit(held, a, b) for a, b in holds]
+    chosen = {c: searches[c].result() for c in conditions}
 
     lows, highs, drifts = [], [], []
-    for calibrated, running in holds:
+    for (calibrated, running), later in zip(holds, frequencies_of):
         band, at_vmid, residual = chosen[calibrated]
-        frequencies = curves[(running, band)]
+        frequencies = later.result()
         low, high = vco.hold(at_vmid, residual, vco.HOLD_VCTRLS, frequencies)
         drift = np.interp(calibrated[1] / 2, vco.HOLD_VCTRLS, frequencies) - at_vmid
         lows.append(low)
@@ -78,41 +95,50 @@ def hold_figures(corner, own_at_vmid):
 
 def main():
     corner = spice.Corner()
-    vmid = corner.vdd / 2
     low, high = vco.WINDOW
     codes = range(vco.TOP_CODE + 1)
-    points = [vco.Point(code, vctrl) for code in codes for vctrl in (low, round(vmid, 6), high)]
     watched = [vco.Point(code, vctrl) for code in (0, vco.TOP_CODE) for vctrl in (low, high)]
     # the range's ends are read again once the varactor coupling has settled; overlaps and
     # gains are differences of short runs, in which that settling cancels
     ends = [vco.Point(vco.TOP_CODE, low), vco.Point(0, high)]
-    with ThreadPoolExecutor(1) as pool:
-        later = pool.submit(vco.run_points, corner, ends, "ends", settle=vco.SETTLED, stop=vco.SETTLED_STOP)
-        bands = vco.run_points(corner, points, "bands", margin=True, watched=watched)
+    window = [vco.Point(code, vctrl) for code in codes for vctrl in (low, high)]
+    window = [point for point in window if point not in ends]
+
+    with ThreadPoolExecutor(24) as pool:
+        # the settled runs give the ends' short readings too, as their first 16 ns
+        later = pool.submit(vco.run_points, corner, ends, "ends", margin=True, watched=watched,
+                            settle=vco.SETTLED, stop=vco.SETTLED_STOP, options=OPTIONS, short=True)
+        bands = vco.run_points(corner, window, "bands", margin=True, watched=watched, runs=WINDOW_RUNS,
+                               options=OPTIONS)
+
+        # every search starts from the slowest code whose mean over the window reaches 3 GHz
+        mean = {code: np.mean([bands[p]["frequency"] for p in window if p.code == code]) for code in codes}
+        guess = vco.crossing(mean)
+        table = Table(corner, margin=True)
+        own = pool.submit(table.search, guess)
+        held = pool.submit(hold_figures, corner, own, guess, pool)
+
+        # the search simulates the codes either side of 3 GHz, among which the nearest one lies
+        own.result()
+        band = vco.nearest_band({code: result["frequency"] for code, result in table.results.items()})
+        sweep = [vco.Point(band, vctrl) for vctrl in vco.kvco_points(corner.vdd / 2)]
+        curve_later = pool.submit(vco.run_points, corner, sweep, "kvco", runs=len(sweep), options=OPTIONS)
+        below, above = max(band - 1, 0), min(band + 1, vco.TOP_CODE)
+        step = (table.frequency(below) - table.frequency(above)) / (above - below)
+        curve = curve_later.result()
+        held = held.result()
         settled = later.result()
+        bands.update({point: dict(settled[point]["short"], margin=settled[point]["margin"]) for point in ends})
 
     _, _, overlap = vco.band_ranges({c: bands[vco.Point(c, low)]["frequency"] for c in codes},
                                     {c: bands[vco.Point(c, high)]["frequency"] for c in codes})
-
     fmin, fmax = (settled[point]["frequency"] for point in ends)
     drift = max(bands[point]["frequency"] - settled[point]["frequency"] for point in ends)
-    band = vco.nearest_band({c: bands[vco.Point(c, round(vmid, 6))]["frequency"] for c in codes})
-
-    sweep = [vco.Point(band, vctrl) for vctrl in vco.kvco_points(vmid)]
-    own_at_vmid = {c: bands[vco.Point(c, round(vmid, 6))]["frequency"] for c in codes}
-    with ThreadPoolExecutor(1) as pool:
-        later = pool.submit(hold_figures, corner, own_at_vmid)
-        curve = vco.run_points(corner, sweep, "kvco")
-        held = later.result()
     gains = vco.slopes([p.vctrl for p in sweep], [curve[p]["frequency"] for p in sweep])
 
-    everything = list(bands.values()) + list(curve.values())
+    everything = list(bands.values()) + list(table.results.values()) + list(curve.values())
     current = max(result["current"] for result in everything)
     worst = max((bands[p]["stress"] for p in watched), key=lambda item: item[0])
-    centre = bands[vco.Point(band, round(vmid, 6))]["frequency"]
-    step = (bands[vco.Point(max(band - 1, 0), round(vmid, 6))]["frequency"]
-            - bands[vco.Point(min(band + 1, vco.TOP_CODE), round(vmid, 6))]["frequency"]) / (
-        min(band + 1, vco.TOP_CODE) - max(band - 1, 0))
 
     figures = {
         "fmin_ghz": fmin / 1e9,
@@ -125,9 +151,9 @@ def main():
         "swing_v": min(result["swing"] for result in everything),
         "current_ma": current * 1e3,
         "power_mw": current * corner.vdd * 1e3,
-        "gm_margin": min(bands[p]["margin"] for p in points),
+        "gm_margin": min(result["margin"] for result in list(bands.values()) + list(table.results.values())),
         "band": band,
-        "band_ghz": centre / 1e9,
+        "band_ghz": table.frequency(band) / 1e9,
         "band_step_mhz": step / 1e6,
         "stress_v": worst[0],
     }

@@ -69,19 +69,23 @@ def cells_around(vdd):
 OUTSIDE = ["lp", "lm", "ct", "vctrl", "band0", "band1", "band2", "band3", "ib_vco", "on", "vdd_vco", "0"]
 
 
-def deck(prelude, points, surroundings, folder, stop=STOP, margin=True, nodes=(), watched=(), condition=None):
+def deck(prelude, points, surroundings, folder, stop=STOP, margin=True, nodes=(), watched=(), condition=None,
+         options=""):
     """One ngspice run that simulates every point, writing waves to NAME.txt and the ac probe to NAME.ac.
 
     The VCO has its own supply (vvco), so its current is read alone. The
     surroundings must sink ib_vco and may load lp and lm; they run from vdd_rest.
     At the watched points the vectors in nodes are also written, to NAME.nodes.
-    A condition (temperature, supply) overrides the corner's own.
+    A condition (temperature, supply) overrides the corner's own, and options
+    go on an .options line (klu for the transients).
     """
     if not points:
         raise MeasurementError("no points to simulate")
     step = 1 / (FASTEST_HZ * STEPS_PER_CYCLE)
     first = points[0]
     lines = ["* vco tuning points", prelude]
+    if options:
+        lines.append(f".options {options}")
     if condition is None:
         lines.append(".param vsup={vdd}")
     else:
@@ -163,12 +167,18 @@ def oscillation(t, plus, minus, start=SETTLE):
     return measure.frequency(edges), swing
 
 
-def read_point(folder, point, vdd, start=SETTLE):
-    """{frequency, swing, current} of one point's waves (Hz, V differential peak, A from the VCO supply)."""
+def read_point(folder, point, vdd, start=SETTLE, stop=None):
+    """{frequency, swing, current} of one point's waves (Hz, V differential peak, A from the VCO supply).
+
+    With stop, only the waves up to stop are read, as if the run had ended there.
+    """
     waves = read_wrdata(Path(folder) / f"{point.name}.txt", ["lp", "lm", "supply"])
     t, lp = waves["lp"]
     _, lm = waves["lm"]
     _, supply = waves["supply"]
+    if stop is not None:
+        kept = t <= stop * (1 + 1e-9)
+        t, lp, lm, supply = t[kept], lp[kept], lm[kept], supply[kept]
     frequency, swing = oscillation(t, lp, lm, start)
     edges = measure.differential_crossings(t, lp, lm)
     edges = edges[edges >= start]
@@ -313,14 +323,17 @@ CELL = spice.ROOT / "cells" / "vco.spice"
 
 
 def run_points(corner, points, name, margin=False, watched=(), surroundings=None, settle=SETTLE, stop=STOP,
-               condition=None):
+               condition=None, runs=RUNS, options="", short=False):
     """Simulate points at a spice.Corner and read each: frequency, swing, current, and margin or stress if asked.
 
     The varactor's coupling capacitors charge to the swing with a time constant
     of about 36 ns (typical), which lowers the frequency by about 7 MHz: the
     default window reads a few MHz high, and SETTLED to SETTLED_STOP reads the
     settled oscillator. A condition (temperature, supply) runs the points away
-    from the corner's own.
+    from the corner's own. The points are shared out over at most runs ngspice
+    runs. With short, a longer run also gives each point's reading over the
+    short window, SETTLE to STOP (result["short"], with its stress over the
+    same span), which is the short run's own reading to the last digit.
     """
     ports, rows = devices(CELL.read_text())
     name_of = nets(ports, OUTSIDE)
@@ -328,11 +341,11 @@ def run_points(corner, points, name, margin=False, watched=(), surroundings=None
     folder = corner.folder / name
     vdd = corner.vdd if condition is None else condition[1]
     around = cells_around(vdd) if surroundings is None else surroundings
-    groups = [points[k::RUNS] for k in range(min(RUNS, len(points)))]
+    groups = [points[k::runs] for k in range(min(runs, len(points)))]
 
     def simulate(group, part):
         text = deck(corner.prelude(), group, around, folder, stop=stop, margin=margin, nodes=nodes,
-                    watched=watched, condition=condition)
+                    watched=watched, condition=condition, options=options)
         return spice.run(text, part, folder)
 
     parts = [name] if len(groups) == 1 else [f"{name}_{k}" for k in range(len(groups))]
@@ -343,10 +356,16 @@ def run_points(corner, points, name, margin=False, watched=(), surroundings=None
         result = read_point(folder, point, vdd, start=settle)
         if margin:
             result["margin"] = read_margin(folder, point, log)
+        if short:
+            result["short"] = read_point(folder, point, vdd, start=SETTLE, stop=STOP)
         if point in watched:
             waves = read_wrdata(folder / f"{point.name}.nodes", nodes)
             settled = {key: value[waves[key][0] >= settle / 2] for key, (_, value) in waves.items()}
             result["stress"] = stress(settled, rows, name_of)
+            if short:
+                span = {key: value[(time >= SETTLE / 2) & (time <= STOP * (1 + 1e-9))]
+                        for key, (time, value) in waves.items()}
+                result["short"]["stress"] = stress(span, rows, name_of)
         results[point] = result
     return results
 
@@ -413,3 +432,67 @@ def hold(calibrated_hz, residual_hz, vctrls, frequencies):
 def condition_name(condition):
     temp, vdd = condition
     return f"{'m' if temp < 0 else 'p'}{abs(temp):g}c_{round(vdd * 1000)}mv"
+
+
+def band_search(simulate, guess, rounds=TOP_CODE + 1):
+    """The logic's band search at vmid (calibration.decide), simulating only the codes around its answer.
+
+    simulate(codes) gives {code: frequency (Hz)} for a list of codes. A higher
+    code runs slower, so the binary steps keep the slowest code that still
+    counts the window, whichever trials they take, and only that code and its
+    slower neighbour need simulating. The walk starts at guess and guess + 1
+    and moves one code a round. A trial that was not simulated is counted at
+    its nearest simulated code on its own side of the target, which its count
+    passes or fails alike. Returns the chosen code, its judged neighbour and
+    every simulated frequency.
+    """
+    known = {}
+
+    def fast(code):
+        window = calibration.STEP_WINDOW
+        return calibration.count(known[code] / calibration.DIVIDE, window) >= window
+
+    start = min(max(guess, 0), TOP_CODE - 1)
+    wanted = [start, start + 1]
+    for _ in range(rounds):
+        missing = sorted(set(wanted) - known.keys())
+        if missing:
+            found = simulate(missing)
+            if sorted(found) != missing:
+                raise MeasurementError(f"band search asked for codes {missing}, got {sorted(found)}")
+            known.update(found)
+        codes = sorted(known)
+        if any(known[b] >= known[a] for a, b in zip(codes, codes[1:])):
+            raise MeasurementError("band frequencies do not fall as the code rises: "
+                                   + ", ".join(f"{c} {known[c] / 1e9:.4f} GHz" for c in codes))
+        faster = [code for code in codes if fast(code)]
+        kept = max(faster) if faster else 0
+        if faster and kept < TOP_CODE and kept + 1 not in known:
+            wanted = [kept + 1]
+        elif not faster and 0 not in known:
+            wanted = [codes[0] - 1]
+        else:
+            neighbour = kept + 1 if kept < TOP_CODE else kept - 1
+            if neighbour in known:
+                break
+            wanted = [neighbour]
+    else:
+        raise MeasurementError(f"band search unfinished after {rounds} rounds")
+
+    slow = kept + 1 if faster else 0
+
+    def counts_of(code, window):
+        stand_in = code if code in known else kept if code < kept else slow
+        return calibration.count(known[stand_in] / calibration.DIVIDE, window)
+
+    decision = calibration.decide(counts_of, BITS, final_window=calibration.BAND_FINAL_WINDOW)
+    if decision.kept != kept:
+        raise MeasurementError(f"band search kept {decision.kept}, the walk {kept}")
+    neighbour = next(code for code in decision.counts if code != decision.code)
+    return decision.code, neighbour, known
+
+
+def crossing(frequencies, target_hz=TARGET_HZ):
+    """The slowest code at or above target_hz in {code: frequency}, or -1 when every code is below it."""
+    above = [code for code, frequency in frequencies.items() if frequency >= target_hz]
+    return max(above) if above else -1

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pasquad import vco
+from pasquad import calibration, vco
 from pasquad.waves import MeasurementError
 
 
@@ -218,3 +218,93 @@ def test_hold_a_fast_band_needs_less_control():
 def test_condition_name():
     assert vco.condition_name((-40, 1.89)) == "m40c_1890mv"
     assert vco.condition_name((85, 1.71)) == "p85c_1710mv"
+
+
+def test_read_point_up_to_a_stop(tmp_path):
+    point = vco.Point(15, 0.5)
+    t, plus, minus = tank(2.7e9, 1.0, stop=30e-9)
+    slower = t > 16e-9
+    t[slower] = 16e-9 + (t[slower] - 16e-9) * 1.1
+    supply = np.where(slower, -9e-3, -4.5e-3)
+    np.savetxt(tmp_path / f"{point.name}.txt", np.column_stack([t, plus, t, minus, t, supply]))
+    short = vco.read_point(tmp_path, point, 1.8, stop=16e-9)
+    assert short["frequency"] == pytest.approx(2.7e9, rel=1e-4)
+    assert short["current"] == pytest.approx(4.5e-3, rel=1e-6)
+    assert vco.read_point(tmp_path, point, 1.8)["frequency"] < 2.6e9
+    with pytest.raises(MeasurementError):
+        vco.read_point(tmp_path, point, 1.8, stop=8e-9)
+
+
+def test_deck_carries_options_only_when_asked(tmp_path):
+    points = [vco.Point(6, 0.9)]
+    assert ".options klu" in vco.deck("* kit", points, "", tmp_path, options="klu").splitlines()
+    assert not any(line.startswith(".options") for line in vco.deck("* kit", points, "", tmp_path).splitlines())
+
+
+def falling(top, steps):
+    table = {0: top}
+    for code, step in enumerate(steps, start=1):
+        table[code] = table[code - 1] - step
+    return table
+
+
+def searched(table, guess):
+    asked = []
+
+    def simulate(codes):
+        asked.append(list(codes))
+        return {code: table[code] for code in codes}
+
+    return vco.band_search(simulate, guess), asked
+
+
+def logic(table):
+    code, counts = calibration.search(lambda c: table[c] / calibration.DIVIDE, vco.BITS,
+                                      final_window=calibration.BAND_FINAL_WINDOW)
+    return code, next(c for c in counts if c != code)
+
+
+def test_band_search_chooses_as_the_logic_from_any_guess():
+    rng = np.random.default_rng(7)
+    for _ in range(300):
+        table = falling(rng.uniform(2.75e9, 3.45e9), rng.uniform(12e6, 45e6, vco.TOP_CODE))
+        for guess in (-1, 0, 5, 8, 14, 15):
+            (band, neighbour, known), _ = searched(table, guess)
+            assert (band, neighbour) == logic(table)
+            assert all(known[c] == table[c] for c in known)
+
+
+def test_band_search_simulates_the_bracket_and_walks_one_code_a_round():
+    table = falling(3.2e9, [30e6] * vco.TOP_CODE)
+    (band, neighbour, known), asked = searched(table, 6)
+    assert table[6] >= 3.0e9 > table[7]
+    assert (band, neighbour) == (7, 6) and asked == [[6, 7]]
+    (band, neighbour, known), asked = searched(table, 3)
+    assert (band, neighbour) == (7, 6) and asked == [[3, 4], [5], [6], [7]]
+    (band, _, _), asked = searched(table, 10)
+    assert band == 7 and asked == [[10, 11], [9], [8], [7], [6]]
+
+
+def test_band_search_at_both_ends():
+    fast = falling(3.9e9, [30e6] * vco.TOP_CODE)
+    (band, neighbour, _), _ = searched(fast, 13)
+    assert (band, neighbour) == (15, 14) == logic(fast)
+    slow = falling(2.9e9, [30e6] * vco.TOP_CODE)
+    (band, neighbour, _), _ = searched(slow, 2)
+    assert (band, neighbour) == (0, 1) == logic(slow)
+
+
+def test_band_search_fails_on_a_table_that_does_not_fall_or_a_short_answer():
+    table = falling(3.2e9, [30e6] * vco.TOP_CODE)
+    table[7] = table[6] + 1e6
+    with pytest.raises(MeasurementError):
+        searched(table, 6)
+    with pytest.raises(MeasurementError):
+        vco.band_search(lambda codes: {codes[0]: 3.0e9}, 6)
+
+
+def test_crossing():
+    table = falling(3.2e9, [30e6] * vco.TOP_CODE)
+    assert vco.crossing(table) == 6
+    assert vco.crossing({0: 2.9e9, 1: 2.8e9}) == -1
+    assert vco.crossing({1: 3.1e9, 0: 3.2e9}) == 1
