@@ -56,18 +56,23 @@ def hold_figures(corner, own, guess, pool):
 
     curves, guard = {}, threading.Lock()
 
-    def curve(condition, band):
-        points = [vco.Point(band, v) for v in vco.HOLD_VCTRLS]
-        name = f"hold_{vco.condition_name(condition)}_b{band:02d}"
-        results = vco.run_points(corner, points, name, condition=condition, options=OPTIONS)
-        return [results[p]["frequency"] for p in points]
+    def simulate(condition, band, vctrls, known):
+        points = [vco.Point(band, v) for v in vctrls if v not in known]
+        if points:
+            name = f"hold_{vco.condition_name(condition)}_b{band:02d}_{len(known)}"
+            results = vco.run_points(corner, points, name, condition=condition, runs=len(points), options=OPTIONS)
+            known.update({p.vctrl: results[p]["frequency"] for p in points})
 
+    # the inner points always, an outer one only where a target lies beyond them
     def held(calibrated, running):
-        band = searches[calibrated].result()[0]
+        band, at_vmid, residual = searches[calibrated].result()
         with guard:
-            if (running, band) not in curves:
-                curves[running, band] = pool.submit(curve, running, band)
-        return curves[running, band].result()
+            known, lock = curves.setdefault((running, band), ({}, threading.Lock()))
+        with lock:
+            simulate(running, band, vco.HOLD_VCTRLS[1:-1], known)
+            inner = {v: known[v] for v in vco.HOLD_VCTRLS[1:-1]}
+            simulate(running, band, vco.hold_outer(at_vmid, residual, inner), known)
+            return sorted(known.items())
 
     frequencies_of = [pool.submit(held, a, b) for a, b in holds]
     chosen = {c: searches[c].result() for c in conditions}
@@ -75,9 +80,9 @@ def hold_figures(corner, own, guess, pool):
     lows, highs, drifts = [], [], []
     for (calibrated, running), later in zip(holds, frequencies_of):
         band, at_vmid, residual = chosen[calibrated]
-        frequencies = later.result()
-        low, high = vco.hold(at_vmid, residual, vco.HOLD_VCTRLS, frequencies)
-        drift = np.interp(calibrated[1] / 2, vco.HOLD_VCTRLS, frequencies) - at_vmid
+        vctrls, frequencies = zip(*later.result())
+        low, high = vco.hold(at_vmid, residual, vctrls, frequencies)
+        drift = np.interp(calibrated[1] / 2, vctrls, frequencies) - at_vmid
         lows.append(low)
         highs.append(high)
         drifts.append(drift)

@@ -496,3 +496,21 @@ def crossing(frequencies, target_hz=TARGET_HZ):
     """The slowest code at or above target_hz in {code: frequency}, or -1 when every code is below it."""
     above = [code for code, frequency in frequencies.items() if frequency >= target_hz]
     return max(above) if above else -1
+
+
+def hold_outer(calibrated_hz, residual_hz, inner, vctrls=HOLD_VCTRLS):
+    """The outer control voltages of a hold curve that hold() reads, given its inner points.
+
+    inner maps each of vctrls[1:-1] to its frequency. A target inside the
+    inner span is read between inner points, and one beyond it from the outer
+    segment on its side, whether inside that segment or extended past its end.
+    """
+    if sorted(inner) != sorted(vctrls[1:-1]):
+        raise MeasurementError(f"inner points {sorted(inner)} are not {sorted(vctrls[1:-1])}")
+    targets = (calibrated_hz - residual_hz, calibrated_hz + residual_hz)
+    outer = []
+    if min(targets) < inner[vctrls[1]]:
+        outer.append(vctrls[0])
+    if max(targets) > inner[vctrls[-2]]:
+        outer.append(vctrls[-1])
+    return outer

@@ -308,3 +308,23 @@ def test_crossing():
     assert vco.crossing(table) == 6
     assert vco.crossing({0: 2.9e9, 1: 2.8e9}) == -1
     assert vco.crossing({1: 3.1e9, 0: 3.2e9}) == 1
+
+
+def test_hold_outer_reads_as_the_whole_curve():
+    volts = vco.HOLD_VCTRLS
+    curve = dict(zip(volts, [2.955e9, 2.988e9, 3.023e9, 3.050e9]))
+    inner = {v: curve[v] for v in volts[1:-1]}
+    cases = {(2.990e9, 25.8e6): [0.3], (3.012e9, 20e6): [1.5], (3.005e9, 5e6): [],
+             (3.005e9, 60e6): [0.3, 1.5], (2.90e9, 10e6): [0.3], (3.10e9, 10e6): [1.5]}
+    for (calibrated, residual), outer in cases.items():
+        assert vco.hold_outer(calibrated, residual, inner) == outer
+        kept = sorted(list(volts[1:-1]) + outer)
+        assert vco.hold(calibrated, residual, kept, [curve[v] for v in kept]) == pytest.approx(
+            vco.hold(calibrated, residual, volts, [curve[v] for v in volts]), abs=1e-12)
+
+
+def test_hold_outer_needs_the_inner_points():
+    with pytest.raises(MeasurementError):
+        vco.hold_outer(3.0e9, 25e6, {0.7: 2.99e9})
+    with pytest.raises(MeasurementError):
+        vco.hold_outer(3.0e9, 25e6, {0.3: 2.95e9, 0.7: 2.99e9})
