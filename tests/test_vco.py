@@ -328,3 +328,40 @@ def test_hold_outer_needs_the_inner_points():
         vco.hold_outer(3.0e9, 25e6, {0.7: 2.99e9})
     with pytest.raises(MeasurementError):
         vco.hold_outer(3.0e9, 25e6, {0.3: 2.95e9, 0.7: 2.99e9})
+
+
+class FakeCorner:
+    vdd, temp = 1.8, 27.0
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def prelude(self):
+        return "* kit"
+
+
+def test_run_points_gives_the_short_window_of_a_settled_run(tmp_path, monkeypatch):
+    points = [vco.Point(15, 0.5), vco.Point(0, 1.3)]
+    speeds = {points[0]: 2.7e9, points[1]: 3.2e9}
+
+    def run(text, name, folder):
+        for point, frequency in speeds.items():
+            if f"wrdata {point.name}.txt" not in text:
+                continue
+            t, plus, minus = tank(frequency, 1.0, stop=vco.SETTLED_STOP)
+            later = t > vco.STOP
+            t[later] = vco.STOP + (t[later] - vco.STOP) * 1.01
+            supply = np.where(later, -6e-3, -5e-3)
+            np.savetxt(folder / f"{point.name}.txt", np.column_stack([t, plus, t, minus, t, supply]))
+        return ""
+
+    monkeypatch.setattr(vco.spice, "run", run)
+    results = vco.run_points(FakeCorner(tmp_path), points, "ends", settle=vco.SETTLED, stop=vco.SETTLED_STOP,
+                             short=True)
+    for point, frequency in speeds.items():
+        assert results[point]["short"]["frequency"] == pytest.approx(frequency, rel=1e-4)
+        assert results[point]["short"]["current"] == pytest.approx(5e-3, rel=1e-6)
+        assert results[point]["frequency"] == pytest.approx(frequency / 1.01, rel=1e-4)
+        assert results[point]["current"] == pytest.approx(6e-3, rel=1e-6)
+    assert "short" not in vco.run_points(FakeCorner(tmp_path), points, "ends", settle=vco.SETTLED,
+                                         stop=vco.SETTLED_STOP)[points[0]]
