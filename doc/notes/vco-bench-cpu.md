@@ -2,10 +2,9 @@
 
 The `vco` bench is allowed 5 CPU minutes a corner. Before any cut it used
 19.7 CPU minutes at tt (`signoff sim signoff/pasquad.toml vco --corner tt` on
-commit 5a542d8, schematic with the ring divider's extraction), and in the
-clean-clone CI run of 680a0fd it took 20 to 29 minutes of wall time, most of
-it waiting for cores. After three attempts it uses 12.0 to 13.3 CPU minutes a
-corner, which is still over the budget.
+commit 5a542d8, schematic with the ring divider's extraction). After three
+attempts it uses 12.0 to 13.3 CPU minutes a corner, which is still over the
+budget.
 
 ## Cause
 
