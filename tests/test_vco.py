@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pasquad import vco
+from pasquad import calibration, vco
 from pasquad.waves import MeasurementError
 
 
@@ -218,3 +218,150 @@ def test_hold_a_fast_band_needs_less_control():
 def test_condition_name():
     assert vco.condition_name((-40, 1.89)) == "m40c_1890mv"
     assert vco.condition_name((85, 1.71)) == "p85c_1710mv"
+
+
+def test_read_point_up_to_a_stop(tmp_path):
+    point = vco.Point(15, 0.5)
+    t, plus, minus = tank(2.7e9, 1.0, stop=30e-9)
+    slower = t > 16e-9
+    t[slower] = 16e-9 + (t[slower] - 16e-9) * 1.1
+    supply = np.where(slower, -9e-3, -4.5e-3)
+    np.savetxt(tmp_path / f"{point.name}.txt", np.column_stack([t, plus, t, minus, t, supply]))
+    short = vco.read_point(tmp_path, point, 1.8, stop=16e-9)
+    assert short["frequency"] == pytest.approx(2.7e9, rel=1e-4)
+    assert short["current"] == pytest.approx(4.5e-3, rel=1e-6)
+    assert vco.read_point(tmp_path, point, 1.8)["frequency"] < 2.6e9
+    with pytest.raises(MeasurementError):
+        vco.read_point(tmp_path, point, 1.8, stop=8e-9)
+
+
+def test_deck_carries_options_only_when_asked(tmp_path):
+    points = [vco.Point(6, 0.9)]
+    assert ".options klu" in vco.deck("* kit", points, "", tmp_path, options="klu").splitlines()
+    assert not any(line.startswith(".options") for line in vco.deck("* kit", points, "", tmp_path).splitlines())
+
+
+def falling(top, steps):
+    table = {0: top}
+    for code, step in enumerate(steps, start=1):
+        table[code] = table[code - 1] - step
+    return table
+
+
+def searched(table, guess):
+    asked = []
+
+    def simulate(codes):
+        asked.append(list(codes))
+        return {code: table[code] for code in codes}
+
+    return vco.band_search(simulate, guess), asked
+
+
+def logic(table):
+    code, counts = calibration.search(lambda c: table[c] / calibration.DIVIDE, vco.BITS,
+                                      final_window=calibration.BAND_FINAL_WINDOW)
+    return code, next(c for c in counts if c != code)
+
+
+def test_band_search_chooses_as_the_logic_from_any_guess():
+    rng = np.random.default_rng(7)
+    for _ in range(300):
+        table = falling(rng.uniform(2.75e9, 3.45e9), rng.uniform(12e6, 45e6, vco.TOP_CODE))
+        for guess in (-1, 0, 5, 8, 14, 15):
+            (band, neighbour, known), _ = searched(table, guess)
+            assert (band, neighbour) == logic(table)
+            assert all(known[c] == table[c] for c in known)
+
+
+def test_band_search_simulates_the_bracket_and_walks_one_code_a_round():
+    table = falling(3.2e9, [30e6] * vco.TOP_CODE)
+    (band, neighbour, known), asked = searched(table, 6)
+    assert table[6] >= 3.0e9 > table[7]
+    assert (band, neighbour) == (7, 6) and asked == [[6, 7]]
+    (band, neighbour, known), asked = searched(table, 3)
+    assert (band, neighbour) == (7, 6) and asked == [[3, 4], [5], [6], [7]]
+    (band, _, _), asked = searched(table, 10)
+    assert band == 7 and asked == [[10, 11], [9], [8], [7], [6]]
+
+
+def test_band_search_at_both_ends():
+    fast = falling(3.9e9, [30e6] * vco.TOP_CODE)
+    (band, neighbour, _), _ = searched(fast, 13)
+    assert (band, neighbour) == (15, 14) == logic(fast)
+    slow = falling(2.9e9, [30e6] * vco.TOP_CODE)
+    (band, neighbour, _), _ = searched(slow, 2)
+    assert (band, neighbour) == (0, 1) == logic(slow)
+
+
+def test_band_search_fails_on_a_table_that_does_not_fall_or_a_short_answer():
+    table = falling(3.2e9, [30e6] * vco.TOP_CODE)
+    table[7] = table[6] + 1e6
+    with pytest.raises(MeasurementError):
+        searched(table, 6)
+    with pytest.raises(MeasurementError):
+        vco.band_search(lambda codes: {codes[0]: 3.0e9}, 6)
+
+
+def test_crossing():
+    table = falling(3.2e9, [30e6] * vco.TOP_CODE)
+    assert vco.crossing(table) == 6
+    assert vco.crossing({0: 2.9e9, 1: 2.8e9}) == -1
+    assert vco.crossing({1: 3.1e9, 0: 3.2e9}) == 1
+
+
+def test_hold_outer_reads_as_the_whole_curve():
+    volts = vco.HOLD_VCTRLS
+    curve = dict(zip(volts, [2.955e9, 2.988e9, 3.023e9, 3.050e9]))
+    inner = {v: curve[v] for v in volts[1:-1]}
+    cases = {(2.990e9, 25.8e6): [0.3], (3.012e9, 20e6): [1.5], (3.005e9, 5e6): [],
+             (3.005e9, 60e6): [0.3, 1.5], (2.90e9, 10e6): [0.3], (3.10e9, 10e6): [1.5]}
+    for (calibrated, residual), outer in cases.items():
+        assert vco.hold_outer(calibrated, residual, inner) == outer
+        kept = sorted(list(volts[1:-1]) + outer)
+        assert vco.hold(calibrated, residual, kept, [curve[v] for v in kept]) == pytest.approx(
+            vco.hold(calibrated, residual, volts, [curve[v] for v in volts]), abs=1e-12)
+
+
+def test_hold_outer_needs_the_inner_points():
+    with pytest.raises(MeasurementError):
+        vco.hold_outer(3.0e9, 25e6, {0.7: 2.99e9})
+    with pytest.raises(MeasurementError):
+        vco.hold_outer(3.0e9, 25e6, {0.3: 2.95e9, 0.7: 2.99e9})
+
+
+class FakeCorner:
+    vdd, temp = 1.8, 27.0
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def prelude(self):
+        return "* kit"
+
+
+def test_run_points_gives_the_short_window_of_a_settled_run(tmp_path, monkeypatch):
+    points = [vco.Point(15, 0.5), vco.Point(0, 1.3)]
+    speeds = {points[0]: 2.7e9, points[1]: 3.2e9}
+
+    def run(text, name, folder):
+        for point, frequency in speeds.items():
+            if f"wrdata {point.name}.txt" not in text:
+                continue
+            t, plus, minus = tank(frequency, 1.0, stop=vco.SETTLED_STOP)
+            later = t > vco.STOP
+            t[later] = vco.STOP + (t[later] - vco.STOP) * 1.01
+            supply = np.where(later, -6e-3, -5e-3)
+            np.savetxt(folder / f"{point.name}.txt", np.column_stack([t, plus, t, minus, t, supply]))
+        return ""
+
+    monkeypatch.setattr(vco.spice, "run", run)
+    results = vco.run_points(FakeCorner(tmp_path), points, "ends", settle=vco.SETTLED, stop=vco.SETTLED_STOP,
+                             short=True)
+    for point, frequency in speeds.items():
+        assert results[point]["short"]["frequency"] == pytest.approx(frequency, rel=1e-4)
+        assert results[point]["short"]["current"] == pytest.approx(5e-3, rel=1e-6)
+        assert results[point]["frequency"] == pytest.approx(frequency / 1.01, rel=1e-4)
+        assert results[point]["current"] == pytest.approx(6e-3, rel=1e-6)
+    assert "short" not in vco.run_points(FakeCorner(tmp_path), points, "ends", settle=vco.SETTLED,
+                                         stop=vco.SETTLED_STOP)[points[0]]
