@@ -26,15 +26,17 @@ def main():
     with ThreadPoolExecutor(1) as pool:
         setting = pool.submit(bench.setting)
         code = bench.trim()
-        band, vctrl, trials = setting.result()
+        band, vctrl, slope, trials = setting.result()
     say("trim_code", code)
     say("ring_free_mhz", bench.free_running(code) / 1e6)
+    print(f"# trim runs: {len(bench.free)}, codes {sorted(bench.free)}", flush=True)
     say("band", band)
-    say("vctrl_v", vctrl)
     print("# vco trials: " + ", ".join(f"band {b} at {v:.3f} V {f / 1e9:.4f} GHz"
                                        for (b, v), f in sorted(trials.items())), flush=True)
 
-    reading = bench.locked(code, band, vctrl)
+    reading, vctrl, (first_vctrl, first_hz) = bench.centred(code, band, vctrl, slope)
+    print(f"# first locked run at {first_vctrl:.4f} V: {first_hz / 1e9:.5f} GHz", flush=True)
+    say("vctrl_v", vctrl)
     frequency = reading["frequency"]
     say("vco_ghz", frequency / 1e9)
     if abs(frequency - quad.TARGET_HZ) > quad.VCO_TOLERANCE:
@@ -51,6 +53,11 @@ def main():
     say("duty_err_pct", worst_duty)
     print(f"# worst spacing {spacing_name}, worst duty {duty_name}", flush=True)
     say("ring_err_deg", reading["ring_worst_spacing"][0])
+    parts = {}
+    for _, name, seconds in spice.USAGE:
+        kind = name.rstrip("0123456789")
+        parts[kind] = parts.get(kind, 0.0) + seconds
+    print("# cpu by run: " + ", ".join(f"{kind} {seconds:.0f} s" for kind, seconds in sorted(parts.items())), flush=True)
     say("cpu_min", cpu_minutes())
 
 

@@ -34,12 +34,12 @@ VCO_STEP = 1 / (vco.FASTEST_HZ * vco.STEPS_PER_CYCLE)
 VCO_STOP, VCO_START = 12e-9, 5e-9
 BAND_TRIALS = (4, 11)
 VCTRL_SPAN = 0.15
-VCO_TOLERANCE = 15e6
+VCO_TOLERANCE = 3e6
 
-# A 2 ps step puts about 40 points on each sampler edge. Against 0.5 ps it moved no spacing
-# by more than 0.001 deg and no duty by more than 0.001 %; 5.6 ps (50 a VCO cycle) moved
-# them by up to 0.007 deg and 0.012 %.
-LOCK_STEP = 2e-12
+# A 4 ps step puts about 20 points on each sampler edge. On the extraction (sample 1) it moved
+# no spacing by more than 0.004 deg and no duty by more than 0.002 % against 2 ps, and read
+# the VCO 1.1 MHz lower, the trapezoidal rule's own shortfall of (2 pi f h)^2 / 12.
+LOCK_STEP = 4e-12
 READ_START = 14e-9 + WAKE
 READ_CYCLES = 8
 LOCK_STOP = READ_START + (READ_CYCLES + 1.5) * 4 / TARGET_HZ
@@ -138,6 +138,51 @@ def band_between(low_code, low_hz, high_code, high_hz, target_hz=TARGET_HZ):
     return int(np.clip(np.rint(code), 0, vco.TOP_CODE))
 
 
+def step_trial(known, code, threshold_hz):
+    """A step trial of the trim search answered from codes already run: True fast, False slow, None unknown.
+
+    A higher code runs slower, so a code is at least as fast as any higher code already
+    found fast, and slower than the threshold when a lower code already is.
+    """
+    if any(other >= code and hz >= threshold_hz for other, hz in known.items()):
+        return True
+    if any(other <= code and hz < threshold_hz for other, hz in known.items()):
+        return False
+    return None
+
+
+def crossing_code(known, threshold_hz):
+    """The code where the trim curve, straight in period between the two codes nearest the threshold, reaches it."""
+    fast = [code for code, hz in known.items() if hz >= threshold_hz]
+    slow = [code for code, hz in known.items() if hz < threshold_hz]
+    if fast and slow:
+        pair = (max(fast), min(slow))
+    elif len(known) >= 2:
+        pair = tuple(sorted(known, key=lambda code: abs(1 / known[code] - 1 / threshold_hz))[:2])
+    else:
+        raise MeasurementError("two trim codes are needed to place the threshold")
+    (low, low_hz), (high, high_hz) = sorted((code, known[code]) for code in pair)
+    if not high_hz < low_hz:
+        raise MeasurementError(f"trim code {high} runs no slower than code {low}")
+    return low + (1 / threshold_hz - 1 / low_hz) / (1 / high_hz - 1 / low_hz) * (high - low)
+
+
+def monotonic(known):
+    """True when every code already run is slower than each lower one."""
+    frequencies = [known[code] for code in sorted(known)]
+    return all(later < earlier for earlier, later in zip(frequencies, frequencies[1:]))
+
+
+def corrected_vctrl(vctrl, frequency_hz, slope_hz_per_v, target_hz=TARGET_HZ):
+    """vctrl moved along the measured tuning slope so that a reading of frequency_hz becomes target_hz."""
+    if not (np.isfinite(frequency_hz) and np.isfinite(slope_hz_per_v) and slope_hz_per_v > 0):
+        raise MeasurementError(f"no correction from {frequency_hz:g} Hz on a slope of {slope_hz_per_v:g} Hz/V")
+    corrected = vctrl + (target_hz - frequency_hz) / slope_hz_per_v
+    if not vco.WINDOW[0] <= corrected <= vco.WINDOW[1]:
+        raise MeasurementError(f"{target_hz / 1e9:g} GHz needs {corrected:.3f} V, outside the pump's window")
+    return corrected
+
+
 def ring_edges(t, nodes):
     """Each phase's rising edges at the ring, where its node crosses its pair's other node (ph0 with ph180, ph90 with ph270)."""
     pairs = {"i": ("ph0", "ph180"), "q": ("ph90", "ph270"), "ib": ("ph180", "ph0"), "qb": ("ph270", "ph90")}
@@ -203,9 +248,37 @@ class QuadBench:
         return self.free[code]
 
     def trim(self):
-        """The logic's trim search, each trial counted from the free-running ring's frequency."""
-        code, _ = calibration.search(lambda trial: self.free_running(trial) / 8, TRIM_BITS)
-        return code
+        """The logic's trim search, each trial counted from the free-running ring's frequency.
+
+        A step trial is taken from the codes already run where the trim curve's order
+        settles it (step_trial). Otherwise the code that the curve puts nearest the
+        threshold is run on the trial's side, so the last two codes are usually run
+        first. The final counts always come from their own runs. Codes found out of
+        order fall back to the logic's own trials.
+        """
+        threshold = 8 * calibration.REF_HZ
+
+        def trial(code, window):
+            if window != calibration.STEP_WINDOW:
+                return calibration.count(self.free_running(code) / 8, window)
+            for _ in range(TRIM_BITS):
+                answer = step_trial(self.free, code, threshold)
+                if answer is not None:
+                    return window if answer else window - 1
+                if len(self.free) < 2 or not monotonic(self.free):
+                    break
+                guess = int(np.floor(crossing_code(self.free, threshold)))
+                nearest = int(np.clip(guess if guess >= code else guess + 1, 0, (1 << TRIM_BITS) - 1))
+                if nearest in self.free:
+                    break
+                self.free_running(nearest)
+            return calibration.count(self.free_running(code) / 8, window)
+
+        decision = calibration.decide(trial, TRIM_BITS)
+        if not monotonic(self.free):
+            code, _ = calibration.search(lambda code: self.free_running(code) / 8, TRIM_BITS)
+            return code
+        return decision.code
 
     def oscillator(self, band, vctrl):
         """The VCO's frequency at a band and vctrl, with the ring at the search's first trial."""
@@ -217,7 +290,8 @@ class QuadBench:
     def setting(self):
         """A band and vctrl for 3.0 GHz: two bands at vmid, then the chosen band at vmid +- VCTRL_SPAN.
 
-        Returns the band, the vctrl and the four trials as {(band, vctrl): Hz}.
+        Returns the band, the vctrl, the tuning slope between the last two trials (Hz/V)
+        and the four trials as {(band, vctrl): Hz}.
         """
         vmid = round(self.corner.vdd / 2, 6)
         trials = {}
@@ -231,7 +305,23 @@ class QuadBench:
         vctrl = vco.control_for([point[1] for point in second], [trials[point] for point in second], TARGET_HZ)
         if not vco.WINDOW[0] <= vctrl <= vco.WINDOW[1]:
             raise MeasurementError(f"band {band} needs {vctrl:.3f} V for {TARGET_HZ / 1e9:g} GHz, outside the pump's window")
-        return band, vctrl, trials
+        slope = (trials[second[1]] - trials[second[0]]) / (second[1][1] - second[0][1])
+        return band, vctrl, slope, trials
+
+    def centred(self, code, band, vctrl, slope):
+        """The locked run with the VCO within VCO_TOLERANCE of the target, vctrl corrected once from its own frequency.
+
+        The VCO's trials are read from 5 ns, while the locked run is read after its ring
+        wakes, by when the VCO's varactor gates have drifted from the start-up kick
+        (several MHz, doc/notes/quad-vco-acceptance.md). Returns the reading, the vctrl
+        that made it, and the first run's vctrl and frequency.
+        """
+        reading = self.locked(code, band, vctrl)
+        first = (vctrl, reading["frequency"])
+        if abs(reading["frequency"] - TARGET_HZ) > VCO_TOLERANCE:
+            vctrl = corrected_vctrl(vctrl, reading["frequency"], slope)
+            reading = self.locked(code, band, vctrl)
+        return reading, vctrl, first
 
     def locked(self, code, band, vctrl):
         """The locked run, read at the sampler pins (read_locked), and the ring's own worst spacing from its pairs' crossings."""
