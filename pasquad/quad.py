@@ -36,6 +36,16 @@ BAND_TRIALS = (4, 11)
 VCTRL_SPAN = 0.15
 VCO_TOLERANCE = 3e6
 
+# The tank is kicked around its running common mode (ct near 0.64 V at tt). A kick at 1.2 and
+# 0.8 V left the varactor gates' coupling capacitors charged for a mean of 1.0 V, and the gates
+# then settled through their 40 kohm resistors for about 100 ns, the VCO falling 15 MHz from its
+# first cycles to the locked run's window. From this kick it is within about 1 MHz of its
+# locked-run reading by 28 ns.
+KICK = (0.84, 0.44)
+
+# vctrl comes from trials read over the same settled part of the run as the locked run
+SETTLED_STOP, SETTLED_START = 30e-9, 20e-9
+
 # A 4 ps step puts about 20 points on each sampler edge. On the extraction (sample 1) it moved
 # no spacing by more than 0.004 deg and no duty by more than 0.002 % against 2 ps, and read
 # the VCO 1.1 MHz lower, the trapezoidal rule's own shortfall of (2 pi f h)^2 / 12.
@@ -71,7 +81,7 @@ def deck(corner, setting, control):
     params = ([f"t{bit}={code >> bit & 1}" for bit in range(TRIM_BITS)]
               + [f"b{bit}={level}" for bit, level in enumerate(vco.bits(band))]
               + [f"vc={vctrl:.6g}", f"vco_on={int(vco_on)}"])
-    kick = ".ic v(lp)=1.2 v(lm)=0.8" if vco_on else ""
+    kick = f".ic v(lp)={KICK[0]:g} v(lm)={KICK[1]:g}" if vco_on else ""
     lines = [
         "* quadrature bench",
         corner.prelude(LOADS / "lanes.spice"),
@@ -171,6 +181,12 @@ def monotonic(known):
     """True when every code already run is slower than each lower one."""
     frequencies = [known[code] for code in sorted(known)]
     return all(later < earlier for earlier, later in zip(frequencies, frequencies[1:]))
+
+
+def numerical_share(step, frequency_hz=TARGET_HZ):
+    """The share of a tank's frequency that the trapezoidal rule keeps at a fixed step, atan(x)/x with x = pi f h."""
+    x = np.pi * frequency_hz * step
+    return float(np.arctan(x) / x)
 
 
 def corrected_vctrl(vctrl, frequency_hz, slope_hz_per_v, target_hz=TARGET_HZ):
@@ -280,18 +296,19 @@ class QuadBench:
             return code
         return decision.code
 
-    def oscillator(self, band, vctrl):
-        """The VCO's frequency at a band and vctrl, with the ring at the search's first trial."""
+    def oscillator(self, band, vctrl, stop=VCO_STOP, start=VCO_START):
+        """The VCO's frequency at a band and vctrl, read from start, with the ring at the search's first trial."""
         (t, plus), (_, minus) = self.simulate((TRIM_START, band, vctrl, True),
-                                              f"tran {VCO_STEP:.4g} {VCO_STOP:g} 0 {VCO_STEP:.4g}",
+                                              f"tran {VCO_STEP:.4g} {stop:g} 0 {VCO_STEP:.4g}",
                                               ("v(lp)", "v(lm)"), "vco")
-        return vco.oscillation(t, plus, minus, VCO_START)[0]
+        return vco.oscillation(t, plus, minus, start)[0]
 
     def setting(self):
-        """A band and vctrl for 3.0 GHz: two bands at vmid, then the chosen band at vmid +- VCTRL_SPAN.
+        """A band and vctrl for 3.0 GHz: two bands at vmid, then the chosen band at vmid +- VCTRL_SPAN, settled.
 
-        Returns the band, the vctrl, the tuning slope between the last two trials (Hz/V)
-        and the four trials as {(band, vctrl): Hz}.
+        The settled trials aim at the frequency that reads as the target at the locked
+        run's finer step. Returns the band, the vctrl, the tuning slope between the
+        settled trials (Hz/V) and the four trials as {(band, vctrl): Hz}.
         """
         vmid = round(self.corner.vdd / 2, 6)
         trials = {}
@@ -301,8 +318,10 @@ class QuadBench:
             low, high = first
             band = band_between(low[0], trials[low], high[0], trials[high])
             second = [(band, round(vmid + sign * VCTRL_SPAN, 6)) for sign in (-1, 1)]
-            trials.update(zip(second, pool.map(lambda point: self.oscillator(*point), second)))
-        vctrl = vco.control_for([point[1] for point in second], [trials[point] for point in second], TARGET_HZ)
+            settled = pool.map(lambda point: self.oscillator(*point, SETTLED_STOP, SETTLED_START), second)
+            trials.update(zip(second, settled))
+        target = TARGET_HZ * numerical_share(VCO_STEP) / numerical_share(LOCK_STEP)
+        vctrl = vco.control_for([point[1] for point in second], [trials[point] for point in second], target)
         if not vco.WINDOW[0] <= vctrl <= vco.WINDOW[1]:
             raise MeasurementError(f"band {band} needs {vctrl:.3f} V for {TARGET_HZ / 1e9:g} GHz, outside the pump's window")
         slope = (trials[second[1]] - trials[second[0]]) / (second[1][1] - second[0][1])
@@ -311,10 +330,9 @@ class QuadBench:
     def centred(self, code, band, vctrl, slope):
         """The locked run with the VCO within VCO_TOLERANCE of the target, vctrl corrected once from its own frequency.
 
-        The VCO's trials are read from 5 ns, while the locked run is read after its ring
-        wakes, by when the VCO's varactor gates have drifted from the start-up kick
-        (several MHz, doc/notes/quad-vco-acceptance.md). Returns the reading, the vctrl
-        that made it, and the first run's vctrl and frequency.
+        The settled trials run with the ring free at code 64, and the locked ring loads the
+        tank a little differently. Returns the reading, the vctrl that made it, and the
+        first run's vctrl and frequency.
         """
         reading = self.locked(code, band, vctrl)
         first = (vctrl, reading["frequency"])

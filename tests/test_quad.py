@@ -133,3 +133,79 @@ def test_ring_edges_pair_each_node_with_its_opposite():
     del nodes["ph270"]
     with pytest.raises(MeasurementError):
         quad.ring_edges(t, nodes)
+
+
+THRESHOLD = 750e6
+
+
+class CountedTrim(quad.QuadBench):
+    """The bench's trim search on a given trim curve, counting the runs it asks for."""
+
+    def __init__(self, curve):
+        self.free = {}
+        self.curve = curve
+        self.runs = []
+
+    def free_running(self, code):
+        if code not in self.free:
+            self.runs.append(code)
+            self.free[code] = self.curve(code)
+        return self.free[code]
+
+
+def test_step_trial_follows_the_trim_curve_order():
+    known = {24: 760e6, 32: 735e6}
+    assert quad.step_trial(known, 16, THRESHOLD) is True
+    assert quad.step_trial(known, 24, THRESHOLD) is True
+    assert quad.step_trial(known, 40, THRESHOLD) is False
+    assert quad.step_trial(known, 28, THRESHOLD) is None
+    assert quad.step_trial({}, 64, THRESHOLD) is None
+
+
+def test_crossing_code_between_and_beyond_two_codes():
+    # period straight in code: 1.3 ns at code 20, 1.4 ns at code 30, so 750 MHz lies at code 23.3
+    known = {20: 1 / 1.3e-9, 30: 1 / 1.4e-9}
+    assert quad.crossing_code(known, THRESHOLD) == pytest.approx(23.33, abs=0.01)
+    assert quad.crossing_code({30: 1 / 1.4e-9, 20: 1 / 1.3e-9}, THRESHOLD) == pytest.approx(23.33, abs=0.01)
+    beyond = {40: 1 / 1.5e-9, 50: 1 / 1.6e-9}
+    assert quad.crossing_code(beyond, THRESHOLD) == pytest.approx(23.33, abs=0.01)
+    with pytest.raises(MeasurementError):
+        quad.crossing_code({20: 760e6}, THRESHOLD)
+    with pytest.raises(MeasurementError):
+        quad.crossing_code({20: 740e6, 30: 760e6}, THRESHOLD)
+
+
+def test_monotonic_trim_curve():
+    assert quad.monotonic({0: 850e6, 32: 740e6, 64: 610e6})
+    assert not quad.monotonic({0: 850e6, 31: 740e6, 32: 745e6})
+
+
+def test_trim_search_gives_the_logic_code_in_fewer_runs():
+    for f0, step in ((850e6, 0.0063), (900e6, 0.011), (800e6, 0.0025), (760e6, 0.004)):
+        curve = lambda code: f0 / (1 + step * code)
+        expected, _ = quad.calibration.search(lambda code: curve(code) / 8, quad.TRIM_BITS)
+        bench = CountedTrim(curve)
+        assert bench.trim() == expected
+        assert len(bench.runs) <= 5
+        assert expected in bench.runs
+
+
+def test_trim_search_out_of_order_falls_back_to_the_logic_trials():
+    # code 22 runs faster than code 21 across the threshold: the logic's own trials decide
+    curve = lambda code: 850e6 / (1 + 0.0063 * code) * (1.02 if code == 22 else 1.0)
+    expected, _ = quad.calibration.search(lambda code: curve(code) / 8, quad.TRIM_BITS)
+    bench = CountedTrim(curve)
+    assert bench.trim() == expected
+    assert not quad.monotonic(bench.free)
+    assert {64, 32, 16, 24, 20} <= set(bench.runs)
+
+
+def test_corrected_vctrl_moves_along_the_slope():
+    assert quad.corrected_vctrl(0.83, 2.986e9, 87e6) == pytest.approx(0.83 + 14e6 / 87e6)
+    assert quad.corrected_vctrl(0.83, 3.010e9, 87e6) == pytest.approx(0.83 - 10e6 / 87e6)
+    with pytest.raises(MeasurementError):
+        quad.corrected_vctrl(0.83, 2.986e9, -87e6)
+    with pytest.raises(MeasurementError):
+        quad.corrected_vctrl(0.83, float("nan"), 87e6)
+    with pytest.raises(MeasurementError):
+        quad.corrected_vctrl(1.25, 2.9e9, 87e6)
