@@ -16,6 +16,8 @@ PHASES = (("i", "ph0"), ("q", "ph90"), ("ib", "ph180"), ("qb", "ph270"))
 CELLS = ("bias", "vco", "coil", "lpf", "ringdiv", "phbuf", "tspc8", "quadmon")
 TRIM_BITS = 7
 TRIM_START = 64
+# the trim search's first guess: at tt the period moves about 0.5 % of code 64's a code
+TRIM_PERIOD_STEP = 0.005
 
 # The ring's bias settles with about 5 ns after start-up, and its first cycles run up to 7 %
 # fast (typical, schematic), so each trim trial runs 28 ns and is read over its last 10 ns,
@@ -162,7 +164,13 @@ def step_trial(known, code, threshold_hz):
 
 
 def crossing_code(known, threshold_hz):
-    """The code where the trim curve, straight in period between the two codes nearest the threshold, reaches it."""
+    """The code where the trim curve, straight in period between the two codes nearest the threshold, reaches it.
+
+    From a single code the period is taken to move by TRIM_PERIOD_STEP of its own a code.
+    """
+    if len(known) == 1:
+        (code, hz), = known.items()
+        return code - (1 - hz / threshold_hz) / TRIM_PERIOD_STEP
     fast = [code for code, hz in known.items() if hz >= threshold_hz]
     slow = [code for code, hz in known.items() if hz < threshold_hz]
     if fast and slow:
@@ -170,7 +178,7 @@ def crossing_code(known, threshold_hz):
     elif len(known) >= 2:
         pair = tuple(sorted(known, key=lambda code: abs(1 / known[code] - 1 / threshold_hz))[:2])
     else:
-        raise MeasurementError("two trim codes are needed to place the threshold")
+        raise MeasurementError("no trim code to place the threshold from")
     (low, low_hz), (high, high_hz) = sorted((code, known[code]) for code in pair)
     if not high_hz < low_hz:
         raise MeasurementError(f"trim code {high} runs no slower than code {low}")
@@ -268,8 +276,8 @@ class QuadBench:
 
         A step trial is taken from the codes already run where the trim curve's order
         settles it (step_trial). Otherwise the code that the curve puts nearest the
-        threshold is run on the trial's side, so the last two codes are usually run
-        first. The final counts always come from their own runs. Codes found out of
+        threshold is run on the trial's side, so that after code 64 the last two codes
+        are usually the next ones run. The final counts always come from their own runs. Codes found out of
         order fall back to the logic's own trials.
         """
         threshold = 8 * calibration.REF_HZ
@@ -281,7 +289,7 @@ class QuadBench:
                 answer = step_trial(self.free, code, threshold)
                 if answer is not None:
                     return window if answer else window - 1
-                if len(self.free) < 2 or not monotonic(self.free):
+                if not self.free or not monotonic(self.free):
                     break
                 guess = int(np.floor(crossing_code(self.free, threshold)))
                 nearest = int(np.clip(guess if guess >= code else guess + 1, 0, (1 << TRIM_BITS) - 1))

@@ -170,9 +170,14 @@ def test_crossing_code_between_and_beyond_two_codes():
     beyond = {40: 1 / 1.5e-9, 50: 1 / 1.6e-9}
     assert quad.crossing_code(beyond, THRESHOLD) == pytest.approx(23.33, abs=0.01)
     with pytest.raises(MeasurementError):
-        quad.crossing_code({20: 760e6}, THRESHOLD)
-    with pytest.raises(MeasurementError):
         quad.crossing_code({20: 740e6, 30: 760e6}, THRESHOLD)
+
+
+def test_crossing_code_from_one_code():
+    assert quad.crossing_code({64: 600e6}, THRESHOLD) == pytest.approx(64 - 0.2 / quad.TRIM_PERIOD_STEP)
+    assert quad.crossing_code({10: 800e6}, THRESHOLD) > 10
+    with pytest.raises(MeasurementError):
+        quad.crossing_code({}, THRESHOLD)
 
 
 def test_monotonic_trim_curve():
@@ -186,7 +191,7 @@ def test_trim_search_gives_the_logic_code_in_fewer_runs():
         expected, _ = quad.calibration.search(lambda code: curve(code) / 8, quad.TRIM_BITS)
         bench = CountedTrim(curve)
         assert bench.trim() == expected
-        assert len(bench.runs) <= 5
+        assert len(bench.runs) <= 4
         assert expected in bench.runs
 
 
