@@ -19,9 +19,9 @@ TRIM_START = 64
 # the trim search's first guess: at tt the period moves about 0.5 % of code 64's a code
 TRIM_PERIOD_STEP = 0.005
 
-# The ring's bias settles with about 5 ns after start-up, and its first cycles run up to 7 %
-# fast (typical, schematic), so each trim trial runs 28 ns and is read over its last 10 ns,
-# within 0.1 % of the frequency that it settles to.
+# Each trim trial runs 28 ns after the ring's wake and is read over its last 10 ns. Started from
+# the reset, the ring still speeds up there and reads about 1.5 % below its settled frequency
+# (doc/notes/quad-trim-trial-wake.md).
 FREE_STEP, FREE_STOP, FREE_START = 20e-12, 28e-9, 18e-9
 
 # Every run starts as the logic starts the ring: from its reset (en low in the operating point),
@@ -277,8 +277,8 @@ class QuadBench:
         A step trial is taken from the codes already run where the trim curve's order
         settles it (step_trial). Otherwise the code that the curve puts nearest the
         threshold is run on the trial's side, so that after code 64 the last two codes
-        are usually the next ones run. The final counts always come from their own runs. Codes found out of
-        order fall back to the logic's own trials.
+        are usually the next ones run. The final counts always come from their own
+        runs. Codes found out of order fall back to the logic's own trials.
         """
         threshold = 8 * calibration.REF_HZ
 

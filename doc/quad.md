@@ -35,27 +35,40 @@ bench's, for example) would draw another ring.
 
 ## Sequence
 
+Every run starts the ring as the logic does, from its reset: ring_en is low in
+the operating point and rises at 0.6 ns, and the ring starts to oscillate
+some 15 to 25 ns later, once its bias has woken (`doc/notes/quad-start-from-reset.md`).
+
 1. Trim: the logic's binary search with its nearest-code decision
    (`pasquad/calibration.py`, 7 bits, W = 128 then 256), each trial counted
    from the free-running frequency of ph0 and ph180 with the VCO off. A trial
-   runs 28 ns at 20 ps steps from a preset on ph0 and ph180 and is read over
-   its last 10 ns, within about 0.1 % of the settled frequency
-   (`doc/notes/quad-trim-trial-settling.md`).
-2. VCO setting, beside the trim search: bands 4 and 11 at vmid (0.9 V) give the
-   band nearest 3.0 GHz by interpolation, and that band at vmid ± 0.15 V gives
-   vctrl. Each trial runs 12 ns at 5.6 ps steps with the ring at code 64 and is
-   read after 5 ns.
-3. Locked run at the trim code, band and vctrl: 26.7 ns at 2 ps steps, with
-   presets on the tank (lp, lm) and the ring. From 14 ns, every pin must divide
+   runs 58 ns at 20 ps steps and is read over its last 10 ns. A higher code
+   runs slower, so a step trial is answered from the codes already run
+   wherever their order settles it. Otherwise the bench runs the code that
+   the trim curve puts at the threshold on the trial's side: after code 64 it
+   guesses from a period that moves 0.5 % of code 64's a code, then between
+   the two codes nearest the threshold. The kept code and its neighbour are
+   always run for the final counts. If the codes run are found out of order,
+   the logic's own trials are run. A sample takes three to five trim runs
+   where the logic's search takes eight.
+2. VCO setting, beside the trim search: bands 4 and 11 at vmid (0.9 V), 12 ns
+   read from 5 ns, give the band nearest 3.0 GHz by interpolation. That band at
+   vmid ± 0.15 V, 30 ns read from 20 ns once the VCO has settled, gives vctrl
+   and the tuning slope. The VCO trials run at 5.6 ps steps with the ring at
+   code 64.
+3. Locked run at the trim code, band and vctrl: 56.7 ns at 4 ps steps, with the
+   tank kicked at 0.84 and 0.44 V (lp, lm). From 44 ns, every pin must divide
    the injection by exactly 4 with its phase steady within 2 % of a cycle
-   (`pasquad.measure.locked`), and the VCO must lie within 15 MHz of 3.0 GHz;
-   otherwise the sample fails. The spacings and duties are read at vdd/2 over
-   the eight ring cycles after 14 ns (`pasquad/quadrature.py`).
+   (`pasquad.measure.locked`). The spacings and duties are read at vdd/2 over
+   the eight ring cycles after 44 ns (`pasquad/quadrature.py`).
+4. VCO check: the locked run's own frequency must lie within 3 MHz of 3.0 GHz.
+   Otherwise vctrl is moved once along the trials' slope and the locked run is
+   repeated, and a sample still outside 3 MHz fails the bench
+   (`doc/notes/quad-vco-acceptance.md`).
 
-From 13 ns on, the spacings of a 40 ns locked run stayed within 0.03 deg of
-their value at 29 ns (typical, no mismatch, 5.6 ps steps). The step of the locked run was chosen
-from one locked run at four steps (typical, no mismatch, schematic, trim code
-33, band 7, 0.97 V, read over four cycles from 15.8 ns):
+The step of the locked run was first chosen from one locked run at four steps
+(typical, no mismatch, schematic ring, trim code 33, band 7, 0.97 V, read over
+four cycles from 15.8 ns, before the runs started from the ring's reset):
 
 | step (ps) | I→Q (deg) | Q→Ib | Ib→Qb | Qb→I | I's duty (%) | CPU for 26 ns (s) |
 |---|---|---|---|---|---|---|
@@ -64,9 +77,20 @@ from one locked run at four steps (typical, no mismatch, schematic, trim code
 | 1 | 89.504 | 90.552 | 89.457 | 90.486 | 44.692 | 61 |
 | 0.5 | 89.504 | 90.552 | 89.457 | 90.486 | 44.692 | 125 |
 
-At 2 ps no reading moves by more than 0.001 deg or 0.001 % against 0.5 ps,
-a hundredth of the 0.1 deg to which the figures are given. 5.6 ps (50 steps a
-VCO cycle, the rule for frequency) moves them by up to 0.007 deg and 0.012 %.
+On the extracted ring a locked run costs about three times as much, and it was
+taken again from sample 1's locked run of the bench before this change (code 27,
+band 6, 0.8312 V, read from 44 ns), run at three steps side by side as scratch
+runs on the shared machine:
+
+| step (ps) | I→Q (deg) | Q→Ib | Ib→Qb | Qb→I | duty I (%) | Q | Ib | Qb | ring_err_deg | VCO (GHz) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 2 | 89.0139 | 89.3263 | 87.7783 | 93.8815 | 50.4478 | 50.3082 | 50.8802 | 51.3447 | 0.6577 | 2.98603 | 131 |
+| 4 (kept) | 89.0114 | 89.3300 | 87.7752 | 93.8834 | 50.4464 | 50.3065 | 50.8786 | 51.3434 | 0.6582 | 2.98494 | 70 |
+| 5.6 | 88.9890 | 89.3501 | 87.7558 | 93.9051 | 50.4434 | 50.3048 | 50.8768 | 51.3413 | 0.6641 | 2.98365 | 53 |
+
+At 4 ps no spacing moves by more than 0.004 deg and no duty by more than
+0.002 % against 2 ps, and the VCO reads 1.1 MHz lower, the trapezoidal rule's
+own shortfall. 5.6 ps moves Qb→I by 0.024 deg.
 
 ## Figures
 
@@ -78,7 +102,7 @@ VCO cycle, the rule for frequency) moves them by up to 0.007 deg and 0.012 %.
 | duty_i_pct, duty_q_pct, duty_ib_pct, duty_qb_pct | % | the four duties |
 | ring_err_deg | deg | largest spacing error at the ring, each phase read where its node crosses its pair's other node |
 | trim_code, ring_free_mhz | | the code found, and its free-running frequency |
-| band, vctrl_v, vco_ghz | | the VCO's setting, and its frequency in the locked run's read window |
+| band, vctrl_v, vco_ghz | | the VCO's setting for the locked run that is read, and its frequency in that run's read window (within 3 MHz of 3.0 GHz, or the sample fails) |
 | cpu_min | min | the bench's own and its ngspice runs' CPU |
 
 ## Results
@@ -215,12 +239,88 @@ mismatch is about twice that of the schematic's 2 µm devices, so ring_err_deg
 reads higher than on the schematic. The sampler pins see a smaller share of
 it. A sample takes about three times the CPU of the schematic ring.
 
-## CPU
+## The VCO held at 3.0 GHz, and the CPU cut
 
-A sample took 1.86 to 2.04 CPU minutes (mean 1.95) over the 20 seeds: seven
-or eight trim trials, four VCO trials and the locked run. Sample 20's decks,
-run again side by side on the shared machine, took 8.0 CPU seconds for a trim
-trial, 9.5 s for a VCO trial and 35.4 s for the locked run. The VCO's trials
-run beside the trim search, whose trials wait for each other, so a sample holds
-at most three cores. The 20 seeds took 39 CPU minutes and 19 minutes of wall
-time on the shared machine.
+Over the 20 seeds every sample locked the VCO at 2.9856 to 2.9865 GHz, within
+1.5 MHz of the bench's 15 MHz acceptance, and the ring was read with its
+injection 0.47 % low (`doc/notes/quad-vco-acceptance.md`). The bench now kicks
+the tank around its running common mode, sets vctrl from trials read once the
+VCO has settled, corrects vctrl once from the locked run's own frequency when
+that is more than 3 MHz off, and fails a sample outside 3 MHz. To bring its
+CPU down, the locked run steps at 4 ps and the trim search runs only the codes
+that the trim curve's order leaves open (Sequence above,
+`doc/notes/quad-cpu-budget.md`).
+
+The same samples before and after, from `signoff sim signoff/pasquad.toml quad
+--corner tt --samples 2` on the bench before (the bench of 680a0fd, run on
+8d107bd) and from the 20-seed run below, both on the shared machine:
+
+| figure | sample 1 before | after | sample 2 before | after |
+|---|---|---|---|---|
+| trim_code | 27 | 27 | 31 | 31 |
+| band, vctrl_v | 6, 0.831 | 6, 1.035 | 6, 0.808 | 6, 1.012 |
+| vco_ghz | 2.9860 | 2.9982 | 2.9864 | 2.9982 |
+| err_deg | 3.88 (Qb→I) | 3.90 (Qb→I) | 2.15 (Q→Ib) | 2.17 (Q→Ib) |
+| duty_err_pct | 1.34 (Qb) | 1.35 (Qb) | 1.28 (Q) | 1.29 (Q) |
+| ring_err_deg | 0.66 | 0.65 | 1.79 | 1.79 |
+| runs (trim, VCO, locked) | 7, 4, 1 | 3, 4, 1 | 7, 4, 1 | 4, 4, 1 |
+| cpu_min | 7.07 | 4.00 | 6.30 | 4.91 |
+
+The worst spacings move by 0.02 deg, because the ring is now injected at
+3.0 GHz where it was 0.47 % low. Sample 1's Qb→I reads 93.8815 deg at 2 ps
+before and 93.8834 deg at 4 ps with the same VCO setting, so the step moves it
+by 0.002 deg and the rest is the VCO. The duties move by less than 0.01 %.
+
+The 20 seeds at tt on this bench (`signoff sim signoff/pasquad.toml quad
+--corner tt --samples 20` on aa25201, ring extracted, the rest schematic, 37
+minutes of wall time on the shared machine). The figures before are the CI run
+of c426a3b for the two rows, the run on be9f59a above for the VCO, and the CI
+run of 680a0fd for the CPU.
+
+| figure | before, worst | 20 seeds, worst | mean | sigma | limit |
+|---|---|---|---|---|---|
+| err_deg | 4.02 (sample 8) | 4.05 (sample 8) | 2.19 | 1.12 | at most 4 |
+| duty_err_pct | 2.10 | 2.11 (sample 14) | 1.33 | 0.32 | at most 3 |
+| ring_err_deg | | 3.88 (sample 16) | 1.62 | 0.97 | |
+| vco_ghz | 2.9856 to 2.9865 | 2.9977 to 2.9982 | 2.9980 | 0.0001 | within 0.003 of 3.0 |
+| trim_code | | 23 to 34 | 28.2 | 2.6 | |
+| trim runs | 7 or 8 | 3 to 5 | 4.1 | 0.6 | |
+| cpu_min | 4.7 to 6.1 | 4.00 to 5.52 (sample 4) | 4.63 | 0.39 | 2.5 (plan) |
+
+Every sample read from its first locked run, 1.8 to 2.3 MHz below 3.0 GHz, so
+no vctrl was corrected. `quad_error` stays missed at 4.05 deg in sample 8,
+0.03 deg above the CI run's figure, the move that sample 1 shows for the VCO
+brought up from 0.47 % low. The duty row is met. The spacings average 89.85,
+90.36, 89.12 and 90.68 deg with sigmas of 0.99 to 1.89 deg, and the duties
+50.63 to 50.93 % with sigmas of 0.45 to 0.56 %.
+
+| sample | trim | band | vctrl (V) | VCO (GHz) | I→Q | Q→Ib | Ib→Qb | Qb→I | duty I | Q | Ib | Qb | err_deg | duty_err_pct | ring_err_deg | cpu_min |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 27 | 6 | 1.035 | 2.9981 | 89.00 | 89.33 | 87.76 | 93.90 | 50.45 | 50.31 | 50.88 | 51.35 | 3.90 | 1.35 | 0.65 | 4.00 |
+| 2 | 31 | 6 | 1.012 | 2.9982 | 88.72 | 92.17 | 89.62 | 89.49 | 51.22 | 51.29 | 50.59 | 50.33 | 2.17 | 1.29 | 1.79 | 4.91 |
+| 3 | 34 | 6 | 1.020 | 2.9982 | 90.52 | 89.44 | 89.61 | 90.43 | 51.10 | 50.82 | 50.44 | 50.98 | 0.56 | 1.10 | 1.54 | 4.78 |
+| 4 | 29 | 6 | 0.966 | 2.9979 | 89.87 | 91.27 | 87.86 | 91.00 | 51.63 | 50.48 | 50.46 | 51.65 | 2.14 | 1.65 | 0.97 | 5.52 |
+| 5 | 26 | 6 | 1.012 | 2.9980 | 92.97 | 87.45 | 89.78 | 89.80 | 51.51 | 50.21 | 50.64 | 51.43 | 2.97 | 1.51 | 2.08 | 5.14 |
+| 6 | 23 | 6 | 1.007 | 2.9979 | 90.43 | 90.47 | 89.71 | 89.39 | 50.19 | 50.43 | 50.16 | 50.80 | 0.61 | 0.80 | 1.37 | 5.18 |
+| 7 | 29 | 6 | 0.968 | 2.9980 | 89.64 | 92.11 | 87.51 | 90.73 | 50.65 | 50.56 | 50.74 | 51.49 | 2.49 | 1.49 | 1.45 | 4.47 |
+| 8 | 32 | 6 | 0.984 | 2.9980 | 89.03 | 89.54 | 87.38 | 94.05 | 50.47 | 50.27 | 51.31 | 51.94 | 4.05 | 1.94 | 2.87 | 4.67 |
+| 9 | 26 | 6 | 0.974 | 2.9979 | 89.38 | 90.67 | 89.68 | 90.27 | 50.99 | 51.02 | 50.79 | 51.18 | 0.67 | 1.18 | 1.30 | 4.72 |
+| 10 | 31 | 6 | 0.998 | 2.9980 | 88.30 | 91.83 | 89.79 | 90.08 | 50.58 | 50.70 | 50.45 | 51.01 | 1.83 | 1.01 | 2.06 | 4.79 |
+| 11 | 24 | 6 | 0.975 | 2.9978 | 86.87 | 92.29 | 90.47 | 90.38 | 50.62 | 51.34 | 50.91 | 50.17 | 3.13 | 1.34 | 0.98 | 4.83 |
+| 12 | 28 | 6 | 0.960 | 2.9979 | 91.28 | 89.00 | 88.78 | 90.93 | 50.57 | 51.01 | 50.70 | 51.05 | 1.28 | 1.05 | 0.99 | 4.67 |
+| 13 | 27 | 6 | 1.006 | 2.9980 | 89.27 | 89.78 | 90.82 | 90.13 | 50.08 | 50.44 | 51.29 | 49.87 | 0.82 | 1.29 | 1.26 | 4.46 |
+| 14 | 28 | 6 | 0.972 | 2.9979 | 93.36 | 89.75 | 89.12 | 87.77 | 52.11 | 51.23 | 50.03 | 51.08 | 3.36 | 2.11 | 1.54 | 4.12 |
+| 15 | 28 | 6 | 0.997 | 2.9980 | 91.16 | 91.15 | 89.40 | 88.29 | 51.34 | 51.08 | 49.85 | 50.36 | 1.71 | 1.34 | 2.49 | 4.30 |
+| 16 | 28 | 6 | 0.937 | 2.9977 | 90.81 | 90.04 | 88.84 | 90.32 | 51.13 | 50.45 | 50.22 | 51.02 | 1.16 | 1.13 | 3.88 | 4.22 |
+| 17 | 29 | 6 | 0.981 | 2.9978 | 90.94 | 89.31 | 87.94 | 91.81 | 51.00 | 50.45 | 51.10 | 50.92 | 2.06 | 1.10 | 0.20 | 4.59 |
+| 18 | 27 | 6 | 0.977 | 2.9979 | 87.26 | 91.93 | 88.67 | 92.13 | 49.97 | 51.45 | 50.24 | 50.68 | 2.74 | 1.45 | 0.86 | 4.14 |
+| 19 | 27 | 6 | 1.042 | 2.9982 | 86.20 | 91.89 | 89.96 | 91.95 | 50.29 | 51.27 | 51.51 | 50.26 | 3.80 | 1.51 | 3.57 | 4.72 |
+| 20 | 29 | 6 | 0.932 | 2.9978 | 91.95 | 87.70 | 89.69 | 90.66 | 50.52 | 49.68 | 50.31 | 51.00 | 2.30 | 1.00 | 0.55 | 4.38 |
+
+The 20 seeds used 92.6 CPU minutes. By kind of run a sample spent 57 to 122
+CPU seconds on its trim runs, 86 to 122 s on its four VCO trials and 66 to
+94 s on its locked run. The machine was loaded throughout by other benches, and
+sample 1's trim trial took 16.7 CPU seconds alone against 19 to 30 s in this
+run. The bench stays over the plan's 2.5 CPU minutes a sample
+(`doc/notes/quad-cpu-budget.md`).
+

@@ -28,3 +28,7 @@ code) and is read over its last 10 ns, within about 0.1 % of the settled
 frequency, which is below a third of one count at the final window of 256.
 A trial costs about 6 CPU seconds. The ringdiv bench reads its free-running
 runs over 10 to 28 ns, about 0.3 % high by the same run.
+
+Since every run starts the ring from its reset, the 48 to 58 ns window of a
+trial no longer lies within 0.1 % of the settled frequency
+(`quad-trim-trial-wake.md`).
