@@ -16,10 +16,12 @@ PHASES = (("i", "ph0"), ("q", "ph90"), ("ib", "ph180"), ("qb", "ph270"))
 CELLS = ("bias", "vco", "coil", "lpf", "ringdiv", "phbuf", "tspc8", "quadmon")
 TRIM_BITS = 7
 TRIM_START = 64
+# the trim search's first guess: at tt the period moves about 0.5 % of code 64's a code
+TRIM_PERIOD_STEP = 0.005
 
-# The ring's bias settles with about 5 ns after start-up, and its first cycles run up to 7 %
-# fast (typical, schematic), so each trim trial runs 28 ns and is read over its last 10 ns,
-# within 0.1 % of the frequency that it settles to.
+# Each trim trial runs 28 ns after the ring's wake and is read over its last 10 ns. Started from
+# the reset, the ring still speeds up there and reads about 1.5 % below its settled frequency
+# (doc/notes/quad-trim-trial-wake.md).
 FREE_STEP, FREE_STOP, FREE_START = 20e-12, 28e-9, 18e-9
 
 # Every run starts as the logic starts the ring: from its reset (en low in the operating point),
@@ -34,12 +36,22 @@ VCO_STEP = 1 / (vco.FASTEST_HZ * vco.STEPS_PER_CYCLE)
 VCO_STOP, VCO_START = 12e-9, 5e-9
 BAND_TRIALS = (4, 11)
 VCTRL_SPAN = 0.15
-VCO_TOLERANCE = 15e6
+VCO_TOLERANCE = 3e6
 
-# A 2 ps step puts about 40 points on each sampler edge. Against 0.5 ps it moved no spacing
-# by more than 0.001 deg and no duty by more than 0.001 %; 5.6 ps (50 a VCO cycle) moved
-# them by up to 0.007 deg and 0.012 %.
-LOCK_STEP = 2e-12
+# The tank is kicked around its running common mode (ct near 0.64 V at tt). A kick at 1.2 and
+# 0.8 V left the varactor gates' coupling capacitors charged for a mean of 1.0 V, and the gates
+# then settled through their 40 kohm resistors for about 100 ns, the VCO falling 15 MHz from its
+# first cycles to the locked run's window. From this kick it is within about 1 MHz of its
+# locked-run reading by 28 ns.
+KICK = (0.84, 0.44)
+
+# vctrl comes from trials read over the same settled part of the run as the locked run
+SETTLED_STOP, SETTLED_START = 30e-9, 20e-9
+
+# A 4 ps step puts about 20 points on each sampler edge. On the extraction (sample 1) it moved
+# no spacing by more than 0.004 deg and no duty by more than 0.002 % against 2 ps, and read
+# the VCO 1.1 MHz lower, the trapezoidal rule's own shortfall of (2 pi f h)^2 / 12.
+LOCK_STEP = 4e-12
 READ_START = 14e-9 + WAKE
 READ_CYCLES = 8
 LOCK_STOP = READ_START + (READ_CYCLES + 1.5) * 4 / TARGET_HZ
@@ -71,7 +83,7 @@ def deck(corner, setting, control):
     params = ([f"t{bit}={code >> bit & 1}" for bit in range(TRIM_BITS)]
               + [f"b{bit}={level}" for bit, level in enumerate(vco.bits(band))]
               + [f"vc={vctrl:.6g}", f"vco_on={int(vco_on)}"])
-    kick = ".ic v(lp)=1.2 v(lm)=0.8" if vco_on else ""
+    kick = f".ic v(lp)={KICK[0]:g} v(lm)={KICK[1]:g}" if vco_on else ""
     lines = [
         "* quadrature bench",
         corner.prelude(LOADS / "lanes.spice"),
@@ -136,6 +148,63 @@ def band_between(low_code, low_hz, high_code, high_hz, target_hz=TARGET_HZ):
         raise MeasurementError("band trials must run slower at the higher code")
     code = low_code + (low_hz - target_hz) / (low_hz - high_hz) * (high_code - low_code)
     return int(np.clip(np.rint(code), 0, vco.TOP_CODE))
+
+
+def step_trial(known, code, threshold_hz):
+    """A step trial of the trim search answered from codes already run: True fast, False slow, None unknown.
+
+    A higher code runs slower, so a code is at least as fast as any higher code already
+    found fast, and slower than the threshold when a lower code already is.
+    """
+    if any(other >= code and hz >= threshold_hz for other, hz in known.items()):
+        return True
+    if any(other <= code and hz < threshold_hz for other, hz in known.items()):
+        return False
+    return None
+
+
+def crossing_code(known, threshold_hz):
+    """The code where the trim curve, straight in period between the two codes nearest the threshold, reaches it.
+
+    From a single code the period is taken to move by TRIM_PERIOD_STEP of its own a code.
+    """
+    if len(known) == 1:
+        (code, hz), = known.items()
+        return code - (1 - hz / threshold_hz) / TRIM_PERIOD_STEP
+    fast = [code for code, hz in known.items() if hz >= threshold_hz]
+    slow = [code for code, hz in known.items() if hz < threshold_hz]
+    if fast and slow:
+        pair = (max(fast), min(slow))
+    elif len(known) >= 2:
+        pair = tuple(sorted(known, key=lambda code: abs(1 / known[code] - 1 / threshold_hz))[:2])
+    else:
+        raise MeasurementError("no trim code to place the threshold from")
+    (low, low_hz), (high, high_hz) = sorted((code, known[code]) for code in pair)
+    if not high_hz < low_hz:
+        raise MeasurementError(f"trim code {high} runs no slower than code {low}")
+    return low + (1 / threshold_hz - 1 / low_hz) / (1 / high_hz - 1 / low_hz) * (high - low)
+
+
+def monotonic(known):
+    """True when every code already run is slower than each lower one."""
+    frequencies = [known[code] for code in sorted(known)]
+    return all(later < earlier for earlier, later in zip(frequencies, frequencies[1:]))
+
+
+def numerical_share(step, frequency_hz=TARGET_HZ):
+    """The share of a tank's frequency that the trapezoidal rule keeps at a fixed step, atan(x)/x with x = pi f h."""
+    x = np.pi * frequency_hz * step
+    return float(np.arctan(x) / x)
+
+
+def corrected_vctrl(vctrl, frequency_hz, slope_hz_per_v, target_hz=TARGET_HZ):
+    """vctrl moved along the measured tuning slope so that a reading of frequency_hz becomes target_hz."""
+    if not (np.isfinite(frequency_hz) and np.isfinite(slope_hz_per_v) and slope_hz_per_v > 0):
+        raise MeasurementError(f"no correction from {frequency_hz:g} Hz on a slope of {slope_hz_per_v:g} Hz/V")
+    corrected = vctrl + (target_hz - frequency_hz) / slope_hz_per_v
+    if not vco.WINDOW[0] <= corrected <= vco.WINDOW[1]:
+        raise MeasurementError(f"{target_hz / 1e9:g} GHz needs {corrected:.3f} V, outside the pump's window")
+    return corrected
 
 
 def ring_edges(t, nodes):
@@ -203,21 +272,51 @@ class QuadBench:
         return self.free[code]
 
     def trim(self):
-        """The logic's trim search, each trial counted from the free-running ring's frequency."""
-        code, _ = calibration.search(lambda trial: self.free_running(trial) / 8, TRIM_BITS)
-        return code
+        """The logic's trim search, each trial counted from the free-running ring's frequency.
 
-    def oscillator(self, band, vctrl):
-        """The VCO's frequency at a band and vctrl, with the ring at the search's first trial."""
+        A step trial is taken from the codes already run where the trim curve's order
+        settles it (step_trial). Otherwise the code that the curve puts nearest the
+        threshold is run on the trial's side, so that after code 64 the last two codes
+        are usually the next ones run. The final counts always come from their own
+        runs. Codes found out of order fall back to the logic's own trials.
+        """
+        threshold = 8 * calibration.REF_HZ
+
+        def trial(code, window):
+            if window != calibration.STEP_WINDOW:
+                return calibration.count(self.free_running(code) / 8, window)
+            for _ in range(TRIM_BITS):
+                answer = step_trial(self.free, code, threshold)
+                if answer is not None:
+                    return window if answer else window - 1
+                if not self.free or not monotonic(self.free):
+                    break
+                guess = int(np.floor(crossing_code(self.free, threshold)))
+                nearest = int(np.clip(guess if guess >= code else guess + 1, 0, (1 << TRIM_BITS) - 1))
+                if nearest in self.free:
+                    break
+                self.free_running(nearest)
+            return calibration.count(self.free_running(code) / 8, window)
+
+        decision = calibration.decide(trial, TRIM_BITS)
+        if not monotonic(self.free):
+            code, _ = calibration.search(lambda code: self.free_running(code) / 8, TRIM_BITS)
+            return code
+        return decision.code
+
+    def oscillator(self, band, vctrl, stop=VCO_STOP, start=VCO_START):
+        """The VCO's frequency at a band and vctrl, read from start, with the ring at the search's first trial."""
         (t, plus), (_, minus) = self.simulate((TRIM_START, band, vctrl, True),
-                                              f"tran {VCO_STEP:.4g} {VCO_STOP:g} 0 {VCO_STEP:.4g}",
+                                              f"tran {VCO_STEP:.4g} {stop:g} 0 {VCO_STEP:.4g}",
                                               ("v(lp)", "v(lm)"), "vco")
-        return vco.oscillation(t, plus, minus, VCO_START)[0]
+        return vco.oscillation(t, plus, minus, start)[0]
 
     def setting(self):
-        """A band and vctrl for 3.0 GHz: two bands at vmid, then the chosen band at vmid +- VCTRL_SPAN.
+        """A band and vctrl for 3.0 GHz: two bands at vmid, then the chosen band at vmid +- VCTRL_SPAN, settled.
 
-        Returns the band, the vctrl and the four trials as {(band, vctrl): Hz}.
+        The settled trials aim at the frequency that reads as the target at the locked
+        run's finer step. Returns the band, the vctrl, the tuning slope between the
+        settled trials (Hz/V) and the four trials as {(band, vctrl): Hz}.
         """
         vmid = round(self.corner.vdd / 2, 6)
         trials = {}
@@ -227,11 +326,28 @@ class QuadBench:
             low, high = first
             band = band_between(low[0], trials[low], high[0], trials[high])
             second = [(band, round(vmid + sign * VCTRL_SPAN, 6)) for sign in (-1, 1)]
-            trials.update(zip(second, pool.map(lambda point: self.oscillator(*point), second)))
-        vctrl = vco.control_for([point[1] for point in second], [trials[point] for point in second], TARGET_HZ)
+            settled = pool.map(lambda point: self.oscillator(*point, SETTLED_STOP, SETTLED_START), second)
+            trials.update(zip(second, settled))
+        target = TARGET_HZ * numerical_share(VCO_STEP) / numerical_share(LOCK_STEP)
+        vctrl = vco.control_for([point[1] for point in second], [trials[point] for point in second], target)
         if not vco.WINDOW[0] <= vctrl <= vco.WINDOW[1]:
             raise MeasurementError(f"band {band} needs {vctrl:.3f} V for {TARGET_HZ / 1e9:g} GHz, outside the pump's window")
-        return band, vctrl, trials
+        slope = (trials[second[1]] - trials[second[0]]) / (second[1][1] - second[0][1])
+        return band, vctrl, slope, trials
+
+    def centred(self, code, band, vctrl, slope):
+        """The locked run with the VCO within VCO_TOLERANCE of the target, vctrl corrected once from its own frequency.
+
+        The settled trials run with the ring free at code 64, and the locked ring loads the
+        tank a little differently. Returns the reading, the vctrl that made it, and the
+        first run's vctrl and frequency.
+        """
+        reading = self.locked(code, band, vctrl)
+        first = (vctrl, reading["frequency"])
+        if abs(reading["frequency"] - TARGET_HZ) > VCO_TOLERANCE:
+            vctrl = corrected_vctrl(vctrl, reading["frequency"], slope)
+            reading = self.locked(code, band, vctrl)
+        return reading, vctrl, first
 
     def locked(self, code, band, vctrl):
         """The locked run, read at the sampler pins (read_locked), and the ring's own worst spacing from its pairs' crossings."""
