@@ -10,7 +10,12 @@ from pasquad.ringdiv import CODES, NOMINAL_VDD, RingBench
 from pasquad.waves import MeasurementError
 
 COLD, HOT = -40.0, 85.0
-RUNS_AT_ONCE = 4
+RUNS_AT_ONCE = 6
+# lock edges at the trimmed code as a share of four times its free-running frequency, less one,
+# from the last runs at each corner; a search starts from these and brackets the edge wherever it is
+LOCK_HALF = {"tt": (-0.124, 0.103), "ss": (-0.115, 0.074), "ff": (-0.120, 0.296)}
+DRAWN_LOCK_HALF = {"tt": (-0.125, 0.106), "ss": (-0.115, 0.071), "ff": (-0.125, 0.131)}
+OTHER_LOCK_HALF = (-0.12, 0.10)
 
 
 def checked(corner):
@@ -42,6 +47,11 @@ def same_supply_conditions(corner):
     return [(COLD, vdd), (HOT, vdd)]
 
 
+def edge_guesses(table, corner, free):
+    """Where the low and high lock edges are expected, from the corner's share of the free-running rate."""
+    return tuple(4 * free * (1 + half) for half in table.get(corner.name, OTHER_LOCK_HALF))
+
+
 def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
@@ -59,12 +69,13 @@ def drawn():
     near = (corner.temp, corner.vdd)
     code = bench.search(near)
     say("trim_code", code)
-    low, high = bench.lock_edges(near, code)
+    low, high = bench.lock_edges(near, code, edge_guesses(DRAWN_LOCK_HALF, corner, bench.free_running(near, code)))
     say("lock_lo_ghz", low / 1e9)
     say("lock_hi_ghz", high / 1e9)
     say("lock_margin_mhz", ringdiv.lock_margin(low, high) / 1e6)
     print(f"# runs started again from reset after a transient operating point: {bench.held_starts}", flush=True)
     print(f"# free-running runs extended because they had not settled: {bench.extended}", flush=True)
+    print(f"# ngspice runs: {len(spice.USAGE)}", flush=True)
     say("cpu_min", cpu_minutes())
 
 
@@ -83,16 +94,25 @@ def main():
         say("trim_code", code)
         say("trim_residual_pct", 100 * (free / ringdiv.TARGET_HZ - 1))
 
-        # the long edge searches go in first
-        hold_edges = [pool.submit(bench.worst_edge, holds, code, direction) for direction in (-1, 1)]
-        near_edges = [pool.submit(bench.lock_edge, near, code, direction) for direction in (-1, 1)]
+        # the corner's edges from the last runs' shares, the held code's edges from the corner's own
         budget = pool.submit(bench.budget_run, code)
-        ends = {condition: {c: pool.submit(bench.free_running, condition, c) for c in (0, 127)} for condition in far}
+        near_edges = [pool.submit(bench.lock_edge, near, code, direction, guess)
+                      for direction, guess in zip((-1, 1), edge_guesses(LOCK_HALF, corner, free))]
+        ends = {condition: [pool.submit(bench.free_running, condition, c) for c in (0, 127)] for condition in far}
+        for condition in holds:
+            pool.submit(bench.free_running, condition, code)
+
+        def hold_edge(direction, near_edge):
+            half_range = near_edge.result() / (4 * free) - 1
+            return bench.worst_edge(holds, code, direction, half_range)
+        hold_edges = [pool.submit(hold_edge, direction, near_edge) for direction, near_edge in zip((-1, 1), near_edges)]
 
         frequencies = {c: run.result() for c, run in trim.items()}
         step, span, overlap = ringdiv.trim_figures(frequencies)
         say("trim_fast_mhz", frequencies[0] / 1e6)
         say("trim_slow_mhz", frequencies[127] / 1e6)
+        say("trim_code63_mhz", frequencies[63] / 1e6)
+        say("trim_code64_mhz", frequencies[64] / 1e6)
         say("trim_step_max_pct", step)
         say("trim_span", span)
         say("trim_overlap_pct", overlap)
@@ -109,12 +129,15 @@ def main():
         say("sampler_duty_err_pct", duty_error)
         say("sampler_fall_ps", fall * 1e12)
 
+        for runs in ends.values():
+            for run in runs:
+                run.result()
         (hold_low, own_low), (hold_high, own_high) = (run.result() for run in hold_edges)
         for condition in holds:
             kind = "far" if condition in far else "same supply"
             sides = [f"{own[condition] / 1e9:.4f} GHz" if own[condition] else f"not searched (locks at {worst / 1e9:.4f} GHz"
                      " or lies beyond it)" for own, worst in ((own_low, hold_low), (own_high, hold_high))]
-            ends_text = "".join(f", {ends[condition][c].result() / 1e6:.1f} MHz at code {c}" for c in (0, 127)
+            ends_text = "".join(f", {bench.free_running(condition, c) / 1e6:.1f} MHz at code {c}" for c in (0, 127)
                                 if condition in ends)
             print(f"# {kind} {condition[0]:g} C {condition[1]:g} V: low edge {sides[0]}, high edge {sides[1]}, "
                   f"free {bench.free_running(condition, code) / 1e6:.1f} MHz at code {code}{ends_text}", flush=True)
@@ -122,11 +145,12 @@ def main():
     # hold over both kinds; the trim's ends at the far extreme only
     say("far_lock_lo_ghz", hold_low / 1e9)
     say("far_lock_hi_ghz", hold_high / 1e9)
-    say("far_fast_mhz", min(ends[condition][0].result() for condition in far) / 1e6)
-    say("far_slow_mhz", max(ends[condition][127].result() for condition in far) / 1e6)
+    say("far_fast_mhz", min(bench.free_running(condition, 0) for condition in far) / 1e6)
+    say("far_slow_mhz", max(bench.free_running(condition, 127) for condition in far) / 1e6)
 
     print(f"# runs started again from reset after a transient operating point: {bench.held_starts}", flush=True)
     print(f"# free-running runs extended because they had not settled: {bench.extended}", flush=True)
+    print(f"# ngspice runs: {len(spice.USAGE)}", flush=True)
     say("cpu_min", cpu_minutes())
 
 

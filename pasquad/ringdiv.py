@@ -29,6 +29,8 @@ LOCK_STEP, LOCK_STOP, LOCK_START = 6e-12, 45e-9, 22e-9
 # still waking (4 ns from zero), so it is run again from reset, held off this much longer
 HELD_DELAY = 40e-9
 RESOLUTION = 5e6
+# an edge searched from a guess steps 10 MHz from it, doubling up to 160 MHz, before bisecting
+GUESS_STEP, GUESS_REACH, GUESS_TRIES = 10e6, 160e6, 12
 TOP = ROOT / "cells" / "pasquad.spice"
 # nets of the top that the block-alone deck also has, given the top's wire on each
 TOP_NETS = ("ph0", "ph90", "ph180", "ph270", "tap_i", "fb_pfd", "ib_ring")
@@ -101,6 +103,27 @@ def edge(is_locked, inside, outside, resolution):
         else:
             outside = middle
     return inside
+
+
+def guessed_edge(is_locked, guess, direction, resolution=RESOLUTION, step=GUESS_STEP, reach=GUESS_REACH,
+                 tries=GUESS_TRIES):
+    """The low (direction -1) or high (+1) lock edge, bracketed from a guess and bisected to resolution.
+
+    From a locked guess the trials step outward, and from an unlocked one inward, each step twice the
+    one before up to reach, until the lock changes; the last pair is then bisected.
+    """
+    if resolution <= 0 or step <= 0:
+        raise MeasurementError("edge search needs a positive step and resolution")
+    start = is_locked(guess)
+    heading = direction if start else -direction
+    last, width = guess, step
+    for _ in range(tries):
+        trial = last + heading * width
+        if is_locked(trial) != start:
+            inside, outside = (last, trial) if start else (trial, last)
+            return edge(is_locked, inside, outside, resolution)
+        last, width = trial, min(2 * width, reach)
+    raise MeasurementError(f"no lock edge within {tries} steps of {guess / 1e9:.4f} GHz")
 
 
 def trim_figures(frequency_at):
@@ -298,8 +321,13 @@ class RingBench:
                 entry[1] = start
         return entry[1]
 
-    def lock_edge(self, condition, code, direction):
-        """The low (direction -1) or high (+1) lock edge, bisected to RESOLUTION."""
+    def lock_edge(self, condition, code, direction, guess=None):
+        """The low (direction -1) or high (+1) lock edge, bisected to RESOLUTION.
+
+        Without a guess the search steps out from a locked start by 4 % at a time; with one it is bracketed there.
+        """
+        if guess is not None:
+            return guessed_edge(lambda f: self.locked(condition, code, f), guess, direction)
         start = self.lock_start(condition, code)
         inside = start
         for step in range(1, 12):
@@ -309,15 +337,17 @@ class RingBench:
             inside = trial
         raise MeasurementError("lock edge beyond 44 % of the start")
 
-    def worst_edge(self, conditions, code, direction):
+    def worst_edge(self, conditions, code, direction, half_range=None):
         """The innermost low (direction -1) or high (+1) lock edge over conditions, and each condition's own.
 
-        Only the condition whose ring runs fastest (low edge) or slowest (high edge) is searched in full.
+        Only the condition whose ring runs fastest (low edge) or slowest (high edge) is searched in full,
+        from four times its free-running frequency times (1 + half_range) when a half_range is given.
         Every other condition is checked at that edge and searched only when it does not lock there and
         its own range lies inward. A condition's own edge is None where it was not searched.
         """
         order = sorted(conditions, key=lambda condition: self.free_running(condition, code), reverse=direction < 0)
-        worst = self.lock_edge(order[0], code, direction)
+        guess = None if half_range is None else 4 * self.free_running(order[0], code) * (1 + half_range)
+        worst = self.lock_edge(order[0], code, direction, guess)
         own = {order[0]: worst}
         others = order[1:]
         with ThreadPoolExecutor(max(1, len(others))) as pool:
@@ -334,10 +364,11 @@ class RingBench:
         edges = [value for value in own.values() if value is not None]
         return inner(edges), own
 
-    def lock_edges(self, condition, code):
-        """Both lock edges, searched side by side."""
+    def lock_edges(self, condition, code, guesses=(None, None)):
+        """Both lock edges, searched side by side, each from its guess where one is given."""
         with ThreadPoolExecutor(2) as pool:
-            low, high = pool.map(lambda direction: self.lock_edge(condition, code, direction), (-1, 1))
+            low, high = pool.map(lambda direction, guess: self.lock_edge(condition, code, direction, guess),
+                                 (-1, 1), guesses)
         return low, high
 
     def search(self, condition):

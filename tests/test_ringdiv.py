@@ -366,3 +366,49 @@ def test_the_budget_run_is_the_lock_check_at_3_ghz(tmp_path):
     assert ring_power == pytest.approx(1.8e-3) and buffer_power == pytest.approx(0.9e-3)
     assert bench.locked((27.0, 1.8), 31, 3.1e9) and bench.locked((85.0, 1.8), 31, 3.0e9)
     assert runs[1:] == [ringdiv.LOCK_SAVED, ringdiv.LOCK_SAVED]
+
+
+@pytest.mark.parametrize("direction, guess", [(-1, 2.60e9), (-1, 2.79e9), (-1, 2.81e9), (-1, 2.95e9),
+                                              (1, 3.10e9), (1, 3.24e9), (1, 3.26e9), (1, 3.45e9)])
+def test_a_guessed_edge_is_the_boundary_from_either_side_of_it(direction, guess):
+    low, high = 2.8e9, 3.25e9
+    trials = []
+
+    def locked(f):
+        trials.append(f)
+        return low <= f <= high
+    found = ringdiv.guessed_edge(locked, guess, direction)
+    boundary = high if direction > 0 else low
+    assert abs(found - boundary) <= ringdiv.RESOLUTION and low <= found <= high
+    assert len(trials) <= 11
+
+
+def test_a_close_guess_takes_three_runs_and_a_far_one_more():
+    count = []
+
+    def locked(f):
+        count.append(f)
+        return 2.8e9 <= f <= 3.25e9
+    ringdiv.guessed_edge(locked, 2.804e9, -1)
+    assert len(count) == 3
+    count.clear()
+    ringdiv.guessed_edge(locked, 3.0e9, -1)
+    assert 3 < len(count) <= 11
+
+
+def test_a_guessed_edge_fails_where_nothing_changes():
+    with pytest.raises(MeasurementError):
+        ringdiv.guessed_edge(lambda f: True, 3.0e9, 1)
+    with pytest.raises(MeasurementError):
+        ringdiv.guessed_edge(lambda f: False, 3.0e9, -1)
+    with pytest.raises(MeasurementError):
+        ringdiv.guessed_edge(lambda f: True, 3.0e9, 1, resolution=0)
+
+
+def test_worst_edge_from_a_half_range_matches_the_full_search():
+    ranges, free = HOLDS["expected"]
+    for direction, half in ((-1, -0.2), (1, 0.02)):
+        bench = _range_bench(ranges, free)
+        worst, own = bench.worst_edge(list(ranges), 31, direction, half)
+        boundary = 2.55e9 if direction < 0 else 3.05e9
+        assert abs(worst - boundary) <= ringdiv.RESOLUTION and (worst - boundary) * direction <= 0

@@ -23,3 +23,11 @@ def test_hold_conditions_refuse_a_corner_outside_the_ranges():
             ringdiv.same_supply_conditions(SimpleNamespace(temp=temp, vdd=vdd))
         with pytest.raises(MeasurementError):
             ringdiv.far_conditions(SimpleNamespace(temp=temp, vdd=vdd))
+
+
+def test_edge_guesses_from_the_corner_share():
+    table = {"tt": (-0.1, 0.2)}
+    low, high = ringdiv.edge_guesses(table, SimpleNamespace(name="tt"), 750e6)
+    assert low == pytest.approx(2.7e9) and high == pytest.approx(3.6e9)
+    low, high = ringdiv.edge_guesses(table, SimpleNamespace(name="fs"), 750e6)
+    assert low < 3.0e9 < high
