@@ -16,6 +16,11 @@ RUNS_AT_ONCE = 6
 LOCK_HALF = {"tt": (-0.124, 0.103), "ss": (-0.115, 0.074), "ff": (-0.120, 0.296)}
 DRAWN_LOCK_HALF = {"tt": (-0.125, 0.106), "ss": (-0.115, 0.071), "ff": (-0.125, 0.131)}
 OTHER_LOCK_HALF = (-0.12, 0.10)
+# the hold condition that gave each held-code edge in the last runs, and that edge's share;
+# it is searched first, and every other condition is checked at its edge
+HOLD_EDGE = {
+    "tt": {-1: ((85.0, 1.8), -0.107), 1: ((85.0, 1.71), 0.077)},
+}
 
 
 def checked(corner):
@@ -103,8 +108,10 @@ def main():
             pool.submit(bench.free_running, condition, code)
 
         def hold_edge(direction, near_edge):
-            half_range = near_edge.result() / (4 * free) - 1
-            return bench.worst_edge(holds, code, direction, half_range)
+            first, half_range = HOLD_EDGE.get(corner.name, {}).get(direction, (None, None))
+            if first not in holds:
+                first, half_range = None, near_edge.result() / (4 * free) - 1
+            return bench.worst_edge(holds, code, direction, half_range, first)
         hold_edges = [pool.submit(hold_edge, direction, near_edge) for direction, near_edge in zip((-1, 1), near_edges)]
 
         frequencies = {c: run.result() for c, run in trim.items()}

@@ -337,17 +337,28 @@ class RingBench:
             inside = trial
         raise MeasurementError("lock edge beyond 44 % of the start")
 
-    def worst_edge(self, conditions, code, direction, half_range=None):
+    def worst_edge(self, conditions, code, direction, half_range=None, first=None):
         """The innermost low (direction -1) or high (+1) lock edge over conditions, and each condition's own.
 
-        Only the condition whose ring runs fastest (low edge) or slowest (high edge) is searched in full,
-        from four times its free-running frequency times (1 + half_range) when a half_range is given.
-        Every other condition is checked at that edge and searched only when it does not lock there and
-        its own range lies inward. A condition's own edge is None where it was not searched.
+        Only one condition is searched in full: first where given, else the one whose ring runs fastest
+        (low edge) or slowest (high edge). With a half_range each search starts from four times the
+        condition's free-running frequency times (1 + half_range). Every other condition is checked at that
+        edge and searched only when it does not lock there and its own range lies inward. A condition's own
+        edge is None where it was not searched.
         """
         order = sorted(conditions, key=lambda condition: self.free_running(condition, code), reverse=direction < 0)
-        guess = None if half_range is None else 4 * self.free_running(order[0], code) * (1 + half_range)
-        worst = self.lock_edge(order[0], code, direction, guess)
+        if first is not None:
+            if first not in order:
+                raise MeasurementError(f"{first} is not among the hold conditions")
+            order = [first] + [condition for condition in order if condition != first]
+
+        def guess(condition):
+            return None if half_range is None else 4 * self.free_running(condition, code) * (1 + half_range)
+
+        def is_locked(condition):
+            return lambda f: self.locked(condition, code, f)
+
+        worst = self.lock_edge(order[0], code, direction, guess(order[0]))
         own = {order[0]: worst}
         others = order[1:]
         with ThreadPoolExecutor(max(1, len(others))) as pool:
@@ -357,10 +368,20 @@ class RingBench:
             own[condition] = None
             if holds[condition]:
                 continue
+            expected = guess(condition)
+            if expected is not None:
+                # its edge lies inward of the worst so far, unless its whole range lies beyond it
+                if (expected - worst) * direction >= 0:
+                    expected = worst - direction * GUESS_STEP
+                try:
+                    own[condition] = guessed_edge(is_locked(condition), expected, direction)
+                    continue
+                except MeasurementError:
+                    pass
             start = self.lock_start(condition, code)
             if (start - worst) * direction > 0:
                 continue
-            own[condition] = edge(lambda f: self.locked(condition, code, f), start, worst, RESOLUTION)
+            own[condition] = edge(is_locked(condition), start, worst, RESOLUTION)
         edges = [value for value in own.values() if value is not None]
         return inner(edges), own
 

@@ -405,10 +405,22 @@ def test_a_guessed_edge_fails_where_nothing_changes():
         ringdiv.guessed_edge(lambda f: True, 3.0e9, 1, resolution=0)
 
 
-def test_worst_edge_from_a_half_range_matches_the_full_search():
-    ranges, free = HOLDS["expected"]
-    for direction, half in ((-1, -0.2), (1, 0.02)):
+@pytest.mark.parametrize("case", HOLDS)
+@pytest.mark.parametrize("direction, half", [(-1, -0.2), (-1, -0.1), (1, 0.02), (1, 0.1)])
+def test_worst_edge_from_a_half_range_matches_the_full_search(case, direction, half):
+    ranges, free = HOLDS[case]
+    boundary = max(low for low, _ in ranges.values()) if direction < 0 else min(high for _, high in ranges.values())
+    for first in (None, *ranges):
         bench = _range_bench(ranges, free)
-        worst, own = bench.worst_edge(list(ranges), 31, direction, half)
-        boundary = 2.55e9 if direction < 0 else 3.05e9
+        worst, own = bench.worst_edge(list(ranges), 31, direction, half, first)
         assert abs(worst - boundary) <= ringdiv.RESOLUTION and (worst - boundary) * direction <= 0
+        assert set(own) == set(ranges)
+
+
+def test_worst_edge_with_the_right_first_condition_runs_once_more_a_condition():
+    ranges, free = HOLDS["crossed"]
+    searched = _range_bench(ranges, free)
+    searched.worst_edge(list(ranges), 31, -1, 2.62e9 / (4 * 760e6) - 1, "b")
+    assert searched.runs <= 3 + 2
+    with pytest.raises(MeasurementError):
+        _range_bench(ranges, free).worst_edge(list(ranges), 31, -1, -0.1, "d")
