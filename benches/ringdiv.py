@@ -13,13 +13,15 @@ COLD, HOT = -40.0, 85.0
 RUNS_AT_ONCE = 6
 # lock edges at the trimmed code as a share of four times its free-running frequency, less one,
 # from the last runs at each corner; a search starts from these and brackets the edge wherever it is
-LOCK_HALF = {"tt": (-0.124, 0.103), "ss": (-0.115, 0.074), "ff": (-0.120, 0.296)}
-DRAWN_LOCK_HALF = {"tt": (-0.125, 0.106), "ss": (-0.115, 0.071), "ff": (-0.125, 0.131)}
+LOCK_HALF = {"tt": (-0.12399, 0.103), "ss": (-0.11499, 0.07399), "ff": (-0.12496, 0.28772)}
+DRAWN_LOCK_HALF = {"tt": (-0.12333, 0.106), "ss": (-0.11333, 0.07434), "ff": (-0.125, 0.12766)}
 OTHER_LOCK_HALF = (-0.12, 0.10)
 # the hold condition that gave each held-code edge in the last runs, and that edge's share;
 # it is searched first, and every other condition is checked at its edge
 HOLD_EDGE = {
-    "tt": {-1: ((85.0, 1.8), -0.107), 1: ((85.0, 1.71), 0.077)},
+    "tt": {-1: ((85.0, 1.8), -0.10675), 1: ((85.0, 1.71), 0.07716)},
+    "ss": {-1: ((-40.0, 1.89), -0.15827), 1: ((-40.0, 1.71), 0.08417)},
+    "ff": {-1: ((85.0, 1.89), -0.05453), 1: ((85.0, 1.71), 0.19462)},
 }
 
 

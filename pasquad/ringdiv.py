@@ -29,8 +29,8 @@ LOCK_STEP, LOCK_STOP, LOCK_START = 6e-12, 45e-9, 22e-9
 # still waking (4 ns from zero), so it is run again from reset, held off this much longer
 HELD_DELAY = 40e-9
 RESOLUTION = 5e6
-# an edge searched from a guess steps 10 MHz from it, doubling up to 160 MHz, before bisecting
-GUESS_STEP, GUESS_REACH, GUESS_TRIES = 10e6, 160e6, 12
+# an edge searched from a guess steps one resolution from it, doubling up to 160 MHz, before bisecting
+GUESS_STEP, GUESS_REACH, GUESS_TRIES = RESOLUTION, 160e6, 12
 TOP = ROOT / "cells" / "pasquad.spice"
 # nets of the top that the block-alone deck also has, given the top's wire on each
 TOP_NETS = ("ph0", "ph90", "ph180", "ph270", "tap_i", "fb_pfd", "ib_ring")

@@ -380,20 +380,23 @@ def test_a_guessed_edge_is_the_boundary_from_either_side_of_it(direction, guess)
     found = ringdiv.guessed_edge(locked, guess, direction)
     boundary = high if direction > 0 else low
     assert abs(found - boundary) <= ringdiv.RESOLUTION and low <= found <= high
-    assert len(trials) <= 11
+    assert len(trials) <= 12
 
 
-def test_a_close_guess_takes_three_runs_and_a_far_one_more():
+def test_a_close_guess_takes_two_runs_and_a_far_one_more():
     count = []
 
     def locked(f):
         count.append(f)
         return 2.8e9 <= f <= 3.25e9
-    ringdiv.guessed_edge(locked, 2.804e9, -1)
-    assert len(count) == 3
+    assert ringdiv.guessed_edge(locked, 2.804e9, -1) == 2.804e9
+    assert count == [2.804e9, 2.799e9]
+    count.clear()
+    assert ringdiv.guessed_edge(locked, 3.2535e9, 1) == 3.2485e9
+    assert len(count) == 2
     count.clear()
     ringdiv.guessed_edge(locked, 3.0e9, -1)
-    assert 3 < len(count) <= 11
+    assert 2 < len(count) <= 12
 
 
 def test_a_guessed_edge_fails_where_nothing_changes():
