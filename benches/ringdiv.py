@@ -72,7 +72,7 @@ def cpu_minutes():
 def drawn():
     """The block alone: the logic's trim at the corner, then both lock edges at that code."""
     corner = spice.Corner()
-    bench = RingBench(corner, drawn=True)
+    bench = RingBench(corner, drawn=True, klu=True)
     near = (corner.temp, corner.vdd)
     code = bench.search(near)
     say("trim_code", code)
@@ -88,7 +88,7 @@ def drawn():
 
 def main():
     corner = spice.Corner()
-    bench = RingBench(corner)
+    bench = RingBench(corner, klu=True)
     near = (corner.temp, corner.vdd)
     far = far_conditions(corner)
     holds = far + [condition for condition in same_supply_conditions(corner) if condition not in far]

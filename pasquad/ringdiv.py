@@ -177,9 +177,13 @@ def centre_shift(lock_low, lock_high, free_running_hz):
 class RingBench:
     """Decks around the ring divider with its buffers and loads, and what they measure."""
 
-    def __init__(self, corner, folder=None, drawn=False):
-        """drawn: the netlist holds the ring divider alone; its neighbours come from cells/ and the top's wires are added."""
+    def __init__(self, corner, folder=None, drawn=False, klu=False):
+        """drawn: the netlist holds the ring divider alone; its neighbours come from cells/ and the top's wires are added.
+
+        klu: transients with the KLU solver, which reads the same and runs free-running decks about a third faster.
+        """
         self.corner = corner
+        self.klu = klu
         self.folder = Path(folder or corner.folder)
         text = corner.netlist.read_text().lower()
         self.includes, self.wires = [], []
@@ -236,6 +240,8 @@ class RingBench:
             else:
                 lines.append(f"xtap_{name} tap_{name} vaux 0 ringdiv_tap_standin")
         lines += self.wires
+        if getattr(self, "klu", False):
+            lines.append(".options klu")
         lines += [f".tran {LOCK_STEP if injection else FREE_STEP} {stop}",
                   ".control", spice.OP_FALLBACK, "run",
                   "wrdata {name}.txt " + " ".join(saved), ".endc", ".end"]

@@ -275,6 +275,13 @@ def test_drawn_deck_keeps_neighbours_that_the_netlist_has(tmp_path):
     assert "cells/tspc8.spice" in deck and "cells/bias.spice" not in deck
 
 
+def test_klu_only_where_asked(tmp_path):
+    corner = _Corner(tmp_path, ["ringdiv", "bias", "phbuf", "tspc8"])
+    assert ".options klu" not in ringdiv.RingBench(corner).deck((27.0, 1.8), 31)
+    deck = ringdiv.RingBench(corner, klu=True).deck((27.0, 1.8), 31, 3.0e9)
+    assert deck.index(".options klu") < deck.index(".tran")
+
+
 def test_loop_deck_has_no_top_wires_and_drawn_needs_the_ring(tmp_path):
     deck = ringdiv.RingBench(_Corner(tmp_path, ["ringdiv", "bias", "phbuf", "tspc8"])).deck((27.0, 1.8), 31)
     assert "cw_top" not in deck and "cells/" not in deck
