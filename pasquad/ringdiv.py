@@ -105,6 +105,10 @@ def edge(is_locked, inside, outside, resolution):
     return inside
 
 
+class NoEdge(MeasurementError):
+    """An edge search from a guess that met no change of lock within its steps."""
+
+
 def guessed_edge(is_locked, guess, direction, resolution=RESOLUTION, step=GUESS_STEP, reach=GUESS_REACH,
                  tries=GUESS_TRIES):
     """The low (direction -1) or high (+1) lock edge, bracketed from a guess and bisected to resolution.
@@ -123,7 +127,7 @@ def guessed_edge(is_locked, guess, direction, resolution=RESOLUTION, step=GUESS_
             inside, outside = (last, trial) if start else (trial, last)
             return edge(is_locked, inside, outside, resolution)
         last, width = trial, min(2 * width, reach)
-    raise MeasurementError(f"no lock edge within {tries} steps of {guess / 1e9:.4f} GHz")
+    raise NoEdge(f"no lock edge within {tries} steps of {guess / 1e9:.4f} GHz")
 
 
 def trim_figures(frequency_at):
@@ -382,7 +386,7 @@ class RingBench:
                 try:
                     own[condition] = guessed_edge(is_locked(condition), expected, direction)
                     continue
-                except MeasurementError:
+                except NoEdge:
                     pass
             start = self.lock_start(condition, code)
             if (start - worst) * direction > 0:

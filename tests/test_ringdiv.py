@@ -407,9 +407,9 @@ def test_a_close_guess_takes_two_runs_and_a_far_one_more():
 
 
 def test_a_guessed_edge_fails_where_nothing_changes():
-    with pytest.raises(MeasurementError):
+    with pytest.raises(ringdiv.NoEdge):
         ringdiv.guessed_edge(lambda f: True, 3.0e9, 1)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(ringdiv.NoEdge):
         ringdiv.guessed_edge(lambda f: False, 3.0e9, -1)
     with pytest.raises(MeasurementError):
         ringdiv.guessed_edge(lambda f: True, 3.0e9, 1, resolution=0)
@@ -434,3 +434,18 @@ def test_worst_edge_with_the_right_first_condition_runs_once_more_a_condition():
     assert searched.runs <= 3 + 2
     with pytest.raises(MeasurementError):
         _range_bench(ranges, free).worst_edge(list(ranges), 31, -1, -0.1, "d")
+
+
+def test_worst_edge_does_not_retry_a_failed_run():
+    ranges, free = HOLDS["crossed"]
+    bench = _range_bench(ranges, free)
+    checked = bench.locked
+
+    def locked(condition, code, f):
+        if condition == "c" and f < 3.0e9:
+            raise MeasurementError("ngspice exited with 1")
+        return checked(condition, code, f)
+    bench.locked = locked
+    with pytest.raises(MeasurementError) as failure:
+        bench.worst_edge(list(ranges), 31, -1, -0.1, "a")
+    assert not isinstance(failure.value, ringdiv.NoEdge)
