@@ -249,7 +249,7 @@ common mode.
 | 90-10 % fall at the samplers (ps) | 63.9 | 78.0 | 50.8 | at most 80 |
 
 Lock is judged on ph0 and ph180 over the last 23 ns of a 45 ns run, each edge
-bisected to 5 MHz. The code found at the corner is held at the far condition,
+bisected to 5 MHz (Bench time gives where each search starts). The code found at the corner is held at the far condition,
 the other end of temperature and supply (-40 C and 1.89 V for the slow corner,
 85 C and 1.71 V for the fast corner, both for typical), and at the other
 temperature extreme with the corner's own supply (both extremes for typical).
@@ -311,6 +311,79 @@ and ff and locks from 2.6213 to 3.3075, 2.6625 to 3.2288 and 2.6325 to
 3.3938 GHz, so `ring_lock_drawn` reads 307.5, 228.8 and 367.5 MHz (at least
 70).
 
+## Bench time
+
+The bench runs every trim code of the step, span and overlap rows, the search's
+trial codes and the held code at each hold condition as free-running runs of
+their own (44 ns from reset, read from 28 ns), and prints codes 63 and 64
+(`trim_code63_mhz`, `trim_code64_mhz`) beside codes 0 and 127. Every lock edge
+search starts from the edge that the last runs at the corner gave, kept in
+`benches/ringdiv.py` as a share of four times the free-running frequency at the
+trimmed code (`LOCK_HALF`, and `DRAWN_LOCK_HALF` for the block alone). From
+there the trials step 5 MHz, doubling up to 160 MHz, outward while the ring
+locks and inward while it does not, and the last pair is bisected to 5 MHz, so
+an unchanged edge costs two runs. Every deck runs with KLU. The held code's
+edges start at the hold condition that gave the innermost edge in the last runs
+(`HOLD_EDGE`), and every other hold condition is run once at that edge. A
+condition that does not lock there is searched in turn. A corner missing from
+these tables falls back to a share of -12 % and +10 %, and the held code's
+edges to the corner's own share.
+
+CPU minutes a corner (`cpu_min`), every run ring extracted and the rest
+schematic, on the loaded machine:
+
+| bench, run | tt | ss | ff | budget |
+|---|---|---|---|---|
+| ringdiv, CI run of 680a0fd | 44.8 | 33.6 | 43.1 | 12 |
+| ringdiv, 8d107bd (`signoff sim`, 89 runs at tt) | 51.2 | | | |
+| ringdiv, b7d8953, edges from a share | 43.3 | 32.6 | 42.6 | 12 |
+| ringdiv, 0686b24, edges from the last runs, KLU | 21.5 | 16.6 | 18.9 | 12 |
+| drawn ring alone, CI run of 680a0fd | 14.0 | 12.9 | 17.2 | 8 |
+| drawn ring alone, b7d8953 | 7.2 | 8.8 | 8.3 | 8 |
+| drawn ring alone, ee9d3c9, edges from the last runs | 6.3 | 6.3 | 7.5 | 8 |
+| drawn ring alone, 0686b24, and KLU | 4.4 | 4.2 | 5.2 | 8 |
+
+The rows' figures before and after the first cut, from the same corner. At tt
+both runs are `signoff sim signoff/pasquad.toml ringdiv --corner tt`, on
+8d107bd and on b7d8953. At ss and ff the figures before are the results table
+of the README (the CI run of c426a3b at ss, and its `signoff sim` run at ff,
+on the same cell and drawing), and after are the b7d8953 runs:
+
+| row | tt before | tt after | ss before | ss after | ff before | ff after | resolution |
+|---|---|---|---|---|---|---|---|
+| ring_lock_low (GHz) | 2.6288 | 2.6289 | 2.655 | 2.6548 | 2.640 | 2.6427 | 0.005 |
+| ring_lock_high (GHz) | 3.3113 | 3.3101 | 3.221 | 3.2217 | 3.889 | 3.8890 | 0.005 |
+| ring_hold_low (GHz) | 2.6739 | 2.6744 | 2.719 | 2.7234 | 2.951 | 2.9530 | 0.005 |
+| ring_hold_high (GHz) | 3.1275 | 3.1273 | 3.199 | 3.1956 | 3.656 | 3.6572 | 0.005 |
+| ring_trim_step (%) | 1.20 | 1.20 | 1.17 | 1.17 | 1.17 | 1.17 | 0.01 |
+| ring_trim_span | 2.76 | 2.76 | 2.62 | 2.62 | 2.81 | 2.81 | 0.01 |
+| ring_trim_overlap (%) | 4.08 | 4.08 | 5.7 | 5.67 | 3.8 | 3.76 | 0.1 |
+| ring_fast_far (MHz) | 983.7 | 983.7 | 896 | 896.3 | 1172 | 1172.3 | 1 |
+
+The free-running runs are the same decks as before, so every trim figure and
+the power and sampler figures of the budget run come out the same where the
+same code is found (tt). Each lock edge is still the last locked trial of a
+5 MHz bracket, so it moves by less than the resolution. The README's tt column
+came from an earlier run of the ring cell, whose held-code edges (2.665 and
+3.116 GHz) and code 0 at the far condition (989 MHz) differ from the 8d107bd
+run on this drawing. The trimmed codes on this drawing are 33, 10 and 64, and
+codes 63 and 64 run at 607.2 and 637.7 MHz (tt), 499.6 and 542.2 MHz (ss) and
+726.8 and 755.0 MHz (ff).
+
+The runs of 0686b24 (the same command at each corner) read every lock edge
+within 0.03 MHz of the b7d8953 runs, the same trim figures at tt and ss, and at
+ff code 0 at 1226.35 against 1226.34 MHz and an overlap of 3.756 %, which is
+KLU's round-off.
+
+The drawn ring alone (`signoff sim signoff/ringdiv.toml ringdiv --corner C`,
+extracted) trims to 30, 7 and 55 and gives `ring_lock_drawn` of 320.2, 214.6
+and 375.2 MHz at tt, ss and ff in the runs of b7d8953, ee9d3c9 and 0686b24
+alike, against 318.8, 213.8 and 375.0 MHz in the README (CI run of c426a3b).
+
+The bench is still over its 12 minutes. Its 30 to 39 free-running runs a
+corner now take more than half of its CPU, and each is read from a reset that
+the ring's bias needs 28 ns to recover from (`doc/notes/ringdiv-bench-time.md`).
+
 ## Unmet and not run
 
 The samplers' rise time at the slow corner is 86.9 ps (89.9 ps with the
@@ -330,8 +403,4 @@ construction: with en high throughout and no reset, the operating point is in
 the state at 7 of 24 conditions of a free-running grid
 (`doc/notes/ringdiv-common-mode-latch.md`, attempt 3).
 
-The bench takes 10 to 25 minutes a corner with at most three ngspice processes
-(26.5 to 27.8 CPU minutes at ss and ff, 44.4 at tt with its four hold
-conditions) against a budget of 5 minutes. Those figures are the
-schematic's with the wire estimates. On the extraction it takes 31.1 (ss),
-41.9 (ff) and 45.4 (tt) CPU minutes with at most four ngspice processes.
+The bench is over its 12 CPU minutes a corner at every corner (Bench time).

@@ -85,3 +85,101 @@ free-running runs of 44 ns (about 14 s each) at ff. A lock edge costs 7 to 10
 runs, three to five outward steps of 4 % and five halvings to 5 MHz, so the
 next cut would have to come from fewer halvings (a starting bracket from a
 model of the edges) or from shorter injected runs, neither tried here.
+
+## Lock edges from the last runs' shares
+
+The plan now allows the bench 12 CPU minutes a corner and the drawn ring's
+bench 8. In the clean-clone CI run of 680a0fd they used 44.8, 33.6 and 43.1
+(tt, ss, ff) and 14.0, 12.9 and 17.2. The old bench at tt on commit 8d107bd
+(`signoff sim signoff/pasquad.toml ringdiv --corner tt`, ring extracted, the
+rest schematic) took 51.2 CPU minutes for 39 free-running and 50 injected runs
+on the loaded machine. An injected run costs about twice a free-running one, so
+the edge searches were about two thirds of the bench.
+
+Each edge search stepped out from 3.0 GHz by 4 % at a time and then bisected
+the last 4 % to 5 MHz, about eight runs an edge, whatever was known of the
+edge beforehand. The corner's own edges lie at a nearly fixed share of four
+times the free-running frequency at the trimmed code (-12.4 % and +10.3 % at
+tt), so each search now starts at that share, as found in the last runs at the
+corner. From the guess the trials step 10 MHz, doubling up to 160 MHz, outward
+while the ring locks or inward while it does not, and the last pair is
+bisected to the same 5 MHz. A guess within 10 MHz costs three runs.
+
+The held code's edges were guessed in the same way, from the share that the
+corner's own edge has just given, at each hold condition's free-running
+frequency. That share does not carry over. At tt the low edge lies at -10.7 %
+at 85 C and 1.80 V but -14.6 % at -40 C and 1.89 V, and the high edge at
++7.7 % at 85 C and 1.71 V, and the fastest ring (searched first) is not the
+one with the innermost low edge. The second cut therefore keeps, for each
+corner and side, the hold condition that gave the innermost edge in the last
+runs and that edge's share, searches that condition first from that share and
+checks every other condition at its edge as before. A condition that does not
+lock there is searched from its own guess, moved inside the worst edge so far.
+The second cut also takes every share from the first cut's runs to five
+decimals and steps 5 MHz from the guess, so an edge that has not moved costs
+two runs, a locked one and an unlocked one 5 MHz further out.
+
+Each run below is `signoff sim signoff/pasquad.toml ringdiv --corner C` with
+the ring extracted, three corners side by side beside the other benches:
+
+| corner | before: CPU min, free + injected runs | first cut (b7d8953) | second and third cuts (0686b24) |
+|---|---|---|---|
+| tt | 51.2, 39 + 50 (8d107bd); 44.8 in the CI run of 680a0fd | 43.3, 39 + 37 | 21.5, 39 + 15 |
+| ss | 33.6 (CI run of 680a0fd) | 32.6, 33 + 25 | 16.6, 33 + 11 |
+| ff | 43.1 (CI run of 680a0fd) | 42.6, 30 + 35 | 18.9, 30 + 11 |
+
+Every row kept its figure within its resolution (the figures are in the Bench
+time section of the ring divider's document). The first cut saved 13 injected
+runs at tt but little at ss and ff, where the held code's searches started far
+from their edges (the high edge at ff lies at +19.5 % at 85 C and 1.71 V
+against +28.8 % at the corner's own conditions).
+
+The drawn ring's bench (`signoff sim signoff/ringdiv.toml ringdiv --corner C`)
+runs the search's seven or eight free-running codes and the two edges. With the
+first cut it took 7.2, 8.8 and 8.3 CPU minutes (13, 15 and 13 runs) at tt, ss
+and ff against 14.0, 12.9 and 17.2 in the CI run, 6.3, 6.3 and 7.5 (11 runs
+each) with the second (ee9d3c9), and 4.4, 4.2 and 5.2 with the third
+(0686b24), every figure the same.
+
+Two cuts of the free-running runs were tried on the tt extraction and not
+kept:
+
+- Several codes in one run, the trim switched after each code's window
+  (code 0 read at 28 to 44 ns, then codes 1, 2 and 3 each after 2 ns of
+  settling). A switch kicks the ring's bias node through the trim lines'
+  coupling, and the frequency then creeps by 0.15 to 0.2 % for 20 to 30 ns,
+  as long as after the reset. Read 2 ns after their switch, codes 1 and 3 came
+  out 0.13 % fast and code 2 0.03 % fast against their own runs, which moves the
+  largest step by about 0.1 %. A chain pays off only with less than 28 ns of
+  settling a code, so none is used.
+- A longer free-running time step. At 30 ps (50 steps a cycle at 640 MHz)
+  code 0 read 0.29 % and code 64 0.10 % slow, and the (64, 65) step, the
+  largest at tt, went from 1.201 to 1.189 %; at 20 ps code 0 read 0.09 % slow.
+  The step row's 0.01 resolution does not allow either.
+
+## Third cut: KLU
+
+The decks now run with `.options klu`, as the loop bench's whole deck does
+(`doc/notes/loop-whole-deck-speed.md`). Side by side on the loaded machine at
+tt (extraction), code 0 ran free in 22.1 CPU seconds against 32.0 with the
+default solver and code 64 in 18.8 against 28.4, and both read the same to
+within 0.003 Hz. An injected run at 2.62875 GHz judged the same lock and the
+same frequency to 0.1 Hz in 40.4 against 41.1 s, so the solver helps the
+free-running runs only. `RingBench` takes KLU only when asked (`klu=True`),
+so the model and quadrature benches' ring decks are unchanged.
+
+The second cut's runs at the three corners were stopped when the third was
+ready, so the table above gives the two together.
+
+With all three cuts every row keeps its figure: the lock edges move by at most
+0.03 MHz from the first cut's runs and by at most 4.4 MHz (ss, held low edge)
+from the results table of the README, and the trim figures are those of the
+same decks. The drawn ring's bench is within its 8 minutes at every corner. The
+ringdiv bench is not: 21.5, 16.6 and 18.9 CPU minutes at tt, ss and ff against
+12, after three recorded cuts. Its 39, 33 and 30 free-running runs take more
+than half of that (about 20 CPU seconds each with KLU against about 40 for an
+injected run, in the probe above), and each edge now costs two injected runs,
+with one more for every other hold condition. A further cut would have to
+shorten the free-running runs themselves, whose 28 ns before the read window is
+the bias's recovery from the reset, or read the trim's steps from fewer codes;
+neither keeps the rows' figures as they are measured now.
