@@ -101,7 +101,7 @@ def main():
         say("trim_code", code)
         say("trim_residual_pct", 100 * (free / ringdiv.TARGET_HZ - 1))
 
-        # the corner's edges from the last runs' shares, the held code's edges from the corner's own
+        # every edge search starts where the last runs at the corner found its edge
         budget = pool.submit(bench.budget_run, code)
         near_edges = [pool.submit(bench.lock_edge, near, code, direction, guess)
                       for direction, guess in zip((-1, 1), edge_guesses(LOCK_HALF, corner, free))]
