@@ -29,6 +29,8 @@ LOCK_STEP, LOCK_STOP, LOCK_START = 6e-12, 45e-9, 22e-9
 # still waking (4 ns from zero), so it is run again from reset, held off this much longer
 HELD_DELAY = 40e-9
 RESOLUTION = 5e6
+# an edge searched from a guess steps one resolution from it, doubling up to 160 MHz, before bisecting
+GUESS_STEP, GUESS_REACH, GUESS_TRIES = RESOLUTION, 160e6, 12
 TOP = ROOT / "cells" / "pasquad.spice"
 # nets of the top that the block-alone deck also has, given the top's wire on each
 TOP_NETS = ("ph0", "ph90", "ph180", "ph270", "tap_i", "fb_pfd", "ib_ring")
@@ -103,6 +105,31 @@ def edge(is_locked, inside, outside, resolution):
     return inside
 
 
+class NoEdge(MeasurementError):
+    """An edge search from a guess that met no change of lock within its steps."""
+
+
+def guessed_edge(is_locked, guess, direction, resolution=RESOLUTION, step=GUESS_STEP, reach=GUESS_REACH,
+                 tries=GUESS_TRIES):
+    """The low (direction -1) or high (+1) lock edge, bracketed from a guess and bisected to resolution.
+
+    From a locked guess the trials step outward, and from an unlocked one inward, each step twice the
+    one before up to reach, until the lock changes; the last pair is then bisected.
+    """
+    if resolution <= 0 or step <= 0:
+        raise MeasurementError("edge search needs a positive step and resolution")
+    start = is_locked(guess)
+    heading = direction if start else -direction
+    last, width = guess, step
+    for _ in range(tries):
+        trial = last + heading * width
+        if is_locked(trial) != start:
+            inside, outside = (last, trial) if start else (trial, last)
+            return edge(is_locked, inside, outside, resolution)
+        last, width = trial, min(2 * width, reach)
+    raise NoEdge(f"no lock edge within {tries} steps of {guess / 1e9:.4f} GHz")
+
+
 def trim_figures(frequency_at):
     """Largest adjacent step inside a half (%), slowest-to-fastest span, and the halves' overlap (% of 750 MHz).
 
@@ -154,9 +181,13 @@ def centre_shift(lock_low, lock_high, free_running_hz):
 class RingBench:
     """Decks around the ring divider with its buffers and loads, and what they measure."""
 
-    def __init__(self, corner, folder=None, drawn=False):
-        """drawn: the netlist holds the ring divider alone; its neighbours come from cells/ and the top's wires are added."""
+    def __init__(self, corner, folder=None, drawn=False, klu=False):
+        """drawn: the netlist holds the ring divider alone; its neighbours come from cells/ and the top's wires are added.
+
+        klu: transients with the KLU solver, which reads the same and runs free-running decks about a third faster.
+        """
         self.corner = corner
+        self.klu = klu
         self.folder = Path(folder or corner.folder)
         text = corner.netlist.read_text().lower()
         self.includes, self.wires = [], []
@@ -213,6 +244,8 @@ class RingBench:
             else:
                 lines.append(f"xtap_{name} tap_{name} vaux 0 ringdiv_tap_standin")
         lines += self.wires
+        if getattr(self, "klu", False):
+            lines.append(".options klu")
         lines += [f".tran {LOCK_STEP if injection else FREE_STEP} {stop}",
                   ".control", spice.OP_FALLBACK, "run",
                   "wrdata {name}.txt " + " ".join(saved), ".endc", ".end"]
@@ -298,8 +331,13 @@ class RingBench:
                 entry[1] = start
         return entry[1]
 
-    def lock_edge(self, condition, code, direction):
-        """The low (direction -1) or high (+1) lock edge, bisected to RESOLUTION."""
+    def lock_edge(self, condition, code, direction, guess=None):
+        """The low (direction -1) or high (+1) lock edge, bisected to RESOLUTION.
+
+        Without a guess the search steps out from a locked start by 4 % at a time; with one it is bracketed there.
+        """
+        if guess is not None:
+            return guessed_edge(lambda f: self.locked(condition, code, f), guess, direction)
         start = self.lock_start(condition, code)
         inside = start
         for step in range(1, 12):
@@ -309,15 +347,28 @@ class RingBench:
             inside = trial
         raise MeasurementError("lock edge beyond 44 % of the start")
 
-    def worst_edge(self, conditions, code, direction):
+    def worst_edge(self, conditions, code, direction, half_range=None, first=None):
         """The innermost low (direction -1) or high (+1) lock edge over conditions, and each condition's own.
 
-        Only the condition whose ring runs fastest (low edge) or slowest (high edge) is searched in full.
-        Every other condition is checked at that edge and searched only when it does not lock there and
-        its own range lies inward. A condition's own edge is None where it was not searched.
+        Only one condition is searched in full: first where given, else the one whose ring runs fastest
+        (low edge) or slowest (high edge). With a half_range each search starts from four times the
+        condition's free-running frequency times (1 + half_range). Every other condition is checked at that
+        edge and searched only when it does not lock there and its own range lies inward. A condition's own
+        edge is None where it was not searched.
         """
         order = sorted(conditions, key=lambda condition: self.free_running(condition, code), reverse=direction < 0)
-        worst = self.lock_edge(order[0], code, direction)
+        if first is not None:
+            if first not in order:
+                raise MeasurementError(f"{first} is not among the hold conditions")
+            order = [first] + [condition for condition in order if condition != first]
+
+        def guess(condition):
+            return None if half_range is None else 4 * self.free_running(condition, code) * (1 + half_range)
+
+        def is_locked(condition):
+            return lambda f: self.locked(condition, code, f)
+
+        worst = self.lock_edge(order[0], code, direction, guess(order[0]))
         own = {order[0]: worst}
         others = order[1:]
         with ThreadPoolExecutor(max(1, len(others))) as pool:
@@ -327,17 +378,28 @@ class RingBench:
             own[condition] = None
             if holds[condition]:
                 continue
+            expected = guess(condition)
+            if expected is not None:
+                # its edge lies inward of the worst so far, unless its whole range lies beyond it
+                if (expected - worst) * direction >= 0:
+                    expected = worst - direction * GUESS_STEP
+                try:
+                    own[condition] = guessed_edge(is_locked(condition), expected, direction)
+                    continue
+                except NoEdge:
+                    pass
             start = self.lock_start(condition, code)
             if (start - worst) * direction > 0:
                 continue
-            own[condition] = edge(lambda f: self.locked(condition, code, f), start, worst, RESOLUTION)
+            own[condition] = edge(is_locked(condition), start, worst, RESOLUTION)
         edges = [value for value in own.values() if value is not None]
         return inner(edges), own
 
-    def lock_edges(self, condition, code):
-        """Both lock edges, searched side by side."""
+    def lock_edges(self, condition, code, guesses=(None, None)):
+        """Both lock edges, searched side by side, each from its guess where one is given."""
         with ThreadPoolExecutor(2) as pool:
-            low, high = pool.map(lambda direction: self.lock_edge(condition, code, direction), (-1, 1))
+            low, high = pool.map(lambda direction, guess: self.lock_edge(condition, code, direction, guess),
+                                 (-1, 1), guesses)
         return low, high
 
     def search(self, condition):

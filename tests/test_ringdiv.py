@@ -275,6 +275,13 @@ def test_drawn_deck_keeps_neighbours_that_the_netlist_has(tmp_path):
     assert "cells/tspc8.spice" in deck and "cells/bias.spice" not in deck
 
 
+def test_klu_only_where_asked(tmp_path):
+    corner = _Corner(tmp_path, ["ringdiv", "bias", "phbuf", "tspc8"])
+    assert ".options klu" not in ringdiv.RingBench(corner).deck((27.0, 1.8), 31)
+    deck = ringdiv.RingBench(corner, klu=True).deck((27.0, 1.8), 31, 3.0e9)
+    assert deck.index(".options klu") < deck.index(".tran")
+
+
 def test_loop_deck_has_no_top_wires_and_drawn_needs_the_ring(tmp_path):
     deck = ringdiv.RingBench(_Corner(tmp_path, ["ringdiv", "bias", "phbuf", "tspc8"])).deck((27.0, 1.8), 31)
     assert "cw_top" not in deck and "cells/" not in deck
@@ -366,3 +373,79 @@ def test_the_budget_run_is_the_lock_check_at_3_ghz(tmp_path):
     assert ring_power == pytest.approx(1.8e-3) and buffer_power == pytest.approx(0.9e-3)
     assert bench.locked((27.0, 1.8), 31, 3.1e9) and bench.locked((85.0, 1.8), 31, 3.0e9)
     assert runs[1:] == [ringdiv.LOCK_SAVED, ringdiv.LOCK_SAVED]
+
+
+@pytest.mark.parametrize("direction, guess", [(-1, 2.60e9), (-1, 2.79e9), (-1, 2.81e9), (-1, 2.95e9),
+                                              (1, 3.10e9), (1, 3.24e9), (1, 3.26e9), (1, 3.45e9)])
+def test_a_guessed_edge_is_the_boundary_from_either_side_of_it(direction, guess):
+    low, high = 2.8e9, 3.25e9
+    trials = []
+
+    def locked(f):
+        trials.append(f)
+        return low <= f <= high
+    found = ringdiv.guessed_edge(locked, guess, direction)
+    boundary = high if direction > 0 else low
+    assert abs(found - boundary) <= ringdiv.RESOLUTION and low <= found <= high
+    assert len(trials) <= 12
+
+
+def test_a_close_guess_takes_two_runs_and_a_far_one_more():
+    count = []
+
+    def locked(f):
+        count.append(f)
+        return 2.8e9 <= f <= 3.25e9
+    assert ringdiv.guessed_edge(locked, 2.804e9, -1) == 2.804e9
+    assert count == [2.804e9, 2.799e9]
+    count.clear()
+    assert ringdiv.guessed_edge(locked, 3.2535e9, 1) == 3.2485e9
+    assert len(count) == 2
+    count.clear()
+    ringdiv.guessed_edge(locked, 3.0e9, -1)
+    assert 2 < len(count) <= 12
+
+
+def test_a_guessed_edge_fails_where_nothing_changes():
+    with pytest.raises(ringdiv.NoEdge):
+        ringdiv.guessed_edge(lambda f: True, 3.0e9, 1)
+    with pytest.raises(ringdiv.NoEdge):
+        ringdiv.guessed_edge(lambda f: False, 3.0e9, -1)
+    with pytest.raises(MeasurementError):
+        ringdiv.guessed_edge(lambda f: True, 3.0e9, 1, resolution=0)
+
+
+@pytest.mark.parametrize("case", HOLDS)
+@pytest.mark.parametrize("direction, half", [(-1, -0.2), (-1, -0.1), (1, 0.02), (1, 0.1)])
+def test_worst_edge_from_a_half_range_matches_the_full_search(case, direction, half):
+    ranges, free = HOLDS[case]
+    boundary = max(low for low, _ in ranges.values()) if direction < 0 else min(high for _, high in ranges.values())
+    for first in (None, *ranges):
+        bench = _range_bench(ranges, free)
+        worst, own = bench.worst_edge(list(ranges), 31, direction, half, first)
+        assert abs(worst - boundary) <= ringdiv.RESOLUTION and (worst - boundary) * direction <= 0
+        assert set(own) == set(ranges)
+
+
+def test_worst_edge_with_the_right_first_condition_runs_once_more_a_condition():
+    ranges, free = HOLDS["crossed"]
+    searched = _range_bench(ranges, free)
+    searched.worst_edge(list(ranges), 31, -1, 2.62e9 / (4 * 760e6) - 1, "b")
+    assert searched.runs <= 3 + 2
+    with pytest.raises(MeasurementError):
+        _range_bench(ranges, free).worst_edge(list(ranges), 31, -1, -0.1, "d")
+
+
+def test_worst_edge_does_not_retry_a_failed_run():
+    ranges, free = HOLDS["crossed"]
+    bench = _range_bench(ranges, free)
+    checked = bench.locked
+
+    def locked(condition, code, f):
+        if condition == "c" and f < 3.0e9:
+            raise MeasurementError("ngspice exited with 1")
+        return checked(condition, code, f)
+    bench.locked = locked
+    with pytest.raises(MeasurementError) as failure:
+        bench.worst_edge(list(ranges), 31, -1, -0.1, "a")
+    assert not isinstance(failure.value, ringdiv.NoEdge)
