@@ -8,6 +8,7 @@ import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from pasquad import spice
 from pasquad.plant import checked
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -106,6 +107,7 @@ def main(argv=None):
     print(f"failures = {sum(not outcomes[name] for name in logic_cocotb.CASES)}")
     print(f"cases = {len(logic_cocotb.CASES)}")
     print(f"reset_x = {int(figures['reset_x'])}")
+    print(f"cpu_min = {spice.cpu_minutes():.3g}")
     return 0
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from benches.logic_corners import corner_parameters
+from benches.logic_corners import corner_parameters, trim_step_hz
 from pasquad import calibration
 from pasquad.plant import RING_RATIO, Controls, Plant, search_outcomes
 
@@ -457,6 +457,11 @@ async def no_injection(h):
     h.finish()
 
 
+def first_window_ends(h):
+    return (int(h.dut.counting.value) and int(h.dut.stage.value) == 0 and h.read("trim") == 64
+            and int(h.dut.timer.value) == TRIM_WINDOW - 1)
+
+
 @case
 async def trim_count_at_window(dut):
     # code 64 counts 128.5 edges at W = 128 and code 65 127.5: over eight starting phases of fb_clk
@@ -470,18 +475,54 @@ async def trim_count_at_window(dut):
         h = Harness(dut, parameters)
         h.plant.fb_phase = phase / 8
         await h.start()
-
-        def window_ends(h):
-            return (int(h.dut.counting.value) and int(h.dut.stage.value) == 0 and h.read("trim") == 64
-                    and int(h.dut.timer.value) == TRIM_WINDOW - 1)
-
-        if await h.run(2000, until=window_ends):
+        if await h.run(2000, until=first_window_ends):
             readings.add(int(h.dut.measured.value))
         await h.until_state(VCO_START, 2000)
         h.check((h.read("trim"), None) in h.trim_outcomes() and h.read("trim") == 65,
                 f"phase {phase}/8: trim {h.read('trim')}, the rule gives 65")
         h.finish()
     h.check(readings == {128, 129}, f"code 64 read {sorted(readings)} over the phases, 128 and 129 needed")
+    h.finish()
+
+
+@case
+async def trim_first_trial_at_window(dut):
+    # the ff ring scaled so that code 64, the first trial, counts 127.6 edges at W = 128: over eight
+    # starting phases of fb_clk it reads 127 (on to the fast half) in some and 128 (the slow half) in others
+    first_hz = 127.6 / TRIM_WINDOW * 8 * 93.75e6
+    scale = first_hz / corner_parameters("ff")["ring_hz"][64]
+    readings = {}
+    for phase in range(8):
+        parameters = corner_parameters("ff")
+        parameters["ring_hz"] = [f * scale for f in parameters["ring_hz"]]
+        h = Harness(dut, parameters)
+        h.plant.fb_phase = phase / 8
+        await h.start()
+        reading = int(h.dut.measured.value) if await h.run(2000, until=first_window_ends) else None
+        await h.until_state(VCO_START, 2000)
+        trim = h.read("trim")
+        dut._log.info(f"phase {phase}/8: code 64 read {reading}, trim {trim}")
+        h.check(reading in (127, 128), f"phase {phase}/8: code 64 read {reading}, 127 or 128 expected")
+        h.check((trim, None) in h.trim_outcomes(), f"phase {phase}/8: trim {trim}, the rule gives "
+                f"{sorted(h.trim_outcomes(), key=str)}")
+        h.check((trim >= 64) == (reading == 128), f"phase {phase}/8: trim {trim} after code 64 read {reading}")
+        ring = parameters["ring_hz"]
+        allowed = trim_step_hz(ring, trim) / 2 + TARGET_HZ / RING_RATIO / TRIM_FINAL_WINDOW
+        h.check(abs(ring[trim] - TARGET_HZ / RING_RATIO) <= allowed,
+                f"phase {phase}/8: trim {trim} runs the ring at {ring[trim] / 1e6:.1f} MHz")
+        readings.setdefault(reading, phase)
+        h.finish()
+    h.check(set(readings) == {127, 128}, f"code 64 read {sorted(readings, key=str)} over the phases, 127 and 128 needed")
+    h.finish()
+
+    # the fast half's branch on to lock
+    parameters = corner_parameters("ff")
+    parameters["ring_hz"] = [f * scale for f in parameters["ring_hz"]]
+    h = Harness(dut, parameters)
+    h.plant.fb_phase = readings[127] / 8
+    await calibrate(h)
+    h.check(h.state() == ACQUIRE and h.read("trim") < 64, f"state {h.state()}, trim {h.read('trim')}")
+    h.check(await h.run(4000, until=lambda h: h.read("lock")), "lock never asserted")
     h.finish()
 
 

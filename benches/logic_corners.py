@@ -16,8 +16,11 @@ F_REF = 93.75e6
 TARGET_RING_HZ = 750e6
 NOMINAL_FILTER_PF = 31.8
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
-KEYS = ("vdd_v", "ring_code0_hz", "ring_trimmed_code", "ring_trimmed_hz", "ring_code127_hz", "ring_lock_ghz",
-        "vco_at_vmid_ghz", "vco_ends_ghz", "kvco_mhz_v", "icp_ua", "filter_total_pf")
+RING_ENDS = ("ring_code0_hz", "ring_code63_hz", "ring_code64_hz", "ring_code127_hz")
+RING_KEYS = RING_ENDS + ("ring_trimmed_code", "ring_trimmed_hz")
+KEYS = ("vdd_v",) + RING_KEYS + ("ring_lock_ghz", "vco_at_vmid_ghz", "vco_ends_ghz", "kvco_mhz_v", "icp_ua",
+                                 "filter_total_pf")
+ORIGIN = "origin"
 
 
 class CornerError(ValueError):
@@ -33,14 +36,16 @@ def corner_figures(corner, path=CORNERS):
 
 def corner_parameters(corner, path=CORNERS):
     """The plant at a corner, from the block figures of the corner table."""
-    figures = corner_figures(corner, path)
+    return parameters_of(corner_figures(corner, path), f"corner {corner!r} of {path}")
 
-    # trim: each half of the top bit loads the ring as 1 + slope * code
-    code = figures["ring_trimmed_code"]
-    slope = (figures["ring_code0_hz"] / figures["ring_trimmed_hz"] - 1) / code
-    slow_half = figures["ring_code127_hz"] * (1 + 63 * slope)
-    ring = [figures["ring_code0_hz"] / (1 + slope * c) for c in range(64)]
-    ring += [slow_half / (1 + slope * c) for c in range(64)]
+
+def parameters_of(figures, where):
+    # trim: each half of the top bit from its own end codes
+    missing = [key for key in RING_ENDS if key not in figures]
+    if missing:
+        raise CornerError(f"{where} has no {', '.join(missing)}")
+    ring = trim_half(figures["ring_code0_hz"], figures["ring_code63_hz"])
+    ring += trim_half(figures["ring_code64_hz"], figures["ring_code127_hz"])
     low, high = (edge * 1e9 / 4 for edge in figures["ring_lock_ghz"])
 
     # bands: the bank adds equal capacitance a step
@@ -62,6 +67,20 @@ def corner_parameters(corner, path=CORNERS):
         "icp_a": 1e-6 * sum(figures["icp_ua"]) / 2,
         "r1_ohm": 12e3, "c1_f": 30e-12 * scale, "c2_f": 1e-12 * scale, "r3_ohm": 1.5e3, "c3_f": 0.8e-12 * scale,
     }
+
+
+def trim_half(fastest, slowest):
+    """64 codes of one half of the top trim bit, each code loading the ring as 1 + slope * step."""
+    if not 0 < slowest < fastest:
+        raise CornerError(f"a trim half from {fastest / 1e6:g} to {slowest / 1e6:g} MHz does not slow as it rises")
+    slope = (fastest / slowest - 1) / 63
+    return [fastest / (1 + slope * step) for step in range(64)]
+
+
+def trim_step_hz(ring, code):
+    """The larger frequency step from a code to its neighbours inside its half."""
+    neighbours = [other for other in (code - 1, code + 1) if other // 64 == code // 64 and 0 <= other < 128]
+    return max(abs(ring[code] - ring[other]) for other in neighbours)
 
 
 # the generator
@@ -96,31 +115,50 @@ def netlist(log):
 
 
 def run_name(log, root=ROOT):
+    """The run's folder, commit, time and netlist.
+
+    A runs tree gathered from elsewhere gives each run's own folder and commit in
+    a file `origin` (one line: folder, commit) at the top of the run's tree.
+    """
     when = datetime.fromtimestamp(Path(log).stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    origin = Path(log).parents[3] / ORIGIN
+    if origin.is_file():
+        fields = origin.read_text().split()
+        if len(fields) != 2:
+            raise CornerError(f"{origin} should hold a folder and a commit")
+        where, commit = fields
+        return f"{where} at {commit} of {when} ({netlist(log)})"
     try:
         where = Path(log).resolve().relative_to(root)
     except ValueError:
         where = Path(log)
-    return f"{where.parent} of {when} ({netlist(log)})"
+    return f"{where.parent}, commit not recorded, of {when} ({netlist(log)})"
 
 
 def from_runs(ringdiv, vco, model):
-    """Table entries from the figures of each bench (empty dicts where no run was found), and which bench gave each."""
+    """Table entries from the figures of each bench, and which bench gave each.
+
+    ringdiv is None where no ringdiv run was found; vco and model are empty where none was.
+    """
     found, given = {}, {}
+    ringdiv_ran = ringdiv is not None
+    ringdiv = ringdiv or {}
 
     def take(key, value, bench):
         found[key], given[key] = value, bench
 
-    if {"trim_code", "trim_residual_pct"} <= ringdiv.keys():
+    # the ring's trim from one ringdiv run, its trimmed code with the ends it is checked against
+    if ringdiv_ran:
+        printed_by_ringdiv = {"trim_code": "ring_trimmed_code", "trim_residual_pct": "ring_trimmed_hz",
+                              "trim_fast_mhz": "ring_code0_hz", "trim_code63_mhz": "ring_code63_hz",
+                              "trim_code64_mhz": "ring_code64_hz", "trim_slow_mhz": "ring_code127_hz"}
+        missing = [name for name in printed_by_ringdiv if name not in ringdiv]
+        if missing:
+            raise CornerError(f"the ringdiv run printed no {', '.join(missing)}")
         take("ring_trimmed_code", int(ringdiv["trim_code"]), "ringdiv")
         take("ring_trimmed_hz", TARGET_RING_HZ * (1 + ringdiv["trim_residual_pct"] / 100), "ringdiv")
-    elif {"trim", "ring_free_mhz"} <= model.keys():
-        take("ring_trimmed_code", int(model["trim"]), "model")
-        take("ring_trimmed_hz", model["ring_free_mhz"] * 1e6, "model")
-    if "trim_fast_mhz" in ringdiv:
-        take("ring_code0_hz", ringdiv["trim_fast_mhz"] * 1e6, "ringdiv")
-    if "trim_slow_mhz" in ringdiv:
-        take("ring_code127_hz", ringdiv["trim_slow_mhz"] * 1e6, "ringdiv")
+        for name in ("trim_fast_mhz", "trim_code63_mhz", "trim_code64_mhz", "trim_slow_mhz"):
+            take(printed_by_ringdiv[name], ringdiv[name] * 1e6, "ringdiv")
     if {"lock_lo_ghz", "lock_hi_ghz"} <= ringdiv.keys():
         take("ring_lock_ghz", [ringdiv["lock_lo_ghz"], ringdiv["lock_hi_ghz"]], "ringdiv")
     elif {"ring_centre_mhz", "ring_lock_mhz"} <= model.keys():
@@ -143,7 +181,7 @@ def from_runs(ringdiv, vco, model):
 
 def corner_entry(previous, runs, names):
     """One corner's entries and its source line; runs and names are by bench, a run's figures or {}."""
-    found, given = from_runs(runs.get("ringdiv", {}), runs.get("vco", {}), runs.get("model", {}))
+    found, given = from_runs(runs.get("ringdiv"), runs.get("vco", {}), runs.get("model", {}))
     entry = {key: previous[key] for key in KEYS if key in previous}
     entry.update(found)
     if "vco_ends_ghz" in given and "vco_at_vmid_ghz" in entry:
@@ -172,7 +210,8 @@ def quoted(text):
 
 def render(entries):
     lines = ["# Generated by `python -m benches.logic_corners` from the printed figures of the ringdiv, vco and",
-             "# model benches' newest runs under build/signoff; regenerate it rather than editing it.",
+             "# model benches' newest runs under build/signoff, or under the runs tree given with --runs;",
+             "# regenerate it rather than editing it.",
              "# benches/logic_corners.py builds the plant's 128 trim and 16 band frequencies from these figures."]
     for corner, (entry, source) in entries.items():
         lines += ["", f"[{corner}]", f"source = {quoted(source)}"]
@@ -197,7 +236,9 @@ def generate(path=CORNERS, runs=RUNS):
                 figures[bench], names[bench] = printed(log), run_name(log)
         entries[corner] = corner_entry(previous.get(corner, {}), figures, names)
     text = render(entries)
-    tomllib.loads(text)
+    written = tomllib.loads(text)
+    for corner in NAMES:
+        parameters_of(written[corner], f"corner {corner!r} of the new table")
     Path(path).write_text(text)
     return entries
 
@@ -212,8 +253,11 @@ def main(argv=None):
     except (CornerError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"corner table not written: {error}", file=sys.stderr)
         return 1
-    for corner, (_, source) in entries.items():
+    for corner, (entry, source) in entries.items():
+        ring, code = corner_parameters(corner, options.table)["ring_hz"], entry["ring_trimmed_code"]
         print(f"{corner}: {source}")
+        print(f"{corner}: code {code} at {ring[code] / 1e6:.1f} MHz in the table, {entry['ring_trimmed_hz'] / 1e6:.1f} MHz "
+              f"in the run, a step of {trim_step_hz(ring, code) / 1e6:.2f} MHz")
     return 0
 
 

@@ -170,11 +170,30 @@ steady frequency error.
 The plant's parameters at each corner are built by `benches/logic_corners.py`
 from the corner table `tests/cases/logic_corners.toml`, which
 `python -m benches.logic_corners` generates from the printed figures of the
-newest ringdiv, vco and model runs under `build/signoff`. Each corner's
-`source` names the runs it used and the figures it kept from the previous
-table because no run printed them. The filter's resistors are nominal at
-every corner and its capacitors are scaled by the total capacitance at the
-corner.
+newest ringdiv, vco and model runs under `build/signoff`, or under the runs
+tree given with `--runs`. A runs tree has the same layout
+(`RUN/spec/BENCH/CORNER/command.log`), and a file `origin` at the top of a
+run's tree gives the folder and commit of a run made elsewhere. Each corner's
+`source` names the runs it used with their commits, and any figure kept from
+the previous table because no run printed it. The filter's resistors are
+nominal at every corner and its capacitors are scaled by the total
+capacitance at the corner.
+
+The top trim bit roughly halves the ring's stage current, so codes 0 to 63
+and 64 to 127 are two curves that overlap by a few percent. Each half is
+built from its own end codes as printed by the ringdiv bench (`trim_fast_mhz`,
+`trim_code63_mhz`, `trim_code64_mhz`, `trim_slow_mhz`), each code adding the
+same share to the ring's period:
+
+    f(code) = f(first) / (1 + s (code - first)),   s = (f(first) / f(last) - 1) / 63
+
+A table without the four ends is refused, as is a half that does not slow as
+its code rises. The trimmed code and its frequency (`trim_code`,
+`trim_residual_pct`) are taken from the same ringdiv run as the ends, and a
+ringdiv run that lacks any of the six figures is refused.
+`tests/test_logic_corners.py` checks that the table gives the measured
+trimmed frequency within one trim step at every corner
+(`doc/notes/logic-corner-trim-halves.md`).
 
 A case's codes are checked against every outcome that the calibration rule
 allows, since a window opening at an arbitrary fb_clk phase reads W f / f_ref
@@ -193,6 +212,7 @@ edges as its floor or one more.
 | ring_pulled_in_band_search | tt, band 8 10 and 30 MHz below the lower lock edge of the corner table's ring, the nearest band 4 MHz above 3 GHz | the ring pulled at band 8, the nearest band kept, lock |
 | vco_dead | tt with no injection, then every band at the ring's own frequency | cal_fail in the band search after the band two away was counted |
 | trim_count_at_window | code 64 at 128.5 and code 65 at 127.5 edges at W = 128, eight starting phases of fb_clk | code 64 read as 128 and as 129 over the phases, trim 65 at every phase |
+| trim_first_trial_at_window | ff ring scaled so that code 64 counts 127.6 edges at W = 128, eight starting phases of fb_clk | code 64 read as 127 and as 128 over the phases; at each phase the trim by the rule, in the half that code 64's reading points to, and within half a step and one final count of 750 MHz; lock from a phase that read 127 |
 | fastest_band_under_threshold | band 0 at a count of 127.6 of 128, the rest slower | band 0, lock |
 | slowest_band_under_threshold | band 15 at 127.6 of 128, the rest faster | band 15, lock |
 | acquisition_slips_once | band kept 28 MHz high, pump at 0.015 of its current, 0.95 of a period late | one PFD slip, lock |
