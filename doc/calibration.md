@@ -92,9 +92,9 @@ The specification allows 40 us, so 4.0 us is left. The dead-VCO count with its
 settling adds 264 cycles (2.8 us) to the earlier sequence. Lock time is judged
 on the phase error, so the 1024-cycle lock span (10.9 us) that asserts `lock`
 is not part of it. From reset release to the phase error held within 50 ps,
-the logic bench's start-up cases read 33.5 us at tt, 32.8 us at ss and
-33.3 us at ff (`signoff sim signoff/pasquad.toml logic --corner tt`, RTL in
-Icarus around the plant of the corner table), and the model bench reads
+the logic bench's start-up cases read 33.0 us at tt, 33.4 us at ss and
+32.9 us at ff (`signoff sim signoff/pasquad.toml logic --corner tt`, RTL in
+Icarus around the plant of the corner table as `doc/logic.md` gives it), and the model bench reads
 32.6 us at tt on the plant fitted to the schematic blocks (`signoff sim
 signoff/pasquad.toml model --corner tt`, 11.4 CPU minutes).
 

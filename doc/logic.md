@@ -233,6 +233,21 @@ turn on a count of exactly the window at W = 128: the strict comparison of
 `tests/faults/logic_search_strict_compare.patch` drops code 64 at the phases
 that read 128 and ends at trim 64, which the case fails.
 
+The trim_first_trial_at_window case places the trim search's first trial
+(code 64) within a count of the window. The ff ring of the corner table is
+scaled as a whole, which keeps its steps and the overlap of its halves, so
+that code 64 runs at 127.6/128 of 750 MHz (747.7 MHz, 1.0 % below the
+table's 755.0 MHz). Depending on fb_clk's phase when the window opens, code 64
+reads 128 and the search keeps it, or reads 127 and the search goes on in the
+fast half, where the overlap puts code 57 near the target. Over the eight
+starting phases code 64 read 128 at five and 127 at three, and the search
+ended at trim 64 and 57 respectively. The calibration rule allows both ends,
+so the case also checks that each search ends in the half that code 64's own
+reading points to. Without that check, a search that read 128 and went on in
+the fast half would still end on a code that the rule allows. On the
+regenerated table the unscaled ff ring already counts 128.9 on code 64, so
+start_fast turns on the first trial as well.
+
 The slip cases lower the pump's current because at its own current the loop
 pulls in the worst band residual (28 MHz) from any starting phase without a
 slip. The reset test holds rst_n low with fb_clk still, qsign low and the bus
@@ -252,25 +267,41 @@ Model runs (RTL in Icarus around the phase-domain plant),
 | figure | value | limit |
 |---|---|---|
 | failures | 0 | at most 0 |
-| cases | 27 | at least 6 |
+| cases | 28 | at least 6 |
 | unknown output bits after reset | 0 | at most 0 |
-| lock time, tt plant (us) | 33.5 | at most 40 |
-| lock time, ss plant (us) | 33.0 | at most 40 |
-| lock time, ff plant (us) | 33.0 | at most 40 |
+| lock time, tt plant (us) | 33.0 | at most 40 |
+| lock time, ss plant (us) | 33.4 | at most 40 |
+| lock time, ff plant (us) | 32.9 | at most 40 |
 | loss of lock after a 0.5 % error (cycles) | 404 | |
 | cal_fail with the feedback still (cycles after reset) | 1360 | at least 1357 |
+| CPU (minutes) | 1.61 | 2 in the plan |
 
-The corner table was regenerated from the ringdiv, vco and model benches of
-the CI run of 278bae1, which simulated the ring divider's extraction at tt, ss
-and ff, and no figure was kept from the earlier table (see the corners'
-`source`). The residual plant of the acquisition cases places band 7's
-neighbours two final counts farther than band 7 itself, because with one
-count between them the phase of the counting window could choose the
-neighbour (it did on the regenerated tt plant). The same bench with
+The corner table was regenerated from the ringdiv bench's runs at commit
+b7d8953, the vco bench's at ba81400 and the model bench's at 7466fcb, each at
+tt, ss and ff, all of which simulated the ring divider's extraction and the
+other blocks' schematics. No figure was kept from the earlier table (see the
+corners' `source`). With each trim half built from its own ends, the table
+gives the trimmed code within 1.8, 1.4 and 0 MHz of the ringdiv bench's
+measurement at tt, ss and ff, against steps of 6.0, 7.2 and 8.6 MHz there.
+The start-up's calibration takes a fixed 3004 cycles (32.0 us), so the lock
+times moved (33.5, 33.0 and 33.0 us before, on the earlier table and bench of
+8d107bd) only with the acquisition, which follows the new plants' trimmed
+ring and band residuals. The bench took 1.54 CPU minutes on the earlier table
+and its 27 cases (timed by the shell on a copy of 8d107bd, whose bench printed
+no CPU figure), and 1.61 with trim_first_trial_at_window (5 s of it).
+
+The residual plant of the acquisition cases places band 7's neighbours two
+final counts farther than band 7 itself, because with one count between them
+the phase of the counting window could choose the neighbour (it did on an
+earlier tt plant). The same bench with
 `tests/faults/logic_search_strict_compare.patch` applied to a copy of the
-project reads 15 failures on the regenerated table: trim_count_at_window, and
-14 cases whose trim reading at tt falls on the threshold, so the strict compare
-keeps code 33 where the rule gives 34.
+project reads 6 failures on the regenerated table: trim_count_at_window,
+trim_first_trial_at_window (code 64 read 128 and the search went on to the
+fast half), start_fast and slowest_band_under_threshold (the ff ring's code 64
+reads 128 at some phases, so the strict compare ends at trim 58 where the
+rule gives 64 or 65), vco_dead (cal_fail at band 0 where the rule gives band
+14 or 15) and acquisition_slips_once (a pull-in of one edge where the case
+needs two).
 
 The model bench (`signoff sim signoff/pasquad.toml model --corner tt`, 11.4 CPU
 minutes) reads a lock time of 32.6 us on the plant fitted to the schematic
