@@ -274,21 +274,22 @@ Model runs (RTL in Icarus around the phase-domain plant),
 | lock time, ff plant (us) | 32.9 | at most 40 |
 | loss of lock after a 0.5 % error (cycles) | 404 | |
 | cal_fail with the feedback still (cycles after reset) | 1360 | at least 1357 |
-| CPU (minutes) | 1.61 | 2 in the plan |
+| CPU (minutes) | 1.52 | 2 in the plan |
 
 The corner table was regenerated from the ringdiv bench's runs at commit
-b7d8953, the vco bench's at ba81400 and the model bench's at 7466fcb, each at
+0686b24, the vco bench's at ba81400 and the model bench's at 7466fcb, each at
 tt, ss and ff, all of which simulated the ring divider's extraction and the
 other blocks' schematics. No figure was kept from the earlier table (see the
 corners' `source`). With each trim half built from its own ends, the table
-gives the trimmed code within 1.8, 1.4 and 0 MHz of the ringdiv bench's
+gives the trimmed code's frequency within 1.8, 1.4 and 0 MHz of the ringdiv bench's
 measurement at tt, ss and ff, against steps of 6.0, 7.2 and 8.6 MHz there.
 The start-up's calibration takes a fixed 3004 cycles (32.0 us), so the lock
 times moved (33.5, 33.0 and 33.0 us before, on the earlier table and bench of
 8d107bd) only with the acquisition, which follows the new plants' trimmed
 ring and band residuals. The bench took 1.54 CPU minutes on the earlier table
 and its 27 cases (timed by the shell on a copy of 8d107bd, whose bench printed
-no CPU figure), and 1.61 with trim_first_trial_at_window (5 s of it).
+no CPU figure), and 1.52 and 1.61 in two runs with trim_first_trial_at_window,
+which takes 5 s of it.
 
 The residual plant of the acquisition cases places band 7's neighbours two
 final counts farther than band 7 itself, because with one count between them
@@ -299,7 +300,7 @@ project reads 6 failures on the regenerated table: trim_count_at_window,
 trim_first_trial_at_window (code 64 read 128 and the search went on to the
 fast half), start_fast and slowest_band_under_threshold (the ff ring's code 64
 reads 128 at some phases, so the strict compare ends at trim 58 where the
-rule gives 64 or 65), vco_dead (cal_fail at band 0 where the rule gives band
+rule gives 64 or 65), vco_dead (cal_fail at band 1 where the rule gives band
 14 or 15) and acquisition_slips_once (a pull-in of one edge where the case
 needs two).
 

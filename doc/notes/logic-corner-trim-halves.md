@@ -21,7 +21,7 @@ the measured trimmed frequency within one trim step at every corner, and the
 logic case trim_first_trial_at_window runs an ff ring whose code 64 counts
 within one count of the window.
 
-On the table regenerated from the ringdiv runs of b7d8953 (extraction), the
-trimmed code lies within 1.8, 1.4 and 0 MHz of the measurement at tt, ss and
+On the table regenerated from the ringdiv runs of 0686b24 (extraction), the
+trimmed code's frequency lies within 1.8, 1.4 and 0 MHz of the measurement at tt, ss and
 ff, against steps of 6.0, 7.2 and 8.6 MHz. The ff ring now trims to code 64,
 whose first-trial count of 128.9 lies within a count of the window.
