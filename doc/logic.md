@@ -170,11 +170,30 @@ steady frequency error.
 The plant's parameters at each corner are built by `benches/logic_corners.py`
 from the corner table `tests/cases/logic_corners.toml`, which
 `python -m benches.logic_corners` generates from the printed figures of the
-newest ringdiv, vco and model runs under `build/signoff`. Each corner's
-`source` names the runs it used and the figures it kept from the previous
-table because no run printed them. The filter's resistors are nominal at
-every corner and its capacitors are scaled by the total capacitance at the
-corner.
+newest ringdiv, vco and model runs under `build/signoff`, or under the runs
+tree given with `--runs`. A runs tree has the same layout
+(`RUN/spec/BENCH/CORNER/command.log`), and a file `origin` at the top of a
+run's tree gives the folder and commit of a run made elsewhere. Each corner's
+`source` names the runs it used with their commits, and any figure kept from
+the previous table because no run printed it. The filter's resistors are
+nominal at every corner and its capacitors are scaled by the total
+capacitance at the corner.
+
+The top trim bit roughly halves the ring's stage current, so codes 0 to 63
+and 64 to 127 are two curves that overlap by a few percent. Each half is
+built from its own end codes as printed by the ringdiv bench (`trim_fast_mhz`,
+`trim_code63_mhz`, `trim_code64_mhz`, `trim_slow_mhz`), each code adding the
+same share to the ring's period:
+
+    f(code) = f(first) / (1 + s (code - first)),   s = (f(first) / f(last) - 1) / 63
+
+A table without the four ends is refused, as is a half that does not slow as
+its code rises. The trimmed code and its frequency (`trim_code`,
+`trim_residual_pct`) are taken from the same ringdiv run as the ends, and a
+ringdiv run that lacks any of the six figures is refused.
+`tests/test_logic_corners.py` checks that the table gives the measured
+trimmed frequency within one trim step at every corner
+(`doc/notes/logic-corner-trim-halves.md`).
 
 A case's codes are checked against every outcome that the calibration rule
 allows, since a window opening at an arbitrary fb_clk phase reads W f / f_ref
@@ -193,6 +212,7 @@ edges as its floor or one more.
 | ring_pulled_in_band_search | tt, band 8 10 and 30 MHz below the lower lock edge of the corner table's ring, the nearest band 4 MHz above 3 GHz | the ring pulled at band 8, the nearest band kept, lock |
 | vco_dead | tt with no injection, then every band at the ring's own frequency | cal_fail in the band search after the band two away was counted |
 | trim_count_at_window | code 64 at 128.5 and code 65 at 127.5 edges at W = 128, eight starting phases of fb_clk | code 64 read as 128 and as 129 over the phases, trim 65 at every phase |
+| trim_first_trial_at_window | ff ring scaled so that code 64 counts 127.6 edges at W = 128, eight starting phases of fb_clk | code 64 read as 127 and as 128 over the phases; at each phase the trim by the rule, in the half that code 64's reading points to, and within half a step and one final count of 750 MHz; lock from a phase that read 127 |
 | fastest_band_under_threshold | band 0 at a count of 127.6 of 128, the rest slower | band 0, lock |
 | slowest_band_under_threshold | band 15 at 127.6 of 128, the rest faster | band 15, lock |
 | acquisition_slips_once | band kept 28 MHz high, pump at 0.015 of its current, 0.95 of a period late | one PFD slip, lock |
@@ -213,6 +233,21 @@ turn on a count of exactly the window at W = 128: the strict comparison of
 `tests/faults/logic_search_strict_compare.patch` drops code 64 at the phases
 that read 128 and ends at trim 64, which the case fails.
 
+The trim_first_trial_at_window case places the trim search's first trial
+(code 64) within a count of the window. The ff ring of the corner table is
+scaled as a whole, which keeps its steps and the overlap of its halves, so
+that code 64 runs at 127.6/128 of 750 MHz (747.7 MHz, 1.0 % below the
+table's 755.0 MHz). Depending on fb_clk's phase when the window opens, code 64
+reads 128 and the search keeps it, or reads 127 and the search goes on in the
+fast half, where the overlap puts code 57 near the target. Over the eight
+starting phases code 64 read 128 at five and 127 at three, and the search
+ended at trim 64 and 57 respectively. The calibration rule allows both ends,
+so the case also checks that each search ends in the half that code 64's own
+reading points to. Without that check, a search that read 128 and went on in
+the fast half would still end on a code that the rule allows. On the
+regenerated table the unscaled ff ring already counts 128.9 on code 64, so
+start_fast turns on the first trial as well.
+
 The slip cases lower the pump's current because at its own current the loop
 pulls in the worst band residual (28 MHz) from any starting phase without a
 slip. The reset test holds rst_n low with fb_clk still, qsign low and the bus
@@ -232,25 +267,42 @@ Model runs (RTL in Icarus around the phase-domain plant),
 | figure | value | limit |
 |---|---|---|
 | failures | 0 | at most 0 |
-| cases | 27 | at least 6 |
+| cases | 28 | at least 6 |
 | unknown output bits after reset | 0 | at most 0 |
-| lock time, tt plant (us) | 33.5 | at most 40 |
-| lock time, ss plant (us) | 33.0 | at most 40 |
-| lock time, ff plant (us) | 33.0 | at most 40 |
+| lock time, tt plant (us) | 33.0 | at most 40 |
+| lock time, ss plant (us) | 33.4 | at most 40 |
+| lock time, ff plant (us) | 32.9 | at most 40 |
 | loss of lock after a 0.5 % error (cycles) | 404 | |
 | cal_fail with the feedback still (cycles after reset) | 1360 | at least 1357 |
+| CPU (minutes) | 1.52 | 2 in the plan |
 
-The corner table was regenerated from the ringdiv, vco and model benches of
-the CI run of 278bae1, which simulated the ring divider's extraction at tt, ss
-and ff, and no figure was kept from the earlier table (see the corners'
-`source`). The residual plant of the acquisition cases places band 7's
-neighbours two final counts farther than band 7 itself, because with one
-count between them the phase of the counting window could choose the
-neighbour (it did on the regenerated tt plant). The same bench with
+The corner table was regenerated from the ringdiv bench's runs at commit
+0686b24, the vco bench's at ba81400 and the model bench's at 7466fcb, each at
+tt, ss and ff, all of which simulated the ring divider's extraction and the
+other blocks' schematics. No figure was kept from the earlier table (see the
+corners' `source`). With each trim half built from its own ends, the table
+gives the trimmed code's frequency within 1.8, 1.4 and 0 MHz of the ringdiv bench's
+measurement at tt, ss and ff, against steps of 6.0, 7.2 and 8.6 MHz there.
+The start-up's calibration takes a fixed 3004 cycles (32.0 us), so the lock
+times moved (33.5, 33.0 and 33.0 us before, on the earlier table and bench of
+8d107bd) only with the acquisition, which follows the new plants' trimmed
+ring and band residuals. The bench took 1.54 CPU minutes on the earlier table
+and its 27 cases (timed by the shell on a copy of 8d107bd, whose bench printed
+no CPU figure), and 1.52 and 1.61 in two runs with trim_first_trial_at_window,
+which takes 5 s of it.
+
+The residual plant of the acquisition cases places band 7's neighbours two
+final counts farther than band 7 itself, because with one count between them
+the phase of the counting window could choose the neighbour (it did on an
+earlier tt plant). The same bench with
 `tests/faults/logic_search_strict_compare.patch` applied to a copy of the
-project reads 15 failures on the regenerated table: trim_count_at_window, and
-14 cases whose trim reading at tt falls on the threshold, so the strict compare
-keeps code 33 where the rule gives 34.
+project reads 6 failures on the regenerated table: trim_count_at_window,
+trim_first_trial_at_window (code 64 read 128 and the search went on to the
+fast half), start_fast and slowest_band_under_threshold (the ff ring's code 64
+reads 128 at some phases, so the strict compare ends at trim 58 where the
+rule gives 64 or 65), vco_dead (cal_fail at band 1 where the rule gives band
+14 or 15) and acquisition_slips_once (a pull-in of one edge where the case
+needs two).
 
 The model bench (`signoff sim signoff/pasquad.toml model --corner tt`, 11.4 CPU
 minutes) reads a lock time of 32.6 us on the plant fitted to the schematic
