@@ -27,6 +27,9 @@ TEN_CYCLES = 10
 # because the pump's enable still settles in it.
 LOCK_LAGS = (40e-12, -40e-12, 40e-12)
 LOCK_BLOCK = 4
+# a sweep that rides on a warm-up is placed from the run before, and is read only when its
+# first cycle lands this close to fb on ref
+LOCK_PLACED = 30e-12
 # The filter's voltages are read as their mean over nine VCO cycles, because vctrl carries the
 # VCO's 6 GHz ripple (about 180 mV peak to peak at ff, 170 fC on the VCO's input).
 SPAN = 3e-9
@@ -216,26 +219,93 @@ def warm_up(corner, band, trim, vfit, kvco):
     then the slope between the last two runs) until the VCO is within 0.15 MHz
     of 3 GHz over the WARM_CYCLES reference cycles after WARMUP. The way of
     starting is probed for on the first run only.
+
+    The second run goes on past its frequency window with the pump on and the
+    reference swept as own_lock sweeps it, placed from the first run
+    (swept_deck). Returns the warm-up and the lock point of that sweep, or None
+    when there was none or it could not be read.
     """
     stop = WARMUP + WARM_CYCLES * REF_PERIOD
     tried = []
-    vctrl, start = vfit, None
+    vctrl, start, before, own = vfit, None, None, None
     for attempt in range(4):
         deck = dict(band=band, trim=trim, vctrl=vctrl, refdelay=REF_PERIOD, pump_at=stop, stop=stop)
+        sweep = swept_deck(corner, before, stop) if attempt == 1 else None
+        if sweep:
+            deck.update(sweep["deck"])
         try:
             waves, _, start = run_full(corner, f"warm{attempt}", start=start, **deck)
         except spice.OperatingPointLost:
             waves, _, start = run_full(corner, f"warm{attempt}", **deck)
-        frequency = measure.frequency(vco_edges(waves, after=WARMUP))
+        frequency = measure.frequency(vco_edges(waves, after=WARMUP, until=stop))
+        warm = {"waves": waves, "vctrl": vctrl, "frequency": frequency, "stop": stop, "start": start,
+                "runs": attempt + 1, "refdelay": deck["refdelay"], "pump_at": deck["pump_at"]}
+        if sweep:
+            own = swept_lock(corner, waves, sweep)
         if abs(frequency - F_VCO) < 0.15e6:
-            return {"waves": waves, "vctrl": vctrl, "frequency": frequency, "stop": stop, "start": start,
-                    "runs": attempt + 1}
+            return warm, own
+        before = warm
         tried.append((vctrl, frequency))
         if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
             slope = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
             kvco = slope if slope > 0.5 * kvco else kvco
         vctrl += (F_VCO - frequency) / kvco
     raise MeasurementError(f"VCO still at {frequency / 1e9:.6f} GHz after {len(tried)} pump-off runs")
+
+
+def swept_deck(corner, before, stop):
+    """The lock sweep of own_lock after a warm-up's frequency window, placed from the warm-up before it.
+
+    The next run is aimed at 3 GHz, so its fb edges are the earlier run's, carried
+    on past that run's end at its own frequency and brought forward by the phase
+    that 3 GHz gains over it. The placement only needs to be good to a few tens of
+    picoseconds, because the lock point is read from the phase errors measured at
+    the pins.
+    """
+    fb = edges(before["waves"], "fb", corner.vdd)
+    fb = fb[(fb > WARMUP - REF_PERIOD / 2) & (fb < before["pump_at"])]
+    if not fb.size:
+        raise MeasurementError("warm-up with no fb edge after its settling")
+    later = fb[-1] + RATIO / before["frequency"] * np.arange(1, 5)
+    later -= (F_VCO - before["frequency"]) / F_VCO * later
+    first = later[later - REF_PERIOD / 2 >= stop][0]
+    refdelay, index = reference_placement(first, refbuf_delay(corner, before), 0.0)
+    lags = [0.0] + [lag for lag in LOCK_LAGS for _ in range(LOCK_BLOCK)]
+    sweep = {index + k: -lag for k, lag in enumerate(lags)}
+    pump_at = first - REF_PERIOD / 2
+    deck = dict(refdelay=refdelay, pump_at=pump_at, stop=first + (len(lags) + 0.5) * REF_PERIOD,
+                delay=lambda k: sweep.get(k, 0.0))
+    return {"deck": deck, "pump_at": pump_at, "cycles": len(lags)}
+
+
+def swept_lock(corner, waves, sweep):
+    """The lock point of a warm-up's sweep, or None when its first cycle lands more than LOCK_PLACED off."""
+    try:
+        own = lock_reading(corner, waves, sweep["pump_at"], sweep["cycles"])
+    except MeasurementError as error:
+        print(f"lock point not read from the warm-up: {error}", flush=True)
+        return None
+    if abs(own["placed"]) > LOCK_PLACED:
+        print(f"lock point not read from the warm-up: first cycle {own['placed'] * 1e12:.1f} ps off", flush=True)
+        return None
+    return own
+
+
+def refbuf_delay(corner, warm):
+    """Median delay from the reference source's mid-edge to ref at the pins, over the edges before the pump turns on."""
+    ref = edges(warm["waves"], "ref", corner.vdd)
+    ref = ref[ref < warm["pump_at"]]
+    if not ref.size:
+        raise MeasurementError("no reference edge before the pump turns on")
+    late = (ref - warm["refdelay"] - REF_EDGE / 2 + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
+    return float(np.median(late))
+
+
+def reference_placement(fb_edge, delay, lag):
+    """Reference delay that puts ref at the pins lag ahead of fb_edge, and the index of that reference edge."""
+    placed = fb_edge - lag - delay - REF_EDGE / 2
+    refdelay = placed - REF_PERIOD * np.floor(placed / REF_PERIOD - 1)
+    return refdelay, int(round((placed - refdelay) / REF_PERIOD))
 
 
 def placement(corner, warm, lag):
@@ -246,13 +316,8 @@ def placement(corner, warm, lag):
     taken from.
     """
     fb = edges(warm["waves"], "fb", corner.vdd)
-    ref = edges(warm["waves"], "ref", corner.vdd)
-    late = (ref - REF_PERIOD - REF_EDGE / 2 + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
-    refbuf_delay = float(np.median(late))
     first = fb[fb > WARMUP - REF_PERIOD / 2][0]
-    placed = first - lag - refbuf_delay - REF_EDGE / 2
-    refdelay = placed - REF_PERIOD * np.floor(placed / REF_PERIOD - 1)
-    index = int(round((placed - refdelay) / REF_PERIOD))
+    refdelay, index = reference_placement(first, refbuf_delay(corner, warm), lag)
     return refdelay, index, first - REF_PERIOD / 2, first
 
 
@@ -272,6 +337,11 @@ def own_lock(corner, band, trim, warm):
     waves, _, _ = run_full(corner, "lock", start=warm["start"], timeout=7200, band=band, trim=trim,
                            vctrl=warm["vctrl"], refdelay=refdelay, pump_at=pump_at, stop=stop,
                            delay=lambda k: sweep.get(k, 0.0))
+    return lock_reading(corner, waves, pump_at, cycles)
+
+
+def lock_reading(corner, waves, pump_at, cycles):
+    """Lock point of a sweep whose pump turns on at pump_at, and the first cycle's phase error (placed)."""
     ref = edges(waves, "ref", corner.vdd)
     fb = edges(waves, "fb", corner.vdd)
     ref = ref[ref >= pump_at]
@@ -283,7 +353,8 @@ def own_lock(corner, band, trim, warm):
         window = (ref[start] - REF_PERIOD / 2, ref[start + LOCK_BLOCK] - REF_PERIOD / 2)
         charges.append(filter_charge(waves, window) / LOCK_BLOCK)
     zero, slope = loop.lock_point(errors, charges)
-    return {"offset": zero, "slope": slope, "errors": errors, "charges": np.asarray(charges)}
+    return {"offset": zero, "slope": slope, "errors": errors, "charges": np.asarray(charges),
+            "placed": float(measure.phase_errors(ref[:1], fb)[0])}
 
 
 def ten_cycles_and_step(corner, band, trim, warm, offset, respond):
@@ -330,10 +401,10 @@ def ten_cycles_and_step(corner, band, trim, warm, offset, respond):
     return figures
 
 
-def vco_edges(waves, after=0.0):
+def vco_edges(waves, after=0.0, until=np.inf):
     t, lp = waves["lp"]
     found = measure.differential_crossings(t, lp, waves["lm"][1])
-    return found[found > after]
+    return found[(found > after) & (found <= until)]
 
 
 def filter_charge(waves, window):
@@ -383,20 +454,22 @@ def print_figures(figures):
 def main(respond):
     corner = spice.Corner()
     trim, _ = fitting.ring_trim(corner)
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(4) as pool:
         ring = pool.submit(fitting.ring_at_trim, corner, trim) if respond else None
-        found = fitting.calibrate(corner, trim)
+        reset = pool.submit(fitting.reset_width, corner) if respond else None
+        found = fitting.calibrate(corner, trim, every_band=False)
         band = found.band
         vfit, kvco_fit = fitting.operating_point(found.curve)
-        warm = warm_up(corner, band, trim, vfit, kvco_fit)
+        warm, own = warm_up(corner, band, trim, vfit, kvco_fit)
+        swept = own is not None
 
         # the tuning curve through the whole deck's own pump-off reading: the settling run's VCO and the fit's point
         curve, shift = fitting.moved(found.curve, warm["vctrl"], warm["frequency"])
         vlock, kvco = fitting.operating_point(curve)
         settled = pool.submit(settling, corner, *curve, vlock)
-        fitted = (pool.submit(fitting.fit_corner, corner, trim, band, vlock, kvco, found.offset_hz, ring)
+        fitted = (pool.submit(fitting.fit_corner, corner, trim, band, vlock, kvco, found.offset_hz, ring, reset)
                   if respond else None)
-        own = own_lock(corner, band, trim, warm)
+        own = own or own_lock(corner, band, trim, warm)
         whole = ten_cycles_and_step(corner, band, trim, warm, own["offset"], respond)
         settle_error, static, vsettled = settled.result()
         fit = fitted.result() if respond else None
@@ -424,6 +497,7 @@ def main(respond):
         "ten_charge_fc": whole["ten_charge_fc"],
         "start_way": START.index(warm["start"]),
         "warm_runs": warm["runs"],
+        "lock_in_warm_up": int(swept),
     }
     print_figures(figures)
     for error, charge in zip(own["errors"], own["charges"]):

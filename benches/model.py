@@ -53,15 +53,14 @@ def fit_figures(fit, found):
 def main():
     corner = spice.Corner()
 
-    # searches, with the ring's lock and both tables beside them
-    trim, ring_bench = fitting.ring_trim(corner)
+    # searches, with the ring's lock and the PFD beside them
+    trim, _, ring_hz = fitting.trim_on_table(corner)
     with ThreadPoolExecutor(2) as pool:
         ring = pool.submit(fitting.ring_at_trim, corner, trim)
-        table = pool.submit(fitting.ring_frequencies, corner, ring_bench)
+        reset = pool.submit(fitting.reset_width, corner)
         found = fitting.calibrate(corner, trim)
         vctrl, kvco = fitting.operating_point(found.curve)
-        fit = fitting.fit_corner(corner, trim, found.band, vctrl, kvco, found.offset_hz, ring=ring)
-        ring_hz = table.result()
+        fit = fitting.fit_corner(corner, trim, found.band, vctrl, kvco, found.offset_hz, ring=ring, reset=reset)
 
     figures = fit_figures(fit, {"trim": trim, "band": found.band})
     figures.update(fitting.model_figures(fit))

@@ -1,6 +1,7 @@
 """What the loop model takes at a corner, measured through the corner's header and netlist."""
 
 import math
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,6 +18,11 @@ PERIOD = 1 / F_REF
 TRIM_BITS = 7
 LOCK_STEPS = (0.08, 0.16, 0.24, 0.32, 0.40)
 LOCK_RESOLUTION = 120e6
+# lock edges at the injection (Hz) that each corner's search starts from: the ringdiv bench's
+# edges of the trimmed ring, which its own search reads to 5 MHz
+LOCK_EDGES = {"tt": (2.629e9, 3.311e9), "ss": (2.655e9, 3.221e9), "ff": (2.640e9, 3.889e9)}
+# a trial of the trim search is read from the trim table only this far from its decision
+TABLE_MARGIN = 0.01
 WIDTH = 250e-12
 LONGER = 200e-12
 DRIVER = """.subckt driver in out vdd vss
@@ -57,6 +63,20 @@ class LoopFit:
     ring_high_hz: float = math.nan
 
 
+class KluRingBench(RingBench):
+    """The ringdiv bench's decks, solved with KLU.
+
+    KLU only changes the sparse solver: a free-running run at ff read 755.0127924 MHz
+    either way and took 21 % less CPU, an injected run 27 % less.
+    """
+
+    def deck(self, *args, **kwargs):
+        text = super().deck(*args, **kwargs)
+        if "\n.control\n" not in text:
+            raise MeasurementError("ring deck without a control block")
+        return text.replace("\n.control\n", "\n.options klu\n.control\n", 1)
+
+
 # pump and PFD
 
 def pump_deck(corner, vctrl):
@@ -84,6 +104,7 @@ def pump_deck(corner, vctrl):
         "xdut up upb dn dnb ib_cp ib_ota vmid force en vcp vddcp 0 cp",
         "xfilter vcp vctrl 0 lpf",
         "vhold vcp 0 dc {hold}",
+        ".options klu",
         ".control",
         "set num_threads=1",
         "option method=trap",
@@ -157,6 +178,7 @@ def pfd_deck(corner):
         "vforce force 0 0",
         "xpump up upb dn dnb ib_cp ib_ota vmid force vdd vcp vdd 0 cp",
         "xfilter vcp vctrl 0 lpf",
+        ".options klu",
         ".control",
         "set num_threads=1",
         "option method=trap",
@@ -327,31 +349,69 @@ def filter_fit(corner, band, vctrl):
 
 # ring divider
 
-def lock_range(bench, condition, code, centre=3.0e9):
+def lock_range(bench, condition, code, centre=3.0e9, predicted=None):
     """Lowest and highest injection (Hz) held at divide-by-4, each bisected to LOCK_RESOLUTION.
 
     Each side steps out from the centre by LOCK_STEPS. The centre itself is run only
     when a side's first step does not lock, since a lock range is one interval.
+
+    predicted, a (low, high) pair near the edges, has the two runs that would end each
+    side's search at those edges made first, side by side. Every other trial that
+    the one interval already decides (between two held injections, or beyond a lost
+    one) is then read from them and not run, so the edges are exactly those of the
+    full search, and a wrong prediction only costs the runs it leaves undecided.
     """
-    def side(direction):
+    known = {}
+    guard = threading.Lock()
+
+    def decided(frequency):
+        with guard:
+            held = [f for f, value in known.items() if value]
+            lost = [f for f, value in known.items() if not value]
+        if held and min(held) <= frequency <= max(held):
+            return True
+        if any((miss - hold) * (frequency - miss) >= 0 for miss in lost for hold in held):
+            return False
+        return None
+
+    def locked(frequency):
+        value = decided(frequency)
+        if value is None:
+            value = bool(bench.locked(condition, code, frequency))
+            with guard:
+                known[frequency] = value
+        return value
+
+    def side(direction, is_locked):
         inside, outside = centre, None
         for share in LOCK_STEPS:
             trial = centre * (1 + direction * share)
-            if not bench.locked(condition, code, trial):
+            if not is_locked(trial):
                 outside = trial
                 break
             inside = trial
         if outside is None:
             raise MeasurementError(f"lock edge beyond {100 * LOCK_STEPS[-1]:.0f} % of the centre")
-        if inside == centre and not bench.locked(condition, code, centre):
+        if inside == centre and not is_locked(centre):
             raise MeasurementError(f"trim {code}: no lock at {centre / 1e9:.3f} GHz")
         while abs(outside - inside) > LOCK_RESOLUTION:
             middle = 0.5 * (inside + outside)
-            inside, outside = (middle, outside) if bench.locked(condition, code, middle) else (inside, middle)
-        return 0.5 * (inside + outside)
+            inside, outside = (middle, outside) if is_locked(middle) else (inside, middle)
+        return inside, outside
 
-    with ThreadPoolExecutor(2) as pool:
-        return tuple(pool.map(side, (-1, 1)))
+    # the runs that end the search at the predicted edges
+    first = set()
+    if predicted is not None:
+        low, high = sorted(predicted)
+        for direction in (-1, 1):
+            try:
+                first.update(side(direction, lambda frequency: low <= frequency <= high))
+            except MeasurementError:
+                pass
+    with ThreadPoolExecutor(max(2, len(first))) as pool:
+        list(pool.map(locked, sorted(first)))
+        sides = pool.map(lambda direction: side(direction, locked), (-1, 1))
+        return tuple(0.5 * (inside + outside) for inside, outside in sides)
 
 
 def divider_delay(t, ph0, ph180, tap, fb, vdd, start):
@@ -404,7 +464,7 @@ def ring_frequencies(corner, bench=None):
 
     A bench that ran the trim search already holds some of the codes' frequencies.
     """
-    bench = bench or RingBench(corner, Path(corner.folder) / "ring_table")
+    bench = bench or KluRingBench(corner, Path(corner.folder) / "ring_table")
     condition = (corner.temp, corner.vdd)
     codes = ring_codes()
     with ThreadPoolExecutor(4) as pool:
@@ -434,6 +494,8 @@ def ring_surroundings(trim):
                   f"cw_first_{out} first_{out} 0 2f",
                   f"xload_{out} {out} vdd_rest 0 phase_load"]
     lines.append("xdiv tap_i fbp fbc vdd_rest 0 tspc8")
+    # the VCO's transients here are solved with KLU: 23 % less CPU, the frequency within 24 kHz
+    lines.append(".options klu")
     return "\n".join(lines)
 
 
@@ -443,6 +505,21 @@ def band_table(corner, trim):
     points = [vco.Point(code, vmid) for code in range(vco.TOP_CODE + 1)]
     results = vco.run_points(corner, points, "bands", surroundings=ring_surroundings(trim))
     return [results[point]["frequency"] for point in points]
+
+
+class BandsOnDemand:
+    """The band table's short runs made one band at a time, as a search asks for them."""
+
+    def __init__(self, corner, trim):
+        self.corner, self.trim, self.frequencies = corner, trim, {}
+
+    def __getitem__(self, band):
+        if band not in self.frequencies:
+            point = vco.Point(band, round(self.corner.vdd / 2, 6))
+            results = vco.run_points(self.corner, [point], f"bands/band{band:02d}",
+                                     surroundings=ring_surroundings(self.trim))
+            self.frequencies[band] = results[point]["frequency"]
+        return self.frequencies[band]
 
 
 def settled_frequency(corner, trim, band):
@@ -515,33 +592,65 @@ class Calibration:
 
 def ring_trim(corner):
     """The logic's trim search on the ring at the corner, VCO off: the code and the bench it ran on."""
-    bench = RingBench(corner, Path(corner.folder) / "ring_trim")
+    bench = KluRingBench(corner, Path(corner.folder) / "ring_trim")
     return bench.search((corner.temp, corner.vdd)), bench
 
 
-def calibrate(corner, trim):
+def trim_on_table(corner):
+    """The logic's trim search on the ring at the corner after its trim table: the code, the bench and the table (Hz).
+
+    The codes of the table are run first. A binary step of the search is then read
+    from the table where the table's frequency lies more than TABLE_MARGIN from the
+    step's decision (the count reaching its window), and run otherwise. The final
+    counts of the kept code and its neighbour are always run, so the code is the one
+    that RingBench.search finds whenever the table is within TABLE_MARGIN of the ring.
+    """
+    bench = KluRingBench(corner, Path(corner.folder) / "ring_trim")
+    condition = (corner.temp, corner.vdd)
+    codes = ring_codes()
+    with ThreadPoolExecutor(4) as pool:
+        measured = dict(zip(codes, pool.map(lambda code: bench.free_running(condition, code), codes)))
+    table = trim_table({code: 1 / frequency for code, frequency in measured.items()})
+    target = 8 * calibration.REF_HZ
+
+    def counts_of(code, window):
+        far = abs(table[code] / target - 1) > TABLE_MARGIN
+        if code not in measured and window == calibration.STEP_WINDOW and far:
+            return calibration.count(table[code] / 8, window)
+        return calibration.count(bench.free_running(condition, code) / 8, window)
+
+    decision = calibration.decide(counts_of, TRIM_BITS)
+    return decision.code, bench, table
+
+
+def calibrate(corner, trim, every_band=True):
     """Band by the logic's search at the found trim, and the band's tuning curve moved onto its settled run.
 
     The tuning points are short runs, which read a few MHz high while the varactor
     coupling settles, so only their shape is kept: the curve is moved onto the
     found band's settled run at vmid. The table holds every band's frequency at
-    vmid, the short runs moved by the found band's settled offset.
+    vmid, the short runs moved by the found band's settled offset. Without
+    every_band only the bands that the search asks for are run, and the table holds
+    those (a dict by band).
     """
-    table = band_table(corner, trim)
+    table = band_table(corner, trim) if every_band else BandsOnDemand(corner, trim)
     band, settled = band_search(corner, trim, table)
     curve, offset = moved(tuning(corner, band, trim), round(corner.vdd / 2, 6), settled[band])
-    return Calibration(trim, band, [frequency + offset for frequency in table], curve, offset)
+    if every_band:
+        return Calibration(trim, band, [frequency + offset for frequency in table], curve, offset)
+    return Calibration(trim, band, {code: frequency + offset for code, frequency in table.frequencies.items()},
+                       curve, offset)
 
 
 # the corner
 
 def ring_at_trim(corner, trim):
     """Free-running frequency, the dividers' delay and the lock edges (Hz, s, Hz, Hz) at the found trim."""
-    bench = RingBench(corner, Path(corner.folder) / "ring_lock")
+    bench = KluRingBench(corner, Path(corner.folder) / "ring_lock")
     condition = (corner.temp, corner.vdd)
     saved = ("v(ph0)", "v(ph180)", "v(tap_i)", "v(fb_pfd)")
     with ThreadPoolExecutor(1) as pool:
-        edges = pool.submit(lock_range, bench, condition, trim)
+        edges = pool.submit(lock_range, bench, condition, trim, predicted=LOCK_EDGES.get(corner.name))
         (t, ph0), (_, ph180), (_, tap), (_, fb) = bench.simulate(
             bench.deck(condition, trim, stop=40e-9, saved=saved), saved,
             bench.deck(condition, trim, stop=40e-9, saved=saved, held=True))
@@ -550,14 +659,14 @@ def ring_at_trim(corner, trim):
         return (free, delay, *edges.result())
 
 
-def fit_corner(corner, trim, band, vctrl, kvco, offset=math.nan, ring=None):
+def fit_corner(corner, trim, band, vctrl, kvco, offset=math.nan, ring=None, reset=None):
     """Measure at the corner what the model takes, at the operating point (vctrl, Kvco) of the found codes.
 
-    ring, when given, is a future of ring_at_trim already under way.
+    ring and reset, when given, are futures of ring_at_trim and reset_width already under way.
     """
     with ThreadPoolExecutor(4) as pool:
         ring = ring or pool.submit(ring_at_trim, corner, trim)
-        reset = pool.submit(reset_width, corner)
+        reset = reset or pool.submit(reset_width, corner)
         pump = pool.submit(pump_currents, corner, vctrl)
         lpf = filter_fit(corner, band, vctrl)
         up, down, leak = pump.result()

@@ -215,6 +215,85 @@ def test_lock_range_runs_the_centre_when_a_first_step_fails():
         fitting.lock_range(Ring(1.0e9, 5.0e9), None, 32)
 
 
+@pytest.mark.parametrize("edges", [(2.50e9, 3.27e9), (2.03e9, 3.55e9), (2.95e9, 3.89e9), (2.64e9, 3.05e9)])
+def test_lock_range_from_a_prediction_finds_the_full_search_edges(edges):
+    full = fitting.lock_range(Ring(*edges), None, 32)
+    for predicted, most in ((edges, 5), ((edges[0] + 30e6, edges[1] - 30e6), 8), ((2.3e9, 3.6e9), 12)):
+        ring = Ring(*edges)
+        assert fitting.lock_range(ring, None, 32, predicted=predicted) == full
+        assert len(ring.runs) == len(set(ring.runs)) <= most
+
+
+def test_lock_range_from_a_prediction_runs_fewer():
+    plain, guided = Ring(2.64e9, 3.89e9), Ring(2.64e9, 3.89e9)
+    fitting.lock_range(plain, None, 32)
+    fitting.lock_range(guided, None, 32, predicted=(3.89e9, 2.64e9))
+    assert (len(plain.runs), len(guided.runs)) == (8, 4)
+    with pytest.raises(MeasurementError):
+        fitting.lock_range(Ring(3.05e9, 3.15e9), None, 32, predicted=(2.9e9, 3.2e9))
+
+
+class FreeRing:
+    """A ring whose period is linear in its trim capacitance, counting its free-running runs."""
+
+    def __init__(self, fastest_hz, weights, slow_half=0.35):
+        self.fastest_hz, self.weights, self.slow_half, self.runs = fastest_hz, weights, slow_half, []
+
+    def period(self, code):
+        bits = sum(weight for bit, weight in enumerate(self.weights) if code >> bit & 1)
+        return (1 + bits + (self.slow_half if code & 64 else 0)) / self.fastest_hz
+
+    def free_running(self, condition, code):
+        self.runs.append(code)
+        return 1 / self.period(code)
+
+
+@pytest.mark.parametrize("fastest_hz", [1.226e9, 1.10e9, 0.98e9, 1.30e9])
+def test_trim_on_table_keeps_the_logic_search(monkeypatch, tmp_path, fastest_hz):
+    weights = [0.0112 * 2 ** bit * (1 + 0.01 * bit) for bit in range(6)]
+    ring = FreeRing(fastest_hz, weights)
+    monkeypatch.setattr(fitting, "KluRingBench", lambda corner, folder: ring)
+    corner = type("Corner", (), {"folder": tmp_path, "temp": 27.0, "vdd": 1.8})()
+    code, bench, table = fitting.trim_on_table(corner)
+    expected, _ = fitting.calibration.search(lambda trial: 1 / ring.period(trial) / 8, 7)
+    assert code == expected and bench is ring
+    assert table[code] == pytest.approx(1 / ring.period(code), rel=1e-9)
+    assert set(fitting.ring_codes()) <= set(ring.runs)
+    kept = [c for c in ring.runs if c not in fitting.ring_codes()]
+    assert len(set(ring.runs)) <= len(fitting.ring_codes()) + 4
+    assert all(abs(1 / ring.period(c) / 750e6 - 1) <= fitting.TABLE_MARGIN or c in (code, code + 1, code - 1)
+               for c in kept)
+
+
+def test_trim_on_table_runs_a_trial_near_its_decision(monkeypatch, tmp_path):
+    # 750 MHz lies between codes 66 and 67, each within the margin
+    weights = [0.0112 * 2 ** bit for bit in range(6)]
+    ring = FreeRing(750e6 * (1 + 0.35 + 0.0112 * 2.5), weights)
+    monkeypatch.setattr(fitting, "KluRingBench", lambda corner, folder: ring)
+    corner = type("Corner", (), {"folder": tmp_path, "temp": 27.0, "vdd": 1.8})()
+    code, _, _ = fitting.trim_on_table(corner)
+    assert code in (66, 67)
+    assert 66 in ring.runs and 67 in ring.runs
+
+
+def test_bands_on_demand_run_only_what_the_search_asks(monkeypatch):
+    frequencies = [3.21e9 - 40e6 * code for code in range(16)]
+    runs = []
+
+    def run_points(corner, points, name, surroundings=None):
+        runs.append(name)
+        return {point: {"frequency": frequencies[point.code]} for point in points}
+
+    monkeypatch.setattr(fitting.vco, "run_points", run_points)
+    monkeypatch.setattr(fitting, "ring_surroundings", lambda trim: "")
+    monkeypatch.setattr(fitting, "settled_frequency", lambda corner, trim, band: frequencies[band] - 7e6)
+    corner = type("Corner", (), {"vdd": 1.8})()
+    lazy = fitting.BandsOnDemand(corner, 31)
+    assert fitting.band_search(corner, 31, lazy) == fitting.band_search(corner, 31, frequencies)
+    assert len(runs) == len(set(runs)) <= 6
+    assert lazy[3] == frequencies[3] and lazy[5] == frequencies[5]
+
+
 def plant_fit():
     return fitting.LoopFit(corner="tt", icp_up_a=0.58e-3, icp_down_a=0.57e-3, reset_s=190e-12, leak_a=0.0,
                            kvco_hz_v=85e6, vctrl_v=0.95, ratio=32, divider_delay_s=400e-12,
@@ -267,3 +346,17 @@ def test_band_search_that_moves_between_two_bands_fails(monkeypatch):
     monkeypatch.setattr(fitting, "settled_frequency", lambda corner, trim, band: table[band] + offsets[band])
     with pytest.raises(MeasurementError):
         fitting.band_search(None, 31, table)
+
+
+def test_ring_decks_solved_with_klu(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in ("bias", "ringdiv", "phbuf", "tspc8")))
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    corner = type("Corner", (), {"netlist": netlist, "header": header, "folder": tmp_path, "temp": 27.0,
+                                 "vdd": 1.8, "prelude": lambda self, *paths: ""})()
+    plain = fitting.RingBench(corner).deck((27.0, 1.8), 31, 3.0e9)
+    solved = fitting.KluRingBench(corner).deck((27.0, 1.8), 31, 3.0e9)
+    assert solved.replace(".options klu\n", "", 1) == plain
+    assert solved.index(".options klu") < solved.index(".control") < solved.index(".endc")
+    assert solved.count("klu") == 1

@@ -175,3 +175,55 @@ def test_settle_deck_from_the_cpu_rate():
     for garbled in (0.0, -0.6, float("nan")):
         with pytest.raises(MeasurementError):
             bench.settle_deck(garbled)
+
+
+def square(rises, period, stop, step=2e-12):
+    """A 0 to 1.8 V square wave rising at each time of rises, high for half a period, sampled every step."""
+    t = np.arange(0, stop, step)
+    v = np.zeros_like(t)
+    for rise in rises:
+        v[(t >= rise) & (t < rise + period / 2)] = 1.8
+    return t, v
+
+
+def warm_waves(bench, frequency, refbuf_delay=150e-12, start=0.31e-9):
+    stop = bench.WARMUP + bench.WARM_CYCLES * bench.REF_PERIOD
+    ref = bench.REF_PERIOD + bench.REF_EDGE / 2 + refbuf_delay + bench.REF_PERIOD * np.arange(20)
+    fb = start + bench.RATIO / frequency * np.arange(1, 600)
+    return {"waves": {"ref": square(ref[ref < stop], bench.REF_PERIOD, stop),
+                      "fb": square(fb[fb < stop], bench.RATIO / frequency, stop)},
+            "frequency": frequency, "refdelay": bench.REF_PERIOD, "pump_at": stop}, fb
+
+
+def test_swept_deck_places_the_reference_on_the_next_run():
+    from benches import loop as bench
+
+    corner = type("Corner", (), {"vdd": 1.8})()
+    stop = bench.WARMUP + bench.WARM_CYCLES * bench.REF_PERIOD
+    for frequency in (2.9962e9, 3.0041e9):
+        before, _ = warm_waves(bench, frequency)
+        sweep = bench.swept_deck(corner, before, stop)
+        # the next run at 3 GHz, started alike
+        _, fb = warm_waves(bench, 3.0e9)
+        first = fb[fb - bench.REF_PERIOD / 2 >= sweep["pump_at"] - 1e-12][0]
+        assert sweep["pump_at"] >= stop
+        assert sweep["pump_at"] == pytest.approx(first - bench.REF_PERIOD / 2, abs=2e-12)
+        deck = sweep["deck"]
+        index = round((first - 150e-12 - bench.REF_EDGE / 2 - deck["refdelay"]) / bench.REF_PERIOD)
+        at_pins = deck["refdelay"] + index * bench.REF_PERIOD + deck["delay"](index) + bench.REF_EDGE / 2 + 150e-12
+        assert at_pins == pytest.approx(first, abs=2e-12)
+        # the blocks after the first cycle: fb lags ref by 40, -40 and 40 ps
+        lags = [deck["delay"](index + k) for k in range(1, sweep["cycles"])]
+        assert lags == [-40e-12] * 4 + [40e-12] * 4 + [-40e-12] * 4
+        assert deck["stop"] > first + (sweep["cycles"] - 1) * bench.REF_PERIOD
+
+
+def test_swept_deck_needs_an_fb_edge():
+    from benches import loop as bench
+
+    corner = type("Corner", (), {"vdd": 1.8})()
+    before, _ = warm_waves(bench, 2.9962e9)
+    t, v = before["waves"]["fb"]
+    before["waves"]["fb"] = (t, np.zeros_like(v))
+    with pytest.raises(MeasurementError):
+        bench.swept_deck(corner, before, bench.WARMUP + bench.WARM_CYCLES * bench.REF_PERIOD)
