@@ -516,7 +516,7 @@ class BandsOnDemand:
     def __getitem__(self, band):
         if band not in self.frequencies:
             point = vco.Point(band, round(self.corner.vdd / 2, 6))
-            results = vco.run_points(self.corner, [point], f"bands/band{band:02d}",
+            results = vco.run_points(self.corner, [point], f"bands{band:02d}",
                                      surroundings=ring_surroundings(self.trim))
             self.frequencies[band] = results[point]["frequency"]
         return self.frequencies[band]

@@ -291,6 +291,7 @@ def test_bands_on_demand_run_only_what_the_search_asks(monkeypatch):
     lazy = fitting.BandsOnDemand(corner, 31)
     assert fitting.band_search(corner, 31, lazy) == fitting.band_search(corner, 31, frequencies)
     assert len(runs) == len(set(runs)) <= 6
+    assert all(name.isidentifier() for name in runs)
     assert lazy[3] == frequencies[3] and lazy[5] == frequencies[5]
 
 

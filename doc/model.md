@@ -71,7 +71,7 @@ one. The VCO and filter stay linear.
 
 | quantity | run | reading |
 |---|---|---|
-| trim code | `ring_trim` | logic's search on the ring's free-running period |
+| trim code | `trim_on_table`: the trim table's codes, then the search's own | logic's search on the ring's free-running period; a binary step more than 1 % from its decision is read from the trim table, the final counts always from runs |
 | band table | every band at vmid, short runs (6 to 16 ns) | frequency of each band |
 | band | `band_search`: the found band at vmid read from 60 to 76 ns | logic's search on the table moved by the found band's settled offset, repeated until it keeps the band it was moved by |
 | tuning curve, vctrl, Kvco | nine short runs on the band over 0.5 to 1.3 V | cubic fit moved onto the band's settled run, solved for 3.0 GHz, slope there |
@@ -79,7 +79,7 @@ one. The VCO and filter stay linear.
 | reset width | reference buffer into both PFD inputs, in phase, pump and filter as load | mean up and dn pulse width |
 | R1, C1, C2, R3, C3 | AC current into vcp, the VCO (band, bias, coil) on vctrl at its DC point | R1 C1 from vcp over C1's plate; R3 C3 searched for, with the capacitances at each trial fitted for the least largest relative error of the impedance up to 30 MHz |
 | tau | ring at the trim code, free-running | ring crossing to the tap's edge, plus tap to fb_pfd |
-| fL, lock centre | ring at the trim code with injection (ringdiv bench's deck) | lock edges stepped out from 3.0 GHz by 8 %, then bisected to 120 MHz; 3.0 GHz itself is run only when a first step does not lock |
+| fL, lock centre | ring at the trim code with injection (ringdiv bench's deck) | lock edges stepped out from 3.0 GHz by 8 %, then bisected to 120 MHz; 3.0 GHz itself is run only when a first step does not lock; the two runs that end each side at the corner's expected edges are made first, and every trial that they decide is not run |
 
 For the logic bench's plant the bench also measures the ring's free-running
 frequency at every trim code. The band table, moved by the found band's
