@@ -23,6 +23,12 @@ LOCK_RESOLUTION = 120e6
 LOCK_EDGES = {"tt": (2.629e9, 3.311e9), "ss": (2.655e9, 3.221e9), "ff": (2.640e9, 3.889e9)}
 # a trial of the trim search is read from the trim table only this far from its decision
 TABLE_MARGIN = 0.01
+# the trim's three smallest capacitive bits, read as binary fractions of the fourth
+SCALED_BITS = 3
+# a binary step of the band search is read from the band table only this far from 3 GHz
+BAND_MARGIN = 0.005
+# bands run for the band table: every bit alone, the rest from their sums in 1/f^2
+BAND_BASIS = (0, 1, 2, 4, 8)
 WIDTH = 250e-12
 LONGER = 200e-12
 DRIVER = """.subckt driver in out vdd vss
@@ -433,21 +439,24 @@ def divider_delay(t, ph0, ph180, tap, fb, vdd, start):
 
 
 def ring_codes():
-    """Codes measured for the trim table: each half's ends and each capacitive bit alone."""
-    return sorted({0, 63, 64, 127} | {1 << bit for bit in range(TRIM_BITS - 1)})
+    """Codes measured for the trim table: each half's ends and each of the three largest capacitive bits alone."""
+    return sorted({0, 63, 64, 127} | {1 << bit for bit in range(SCALED_BITS, TRIM_BITS - 1)})
 
 
 def trim_table(periods):
     """Free-running frequency (Hz) of all 128 codes from the periods of ring_codes().
 
-    Each capacitive bit adds its own period, measured alone in the lower half and
-    scaled in each half so that the sum meets that half's slowest code. That is
-    exact for a ring whose period is linear in its trim capacitance.
+    Each capacitive bit adds its own period, measured alone in the lower half for
+    the three largest bits and halved from the next larger for the three smallest,
+    which are drawn as binary fractions of it. The bits are scaled in each half so
+    that their sum meets that half's slowest code. That is exact for a ring whose
+    period is linear in its trim capacitance.
     """
     missing = [code for code in ring_codes() if code not in periods]
     if missing:
         raise MeasurementError(f"trim table needs codes {missing}")
-    weights = np.array([periods[1 << bit] - periods[0] for bit in range(TRIM_BITS - 1)])
+    measured = [periods[1 << bit] - periods[0] for bit in range(SCALED_BITS, TRIM_BITS - 1)]
+    weights = np.array([measured[0] / 2 ** (SCALED_BITS - bit) for bit in range(SCALED_BITS)] + measured)
     if np.any(weights <= 0):
         raise MeasurementError("a trim bit that does not slow the ring")
     table = []
@@ -499,27 +508,58 @@ def ring_surroundings(trim):
     return "\n".join(lines)
 
 
-def band_table(corner, trim):
-    """VCO frequency (Hz) of every band at vmid from short runs (6 to 16 ns), the ring at the trim around it."""
-    vmid = round(corner.vdd / 2, 6)
-    points = [vco.Point(code, vmid) for code in range(vco.TOP_CODE + 1)]
-    results = vco.run_points(corner, points, "bands", surroundings=ring_surroundings(trim))
-    return [results[point]["frequency"] for point in points]
+class BandTable:
+    """VCO frequency (Hz) of the bands at vmid from short runs (6 to 16 ns), the ring at the trim around it.
 
+    Bands are run as they are asked for, one run each. With a basis, the bands of
+    BAND_BASIS are run first, side by side, and every other band has an estimate
+    from them: each band bit adds its own 1/f^2, as a capacitance does to an LC
+    tank. The estimate missed the run by at most 1.04 MHz over the 16 bands at tt
+    (model bench). The table's search reads a binary step from an estimate only
+    more than BAND_MARGIN from its decision and runs every final count's band, so
+    it keeps the band that the search on all the runs keeps.
+    """
 
-class BandsOnDemand:
-    """The band table's short runs made one band at a time, as a search asks for them."""
-
-    def __init__(self, corner, trim):
+    def __init__(self, corner, trim, basis=False):
         self.corner, self.trim, self.frequencies = corner, trim, {}
+        self.guard = threading.Lock()
+        if basis:
+            self.run(BAND_BASIS, "bands")
+        self.basis = basis
+
+    def run(self, bands, name):
+        points = [vco.Point(band, round(self.corner.vdd / 2, 6)) for band in bands]
+        results = vco.run_points(self.corner, points, name, surroundings=ring_surroundings(self.trim))
+        with self.guard:
+            self.frequencies.update({point.code: results[point]["frequency"] for point in points})
 
     def __getitem__(self, band):
         if band not in self.frequencies:
-            point = vco.Point(band, round(self.corner.vdd / 2, 6))
-            results = vco.run_points(self.corner, [point], f"bands{band:02d}",
-                                     surroundings=ring_surroundings(self.trim))
-            self.frequencies[band] = results[point]["frequency"]
+            self.run([band], f"bands{band:02d}")
         return self.frequencies[band]
+
+    def estimate(self, band):
+        if band in self.frequencies:
+            return self.frequencies[band]
+        if not self.basis:
+            raise MeasurementError(f"band {band} neither run nor estimated")
+        inverse = {code: self[code] ** -2 for code in BAND_BASIS}
+        total = inverse[0] + sum(inverse[1 << bit] - inverse[0] for bit in range(vco.BITS) if band >> bit & 1)
+        return total ** -0.5
+
+    def search(self, offset):
+        """The logic's band search on the table moved by offset (Hz): the band it keeps."""
+        def counts_of(band, window):
+            if window == calibration.STEP_WINDOW and band not in self.frequencies and self.basis:
+                estimate = self.estimate(band) + offset
+                if abs(estimate / (RATIO * F_REF) - 1) > BAND_MARGIN:
+                    return calibration.count(estimate / RATIO, window)
+            return calibration.count((self[band] + offset) / RATIO, window)
+
+        return calibration.decide(counts_of, vco.BITS).code
+
+    def every_band(self):
+        return [self.estimate(band) for band in range(vco.TOP_CODE + 1)]
 
 
 def settled_frequency(corner, trim, band):
@@ -539,13 +579,18 @@ def band_search(corner, trim, table, tries=3):
     and the search is repeated with its offset until it keeps the same band.
     Returns the band and the settled frequency of every band run settled (Hz).
     """
+    def search(offset):
+        if isinstance(table, BandTable):
+            return table.search(offset)
+        return calibration.search(lambda code: (table[code] + offset) / RATIO, vco.BITS)[0]
+
     settled = {}
-    band, _ = calibration.search(lambda code: table[code] / RATIO, vco.BITS)
+    band = search(0.0)
     for _ in range(tries):
         if band not in settled:
             settled[band] = settled_frequency(corner, trim, band)
         offset = settled[band] - table[band]
-        kept, _ = calibration.search(lambda code: (table[code] + offset) / RATIO, vco.BITS)
+        kept = search(offset)
         if kept == band:
             return band, settled
         band = kept
@@ -629,15 +674,16 @@ def calibrate(corner, trim, every_band=True):
     The tuning points are short runs, which read a few MHz high while the varactor
     coupling settles, so only their shape is kept: the curve is moved onto the
     found band's settled run at vmid. The table holds every band's frequency at
-    vmid, the short runs moved by the found band's settled offset. Without
-    every_band only the bands that the search asks for are run, and the table holds
-    those (a dict by band).
+    vmid, the short runs moved by the found band's settled offset: the runs of
+    BandTable where made, its estimates elsewhere. Without every_band only the
+    bands that the search asks for are run, and the table holds those (a dict by
+    band).
     """
-    table = band_table(corner, trim) if every_band else BandsOnDemand(corner, trim)
+    table = BandTable(corner, trim, basis=every_band)
     band, settled = band_search(corner, trim, table)
     curve, offset = moved(tuning(corner, band, trim), round(corner.vdd / 2, 6), settled[band])
     if every_band:
-        return Calibration(trim, band, [frequency + offset for frequency in table], curve, offset)
+        return Calibration(trim, band, [frequency + offset for frequency in table.every_band()], curve, offset)
     return Calibration(trim, band, {code: frequency + offset for code, frequency in table.frequencies.items()},
                        curve, offset)
 

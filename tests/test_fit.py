@@ -133,7 +133,7 @@ def test_trim_table_fails_on_a_missing_code_or_a_bit_that_speeds_up():
     periods = {code: period(code) for code in fitting.ring_codes()}
     with pytest.raises(MeasurementError):
         fitting.trim_table({code: value for code, value in periods.items() if code != 8})
-    periods[4] = periods[0] - 1e-12
+    periods[8] = periods[0] - 1e-12
     with pytest.raises(MeasurementError):
         fitting.trim_table(periods)
 
@@ -257,7 +257,7 @@ def test_trim_on_table_keeps_the_logic_search(monkeypatch, tmp_path, fastest_hz)
     code, bench, table = fitting.trim_on_table(corner)
     expected, _ = fitting.calibration.search(lambda trial: 1 / ring.period(trial) / 8, 7)
     assert code == expected and bench is ring
-    assert table[code] == pytest.approx(1 / ring.period(code), rel=1e-9)
+    assert table[code] == pytest.approx(1 / ring.period(code), rel=1e-3)
     assert set(fitting.ring_codes()) <= set(ring.runs)
     kept = [c for c in ring.runs if c not in fitting.ring_codes()]
     assert len(set(ring.runs)) <= len(fitting.ring_codes()) + 4
@@ -276,23 +276,51 @@ def test_trim_on_table_runs_a_trial_near_its_decision(monkeypatch, tmp_path):
     assert 66 in ring.runs and 67 in ring.runs
 
 
-def test_bands_on_demand_run_only_what_the_search_asks(monkeypatch):
-    frequencies = [3.21e9 - 40e6 * code for code in range(16)]
+def lc_bands(tilt=0.0):
+    """Short-run frequencies of 16 bands whose bits add capacitance, the larger bits tilt more."""
+    return [(3.0e9 * 1.06) / np.sqrt(1 + 0.0205 * code * (1 + tilt * code)) for code in range(16)]
+
+
+def table_runs(monkeypatch, frequencies):
     runs = []
 
     def run_points(corner, points, name, surroundings=None):
-        runs.append(name)
+        runs.append([point.code for point in points])
         return {point: {"frequency": frequencies[point.code]} for point in points}
 
     monkeypatch.setattr(fitting.vco, "run_points", run_points)
     monkeypatch.setattr(fitting, "ring_surroundings", lambda trim: "")
     monkeypatch.setattr(fitting, "settled_frequency", lambda corner, trim, band: frequencies[band] - 7e6)
+    return runs
+
+
+def test_bands_on_demand_run_only_what_the_search_asks(monkeypatch):
+    frequencies = [3.21e9 - 40e6 * code for code in range(16)]
+    runs = table_runs(monkeypatch, frequencies)
     corner = type("Corner", (), {"vdd": 1.8})()
-    lazy = fitting.BandsOnDemand(corner, 31)
+    lazy = fitting.BandTable(corner, 31)
     assert fitting.band_search(corner, 31, lazy) == fitting.band_search(corner, 31, frequencies)
-    assert len(runs) == len(set(runs)) <= 6
-    assert all(name.isidentifier() for name in runs)
+    assert len(runs) == len(set(map(tuple, runs))) <= 6 and all(len(bands) == 1 for bands in runs)
     assert lazy[3] == frequencies[3] and lazy[5] == frequencies[5]
+    with pytest.raises(MeasurementError):
+        lazy.estimate(14)
+
+
+@pytest.mark.parametrize("tilt", [0.0, 0.0004, -0.0004])
+@pytest.mark.parametrize("shift", [0.0, -17e6, 11e6, 25e6])
+def test_band_table_from_its_basis_keeps_the_search(monkeypatch, tilt, shift):
+    frequencies = [f * (1 + shift / 3e9) for f in lc_bands(tilt)]
+    runs = table_runs(monkeypatch, frequencies)
+    corner = type("Corner", (), {"vdd": 1.8})()
+    table = fitting.BandTable(corner, 31, basis=True)
+    assert runs[0] == list(fitting.BAND_BASIS)
+    assert fitting.band_search(corner, 31, table) == fitting.band_search(corner, 31, frequencies)
+    every = table.every_band()
+    assert len(every) == 16
+    assert every == pytest.approx(frequencies, abs=2e6)
+    assert sum(map(len, runs)) <= len(fitting.BAND_BASIS) + 4
+    if tilt == 0.0:
+        assert every == pytest.approx(frequencies, rel=1e-9)
 
 
 def plant_fit():
