@@ -23,8 +23,6 @@ LOCK_RESOLUTION = 120e6
 LOCK_EDGES = {"tt": (2.629e9, 3.311e9), "ss": (2.655e9, 3.221e9), "ff": (2.640e9, 3.889e9)}
 # a trial of the trim search is read from the trim table only this far from its decision
 TABLE_MARGIN = 0.01
-# the trim's three smallest capacitive bits, read as binary fractions of the fourth
-SCALED_BITS = 3
 # a binary step of the band search is read from the band table only this far from 3 GHz
 BAND_MARGIN = 0.005
 # bands run for the band table: every bit alone, the rest from their sums in 1/f^2
@@ -439,24 +437,21 @@ def divider_delay(t, ph0, ph180, tap, fb, vdd, start):
 
 
 def ring_codes():
-    """Codes measured for the trim table: each half's ends and each of the three largest capacitive bits alone."""
-    return sorted({0, 63, 64, 127} | {1 << bit for bit in range(SCALED_BITS, TRIM_BITS - 1)})
+    """Codes measured for the trim table: each half's ends and each capacitive bit alone."""
+    return sorted({0, 63, 64, 127} | {1 << bit for bit in range(TRIM_BITS - 1)})
 
 
 def trim_table(periods):
     """Free-running frequency (Hz) of all 128 codes from the periods of ring_codes().
 
-    Each capacitive bit adds its own period, measured alone in the lower half for
-    the three largest bits and halved from the next larger for the three smallest,
-    which are drawn as binary fractions of it. The bits are scaled in each half so
-    that their sum meets that half's slowest code. That is exact for a ring whose
-    period is linear in its trim capacitance.
+    Each capacitive bit adds its own period, measured alone in the lower half and
+    scaled in each half so that the sum meets that half's slowest code. That is
+    exact for a ring whose period is linear in its trim capacitance.
     """
     missing = [code for code in ring_codes() if code not in periods]
     if missing:
         raise MeasurementError(f"trim table needs codes {missing}")
-    measured = [periods[1 << bit] - periods[0] for bit in range(SCALED_BITS, TRIM_BITS - 1)]
-    weights = np.array([measured[0] / 2 ** (SCALED_BITS - bit) for bit in range(SCALED_BITS)] + measured)
+    weights = np.array([periods[1 << bit] - periods[0] for bit in range(TRIM_BITS - 1)])
     if np.any(weights <= 0):
         raise MeasurementError("a trim bit that does not slow the ring")
     table = []

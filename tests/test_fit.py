@@ -133,7 +133,7 @@ def test_trim_table_fails_on_a_missing_code_or_a_bit_that_speeds_up():
     periods = {code: period(code) for code in fitting.ring_codes()}
     with pytest.raises(MeasurementError):
         fitting.trim_table({code: value for code, value in periods.items() if code != 8})
-    periods[8] = periods[0] - 1e-12
+    periods[4] = periods[0] - 1e-12
     with pytest.raises(MeasurementError):
         fitting.trim_table(periods)
 
