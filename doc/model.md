@@ -136,6 +136,68 @@ After a 1 ns reference step the linear loop's largest error is the step itself
 its error at ff every ten cycles was -1000, 30, 193, 117, 65 and 37 ps
 (`doc/notes/loop-ff-settling-slip.md`).
 
+## Bench time
+
+The bench must stay within 12 CPU minutes a corner on a loaded machine. It
+prints `cpu_min` and the ngspice CPU of each part. The clean-clone CI run of
+680a0fd took 16.3, 16.1 and 21.3 minutes at tt, ss and ff. Each figure below
+comes from `signoff sim signoff/pasquad.toml model` at the corner named (ring
+extracted, the rest schematic), on a machine loaded at about 8 on its 8 cores
+by other benches.
+
+| part at ff | 8d107bd (runs, min) | f0ed25e (runs, min) | 7466fcb (runs, min) |
+|---|---|---|---|
+| trim search and trim table | 16 free-running, 7.87 | 11, 4.97 | 11, 4.55 |
+| ring at the trim | 1 free-running and 8 injected, 6.63 | 1 and 4, 3.41 | 1 and 4, 2.43 |
+| band table | 16 bands, 4.32 | 16, 3.66 | 7, 1.47 |
+| kept band settled | 1, 1.13 | 1, 0.99 | 1, 0.92 |
+| tuning points | 9, 2.13 | 9, 2.47 | 9, 2.38 |
+| PFD, pump, filter | 0.79 | 0.73 | 0.77 |
+| bench (`cpu_min`) | 23.0 | 16.4 | 12.7 |
+
+On 7466fcb the bench took 10.6, 11.6 and 12.7 CPU minutes at tt, ss and ff,
+which leaves ff 0.7 minutes over (`doc/notes/model-bench-time.md`). The cuts
+were:
+
+- The ring's trim search runs after the trim table. A binary step whose code
+  lies more than 1 % from the step's decision (750 MHz) on the table is read
+  from the table, and the kept code and its neighbour are always run. At ff
+  the table met the ring's own runs within 0.15 % at every code that the search
+  tried (8d107bd), so the search keeps the same code. It ran one code beyond
+  the table at ff and two at tt and ss, where it had run seven.
+- Each lock edge starts from a bracket: the two runs that would end that
+  side's search at the corner's expected edges (the ringdiv bench's, read to
+  5 MHz) are made first, and every trial of the usual search that the one lock
+  interval then decides is not run. The edges are exactly those of the full
+  search, still at 120 MHz, and a wrong guess costs only the trials it leaves
+  open. The injected runs went from 8 to 4 at ff.
+- The ring's, VCO's, pump's and PFD's transients are solved with KLU. On the
+  8d107bd decks at ff a free-running ring read 755.0127924 MHz either way and
+  took 21 % less CPU, an injected run 27 % less and a band table run 23 % less,
+  with its bands within 24 kHz (scratch runs).
+- The PFD's run starts beside the ring's lock, before the band search.
+- The band table runs bands 0, 1, 2, 4 and 8 and builds the others from their
+  bits' 1/f², which met the 16 runs of f0ed25e within 1.04 MHz at tt. The band
+  search reads a binary step from that estimate only more than 0.5 % (15 MHz)
+  from 3 GHz and runs every band of its final counts, so it keeps the same
+  band. The logic's plant takes the runs where they were made and the
+  estimate elsewhere (7466fcb).
+
+A trim table with its three smallest bits halved from the fourth (09f37c2,
+three fewer runs) was tried and taken back: its frequencies moved by 0.1 to
+0.2 MHz near the kept code, the logic's search in Icarus then took another
+path, and the lock time moved by -1.7, -1.2 and +1.6 µs at tt, ss and ff.
+
+Every figure of the model stayed within its resolution. At ff, 8d107bd and
+7466fcb printed the same trim code, band, vctrl, pump currents, filter, lock
+edges, bw (2.33477 MHz) and phase margin (59.537°). Kvco read 76.0676 and
+76.0678 MHz/V (KLU). The lock time read 33.2587 and 33.2373 µs: with every
+other input held, the estimated bands alone give the second figure (scratch
+runs of the logic on both plants). At tt the lock time read 33.984 µs on
+f0ed25e and 33.941 on 7466fcb, with bw 2.44564 MHz and phase margin 60.2034°
+on both. At ss 7466fcb read bw 2.64114 MHz, phase margin 57.513° and lock time
+33.365 µs (the README's 2.641, 57.5 and 33.5 come from the CI run of 278bae1).
+
 ## Approximations
 
 - The VCO's control input is read at its DC operating point, not oscillating.
@@ -148,11 +210,15 @@ its error at ff every ten cycles was -1000, 30, 193, 117, 65 and 37 ps
   and ff, and the voltage on its C3 lags the vctrl node by 1.2° at 2.5 MHz at
   ff (`doc/notes/model-filter-fit-ff.md`). Which of the two voltages the VCO's
   frequency follows has not been measured.
-- The trim table takes each capacitive bit's period from the bit alone in the
-  lower half, scaled in each half so that the bits' sum meets that half's
-  slowest code (codes 0, 1, 2, 4, 8, 16, 32, 63, 64 and 127 are run). This is
-  exact for a period linear in the trim capacitance.
-- The band table runs all 16 bands at vmid in short runs, moved by the settled
+- The trim table takes each of the three largest capacitive bits' period from
+  the bit alone in the lower half and halves it for each smaller bit, scaled in
+  each half so that the bits' sum meets that half's slowest code (codes 0, 8,
+  16, 32, 63, 64 and 127 are run). This is exact for a period linear in a
+  binary-weighted trim capacitance.
+- The band table runs bands 0, 1, 2, 4 and 8 and every band that the search
+  counts, and takes the other bands' 1/f² as sums of the bits' own. The plant's
+  bands that the logic never counts are therefore within about 1 MHz.
+- The band table's short runs are moved by the settled
   offset measured on the found band, and the band search decides on it. The
   coupling's settling is taken to be the same on every band. Read band by band
   (model bench runs at tt and ss before the search moved onto the table), the

@@ -44,3 +44,22 @@ with a load of about 8 on its 8 cores and is not comparable.
 
 The remaining time is the ring and VCO transients themselves, and the bench
 stays over its 5 minutes.
+
+## Against 12 minutes
+
+The plan now allows the model bench 12 CPU minutes a corner. The clean-clone
+CI run of 680a0fd took 16.3, 16.1 and 21.3. Three cuts were recorded at ff,
+each a `signoff sim signoff/pasquad.toml model` run on a machine loaded at
+about 8 on its 8 cores (`doc/model.md`):
+
+| commit | what changed | cpu_min at ff |
+|---|---|---|
+| 8d107bd | before | 23.0 |
+| f0ed25e | trim search on the trim table, lock edges from a bracket, KLU | 16.4 |
+| 09f37c2 | band table from its bit basis, trim table on four bits (taken back) | 12.4 |
+| 7466fcb | band table from its bit basis | 12.7 |
+
+On 7466fcb the bench took 10.6 and 11.6 minutes at tt and ss, and ff stays
+0.7 minutes over its budget. What is left is the ring's free-running and
+injected runs (7.0 minutes at ff) and the VCO's short runs (4.8), each run once
+for a figure or a decision that needs it.
