@@ -1,0 +1,84 @@
+# Loop bench
+
+The loop bench (`benches/loop.py`, `signoff sim signoff/pasquad.toml loop
+--corner ff`) closes the Pasquad loop at one corner. It finds the ring's trim
+code and the VCO band by the logic's rules, brings the whole transistor deck to
+3 GHz with the pump off, finds the deck's own lock point and then runs ten
+reference cycles and a 200 ps reference step on every block's transistors. A
+settling run with the behavioural VCO and dividers runs beside it, and the
+model is fitted at the deck's operating point for the step's comparison
+(`doc/model.md`). The whole deck's speed is described in
+`doc/notes/loop-whole-deck-speed.md`.
+
+## Order of the runs
+
+| step | runs | waits on |
+|---|---|---|
+| trim search | free-running ring, one code a binary step | nothing |
+| ring's lock edges and free-running run at the trim | injected and free-running ring | trim |
+| PFD reset width | reference buffers, PFD, pump and filter | nothing |
+| band search | the bands that the logic's search asks for, one short run each, then the kept band settled | trim |
+| tuning curve | nine short runs on the band | band |
+| warm-ups | whole deck, pump off, 163 ns each, until the VCO is within 0.15 MHz of 3 GHz; the second one goes on with the lock point's sweep | band, tuning curve |
+| deck's own lock point | whole deck, pump on, the reference swept by ±40 ps; only when the second warm-up could not give it | warm-ups |
+| settling run | behavioural VCO and dividers, 3.2 µs | warm-ups |
+| pump currents and filter | at the deck's own vctrl | warm-ups |
+| ten cycles, step and 2 µs | whole deck, 2.29 µs | lock point |
+
+The searches and the block fits are shared with the model bench through
+`pasquad/fit.py`, and their ring, VCO, pump and PFD transients are solved with
+KLU (`doc/model.md`). The loop bench has no use for the band table beyond its
+search, so it runs only the bands that the search counts (four to six of 16).
+
+## Lock point on the second warm-up
+
+The warm-ups correct vctrl from the first run's frequency, so the second run is
+aimed at 3 GHz. Its fb edges are predicted from the first run's, carried past
+that run's end at its own frequency and brought forward by the phase that
+3 GHz gains over it (`swept_deck`). The second run then goes on after its
+frequency window with the pump enabled and the reference swept exactly as the
+separate lock run sweeps it. The frequency is read over the same window as
+before, which ends before the pump is enabled.
+
+The lock point is a property of the pump's charge against the phase error at
+the pins, both measured, so the placement only has to keep the sweep in the
+PFD's linear range. A residual of 0.5 MHz after the first correction moves the
+prediction by about 28 ps at 170 ns. The sweep is read only when its first
+cycle lands within 30 ps of fb on ref (`LOCK_PLACED`); otherwise the separate
+lock run is made from the final warm-up, as before. `lock_in_warm_up` tells
+which way the lock point came.
+
+## CPU
+
+The bench must stay within 60 CPU minutes a corner on a loaded machine, and
+its chain within 65 minutes of wall time. In the clean-clone CI run of 680a0fd
+it took 74.0, 68.2 and 73.9 CPU minutes at tt, ss and ff, of which the
+whole-deck step run took 42.8, 40.3 and 41.8, the fit's runs 12.9 to 16.3, the
+warm-ups 7.5 to 9.8, the separate lock run 4.8 to 5.6 and the settling run 2.6
+to 3.2.
+
+| cut | what it saves |
+|---|---|
+| lock edges from the corner's bracket (`pasquad/fit.py`) | 4 of 8 injected ring runs at ff |
+| KLU for the ring, VCO, pump and PFD transients | 21 to 27 % of each run |
+| only the searched bands | 12 of 16 short VCO runs at ff (bands 8, 12, 10 and 9 were run) |
+| lock sweep on the second warm-up | the separate lock run, about 265 ns of whole deck, for about 155 ns more on the warm-up |
+| PFD beside the warm-ups | wall time only |
+
+`signoff sim signoff/pasquad.toml loop --corner ff` on 2ed3287 (ring
+extracted, the rest schematic, on a machine loaded at about 8 on its 8 cores)
+ran 7 trim codes, 4 injected ring runs, 4 bands and two warm-ups. The first
+warm-up read the VCO 6.54 MHz low at 0.8347 V, and the second, at 0.9207 V,
+read it 0.05 MHz low. The second warm-up's sweep landed its first cycle 6.1 ps
+from fb on ref and gave the lock point at -12.5 ps (fb - ref), so no
+separate lock run was made (`lock_in_warm_up = 1`). That warm-up took 7.1
+minutes of wall time for 318 ns of whole deck.
+
+Its step run (2.29 µs) started 41 minutes after the bench, behind the model
+bench at three corners and other benches on the same cores, and had not ended
+when this was written, so the bench's `cpu_min` and the rows' figures after
+these cuts are not recorded here. From the parts above, the searches and fit
+should take about 10 CPU minutes at ff instead of 13 to 16, and the whole deck
+runs 481 ns before its step run where three warm-ups and the lock run took
+about 754 ns, about 3 to 5 minutes less at 0.6 to 1.1 s a simulated ns. That
+would bring ff from 73.9 to about 62 to 66 (an estimate, not a run).
