@@ -35,47 +35,40 @@ LVS and its lock margin about 3.0 GHz).
 
 Every figure is at the corners tt (1.80 V, 27 °C), ss (1.71 V, 85 °C,
 resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and
-capacitors low). The VCO, ring and model rows come from the benches of the CI
-run of c426a3b (`signoff run signoff/pasquad.toml`), the loop's rows from the
-CI run of 278bae1, unless the source column says otherwise. The ring divider is
+capacitors low). The VCO, ring, model, quadrature and logic rows come from
+`signoff sim` runs of the benches as they now stand, each named in the source
+column, and the loop's rows from the CI run of 278bae1. The ring divider is
 simulated from its extraction (capacitance only) in every bench, and every
-other block from its schematic.
-
-In the CI run of c426a3b the ringdiv bench at tt and ff was stopped by its
-60-minute time-out before its held-code and far-condition runs
-(`doc/notes/bench-wall-time.md`). Those figures at ff come from `signoff sim
-signoff/pasquad.toml ringdiv --corner ff` on the same cell and drawing, and at
-tt from the ring cell's own run with the slow diode of 93f588e, before stage
-2's longer dead-end runs, which slow the ring by 0.4 to 0.6 %
-(`doc/notes/ringdiv-layout-targets.md`).
+other block from its schematic. The bench runs were made side by side on a
+machine loaded at about 8 on its 8 cores.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
-| vco_low | lowest band at 0.5 V, settled (GHz) | at most 2.93 | 2.741 | 2.622 | 2.844 | schematic with the ring divider extracted, `vco` in the CI run of c426a3b |
-| vco_high | highest band at 1.3 V, settled (GHz) | at least 3.07 | 3.215 | 3.109 | 3.289 | schematic with the ring divider extracted, `vco` in the CI run of c426a3b |
-| vco_overlap | least overlap of adjacent bands (MHz) | at least 1 | 32.3 | 29.3 | 32.1 | schematic with the ring divider extracted, `vco` in the CI run of c426a3b |
-| vco_hold_low | least vctrl at 3 GHz, band chosen at the other temperature or the far extreme (V) | at least 0.5 | 0.245 (missed) | 0.359 (missed) | 0.097 (missed) | schematic with the ring divider extracted, `vco` in the CI run of c426a3b |
-| vco_hold_high | greatest vctrl, the same (V) | at most 1.3 | 1.666 (missed) | 1.534 (missed) | 1.834 (missed) | schematic with the ring divider extracted, `vco` in the CI run of c426a3b |
-| ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.629 | 2.655 | 2.640 | ring extracted, the rest schematic; tt and ss `ringdiv` in the CI run of c426a3b, ff `signoff sim signoff/pasquad.toml ringdiv --corner ff` on the same cell and drawing |
-| ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.311 | 3.221 | 3.889 | ring extracted, the rest schematic; as ring_lock_low |
-| ring_hold_low | the same, code held, worst of the far extreme and the other temperature at the same supply (GHz) | at most 2.97 | 2.665 | 2.719 | 2.951 | ring extracted, the rest schematic; ss `ringdiv` in the CI run of c426a3b, ff `signoff sim signoff/pasquad.toml ringdiv --corner ff` on the same cell and drawing, tt the ring cell's own run (see below) |
-| ring_hold_high | the same, highest (GHz) | at least 3.03 | 3.116 | 3.199 | 3.656 | ring extracted, the rest schematic; as ring_hold_low |
-| ring_trim_step | largest trim step within a half (%) | at most 1.5 | 1.20 | 1.17 | 1.17 | ring extracted, the rest schematic, `ringdiv` in the CI run of c426a3b |
-| ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.76 | 2.62 | 2.81 | ring extracted, the rest schematic, `ringdiv` in the CI run of c426a3b |
-| ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 4.1 | 5.7 | 3.8 | ring extracted, the rest schematic, `ringdiv` in the CI run of c426a3b |
-| ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | 989 | 896 | 1172 | ring extracted, the rest schematic; as ring_hold_low |
-| ring_lock_drawn | the block alone, trimmed, smaller distance of its lock edges from 3.0 GHz (MHz) | at least 70 | 318.8 | 213.8 | 375.0 | extracted, `ringdiv --drawn` in `signoff run signoff/ringdiv.toml` of the CI run of c426a3b (SIGNOFF PASS: DRC, LVS, the layout fault caught; area 3886.2 µm²) |
-| bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.446 | 2.641 | 2.335 | model fitted to the benches (ring extracted), `model` in the CI run of 278bae1 |
-| phase_margin | (deg) | at least 55 | 60.2 | 57.5 | 59.5 | model, `model` in the CI run of 278bae1 (injection lock's corner referred to the injection: 355, 232, 615 MHz) |
-| lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 34.0 | 33.5 | 34.8 | model and RTL, `model` in the CI run of 278bae1 |
+| vco_low | lowest band at 0.5 V, settled (GHz) | at most 2.93 | 2.741 | 2.622 | 2.844 | schematic with the ring divider extracted, `vco` (`signoff sim`) on ba81400 |
+| vco_high | highest band at 1.3 V, settled (GHz) | at least 3.07 | 3.215 | 3.109 | 3.289 | as vco_low |
+| vco_overlap | least overlap of adjacent bands (MHz) | at least 1 | 32.3 | 29.3 | 32.1 | as vco_low |
+| vco_hold_low | least vctrl at 3 GHz, band chosen at the other temperature or the far extreme (V) | at least 0.5 | 0.245 (missed) | 0.359 (missed) | 0.097 (missed) | as vco_low |
+| vco_hold_high | greatest vctrl, the same (V) | at most 1.3 | 1.666 (missed) | 1.534 (missed) | 1.834 (missed) | as vco_low |
+| ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.629 | 2.655 | 2.643 | ring extracted, the rest schematic, `ringdiv` (`signoff sim`) on 0686b24 |
+| ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.310 | 3.222 | 3.889 | as ring_lock_low |
+| ring_hold_low | the same, code held, worst of the far extreme and the other temperature at the same supply (GHz) | at most 2.97 | 2.674 | 2.723 | 2.953 | as ring_lock_low |
+| ring_hold_high | the same, highest (GHz) | at least 3.03 | 3.127 | 3.196 | 3.657 | as ring_lock_low |
+| ring_trim_step | largest trim step within a half (%) | at most 1.5 | 1.20 | 1.17 | 1.17 | as ring_lock_low |
+| ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.76 | 2.62 | 2.81 | as ring_lock_low |
+| ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 4.1 | 5.7 | 3.8 | as ring_lock_low (codes 63 and 64: 607.2 and 637.7, 499.6 and 542.2, 726.8 and 755.0 MHz) |
+| ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | 984 | 896 | 1172 | as ring_lock_low |
+| ring_lock_drawn | the block alone, trimmed, smaller distance of its lock edges from 3.0 GHz (MHz) | at least 70 | 320.2 | 214.6 | 375.2 | extracted, `ringdiv --drawn` (`signoff sim signoff/ringdiv.toml`) on 0686b24; DRC, LVS and the layout fault passed in `signoff run signoff/ringdiv.toml` of the CI run of c426a3b (area 3886.2 µm²) |
+| bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.446 | 2.641 | 2.335 | model fitted to the benches (ring extracted), `model` (`signoff sim`) on 7466fcb |
+| phase_margin | (deg) | at least 55 | 60.2 | 57.5 | 59.5 | model, `model` on 7466fcb (injection lock's corner referred to the injection: 355, 232, 615 MHz) |
+| lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 33.9 | 33.4 | 33.2 | model and RTL, `model` on 7466fcb |
 | model_agreement | model against the whole deck, 2 µs after a 200 ps step (% of the step) | at most 20 | 8.8 | 9.4 | 15.0 | model and the whole deck (ring extracted), `loop` in the CI run of 278bae1 |
 | lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 31.4 | 29.1 | 6.0 | behavioural VCO and dividers fitted to the benches (ring extracted), the rest schematic; `loop` in the CI run of 278bae1 |
 | lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0020 | 31.9972 | 32.0043 | ring extracted, the rest schematic, `loop` in the CI run of 278bae1 |
 | lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | ring extracted, the rest schematic, `loop` in the CI run of 278bae1 |
 | power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 16.4 | 13.2 | 20.1 | ring extracted, the rest schematic, `loop` in the CI run of 278bae1 |
-| quad_error | worst spacing error of I, Q, Ib, Qb at the samplers, 20 seeds (deg) | at most 4 | 4.02 (missed) |  |  | ring extracted, the rest schematic, `quad` in the CI run of c426a3b; 3.65 on the drawing before the slow diode was lengthened (`doc/notes/quad-extracted-ring-spacing.md`) |
-| duty | worst \|duty − 50 %\| at the samplers, 20 seeds (%) | at most 3 | 2.10 | | | ring extracted, the rest schematic, the same run as quad_error |
-| logic_failures, logic_cases, logic_reset | failed checks, cases run, outputs unknown after reset | 0, at least 6, 0 | 0, 27, 0 | | | RTL in Icarus around the plant, `logic` |
+| quad_error | worst spacing error of I, Q, Ib, Qb at the samplers, 20 seeds (deg) | at most 4 | 4.05 (missed) |  |  | ring extracted, the rest schematic, `quad` over the 20 samples (`signoff sim`) on aa25201, every VCO within 3 MHz of 3.0 GHz (`doc/quad.md`) |
+| duty | worst \|duty − 50 %\| at the samplers, 20 seeds (%) | at most 3 | 2.11 | | | ring extracted, the rest schematic, the same run as quad_error |
+| logic_failures, logic_cases, logic_reset | failed checks, cases run, outputs unknown after reset | 0, at least 6, 0 | 0, 28, 0 | | | RTL in Icarus around the plant, `logic` (`signoff sim`) on 10e38b8, the corner table regenerated from the ringdiv, vco and model runs above |
 
 The loop bench's whole-deck step run, from which `model_agreement` comes, took
 64 to 69 CPU minutes a corner with the rest of the bench. The ten cycles start 10 ps behind the whole
@@ -86,9 +79,8 @@ now waits for two reference edges (`doc/notes/loop-ff-settling-slip.md`). The mo
 reads the filter's R3 C3 from the measured impedance
 (`doc/notes/model-filter-fit-ff.md`). The logic bench's cases are listed in `doc/logic.md`.
 
-Rows with no bench yet (quadrature spacing and duty, monitor, jitter,
-reference spur, the logic's flow) stand in `signoff/pending`, as do the rows
-missed above.
+Rows with no bench yet (monitor, jitter, reference spur, the logic's flow)
+stand in `signoff/pending`, as do the rows missed above.
 
 ## Running it
 
@@ -102,7 +94,12 @@ and fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN. signoff starts up
 to eight bench runs at once, and each bench runs its independent ngspice runs
 side by side, every one holding one of the machine's cores from a set of lock
 files (`pasquad/spice.py`), so that no more ngspice processes run than there
-are cores. `.ci/run` prints its wall time at the end.
+are cores. Waiting runs are served by priority and then arrival, and the loop
+bench, whose chain sets CI's wall time, goes first. At the end `.ci/run`
+prints each bench run's CPU (`cpu_min`, as the bench printed it) against its
+budget, the total, and its wall time. It fails when a run printed no CPU or is
+over its budget without a `cpu-BENCH` row in `signoff/pending`
+(`doc/bench-time.md`).
 
 | target | what it runs |
 |---|---|
@@ -130,10 +127,13 @@ its header and netlist, and then:
 1. finds the ring's trim code by the logic's search, each trial counted from
    the ring's measured free-running period;
 2. finds the VCO band by the logic's search at vmid, with the ring, buffers and
-   loads around the VCO, and fits the band's tuning curve (cubic);
+   loads around the VCO, running only the bands that the search counts, and
+   fits the band's tuning curve (cubic);
 3. runs the whole transistor deck with the pump off (163 ns each, KLU) and
    corrects vctrl, from the second run by the slope between the last two, until
-   the VCO sits within 0.15 MHz of 3 GHz;
+   the VCO sits within 0.15 MHz of 3 GHz; the second run goes on with the pump
+   on and the reference swept, which gives the deck's own lock point
+   (`doc/loop.md`);
 4. runs the settling run: a 1 ns phase step with the behavioural VCO and
    dividers (`benches/behavioural/`) fitted at this corner and the reference
    buffer, PFD, pump, filter and bias on transistors, for 3.2 µs; the
@@ -146,8 +146,9 @@ The whole-deck run then goes on: four cycles after the ten, every reference
 edge comes 200 ps later, and the run lasts 2 µs more. The bench fits the model
 at the corner and prints `step_err_pct`, the largest difference between the
 model's and the transistors' responses as a share of the step, and its CPU
-(`cpu_min`). The deck runs at about 0.6 s of CPU a simulated ns, so the bench
-takes about 40 CPU minutes a corner (`doc/notes/loop-whole-deck-speed.md`).
+(`cpu_min`). The deck runs at 0.6 to 1.1 s of CPU a simulated ns, quiet to
+loaded, so the step run alone takes 40 to 43 CPU minutes a corner
+(`doc/notes/loop-whole-deck-speed.md`, `doc/loop.md`).
 With `--ten` (`make ten`) the whole deck stops after the ten cycles.
 
 The `model` bench (`benches/model.py`, `doc/model.md`) shares the search
@@ -207,9 +208,9 @@ the coil's pi model is the only other place with ideal R, L or C.
 
 Everything not met, not built or not run is in `signoff/pending` with its
 reason. The rows missed are the VCO's hold over temperature (`vco_hold_low`,
-`vco_hold_high`: a held band drifts 24 to 49 MHz at the far extreme, three
+`vco_hold_high`: a held band drifts 26 to 51 MHz at the far extreme, three
 recorded attempts in `doc/notes/vco-hold-drift.md`), and the quadrature
-spacing on the extraction (`quad_error`, 4.02 deg in one of 20 seeds, three
+spacing on the extraction (`quad_error`, 4.05 deg in one of 20 seeds, three
 attempts in `doc/notes/quad-extracted-ring-spacing.md`). The crossings of the
 corners (`make crossings`, ring extracted) still miss code 0 at slow and cold
 (809 MHz), the ring's start within 40 ns of a supply ramp, the buffers' edge
@@ -224,12 +225,18 @@ The phase buffers' rising edge at the samplers is 86.9 ps at ss (budget 80 ps)
 and each buffer draws 0.661 mW at ff (0.6 mW, set at tt; scratch decks of the
 locked ring after the duty repair); the power is CV²f
 and no sizing meets the edge within the power (`doc/notes/phbuf-edge-and-power.md`).
-On the extraction the ring draws 1.54 mW at tt, over its 1.5 mW, and 1.45 mW
-at ff (ringdiv bench in the CI run of 278bae1; `doc/notes/ringdiv-layout-targets.md`).
+On the extraction the ring draws 1.539 mW at tt and 1.425 mW at ff (ringdiv
+bench on 0686b24), within the 2.5 mW that the plan now allows it.
 The VCO draws 13.3 mW at ff (budget 12 mW, set at tt), and its gain moves by up
 to 13 % between corners, of which the model's bandwidth keeps at most about
-8 % (`doc/notes/vco-gain-over-corners.md`). The benches' own time budgets
-(ringdiv 5, vco 3 and model 5 minutes a corner) are missed by the ringdiv and
-model benches: in the CI run of 278bae1 the ringdiv bench used 35 to 48 CPU
-minutes a corner and the model bench 17 to 21, with their runs side by side.
-xschem schematics and plots are later work.
+8 % (`doc/notes/vco-gain-over-corners.md`). xschem schematics and plots are
+later work.
+
+The benches' CPU budgets (`doc/bench-time.md`) are missed, after three
+recorded attempts each, by the ringdiv bench (21.5, 16.6 and 18.9 CPU minutes
+at tt, ss and ff against 12), the vco bench (12.0 to 13.3 against 5), the
+quadrature bench (4.0 to 5.5 a sample against 2.5) and the model bench at ff
+(12.7 against 12; 10.6 and 11.6 at tt and ss), each in `signoff/pending`
+under `cpu-BENCH`. The loop bench's budget of 60 is not yet shown met
+(`cpu-loop`). The drawn ring's own bench (4.2 to 5.2 against 8) and the
+logic bench (1.5 against 2) are within theirs.
