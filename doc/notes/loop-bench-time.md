@@ -20,3 +20,8 @@ ff (`doc/loop.md`), still over 60 on a loaded machine. Its chain
 took 41 minutes of wall time to reach the step run, which then needs 23 to 42
 more, over the 65 minutes that the plan allows. What remains is the whole
 deck's own speed: the step run alone is 40 to 43 minutes in CI.
+
+That run was stopped with its step run 43 CPU minutes in, when the process
+that started it ended, so it printed no figures and no `cpu_min`. Two
+`make ten` runs at tt and ss on c27a0a8 then checked the cut warm-ups and the
+lock sweep on the second warm-up through the ten cycles (`doc/loop.md`).
