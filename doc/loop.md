@@ -82,3 +82,27 @@ should take about 10 CPU minutes at ff instead of 13 to 16, and the whole deck
 runs 481 ns before its step run where three warm-ups and the lock run took
 about 754 ns, about 3 to 5 minutes less at 0.6 to 1.1 s a simulated ns. That
 would bring ff from 73.9 to about 62 to 66 (an estimate, not a run).
+
+## The cut warm-ups through the ten cycles
+
+`make ten CORNER=tt` and `make ten CORNER=ss` on c27a0a8 (the whole deck
+stops after the ten cycles, so neither runs the step or the fit; ring
+extracted, the rest schematic) ran side by side on a machine with two other
+runs. Both took the lock point from a warm-up's sweep (`lock_in_warm_up = 1`),
+tt after three warm-ups and ss after two. Against the CI run of 278bae1:
+
+| figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| lock_settle (ps) | 31.4 | 31.44 | 29.1 | 29.05 |
+| lock_count | 32.0020 | 32.002 | 31.9972 | 31.9989 |
+| lock_sign | 1 | 1 | 1 | 1 |
+| power (mW) | 16.4 | 16.383 | 13.2 | 13.194 |
+| deck's own lock point, fb - ref (ps) | | -26.86 | | -24.45 |
+| cpu_min, without the step and the fit | | 28.7 | | 25.1 |
+
+The count at ss moves by 0.0017, inside the ten cycles' reading (one VCO
+cycle in ten reference cycles is 0.003), because the preset now comes from the
+sweep's lock point instead of the separate lock run's. The deck ran at 1.43
+and 1.50 s of CPU a simulated ns in these runs, so the whole bench at these
+rates would take about 70 CPU minutes a corner, over its 60 (`cpu-loop` in
+`signoff/pending`).
