@@ -100,9 +100,9 @@ tt after three warm-ups and ss after two. Against the CI run of 278bae1:
 | deck's own lock point, fb - ref (ps) | | -26.86 | | -24.45 |
 | cpu_min, without the step and the fit | | 28.7 | | 25.1 |
 
-The count at ss moves by 0.0017, inside the ten cycles' reading (one VCO
-cycle in ten reference cycles is 0.003), because the preset now comes from the
-sweep's lock point instead of the separate lock run's. The deck ran at 1.43
+The count at ss moves by 0.0017, well inside its 31.99 to 32.01, because
+the ten cycles now start from the sweep's lock point instead of the separate
+lock run's, and the count over ten cycles follows the preset's correction. The deck ran at 1.43
 and 1.50 s of CPU a simulated ns in these runs, so the whole bench at these
 rates would take about 70 CPU minutes a corner, over its 60 (`cpu-loop` in
 `signoff/pending`).
