@@ -54,5 +54,30 @@ The clean-clone run of 680a0fd (`.ci/run`, the lock beside it, 8 cores) took
 | quad | 4.7 to 6.1 | | |
 | vco | not printed | | |
 
+The clean-clone run of b6a65ce (`.ci/run`, the lock beside it, an empty
+HOME, 8 cores) took 5053 s and 522.7 CPU minutes of benches, with SIGNOFF
+OPEN for `signoff/pasquad.toml` (every failure pending, both faults caught)
+and SIGNOFF PASS for `signoff/ringdiv.toml`.
+
+| bench | tt | ss | ff | budget |
+|---|---|---|---|---|
+| loop | 86.9 | 84.7 | 85.1 | 60 |
+| model | 12.7 | 13.4 | 15.3 | 12 |
+| ringdiv | 24.8 | 19.9 | 20.9 | 12 |
+| ringdiv, drawn alone | 5.5 | 5.3 | 6.7 | 8 |
+| vco | 14.6 | 13.3 | 13.9 | 5 |
+| quad | 4.3 to 6.1 a sample, 98.1 for 20 | | | 2.5 a sample |
+| logic | 1.5 | | | 2 |
+
+The loop's chain now starts at once and runs ahead of the rest: its step runs
+began 22 to 27 minutes into the run, and the bench ended about 80 minutes in.
+The step run took 52.5 to 54.8 CPU minutes a corner against 40 to 43 in the
+run of 680a0fd, where it ran alone on 3 of 8 cores for its last 38 minutes.
+The deck's CPU a simulated ns rose from about 1.0 to 1.38 to 1.44 with the
+machine loaded, so a bench's CPU is not independent of the load it runs
+beside, and the loop's cut warm-ups are lost in the slower step. The other
+benches read 10 to 20 % more CPU in CI than in their own runs on the same
+commits, for the same reason.
+
 The cuts of each bench are in its own document (`doc/model.md`,
 `doc/ringdiv.md`, `doc/quad.md`, `doc/vco.md`, `doc/loop.md`).

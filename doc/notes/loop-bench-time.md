@@ -25,3 +25,14 @@ That run was stopped with its step run 43 CPU minutes in, when the process
 that started it ended, so it printed no figures and no `cpu_min`. Two
 `make ten` runs at tt and ss on c27a0a8 then checked the cut warm-ups and the
 lock sweep on the second warm-up through the ten cycles (`doc/loop.md`).
+
+In the clean-clone CI run of b6a65ce the bench took 86.9, 84.7 and 85.1 CPU
+minutes at tt, ss and ff, more than the 74.0, 68.2 and 73.9 of the run of
+680a0fd, although the warm-ups and the lock sweep took 13.9 to 18.1 against
+12.3 to 15.4 and the fit's runs less. The step run took 52.5 to 54.8 CPU
+minutes at 1.38 to 1.44 s of CPU a simulated ns, against 40 to 43. With the
+loop at the head of the core queue, the step runs started 22 to 27 minutes in
+and ran beside every other bench, where before they ran alone at the end of
+the run. The budget of 60 is therefore out of reach with this deck on a
+loaded machine: the step run alone takes 52 to 55 there. This is the first
+recorded attempt; the lever left is the deck's own speed.
