@@ -75,12 +75,18 @@ def test_waiting_runs_are_served_in_order_of_priority_and_arrival(tmp_path, monk
         with guard:
             order.append(result.stdout.strip())
 
+    # each job is started once the one before holds its ticket, so that arrival order is fixed
     with spice.core():
         threads = []
-        for name, priority in (("late", 1), ("later", 1), ("urgent", 0)):
+        for count, (name, priority) in enumerate((("late", 1), ("later", 1), ("urgent", 0)), start=1):
             threads.append(threading.Thread(target=job, args=(name, priority)))
             threads[-1].start()
-            time.sleep(0.5)
+            for _ in range(600):
+                if len(list((tmp_path / "queue").iterdir())) >= count:
+                    break
+                time.sleep(0.05)
+            else:
+                raise AssertionError(f"{name} took no ticket")
     for thread in threads:
         thread.join()
     assert order == ["urgent", "late", "later"]
