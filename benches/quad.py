@@ -53,11 +53,7 @@ def main():
     say("duty_err_pct", worst_duty)
     print(f"# worst spacing {spacing_name}, worst duty {duty_name}", flush=True)
     say("ring_err_deg", reading["ring_worst_spacing"][0])
-    parts = {}
-    for _, name, seconds in spice.USAGE:
-        kind = name.rstrip("0123456789")
-        parts[kind] = parts.get(kind, 0.0) + seconds
-    print("# cpu by run: " + ", ".join(f"{kind} {seconds:.0f} s" for kind, seconds in sorted(parts.items())), flush=True)
+    print(f"# ngspice cpu by part (min): {spice.usage_by_part(corner.folder)}", flush=True)
     say("cpu_min", cpu_minutes())
 
 

@@ -67,18 +67,10 @@ class LoopFit:
     ring_high_hz: float = math.nan
 
 
-class KluRingBench(RingBench):
-    """The ringdiv bench's decks, solved with KLU.
-
-    KLU only changes the sparse solver: a free-running run at ff read 755.0127924 MHz
-    either way and took 21 % less CPU, an injected run 27 % less.
-    """
-
-    def deck(self, *args, **kwargs):
-        text = super().deck(*args, **kwargs)
-        if "\n.control\n" not in text:
-            raise MeasurementError("ring deck without a control block")
-        return text.replace("\n.control\n", "\n.options klu\n.control\n", 1)
+def ring_bench(corner, folder):
+    """The ringdiv bench's decks in folder, solved with KLU (a free-running run at ff read
+    755.0127924 MHz either way and took 21 % less CPU, an injected run 27 % less)."""
+    return RingBench(corner, folder, klu=True)
 
 
 # pump and PFD
@@ -468,7 +460,7 @@ def ring_frequencies(corner, bench=None):
 
     A bench that ran the trim search already holds some of the codes' frequencies.
     """
-    bench = bench or KluRingBench(corner, Path(corner.folder) / "ring_table")
+    bench = bench or ring_bench(corner, Path(corner.folder) / "ring_table")
     condition = (corner.temp, corner.vdd)
     codes = ring_codes()
     with ThreadPoolExecutor(4) as pool:
@@ -632,7 +624,7 @@ class Calibration:
 
 def ring_trim(corner):
     """The logic's trim search on the ring at the corner, VCO off: the code and the bench it ran on."""
-    bench = KluRingBench(corner, Path(corner.folder) / "ring_trim")
+    bench = ring_bench(corner, Path(corner.folder) / "ring_trim")
     return bench.search((corner.temp, corner.vdd)), bench
 
 
@@ -645,7 +637,7 @@ def trim_on_table(corner):
     counts of the kept code and its neighbour are always run, so the code is the one
     that RingBench.search finds whenever the table is within TABLE_MARGIN of the ring.
     """
-    bench = KluRingBench(corner, Path(corner.folder) / "ring_trim")
+    bench = ring_bench(corner, Path(corner.folder) / "ring_trim")
     condition = (corner.temp, corner.vdd)
     codes = ring_codes()
     with ThreadPoolExecutor(4) as pool:
@@ -687,7 +679,7 @@ def calibrate(corner, trim, every_band=True):
 
 def ring_at_trim(corner, trim):
     """Free-running frequency, the dividers' delay and the lock edges (Hz, s, Hz, Hz) at the found trim."""
-    bench = KluRingBench(corner, Path(corner.folder) / "ring_lock")
+    bench = ring_bench(corner, Path(corner.folder) / "ring_lock")
     condition = (corner.temp, corner.vdd)
     saved = ("v(ph0)", "v(ph180)", "v(tap_i)", "v(fb_pfd)")
     with ThreadPoolExecutor(1) as pool:

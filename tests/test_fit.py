@@ -252,7 +252,7 @@ class FreeRing:
 def test_trim_on_table_keeps_the_logic_search(monkeypatch, tmp_path, fastest_hz):
     weights = [0.0112 * 2 ** bit * (1 + 0.01 * bit) for bit in range(6)]
     ring = FreeRing(fastest_hz, weights)
-    monkeypatch.setattr(fitting, "KluRingBench", lambda corner, folder: ring)
+    monkeypatch.setattr(fitting, "ring_bench", lambda corner, folder: ring)
     corner = type("Corner", (), {"folder": tmp_path, "temp": 27.0, "vdd": 1.8})()
     code, bench, table = fitting.trim_on_table(corner)
     expected, _ = fitting.calibration.search(lambda trial: 1 / ring.period(trial) / 8, 7)
@@ -269,7 +269,7 @@ def test_trim_on_table_runs_a_trial_near_its_decision(monkeypatch, tmp_path):
     # 750 MHz lies between codes 66 and 67, each within the margin
     weights = [0.0112 * 2 ** bit for bit in range(6)]
     ring = FreeRing(750e6 * (1 + 0.35 + 0.0112 * 2.5), weights)
-    monkeypatch.setattr(fitting, "KluRingBench", lambda corner, folder: ring)
+    monkeypatch.setattr(fitting, "ring_bench", lambda corner, folder: ring)
     corner = type("Corner", (), {"folder": tmp_path, "temp": 27.0, "vdd": 1.8})()
     code, _, _ = fitting.trim_on_table(corner)
     assert code in (66, 67)
@@ -385,7 +385,7 @@ def test_ring_decks_solved_with_klu(tmp_path):
     corner = type("Corner", (), {"netlist": netlist, "header": header, "folder": tmp_path, "temp": 27.0,
                                  "vdd": 1.8, "prelude": lambda self, *paths: ""})()
     plain = fitting.RingBench(corner).deck((27.0, 1.8), 31, 3.0e9)
-    solved = fitting.KluRingBench(corner).deck((27.0, 1.8), 31, 3.0e9)
+    solved = fitting.ring_bench(corner, tmp_path).deck((27.0, 1.8), 31, 3.0e9)
     assert solved.replace(".options klu\n", "", 1) == plain
     assert solved.index(".options klu") < solved.index(".control") < solved.index(".endc")
     assert solved.count("klu") == 1
