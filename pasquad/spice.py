@@ -46,9 +46,79 @@ class Corner:
                 raise MeasurementError(f"{path}: missing")
 
     def prelude(self, *includes):
-        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines = [f".include {self.header}", f".include {self.simulated()}"]
         lines += [f".include {path}" for path in includes]
         return "\n".join(lines)
+
+
+    def simulated(self):
+        """The netlist that the decks include: signoff's, with identical parallel fingers merged.
+
+        Without device mismatch, fingers that share every node and every size are one device
+        evaluated once and multiplied (m), which gives the same solution for fewer model
+        evaluations. With mismatch each finger keeps its own draw, so the netlist stays as given.
+        """
+        header = self.header.read_text().lower().replace(" ", "")
+        if ".parammc_mm_switch=0" not in header:
+            return self.netlist
+        merged = self.folder / f"{self.netlist.stem}.merged.spice"
+        if not merged.is_file():
+            text = merge_parallel(self.netlist.read_text())
+            scratch = merged.with_name(f"{merged.name}.{os.getpid()}.{threading.get_ident()}")
+            scratch.write_text(text)
+            scratch.replace(merged)
+        return merged
+
+
+FET = "sky130_fd_pr__"
+
+
+def _instance_key(fields):
+    """Nodes, model and sizes of a transistor line, with source and drain in a fixed order when tied."""
+    drain, gate, source, body = fields[1:5]
+    sizes = dict(field.split("=", 1) for field in fields[6:])
+    if drain == source:
+        ends = sorted([(sizes.get("ad"), sizes.get("pd")), (sizes.get("as"), sizes.get("ps"))],
+                      key=lambda pair: tuple(str(value) for value in pair))
+        sizes["ad"], sizes["pd"] = ends[0]
+        sizes["as"], sizes["ps"] = ends[1]
+    return (drain, gate, source, body, fields[5].lower(), tuple(sorted(sizes.items())))
+
+
+def merge_parallel(text):
+    """Write each set of identical parallel transistors of a netlist once, with m = their count.
+
+    Only kit transistor lines (X, four nodes, a sky130_fd_pr fet, name=value sizes, no m and no
+    continuation) merge, and only with lines of the same subcircuit that share drain, gate,
+    source, body, model and every size; where drain and source are one node the two ends may
+    come in either order. Every other line is kept as it stands.
+    """
+    lines = text.splitlines()
+    out, counts, first = [], {}, {}
+    scope = 0
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0].lower() in (".subckt", ".ends"):
+            scope += 1
+        following = lines[index + 1] if index + 1 < len(lines) else ""
+        mergeable = (len(fields) >= 6 and fields[0][0] in "xX" and fields[5].lower().startswith(FET)
+                     and "fet" in fields[5].lower() and all("=" in field for field in fields[6:])
+                     and not any(field.lower().startswith("m=") for field in fields[6:])
+                     and not following.lstrip().startswith("+"))
+        if not mergeable:
+            out.append(line)
+            continue
+        key = (scope, _instance_key(fields))
+        if key in counts:
+            counts[key] += 1
+            continue
+        counts[key] = 1
+        first[key] = len(out)
+        out.append(line)
+    for key, count in counts.items():
+        if count > 1:
+            out[first[key]] = f"{out[first[key]]} m={count}"
+    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
 
 
 def _alive(pid):

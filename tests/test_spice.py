@@ -105,3 +105,65 @@ def test_tickets_of_dead_processes_are_passed_over(tmp_path, monkeypatch):
         assert slot == 0
     assert not stale.exists()
     assert list(queue.iterdir()) == []
+
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+
+def ring(*lines):
+    return "\n".join([".subckt ring a b vdd vss", *lines, ".ends ring", ""])
+
+
+def test_identical_fingers_merge_with_their_count():
+    text = ring(f"X0 a b vss vss {NFET} ad=0.07 pd=0.78 as=0.07 ps=0.78 w=0.5 l=0.15",
+                "C0 a vss 1e-15",
+                f"X1 a b vss vss {NFET} ad=0.07 pd=0.78 as=0.07 ps=0.78 w=0.5 l=0.15",
+                f"X2 a b vss vss {NFET} ad=0.07 pd=0.78 as=0.07 ps=0.78 w=0.5 l=0.15")
+    merged = spice.merge_parallel(text).splitlines()
+    assert merged[1] == f"X0 a b vss vss {NFET} ad=0.07 pd=0.78 as=0.07 ps=0.78 w=0.5 l=0.15 m=3"
+    assert merged[2] == "C0 a vss 1e-15"
+    assert len(merged) == 4
+
+
+def test_fingers_that_differ_in_a_size_or_node_stay_apart():
+    lines = [f"X0 a b vss vss {NFET} ad=0.07 pd=0.78 as=0.07 ps=0.78 w=0.5 l=0.15",
+             f"X1 a b vss vss {NFET} ad=0.07 pd=0.78 as=0.1425 ps=1.57 w=0.5 l=0.15",
+             f"X2 a b vss vss {NFET} ad=0.07 pd=0.78 as=0.07 ps=0.78 w=0.5 l=0.3",
+             f"X3 b a vss vss {NFET} ad=0.07 pd=0.78 as=0.07 ps=0.78 w=0.5 l=0.15",
+             f"X4 a b vss vss {PFET} ad=0.07 pd=0.78 as=0.07 ps=0.78 w=0.5 l=0.15"]
+    assert spice.merge_parallel(ring(*lines)) == ring(*lines)
+
+
+def test_tied_ends_merge_in_either_order_and_untied_ones_do_not():
+    tied = [f"X0 a b a vss {NFET} ad=0.16 pd=1.7 as=2.69 ps=28.6 w=0.565 l=0.73",
+            f"X1 a b a vss {NFET} ad=2.69 pd=28.6 as=0.16 ps=1.7 w=0.565 l=0.73"]
+    assert spice.merge_parallel(ring(*tied)).splitlines()[1].endswith(" m=2")
+    untied = [f"X0 a b vss vss {NFET} ad=0.16 pd=1.7 as=2.69 ps=28.6 w=0.565 l=0.73",
+              f"X1 a b vss vss {NFET} ad=2.69 pd=28.6 as=0.16 ps=1.7 w=0.565 l=0.73"]
+    assert spice.merge_parallel(ring(*untied)) == ring(*untied)
+
+
+def test_lines_with_m_or_a_continuation_and_other_subcircuits_are_kept():
+    same = f"X0 a b vss vss {NFET} ad=0.07 pd=0.78 as=0.07 ps=0.78 w=0.5 l=0.15"
+    text = "\n".join([".subckt one a b vss", same, f"{same} m=2", same, "+ nf=1", ".ends one",
+                      ".subckt two a b vss", same, ".ends two", same, ""])
+    merged = spice.merge_parallel(text).splitlines()
+    assert merged == [".subckt one a b vss", same, f"{same} m=2", same, "+ nf=1", ".ends one",
+                      ".subckt two a b vss", same, ".ends two", same]
+
+
+def test_the_merged_netlist_is_used_only_without_mismatch(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(ring(*[f"X{n} a b vss vss {NFET} w=0.5 l=0.15" for n in range(4)]))
+    header = tmp_path / "header.spice"
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path),
+                        ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, str(value))
+    header.write_text(".param MC_MM_SWITCH=1\n")
+    assert spice.Corner().simulated() == netlist
+    header.write_text(".param MC_MM_SWITCH=0\n")
+    merged = spice.Corner().simulated()
+    assert merged != netlist
+    assert f"X0 a b vss vss {NFET} w=0.5 l=0.15 m=4" in merged.read_text()
+    assert f".include {merged}" in spice.Corner().prelude()
