@@ -79,5 +79,26 @@ beside, and the loop's cut warm-ups are lost in the slower step. The other
 benches read 10 to 20 % more CPU in CI than in their own runs on the same
 commits, for the same reason.
 
+## Merged fingers of the extracted ring
+
+The extracted ring divider comes from Magic one finger a device: 340
+transistors where the schematic has 134, most of them fingers of the trim
+banks and the main pairs that share every node and every size. Where a corner
+has no device mismatch (`MC_MM_SWITCH=0`), `spice.Corner` writes the netlist
+that the decks include with each set of such identical lines once, with `m`
+set to their count (`pasquad.spice.merge_parallel`, `cells.merged.spice` in
+the run folder), which leaves 237. ngspice evaluates the model once and
+multiplies its currents and charges, so the solution is the same. Lines that
+differ in any node or size stay apart, and the quad bench's samples, which
+draw each finger's mismatch on its own, use signoff's netlist as it stands.
+
+A scratch run of the tt step deck of the CI run of b6a65ce, cut to 60 ns and
+run four decks at once on an otherwise idle machine, took 124.6 CPU seconds
+as extracted and 105.2 with the fingers merged, with the same 9058 time
+points and 33954 Newton iterations. Every saved node voltage was equal to the
+last printed digit. The supply current differed by 5.8 uA (0.06 %) at its
+worst point, in the first nanosecond, inside the solver's current tolerance,
+and its mean over the run by 3 parts in 10^7.
+
 The cuts of each bench are in its own document (`doc/model.md`,
 `doc/ringdiv.md`, `doc/quad.md`, `doc/vco.md`, `doc/loop.md`).

@@ -63,3 +63,11 @@ On 7466fcb the bench took 10.6 and 11.6 minutes at tt and ss, and ff stays
 0.7 minutes over its budget. What is left is the ring's free-running and
 injected runs (7.0 minutes at ff) and the VCO's short runs (4.8), each run once
 for a figure or a decision that needs it.
+
+The extracted ring's identical parallel fingers are now written once with
+their count where the corner has no mismatch (`doc/bench-time.md`). `signoff
+sim signoff/pasquad.toml model --corner tt` on 812c068, beside the vco,
+ringdiv and loop benches at tt on a machine with about four runs, took 11.3
+CPU minutes against 12.7 in the CI run of b6a65ce, with every printed figure
+the same to its last digit. Whether ss and ff come within 12 is read from the
+next CI run.
