@@ -67,7 +67,7 @@ for a figure or a decision that needs it.
 The extracted ring's identical parallel fingers are now written once with
 their count where the corner has no mismatch (`doc/bench-time.md`). `signoff
 sim signoff/pasquad.toml model --corner tt` on 812c068, beside the vco,
-ringdiv and loop benches at tt on a machine with about four runs, took 11.3
+ringdiv and loop benches at tt and nothing else, took 11.3
 CPU minutes against 12.7 in the CI run of b6a65ce, with every printed figure
 the same to its last digit. Whether ss and ff come within 12 is read from the
 next CI run.

@@ -188,6 +188,6 @@ The extracted ring's identical parallel fingers are now written once with
 their count where the corner has no mismatch (`doc/bench-time.md`): 237
 transistors instead of 340, with the same solution. `signoff sim
 signoff/pasquad.toml ringdiv --corner tt` on 812c068, beside the model, vco
-and loop benches at tt on a machine with about four runs, took 19.8 CPU
+and loop benches at tt and nothing else, took 19.8 CPU
 minutes against 24.8 in the CI run of b6a65ce, with every printed figure the
 same to its last digit. The budget of 12 is still missed.

@@ -70,6 +70,6 @@ about 14 CPU minutes a corner on a loaded machine.
 The extracted ring's identical parallel fingers are now written once with
 their count where the corner has no mismatch (`doc/bench-time.md`). `signoff
 sim signoff/pasquad.toml vco --corner tt` on 812c068, beside the model,
-ringdiv and loop benches at tt on a machine with about four runs, took 10.5
+ringdiv and loop benches at tt and nothing else, took 10.5
 CPU minutes against 14.6 in the CI run of b6a65ce, with every printed figure
 the same to its last digit. The budget of 5 is still missed.
