@@ -191,3 +191,9 @@ signoff/pasquad.toml ringdiv --corner tt` on 812c068, beside the model, vco
 and loop benches at tt and nothing else, took 19.8 CPU
 minutes against 24.8 in the CI run of b6a65ce, with every printed figure the
 same to its last digit. The budget of 12 is still missed.
+`signoff run signoff/ringdiv.toml` on the same commit, with the vco, model and
+ringdiv runs above ended and the loop bench's chain beside it, gave SIGNOFF
+PASS, with the drawn ring's own bench at 4.1, 3.8 and 4.5 CPU minutes at tt,
+ss and ff (5.5, 5.3 and 6.7 in the CI run of b6a65ce) and `ring_lock_drawn`
+at 320.248, 214.565 and 375.24 MHz (375.237 at ff before, inside the 5 MHz
+to which its edges are searched).
