@@ -36,3 +36,59 @@ and ran beside every other bench, where before they ran alone at the end of
 the run. The budget of 60 is therefore out of reach with this deck on a
 loaded machine: the step run alone takes 52 to 55 there. This is the first
 recorded attempt; the lever left is the deck's own speed.
+
+## Second attempt: the extracted ring's fingers merged
+
+The extracted ring divider holds 340 transistors, most of them fingers that
+share every node and every size. Every deck of a corner without mismatch now
+includes the netlist with each set of identical lines written once with its
+count (`doc/bench-time.md`), 237 transistors, for the same solution. The tt
+step deck of the CI run of b6a65ce, cut to 60 ns and run as extracted and
+merged side by side, took 124.6 and 105.2 CPU seconds in one sitting and
+139.1 and 107.0 in another, with the same time points and Newton iterations.
+
+`signoff sim signoff/pasquad.toml loop --corner tt` on 812c068 (ring
+extracted and merged, the rest schematic; the vco, model and ringdiv benches
+at tt beside it for its first 12 minutes, then nothing) printed every row
+figure of the CI run of b6a65ce to its last digit (`settle_err_ps` 31.441,
+`tran_ratio` 32.002, `power_mw` 16.383, `step_err_pct` 8.83022) and took
+83.4 CPU minutes against 86.9:
+
+| part | CI run of b6a65ce (min) | 812c068, merged (min) |
+|---|---|---|
+| ring trim search | 3.09 | 1.87 |
+| ring's lock edges | 3.87 | 2.59 |
+| band search and kept band | 2.40 | 1.69 |
+| tuning points | 2.62 | 2.14 |
+| warm-ups (three) | 18.08 | 14.49 |
+| step run (2.29 us) | 52.53 | 55.93 |
+| settling run (behavioural) | 3.31 | 3.61 |
+
+The step run read 1.47 s of CPU a simulated ns alone on the machine, against
+1.38 beside every other bench in CI, although the 60 ns decks of one sitting
+show the merged deck 16 to 23 % faster. A run's CPU on this machine moves by
+10 to 20 % from one sitting to the next (the same unmerged 60 ns deck read
+124.6 and 139.1 s an hour apart), so only decks of one sitting compare. The
+budget of 60 is missed.
+
+## Third attempt: fingers merged by their sums
+
+Fingers that share their nodes and their w and l but differ in their source
+and drain areas (the end fingers of a row) were also merged, with the mean
+of each area and perimeter and m set to their count: 160 transistors, about
+the schematic's device count. The same 60 ns deck took 85.8 CPU seconds
+beside the 124.6 as extracted, 31 % less. It is not the same circuit: fb's
+edges moved by 0.2 to 37 fs over the 60 ns, growing run on run, and vctrl by
+up to 0.27 mV, so the step response would differ from the extracted ring's.
+It was not kept.
+
+## Where the budget stands
+
+With the merge the bench's parts that are not the whole deck take about 13
+CPU minutes at tt. The whole deck needs the 2.29 us step run and at least two
+163 ns pump-off warm-ups, one of them carrying the lock sweep (about 480 ns),
+and at 1.2 to 1.5 s of CPU a simulated ns on this machine that is 55 to 69
+minutes. The bench therefore stays over 60 after three recorded attempts
+(`cpu-loop` in `signoff/pending`). What would bring it within its budget is a
+deck that needs fewer model evaluations a time point for the same circuit:
+fewer Newton iterations (3.75 a point) or fewer devices outside the ring.
