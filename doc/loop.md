@@ -90,8 +90,8 @@ parallel fingers written once with their count (`doc/bench-time.md`).
 `signoff sim signoff/pasquad.toml loop --corner tt` on 812c068 printed every
 row figure of the CI run of b6a65ce to its last digit and took 83.4 CPU
 minutes against 86.9. The ring, band and tuning runs took 8.3 minutes
-against 11.0 and the three warm-ups 14.5 against 18.1, but the step run read
-55.9 against 52.5 in a sitting where the same unmerged deck ran 10 % slower
+against 12.0 and the three warm-ups 14.5 against 18.1, but the step run read
+55.9 against 52.5 in a sitting where the same unmerged deck ran 12 % slower
 than an hour before. The record is in `doc/notes/loop-bench-time.md`.
 
 ## The cut warm-ups through the ten cycles
