@@ -35,9 +35,12 @@ LVS and its lock margin about 3.0 GHz).
 
 Every figure is at the corners tt (1.80 V, 27 °C), ss (1.71 V, 85 °C,
 resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and
-capacitors low). Every row comes from the clean-clone CI run of b6a65ce
-(`.ci/run` with the lock beside it and an empty HOME, 5053 s, SIGNOFF OPEN
-for `signoff/pasquad.toml` and SIGNOFF PASS for `signoff/ringdiv.toml`). The
+capacitors low). Every row comes from the clean-clone CI run of 151fa87
+(`.ci/run` with nothing beside the clone and an empty HOME, 3756 s, SIGNOFF
+OPEN for `signoff/pasquad.toml` and SIGNOFF PASS for `signoff/ringdiv.toml`).
+Every figure is the same, to the digits shown, as in the clean-clone CI run
+of b6a65ce (the lock beside it, 5053 s) but lock_time and lock_settle at ff,
+which moved with the ring's lock edge in the fit (`doc/bench-time.md`). The
 VCO, ring, model, quadrature and logic figures are the same, to the digits
 shown, as those of the `signoff sim` runs named in the source column, made on
 the commits that cut each bench. The ring divider is simulated from its
@@ -46,12 +49,12 @@ schematic.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
-| vco_low | lowest band at 0.5 V, settled (GHz) | at most 2.93 | 2.741 | 2.622 | 2.844 | schematic with the ring divider extracted, `vco` in the CI run of b6a65ce (`signoff sim` on ba81400 the same) |
+| vco_low | lowest band at 0.5 V, settled (GHz) | at most 2.93 | 2.741 | 2.622 | 2.844 | schematic with the ring divider extracted, `vco` in the CI run of 151fa87 (`signoff sim` on ba81400 the same) |
 | vco_high | highest band at 1.3 V, settled (GHz) | at least 3.07 | 3.215 | 3.109 | 3.289 | as vco_low |
 | vco_overlap | least overlap of adjacent bands (MHz) | at least 1 | 32.3 | 29.3 | 32.1 | as vco_low |
 | vco_hold_low | least vctrl at 3 GHz, band chosen at the other temperature or the far extreme (V) | at least 0.5 | 0.245 (missed) | 0.359 (missed) | 0.097 (missed) | as vco_low |
 | vco_hold_high | greatest vctrl, the same (V) | at most 1.3 | 1.666 (missed) | 1.534 (missed) | 1.834 (missed) | as vco_low |
-| ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.629 | 2.655 | 2.643 | ring extracted, the rest schematic, `ringdiv` in the CI run of b6a65ce (`signoff sim` on 0686b24 the same) |
+| ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.629 | 2.655 | 2.643 | ring extracted, the rest schematic, `ringdiv` in the CI run of 151fa87 (`signoff sim` on 0686b24 the same) |
 | ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.310 | 3.222 | 3.889 | as ring_lock_low |
 | ring_hold_low | the same, code held, worst of the far extreme and the other temperature at the same supply (GHz) | at most 2.97 | 2.674 | 2.723 | 2.953 | as ring_lock_low |
 | ring_hold_high | the same, highest (GHz) | at least 3.03 | 3.127 | 3.196 | 3.657 | as ring_lock_low |
@@ -59,22 +62,22 @@ schematic.
 | ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.76 | 2.62 | 2.81 | as ring_lock_low |
 | ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 4.1 | 5.7 | 3.8 | as ring_lock_low (codes 63 and 64: 607.2 and 637.7, 499.6 and 542.2, 726.8 and 755.0 MHz) |
 | ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | 984 | 896 | 1172 | as ring_lock_low |
-| ring_lock_drawn | the block alone, trimmed, smaller distance of its lock edges from 3.0 GHz (MHz) | at least 70 | 320.2 | 214.6 | 375.2 | extracted, `ringdiv --drawn` in `signoff run signoff/ringdiv.toml` of the CI run of b6a65ce (SIGNOFF PASS: DRC, LVS, the layout fault caught; area 3886.2 µm²) |
-| bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.446 | 2.641 | 2.335 | model fitted to the benches (ring extracted), `model` in the CI run of b6a65ce |
-| phase_margin | (deg) | at least 55 | 60.2 | 57.5 | 59.5 | model, `model` in the CI run of b6a65ce (injection lock's corner referred to the injection: 355, 232, 615 MHz) |
-| lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 33.9 | 33.4 | 33.2 | model and RTL, `model` in the CI run of b6a65ce |
-| model_agreement | model against the whole deck, 2 µs after a 200 ps step (% of the step) | at most 20 | 8.8 | 9.0 | 15.0 | model and the whole deck (ring extracted), `loop` in the CI run of b6a65ce |
-| lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 31.4 | 29.0 | 6.5 | behavioural VCO and dividers fitted to the benches (ring extracted), the rest schematic; `loop` in the CI run of b6a65ce |
-| lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0020 | 31.9989 | 32.0042 | ring extracted, the rest schematic, `loop` in the CI run of b6a65ce |
-| lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | ring extracted, the rest schematic, `loop` in the CI run of b6a65ce |
-| power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 16.4 | 13.2 | 20.1 | ring extracted, the rest schematic, `loop` in the CI run of b6a65ce |
-| quad_error | worst spacing error of I, Q, Ib, Qb at the samplers, 20 seeds (deg) | at most 4 | 4.05 (missed) |  |  | ring extracted, the rest schematic, `quad` over the 20 samples in the CI run of b6a65ce, every VCO at 2.9977 to 2.9982 GHz (`doc/quad.md`) |
+| ring_lock_drawn | the block alone, trimmed, smaller distance of its lock edges from 3.0 GHz (MHz) | at least 70 | 320.2 | 214.6 | 375.2 | extracted, `ringdiv --drawn` in `signoff run signoff/ringdiv.toml` of the CI run of 151fa87 (SIGNOFF PASS: DRC, LVS, the layout fault caught; area 3886.2 µm²) |
+| bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.446 | 2.641 | 2.335 | model fitted to the benches (ring extracted), `model` in the CI run of 151fa87 |
+| phase_margin | (deg) | at least 55 | 60.2 | 57.5 | 59.5 | model, `model` in the CI run of 151fa87 (injection lock's corner referred to the injection: 355, 232, 520 MHz) |
+| lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 33.9 | 33.4 | 34.1 | model and RTL, `model` in the CI run of 151fa87 |
+| model_agreement | model against the whole deck, 2 µs after a 200 ps step (% of the step) | at most 20 | 8.8 | 9.0 | 15.0 | model and the whole deck (ring extracted), `loop` in the CI run of 151fa87 |
+| lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 31.4 | 29.0 | 8.8 | behavioural VCO and dividers fitted to the benches (ring extracted), the rest schematic; `loop` in the CI run of 151fa87 |
+| lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0020 | 31.9989 | 32.0042 | ring extracted, the rest schematic, `loop` in the CI run of 151fa87 |
+| lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | ring extracted, the rest schematic, `loop` in the CI run of 151fa87 |
+| power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 16.4 | 13.2 | 20.1 | ring extracted, the rest schematic, `loop` in the CI run of 151fa87 |
+| quad_error | worst spacing error of I, Q, Ib, Qb at the samplers, 20 seeds (deg) | at most 4 | 4.05 (missed) |  |  | ring extracted, the rest schematic, `quad` over the 20 samples in the CI run of 151fa87, every VCO at 2.9977 to 2.9982 GHz (`doc/quad.md`) |
 | duty | worst \|duty − 50 %\| at the samplers, 20 seeds (%) | at most 3 | 2.11 | | | ring extracted, the rest schematic, the same run as quad_error |
-| logic_failures, logic_cases, logic_reset | failed checks, cases run, outputs unknown after reset | 0, at least 6, 0 | 0, 28, 0 | | | RTL in Icarus around the plant, `logic` in the CI run of b6a65ce, the corner table regenerated from the `signoff sim` runs of ringdiv, vco and model named above |
+| logic_failures, logic_cases, logic_reset | failed checks, cases run, outputs unknown after reset | 0, at least 6, 0 | 0, 28, 0 | | | RTL in Icarus around the plant, `logic` in the CI run of 151fa87, the corner table regenerated from the `signoff sim` runs of ringdiv, vco and model named above |
 
 The loop bench's whole-deck step run, from which `model_agreement` comes, took
-52.5 to 54.8 CPU minutes a corner in the CI run of b6a65ce, and the bench 84.7
-to 86.9 (`doc/bench-time.md`). The ten cycles start 10 ps behind the whole
+39.4 to 41.6 CPU minutes a corner in the CI run of 151fa87, and the bench 63.3
+to 66.4 (`doc/bench-time.md`). The ten cycles start 10 ps behind the whole
 deck's own lock point, which a sweep of the reference on the second pump-off
 run finds (`doc/loop.md`), and their net charge is read through the VCO's
 ripple on vctrl (`doc/notes/loop-ff-correction-sign.md`). At ff the settling run no longer slips: the behavioural divider
@@ -236,11 +239,10 @@ to 13 % between corners, of which the model's bandwidth keeps at most about
 later work.
 
 The benches' CPU budgets (`doc/bench-time.md`) are missed in the CI run of
-b6a65ce, after three recorded attempts each, by the ringdiv bench (24.8, 19.9
-and 20.9 CPU minutes at tt, ss and ff against 12), the vco bench (13.3 to
-14.6 against 5), the quadrature bench (4.3 to 6.1 a sample against 2.5) and
-the model bench (12.7 to 15.3 against 12), and after one attempt by the loop
-bench (84.7 to 86.9 against 60), each in `signoff/pending` under
-`cpu-BENCH`. The drawn ring's own bench (5.3 to 6.7 against 8) and the logic
-bench (1.5 against 2) are within theirs. The whole run took 5053 s and 522.7
-CPU minutes of benches.
+151fa87, after three recorded attempts each, by the ringdiv bench (16.7, 13.8
+and 14.5 CPU minutes at tt, ss and ff against 12), the vco bench (9.5 to
+10.2 against 5), the quadrature bench (3.8 to 4.8 a sample against 2.5) and
+the loop bench (63.3 to 66.4 against 60), each in `signoff/pending` under
+`cpu-BENCH`. The model bench (9.0 to 11.9 against 12), the drawn ring's own
+bench (3.7 to 4.3 against 8) and the logic bench (1.4 against 2) are within
+theirs. The whole run took 3756 s and 395.3 CPU minutes of benches.

@@ -100,5 +100,38 @@ last printed digit. The supply current differed by 5.8 uA (0.06 %) at its
 worst point, in the first nanosecond, inside the solver's current tolerance,
 and its mean over the run by 3 parts in 10^7.
 
+The clean-clone run of 151fa87 (`.ci/run` with nothing beside the clone, an
+empty HOME, 8 cores), the first with the merged fingers, took 3756 s and
+395.3 CPU minutes of benches, with SIGNOFF OPEN for `signoff/pasquad.toml`
+(27 of 38 rows met, every failure pending, both faults caught; the lock N/A,
+since nothing was beside it) and SIGNOFF PASS for `signoff/ringdiv.toml`.
+
+| bench | tt | ss | ff | budget |
+|---|---|---|---|---|
+| loop | 64.5 | 63.3 | 66.4 | 60 |
+| model | 9.0 | 9.0 | 11.9 | 12 |
+| ringdiv | 16.7 | 13.8 | 14.5 | 12 |
+| ringdiv, drawn alone | 3.8 | 3.7 | 4.3 | 8 |
+| vco | 10.2 | 9.5 | 9.7 | 5 |
+| quad | 3.8 to 4.8 a sample, 83.7 for 20 | | | 2.5 a sample |
+| logic | 1.4 | | | 2 |
+
+The loop's step run took 39.4 to 41.6 CPU minutes, against 52.5 to 54.8 in
+the run of b6a65ce and 55.9 for the same run at tt alone on the machine an
+hour before (`doc/notes/loop-bench-time.md`), so most of the loop's change
+between the two CI runs is the machine's speed, not the merge.
+
+Every row figure at tt and ss was the same as in the run of b6a65ce to its
+last printed digit. At ff the ring's runs differed in the fourth or fifth
+digit (code 64 at 755.188 MHz against 755.013, `ring_lock_low` 2.64328 GHz
+against 2.64267, the ring's power 1.42486 mW against 1.42463): the merged
+deck's solution agrees with the unmerged one only within the solver's
+tolerances, and at ff one run took another Newton path. The fit's lock edge,
+bisected to 120 MHz, then fell in the next bracket (2.70 GHz against 2.58),
+so the injection lock's corner in the model moved from 615 to 520 MHz. With
+it `lock_time` moved from 33.24 to 34.13 us, `lock_settle` from 6.5 to 8.8 ps,
+`phase_margin` from 59.54 to 59.50 deg and `model_agreement` from 14.963 to
+14.971 %, each still met.
+
 The cuts of each bench are in its own document (`doc/model.md`,
 `doc/ringdiv.md`, `doc/quad.md`, `doc/vco.md`, `doc/loop.md`).

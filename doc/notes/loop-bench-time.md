@@ -92,3 +92,10 @@ minutes, 68 to 82 with the rest. The bench therefore stays over 60 after three r
 (`cpu-loop` in `signoff/pending`). What would bring it within its budget is a
 deck that needs fewer model evaluations a time point for the same circuit:
 fewer Newton iterations (3.75 a point) or fewer devices outside the ring.
+
+In the clean-clone CI run of 151fa87, with the merged fingers and nothing
+beside the clone, the bench took 64.5, 63.3 and 66.4 CPU minutes at tt, ss
+and ff, its step run 39.4 to 41.6 and its warm-ups 10.1 to 13.3
+(`doc/bench-time.md`). The same step run at tt had taken 55.9 alone on the
+machine an hour earlier, so the figure follows the machine's speed by up to
+40 % and the budget of 60 is missed in both.
