@@ -87,8 +87,8 @@ It was not kept.
 With the merge the bench's parts that are not the whole deck take about 13
 CPU minutes at tt. The whole deck needs the 2.29 us step run and at least two
 163 ns pump-off warm-ups, one of them carrying the lock sweep (about 480 ns),
-and at 1.2 to 1.5 s of CPU a simulated ns on this machine that is 55 to 69
-minutes, 68 to 82 with the rest. The bench therefore stays over 60 after three recorded attempts
+and at 1.0 to 1.5 s of CPU a simulated ns on this machine that is 46 to 69
+minutes, 59 to 82 with the rest. The bench therefore stays over 60 after three recorded attempts
 (`cpu-loop` in `signoff/pending`). What would bring it within its budget is a
 deck that needs fewer model evaluations a time point for the same circuit:
 fewer Newton iterations (3.75 a point) or fewer devices outside the ring.
