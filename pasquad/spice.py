@@ -50,7 +50,6 @@ class Corner:
         lines += [f".include {path}" for path in includes]
         return "\n".join(lines)
 
-
     def simulated(self):
         """The netlist that the decks include: signoff's, with identical parallel fingers merged.
 
