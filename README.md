@@ -244,6 +244,7 @@ and 14.5 CPU minutes at tt, ss and ff against 12), the vco bench (9.5 to
 10.2 against 5), the quadrature bench (3.8 to 4.8 a sample against 2.5) and
 the loop bench (63.3 to 66.4 against 60), each in `signoff/pending` under
 `cpu-BENCH`. The model bench (9.0 to 11.9 against 12) is within its budget
-in that run but stays listed, because ff lies 0.1 under it. The drawn ring's
+in that run but read 12.4 at ff in the CI run of 41e2790, and stays listed
+(`doc/notes/model-bench-cpu-row.md`). The drawn ring's
 own bench (3.7 to 4.3 against 8) and the logic bench (1.4 against 2) are
 within theirs. The whole run took 3756 s and 395.3 CPU minutes of benches.

@@ -133,5 +133,13 @@ it `lock_time` moved from 33.24 to 34.13 us, `lock_settle` from 6.5 to 8.8 ps,
 `phase_margin` from 59.54 to 59.50 deg and `model_agreement` from 14.963 to
 14.971 %, each still met.
 
+The clean-clone run of 41e2790 with `../shared` beside it (an empty HOME)
+took 4163 s and 426.6 CPU minutes of benches. `make test` passed with
+SIGNOFF OPEN for `signoff/pasquad.toml`, SIGNOFF PASS for
+`signoff/ringdiv.toml` and LOCK PASS for both, but `.ci/run` exited 1: the
+model bench read 12.4 at ff, over its 12, after its row had been taken out of
+`signoff/pending` (`doc/notes/model-bench-cpu-row.md`). The loop read 69.8,
+65.7 and 72.1 and the model 10.0, 9.4 and 12.4 at tt, ss and ff.
+
 The cuts of each bench are in its own document (`doc/model.md`,
 `doc/ringdiv.md`, `doc/quad.md`, `doc/vco.md`, `doc/loop.md`).
