@@ -1,6 +1,7 @@
 """One quadrature sample's spacing error split by the device group whose threshold mismatch it keeps."""
 
 import argparse
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -171,6 +172,16 @@ def vdd_of(header_text):
     return float(match.group(1))
 
 
+def start_up_folder(sample):
+    """The folder of signoff's ngspice start-up file for a sample: its own copy, or its run's."""
+    for folder in (sample, sample.parents[2] / "spice"):
+        if (folder / ".spiceinit").is_file():
+            return folder
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return Path(os.environ["SPICE_USERINIT_DIR"])
+    raise MeasurementError(f"{sample}: no .spiceinit beside it or in its run's spice folder")
+
+
 def run_group(sample, folder, models_path, name, keep, setting):
     """The locked run of one group: its worst spacing at the samplers, the four spacings and the ring's worst spacing."""
     header_text = (sample / "header.spice").read_text()
@@ -187,21 +198,23 @@ def run_group(sample, folder, models_path, name, keep, setting):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("sample", type=Path, help="the sample's run folder (header.spice, cells.spice, command.log)")
+    parser.add_argument("sample", type=Path, help="the sample's run folder (header.spice, cells.spice, command.log, and .spiceinit or its run's)")
     parser.add_argument("--out", type=Path, default=Path("build/quad_share"))
     parser.add_argument("--fine", action="store_true", help="also the ring's main and cross pairs and the buffers' stages")
     parser.add_argument("--group", action="append", default=[], help="a named group, or CELL:NAME,NAME")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
 
-    sample = args.sample
+    sample = args.sample.resolve()
     code, band, vctrl, figures = held_setting((sample / "command.log").read_text())
     print(f"# {sample}: code {code}, band {band}, vctrl {vctrl:.6g} V; "
           f"bench err_deg {figures['err_deg']:.4f}, ring_err_deg {figures['ring_err_deg']:.4f}", flush=True)
+    # the bench's runs read signoff's start-up file (ngbehavior=hsa and the rest), so these must too
+    os.environ["SPICE_USERINIT_DIR"] = str(start_up_folder(sample))
     names = list(args.group) or list(WHOLE) + (list(FINE) if args.fine else [])
     groups = {name: GROUPS[name] if name in GROUPS else named(name) for name in names}
 
-    out = args.out / sample.name
+    out = args.out.resolve() / sample.name
     out.mkdir(parents=True, exist_ok=True)
     models_path = out / "models_fet.spice"
     kit = next(Path(line.split()[1]) for line in (sample / "header.spice").read_text().splitlines()
@@ -211,7 +224,7 @@ def main(argv=None):
     # each group in its own folder, since every group names its runs alike
     folders = {name: out / re.sub(r"[^\w-]", "_", name) for name in groups}
     with ThreadPoolExecutor(max(1, args.jobs)) as pool:
-        jobs = [pool.submit(run_group, sample, folders[name], models_path.resolve(), name, keep, (code, band, vctrl))
+        jobs = [pool.submit(run_group, sample, folders[name], models_path, name, keep, (code, band, vctrl))
                 for name, keep in groups.items()]
         results = [job.result() for job in jobs]
 

@@ -123,3 +123,16 @@ def test_the_held_setting_comes_from_the_bench_log():
     code, band, vctrl, figures = quad_share.held_setting(LOG)
     assert (code, band, vctrl) == (29, 6, 0.780412)
     assert figures["err_deg"] == 4.0512
+
+
+def test_the_runs_read_signoffs_start_up_file(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    sample = tmp_path / "job" / "spec" / "quad" / "tt_sample_8"
+    sample.mkdir(parents=True)
+    with pytest.raises(MeasurementError, match="spiceinit"):
+        quad_share.start_up_folder(sample)
+    (tmp_path / "job" / "spice").mkdir()
+    (tmp_path / "job" / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    assert quad_share.start_up_folder(sample) == tmp_path / "job" / "spice"
+    (sample / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    assert quad_share.start_up_folder(sample) == sample

@@ -324,3 +324,69 @@ sample 1's trim trial took 16.7 CPU seconds alone against 19 to 30 s in this
 run. The bench stays over the plan's 2.5 CPU minutes a sample
 (`doc/notes/quad-cpu-budget.md`).
 
+
+## Spacing error by device group
+
+`benches/quad_share.py` splits one sample's spacing error by the devices whose
+threshold mismatch causes it. It runs the sample's locked run again at the
+trim code, band and vctrl that the bench printed for it, once for each device
+group, with the mismatch kept in that group only. A scratch copy of the kit's
+fet models (under `build/quad_share/`) gives nfet_01v8, pfet_01v8 and
+nfet_01v8_lvt an instance parameter `share` on their mismatch term, and each
+instance of those models in a scratch copy of the sample's netlist sets it to 1
+inside the group and 0 outside. Every instance still draws its own number in
+the same order, so a group keeps exactly the draws that it has in the whole
+run. The runs read signoff's ngspice start-up file, as the bench's do
+(`ngbehavior=hsa` among others), and with `share` at 1 on every device the
+tool repeats the bench's own figures.
+
+```
+signoff sim signoff/pasquad.toml quad --corner tt --samples 8
+build/venv/bin/python -m benches.quad_share build/signoff/pasquad.sim.quad/spec/quad/tt_sample_8 --fine
+```
+
+The sample's folder must hold `header.spice`, `cells.spice` and `command.log`
+from the bench, and `.spiceinit` either beside them or in the run's `spice`
+folder. `--group` runs one group of the table, or the instances named in one
+cell (`--group phbuf:xn1,xpair`), and may be given more than once. `--jobs`
+sets the number of runs at once (2 by default). The tool prints, for each
+group, the worst spacing error at the sampler pins, `ring_err_deg`, the four
+signed spacing errors and the VCO's frequency.
+
+| group | devices with mismatch |
+|---|---|
+| every | every instance of the three models, which repeats the bench |
+| buffers | the four phase buffers (`phbuf`) |
+| ring | the ring divider (`ringdiv`, extracted) |
+| neither | none, which leaves the systematic error and the mismatch of the resistors and capacitors |
+| ring-main-n, ring-main-p | the ring's nfets and pfets that drive a phase node from another stage's node (`xna`, `xnb`, `xpa`, `xpb`) |
+| ring-cross | the ring's devices that drive a phase node from its pair's other node |
+| buffer-first | buffer devices on the first stage's node (the fourth port) or gated by the ring node (the first port) |
+| buffer-later | the buffers' other devices |
+
+The ring's groups are found from their connections, so they hold for any
+drawing whose phase nodes keep their names (ph0 to ph315). With all fet
+mismatch taken out, the VCO runs about 0.5 MHz slower at the same vctrl than
+in the whole run, well within the bench's 3 MHz.
+
+Sample 8 on the extraction of the drawing of 855e740, at tt (code 32, band 6,
+0.984 V, scratch run of `benches/quad_share.py`). The bench's run of the same
+commit read 4.0543 deg and 2.8701 deg, which the first row repeats to the
+fourth decimal.
+
+| kept in | err_deg | ring_err_deg | I→Q | Q→Ib | Ib→Qb | Qb→I |
+|---|---|---|---|---|---|---|
+| every | 4.05 | 2.87 | −0.97 | −0.46 | −2.63 | +4.05 |
+| buffers | 2.74 | 0.30 | +0.18 | −0.90 | −2.02 | +2.74 |
+| ring | 1.46 | 2.86 | −1.15 | +0.48 | −0.78 | +1.46 |
+| neither | 0.16 | 0.30 | −0.02 | +0.04 | −0.16 | +0.14 |
+| ring-main-n | 0.88 | 2.01 | −0.51 | +0.20 | −0.57 | +0.88 |
+| ring-main-p | 0.54 | 0.28 | −0.54 | +0.39 | −0.15 | +0.30 |
+| ring-cross | 0.32 | 1.03 | +0.08 | −0.20 | −0.20 | +0.32 |
+| buffer-first | 1.60 | 0.30 | +0.70 | −0.54 | −1.60 | +1.44 |
+| buffer-later | 1.44 | 0.30 | −0.54 | −0.32 | −0.58 | +1.44 |
+
+The shares add up. Sample 8's Qb→I error of +4.05 deg is +0.14 systematic,
++2.60 from the buffers and +1.32 from the ring. The buffers' part splits
+evenly between the first stage (+1.30) and the later stages (+1.29), and the
+ring's main nfets give +0.74 of the ring's part.
