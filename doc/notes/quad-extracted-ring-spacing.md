@@ -46,7 +46,10 @@ instance still draws its own number. Each sample was first run whole with
 every factor at 1, which repeats the bench (sample 11: 4.238 deg, as in the
 CI run), and its trim code, band and vctrl were then held for the locked run
 of each group. The figures are the worst spacing error at the sampler pins
-and, in parentheses, `ring_err_deg`.
+and, in parentheses, `ring_err_deg`. The split is now run by
+`benches/quad_share.py` (the quadrature bench's document, "Spacing error by
+device group"), which also takes nfet_01v8_lvt's mismatch out of the groups
+that leave out the bias and VCO. The rows below kept it in every run.
 
 | kept in | sample 11 (code 26, band 7, 1.088 V) | sample 8 (code 29, band 6, 0.780 V) |
 |---|---|---|
