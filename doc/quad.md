@@ -366,27 +366,32 @@ signed spacing errors and the VCO's frequency.
 
 The ring's groups are found from their connections, so they hold for any
 drawing whose phase nodes keep their names (ph0 to ph315). With all fet
-mismatch taken out, the VCO runs about 0.5 MHz slower at the same vctrl than
-in the whole run, well within the bench's 3 MHz.
+mismatch taken out, the VCO runs slower at the same vctrl than in the whole
+run (by 0.5 and 1.6 MHz in samples 8 and 11), within the bench's 3 MHz.
 
-Sample 8 on the extraction of the drawing of 855e740, at tt (code 32, band 6,
-0.984 V, scratch run of `benches/quad_share.py`). The bench's run of the same
-commit read 4.0543 deg and 2.8701 deg, which the first row repeats to the
-fourth decimal.
+Samples 8 and 11 on the extraction of the drawing of 855e740, at tt (scratch
+runs of `benches/quad_share.py`, the rest schematic). The bench's runs of the
+same commit read 4.0543 and 3.1348 deg, and 2.8701 and 0.9829 deg at the ring,
+which the first row repeats to the fourth decimal. Each cell gives the worst
+spacing error at the sampler pins, the signed error of the spacing that sets
+the whole run's worst (Qb→I in sample 8, I→Q in sample 11) and, in
+parentheses, `ring_err_deg`.
 
-| kept in | err_deg | ring_err_deg | I→Q | Q→Ib | Ib→Qb | Qb→I |
-|---|---|---|---|---|---|---|
-| every | 4.05 | 2.87 | −0.97 | −0.46 | −2.63 | +4.05 |
-| buffers | 2.74 | 0.30 | +0.18 | −0.90 | −2.02 | +2.74 |
-| ring | 1.46 | 2.86 | −1.15 | +0.48 | −0.78 | +1.46 |
-| neither | 0.16 | 0.30 | −0.02 | +0.04 | −0.16 | +0.14 |
-| ring-main-n | 0.88 | 2.01 | −0.51 | +0.20 | −0.57 | +0.88 |
-| ring-main-p | 0.54 | 0.28 | −0.54 | +0.39 | −0.15 | +0.30 |
-| ring-cross | 0.32 | 1.03 | +0.08 | −0.20 | −0.20 | +0.32 |
-| buffer-first | 1.60 | 0.30 | +0.70 | −0.54 | −1.60 | +1.44 |
-| buffer-later | 1.44 | 0.30 | −0.54 | −0.32 | −0.58 | +1.44 |
+| kept in | sample 8 (code 32, band 6, 0.984 V) | sample 11 (code 24, band 6, 0.975 V) |
+|---|---|---|
+| every | 4.05, +4.05 (2.87) | 3.13, −3.13 (0.98) |
+| buffers | 2.74, +2.74 (0.30) | 2.90, −2.90 (0.26) |
+| ring | 1.46, +1.46 (2.86) | 0.83, −0.20 (0.99) |
+| neither | 0.16, +0.14 (0.30) | 0.19, +0.02 (0.26) |
+| ring-main-n | 0.88, +0.88 (2.01) | 0.33, −0.22 (0.85) |
+| ring-main-p | 0.54, +0.30 (0.28) | 0.29, −0.04 (0.23) |
+| ring-cross | 0.32, +0.32 (1.03) | 0.55, +0.31 (1.00) |
+| buffer-first | 1.60, +1.44 (0.30) | 1.58, −1.58 (0.26) |
+| buffer-later | 1.44, +1.44 (0.30) | 1.30, −1.30 (0.27) |
 
 The shares add up. Sample 8's Qb→I error of +4.05 deg is +0.14 systematic,
-+2.60 from the buffers and +1.32 from the ring. The buffers' part splits
-evenly between the first stage (+1.30) and the later stages (+1.29), and the
-ring's main nfets give +0.74 of the ring's part.
++2.59 from the buffers and +1.32 from the ring, and sample 11's I→Q error of
+−3.13 deg is +0.02 systematic, −2.92 from the buffers and −0.22 from the ring.
+In both the buffers' part splits about evenly between the first stage and the
+later stages. The ring's main nfets give +0.74 deg of sample 8's ring part and
+set most of `ring_err_deg`, which the samplers see only in part.
