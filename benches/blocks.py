@@ -93,12 +93,17 @@ def prepare(bench, corner, folder):
     return bench
 
 
-def figures(bench, log):
-    """The bench's figures from its log; a failed measure or a figure not printed fails."""
+def check_measures(bench, log):
+    """Fail on any measure the log reports as failed, since ngspice keeps its old value."""
     failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\S+)|meas\w*\s+\w+\s+(\S+).*failed!)", log)
     if failed:
         names = [one or other for one, other in failed]
         raise MeasurementError(f"{bench}: measure failed: {', '.join(names)}")
+
+
+def figures(bench, log):
+    """The bench's figures from its log; a failed measure or a figure not printed fails."""
+    check_measures(bench, log)
     return read_figures(log, BENCHES[bench][1])
 
 
