@@ -389,29 +389,37 @@ built yet, it says which part will carry it and the case stands in
        3.81 % duty at the ss, 1.71 V, -40 C crossing).
      - Blocks ``quad_error`` and the duty at a crossing.
      - A pMOS-led first stage, so that every edge is timed by a ring node's
-       fast fall, within 0.8 mW a buffer. Not built yet: it belongs to the
-       buffers' next sizing, and stands in ``signoff/pending``
-       (``review-dr38-buffers``).
-     - Next part: the buffer deck with +-20 mV on each input device's
-       threshold; ``quad`` bench over 20 seeds; ``make crossings``.
+       fast fall, within 0.8 mW a buffer. Built and not kept: only the
+       output's fall followed the fast fall, and on the ring's edges the duty
+       missed at every corner (``doc/notes/phbuf-first-stage-timing.md``).
+       Stands in ``signoff/pending`` (``review-dr38-buffers``).
+     - ``benches/phbuf_threshold.sp`` (+-20 mV on each first-stage device's
+       threshold, ``doc/phbuf.md``); ``quad`` bench on the reworked ring,
+       four samples.
    * - DR-39
      - The ring's rows, the trim codes taken by the model and the loop, the
        crossings and the logic's corner table come from a ring without the
        top cell's phase-node wires.
      - ``ring_fast_far`` at ss may fall below its limit.
      - Every ring deck carries the top's wires, and the ring is made faster
-       at its cause if it falls short. Not built yet; stands in
-       ``signoff/pending`` (``review-dr39-top-wires``).
-     - Next part: ``ringdiv`` bench at tt, ss and ff; ``model`` and ``loop``;
-       ``make crossings``; the corner table regenerated.
+       at its cause if it falls short. Built apart from the main line, where
+       it takes ``ring_fast_far`` at ss to 864.1 MHz; stands in
+       ``signoff/pending`` (``review-dr39-top-wires``) until the ring's
+       speed holds (``doc/notes/ringdiv-rework-top-wiring.md``).
+     - ``ringdiv`` bench at ss with the wires (scratch); next, ``model`` and
+       ``loop``, ``make crossings`` and the corner table on them.
    * - DR-40
      - Each trim bank's gates meet in one long poly bar contacted at one end,
        an RC of 50 to 75 ps that a capacitance-only extraction cannot see.
      - Smaller trim step and span in silicon, and added noise.
-     - Bank bars and main gates strapped in li at every finger. Not built
-       yet; stands in ``signoff/pending`` (``review-dr40-gate-straps``).
-     - Next part: a scratch RC extraction at codes 0 and 127 at ss, recorded
-       in a note; DRC, LVS and ``ring_lock_drawn``.
+     - Bank bars and main gates strapped in li at every finger, drawn apart
+       from the main line with metal supply rails, since the RC extraction
+       showed the li supply rails to be the larger loss (``ringdiv-rc-supply``
+       in ``signoff/pending``). Stands in ``signoff/pending``
+       (``review-dr40-gate-straps``).
+     - Scratch RC extractions at codes 0 and 127 at ss before and after
+       (``doc/notes/ringdiv-rework-top-wiring.md``); DRC, LVS and
+       ``ring_lock_drawn`` on the strapped drawing.
    * - DR-41
      - The logic's corner table built both halves of the top trim bit from
        one slope, so at ff (code 67) the halves did not overlap.
@@ -452,17 +460,21 @@ built yet, it says which part will carry it and the case stands in
        draws 1.539 mW at tt against 1.5.
      - Blocks ``ring_fast_far`` at ss once DR-39 is built.
      - The ring's budget is raised to 2.5 mW, and the ring is sped up at its
-       cause with the wires and the buffers' new load in its benches. Not
-       built yet; stands in ``signoff/pending`` (``review-dr45-ring-speed``).
-     - Next part: ``ringdiv`` bench at tt, ss and ff with the top's wires;
-       ``make crossings`` at slow and cold.
+       cause with the wires and the buffers' new load in its benches. A
+       larger header met ss but lost the hold rows at tt and ff through its
+       supply sensitivity, so it was not kept; stands in ``signoff/pending``
+       (``review-dr45-ring-speed``).
+     - ``ringdiv`` bench at tt, ss and ff with the top's wires on the
+       reworked drawing; ``make crossings`` (ringdiv task).
    * - DR-46
      - A differential first stage in the buffers would depart from the
        specification's inverter buffers and need a bias port.
      - Departs from the specification.
-     - The buffers stay inverter-based (DR-38's pMOS-led stage). Not built
-       yet; stands in ``signoff/pending`` (``review-dr38-buffers``).
-     - Next part: the buffer deck of DR-38.
+     - The buffers stay inverter-based. DR-38's pMOS-led stage was built as
+       an inverter stage and not kept; stands in ``signoff/pending``
+       (``review-dr38-buffers``). In the deck both pMOS still have about
+       1.0 V of gate drive where the pair crosses.
+     - ``benches/phbuf_threshold.sp``.
    * - DR-47
      - Time-outs set at 1.5 times a run's wall time would stop a healthy
        bench on a machine loaded by more benches.

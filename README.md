@@ -114,6 +114,8 @@ over its budget without a `cpu-BENCH` row in `signoff/pending`
 | `make ten CORNER=tt` | the loop bench without the whole deck's 2 µs phase step, while designing |
 | `make logic` | the logic's cocotb bench and reset test in Icarus |
 | `make blocks CORNER=tt` | the blocks' own decks (bias, pump, filter, reference buffer, PFD, divider, monitor) |
+| `build/venv/bin/python -m benches.phbuf_threshold --corner tt` | the phase buffer's edges with each first-stage threshold moved by 20 mV (`doc/phbuf.md`) |
+| `build/venv/bin/python -m benches.quad_share FOLDER` | one quad sample's locked run with the mismatch kept in one device group (`doc/quad.md`) |
 | `make crossings` | each block's shortest bench at the four crossings of the corners (`doc/crossings.md`) |
 | `make layout` | draws the ring divider (`layout/ringdiv.py`, gdstk) into `build/gds/ringdiv.gds` and extracts it (capacitance only) to `build/extracted/ringdiv.spice` |
 | `make plot` | `doc/ringdiv-layout.png` from the drawn GDS |

@@ -107,6 +107,26 @@ stalls there before the trim search. These runs use the ring as it was before
 its resizing for speed at ss, and the buffer before its sizing for matching,
 so they are to be run again.
 
+## Threshold deck
+
+`benches/phbuf_threshold.sp` (`python -m benches.phbuf_threshold --corner C`)
+drives the I buffer and its Ib partner with the block deck's ring-shaped
+ramps and moves the threshold of each first-stage device by +20 and -20 mV in
+turn, through a source in series with its gate. It prints each output edge's
+delay from each input's crossing and its change in ps per 20 mV. On this cell
+(schematic, commit eb09372) the edges follow the slow rises:
+
+| device moved | edge | tt | ss | ff |
+|---|---|---|---|---|
+| own xn1 | output rise | +5.00 | +5.43 | +4.63 |
+| own xp1 | output fall | +4.06 | +5.57 | +2.90 |
+| partner's xn1 | output fall | +4.83 | +5.12 | +4.53 |
+
+Every other device moves an edge by at most 2.13 ps (xpair on the fall at ss). The rise is set by xn1 as
+ph0 rises at about 4 mV/ps, which is the fault that the pMOS-led first stage
+was meant to remove. That stage was built and did not meet the duty on the
+ring's edges (`doc/notes/phbuf-first-stage-timing.md`).
+
 ## Limits
 
 The rise at ss (89.9 ps) and the power at ff (0.659 mW) miss the buffer's

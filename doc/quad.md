@@ -369,8 +369,8 @@ drawing whose phase nodes keep their names (ph0 to ph315). With all fet
 mismatch taken out, the VCO runs slower at the same vctrl than in the whole
 run (by 0.5 and 1.6 MHz in samples 8 and 11), within the bench's 3 MHz.
 
-Samples 8 and 11 on the extraction of the drawing of 855e740, at tt (scratch
-runs of `benches/quad_share.py`, the rest schematic). The bench's runs of the
+Samples 8 and 11 on the extraction of the drawing of 33d09c1, at tt
+(scratch runs of `benches/quad_share.py`, the rest schematic). The bench's runs of the
 same commit read 4.0543 and 3.1348 deg, and 2.8701 and 0.9829 deg at the ring,
 which the first row repeats to the fourth decimal. Each cell gives the worst
 spacing error at the sampler pins, the signed error of the spacing that sets
