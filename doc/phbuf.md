@@ -112,7 +112,7 @@ so they are to be run again.
 `benches/phbuf_threshold.sp` (`python -m benches.phbuf_threshold --corner C`)
 drives the I buffer and its Ib partner with the block deck's ring-shaped
 ramps and moves the threshold of each first-stage device by +20 and -20 mV in
-turn, through a source in series with its gate. It prints each output edge's
+turn, by altering the device's delvto between transients. It prints each output edge's
 delay from each input's crossing and its change in ps per 20 mV. On this cell
 (schematic, commit eb09372) the edges follow the slow rises:
 
