@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from benches import blocks
-from pasquad import measure, ringdiv, spice, vco
+from pasquad import ringdiv, spice, vco
 from pasquad.ringdiv import RingBench
 from pasquad.waves import MeasurementError, read_figures
 
@@ -46,6 +46,7 @@ CODE0_LEAST_HZ = 866e6
 SLOWEST_MOST_HZ = ringdiv.TARGET_HZ / 1.05
 RESIDUAL_PCT = 1.1
 FIRST_DECISION = 300e-9
+START_NOTE = "started as the logic does: en low in the operating point, released with the code, VCO off"
 
 
 def describe(name):
@@ -232,7 +233,7 @@ def vco_end(crossing, which):
                    None, 12, "budget at tt")]
 
 
-# ring divider: code 0, trim, lock edges, start from 0 V
+# ring divider: code 0, trim, lock edges, start from 0 V and from the logic's reset
 
 def ramp_deck(deck, vdd, ramp=RAMP, stop=RAMP_STOP):
     """The free-running deck with every supply, enable and high trim pin ramped from 0 V."""
@@ -258,11 +259,14 @@ def ramp_deck(deck, vdd, ramp=RAMP, stop=RAMP_STOP):
     return "\n".join(lines)
 
 
-def started(t, plus, minus, after, least=8):
-    """Frequency of the ring after the ramp, or None when it toggles fewer than `least` times (latched)."""
-    edges = measure.differential_crossings(t, plus, minus)
-    edges = edges[edges >= after]
-    return measure.frequency(edges) if edges.size >= least else None
+def start_row(name, code, start):
+    """The row of one start as the logic does it: 1 when the ring runs, 0 when it stays latched; a failed
+    run is a missed row, so the ring's other rows are kept."""
+    try:
+        value, note = int(start() is not None), START_NOTE
+    except MeasurementError as error:
+        value, note = None, f"failed: {error}"
+    return result(name, "ringdiv", f"start_code{code}", value, "", 1, 1, note)
 
 
 def ring(crossing):
@@ -282,17 +286,21 @@ def ring(crossing):
             result(name, "ringdiv", "trim_residual_pct", 100 * (free / ringdiv.TARGET_HZ - 1), "%",
                    -RESIDUAL_PCT, RESIDUAL_PCT, "against 750 MHz")]
 
-    # the rows' two ends, not bisected edges: a lock run costs about 1.5 CPU minutes here
-    with ThreadPoolExecutor(3) as pool:
+    # the rows' two ends, not bisected edges: a lock run costs about 1.5 CPU minutes here;
+    # the starts from the logic's reset, one short run each, go beside them
+    with ThreadPoolExecutor(3 + len(ringdiv.START_CODES)) as pool:
         budget = pool.submit(buffer_rows, name, bench, code)
+        starts = [pool.submit(start_row, name, c, lambda c=c: bench.logic_start(near, c))
+                  for c in ringdiv.START_CODES]
         low, high = pool.map(lambda injection: bench.locked(near, code, injection), LOCK_ENDS)
     rows += [result(name, "ringdiv", "holds_2p93", int(low), "", 1, 1, "divides by 4 at 2.93 GHz, trim code"),
              result(name, "ringdiv", "holds_3p07", int(high), "", 1, 1, "divides by 4 at 3.07 GHz, trim code")]
     rows += budget.result()
+    rows += [run.result() for run in starts]
 
     saved = ("v(ph0)", "v(ph180)")
     (t, plus), (_, minus) = bench.simulate(ramp_deck(bench.deck(near, code, saved=saved), crossing.vdd), saved)
-    ramped = started(t, plus, minus, RAMP)
+    ramped = ringdiv.started_frequency(t, plus, minus, RAMP)
     rows.append(result(name, "ringdiv", "ramp_start", int(ramped is not None), "", 1, 1,
                        f"toggles after a 0 V ramp over {RAMP * 1e9:g} ns, no kick"))
     if ramped is not None:
@@ -433,6 +441,7 @@ def spending(spent):
 
 def document(rows, spent):
     crossings = "\n".join(f"| {name} | {describe(name)} |" for name in CROSSINGS)
+    codes = ", ".join(map(str, ringdiv.START_CODES[:-1])) + f" and {ringdiv.START_CODES[-1]}"
     misses = [row for row in rows if row["verdict"] == "miss"]
     missed = "\n".join(f"- {row['crossing']}, {row['block']} {row['figure']}: {number(row['value'])} "
                        f"{row['unit']} ({bounds(row) or 'no figure'}). {row['note']}".rstrip() for row in misses)
@@ -466,7 +475,7 @@ blocks' own decks do.
 | tspc8 | `benches/tspc8.sp` | ratio at a 2.0 GHz clock (the fastest fb) and at 750 MHz |
 | quadmon | `benches/quadmon_offset.sp` | the comparator's offset and hysteresis |
 | vco | `pasquad.vco.run_points`, settled window | lowest band at 0.5 V, highest band at 1.3 V |
-| ringdiv | `pasquad.ringdiv.RingBench` | codes 0 and 127, the logic's trim, ÷4 at 2.93 and 3.07 GHz at that code, start from a 0 V ramp |
+| ringdiv | `pasquad.ringdiv.RingBench` | codes 0 and 127, the logic's trim, ÷4 at 2.93 and 3.07 GHz at that code, start from a 0 V ramp, start from the logic's reset at codes {codes} |
 | phbuf | `pasquad.ringdiv.RingBench.budget_run` | duty at the four sampler pins, I's edges and each buffer's power, the ring locked at 3.0 GHz at its trim code |
 
 The pump's pulsed sweep, leakage, stopped and force runs are 27 transients
@@ -480,6 +489,20 @@ bias. It counts as a start when the ring toggles at least eight times in the
 {(RAMP_STOP - RAMP) * 1e9:g} ns that follow. Its frequency there is not yet
 the kicked one, because the bias cell is still coming up, so the run shows
 that the ring does not latch, not that it has settled in its own mode.
+
+The ring's start from the logic's reset is the control logic's own: the
+supplies up, en held low through the operating point with the code already on
+the trim pins and the injection at its DC bias (the VCO off), then en raised
+in {ringdiv.START_RISE * 1e9:g} ns at {ringdiv.START_EDGE * 1e9:g} ns. It runs at codes {codes}: the
+trim's two ends and the logic's first trial between them.
+A row is 1 when the ring toggles at least {ringdiv.START_LEAST} times in the last
+{ringdiv.START_WINDOW * 1e9:g} ns of a {ringdiv.START_STOP * 1e9:g} ns run, and 0 when it stays in
+its common-mode latch (stages 0 and 2 with both outputs low, 1 and 3 both
+high). The run ends well inside the eight reference cycles (about 85 ns)
+that the logic waits before it counts. The deck carries the top cell's wires
+on the phase nodes and taps, which decide between a start and a latch. A run
+whose operating point needs ngspice's transient fallback fails, because there
+is no other start to fall back to.
 
 The phase buffers are run inside the ring's task, because they need the
 trim code that the logic's count finds there.

@@ -1,6 +1,7 @@
 """Closed loop at the corner that signoff set: settling run and the whole transistor deck's own lock point, then its ten cycles and phase step."""
 
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -18,8 +19,22 @@ STEP_PRESET = 1.0e-9
 SETTLE_STOP = 3.2e-6
 WARMUP = 120e-9
 WARM_CYCLES = 4
+# vctrl that held the whole deck at 3 GHz with the pump off, less the fit's, in each corner's last runs
+WARM_OFFSET = {"tt": 0.0661, "ss": 0.0644, "ff": 0.0772}
 TEN_PRESET = 10e-12
 TEN_CYCLES = 10
+# The whole deck's lock point in each corner's last runs: codes, warm-up vctrl, way of starting
+# (index into START), first fb edge after the warm-up, reference buffer delay and static phase
+# error. The ten cycles and the step run start from it before the chain has found its own, and
+# are kept only when the chain's lock point gives the same decks.
+LOCK_POINT = {
+    "tt": dict(band=6, trim=33, vctrl=1.05845, start=0, first=1.246607693559527e-07,
+               delay=1.3183406990610806e-10, offset=-2.6807229371284734e-11),
+    "ss": dict(band=2, trim=9, vctrl=0.925535, start=0, first=1.2476086977043916e-07,
+               delay=1.5469667233158572e-10, offset=-2.994303176405572e-11),
+    "ff": dict(band=9, trim=58, vctrl=0.919633, start=0, first=1.246133593021334e-07,
+               delay=1.1158646876365679e-10, offset=-1.2502316004532835e-11),
+}
 # Phase errors (fb - ref) set at the reference after the pump turns on, each held for LOCK_BLOCK
 # cycles, that find the whole deck's own lock point. The charge of one pulse takes about two
 # cycles to spread from C2 and the VCO's input to C1, and the corner's R and C are not the nominal
@@ -186,7 +201,7 @@ def full_deck(corner, band, trim, vctrl, refdelay, pump_at, stop, title, start=S
     ])
 
 
-def run_full(corner, name, start=None, timeout=1800, **deck):
+def run_full(corner, name, start=None, timeout=1800, cancel=None, queued=None, **deck):
     """Run the whole deck; without a given start, the first of START whose operating point holds.
 
     Returns the waves, the main run's ngspice CPU seconds and the start used.
@@ -203,7 +218,8 @@ def run_full(corner, name, start=None, timeout=1800, **deck):
             break
         else:
             raise MeasurementError(f"{name}: no way of starting gives an operating point with the presets")
-    log = spice.run(full_deck(corner, title=name, start=start, **deck), name, folder, timeout=timeout)
+    log = spice.run(full_deck(corner, title=name, start=start, **deck), name, folder, timeout=timeout, cancel=cancel,
+                    queued=queued)
     return read_wrdata(folder / "full.txt", FULL_WAVES), log.cpu_s, start
 
 
@@ -215,6 +231,7 @@ def edges(waves, name, vdd):
 def warm_up(corner, band, trim, vfit, kvco):
     """vctrl that holds the whole transistor deck at 3 GHz with the pump off, from repeated pump-off runs.
 
+    The first run starts from the fit's vctrl moved by the corner's WARM_OFFSET.
     Each run moves vctrl by the frequency error over the gain (the fitted one,
     then the slope between the last two runs) until the VCO is within 0.15 MHz
     of 3 GHz over the WARM_CYCLES reference cycles after WARMUP. The way of
@@ -227,7 +244,7 @@ def warm_up(corner, band, trim, vfit, kvco):
     """
     stop = WARMUP + WARM_CYCLES * REF_PERIOD
     tried = []
-    vctrl, start, before, own = vfit, None, None, None
+    vctrl, start, before, own = vfit + WARM_OFFSET.get(corner.name, 0.0), None, None, None
     for attempt in range(4):
         deck = dict(band=band, trim=trim, vctrl=vctrl, refdelay=REF_PERIOD, pump_at=stop, stop=stop)
         sweep = swept_deck(corner, before, stop) if attempt == 1 else None
@@ -308,17 +325,23 @@ def reference_placement(fb_edge, delay, lag):
     return refdelay, int(round((placed - refdelay) / REF_PERIOD))
 
 
-def placement(corner, warm, lag):
-    """Reference delay that puts fb lag behind ref at the pins when the pump turns on.
-
-    Returns the delay, the index of the first reference edge after the pump
-    turns on, the pump's enable time and the fb edge that the placement is
-    taken from.
-    """
+def lock_edge(corner, warm):
+    """The warm-up's first fb edge after WARMUP, which the whole deck's runs are placed from, and the reference buffer's delay."""
     fb = edges(warm["waves"], "fb", corner.vdd)
-    first = fb[fb > WARMUP - REF_PERIOD / 2][0]
-    refdelay, index = reference_placement(first, refbuf_delay(corner, warm), lag)
-    return refdelay, index, first - REF_PERIOD / 2, first
+    fb = fb[fb > WARMUP - REF_PERIOD / 2]
+    if not fb.size:
+        raise MeasurementError("warm-up with no fb edge after its settling")
+    return float(fb[0]), refbuf_delay(corner, warm)
+
+
+def placement(first, delay, lag):
+    """Reference delay that puts fb lag behind ref at the pins when the pump turns on, half a cycle before first.
+
+    Returns the delay, the index of the first reference edge after the pump turns on
+    and the pump's enable time.
+    """
+    refdelay, index = reference_placement(first, delay, lag)
+    return refdelay, index, first - REF_PERIOD / 2
 
 
 def own_lock(corner, band, trim, warm):
@@ -329,7 +352,8 @@ def own_lock(corner, band, trim, warm):
     of LOCK_LAGS in turn for LOCK_BLOCK cycles. Every block gives its mean
     phase error at the pins and its net charge a cycle into the filter.
     """
-    refdelay, index, pump_at, first = placement(corner, warm, 0.0)
+    first, delay = lock_edge(corner, warm)
+    refdelay, index, pump_at = placement(first, delay, 0.0)
     lags = [0.0] + [lag for lag in LOCK_LAGS for _ in range(LOCK_BLOCK)]
     sweep = {index + k: -lag for k, lag in enumerate(lags)}
     cycles = len(lags)
@@ -357,48 +381,90 @@ def lock_reading(corner, waves, pump_at, cycles):
             "placed": float(measure.phase_errors(ref[:1], fb)[0])}
 
 
-def ten_cycles_and_step(corner, band, trim, warm, offset, respond):
-    """Ten reference cycles on transistors from the warm-up's state, then, when respond, a reference phase step.
+def whole_decks(band, trim, vctrl, start, first, delay, offset, respond):
+    """The whole deck's ten cycles and, when respond, its step run, as run_full's arguments.
 
-    offset is the whole deck's own static phase error (fb - ref). The
-    reference is placed so that fb lags it by offset + TEN_PRESET when the pump
-    turns on; the preset error is that departure from lock, which the pump's
-    net charge over the ten cycles must reduce. The charge is read from
-    before the pump turns on to the middle of the cycle after the tenth edge.
-    HOLD cycles after the ten, every reference edge comes STEP later, and the
-    run goes on for RESPONSE.
+    Both repeat the warm-up from its start. For the ten cycles the reference is
+    placed so that fb lags it by offset + TEN_PRESET when the pump turns on, a
+    departure from lock that the pump's net charge over the ten cycles must
+    reduce. The step run places it at offset, reads the static error over the
+    HOLD cycles after the first (the pump's enable still settles in it), then
+    moves every reference edge STEP later and goes on for RESPONSE.
     """
-    refdelay, index, pump_at, first = placement(corner, warm, offset + TEN_PRESET)
-    step_edge = index + TEN_CYCLES + HOLD
+    codes = dict(band=band, trim=trim, vctrl=vctrl, start=start)
+    refdelay, _, pump_at = placement(first, delay, offset + TEN_PRESET)
+    decks = {"ten": dict(codes, refdelay=refdelay, pump_at=pump_at, stop=first + (TEN_CYCLES + 1.5) * REF_PERIOD)}
     if respond:
-        stop = first + (TEN_CYCLES + HOLD) * REF_PERIOD + RESPONSE + 1.5 * REF_PERIOD
-        name, delay = "step", (lambda k: STEP if k >= step_edge else 0.0)
-    else:
-        stop = first + (TEN_CYCLES + 1.5) * REF_PERIOD
-        name, delay = "ten", None
-    waves, cpu, _ = run_full(corner, name, start=warm["start"], timeout=14400, band=band, trim=trim,
-                               vctrl=warm["vctrl"], refdelay=refdelay, pump_at=pump_at, stop=stop,
-                               delay=delay)
-    ref = edges(waves, "ref", corner.vdd)
-    fb = edges(waves, "fb", corner.vdd)
+        refdelay, index, pump_at = placement(first, delay, offset)
+        stepped = index + 1 + HOLD
+        decks["step"] = dict(codes, refdelay=refdelay, pump_at=pump_at,
+                             stop=first + (1 + HOLD) * REF_PERIOD + RESPONSE + 1.5 * REF_PERIOD,
+                             delay=lambda k: STEP if k >= stepped else 0.0)
+    return decks
+
+
+def start_whole(corner, decks, pool, started):
+    """Start each of decks' runs on pool, and return once each has its place in the queue for a core.
+
+    Returns each run's deck text and future. Every run's future and cancel event is
+    added to started, so that a failed bench can stop what it no longer needs.
+    """
+    runs = {}
+    for name, deck in decks.items():
+        cancel, queued = threading.Event(), threading.Event()
+        future = pool.submit(run_full, corner, name, timeout=14400, cancel=cancel, queued=queued, **deck)
+        started.append((future, cancel))
+        runs[name] = (full_deck(corner, title=name, **deck), future, cancel)
+        while not (queued.wait(0.2) or future.done()):
+            pass
+    return runs
+
+
+def whole_runs(corner, decks, ahead, pool, started):
+    """Each deck's waves and CPU seconds, from the run started ahead where its deck is the same, else run now."""
+    wanted = {}
+    for name, deck in decks.items():
+        text = full_deck(corner, title=name, **deck)
+        if name in ahead and ahead[name][0] == text:
+            print(f"whole deck {name}: the run started from the corner's last lock point is kept", flush=True)
+            wanted[name] = ahead[name][1]
+            continue
+        if name in ahead:
+            print(f"whole deck {name}: the run started from the corner's last lock point is stopped, "
+                  f"its deck differs from the chain's", flush=True)
+            ahead[name][2].set()
+            try:
+                ahead[name][1].result()
+            except MeasurementError:
+                pass
+        wanted[name] = start_whole(corner, {name: deck}, pool, started)[name][1]
+    return {name: future.result()[:2] for name, future in wanted.items()}
+
+
+def ten_reading(corner, waves, deck, offset):
+    """Divide ratio, the pump's correction sign and power over the ten cycles, with their preset and charge."""
+    ref, fb = edges(waves, "ref", corner.vdd), edges(waves, "fb", corner.vdd)
+    pump_at, stop = deck["pump_at"], deck["stop"]
     ref = ref[ref < stop - REF_PERIOD / 2]
     later = ref[ref >= pump_at]
-    if later.size < TEN_CYCLES + (HOLD if respond else 0) + 1:
+    if later.size < TEN_CYCLES + 1:
         raise MeasurementError(f"{later.size} reference edges after the pump turned on")
     preset = float(measure.phase_errors(later[:1], fb)[0]) - offset
     ratio = loop.divide_ratio(ref, vco_edges(waves), pump_at, TEN_CYCLES)
-    window = (later[0], later[TEN_CYCLES])
     charge = filter_charge(waves, (pump_at - SPAN / 2, later[TEN_CYCLES] - REF_PERIOD / 2))
     t, supply = waves["supply"]
-    power = -measure.average_power(t, supply, corner.vdd, *window)
-    figures = {"tran_ratio": ratio, "tran_sign": loop.correction_sign(preset, charge),
-               "power_mw": power * 1e3, "ten_preset_ps": preset * 1e12, "ten_charge_fc": charge * 1e15,
-               "cpu_s_per_ns": cpu / (stop * 1e9)}
-    if respond:
-        stepped = int(np.searchsorted(ref, pump_at)) + TEN_CYCLES + HOLD
-        times, response, static = loop.step_response(ref, fb, stepped, STEP, before=HOLD)
-        figures.update(times=times, response=response, step_offset_ps=static * 1e12)
-    return figures
+    power = -measure.average_power(t, supply, corner.vdd, later[0], later[TEN_CYCLES])
+    return {"tran_ratio": ratio, "tran_sign": loop.correction_sign(preset, charge),
+            "power_mw": power * 1e3, "ten_preset_ps": preset * 1e12, "ten_charge_fc": charge * 1e15}
+
+
+def step_reading(corner, waves, deck):
+    """The phase error's response to the reference step, and the static error before it."""
+    ref, fb = edges(waves, "ref", corner.vdd), edges(waves, "fb", corner.vdd)
+    ref = ref[ref < deck["stop"] - REF_PERIOD / 2]
+    stepped = int(np.searchsorted(ref, deck["pump_at"])) + 1 + HOLD
+    times, response, static = loop.step_response(ref, fb, stepped, STEP, before=HOLD)
+    return {"times": times, "response": response, "step_offset_ps": static * 1e12}
 
 
 def vco_edges(waves, after=0.0, until=np.inf):
@@ -451,13 +517,20 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}", flush=True)
 
 
-def main(respond):
-    corner = spice.Corner()
-    trim, _ = fitting.ring_trim(corner)
+def chain(corner, respond, whole_pool, started):
+    """The fit's searches, the warm-up and lock point, the settling run and the whole deck's runs."""
+    ahead = {}
+    last = LOCK_POINT.get(corner.name)
+    if last:
+        # the whole deck's runs take the first cores, because the step run sets the bench's time
+        ahead = start_whole(corner, whole_decks(**dict(last, start=START[last["start"]]), respond=respond),
+                            whole_pool, started)
+    trim, _ = fitting.ring_trim(corner, fitting.TRIMS.get(corner.name))
     with ThreadPoolExecutor(4) as pool:
+        # the ring's lock and the PFD are read only with the step response, so the band runs take the cores first
+        found = fitting.calibrate(corner, trim, every_band=False, predicted=fitting.BANDS.get(corner.name))
         ring = pool.submit(fitting.ring_at_trim, corner, trim) if respond else None
         reset = pool.submit(fitting.reset_width, corner) if respond else None
-        found = fitting.calibrate(corner, trim, every_band=False)
         band = found.band
         vfit, kvco_fit = fitting.operating_point(found.curve)
         warm, own = warm_up(corner, band, trim, vfit, kvco_fit)
@@ -470,26 +543,51 @@ def main(respond):
         fitted = (pool.submit(fitting.fit_corner, corner, trim, band, vlock, kvco, found.offset_hz, ring, reset)
                   if respond else None)
         own = own or own_lock(corner, band, trim, warm)
-        whole = ten_cycles_and_step(corner, band, trim, warm, own["offset"], respond)
+        first, delay = lock_edge(corner, warm)
+        point = dict(band=band, trim=trim, vctrl=float(warm["vctrl"]), start=START.index(warm["start"]),
+                     first=first, delay=delay, offset=float(own["offset"]))
+        print(f"lock point: {point!r}", flush=True)
+        decks = whole_decks(**dict(point, start=warm["start"]), respond=respond)
+        runs = whole_runs(corner, decks, ahead, whole_pool, started)
+        whole = ten_reading(corner, runs["ten"][0], decks["ten"], own["offset"])
+        if respond:
+            whole.update(step_reading(corner, runs["step"][0], decks["step"]))
+        longest = "step" if respond else "ten"
+        whole["cpu_s_per_ns"] = runs[longest][1] / (decks[longest]["stop"] * 1e9)
         settle_error, static, vsettled = settled.result()
-        fit = fitted.result() if respond else None
+        return dict(whole=whole, own=own, warm=warm, swept=swept, band=band, trim=trim, settle_error=settle_error,
+                    static=static, vsettled=vsettled, fit=fitted.result() if respond else None, shift=shift,
+                    vlock=vlock)
+
+
+def main(respond):
+    corner = spice.Corner()
+    whole_pool, started = ThreadPoolExecutor(2), []
+    try:
+        found = chain(corner, respond, whole_pool, started)
+    finally:
+        for future, cancel in started:
+            if not future.done():
+                cancel.set()
+        whole_pool.shutdown()
+    whole, own, warm, fit = found["whole"], found["own"], found["warm"], found["fit"]
 
     minutes, behavioural = settle_deck(whole["cpu_s_per_ns"])
     figures = {
-        "settle_err_ps": settle_error * 1e12,
+        "settle_err_ps": found["settle_error"] * 1e12,
         "tran_ratio": whole["tran_ratio"],
         "tran_sign": whole["tran_sign"],
         "power_mw": whole["power_mw"],
         "settle_on_transistors": int(not behavioural),
         "deck_cpu_s_per_ns": whole["cpu_s_per_ns"],
         "whole_deck_settle_min": minutes,
-        "band": band,
-        "trim": trim,
-        "vctrl_lock_v": vlock,
-        "vctrl_settled_v": vsettled,
+        "band": found["band"],
+        "trim": found["trim"],
+        "vctrl_lock_v": found["vlock"],
+        "vctrl_settled_v": found["vsettled"],
         "vctrl_warm_v": warm["vctrl"],
-        "fit_shift_mhz": shift / 1e6,
-        "static_phase_ps": static * 1e12,
+        "fit_shift_mhz": found["shift"] / 1e6,
+        "static_phase_ps": found["static"] * 1e12,
         "deck_static_phase_ps": own["offset"] * 1e12,
         "deck_pump_gain_fc_ps": own["slope"] * 1e3,
         "warm_error_mhz": (warm["frequency"] - F_VCO) / 1e6,
@@ -497,7 +595,7 @@ def main(respond):
         "ten_charge_fc": whole["ten_charge_fc"],
         "start_way": START.index(warm["start"]),
         "warm_runs": warm["runs"],
-        "lock_in_warm_up": int(swept),
+        "lock_in_warm_up": int(found["swept"]),
     }
     print_figures(figures)
     for error, charge in zip(own["errors"], own["charges"]):

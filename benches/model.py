@@ -54,11 +54,11 @@ def main():
     corner = spice.Corner()
 
     # searches, with the ring's lock and the PFD beside them
-    trim, _, ring_hz = fitting.trim_on_table(corner)
+    trim, _, ring_hz = fitting.trim_on_table(corner, fitting.TRIMS.get(corner.name))
     with ThreadPoolExecutor(2) as pool:
         ring = pool.submit(fitting.ring_at_trim, corner, trim)
         reset = pool.submit(fitting.reset_width, corner)
-        found = fitting.calibrate(corner, trim)
+        found = fitting.calibrate(corner, trim, predicted=fitting.BANDS.get(corner.name))
         vctrl, kvco = fitting.operating_point(found.curve)
         fit = fitting.fit_corner(corner, trim, found.band, vctrl, kvco, found.offset_hz, ring=ring, reset=reset)
 

@@ -24,8 +24,8 @@ def main():
 
     # the VCO's setting goes beside the trim search, whose trials wait for each other
     with ThreadPoolExecutor(1) as pool:
-        setting = pool.submit(bench.setting)
-        code = bench.trim()
+        setting = pool.submit(bench.setting, quad.BANDS.get(corner.name))
+        code = bench.trim(quad.TRIM_CODES.get(corner.name, quad.TRIM_START))
         band, vctrl, slope, trials = setting.result()
     say("trim_code", code)
     say("ring_free_mhz", bench.free_running(code) / 1e6)

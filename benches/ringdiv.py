@@ -1,4 +1,4 @@
-"""The ringdiv sign-off bench: trim by count, lock edges, drift at a held code, trim figures."""
+"""The ringdiv sign-off bench: trim by count, lock edges, drift at a held code, trim figures, the logic's start."""
 
 import argparse
 import resource
@@ -6,22 +6,22 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from pasquad import ringdiv, spice
-from pasquad.ringdiv import CODES, NOMINAL_VDD, RingBench
+from pasquad.ringdiv import CODES, NOMINAL_VDD, START_CODES, RingBench
 from pasquad.waves import MeasurementError
 
 COLD, HOT = -40.0, 85.0
 RUNS_AT_ONCE = 6
 # lock edges at the trimmed code as a share of four times its free-running frequency, less one,
 # from the last runs at each corner; a search starts from these and brackets the edge wherever it is
-LOCK_HALF = {"tt": (-0.12399, 0.103), "ss": (-0.11499, 0.07399), "ff": (-0.12496, 0.28772)}
+LOCK_HALF = {"tt": (-0.12399, 0.10467), "ss": (-0.11333, 0.07399), "ff": (-0.12663, 0.12578)}
 DRAWN_LOCK_HALF = {"tt": (-0.12333, 0.106), "ss": (-0.11333, 0.07434), "ff": (-0.125, 0.12766)}
 OTHER_LOCK_HALF = (-0.12, 0.10)
 # the hold condition that gave each held-code edge in the last runs, and that edge's share;
 # it is searched first, and every other condition is checked at its edge
 HOLD_EDGE = {
-    "tt": {-1: ((85.0, 1.8), -0.10675), 1: ((85.0, 1.71), 0.07716)},
-    "ss": {-1: ((-40.0, 1.89), -0.15827), 1: ((-40.0, 1.71), 0.08417)},
-    "ff": {-1: ((85.0, 1.89), -0.05453), 1: ((85.0, 1.71), 0.19462)},
+    "tt": {-1: ((85.0, 1.8), -0.10505), 1: ((85.0, 1.71), 0.0771)},
+    "ss": {-1: ((-40.0, 1.89), -0.15825), 1: ((-40.0, 1.71), 0.08421)},
+    "ff": {-1: ((85.0, 1.89), -0.08626), 1: ((85.0, 1.71), 0.06623)},
 }
 
 
@@ -115,6 +115,9 @@ def main():
                 first, half_range = None, near_edge.result() / (4 * free) - 1
             return bench.worst_edge(holds, code, direction, half_range, first)
         hold_edges = [pool.submit(hold_edge, direction, near_edge) for direction, near_edge in zip((-1, 1), near_edges)]
+        # queued last: each is one short run that no other figure waits for
+        starts = {(condition, c): pool.submit(bench.logic_start, condition, c)
+                  for condition in [near] + far for c in START_CODES}
 
         frequencies = {c: run.result() for c, run in trim.items()}
         step, span, overlap = ringdiv.trim_figures(frequencies)
@@ -150,12 +153,19 @@ def main():
                                 if condition in ends)
             print(f"# {kind} {condition[0]:g} C {condition[1]:g} V: low edge {sides[0]}, high edge {sides[1]}, "
                   f"free {bench.free_running(condition, code) / 1e6:.1f} MHz at code {code}{ends_text}", flush=True)
+        latched = 0
+        for (condition, c), run in starts.items():
+            started = run.result()
+            latched += started is None
+            print(f"# start from the logic's reset at {condition[0]:g} C {condition[1]:g} V, code {c}: "
+                  + ("latched" if started is None else f"{started / 1e6:.1f} MHz"), flush=True)
 
     # hold over both kinds; the trim's ends at the far extreme only
     say("far_lock_lo_ghz", hold_low / 1e9)
     say("far_lock_hi_ghz", hold_high / 1e9)
     say("far_fast_mhz", min(bench.free_running(condition, 0) for condition in far) / 1e6)
     say("far_slow_mhz", max(bench.free_running(condition, 127) for condition in far) / 1e6)
+    say("start_latched", latched)
 
     print(f"# runs started again from reset after a transient operating point: {bench.held_starts}", flush=True)
     print(f"# free-running runs extended because they had not settled: {bench.extended}", flush=True)

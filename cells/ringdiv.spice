@@ -1,10 +1,9 @@
 .subckt ringdiv injp injn trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_ring en ph0 ph90 ph180 ph270 vdd vss
 
-* bias: own diode on ib_ring; en low lifts it to vdd and stops the ring
+* bias: own diode on ib_ring, undisturbed by en
 xdiode ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ 2.8/0.3 at 20 uA: a low overdrive keeps the headers saturated at 1.71 V cold
 xdiodeslow slowdiode ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=5.56 l=0.35 ad=1.6124 as=1.6124 pd=11.7 ps=11.7  $ longer than xdiode on purpose: its share of ib_ring grows at ss and hot, which widens the span at ss and takes the slow half's hot drift at ff down to the fast half's
 xslowswitch ib_ring trimb6 slowdiode vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ min L: switch only, in series with xdiodeslow
-xdisable ib_ring en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: lifts the diode in reset, and a short en pulse barely moves the header gates
 
 * control inverters
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum: static control inverter
@@ -24,9 +23,10 @@ xtrimn5 trimb5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xtrimp6 trimb6 trim6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xenp
 xtrimn6 trimb6 trim6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xenn
 
-* start: while en is low, stage 0 is held in its differential state
+* start: while en is low, ph0 and ph315 are held low and the headers keep their current
 xholdn ph0 enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pulls ph0 low against a header at ff hot within a short reset
 xholdp ph180 en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2x xholdn, p/n 2: holds ph180 high in reset
+xholdn3 ph315 enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xholdn: with ph0 low, a differential snapshot whose two held nodes fight only their headers
 
 * stage 0: ph0 and ph180, injection from injp
 xheader0 top0 gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=48.5 l=0.3 ad=14.07 as=14.07 pd=97.58 ps=97.58  $ 17.3x the diode and the stage's only pull-up: its current follows ib_ring, not the supply

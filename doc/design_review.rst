@@ -167,12 +167,12 @@ built yet, it says which part will carry it and the case stands in
        measurements as the model, so a wrong gain cancels in the comparison.
      - Leaves ``model_agreement`` proving little.
      - The model is compared with the whole transistor deck over 2 µs after a
-       200 ps reference step taken from lock, after the ten-cycle count and
-       sign. With KLU, two pump-off warm-ups and the deck at about 0.6 s a
+       200 ps reference step taken from lock, in a run beside the ten-cycle
+       count and sign. With KLU, two pump-off warm-ups and the deck at about 0.6 s a
        simulated ns the bench takes 39 to 44 CPU minutes a corner.
      - ``loop`` bench at every corner: ``step_err_pct`` against the whole
-       deck (row ``model_agreement``: 11.1 % at tt, 8.5 % at ss, 16.3 % at
-       ff) and its ``cpu_min``.
+       deck (row ``model_agreement``: 4.9 % at tt, 12.2 % at ss, 14.5 % at
+       ff, ``signoff sim`` on f82bafc) and its ``cpu_min``.
    * - DR-16
      - The ring bench carried no wire estimate on the ring's nodes, and the
        fastest trim code reached only 1.18x of 750 MHz at ss, which drawn
@@ -484,3 +484,9 @@ built yet, it says which part will carry it and the case stands in
        minutes (``doc/bench-time.md``).
      - ``signoff/pasquad.toml`` and ``signoff/ringdiv.toml``; the clean-clone
        run.
+   * - DR-48
+     - Started as the logic starts it, the ring stayed in its common-mode
+       state at ss, 1.71 V, 85 °C.
+     - Trim fails, no lock.
+     - en leaves the bias alone; ph315 is held low too.
+     - ``ring_start``; the start rows of ``make crossings``.

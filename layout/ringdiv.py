@@ -845,10 +845,10 @@ QUADRANT = {0: (-1, 1), 1: (1, 1), 2: (1, -1), 3: (-1, -1)}
 SWAPPED = (0, 2)
 # dead-end runs on the node tracks, in um: each a node is evened with its heavier b node,
 # and stage 2, which has neither holds nor dummy loads, with the other stages.
-# Stage 2's runs also carry about 0.8 fF a node for stage 0's holds, whose drains the wiring
-# figures leave out; without it Q and Qb led I and Ib by 0.6 deg at the samplers.
-A_STUB = {0: 4.5, 1: 6.3, 2: 13.7, 3: 2.5}
-B_STUB = {0: 0.0, 1: 0.0, 2: 15.1, 3: 0.0}
+# Stage 2's runs also carry about 1.1 fF a node for the holds of stages 0 and 3, whose drains
+# the wiring figures leave out; without it Q and Qb led I and Ib by 0.6 deg at the samplers.
+A_STUB = {0: 4.5, 1: 6.3, 2: 15.6, 3: 2.5}
+B_STUB = {0: 0.0, 1: 0.0, 2: 17.0, 3: 0.0}
 
 
 def placed(cell, signs):
@@ -971,7 +971,7 @@ def build(devices=None):
 def control_strip(top, tiles, devices, y0):
     """Bias diodes, enable and trim inverters above the upper tiles."""
     size = lambda name: (devices[name]["w"], devices[name]["l"])
-    order = ["en", "xdisable", "xdiode", "xdiodeslow", "xslowswitch", "trim6"] + [f"trim{bit}" for bit in range(6)]
+    order = ["en", "xdiode", "xdiodeslow", "xslowswitch", "trim6"] + [f"trim{bit}" for bit in range(6)]
     columns = []
     for name in order:
         if name == "en" or name.startswith("trim"):
@@ -989,17 +989,13 @@ def control_strip(top, tiles, devices, y0):
             top.label("m1", name, *entries[name]["gate"])
     ygn, ygp = rows["ygn"], rows["ygp"]
 
-    # en: inverter input, disable switch
+    # en: inverter input
     en_x, _ = entries["en"]["gate"]
-    disable_x, _ = entries["xdisable"]["gate"]
     top.via1(en_x, ygn)
-    top.via1(disable_x, ygp)
-    hline(top, "m2", en_x, disable_x, ygn, 0.14)
-    vline(top, "m2", disable_x, ygn, ygp, 0.14)
 
-    # ib_ring: diode, slow diode's gate, both switches' drains
+    # ib_ring: diode, slow diode's gate, the switch's drain
     ib_y = ygp + 0.55
-    points = [entries[name]["p_drain"] for name in ("xdisable", "xdiode", "xslowswitch")]
+    points = [entries[name]["p_drain"] for name in ("xdiode", "xslowswitch")]
     points += [entries[name]["gate"] for name in ("xdiode", "xdiodeslow")]
     for x, y in points:
         top.via1(x, y)

@@ -4,6 +4,7 @@ import math
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -18,9 +19,11 @@ PERIOD = 1 / F_REF
 TRIM_BITS = 7
 LOCK_STEPS = (0.08, 0.16, 0.24, 0.32, 0.40)
 LOCK_RESOLUTION = 120e6
-# lock edges at the injection (Hz) that each corner's search starts from: the ringdiv bench's
-# edges of the trimmed ring, which its own search reads to 5 MHz
-LOCK_EDGES = {"tt": (2.629e9, 3.311e9), "ss": (2.655e9, 3.221e9), "ff": (2.640e9, 3.889e9)}
+# lock edges (Hz) that each corner's search ended at in its last runs, on the drawn ring
+LOCK_EDGES = {"tt": (2.58e9, 3.30e9), "ss": (2.70e9, 3.18e9), "ff": (2.58e9, 3.42e9)}
+# trim and band that each corner's searches kept in their last runs
+TRIMS = {"tt": 33, "ss": 9, "ff": 58}
+BANDS = {"tt": 6, "ss": 2, "ff": 9}
 # a trial of the trim search is read from the trim table only this far from its decision
 TABLE_MARGIN = 0.01
 # a binary step of the band search is read from the band table only this far from 3 GHz
@@ -343,6 +346,47 @@ def filter_fit(corner, band, vctrl):
     return filter_values(data[:, 0], vcp, vctrl, c1top)
 
 
+# searches started ahead
+
+def search_path(predicted, bits):
+    """Codes that the logic's search asks for, in order, when the feedback crosses its target just past predicted."""
+    if type(bits) is not int or bits < 1 or type(predicted) is not int or not 0 <= predicted < 1 << bits:
+        raise MeasurementError(f"no search of {bits!r} bits ends at {predicted!r}")
+    asked = []
+
+    def feedback(code):
+        asked.append(code)
+        return calibration.REF_HZ * 1.01 ** (predicted - code + 0.1)
+
+    calibration.search(feedback, bits)
+    return list(dict.fromkeys(asked))
+
+
+def searched_codes(predicted, bits):
+    """The codes of a search that ends at predicted, in order.
+
+    Its binary steps keep either predicted or the code below it, whose final count then
+    loses to predicted's, so the paths to both are taken.
+    """
+    codes = search_path(predicted, bits)
+    if predicted > 0:
+        codes += search_path(predicted - 1, bits)
+    return list(dict.fromkeys(codes))
+
+
+def ahead(tasks):
+    """Start tasks side by side and return at once.
+
+    Their runs land in the caches that the searches read (RingBench.free_running and
+    vco.run_points), where a search finds a run done or waits for it. Nothing here reads
+    their results or errors: a run that failed is run again when a search asks for it.
+    """
+    pool = ThreadPoolExecutor(max(1, len(tasks)))
+    for task in tasks:
+        pool.submit(task)
+    pool.shutdown(wait=False)
+
+
 # ring divider
 
 def lock_range(bench, condition, code, centre=3.0e9, predicted=None):
@@ -622,13 +666,19 @@ class Calibration:
     offset_hz: float
 
 
-def ring_trim(corner):
-    """The logic's trim search on the ring at the corner, VCO off: the code and the bench it ran on."""
+def ring_trim(corner, predicted=None):
+    """The logic's trim search on the ring at the corner, VCO off: the code and the bench it ran on.
+
+    predicted, a code, has the runs of a search that ends there started first, side by side.
+    """
     bench = ring_bench(corner, Path(corner.folder) / "ring_trim")
-    return bench.search((corner.temp, corner.vdd)), bench
+    condition = (corner.temp, corner.vdd)
+    if predicted is not None:
+        ahead([partial(bench.free_running, condition, code) for code in searched_codes(predicted, TRIM_BITS)])
+    return bench.search(condition), bench
 
 
-def trim_on_table(corner):
+def trim_on_table(corner, predicted=None):
     """The logic's trim search on the ring at the corner after its trim table: the code, the bench and the table (Hz).
 
     The codes of the table are run first. A binary step of the search is then read
@@ -636,10 +686,17 @@ def trim_on_table(corner):
     step's decision (the count reaching its window), and run otherwise. The final
     counts of the kept code and its neighbour are always run, so the code is the one
     that RingBench.search finds whenever the table is within TABLE_MARGIN of the ring.
+
+    predicted, a code, has the final counts of a search that ends there started beside
+    the table's codes. Its other trials are left, because the table reads most of them.
     """
     bench = ring_bench(corner, Path(corner.folder) / "ring_trim")
     condition = (corner.temp, corner.vdd)
     codes = ring_codes()
+    if predicted is not None:
+        finals = [code for code in searched_codes(predicted, TRIM_BITS)
+                  if abs(code - predicted) <= 1 and code not in codes]
+        ahead([partial(bench.free_running, condition, code) for code in finals])
     with ThreadPoolExecutor(4) as pool:
         measured = dict(zip(codes, pool.map(lambda code: bench.free_running(condition, code), codes)))
     table = trim_table({code: 1 / frequency for code, frequency in measured.items()})
@@ -655,7 +712,7 @@ def trim_on_table(corner):
     return decision.code, bench, table
 
 
-def calibrate(corner, trim, every_band=True):
+def calibrate(corner, trim, every_band=True, predicted=None):
     """Band by the logic's search at the found trim, and the band's tuning curve moved onto its settled run.
 
     The tuning points are short runs, which read a few MHz high while the varactor
@@ -665,7 +722,22 @@ def calibrate(corner, trim, every_band=True):
     BandTable where made, its estimates elsewhere. Without every_band only the
     bands that the search asks for are run, and the table holds those (a dict by
     band).
+
+    predicted, a band, has what a search that ends there runs started first, side by
+    side: the band's settled run, the bands of the search (with every_band, the
+    basis and only the final counts, since the basis's estimates read the other
+    trials) and the band's tuning points.
     """
+    if predicted is not None:
+        scout = BandTable(corner, trim)
+        bands = searched_codes(predicted, vco.BITS)
+        tasks = [partial(settled_frequency, corner, trim, predicted)]
+        if every_band:
+            tasks.append(partial(scout.run, BAND_BASIS, "bands"))
+            bands = [band for band in bands if abs(band - predicted) <= 1 and band not in BAND_BASIS]
+        tasks += [partial(scout.__getitem__, band) for band in bands]
+        tasks.append(partial(tuning, corner, predicted, trim))
+        ahead(tasks)
     table = BandTable(corner, trim, basis=every_band)
     band, settled = band_search(corner, trim, table)
     curve, offset = moved(tuning(corner, band, trim), round(corner.vdd / 2, 6), settled[band])

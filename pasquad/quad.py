@@ -16,18 +16,19 @@ PHASES = (("i", "ph0"), ("q", "ph90"), ("ib", "ph180"), ("qb", "ph270"))
 CELLS = ("bias", "vco", "coil", "lpf", "ringdiv", "phbuf", "tspc8", "quadmon")
 TRIM_BITS = 7
 TRIM_START = 64
-# the trim search's first guess: at tt the period moves about 0.5 % of code 64's a code
-TRIM_PERIOD_STEP = 0.005
+# the trim search's guess from its first code: near 750 MHz at tt the period moves about 0.8 % of its own a code
+TRIM_PERIOD_STEP = 0.008
+# trim code each corner's search starts from: the middle of the codes its samples chose in the last runs (25 to 34 at tt)
+TRIM_CODES = {"tt": 31}
 
-# Each trim trial runs 28 ns after the ring's wake and is read over its last 10 ns. Started from
-# the reset, the ring still speeds up there and reads about 1.5 % below its settled frequency
-# (doc/notes/quad-trim-trial-wake.md).
+# Each trim trial runs 28 ns after WAKE and is read over its last 10 ns. On the ring whose reset
+# lifted its bias it read about 1.5 % below its settled frequency (doc/notes/quad-trim-trial-wake.md).
 FREE_STEP, FREE_STOP, FREE_START = 20e-12, 28e-9, 18e-9
 
 # Every run starts as the logic starts the ring: from its reset (en low in the operating point),
 # released at RELEASE. The extracted ring's operating point with en high can be the common-mode
-# state, which holds under mismatch (two of the 20 samples at tt). The bias wakes from the reset
-# within about 20 ns at tt, so the ring's windows start WAKE later.
+# state, which holds under mismatch (two of the 20 samples at tt). The reset leaves the ring's bias
+# alone, so the ring runs from its first period; its windows start WAKE after the release.
 RELEASE = 0.6e-9
 WAKE = 30e-9
 FREE_STOP, FREE_START = FREE_STOP + WAKE, FREE_START + WAKE
@@ -37,6 +38,12 @@ VCO_STOP, VCO_START = 12e-9, 5e-9
 BAND_TRIALS = (4, 11)
 VCTRL_SPAN = 0.15
 VCO_TOLERANCE = 3e6
+
+# Band each corner's samples chose in the last runs, with the span of its settled frequency at vmid
+# over which the band trials still picked it. At tt their chord from band 4 to band 11 falls 26.7 MHz
+# a band and passes 3.1 MHz above band 6's settled reading, so band 6 held from 2.9836 to 3.0102 GHz.
+# The span kept here lies about 1.5 MHz inside.
+BANDS = {"tt": (6, (2.985e9, 3.0085e9))}
 
 # The tank is kicked around its running common mode (ct near 0.64 V at tt). A kick at 1.2 and
 # 0.8 V left the varactor gates' coupling capacitors charged for a mean of 1.0 V, and the gates
@@ -148,6 +155,22 @@ def band_between(low_code, low_hz, high_code, high_hz, target_hz=TARGET_HZ):
         raise MeasurementError("band trials must run slower at the higher code")
     code = low_code + (low_hz - target_hz) / (low_hz - high_hz) * (high_code - low_code)
     return int(np.clip(np.rint(code), 0, vco.TOP_CODE))
+
+
+def band_holds(span, settled_hz, vctrl):
+    """True when a predicted band's two settled trials, at vmid +- VCTRL_SPAN, keep it without the band trials.
+
+    The trials straddle vmid, so their mean reads the band at vmid as the band trials
+    would. It must lie in the span (Hz) over which the band trials picked the band, and
+    the band must reach the target at a vctrl inside the pump's window.
+    """
+    low, high = span
+    if not low < high:
+        raise MeasurementError(f"band span {low:g} to {high:g} Hz is empty")
+    if len(settled_hz) != 2 or not np.all(np.isfinite(settled_hz)) or not np.isfinite(vctrl):
+        raise MeasurementError("a band is judged from two finite settled trials")
+    middle = sum(settled_hz) / 2
+    return bool(low <= middle <= high and vco.WINDOW[0] <= vctrl <= vco.WINDOW[1])
 
 
 def step_trial(known, code, threshold_hz):
@@ -271,16 +294,18 @@ class QuadBench:
             self.free[code] = ringdiv.ring_frequency(t, plus, minus, FREE_START)
         return self.free[code]
 
-    def trim(self):
+    def trim(self, start=TRIM_START):
         """The logic's trim search, each trial counted from the free-running ring's frequency.
 
-        A step trial is taken from the codes already run where the trim curve's order
-        settles it (step_trial). Otherwise the code that the curve puts nearest the
-        threshold is run on the trial's side, so that after code 64 the last two codes
-        are usually the next ones run. The final counts always come from their own
-        runs. Codes found out of order fall back to the logic's own trials.
+        The start code is run first. A step trial is taken from the codes already run
+        where the trim curve's order settles it (step_trial). Otherwise the code that
+        the curve puts nearest the threshold is run on the trial's side, so that from a
+        start near the threshold the kept code and its neighbour are usually the next
+        two runs. The final counts always come from their own runs. Codes found out of
+        order fall back to the logic's own trials.
         """
         threshold = 8 * calibration.REF_HZ
+        self.free_running(start)
 
         def trial(code, window):
             if window != calibration.STEP_WINDOW:
@@ -311,25 +336,43 @@ class QuadBench:
                                               ("v(lp)", "v(lm)"), "vco")
         return vco.oscillation(t, plus, minus, start)[0]
 
-    def setting(self):
-        """A band and vctrl for 3.0 GHz: two bands at vmid, then the chosen band at vmid +- VCTRL_SPAN, settled.
+    def setting(self, predicted=None):
+        """A band and vctrl for 3.0 GHz: the band at vmid +- VCTRL_SPAN, settled.
 
-        The settled trials aim at the frequency that reads as the target at the locked
-        run's finer step. Returns the band, the vctrl, the tuning slope between the
-        settled trials (Hz/V) and the four trials as {(band, vctrl): Hz}.
+        The band is the predicted one, (band, span) as in BANDS, while its settled trials
+        hold it (band_holds). Otherwise, or with none predicted, two bands at vmid choose
+        it (band_between), and its settled trials are run unless they already were. The
+        settled trials aim at the frequency that reads as the target at the locked run's
+        finer step. Returns the band, the vctrl, the tuning slope between the settled
+        trials (Hz/V) and every trial as {(band, vctrl): Hz}.
         """
         vmid = round(self.corner.vdd / 2, 6)
+        target = TARGET_HZ * numerical_share(VCO_STEP) / numerical_share(LOCK_STEP)
         trials = {}
         with ThreadPoolExecutor(2) as pool:
-            first = [(band, vmid) for band in BAND_TRIALS]
-            trials.update(zip(first, pool.map(lambda point: self.oscillator(*point), first)))
-            low, high = first
-            band = band_between(low[0], trials[low], high[0], trials[high])
-            second = [(band, round(vmid + sign * VCTRL_SPAN, 6)) for sign in (-1, 1)]
-            settled = pool.map(lambda point: self.oscillator(*point, SETTLED_STOP, SETTLED_START), second)
-            trials.update(zip(second, settled))
-        target = TARGET_HZ * numerical_share(VCO_STEP) / numerical_share(LOCK_STEP)
-        vctrl = vco.control_for([point[1] for point in second], [trials[point] for point in second], target)
+            def run(points, stop=VCO_STOP, start=VCO_START):
+                trials.update(zip(points, pool.map(lambda point: self.oscillator(*point, stop, start), points)))
+                return points
+
+            def settled(band):
+                points = [(band, round(vmid + sign * VCTRL_SPAN, 6)) for sign in (-1, 1)]
+                return run(points, SETTLED_STOP, SETTLED_START)
+
+            def control(points):
+                return vco.control_for([point[1] for point in points], [trials[point] for point in points], target)
+
+            band, second = None, None
+            if predicted is not None:
+                band, span = predicted
+                second = settled(band)
+                if not band_holds(span, [trials[point] for point in second], control(second)):
+                    band = None
+            if band is None:
+                low, high = run([(code, vmid) for code in BAND_TRIALS])
+                band = band_between(low[0], trials[low], high[0], trials[high])
+                if second is None or second[0][0] != band:
+                    second = settled(band)
+        vctrl = control(second)
         if not vco.WINDOW[0] <= vctrl <= vco.WINDOW[1]:
             raise MeasurementError(f"band {band} needs {vctrl:.3f} V for {TARGET_HZ / 1e9:g} GHz, outside the pump's window")
         slope = (trials[second[1]] - trials[second[0]]) / (second[1][1] - second[0][1])

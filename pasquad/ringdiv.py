@@ -18,9 +18,8 @@ NOMINAL_VDD = 1.8
 SOURCE_OHMS = 150
 COMMON_MODE = 1.15
 SWING = 0.8
-# the bench's reset lifts the ring's bias node, which takes about 20 ns to return at ss, so the
-# free-running window starts late; a run still moving by more than SETTLED_PCT between the
-# window's halves is run once more, EXTENSION longer, and a second such run fails
+# a free-running run still moving by more than SETTLED_PCT between its window's halves is run
+# once more, EXTENSION longer, and a second such run fails
 FREE_STEP, FREE_STOP, FREE_START = 15e-12, 44e-9, 28e-9
 SETTLED_PCT = 0.15
 EXTENSION = 16e-9
@@ -28,6 +27,13 @@ LOCK_STEP, LOCK_STOP, LOCK_START = 6e-12, 45e-9, 22e-9
 # a deck whose operating point needs ngspice's transient fallback starts with the bias cell
 # still waking (4 ns from zero), so it is run again from reset, held off this much longer
 HELD_DELAY = 40e-9
+# the logic's start: en low through the operating point, raised in 0.1 ns at 1 ns with the code on the trim
+# pins and the VCO off; the logic waits 8 reference cycles (85 ns) before it counts. A latched ring gives no
+# edge in the window, and code 127 at ss and -40 C gives about six
+START_EDGE, START_RISE = 1e-9, 0.1e-9
+START_STOP, START_WINDOW, START_LEAST = 40e-9, 20e-9, 4
+# the trim's two ends and the logic's first trial between them
+START_CODES = (0, 64, 127)
 RESOLUTION = 5e6
 # an edge searched from a guess steps one resolution from it, doubling up to 160 MHz, before bisecting
 GUESS_STEP, GUESS_REACH, GUESS_TRIES = RESOLUTION, 160e6, 12
@@ -46,6 +52,26 @@ def ring_frequency(t, plus, minus, start):
     """Frequency of a differential phase pair over its rising crossings after start."""
     edges = measure.differential_crossings(t, plus, minus)
     return measure.frequency(edges[edges >= start], least=4)
+
+
+def started_frequency(t, plus, minus, after, least=8):
+    """Frequency of a differential pair over its rising crossings at or after `after`, or None when there
+    are fewer than `least` of them (the ring stays latched); refuses empty, unequal, non-finite or
+    backward columns and a run that ends before `after`."""
+    t, plus, minus = (np.asarray(column, float) for column in (t, plus, minus))
+    if not (t.ndim == plus.ndim == minus.ndim == 1 and t.size == plus.size == minus.size):
+        raise MeasurementError("waveform columns unequal")
+    if t.size < 2:
+        raise MeasurementError("waveform too short")
+    if not np.all(np.isfinite(t) & np.isfinite(plus) & np.isfinite(minus)):
+        raise MeasurementError("waveform not finite")
+    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise MeasurementError("time does not increase")
+    if t[-1] <= after:
+        raise MeasurementError(f"run ends before its window at {after * 1e9:g} ns")
+    edges = measure.differential_crossings(t, plus, minus)
+    edges = edges[edges >= after]
+    return measure.frequency(edges, max(least, 2)) if edges.size >= least else None
 
 
 class Unsettled(MeasurementError):
@@ -204,11 +230,16 @@ class RingBench:
         self.budget_waves = {}
         self.budget_locks = {}
         self.starts = {}
+        self.logic_cache = {}
+        self.logic_locks = {}
         self.guard = threading.Lock()
         self.held_starts = 0
         self.extended = 0
 
-    def deck(self, condition, code, injection=None, stop=FREE_STOP, saved=("v(ph0)", "v(ph180)"), held=False):
+    def deck(self, condition, code, injection=None, stop=FREE_STOP, saved=("v(ph0)", "v(ph180)"), held=False,
+             released=False):
+        """held: en low from reset, the fallback start; released: en low in the operating point and raised
+        at START_EDGE, as the logic starts the ring; neither: a 0.35 ns en-low kick from en high."""
         temp, vdd = condition
         lines = [f"* ringdiv bench at {temp} C {vdd} V, code {code}",
                  self.corner.prelude(*self.includes, LOADS / "lanes.spice", STANDINS)]
@@ -218,6 +249,8 @@ class RingBench:
         if held:
             lines.append(f"ven en 0 pwl(0 0 0.6n 0 0.65n {vdd})")
             stop += HELD_DELAY
+        elif released:
+            lines.append(f"ven en 0 pwl(0 0 {START_EDGE:g} 0 {START_EDGE + START_RISE:g} {vdd})")
         else:
             lines.append(f"ven en 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 0.6n 0 0.65n {vdd})")
         lines += [f"vtrim{bit} trim{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(7)]
@@ -243,7 +276,8 @@ class RingBench:
                 lines.append("xdivider tap_i fb_pfd fb_clk vaux 0 tspc8")
             else:
                 lines.append(f"xtap_{name} tap_{name} vaux 0 ringdiv_tap_standin")
-        lines += self.wires
+        # the logic's start carries the top's wires, which decide between a start and a latch
+        lines += self.wires or (top_wires(TOP.read_text()) if released else [])
         if getattr(self, "klu", False):
             lines.append(".options klu")
         lines += [f".tran {LOCK_STEP if injection else FREE_STEP} {stop}",
@@ -291,6 +325,23 @@ class RingBench:
         (t, plus), (_, minus) = self.simulate(self.deck(condition, code, stop=stop, saved=saved), saved,
                                               self.deck(condition, code, stop=stop, saved=saved, held=True))
         return settled_frequency(t, plus, minus, start)
+
+    def logic_start(self, condition, code):
+        """Frequency of the ring started as the logic starts it, or None where it stays latched; run once a
+        condition and code, a caller asking for a run in progress waits for it.
+
+        There is no other start to fall back to, so an operating point from the transient fallback fails.
+        """
+        key = (condition, code)
+        with self.guard:
+            entry = self.logic_locks.setdefault(key, threading.Lock())
+        with entry:
+            if key not in self.logic_cache:
+                saved = ("v(ph0)", "v(ph180)")
+                (t, plus), (_, minus) = self.simulate(
+                    self.deck(condition, code, stop=START_STOP, saved=saved, released=True), saved)
+                self.logic_cache[key] = started_frequency(t, plus, minus, START_STOP - START_WINDOW, START_LEAST)
+        return self.logic_cache[key]
 
     def lock_run(self, condition, code, injection):
         """Waves of an injected run: LOCK_SAVED, and BUDGET_SAVED after them in the budget's own run.

@@ -27,6 +27,10 @@ class OperatingPointLost(MeasurementError):
     """The operating point came from the transient fallback, which ignores .ic presets."""
 
 
+class Cancelled(MeasurementError):
+    """A run started ahead was stopped, because its deck was not the one wanted."""
+
+
 class Corner:
     """The corner that signoff set in the environment."""
 
@@ -147,7 +151,7 @@ def _first_in_line(queue, ticket):
 
 
 @contextlib.contextmanager
-def core():
+def core(cancel=None, queued=None):
     """Hold one of the machine's cores for one ngspice run.
 
     Every bench and every fault's copy of the project takes its cores from one set of lock files,
@@ -164,8 +168,12 @@ def core():
     priority = min(max(int(os.environ.get("PASQUAD_PRIORITY", "1")), 0), 9)
     ticket = queue / f"{priority}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
     ticket.touch()
+    if queued is not None:
+        queued.set()
     try:
         while True:
+            if cancel is not None and cancel.is_set():
+                raise Cancelled("stopped while waiting for a core")
             if _first_in_line(queue, ticket):
                 for slot in range(count):
                     stream = open(folder / f"core{slot}", "a")
@@ -197,8 +205,10 @@ USAGE = []
 _usage_guard = threading.Lock()
 
 
-def _wait(process, timeout):
+def _wait(process, timeout, cancel=None):
     """Exit status and CPU seconds (user and system) of a process, killed after timeout seconds.
+
+    A process is also killed once cancel (a threading.Event) is set, and then gives Cancelled.
 
     ngspice-45's own report gives wall-clock times only (its analysis time doubles on a shared core),
     so the process's CPU is read from the kernel as it is reaped.
@@ -209,18 +219,25 @@ def _wait(process, timeout):
         if pid:
             process.returncode = os.waitstatus_to_exitcode(status)
             return process.returncode, usage.ru_utime + usage.ru_stime
-        if time.monotonic() > limit:
+        stopped = cancel is not None and cancel.is_set()
+        if stopped or time.monotonic() > limit:
             process.send_signal(signal.SIGKILL)
-            os.wait4(process.pid, 0)
+            _, _, usage = os.wait4(process.pid, 0)
             process.returncode = -signal.SIGKILL
+            if stopped:
+                error = Cancelled(f"ngspice (pid {process.pid}) stopped")
+                error.cpu_s = usage.ru_utime + usage.ru_stime
+                raise error
             return None, 0.0
         time.sleep(0.05)
 
 
-def run(deck, name, folder, timeout=1800):
+def run(deck, name, folder, timeout=1800, cancel=None, queued=None):
     """Write deck as NAME.sp in folder, run ngspice once, and return its log (a Log, with its CPU).
 
-    A non-zero exit, a time-out or an error line in the log is a failed run.
+    A non-zero exit, a time-out or an error line in the log is a failed run. Setting cancel
+    (a threading.Event) stops the run, waiting or running, with Cancelled. queued, an Event,
+    is set once the run has its place in the queue for a core.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -228,10 +245,15 @@ def run(deck, name, folder, timeout=1800):
     log = folder / f"{name}.log"
     output = folder / f"{name}.out"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
-    with core(), open(output, "w") as stream:
+    with core(cancel, queued), open(output, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", path.name, "-o", log.name], cwd=folder,
                                    stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-        code, cpu = _wait(process, timeout)
+        try:
+            code, cpu = _wait(process, timeout, cancel)
+        except Cancelled as error:
+            with _usage_guard:
+                USAGE.append((folder, name, error.cpu_s))
+            raise
     if code is None:
         raise MeasurementError(f"{path}: ngspice ran past {timeout} s")
     with _usage_guard:

@@ -1,6 +1,7 @@
 """Tuning-curve decks and readers for the VCO: frequency, swing, supply current and gm margin."""
 
 import math
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -320,6 +321,9 @@ def stress(waves, rows, name_of):
 
 
 CELL = spice.ROOT / "cells" / "vco.spice"
+# this process's runs by folder: a lock, the decks and their joined log once done
+FOLDERS = {}
+FOLDERS_GUARD = threading.Lock()
 
 
 def run_points(corner, points, name, margin=False, watched=(), surroundings=None, settle=SETTLE, stop=STOP,
@@ -334,6 +338,10 @@ def run_points(corner, points, name, margin=False, watched=(), surroundings=None
     runs. With short, a longer run also gives each point's reading over the
     short window, SETTLE to STOP (result["short"], with its stress over the
     same span), which is the short run's own reading to the last digit.
+
+    A folder's decks are run once: a call that asks for the same decks, done or
+    still running, waits for them and reads their files. A call with other decks
+    waits for the folder and runs its own there.
     """
     ports, rows = devices(CELL.read_text())
     name_of = nets(ports, OUTSIDE)
@@ -342,31 +350,37 @@ def run_points(corner, points, name, margin=False, watched=(), surroundings=None
     vdd = corner.vdd if condition is None else condition[1]
     around = cells_around(vdd) if surroundings is None else surroundings
     groups = [points[k::runs] for k in range(min(runs, len(points)))]
-
-    def simulate(group, part):
-        text = deck(corner.prelude(), group, around, folder, stop=stop, margin=margin, nodes=nodes,
-                    watched=watched, condition=condition, options=options)
-        return spice.run(text, part, folder)
-
     parts = [name] if len(groups) == 1 else [f"{name}_{k}" for k in range(len(groups))]
-    with ThreadPoolExecutor(len(groups)) as pool:
-        log = "\n".join(pool.map(simulate, groups, parts))
-    results = {}
-    for point in points:
-        result = read_point(folder, point, vdd, start=settle)
-        if margin:
-            result["margin"] = read_margin(folder, point, log)
-        if short:
-            result["short"] = read_point(folder, point, vdd, start=SETTLE, stop=STOP)
-        if point in watched:
-            waves = read_wrdata(folder / f"{point.name}.nodes", nodes)
-            settled = {key: value[waves[key][0] >= settle / 2] for key, (_, value) in waves.items()}
-            result["stress"] = stress(settled, rows, name_of)
+    decks = [(part, deck(corner.prelude(), group, around, folder, stop=stop, margin=margin, nodes=nodes,
+                         watched=watched, condition=condition, options=options))
+             for group, part in zip(groups, parts)]
+    with FOLDERS_GUARD:
+        entry = FOLDERS.setdefault(folder, [threading.Lock(), None, ""])
+    with entry[0]:
+        if entry[1] != decks:
+            entry[1] = None
+            with ThreadPoolExecutor(len(decks)) as pool:
+                entry[2] = "\n".join(pool.map(lambda item: spice.run(item[1], item[0], folder), decks))
+            entry[1] = decks
+        log = entry[2]
+
+        # read under the folder's lock, which a call with other decks waits for
+        results = {}
+        for point in points:
+            result = read_point(folder, point, vdd, start=settle)
+            if margin:
+                result["margin"] = read_margin(folder, point, log)
             if short:
-                span = {key: value[(time >= SETTLE / 2) & (time <= STOP * (1 + 1e-9))]
-                        for key, (time, value) in waves.items()}
-                result["short"]["stress"] = stress(span, rows, name_of)
-        results[point] = result
+                result["short"] = read_point(folder, point, vdd, start=SETTLE, stop=STOP)
+            if point in watched:
+                waves = read_wrdata(folder / f"{point.name}.nodes", nodes)
+                settled = {key: value[waves[key][0] >= settle / 2] for key, (_, value) in waves.items()}
+                result["stress"] = stress(settled, rows, name_of)
+                if short:
+                    span = {key: value[(time >= SETTLE / 2) & (time <= STOP * (1 + 1e-9))]
+                            for key, (time, value) in waves.items()}
+                    result["short"]["stress"] = stress(span, rows, name_of)
+            results[point] = result
     return results
 
 

@@ -1,7 +1,6 @@
 import json
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from benches import crossings
@@ -81,23 +80,16 @@ def test_ramp_deck_without_a_supply_fails():
         crossings.ramp_deck(text, 1.71)
 
 
-def ring(frequency, stop=140e-9, latched_after=None):
-    t = np.linspace(0, stop, 28001)
-    phase = 2 * np.pi * frequency * t
-    plus, minus = 0.9 + 0.8 * np.sin(phase), 0.9 - 0.8 * np.sin(phase)
-    if latched_after is not None:
-        plus[t > latched_after], minus[t > latched_after] = 1.7, 0.1
-    return t, plus, minus
+def test_a_start_row_is_one_when_the_ring_runs_and_a_miss_when_it_latches_or_fails():
+    ran = crossings.start_row("slow_passives_low", 127, lambda: 395e6)
+    assert (ran["figure"], ran["value"], ran["verdict"]) == ("start_code127", 1, "pass")
+    latched = crossings.start_row("slow_passives_low", 64, lambda: None)
+    assert (latched["value"], latched["verdict"], latched["note"]) == (0, "miss", crossings.START_NOTE)
 
-
-def test_started_ring_reads_its_frequency():
-    assert crossings.started(*ring(500e6), after=100e-9) == pytest.approx(500e6, rel=1e-3)
-    assert crossings.started(*ring(1e9), after=100e-9) == pytest.approx(1e9, rel=1e-3)
-
-
-def test_latched_ring_reads_none():
-    assert crossings.started(*ring(500e6, latched_after=90e-9), after=100e-9) is None
-    assert crossings.started(*ring(100e6), after=100e-9) is None
+    def failing():
+        raise MeasurementError("operating point from the transient fallback")
+    failed = crossings.start_row("slow_passives_low", 0, failing)
+    assert failed["value"] is None and failed["verdict"] == "miss" and "transient fallback" in failed["note"]
 
 
 def test_deck_figures_fail_on_a_failed_measure_or_a_missing_figure():

@@ -1,4 +1,5 @@
 import math
+import time
 
 import numpy as np
 import pytest
@@ -389,3 +390,137 @@ def test_ring_decks_solved_with_klu(tmp_path):
     assert solved.replace(".options klu\n", "", 1) == plain
     assert solved.index(".options klu") < solved.index(".control") < solved.index(".endc")
     assert solved.count("klu") == 1
+
+
+def test_search_path_of_a_known_answer():
+    assert fitting.search_path(9, 7) == [64, 32, 16, 8, 12, 10, 9]
+    assert fitting.search_path(6, 4) == [8, 4, 6, 7]
+    assert fitting.searched_codes(6, 4) == [8, 4, 6, 7, 5]
+    assert fitting.searched_codes(58, 7) == [64, 32, 48, 56, 60, 58, 59, 57]
+
+
+@pytest.mark.parametrize("fastest_hz", [1.226e9, 1.10e9, 0.98e9, 1.30e9, 0.80e9, 3.0e9])
+def test_search_path_is_what_the_search_asks_of_a_ring(fastest_hz):
+    ring = FreeRing(fastest_hz, [0.0112 * 2 ** bit * (1 + 0.01 * bit) for bit in range(6)])
+    asked = []
+
+    def counts_of(code, window):
+        asked.append(code)
+        return fitting.calibration.count(1 / ring.period(code) / 8, window)
+
+    decision = fitting.calibration.decide(counts_of, 7)
+    assert fitting.search_path(decision.kept, 7) == list(dict.fromkeys(asked))
+    assert set(asked) <= set(fitting.searched_codes(decision.code, 7))
+
+
+def test_search_path_at_both_ends():
+    assert fitting.search_path(0, 7) == [64, 32, 16, 8, 4, 2, 1, 0]
+    assert fitting.search_path(127, 7) == [64, 96, 112, 120, 124, 126, 127]
+    assert fitting.searched_codes(0, 7) == fitting.search_path(0, 7)
+    assert set(fitting.searched_codes(127, 7)) == {64, 96, 112, 120, 124, 126, 127}
+    assert fitting.search_path(15, 4)[-2:] == [14, 15]
+
+
+@pytest.mark.parametrize("predicted, bits", [(128, 7), (-1, 7), ("9", 7), (9.0, 7), (True, 7), (None, 7),
+                                             (16, 4), (0, 0), (9, "7"), (9, None)])
+def test_search_path_refuses_garbage(predicted, bits):
+    with pytest.raises(MeasurementError):
+        fitting.search_path(predicted, bits)
+    with pytest.raises(MeasurementError):
+        fitting.searched_codes(predicted, bits)
+
+
+class TimedRing(fitting.RingBench):
+    """The ringdiv bench's run cache on a ring whose runs take a while, each counted."""
+
+    def __init__(self, corner, ring):
+        super().__init__(corner, corner.folder)
+        self.ring, self.runs = ring, []
+
+    def free_run(self, condition, code, stop, start):
+        with self.guard:
+            self.runs.append(code)
+        time.sleep(0.02)
+        return 1 / self.ring.period(code)
+
+
+def ring_corner(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in ("bias", "ringdiv", "phbuf", "tspc8")))
+    return type("Corner", (), {"netlist": netlist, "folder": tmp_path, "temp": 27.0, "vdd": 1.8})()
+
+
+def timed_benches(monkeypatch, tmp_path, fastest_hz):
+    """A corner whose fit benches run on a synthetic ring, and the list of the benches made."""
+    ring = FreeRing(fastest_hz, [0.0112 * 2 ** bit * (1 + 0.01 * bit) for bit in range(6)])
+    benches = []
+    monkeypatch.setattr(fitting, "ring_bench", lambda corner, folder: benches.append(TimedRing(corner, ring))
+                        or benches[-1])
+    return ring_corner(tmp_path), benches
+
+
+def settle_threads():
+    # runs started ahead that no search asked for may still be going
+    time.sleep(0.5)
+
+
+@pytest.mark.parametrize("fastest_hz", [1.226e9, 1.10e9, 0.98e9])
+def test_ring_trim_from_a_prediction_keeps_the_search(monkeypatch, tmp_path, fastest_hz):
+    corner, benches = timed_benches(monkeypatch, tmp_path, fastest_hz)
+    plain, _ = fitting.ring_trim(corner)
+    asked = set(benches[-1].runs)
+    for predicted in (plain, max(plain - 1, 0), min(plain + 1, 127), 100, 0):
+        code, bench = fitting.ring_trim(corner, predicted)
+        settle_threads()
+        assert code == plain and bench is benches[-1]
+        assert len(bench.runs) == len(set(bench.runs))
+        assert set(bench.runs) == asked | set(fitting.searched_codes(predicted, 7))
+
+
+@pytest.mark.parametrize("fastest_hz", [1.226e9, 1.10e9, 0.98e9])
+def test_trim_on_table_from_a_prediction_keeps_the_search(monkeypatch, tmp_path, fastest_hz):
+    corner, benches = timed_benches(monkeypatch, tmp_path, fastest_hz)
+    plain, _, table = fitting.trim_on_table(corner)
+    asked = set(benches[-1].runs)
+    for predicted in (plain, 100):
+        code, bench, again = fitting.trim_on_table(corner, predicted)
+        settle_threads()
+        assert code == plain and again == table
+        assert len(bench.runs) == len(set(bench.runs))
+        started = {c for c in range(max(predicted - 1, 0), predicted + 2)} - set(fitting.ring_codes())
+        assert set(bench.runs) == asked | started
+
+
+def calibration_runs(monkeypatch, frequencies):
+    """Band runs that read frequencies[band] at vmid, less 7 MHz settled, rising 100 MHz/V; the names asked."""
+    names = []
+
+    def run_points(corner, points, name, surroundings=None, settle=fitting.vco.SETTLE, stop=fitting.vco.STOP):
+        names.append(name)
+        time.sleep(0.01)
+        late = 7e6 if settle > fitting.vco.SETTLE else 0.0
+        return {point: {"frequency": frequencies[point.code] - late + 100e6 * (point.vctrl - 0.9)}
+                for point in points}
+
+    monkeypatch.setattr(fitting.vco, "run_points", run_points)
+    monkeypatch.setattr(fitting, "ring_surroundings", lambda trim: "")
+    return names
+
+
+@pytest.mark.parametrize("every_band", [True, False])
+@pytest.mark.parametrize("speed", [1.0, 1.012, 0.991])
+def test_calibrate_from_a_prediction_keeps_its_answer(monkeypatch, every_band, speed):
+    frequencies = [f * speed for f in lc_bands()]
+    names = calibration_runs(monkeypatch, frequencies)
+    corner = type("Corner", (), {"vdd": 1.8})()
+    plain = fitting.calibrate(corner, 31, every_band)
+    asked = set(names)
+    assert f"band{plain.band:02d}" in asked and "tuning" in asked
+    for predicted in (plain.band, 15):
+        names.clear()
+        found = fitting.calibrate(corner, 31, every_band, predicted)
+        settle_threads()
+        assert (found.band, found.table, found.offset_hz) == (plain.band, plain.table, plain.offset_hz)
+        assert found.curve[0] == plain.curve[0] and list(found.curve[1]) == list(plain.curve[1])
+        assert asked <= set(names)
+        assert f"band{predicted:02d}" in names

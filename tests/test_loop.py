@@ -227,3 +227,55 @@ def test_swept_deck_needs_an_fb_edge():
     before["waves"]["fb"] = (t, np.zeros_like(v))
     with pytest.raises(MeasurementError):
         bench.swept_deck(corner, before, bench.WARMUP + bench.WARM_CYCLES * bench.REF_PERIOD)
+
+
+def test_whole_decks_place_the_ten_cycles_and_the_step():
+    from benches import loop as bench
+
+    first, delay, offset = 124.66e-9, 131.8e-12, -26.8e-12
+    decks = bench.whole_decks(6, 33, 1.05845, bench.START[0], first, delay, offset, respond=True)
+    for name, lag in (("ten", offset + bench.TEN_PRESET), ("step", offset)):
+        deck = decks[name]
+        assert deck["pump_at"] == pytest.approx(first - bench.REF_PERIOD / 2)
+        index = round((first - delay - bench.REF_EDGE / 2 - deck["refdelay"]) / bench.REF_PERIOD)
+        # fb lags ref at the pins by lag at the first edge after the pump turns on
+        at_pins = deck["refdelay"] + index * bench.REF_PERIOD + bench.REF_EDGE / 2 + delay
+        assert first - at_pins == pytest.approx(lag, abs=1e-15)
+        assert deck["pump_at"] < at_pins < deck["pump_at"] + bench.REF_PERIOD
+    ten, step = decks["ten"], decks["step"]
+    assert "delay" not in ten
+    assert ten["stop"] == pytest.approx(first + 11.5 * bench.REF_PERIOD)
+    # the step: HOLD cycles after the first are read before it, then every edge is STEP late
+    index = round((first - delay - bench.REF_EDGE / 2 - step["refdelay"]) / bench.REF_PERIOD)
+    late = [step["delay"](index + k) for k in range(bench.HOLD + 3)]
+    assert late == [0.0] * (bench.HOLD + 1) + [bench.STEP] * 2
+    assert step["stop"] - (first + (bench.HOLD + 1) * bench.REF_PERIOD) > bench.RESPONSE
+    assert list(bench.whole_decks(6, 33, 1.05845, bench.START[0], first, delay, offset, respond=False)) == ["ten"]
+
+
+def test_whole_runs_keep_the_same_deck_and_stop_another(monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+
+    from benches import loop as bench
+    from pasquad import spice
+
+    ran = []
+
+    def run_full(corner, name, timeout, cancel, queued, **deck):
+        queued.set()
+        ran.append((name, deck["vctrl"]))
+        if deck["vctrl"] == 0.9:
+            cancel.wait(10)
+            raise spice.Cancelled("stopped")
+        return "waves " + name, 60.0, None
+
+    monkeypatch.setattr(bench, "run_full", run_full)
+    monkeypatch.setattr(bench, "full_deck", lambda corner, title, **deck: f"{title} {deck['vctrl']}")
+    decks = {"ten": {"vctrl": 1.0}, "step": {"vctrl": 1.0}}
+    with ThreadPoolExecutor(2) as pool:
+        started = []
+        ahead = bench.start_whole(None, {"ten": {"vctrl": 1.0}, "step": {"vctrl": 0.9}}, pool, started)
+        runs = bench.whole_runs(None, decks, ahead, pool, started)
+    assert runs == {"ten": ("waves ten", 60.0), "step": ("waves step", 60.0)}
+    assert sorted(ran) == [("step", 0.9), ("step", 1.0), ("ten", 1.0)]
+    assert len(started) == 3 and started[1][1].is_set() and not started[0][1].is_set()

@@ -153,6 +153,65 @@ class CountedTrim(quad.QuadBench):
         return self.free[code]
 
 
+class CountedSetting(quad.QuadBench):
+    """The bench's VCO setting on tuning curves straight in vctrl, a band 26.7 MHz apart, counting the trials."""
+
+    def __init__(self, band_hz):
+        self.corner = SimpleNamespace(vdd=VDD)
+        self.band_hz = band_hz
+        self.runs = []
+
+    def oscillator(self, band, vctrl, stop=quad.VCO_STOP, start=quad.VCO_START):
+        self.runs.append((band, vctrl, stop))
+        return self.band_hz - 26.7e6 * band + 86e6 * (vctrl - VDD / 2)
+
+
+def test_band_holds_on_its_settled_trials():
+    span = quad.BANDS["tt"][1]
+    assert quad.band_holds(span, [2.9732e9, 2.9991e9], 1.0447)
+    assert quad.band_holds(span, [2.9991e9, 2.9732e9], 1.0447)
+    assert not quad.band_holds(span, [2.9700e9, 2.9960e9], 1.08)
+    assert not quad.band_holds(span, [2.9980e9, 3.0240e9], 0.79)
+    assert not quad.band_holds(span, [2.9732e9, 2.9991e9], 1.35)
+
+
+def test_band_holds_refuses_garbled_trials():
+    span = quad.BANDS["tt"][1]
+    with pytest.raises(MeasurementError):
+        quad.band_holds(span, [2.9732e9], 1.0447)
+    with pytest.raises(MeasurementError):
+        quad.band_holds(span, [2.9732e9, float("nan")], 1.0447)
+    with pytest.raises(MeasurementError):
+        quad.band_holds(span[::-1], [2.9732e9, 2.9991e9], 1.0447)
+
+
+def test_setting_from_a_predicted_band():
+    # band 6 at 2.988 GHz at vmid: its settled trials alone set it
+    bench = CountedSetting(2.988e9 + 6 * 26.7e6)
+    band, vctrl, slope, trials = bench.setting(quad.BANDS["tt"])
+    assert band == 6
+    assert len(bench.runs) == 2 and {run[2] for run in bench.runs} == {quad.SETTLED_STOP}
+    assert slope == pytest.approx(86e6)
+    target = quad.TARGET_HZ * quad.numerical_share(quad.VCO_STEP) / quad.numerical_share(quad.LOCK_STEP)
+    assert vctrl == pytest.approx(VDD / 2 + (target - 2.988e9) / 86e6)
+
+
+def test_setting_falls_back_to_the_band_trials():
+    # band 6 at 2.975 GHz at vmid: the band trials pick band 5, whose settled trials follow
+    bench = CountedSetting(2.975e9 + 6 * 26.7e6)
+    band, vctrl, _, trials = bench.setting(quad.BANDS["tt"])
+    assert band == 5 == quad.band_between(4, trials[(4, VDD / 2)], 11, trials[(11, VDD / 2)])
+    assert len(bench.runs) == 6
+    assert quad.vco.WINDOW[0] <= vctrl <= quad.vco.WINDOW[1]
+    # band 6 at 2.988 GHz, short of a narrower span: the band trials keep it, its settled trials not run again
+    bench = CountedSetting(2.988e9 + 6 * 26.7e6)
+    assert bench.setting((6, (2.990e9, 3.0085e9)))[0] == 6
+    assert len(bench.runs) == 4
+    bench = CountedSetting(2.988e9 + 6 * 26.7e6)
+    assert bench.setting()[0] == 6
+    assert len(bench.runs) == 4
+
+
 def test_step_trial_follows_the_trim_curve_order():
     known = {24: 760e6, 32: 735e6}
     assert quad.step_trial(known, 16, THRESHOLD) is True
@@ -200,9 +259,22 @@ def test_trim_search_out_of_order_falls_back_to_the_logic_trials():
     curve = lambda code: 850e6 / (1 + 0.0063 * code) * (1.02 if code == 22 else 1.0)
     expected, _ = quad.calibration.search(lambda code: curve(code) / 8, quad.TRIM_BITS)
     bench = CountedTrim(curve)
-    assert bench.trim() == expected
+    assert bench.trim(21) == expected
     assert not quad.monotonic(bench.free)
     assert {64, 32, 16, 24, 20} <= set(bench.runs)
+
+
+def test_trim_search_from_a_predicted_code():
+    # period 0.8 % of its own a code near 750 MHz, the threshold crossed at code 31.5
+    curve = lambda code: 750e6 * 1.252 / (1 + 0.008 * code)
+    expected, _ = quad.calibration.search(lambda code: curve(code) / 8, quad.TRIM_BITS)
+    assert expected == 31
+    for start in range(25, 38):
+        bench = CountedTrim(curve)
+        assert bench.trim(start) == expected
+        assert bench.runs[0] == start
+        assert len(bench.runs) <= (2 if start in (31, 32) else 3)
+        assert {31, 32} <= set(bench.runs)
 
 
 def test_corrected_vctrl_moves_along_the_slope():

@@ -144,6 +144,101 @@ def test_a_fallback_without_a_reset_deck_or_in_reset_fails(tmp_path, monkeypatch
         _bench(tmp_path).simulate("deck", ("a", "b"), "held deck")
 
 
+def test_started_frequency_of_a_known_pair_either_way_round():
+    t, plus, minus = pair(400e6, 45e-9)
+    assert ringdiv.started_frequency(t, plus, minus, 25e-9, least=6) == pytest.approx(400e6, rel=1e-3)
+    assert ringdiv.started_frequency(t, minus, plus, 25e-9, least=6) == pytest.approx(400e6, rel=1e-3)
+    t, plus, minus = pair(1e9, 140e-9)
+    assert ringdiv.started_frequency(t, plus, minus, 100e-9) == pytest.approx(1e9, rel=1e-3)
+
+
+def latched_pair(stop=45e-9, latched_after=None, frequency=500e6):
+    """A pair ringing until latched_after, then held in the latch (plus high, minus low); flat throughout without it."""
+    t = np.linspace(0, stop, 9001)
+    wave = np.sin(2 * np.pi * frequency * t) if latched_after is not None else np.zeros_like(t)
+    plus, minus = 0.9 + 0.8 * wave, 0.9 - 0.8 * wave
+    if latched_after is not None:
+        plus[t > latched_after], minus[t > latched_after] = 1.7, 0.1
+    return t, plus, minus
+
+
+def test_a_latched_or_flat_pair_reads_none():
+    assert ringdiv.started_frequency(*latched_pair(), 25e-9, least=6) is None
+    assert ringdiv.started_frequency(*latched_pair(latched_after=20e-9), 25e-9, least=6) is None
+    low = np.full(9001, 0.05)
+    assert ringdiv.started_frequency(np.linspace(0, 45e-9, 9001), low, low, 25e-9, least=6) is None
+
+
+def test_too_few_crossings_read_none():
+    t, plus, minus = pair(200e6, 45e-9)
+    assert ringdiv.started_frequency(t, plus, minus, 25e-9, least=6) is None
+    assert ringdiv.started_frequency(t, plus, minus, 25e-9, least=4) == pytest.approx(200e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["empty", "short column", "nan", "backwards", "ends early"])
+def test_started_frequency_refuses_missing_or_garbled_input(garble):
+    t, plus, minus = pair(400e6, 45e-9)
+    if garble == "empty":
+        t = plus = minus = np.array([])
+    elif garble == "short column":
+        plus = plus[:-1]
+    elif garble == "nan":
+        minus = minus.copy()
+        minus[len(minus) // 2] = np.nan
+    elif garble == "backwards":
+        t = t.copy()
+        t[100], t[101] = t[101], t[100]
+    else:
+        keep = t < 20e-9
+        t, plus, minus = t[keep], plus[keep], minus[keep]
+    with pytest.raises(MeasurementError):
+        ringdiv.started_frequency(t, plus, minus, 25e-9, least=6)
+
+
+def test_the_logic_start_holds_en_low_through_the_operating_point(tmp_path):
+    deck = ringdiv.RingBench(_Corner(tmp_path, ["ringdiv", "bias", "phbuf", "tspc8"])).deck(
+        (85.0, 1.71), 64, stop=ringdiv.START_STOP, released=True)
+    lines = deck.splitlines()
+    assert "ven en 0 pwl(0 0 1e-09 0 1.1e-09 1.71)" in lines
+    assert "vtrim6 trim6 0 1.71" in lines and "vtrim0 trim0 0 0" in lines
+    assert "vinjp sourcep 0 1.15" in lines and "vinjn sourcen 0 1.15" in lines
+    assert f".tran {ringdiv.FREE_STEP} {ringdiv.START_STOP}" in lines
+    assert {line.split()[1] for line in lines if line.startswith("cw_top_")} == set(ringdiv.TOP_NETS)
+    kicked = ringdiv.RingBench(_Corner(tmp_path, ["ringdiv", "bias", "phbuf", "tspc8"])).deck((85.0, 1.71), 64)
+    assert not any(line.startswith("cw_top_") for line in kicked.splitlines())
+
+
+def _start_bench(tmp_path, monkeypatch, log="Note: Starting true gmin stepping\n", latched=False):
+    bench = _bench(tmp_path)
+    bench.logic_cache, bench.logic_locks = {}, {}
+    bench.deck = lambda condition, code, stop=0, saved=(), released=False: f"stop {stop!r} released {released}"
+    decks = []
+
+    def run(deck, name, folder):
+        decks.append(deck)
+        t, plus, minus = latched_pair(ringdiv.START_STOP) if latched else pair(400e6, ringdiv.START_STOP)
+        np.savetxt(folder / f"{name}.txt", np.column_stack([t, plus, t, minus]))
+        return log
+    monkeypatch.setattr(ringdiv.spice, "run", run)
+    return bench, decks
+
+
+def test_a_logic_start_is_run_once_and_read_over_its_window(tmp_path, monkeypatch):
+    bench, decks = _start_bench(tmp_path, monkeypatch)
+    assert bench.logic_start((85.0, 1.71), 127) == pytest.approx(400e6, rel=1e-3)
+    assert bench.logic_start((85.0, 1.71), 127) == pytest.approx(400e6, rel=1e-3)
+    assert decks == [f"stop {ringdiv.START_STOP!r} released True"]
+    bench, _ = _start_bench(tmp_path, monkeypatch, latched=True)
+    assert bench.logic_start((85.0, 1.71), 64) is None
+
+
+def test_a_logic_start_from_the_transient_fallback_fails(tmp_path, monkeypatch):
+    bench, decks = _start_bench(tmp_path, monkeypatch, log="Note: Transient op started\n")
+    with pytest.raises(MeasurementError):
+        bench.logic_start((85.0, 1.71), 64)
+    assert len(decks) == 1 and bench.held_starts == 0
+
+
 def drifting_pair(frequency, stop, drift_per_ns, points=200):
     """A pair whose frequency rises by drift_per_ns (a fraction) every nanosecond."""
     t = np.linspace(0, stop, int(stop * frequency * points) + 1)

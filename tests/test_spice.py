@@ -61,6 +61,32 @@ def test_wait_gives_the_exit_code_and_kills_at_the_timeout():
     assert time.monotonic() - started < 5
 
 
+def test_wait_stops_a_cancelled_run_with_its_cpu():
+    cancel = threading.Event()
+    threading.Timer(0.6, cancel.set).start()
+    started = time.monotonic()
+    with pytest.raises(spice.Cancelled) as stopped:
+        spice._wait(subprocess.Popen([sys.executable, "-c", "while True: pass"]), 30, cancel)
+    assert 0.5 < time.monotonic() - started < 5
+    assert stopped.value.cpu_s == pytest.approx(0.6, abs=0.3)
+    code, _ = spice._wait(subprocess.Popen([sys.executable, "-c", "raise SystemExit(0)"]), 30, threading.Event())
+    assert code == 0
+
+
+def test_a_cancelled_run_leaves_its_place_in_the_queue(tmp_path, monkeypatch):
+    monkeypatch.setenv("PASQUAD_CORES", str(tmp_path))
+    monkeypatch.setenv("PASQUAD_CORE_COUNT", "1")
+    cancel = threading.Event()
+    with spice.core():
+        threading.Timer(0.3, cancel.set).start()
+        with pytest.raises(spice.Cancelled):
+            with spice.core(cancel):
+                pass
+    assert not list((tmp_path / "queue").iterdir())
+    with spice.core() as slot:
+        assert slot == 0
+
+
 def test_waiting_runs_are_served_in_order_of_priority_and_arrival(tmp_path, monkeypatch):
     monkeypatch.setenv("PASQUAD_CORES", str(tmp_path))
     monkeypatch.setenv("PASQUAD_CORE_COUNT", "1")

@@ -1,3 +1,6 @@
+import time
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
@@ -365,3 +368,44 @@ def test_run_points_gives_the_short_window_of_a_settled_run(tmp_path, monkeypatc
         assert results[point]["current"] == pytest.approx(6e-3, rel=1e-6)
     assert "short" not in vco.run_points(FakeCorner(tmp_path), points, "ends", settle=vco.SETTLED,
                                          stop=vco.SETTLED_STOP)[points[0]]
+
+
+def test_run_points_runs_a_folders_decks_once(tmp_path, monkeypatch):
+    speeds = {15: 2.7e9, 0: 3.2e9, 7: 2.95e9}
+    runs, failing = [], []
+
+    def run(text, name, folder):
+        runs.append(name)
+        time.sleep(0.2)
+        if name in failing:
+            failing.remove(name)
+            raise MeasurementError(f"{name}: ngspice exited with 1")
+        for code, frequency in speeds.items():
+            point = vco.Point(code, 0.9)
+            if f"wrdata {point.name}.txt" in text:
+                t, plus, minus = tank(frequency, 1.0)
+                np.savetxt(folder / f"{point.name}.txt", np.column_stack([t, plus, t, minus, t, -5e-3 + 0 * t]))
+        return ""
+
+    monkeypatch.setattr(vco.spice, "run", run)
+    corner = FakeCorner(tmp_path)
+    pair = [vco.Point(15, 0.9), vco.Point(0, 0.9)]
+    with ThreadPoolExecutor(3) as pool:
+        found = list(pool.map(lambda _: vco.run_points(corner, pair, "bands"), range(3)))
+    assert sorted(runs) == ["bands_0", "bands_1"]
+    for result in found:
+        assert [result[point]["frequency"] for point in pair] == pytest.approx([2.7e9, 3.2e9], rel=1e-4)
+
+    # other decks in the folder run there, and the first ones then run again
+    other = vco.run_points(corner, [vco.Point(7, 0.9)], "bands")
+    assert other[vco.Point(7, 0.9)]["frequency"] == pytest.approx(2.95e9, rel=1e-4)
+    vco.run_points(corner, pair, "bands")
+    assert runs[2] == "bands" and sorted(runs[3:]) == ["bands_0", "bands_1"]
+
+    # a failed run is not kept
+    failing.append("single")
+    with pytest.raises(MeasurementError):
+        vco.run_points(corner, [vco.Point(7, 0.9)], "single")
+    assert vco.run_points(corner, [vco.Point(7, 0.9)], "single")[vco.Point(7, 0.9)]["frequency"] == pytest.approx(
+        2.95e9, rel=1e-4)
+    assert runs[5:] == ["single", "single"]

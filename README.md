@@ -35,49 +35,55 @@ LVS and its lock margin about 3.0 GHz).
 
 Every figure is at the corners tt (1.80 V, 27 °C), ss (1.71 V, 85 °C,
 resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and
-capacitors low). Every row comes from the clean-clone CI run of 151fa87
-(`.ci/run` with nothing beside the clone and an empty HOME, 3756 s, SIGNOFF
-OPEN for `signoff/pasquad.toml` and SIGNOFF PASS for `signoff/ringdiv.toml`).
-Every figure is the same, to the digits shown, as in the clean-clone CI run
-of b6a65ce (the lock beside it, 5053 s) but lock_time and lock_settle at ff,
-which moved with the ring's lock edge in the fit (`doc/bench-time.md`). The
-VCO, ring, model, quadrature and logic figures are the same, to the digits
-shown, as those of the `signoff sim` runs named in the source column, made on
-the commits that cut each bench. The ring divider is simulated from its
-extraction (capacitance only) in every bench, and every other block from its
-schematic.
+capacitors low). The rows of the VCO, ring, model, quadrature and logic come
+from the clean-clone CI run of 4885c88. The clean-clone CI run of ea7141b
+(`.ci/run` with the lock beside the clone and an empty HOME, 7169 s, passed:
+SIGNOFF OPEN for `signoff/pasquad.toml` with every failure pending, SIGNOFF
+PASS for `signoff/ringdiv.toml`) gave the same worst figure for every one of
+those rows, and the loop's rows below to their last printed digit, on a
+machine that gave less than half the work a CPU minute of the run of 151fa87
+(`doc/bench-time.md`). `ring_lock_drawn` comes from the clean-clone run of
+5b37823. The ring divider is simulated from its extraction (capacitance only)
+in every bench, and every other block from its schematic.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
-| vco_low | lowest band at 0.5 V, settled (GHz) | at most 2.93 | 2.741 | 2.622 | 2.844 | schematic with the ring divider extracted, `vco` in the CI run of 151fa87 (`signoff sim` on ba81400 the same) |
+| vco_low | lowest band at 0.5 V, settled (GHz) | at most 2.93 | 2.741 | 2.622 | 2.844 | schematic with the ring divider extracted, `vco` in the CI run of 4885c88 |
 | vco_high | highest band at 1.3 V, settled (GHz) | at least 3.07 | 3.215 | 3.109 | 3.289 | as vco_low |
 | vco_overlap | least overlap of adjacent bands (MHz) | at least 1 | 32.3 | 29.3 | 32.1 | as vco_low |
 | vco_hold_low | least vctrl at 3 GHz, band chosen at the other temperature or the far extreme (V) | at least 0.5 | 0.245 (missed) | 0.359 (missed) | 0.097 (missed) | as vco_low |
 | vco_hold_high | greatest vctrl, the same (V) | at most 1.3 | 1.666 (missed) | 1.534 (missed) | 1.834 (missed) | as vco_low |
-| ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.629 | 2.655 | 2.643 | ring extracted, the rest schematic, `ringdiv` in the CI run of 151fa87 (`signoff sim` on 0686b24 the same) |
-| ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.310 | 3.222 | 3.889 | as ring_lock_low |
-| ring_hold_low | the same, code held, worst of the far extreme and the other temperature at the same supply (GHz) | at most 2.97 | 2.674 | 2.723 | 2.953 | as ring_lock_low |
-| ring_hold_high | the same, highest (GHz) | at least 3.03 | 3.127 | 3.196 | 3.657 | as ring_lock_low |
-| ring_trim_step | largest trim step within a half (%) | at most 1.5 | 1.20 | 1.17 | 1.17 | as ring_lock_low |
-| ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.76 | 2.62 | 2.81 | as ring_lock_low |
-| ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 4.1 | 5.7 | 3.8 | as ring_lock_low (codes 63 and 64: 607.2 and 637.7, 499.6 and 542.2, 726.8 and 755.0 MHz) |
-| ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | 984 | 896 | 1172 | as ring_lock_low |
-| ring_lock_drawn | the block alone, trimmed, smaller distance of its lock edges from 3.0 GHz (MHz) | at least 70 | 320.2 | 214.6 | 375.2 | extracted, `ringdiv --drawn` in `signoff run signoff/ringdiv.toml` of the CI run of 151fa87 (SIGNOFF PASS: DRC, LVS, the layout fault caught; area 3886.2 µm²) |
-| bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.446 | 2.641 | 2.335 | model fitted to the benches (ring extracted), `model` in the CI run of 151fa87 |
-| phase_margin | (deg) | at least 55 | 60.2 | 57.5 | 59.5 | model, `model` in the CI run of 151fa87 (injection lock's corner referred to the injection: 355, 232, 520 MHz) |
-| lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 33.9 | 33.4 | 34.1 | model and RTL, `model` in the CI run of 151fa87 |
-| model_agreement | model against the whole deck, 2 µs after a 200 ps step (% of the step) | at most 20 | 8.8 | 9.0 | 15.0 | model and the whole deck (ring extracted), `loop` in the CI run of 151fa87 |
-| lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 31.4 | 29.0 | 8.8 | behavioural VCO and dividers fitted to the benches (ring extracted), the rest schematic; `loop` in the CI run of 151fa87 |
-| lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0020 | 31.9989 | 32.0042 | ring extracted, the rest schematic, `loop` in the CI run of 151fa87 |
-| lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | ring extracted, the rest schematic, `loop` in the CI run of 151fa87 |
-| power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 16.4 | 13.2 | 20.1 | ring extracted, the rest schematic, `loop` in the CI run of 151fa87 |
-| quad_error | worst spacing error of I, Q, Ib, Qb at the samplers, 20 seeds (deg) | at most 4 | 4.05 (missed) |  |  | ring extracted, the rest schematic, `quad` over the 20 samples in the CI run of 151fa87, every VCO at 2.9977 to 2.9982 GHz (`doc/quad.md`) |
-| duty | worst \|duty − 50 %\| at the samplers, 20 seeds (%) | at most 3 | 2.11 | | | ring extracted, the rest schematic, the same run as quad_error |
-| logic_failures, logic_cases, logic_reset | failed checks, cases run, outputs unknown after reset | 0, at least 6, 0 | 0, 28, 0 | | | RTL in Icarus around the plant, `logic` in the CI run of 151fa87, the corner table regenerated from the `signoff sim` runs of ringdiv, vco and model named above |
+| ring_lock_low | trimmed ring, lowest injection held at ÷4 (GHz) | at most 2.93 | 2.619 | 2.672 | 2.616 | ring extracted, the rest schematic, `ringdiv` in the CI run of 4885c88 |
+| ring_lock_high | trimmed ring, highest injection held at ÷4 (GHz) | at least 3.07 | 3.302 | 3.237 | 3.372 | as ring_lock_low |
+| ring_hold_low | the same, code held, worst of the far extreme and the other temperature at the same supply (GHz) | at most 2.97 | 2.670 | 2.737 | 2.739 | as ring_lock_low |
+| ring_hold_high | the same, highest (GHz) | at least 3.03 | 3.115 | 3.203 | 3.073 | as ring_lock_low |
+| ring_trim_step | largest trim step within a half (%) | at most 1.5 | 1.18 | 1.17 | 1.16 | as ring_lock_low |
+| ring_trim_span | fastest over slowest trim code | at least 2.5 | 2.76 | 2.61 | 2.80 | as ring_lock_low |
+| ring_trim_overlap | overlap of the top bit's halves (% of 750 MHz) | at least 1 | 3.7 | 5.4 | 3.4 | as ring_lock_low (codes 63 and 64: 605.4 and 633.4, 498.2 and 538.7, 724.7 and 749.8 MHz) |
+| ring_fast_far | trim code 0 at the far temperature and supply (MHz) | at least 866 | 978 | 891 | 1166 | as ring_lock_low |
+| ring_start | codes 0, 64 and 127 started as the logic does, at the corner and its far conditions, that stay latched | at most 0 | 0 | 0 | 0 | ring extracted with the top's wires, the rest schematic, as ring_lock_low |
+| ring_lock_drawn | the block alone, trimmed, smaller distance of its lock edges from 3.0 GHz (MHz) | at least 70 | 307.6 | 230.1 | 366.0 | extracted, `ringdiv --drawn` in `signoff run signoff/ringdiv.toml` of the clean-clone run of 5b37823 (SIGNOFF PASS: DRC, LVS, the layout fault caught; area 3908.8 µm²); the same worst figure, 230.1 MHz, in the clean-clone run of ea7141b |
+| bw_typical, bw | open-loop unity-gain frequency (MHz) | 2.4 to 2.6 at tt, 1.9 to 3.1 | 2.451 | 2.650 | 2.332 | model fitted to the benches (ring extracted), `model` in the CI run of 4885c88 |
+| phase_margin | (deg) | at least 55 | 60.2 | 57.5 | 59.5 | model, `model` in the CI run of 4885c88 (injection lock's corner referred to the injection: 355, 232, 420 MHz) |
+| lock_time | reset to a phase error held within 50 ps, the logic in Icarus around the fitted plant (µs) | at most 40 | 33.9 | 33.4 | 33.6 | model and RTL, `model` in the CI run of 4885c88 |
+| model_agreement | model against the whole deck, 2 µs after a 200 ps step (% of the step) | at most 20 | 4.9 | 12.2 | 14.5 | model and the whole deck (ring extracted), `signoff sim signoff/pasquad.toml loop` at each corner on f82bafc |
+| lock_typical_settle, lock_settle | largest phase error, last 200 cycles of the settling run (ps) | at most 50 | 31.4 | 29.0 | 8.4 | behavioural VCO and dividers fitted to the benches (ring extracted), the rest schematic; `signoff sim signoff/pasquad.toml loop` at each corner on f82bafc |
+| lock_typical_count, lock_count | VCO cycles per reference cycle, ten cycles on transistors | 31.99 to 32.01 | 32.0020 | 31.9971 | 32.0044 | ring extracted, the rest schematic, `signoff sim signoff/pasquad.toml loop` at each corner on f82bafc |
+| lock_typical_sign, lock_sign | pump's net charge reduces the preset error | 1 | 1 | 1 | 1 | ring extracted, the rest schematic, `signoff sim signoff/pasquad.toml loop` at each corner on f82bafc |
+| power | every analog block in lock, lanes' sampler loads (mW) | at most 36 (tt) | 16.4 | 13.2 | 20.6 | ring extracted, the rest schematic, `signoff sim signoff/pasquad.toml loop` at each corner on f82bafc |
+| quad_error | worst spacing error of I, Q, Ib, Qb at the samplers, 20 seeds (deg) | at most 4 | 3.63 | | | ring extracted, the rest schematic, `quad` over the 20 samples in the CI run of 4885c88 (mean 1.88), every VCO at 2.9981 to 2.9989 GHz (`doc/quad.md`) |
+| duty | worst \|duty − 50 %\| at the samplers, 20 seeds (%) | at most 3 | 1.90 | | | ring extracted, the rest schematic, the same run as quad_error |
+| logic_failures, logic_cases, logic_reset | failed checks, cases run, outputs unknown after reset | 0, at least 6, 0 | 0, 28, 0 | | | RTL in Icarus around the plant, `logic` in the CI run of 4885c88 |
+
+The ring divider's reset changed in 95200da: en no longer lifts its bias, and
+ph315 is held low beside ph0, so that the ring started as the logic does
+cannot stay in its common-mode state (`doc/notes/ringdiv-logic-start-latch.md`).
+Every row above comes from the changed ring.
 
 The loop bench's whole-deck step run, from which `model_agreement` comes, took
-39.4 to 41.6 CPU minutes a corner in the CI run of 151fa87, and the bench 63.3
-to 66.4 (`doc/bench-time.md`). The ten cycles start 10 ps behind the whole
+79.7 to 82.5 CPU minutes a corner in those runs, and the bench 129.4 to 135.5,
+on a machine that gave less than half the work a CPU minute of the CI run of
+151fa87 (`doc/notes/loop-bench-time.md`). The ten cycles start 10 ps behind the whole
 deck's own lock point, which a sweep of the reference on the second pump-off
 run finds (`doc/loop.md`), and their net charge is read through the VCO's
 ripple on vctrl (`doc/notes/loop-ff-correction-sign.md`). At ff the settling run no longer slips: the behavioural divider
@@ -150,14 +156,16 @@ its header and netlist, and then:
 5. runs ten reference cycles with every block on transistors (`cells/pasquad.spice`),
    started in lock with the feedback edge 10 ps behind its settled place.
 
-The whole-deck run then goes on: four cycles after the ten, every reference
-edge comes 200 ps later, and the run lasts 2 µs more. The bench fits the model
-at the corner and prints `step_err_pct`, the largest difference between the
-model's and the transistors' responses as a share of the step, and its CPU
-(`cpu_min`). The deck runs at 0.6 to 1.1 s of CPU a simulated ns, quiet to
-loaded, so the step run alone takes 40 to 43 CPU minutes a corner
-(`doc/notes/loop-whole-deck-speed.md`, `doc/loop.md`).
-With `--ten` (`make ten`) the whole deck stops after the ten cycles.
+A second whole-deck run starts in lock with no preset error, and four cycles
+after the pump's first, every reference edge comes 200 ps later for 2 µs. Both
+whole-deck runs start at once from the corner's last lock point and are kept
+only when the chain's own lock point gives the same decks (`doc/loop.md`). The
+bench fits the model at the corner and prints `step_err_pct`, the largest
+difference between the model's and the transistors' responses as a share of
+the step, and its CPU (`cpu_min`). The deck runs at 0.6 to 2.7 s of CPU a
+simulated ns, depending on the machine, so the 2.18 µs step run sets the
+bench's time (`doc/notes/loop-whole-deck-speed.md`, `doc/notes/loop-bench-time.md`).
+With `--ten` (`make ten`) only the ten cycles run on the whole deck.
 
 The `model` bench (`benches/model.py`, `doc/model.md`) shares the search
 and fit with the loop bench through `pasquad/fit.py` and stops after the fit. It measures the pump's currents, the
@@ -217,9 +225,10 @@ the coil's pi model is the only other place with ideal R, L or C.
 Everything not met, not built or not run is in `signoff/pending` with its
 reason. The rows missed are the VCO's hold over temperature (`vco_hold_low`,
 `vco_hold_high`: a held band drifts 26 to 51 MHz at the far extreme, three
-recorded attempts in `doc/notes/vco-hold-drift.md`), and the quadrature
-spacing on the extraction (`quad_error`, 4.05 deg in one of 20 seeds, three
-attempts in `doc/notes/quad-extracted-ring-spacing.md`). The crossings of the
+recorded attempts in `doc/notes/vco-hold-drift.md`). The quadrature spacing
+on the extraction (`quad_error`), missed at 4.05 deg on the ring before its
+reset changed, is met at 3.63 deg in the CI run of 4885c88 (`doc/quad.md`).
+The crossings of the
 corners (`make crossings`, ring extracted) still miss code 0 at slow and cold
 (809 MHz), the ring's start within 40 ns of a supply ramp, the buffers' edge
 and power, and the duty at the samplers at slow and cold (3.8 %).

@@ -22,21 +22,31 @@ stopped while a hung one is still caught within CI's 120 minutes.
 |---|---|---|
 | loop | 60 a corner | 99 |
 | model | 12 a corner | 60 |
-| ringdiv | 12 a corner | 60 |
+| ringdiv | 12 a corner | 99 |
 | ringdiv, drawn ring alone (`signoff/ringdiv.toml`) | 8 a corner | 50 |
 | vco | 5 a corner | 60 |
 | quad | 2.5 a sample | 45 |
 | logic | 2 | 10 |
 
 The loop's bound cannot be both twice its budget (120) and under 100, so it
-is 99. Its chain is planned within 65 minutes of wall time, and signoff
-submits it first, because the locked limits name `model_agreement` before any
-other row.
+is 99. Its 2.18 µs step run starts at once from the corner's last lock point
+(`doc/loop.md`) and sets the bench's wall time, and signoff submits the bench
+first, because the locked limits name `model_agreement` before any other row.
+
+The ringdiv bench has the same bound of 99 minutes, because its lock runs
+wait for cores behind the loop's long runs. In the clean-clone run of 1bfaacc,
+stopped there, its ss run was stopped at 60 minutes before its held-code
+edges, and its tt run ended about two minutes inside that bound at 46.9 CPU
+minutes.
 
 Runs waiting for a core are served in order of priority and then arrival
 (`pasquad/spice.py`). The loop bench runs at priority 0
 (`PASQUAD_PRIORITY=0` in its command) and every other bench at 1, so the
-loop's chain, which sets CI's wall time, takes the next free core. Before the
+loop's runs, which set CI's wall time, take the next free core. The drawn
+ring's own bench in `signoff/ringdiv.toml` also runs at priority 0: in the
+clean-clone run of 4885c88 its eleven runs a corner waited behind the other
+benches' queue and it was stopped at its 50-minute bound with only its trim
+found, although it needs about 9 CPU minutes a corner. Before the
 queue, a bench with many runs in flight took every core that came free, and a
 lone run of the vco bench waited up to 17 minutes.
 
@@ -78,6 +88,83 @@ machine loaded, so a bench's CPU is not independent of the load it runs
 beside, and the loop's cut warm-ups are lost in the slower step. The other
 benches read 10 to 20 % more CPU in CI than in their own runs on the same
 commits, for the same reason.
+
+The clean-clone run of 5b37823 (`.ci/run`, the lock beside it, an empty HOME,
+8 cores) ran on a machine that gave about half the work a CPU minute: the vco
+bench's runs, whose figures came out the same to every digit, took 21.3, 18.3
+and 20.2 CPU minutes at tt, ss and ff against 9.4, 8.9 and 9.1 in the CI run
+of 77606be. `signoff/ringdiv.toml` ended in SIGNOFF PASS, with the drawn ring's
+own bench at 8.9, 9.1 and 10.4 (budget 8), and the ringdiv bench took 49.6,
+45.7 and 81.0 at tt, ss and ff, the model bench 21.6 and 20.9 at tt and ss, and the quad
+bench 11.0 to 12.1 in its first three samples. The run was still going when
+it was last read, 85 minutes in: the loop's step runs had begun 36 to 44
+minutes in and had not ended, and neither its verdict for
+`signoff/pasquad.toml` nor its CPU check was seen. The drawn ring's bench was
+over its budget there with no pending row for it, which `cpu-ringdiv-ringdiv`
+now is.
+
+The CI run of 13260f6 did not finish within its 120 minutes. Its log was not
+kept beyond the start of the sign-off, so which bench was still running is not
+known. On this machine the same day the logic bench, whose logic, plant and
+bench had not changed, took 3.28 CPU minutes (`signoff sim`, beside four other
+benches' runs) against 1.4 and 1.5 in the CI runs of 151fa87 and b6a65ce, and
+a pump-off warm-up of the whole deck took about 10 minutes for its 163 ns.
+The loop bench with `--ten` read `deck_cpu_s_per_ns` 2.71 at tt on 8826960
+and 2.76 at ff on b510921, against 0.60 to 0.66 on a quiet machine and 1.0 to 1.44 in earlier
+CI runs, and a VCO deck that took 11.9 CPU seconds alone at the start of that
+evening took 20.8 s alone two hours later. Four changes since then cut runs and
+wall time: the lock searches start from the present ring's edges
+(`doc/notes/ringdiv-bench-wall-bound.md`), the fit's trim and band searches
+start the runs of the corner's last answers side by side, the loop's first
+warm-up starts from the deck's vctrl of the corner's last runs (`doc/loop.md`),
+and the quad bench starts its trim and VCO setting from the corner's last runs
+(`doc/quad.md`). The first, second and fourth were run at one corner or sample
+against the last CI run's figures, which they matched within the searches'
+resolution. With the third, the tt warm-up landed 0.016 MHz from 3 GHz in one
+run where the last CI run took three.
+
+The clean-clone run of 4885c88 (`.ci/run`, the lock beside it, an empty
+HOME, 8 cores), with all four changes, took 7330 s and 727.8 CPU minutes and
+failed: the loop bench was stopped at its 99-minute bound 66 minutes into its
+step runs (`doc/notes/loop-bench-time.md`), and the drawn ring's own bench at
+its 50-minute bound with only its trim found, because its runs waited behind
+the other benches' queue (it now runs at priority 0). Every other bench ended,
+both faults were caught, and every row that those benches measure was met but
+the two pending `vco_hold` rows.
+
+| bench | tt | ss | ff | budget |
+|---|---|---|---|---|
+| loop | stopped | stopped | stopped | 60 |
+| model | 24.2 | 20.0 | 32.1 | 12 |
+| ringdiv | 51.7 | 48.2 | 47.9 | 12 |
+| ringdiv, drawn alone | stopped | stopped | stopped | 8 |
+| vco | 24.3 | 19.7 | 22.7 | 5 |
+| quad | 8.9 to 11.8 a sample, 211.1 for 20 | | | 2.5 a sample |
+| logic | 3.4 | | | 2 |
+
+The clean-clone run of ea7141b (`.ci/run`, the lock beside it, an empty
+HOME, 8 cores), the first with the loop's ten cycles and step run started at
+once from the corner's last lock point, passed in 7169 s and 920.8 CPU
+minutes, with SIGNOFF OPEN for `signoff/pasquad.toml` (29 of 39 rows met,
+every failure pending, both faults caught) and SIGNOFF PASS for
+`signoff/ringdiv.toml`. The machine was as slow as in the run of 4885c88 (the
+logic bench 2.8, the vco bench 17.3 to 20.1). Every loop bench kept both of
+its runs started ahead and ended 93 to 95 minutes after it started, inside its
+bound of 99, and CI ended 30 s inside its 120 minutes.
+
+| bench | tt | ss | ff | budget |
+|---|---|---|---|---|
+| loop | 142.0 | 140.2 | 147.0 | 60 |
+| model | 20.9 | 20.3 | 27.7 | 12 |
+| ringdiv | 44.3 | 42.3 | 39.2 | 12 |
+| ringdiv, drawn alone | 7.9 | 7.6 | 9.2 | 8 |
+| vco | 20.1 | 17.3 | 17.6 | 5 |
+| quad | 8.0 to 10.2 a sample, 185.9 for 20 | | | 2.5 a sample |
+| logic | 2.8 | | | 2 |
+
+On a machine this slow the benches' CPU alone, 892 minutes, fills the eight
+cores for 112 of CI's 120 minutes, so CI's wall time is set by the total
+CPU as much as by the loop's step run.
 
 ## Merged fingers of the extracted ring
 

@@ -32,9 +32,10 @@ interval from the target, and the nearer one is chosen, the faster one on a
 tie.
 
 A trial that counts no edge is read as too slow, like any count below the
-window, so a stalled slow code (the top trim bit sets the ring's header
-current, and code 127 can stall at a slow, hot, low supply corner) moves the
-search to faster codes rather than ending it. The search fails only on counts
+window, so a code at which the ring does not run moves the search to faster
+codes rather than ending it. The ring itself runs from the logic's start at
+every code checked (`ring_start` at each corner, and the start rows of
+`doc/crossings.md`). The search fails only on counts
 taken after its binary steps:
 
 | failure | condition |

@@ -31,7 +31,7 @@ blocks' own decks do.
 | tspc8 | `benches/tspc8.sp` | ratio at a 2.0 GHz clock (the fastest fb) and at 750 MHz |
 | quadmon | `benches/quadmon_offset.sp` | the comparator's offset and hysteresis |
 | vco | `pasquad.vco.run_points`, settled window | lowest band at 0.5 V, highest band at 1.3 V |
-| ringdiv | `pasquad.ringdiv.RingBench` | codes 0 and 127, the logic's trim, ÷4 at 2.93 and 3.07 GHz at that code, start from a 0 V ramp |
+| ringdiv | `pasquad.ringdiv.RingBench` | codes 0 and 127, the logic's trim, ÷4 at 2.93 and 3.07 GHz at that code, start from a 0 V ramp, start from the logic's reset at codes 0, 64 and 127 |
 | phbuf | `pasquad.ringdiv.RingBench.budget_run` | duty at the four sampler pins, I's edges and each buffer's power, the ring locked at 3.0 GHz at its trim code |
 
 The pump's pulsed sweep, leakage, stopped and force runs are 27 transients
@@ -45,6 +45,20 @@ bias. It counts as a start when the ring toggles at least eight times in the
 40 ns that follow. Its frequency there is not yet
 the kicked one, because the bias cell is still coming up, so the run shows
 that the ring does not latch, not that it has settled in its own mode.
+
+The ring's start from the logic's reset is the control logic's own: the
+supplies up, en held low through the operating point with the code already on
+the trim pins and the injection at its DC bias (the VCO off), then en raised
+in 0.1 ns at 1 ns. It runs at codes 0, 64 and 127: the
+trim's two ends and the logic's first trial between them.
+A row is 1 when the ring toggles at least 4 times in the last
+20 ns of a 40 ns run, and 0 when it stays in
+its common-mode latch (stages 0 and 2 with both outputs low, 1 and 3 both
+high). The run ends well inside the eight reference cycles (about 85 ns)
+that the logic waits before it counts. The deck carries the top cell's wires
+on the phase nodes and taps, which decide between a start and a latch. A run
+whose operating point needs ngspice's transient fallback fails, because there
+is no other start to fall back to.
 
 The phase buffers are run inside the ring's task, because they need the
 trim code that the logic's count finds there.
@@ -66,28 +80,31 @@ after the 10 us ramp.
 
 ## Results
 
-The last whole run took 60.0 CPU minutes of ngspice and 30.4 minutes of wall time, with at most 2 ngspice runs at once. Every figure is from the blocks' schematics with the ring divider
+The last whole run took 79.7 CPU minutes of ngspice and 40.8 minutes of wall time, with at most 2 ngspice runs at once. Every figure is from the blocks' schematics with the ring divider
 extracted. Each run's deck and log
 are kept in `build/crossings/`, and the figures in `build/crossings/results.csv`.
 
 | block | figure | unit | limit | slow_cold | fast_hot | slow_passives_low | fast_passives_high | verdict | note |
 |---|---|---|---|---|---|---|---|---|---|
-| ringdiv | code0_mhz | MHz | at least 866 | 809.3 (miss) | 1172 | 913.2 | 978.8 | miss at slow_cold | free-running, fastest code |
-| ringdiv | code127_mhz | MHz | at most 714.3 | 322.3 | 444.7 | 402.6 | 322.9 | pass | free-running, slowest code |
-| ringdiv | trim_code |  | 1 to 126 | 8 | 66 | 21 | 27 | pass | the logic's count, not at an end |
-| ringdiv | trim_residual_pct | % | -1.1 to 1.1 | 0.06536 | -0.2843 | 0.1976 | -0.1635 | pass | against 750 MHz |
+| ringdiv | code0_mhz | MHz | at least 866 | 803 (miss) | 1166 | 907.1 | 970.9 | miss at slow_cold | free-running, fastest code |
+| ringdiv | code127_mhz | MHz | at most 714.3 | 321.1 | 443.1 | 400.9 | 322 | pass | free-running, slowest code |
+| ringdiv | trim_code |  | 1 to 126 | 7 | 65 | 21 | 26 | pass | the logic's count, not at an end |
+| ringdiv | trim_residual_pct | % | -1.1 to 1.1 | 0.1899 | 0.2067 | -0.3528 | 0.06304 | pass | against 750 MHz |
 | ringdiv | holds_2p93 |  | = 1 | 1 | 1 | 1 | 1 | pass | divides by 4 at 2.93 GHz, trim code |
-| ringdiv | holds_3p07 |  | = 1 | 1 | 1 | 1 | 1 | pass | divides by 4 at 3.07 GHz, trim code |
-| phbuf | sampler_duty_err_pct | % | at most 3 | 3.805 (miss) | 1.509 | 2.742 | 0.6669 | miss at slow_cold | worst |duty - 50 %| of the four sampler pins, no mismatch |
-| phbuf | sampler_rise_ps | ps | at most 80 | 87.44 (miss) | 80.42 (miss) | 89.92 (miss) | 66.85 | miss at slow_cold, fast_hot, slow_passives_low | 10-90 % at I's samplers |
-| phbuf | sampler_fall_ps | ps | at most 80 | 64.27 | 73.1 | 77.45 | 50.6 | pass | 90-10 % at I's samplers |
-| phbuf | power_mw | mW | at most 0.6 | 0.5133 | 0.5672 | 0.5357 | 0.6603 (miss) | miss at fast_passives_high | each buffer, budget at tt |
+| ringdiv | holds_3p07 |  | = 1 | 1 | 1 | 0 (miss) | 1 | miss at slow_passives_low | divides by 4 at 3.07 GHz, trim code |
+| phbuf | sampler_duty_err_pct | % | at most 3 | 3.827 (miss) | 1.483 | 2.891 | 0.663 | miss at slow_cold | worst |duty - 50 %| of the four sampler pins, no mismatch |
+| phbuf | sampler_rise_ps | ps | at most 80 | 87.45 (miss) | 80.41 (miss) | 89.9 (miss) | 66.89 | miss at slow_cold, fast_hot, slow_passives_low | 10-90 % at I's samplers |
+| phbuf | sampler_fall_ps | ps | at most 80 | 64.27 | 73.1 | 77.45 | 50.59 | pass | 90-10 % at I's samplers |
+| phbuf | power_mw | mW | at most 0.6 | 0.5134 | 0.5672 | 0.5357 | 0.6604 (miss) | miss at fast_passives_high | each buffer, budget at tt |
+| ringdiv | start_code0 |  | = 1 | 1 | 1 | 1 | 1 | pass | started as the logic does: en low in the operating point, released with the code, VCO off |
+| ringdiv | start_code64 |  | = 1 | 1 | 1 | 1 | 1 | pass | started as the logic does: en low in the operating point, released with the code, VCO off |
+| ringdiv | start_code127 |  | = 1 | 1 | 1 | 1 | 1 | pass | started as the logic does: en low in the operating point, released with the code, VCO off |
 | ringdiv | ramp_start |  | = 1 | 0 (miss) | 0 (miss) | 0 (miss) | 0 (miss) | miss at slow_cold, fast_hot, slow_passives_low, fast_passives_high | toggles after a 0 V ramp over 100 ns, no kick |
 | vco | flow_ghz | GHz | at most 2.93 | 2.618 | 2.88 | 2.889 | 2.605 | pass | band 15 at 0.5 V, settled |
-| vco | swing_low_v | V | at least 0.8 | 1.001 | 1.167 | 1.239 | 1.029 | pass | differential peak |
+| vco | swing_low_v | V | at least 0.8 | 1.001 | 1.167 | 1.239 | 1.028 | pass | differential peak |
 | vco | power_low_mw | mW | at most 12 | 8.131 | 10.27 | 10.43 | 10.06 | pass | budget at tt |
 | vco | fhigh_ghz | GHz | at least 3.07 | 3.099 | 3.363 | 3.371 | 3.069 (miss) | miss at fast_passives_high | band 0 at 1.3 V, settled |
-| vco | swing_high_v | V | at least 0.8 | 1.225 | 1.364 | 1.46 | 1.222 | pass | differential peak |
+| vco | swing_high_v | V | at least 0.8 | 1.225 | 1.364 | 1.46 | 1.221 | pass | differential peak |
 | vco | power_high_mw | mW | at most 12 | 8.109 | 10.23 | 10.39 | 10.02 | pass | budget at tt |
 | bias | start_us | us | at most 11.5 | 9.196 | 9.023 | 9.068 | 9.145 | pass | last current within 10 % after the 10 us ramp, against the ramp and the logic's 1.5 us wait |
 | bias | ib_cp_ua | uA |  | 42.43 | 53.85 | 54.63 | 47.02 |  |  |
@@ -118,14 +135,15 @@ are kept in `build/crossings/`, and the figures in `build/crossings/results.csv`
 
 ## Misses
 
-- slow_cold, ringdiv code0_mhz: 809.3 MHz (at least 866). free-running, fastest code
-- slow_cold, phbuf sampler_duty_err_pct: 3.805 % (at most 3). worst |duty - 50 %| of the four sampler pins, no mismatch
-- slow_cold, phbuf sampler_rise_ps: 87.44 ps (at most 80). 10-90 % at I's samplers
+- slow_cold, ringdiv code0_mhz: 803 MHz (at least 866). free-running, fastest code
+- slow_cold, phbuf sampler_duty_err_pct: 3.827 % (at most 3). worst |duty - 50 %| of the four sampler pins, no mismatch
+- slow_cold, phbuf sampler_rise_ps: 87.45 ps (at most 80). 10-90 % at I's samplers
 - slow_cold, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
-- fast_hot, phbuf sampler_rise_ps: 80.42 ps (at most 80). 10-90 % at I's samplers
+- fast_hot, phbuf sampler_rise_ps: 80.41 ps (at most 80). 10-90 % at I's samplers
 - fast_hot, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
-- slow_passives_low, phbuf sampler_rise_ps: 89.92 ps (at most 80). 10-90 % at I's samplers
+- slow_passives_low, ringdiv holds_3p07: 0  (= 1). divides by 4 at 3.07 GHz, trim code
+- slow_passives_low, phbuf sampler_rise_ps: 89.9 ps (at most 80). 10-90 % at I's samplers
 - slow_passives_low, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
-- fast_passives_high, phbuf power_mw: 0.6603 mW (at most 0.6). each buffer, budget at tt
+- fast_passives_high, phbuf power_mw: 0.6604 mW (at most 0.6). each buffer, budget at tt
 - fast_passives_high, ringdiv ramp_start: 0  (= 1). toggles after a 0 V ramp over 100 ns, no kick
 - fast_passives_high, vco fhigh_ghz: 3.069 GHz (at least 3.07). band 0 at 1.3 V, settled

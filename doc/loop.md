@@ -4,7 +4,7 @@ The loop bench (`benches/loop.py`, `signoff sim signoff/pasquad.toml loop
 --corner ff`) closes the Pasquad loop at one corner. It finds the ring's trim
 code and the VCO band by the logic's rules, brings the whole transistor deck to
 3 GHz with the pump off, finds the deck's own lock point and then runs ten
-reference cycles and a 200 ps reference step on every block's transistors. A
+reference cycles, and beside them a 200 ps reference step, on every block's transistors. A
 settling run with the behavioural VCO and dividers runs beside it, and the
 model is fitted at the deck's operating point for the step's comparison
 (`doc/model.md`). The whole deck's speed is described in
@@ -14,21 +14,52 @@ model is fitted at the deck's operating point for the step's comparison
 
 | step | runs | waits on |
 |---|---|---|
-| trim search | free-running ring, one code a binary step | nothing |
-| ring's lock edges and free-running run at the trim | injected and free-running ring | trim |
-| PFD reset width | reference buffers, PFD, pump and filter | nothing |
-| band search | the bands that the logic's search asks for, one short run each, then the kept band settled | trim |
-| tuning curve | nine short runs on the band | band |
-| warm-ups | whole deck, pump off, 163 ns each, until the VCO is within 0.15 MHz of 3 GHz; the second one goes on with the lock point's sweep | band, tuning curve |
+| trim search | free-running ring, one code a binary step; the codes of the corner's last trim start side by side | nothing |
+| band search | the bands that the logic's search asks for, one short run each, then the kept band settled; the runs of the corner's last band start side by side | trim |
+| tuning curve | nine short runs on the band, started with the last band's runs | band |
+| ring's lock edges and free-running run at the trim | injected and free-running ring | band search |
+| PFD reset width | reference buffers, PFD, pump and filter | band search |
+| warm-ups | whole deck, pump off, 163 ns each, until the VCO is within 0.15 MHz of 3 GHz; the first from the fit's vctrl moved by the deck's offset in the corner's last runs (`WARM_OFFSET`), the second one going on with the lock point's sweep | band, tuning curve |
 | deck's own lock point | whole deck, pump on, the reference swept by ±40 ps; only when the second warm-up could not give it | warm-ups |
 | settling run | behavioural VCO and dividers, 3.2 µs | warm-ups |
 | pump currents and filter | at the deck's own vctrl | warm-ups |
-| ten cycles, step and 2 µs | whole deck, 2.29 µs | lock point |
+| ten cycles | whole deck, 242 ns, started from the corner's last lock point (`LOCK_POINT`) | nothing; kept when the lock point gives the same deck |
+| step and 2 µs | whole deck, 2.18 µs, started likewise | nothing; kept likewise |
 
 The searches and the block fits are shared with the model bench through
 `pasquad/fit.py`, and their ring, VCO, pump and PFD transients are solved with
 KLU (`doc/model.md`). The loop bench has no use for the band table beyond its
 search, so it runs only the bands that the search counts (four to six of 16).
+
+Each search starts, side by side, the runs that it would make if it ended
+where the corner's last runs ended (`TRIMS` and `BANDS` in `pasquad/fit.py`),
+the codes of both paths into the last answer and the code below it. The
+search then finds them done or waits for them, so its answer and its runs are
+those of the search alone, and a wrong table costs only the runs it leaves
+unused. On a loaded machine the trim, band and tuning runs took 20 to 35
+minutes one after another before the warm-ups could start. The ring's lock
+edges and the PFD start after the band search, so that the band runs take the
+cores first, because only the fit after the warm-ups reads them.
+
+## Whole-deck runs from the last lock point
+
+The ten cycles and the step are two runs, each from the warm-up's start. The
+ten cycles place fb 10 ps behind the deck's own lock point when the pump turns
+on. The step run places it on the lock point, reads the static error over the
+four cycles after the pump's first, and then moves every reference edge 200 ps
+later for 2 µs.
+
+Both depend only on the codes, the warm-up's vctrl and way of starting, the
+warm-up's first fb edge after 120 ns, the reference buffer's delay and the
+deck's static phase error. The bench starts both at once from those values in
+the corner's last runs (`LOCK_POINT` in `benches/loop.py`), ahead of the trim
+search's runs in the queue for cores. When the chain has found its own lock
+point, each run is kept if its deck is the same text as the one the chain
+writes, and is otherwise stopped and run again from the chain's values, which
+the bench prints as `lock point:`. The figures are therefore those of the
+chain's own decks in either case, and a stale table costs the time of the
+runs it stops. The 2.18 µs step run then sets the bench's time instead of the
+chain and the step one after the other.
 
 ## Lock point on the second warm-up
 

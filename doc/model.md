@@ -166,8 +166,8 @@ were:
   tried (8d107bd), so the search keeps the same code. It ran one code beyond
   the table at ff and two at tt and ss, where it had run seven.
 - Each lock edge starts from a bracket: the two runs that would end that
-  side's search at the corner's expected edges (the ringdiv bench's, read to
-  5 MHz) are made first, and every trial of the usual search that the one lock
+  side's search at the edges of the corner's last runs (`LOCK_EDGES`) are
+  made first, and every trial of the usual search that the one lock
   interval then decides is not run. The edges are exactly those of the full
   search, still at 120 MHz, and a wrong guess costs only the trials it leaves
   open. The injected runs went from 8 to 4 at ff.
@@ -182,6 +182,14 @@ were:
   from 3 GHz and runs every band of its final counts, so it keeps the same
   band. The logic's plant takes the runs where they were made and the
   estimate elsewhere (7466fcb).
+- The final counts of the corner's last trim (`TRIMS`) start beside the trim
+  table, and the settled run, the bands and the tuning points of its last band
+  (`BANDS`) start before the band search, so that the search finds them done.
+  `signoff sim signoff/pasquad.toml model --corner ss` (model fitted to the
+  ring extracted and the rest schematic) on the same decks read
+  every figure as the CI run of 5b37823 did, with the chain up to the tuning
+  points taking 6.6 minutes of wall time against 34.3 there, on a quieter
+  machine.
 
 A trim table with its three smallest bits halved from the fourth (09f37c2,
 three fewer runs) was tried and taken back: its frequencies moved by 0.1 to

@@ -36,8 +36,8 @@ bench's, for example) would draw another ring.
 ## Sequence
 
 Every run starts the ring as the logic does, from its reset: ring_en is low in
-the operating point and rises at 0.6 ns, and the ring starts to oscillate
-some 15 to 25 ns later, once its bias has woken (`doc/notes/quad-start-from-reset.md`).
+the operating point and rises at 0.6 ns, and the ring's windows start 30 ns
+later (`doc/notes/quad-start-from-reset.md`).
 
 1. Trim: the logic's binary search with its nearest-code decision
    (`pasquad/calibration.py`, 7 bits, W = 128 then 256), each trial counted
@@ -45,17 +45,24 @@ some 15 to 25 ns later, once its bias has woken (`doc/notes/quad-start-from-rese
    runs 58 ns at 20 ps steps and is read over its last 10 ns. A higher code
    runs slower, so a step trial is answered from the codes already run
    wherever their order settles it. Otherwise the bench runs the code that
-   the trim curve puts at the threshold on the trial's side: after code 64 it
-   guesses from a period that moves 0.5 % of code 64's a code, then between
-   the two codes nearest the threshold. The kept code and its neighbour are
-   always run for the final counts. If the codes run are found out of order,
-   the logic's own trials are run. A sample takes three to five trim runs
-   where the logic's search takes eight.
-2. VCO setting, beside the trim search: bands 4 and 11 at vmid (0.9 V), 12 ns
-   read from 5 ns, give the band nearest 3.0 GHz by interpolation. That band at
-   vmid ± 0.15 V, 30 ns read from 20 ns once the VCO has settled, gives vctrl
-   and the tuning slope. The VCO trials run at 5.6 ps steps with the ring at
-   code 64.
+   the trim curve puts at the threshold on the trial's side. The first run is
+   the corner's start code (`TRIM_CODES`, code 31 at tt, the middle of the
+   codes that the samples kept in the last runs, or code 64 elsewhere), the
+   next is guessed from a period that moves 0.8 % of its own a code, and then
+   the bench runs between the two codes nearest the threshold. The kept code
+   and its neighbour are always run for the final counts. If the codes run are
+   found out of order, the logic's own trials are run. A sample takes two to
+   three trim runs where the logic's search takes eight.
+2. VCO setting, beside the trim search: the corner's band of the last runs
+   (`BANDS`, band 6 at tt) at vmid ± 0.15 V, 30 ns read from 20 ns once the VCO
+   has settled, gives vctrl and the tuning slope. The two trials' mean is the
+   band's frequency at vmid, and the band is kept while that mean lies where
+   the band trials below still chose it (2.985 to 3.0085 GHz at tt, about
+   1.5 MHz inside the limits that the last runs gave) and its vctrl lies in
+   the pump's window. Otherwise, and at a corner with no entry, bands 4 and 11
+   at vmid (0.9 V), 12 ns read from 5 ns, give the band nearest 3.0 GHz by
+   interpolation, and that band's settled trials are run. The VCO trials run at
+   5.6 ps steps with the ring at code 64.
 3. Locked run at the trim code, band and vctrl: 56.7 ns at 4 ps steps, with the
    tank kicked at 0.84 and 0.44 V (lp, lm). From 44 ns, every pin must divide
    the injection by exactly 4 with its phase steady within 2 % of a cycle
@@ -65,6 +72,12 @@ some 15 to 25 ns later, once its bias has woken (`doc/notes/quad-start-from-rese
    Otherwise vctrl is moved once along the trials' slope and the locked run is
    repeated, and a sample still outside 3 MHz fails the bench
    (`doc/notes/quad-vco-acceptance.md`).
+
+Sample 1 run alone with the start code and band of the corner (`python -m
+benches.quad` with the CI run of 5b37823's header and netlist) made two VCO
+trials and three trim runs (codes 31, 33 and 34) where that CI run made four
+and four (codes 32, 33, 34 and 64), and printed the same trim, band, vctrl,
+spacings and duties to the last digit.
 
 The step of the locked run was first chosen from one locked run at four steps
 (typical, no mismatch, schematic ring, trim code 33, band 7, 0.97 V, read over
@@ -324,6 +337,23 @@ sample 1's trim trial took 16.7 CPU seconds alone against 19 to 30 s in this
 run. The bench stays over the plan's 2.5 CPU minutes a sample
 (`doc/notes/quad-cpu-budget.md`).
 
+
+## On the ring with its present reset
+
+The ring's reset changed in 95200da (ph315 held beside ph0, en no longer
+lifting the ring's bias). The clean-clone CI run of 4885c88, with the trim and
+VCO setting from the corner's last runs, read the 20 seeds at tt as follows
+(ring extracted, the rest schematic).
+
+| figure | worst | mean | limit |
+|---|---|---|---|
+| err_deg | 3.63 (sample 20) | 1.88 | at most 4 |
+| duty_err_pct | 1.90 (sample 18) | | at most 3 |
+| vco_ghz | 2.9981 to 2.9989 | | within 0.003 of 3.0 |
+| cpu_min | 8.9 to 11.8 a sample, 211.1 for 20 | | 2.5 (plan) |
+
+`quad_error` is met there. That run's machine gave less than half the work a
+CPU minute of the CI run of 151fa87 (`doc/bench-time.md`).
 
 ## Spacing error by device group
 

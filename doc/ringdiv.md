@@ -29,7 +29,7 @@ feeds the feedback divider (I) or is left as a matched dummy (Q, Ib, Qb).
 | injp, injn | input | VCO tank nodes lp and lm, wired directly |
 | trim0..trim6 | input | trim code, trim0 the LSB, vdd or vss; a higher code is slower |
 | ib_ring | input | 20 uA at typical, sunk by the bias cell from the ring's pfet diode |
-| en | input | high runs the ring; low lifts the bias diode to vdd and holds stage 0 |
+| en | input | high runs the ring; low holds it still with ph0 and ph315 low and ph180 high |
 | ph0, ph90, ph180, ph270 | output | I (stage 0 a), Q (stage 2 a), Ib (stage 0 b), Qb (stage 2 b) |
 | vdd, vss | supply | 1.8 V |
 
@@ -59,6 +59,28 @@ and hot: about 10 % less header current at
 matched diode gives (`doc/notes/ringdiv-hold-low-ff-extracted.md`). The two
 halves (codes 0 to 63 and 64 to 127) overlap, so a binary search whose first
 trial is code 64 stays inside one monotonic half.
+
+## Start
+
+While en is low, three holds keep the ring still: 2/0.15 nfets pull ph0 and
+ph315 low and a 4/0.15 pfet pulls ph180 high. The bias diode and the headers
+are not touched, so they keep their current through the reset. The other
+nodes follow their inverters, which leaves stages 0 to 2 differential and
+stage 3 with both outputs low. Each nfet hold fights only the header of its
+stage, a current source, and ph180's hold agrees with its own inverter. When
+en rises, ph0 and ph315 rise on headers that already carry their current,
+which is an edge of the ring's own mode, so the ring runs from its first
+period. In reset the headers of stages 0 and 3 drain through the holds.
+
+Four inverting stages are an even loop for the common mode, so the ring also
+has a static solution with both outputs of each stage equal, stages 0 and 2
+low and 1 and 3 high. The reset keeps it out of that state. The logic starts
+the ring once, by raising en with its first trial code on the pins
+(`doc/calibration.md`), and `ring_start` starts it that way at codes 0, 64
+and 127 at the corner and its far conditions, with the top cell's wires.
+On a scratch grid of 14 conditions of tt, ss and ff across the temperature,
+supply and passive extremes, the four crossings among them, the extracted ring
+started that way ran in all 70 runs at codes 0, 1, 2, 64 and 127 (`doc/notes/ringdiv-logic-start-latch.md`).
 
 ## Wire estimates
 
@@ -97,7 +119,7 @@ between them. A tile holds, from the centre outwards:
   pair in one n row and one p row on shared poly, with the a side next to the
   vertical channel and a hold slot at each end (a hold is folded into fingers
   no taller than its row, and every tile's slots are as wide as the widest
-  folded hold);
+  folded hold); stage 0 fills both slots and stage 3 its a slot;
 - the header above the p row, whose drains share the top node's li rail with
   the p sources;
 - the injection capacitor over the header and the bias resistor above it, as
@@ -120,11 +142,13 @@ remains is evened by dead-end metal 2 runs (`A_STUB` and `B_STUB` in the
 script): on every a track, the a node being the lighter of its stage, and on
 both nodes of stage 2, which has neither the holds of stage 0 nor the dummy
 loads of stages 1 and 3. Their lengths were set on the resized cell below.
-Stage 2's runs carry about 0.8 fF a node more than its wiring asks for,
-because stage 0's holds load ph0 and ph180 with their drains and gate overlap,
-which the wiring figures leave out. Without it, stage 0 was the slower stage,
-and Q and Qb led I and Ib by about 0.6 deg at the samplers
-(`doc/notes/quad-extracted-ring-spacing.md`).
+Stage 2's runs carry about 1.1 fF a node more than its wiring asks for,
+because the holds of stages 0 and 3 load ph0, ph180 and ph315 with their
+drains and gate overlap, which the wiring figures leave out. Without it,
+stages 0 and 3 are the slower ones, and Q and Qb lead I and Ib
+(`doc/notes/quad-extracted-ring-spacing.md`). With them the worst spacing at
+tt with no mismatch is 0.18 deg (code 22, a scratch lock run on the extraction of
+95200da's drawing, `doc/notes/ringdiv-logic-start-latch.md`).
 
 The injection reaches the four capacitors on metal 4 (injp to stages 0 and 2,
 injn to 1 and 3) along paths that are point-symmetric about the block centre,
@@ -327,7 +351,8 @@ edges start at the hold condition that gave the innermost edge in the last runs
 (`HOLD_EDGE`), and every other hold condition is run once at that edge. A
 condition that does not lock there is searched in turn. A corner missing from
 these tables falls back to a share of -12 % and +10 %, and the held code's
-edges to the corner's own share.
+edges to the corner's own share. The tables hold the edges of the clean-clone
+run of 5b37823, the first on the ring with its present reset.
 
 CPU minutes a corner (`cpu_min`), every run ring extracted and the rest
 schematic, on the loaded machine:
@@ -338,6 +363,8 @@ schematic, on the loaded machine:
 | ringdiv, 8d107bd (`signoff sim`, 89 runs at tt) | 51.2 | | | |
 | ringdiv, b7d8953, edges from a share | 43.3 | 32.6 | 42.6 | 12 |
 | ringdiv, 0686b24, edges from the last runs, KLU | 21.5 | 16.6 | 18.9 | 12 |
+| ringdiv, clean-clone run of 5b37823, starts from the logic's reset, edges of the ring before 95200da, a slower machine | 49.6 | 45.7 | 81.0 | 12 |
+| ringdiv, 9ecc2f3 (`signoff sim`), edges of 5b37823 | | | 55.4 | 12 |
 | drawn ring alone, CI run of 680a0fd | 14.0 | 12.9 | 17.2 | 8 |
 | drawn ring alone, b7d8953 | 7.2 | 8.8 | 8.3 | 8 |
 | drawn ring alone, ee9d3c9, edges from the last runs | 6.3 | 6.3 | 7.5 | 8 |
@@ -381,8 +408,8 @@ and 375.2 MHz at tt, ss and ff in the runs of b7d8953, ee9d3c9 and 0686b24
 alike, against 318.8, 213.8 and 375.0 MHz in the README (CI run of c426a3b).
 
 The bench is still over its 12 minutes. Its 30 to 39 free-running runs a
-corner now take more than half of its CPU, and each is read from a reset that
-the ring's bias needs 28 ns to recover from (`doc/notes/ringdiv-bench-time.md`).
+corner now take more than half of its CPU, each read from 28 ns after its
+en pulse (`doc/notes/ringdiv-bench-time.md`).
 
 ## Unmet and not run
 
@@ -398,9 +425,10 @@ layout's wire targets, 11 fF on each phase node, and the margins that this
 leaves are thin: code 0 at ss, -40 C, 1.71 V runs at 877.3 MHz (at least
 866), the span at ss is 2.52 (at least 2.5) and the largest step at ff is
 1.43 % (at most 1.5) (`doc/notes/ringdiv-layout-targets.md`). The ring's
-common-mode state is avoided by the reset that en gives, not excluded by
-construction: with en high throughout and no reset, the operating point is in
-the state at 7 of 24 conditions of a free-running grid
-(`doc/notes/ringdiv-common-mode-latch.md`, attempt 3).
+common-mode state is excluded by the reset that en gives, not by
+construction. With en high from power-up and no reset, the operating point is
+still that state at some conditions (ff, -40 C, 1.89 V and ss, -40 C, 1.71 V
+on the scratch grid), and an en-low pulse of 0.35 or 5 ns starts the ring from
+it (ss, -40 C, 1.71 V, code 64).
 
 The bench is over its 12 CPU minutes a corner at every corner (Bench time).

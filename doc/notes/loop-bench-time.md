@@ -99,3 +99,71 @@ and ff, its step run 39.4 to 41.6 and its warm-ups 10.1 to 13.3
 (`doc/bench-time.md`). The same step run at tt had taken 55.9 alone on the
 machine an hour earlier, so the figure follows the machine's speed by up to
 40 % and the budget of 60 is missed in both.
+
+## Stopped at its bound on a slower machine
+
+In the clean-clone run of 4885c88 the bench was stopped at its 99-minute bound
+at every corner, 66 minutes into its step runs, and printed no figures. The
+chain reached the step runs 32 to 33 minutes into the sign-off: the trim and
+band searches with their likely runs started side by side, one warm-up a
+corner from the deck's vctrl of the last runs, and the separate lock run, whose
+265 ns took 15 minutes. At that rate, about 3.4 s of wall time a simulated ns
+with the machine full, the 2.3 us step run needs about 130 minutes. The
+machine gave less than half the work a CPU minute that the CI runs of 151fa87
+and b6a65ce did (the logic bench's unchanged runs took 3.28 CPU minutes
+against 1.4 and 1.5, and `--ten` runs of this bench read 2.71 and 2.76 s of CPU
+a simulated ns against 1.0 to 1.44), and a VCO deck alone took 11.9 and
+20.8 CPU seconds two hours apart on the same machine.
+
+Cause: the step run is one ngspice process that cannot be split, and its
+length is set by the specification's 2 us response and the deck's 50 steps a
+VCO cycle. A faster deck is bounded below by the line at which the
+specification asks for the settling run on transistors (0.54 s of CPU a
+simulated ns, `doc/notes/loop-whole-deck-speed.md`), which a quiet machine
+already nears at 0.60 to 0.66. No fix is made here: on a machine this slow the
+bench cannot end within its bound, and CI cannot end within its 120 minutes.
+
+## Whole-deck runs started from the last lock point
+
+Cause of the stops above: the step run waited for the chain. The trim and
+band searches, the warm-up and the separate lock run came first, 32 to 33
+minutes on the slow machine, and the step run then needed more than the rest
+of the 99 minutes.
+
+Fix: the ten cycles and the step are now two runs, and both start at once
+from the corner's last lock point (`LOCK_POINT`, `doc/loop.md`). The chain
+still finds its own lock point, and a run is kept only when the chain writes
+the same deck, so every figure comes from the chain's own decks. The step run
+no longer carries the ten cycles: it starts on the lock point and steps four
+cycles after the pump's first, 2.18 us of whole deck against 2.29. The ten
+cycles add a 242 ns run beside it.
+
+`signoff sim signoff/pasquad.toml loop` at tt, ss and ff side by side on
+f82bafc (ring extracted, the rest schematic), with LOCK_POINT taken from the
+warm-up and lock runs of the clean-clone run of 4885c88, printed each corner's
+lock point equal to the table's and kept both runs at every corner. The
+step runs started within the first minute instead of 33 minutes in.
+
+The three runs then ended, with the machine carrying only the loop bench's
+runs after the first 40 minutes. On the ring as changed in 95200da, the ten
+cycles read `tran_ratio` 32.002, 31.9971 and 32.0044 and `power_mw` 16.3886,
+13.1911 and 20.639 at tt, ss and ff, and the settling run `settle_err_ps`
+31.4453, 29.0192 and 8.396. The step response moved with the step run's new
+start (the figures before are from the CI run of 151fa87, on the ring before
+95200da):
+
+| corner | `step_err_pct` | step run (CPU min) | ten cycles | whole bench `cpu_min` |
+|---|---|---|---|---|
+| tt | 4.90 (11.1 before) | 82.5 | 11.9 | 135.5 |
+| ss | 12.20 (8.5 before) | 79.7 | 10.7 | 129.4 |
+| ff | 14.45 (16.3 before) | 80.7 | 11.5 | 135.2 |
+
+The step run read 2.18 to 2.26 s of CPU a simulated ns, and each bench ended
+about 83 minutes after it started, inside its bound of 99 but more than twice
+its CPU budget of 60 (`cpu-loop`).
+
+In the clean-clone CI run of ea7141b every corner kept both runs started
+ahead, printed the same figures to their last digit, and ended 93 to 95
+minutes after it started, at 140.2 to 147.0 CPU minutes (the step run 90.9 to 94.0), on a machine as slow
+as that of the run of 4885c88 (`doc/bench-time.md`). The bench now ends
+inside its bound there, with 4 to 6 minutes to spare.

@@ -100,3 +100,8 @@ release delayed past the bias's recovery, or a bias that en does not disturb)
 would need its own timing element. With en high throughout and no pulse, the
 operating point itself is in the state at 7 of 24 conditions, so the cell
 needs its reset.
+## Later
+
+The reset was changed after these attempts: en no longer lifts the bias, and
+ph315 is held low beside ph0, so the holds fight only their headers
+(`ringdiv-logic-start-latch.md`).
