@@ -194,6 +194,18 @@ def core(cancel=None, queued=None):
         ticket.unlink(missing_ok=True)
 
 
+def processor(slot):
+    """The CPU that the run in a core slot is bound to.
+
+    On the 8-CPU virtual machines that CI runs on, eight single-threaded ngspice runs left to the
+    scheduler took 28 to 95 s each where the same eight, each bound to its own CPU before it
+    starts, took 14 to 16 s (doc/bench-time.md). A run bound only after it has started can
+    stall on its CPU, so the binding is made by taskset, ahead of ngspice.
+    """
+    cpus = sorted(os.sched_getaffinity(0))
+    return cpus[slot % len(cpus)]
+
+
 class Log(str):
     """An ngspice run's log, with the CPU seconds that the kernel counted for its process."""
 
@@ -245,9 +257,10 @@ def run(deck, name, folder, timeout=1800, cancel=None, queued=None):
     log = folder / f"{name}.log"
     output = folder / f"{name}.out"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
-    with core(cancel, queued), open(output, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", path.name, "-o", log.name], cwd=folder,
-                                   stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+    with core(cancel, queued) as slot, open(output, "w") as stream:
+        command = ["taskset", "-c", str(processor(slot)), "ngspice", "-b", path.name, "-o", log.name]
+        process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=stream,
+                                   stderr=subprocess.STDOUT)
         try:
             code, cpu = _wait(process, timeout, cancel)
         except Cancelled as error:

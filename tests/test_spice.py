@@ -193,3 +193,20 @@ def test_the_merged_netlist_is_used_only_without_mismatch(tmp_path, monkeypatch)
     assert merged != netlist
     assert f"X0 a b vss vss {NFET} w=0.5 l=0.15 m=4" in merged.read_text()
     assert f".include {merged}" in spice.Corner().prelude()
+
+
+def test_each_core_slot_is_bound_to_its_own_cpu(monkeypatch):
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {5, 1, 3})
+    assert [spice.processor(slot) for slot in range(4)] == [1, 3, 5, 1]
+
+
+def test_a_run_is_bound_to_its_cpu_before_ngspice_starts(tmp_path, monkeypatch):
+    monkeypatch.setenv("PASQUAD_CORES", str(tmp_path / "cores"))
+    monkeypatch.setenv("PASQUAD_CORE_COUNT", "1")
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text("#!/bin/sh\ngrep Cpus_allowed_list /proc/self/status\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}{os.pathsep}{os.environ['PATH']}")
+    log = spice.run("* bound\n.end\n", "bound", tmp_path / "run")
+    assert log.split()[-1] == str(spice.processor(0))
