@@ -105,8 +105,8 @@ make test              # pytest, make layout, then signoff run on signoff/pasqua
 and fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN. signoff starts up
 to eight bench runs at once, and each bench runs its independent ngspice runs
 side by side, every one holding one of the machine's cores from a set of lock
-files (`pasquad/spice.py`), so that no more ngspice processes run than there
-are cores. Waiting runs are served by priority and then arrival, and the loop
+files (`pasquad/spice.py`) and bound to that core's CPU, so that no more
+ngspice processes run than there are cores and none is moved between them. Waiting runs are served by priority and then arrival, and the loop
 bench, whose chain sets CI's wall time, goes first. At the end `.ci/run`
 prints each bench run's CPU (`cpu_min`, as the bench printed it) against its
 budget, the total, and its wall time. It fails when a run printed no CPU or is

@@ -50,6 +50,29 @@ found, although it needs about 9 CPU minutes a corner. Before the
 queue, a bench with many runs in flight took every core that came free, and a
 lone run of the vco bench waited up to 17 minutes.
 
+## Runs bound to CPUs
+
+Each ngspice run is bound by taskset to the CPU of the core slot it holds
+before ngspice starts (`spice.processor`). On the 8-CPU virtual machine that
+CI and development share, the kernel's scheduler alone gives eight
+single-threaded runs far less than eight CPUs' work. A scratch deck (an
+eleven-stage inverter ring on the kit's typical models, 60 ns at 1 ps steps)
+took 13 s alone and, with eight copies at once, the following wall time each.
+
+| eight copies at once | wall time each (s) |
+|---|---|
+| started from a shell, unbound (two sittings, the first beside a pip install and the ring's extraction) | 65 to 95 |
+| started from threads as `spice.run` started them, unbound | 27 to 38 |
+| bound by taskset, from a shell (two sittings) or from threads | 11 to 16 |
+| bound in the child before ngspice starts | 15.3 to 16.1 |
+| bound by the parent after ngspice had started (two sittings) | 12 to 15, and one or two ran on for minutes |
+
+A run bound after it had started stayed slow on its CPU until it was moved to
+another, where it ended within seconds, so the binding is made ahead of
+ngspice. The kernel counts the unbound runs' lost time as their CPU, which is
+why the benches' `cpu_min` rose by two to four times on this machine between
+CI runs of the same decks (below) while its other load did not change.
+
 ## Measured
 
 The clean-clone run of 680a0fd (`.ci/run`, the lock beside it, 8 cores) took
