@@ -441,8 +441,9 @@ built yet, it says which part will carry it and the case stands in
        longest chain, started 23 minutes in.
      - No room for the monitor, spur and jitter benches and the flow.
      - The locked limits name the loop's row first; every bench is brought
-       to its CPU budget (``doc/bench-time.md``), and the loop bench runs
-       its independent measurements side by side.
+       to its CPU budget (``doc/bench-time.md``), the loop bench runs
+       its independent measurements side by side, and each ngspice run is
+       bound to its own CPU.
      - ``.ci/run`` prints each bench's CPU at each corner and the wall time;
        clean-clone runs of ``.ci/run``.
    * - DR-44

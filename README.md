@@ -36,12 +36,11 @@ LVS and its lock margin about 3.0 GHz).
 Every figure is at the corners tt (1.80 V, 27 °C), ss (1.71 V, 85 °C,
 resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and
 capacitors low). The rows of the VCO, ring, model, quadrature and logic come
-from the clean-clone CI run of 4885c88. The clean-clone CI run of ea7141b
-(`.ci/run` with the lock beside the clone and an empty HOME, 7169 s, passed:
+from the clean-clone CI run of 4885c88. The clean-clone CI run of 7b30e98
+(`.ci/run` with the lock beside the clone and an empty HOME, 4223 s, passed:
 SIGNOFF OPEN for `signoff/pasquad.toml` with every failure pending, SIGNOFF
-PASS for `signoff/ringdiv.toml`) gave the same worst figure for every one of
-those rows, and the loop's rows below to their last printed digit, on a
-machine that gave less than half the work a CPU minute of the run of 151fa87
+PASS for `signoff/ringdiv.toml`) gave every figure of the table below as it
+is printed there, and the loop's rows to their last printed digit
 (`doc/bench-time.md`). `ring_lock_drawn` comes from the clean-clone run of
 5b37823. The ring divider is simulated from its extraction (capacitance only)
 in every bench, and every other block from its schematic.

@@ -123,8 +123,8 @@ bench 11.0 to 12.1 in its first three samples. The run was still going when
 it was last read, 85 minutes in: the loop's step runs had begun 36 to 44
 minutes in and had not ended, and neither its verdict for
 `signoff/pasquad.toml` nor its CPU check was seen. The drawn ring's bench was
-over its budget there with no pending row for it, which `cpu-ringdiv-ringdiv`
-now is.
+over its budget there with no pending row for it, and a `cpu-ringdiv-ringdiv`
+row was then listed until the run of 7b30e98 below.
 
 The CI run of 13260f6 did not finish within its 120 minutes. Its log was not
 kept beyond the start of the sign-off, so which bench was still running is not
@@ -188,6 +188,32 @@ bound of 99, and CI ended 30 s inside its 120 minutes.
 On a machine this slow the benches' CPU alone, 892 minutes, fills the eight
 cores for 112 of CI's 120 minutes, so CI's wall time is set by the total
 CPU as much as by the loop's step run.
+
+The clean-clone run of 7b30e98 (`.ci/run`, the lock beside it, an empty
+HOME, 8 cores), the first with every ngspice run bound to its CPU, passed in
+4223 s and 519.0 CPU minutes of benches, with SIGNOFF OPEN for
+`signoff/pasquad.toml` (29 of 39 rows met, every failure pending, both faults
+caught) and SIGNOFF PASS for `signoff/ringdiv.toml`. Every figure of the
+README's results table came out as printed there, and the loop's as in the
+run of ea7141b to its last printed digit. Each
+loop bench kept both of its runs started ahead and ended 63 to 66 minutes
+after CI started, its step run at 1.67 to 1.71 s of CPU a simulated ns
+against 2.2 or more in the run of ea7141b.
+
+| bench | tt | ss | ff | budget |
+|---|---|---|---|---|
+| loop | 95.0 | 93.4 | 95.6 | 60 |
+| model | 10.2 | 10.5 | 12.3 | 12 |
+| ringdiv | 21.7 | 19.6 | 18.4 | 12 |
+| ringdiv, drawn alone | 4.5 | 3.9 | 4.5 | 8 |
+| vco | 9.7 | 9.1 | 9.3 | 5 |
+| quad | 4.1 to 5.4 a sample, 99.7 for 20 | | | 2.5 a sample |
+| logic | 1.4 | | | 2 |
+
+The vco bench's unchanged runs are back at the CPU of the runs of 151fa87
+and 77606be, so the slow machine of the runs of 5b37823, 4885c88 and ea7141b
+was the unbound runs' loss. The loop's step run (61.2 to 62.4 CPU minutes)
+now sets CI's wall time, with the rest of the benches done beside it.
 
 ## Merged fingers of the extracted ring
 

@@ -167,3 +167,11 @@ ahead, printed the same figures to their last digit, and ended 93 to 95
 minutes after it started, at 140.2 to 147.0 CPU minutes (the step run 90.9 to 94.0), on a machine as slow
 as that of the run of 4885c88 (`doc/bench-time.md`). The bench now ends
 inside its bound there, with 4 to 6 minutes to spare.
+
+In the clean-clone CI run of 7b30e98, with every ngspice run bound to its
+CPU (`doc/bench-time.md`), every corner again kept both runs started ahead
+and printed the same figures, at 93.4 to 95.6 CPU minutes, the step run 61.2
+to 62.4 at 1.67 to 1.71 s of CPU a simulated ns. Each bench ended 63 to 66
+minutes after CI started, and CI passed in 4223 s. The bench is still over
+its CPU budget of 60 (`cpu-loop`), since its step run alone takes about as
+much.
