@@ -198,8 +198,8 @@ def processor(slot):
     """The CPU that the run in a core slot is bound to.
 
     On the 8-CPU virtual machines that CI runs on, eight single-threaded ngspice runs left to the
-    scheduler took 28 to 95 s each where the same eight, each bound to its own CPU before it
-    starts, took 14 to 16 s (doc/bench-time.md). A run bound only after it has started can
+    scheduler took 27 to 95 s each where the same eight, each bound to its own CPU before it
+    starts, took 11 to 16 s (doc/bench-time.md). A run bound only after it has started can
     stall on its CPU, so the binding is made by taskset, ahead of ngspice.
     """
     cpus = sorted(os.sched_getaffinity(0))
